@@ -1,0 +1,64 @@
+`timescale 1ns/1ps
+
+// DISTAL logic as seen by the analog part and the flow.
+module distal_logic (
+  input  logic       clk,         // ck_ctl, a quarter of the reference
+  input  logic       rst_n,
+  input  logic       early,       // pd_early, asynchronous to clk
+  input  logic       reg_en,
+  input  logic       reg_we,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [2:0] band_therm,
+  output logic [7:0] line_en,
+  output logic [7:0] m_hi,
+  output logic [7:0] m_lo,
+  output logic [4:0] m_fine,
+  output logic [7:0] s_hi,
+  output logic [7:0] s_lo,
+  output logic [4:0] s_fine,
+  output logic [7:0] r_hi,
+  output logic [7:0] r_lo,
+  output logic [4:0] r_fine,
+  output logic       m_load,
+  output logic       ch_load,
+  output logic       cal,
+  output logic       locked,
+  output logic       lost,
+  output logic       cal_fail
+);
+
+  logic [5:0] m_coarse, s_coarse, r_coarse;
+
+  distal_ctrl ctrl (
+    .clk,
+    .rst_n,
+    .early,
+    .reg_en,
+    .reg_we,
+    .reg_addr,
+    .reg_wdata,
+    .reg_rdata,
+    .band_therm,
+    .line_en,
+    .m_coarse,
+    .m_fine,
+    .s_coarse,
+    .s_fine,
+    .r_coarse,
+    .r_fine,
+    .m_load,
+    .ch_load,
+    .cal,
+    .locked,
+    .lost,
+    .cal_fail
+  );
+
+  // TAP SELECTS
+  tap_decode master_taps (.code(m_coarse), .hi(m_hi), .lo(m_lo));
+  tap_decode set_taps    (.code(s_coarse), .hi(s_hi), .lo(s_lo));
+  tap_decode reset_taps  (.code(r_coarse), .hi(r_hi), .lo(r_lo));
+
+endmodule

@@ -1,0 +1,51 @@
+# Edge block failures
+
+These are the failures met while sizing rx, pd, code_reg, rs_combiner, out_buffer and div4 on the schematic, at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89.
+
+## code_reg bits would not write
+
+The first deck left every q high at tt, and the load latch output never followed load.
+The tristate pull-up of two 0.42 um pfets in series was no stronger than the 1 um long keeper nfet, and the write pulse lasted only about 0.25 ns.
+We widened the tristate pfets to 1.26 um and gave the pulse chain 0.6 um gates, so the pulse is 0.46 to 0.89 ns and every bit writes at all three corners.
+
+## pd decision remembered the last cycle
+
+After an early decision the flip came at +1.7 to +3.6 ps of skew, and after a late one at -2.3 to -7.2 ps.
+The NAND SR latch loaded the StrongARM outputs by an amount that depended on its own state, because the gate charge of a stacked input depends on the node below it.
+We put equal inverters between the StrongARM outputs and a NOR SR latch, so both outputs start every evaluation from the same state.
+
+## pd tail carried the previous d
+
+With the inverters in, the flip still came at +0.4 to +1.9 ps after an early decision and at +1.9 to +7.0 ps after a late one.
+When d stays high into the precharge phase the d input device charges the tail from the precharged x1, so the tail started each evaluation at a voltage set by the previous cycle.
+We precharge the tail with a 0.42 um pfet on clk, and both histories now flip at the same skew to within 0.1 ps.
+
+## pd offset from the d dummies
+
+The flip then sat between +3.0 and +8.1 ps (d late) at tt, although the two inputs crossed 50% together.
+The plain dummies on d (devices with source and drain tied) matched the clk load at 50%, but clk also carries the Miller charge of the tail and precharge drains that fall during evaluation, so above 0.9 V d led clk by up to 7 ps.
+We made the d dummy an inverter of the tail and precharge widths, which gives 5.37 fF on d against 5.33 fF on clk and an offset of -0.85 to -2.25 ps over the corners.
+
+## div4 output high during reset
+
+At start-up ck_ctl rose to 1.87 V while rst_n was still low.
+The clear acted through the flip-flops, so out kept its arbitrary start-up state until two ck edges had passed.
+We gate the output with rst_n in a NOR, and ck_ctl now stays below 30 mV during reset at every corner.
+
+## rs_combiner set and reset mismatch
+
+The first sizing gave 84 ps from set to out and 95 ps from reset to out at tt.
+Both inputs use the same NAND pulse generator so that they load the match buffers equally, and the reset pulse then needs one more inverter to drive the nfet pull-down.
+We narrowed the nfet on the delayed input of the set NAND to 0.6 um, which leaves the input loads equal, and the difference is now 1.6, 5.6 and -0.8 ps at tt, ss and ff.
+
+## out_buffer rise slower than fall
+
+With a p to n ratio of 2 in every stage the rising output came 12 ps after the falling one at tt.
+The inner stages alternate and cancel, so the last stage into 1 pF sets the mismatch.
+We set a ratio of 2.45 on the last stage alone, and the difference is now +0.7, +6.8 and -3.3 ps at tt, ss and ff.
+
+## Output power over its budget
+
+rs_combiner and out_buffer together draw 1.79 mW at tt and 400 MHz into 1 pF, against 1.65 mW in the power budget.
+The 1 pF alone takes 1.30 mW, and the buffer's own gate, junction and crowbar charge adds 0.41 mW where the budget allows 0.25 pF (0.33 mW).
+We cut the last stage from 42/99 um to 33.6/82.3 um (a taper of about 5 from 1 pF), which saved 66 uW, and the remaining 0.14 mW is not yet recovered.
