@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
 BUILD := build
 
-.PHONY: setup rtl loop check test clean
+.PHONY: setup rtl loop loop-whole check test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,11 @@ loop:
 	$(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 	mkdir -p doc/plots
 	cp $(BUILD)/signoff/distal.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
+
+# WHOLE LOOP
+# The closed loop on transistors as one run, about two hours at one corner, outside CI.
+loop-whole:
+	DISTAL_LOOP=whole $(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 
 # TESTS
 check:

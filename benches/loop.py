@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop of DISTAL on transistors with the logic in d_cosim, at one corner."""
 
+import json
 import os
 import subprocess
 import sys
@@ -32,16 +33,8 @@ def characterise(corner, folder, band):
         return measure.crossings(time, data[f"v({node})"], half, "rise")
 
     # The first edges run slow while the plates of the unused band capacitors pump up, and a
-    # pulse can die on the way down the line. Each cell is therefore timed on its last edge,
-    # from the edge of the tap before it that caused it.
-    taps = [0.0]
-    previous = rises("ck_in")
-    for index in range(1, decks.TAPS):
-        current = rises(f"t{index}")
-        cause = previous[previous < current[-1]][-1]
-        taps.append(taps[-1] + current[-1] - cause)
-        previous = current
-    taps = numpy.array(taps)
+    # pulse can die on the way down the line, so each cell is timed on its last edge.
+    taps = measure.chain_delays(rises("ck_in"), [rises(f"t{index}") for index in range(1, decks.TAPS)])
     master, replica = rises("xmaster.m_out"), rises("xmaster.r_out")
     wrapped = measure.skew(replica[-1:], master, PERIOD)[0]
     offset = (wrapped - taps[32] + PERIOD / 2) % PERIOD - PERIOD / 2
@@ -78,7 +71,8 @@ def preset(corner, folder):
     delay[delay > target] = -1
     coarse, fine = numpy.unravel_index(numpy.argmax(delay), delay.shape)
     return {"band": band, "coarse": int(coarse), "fine": int(fine), "kcal": int(round(k * 64)), "step": step,
-            "coarse_step": coarse_step, "predicted_error": delay[coarse, fine] - PERIOD}
+            "coarse_step": coarse_step, "predicted_error": delay[coarse, fine] - PERIOD, "taps": taps,
+            "offset": offset}
 
 
 def compile_logic(folder, settings):
@@ -175,26 +169,157 @@ def plot(folder, corner, error, replica, lock_edges, settings):
     figure.savefig(folder / "lock_transient.png")
 
 
+def settling_run(folder, settings, taps, offset):
+    """Closed loop of the logic in Icarus around a line fitted to this corner's line bench."""
+    config = {"period_ps": PERIOD * 1e12, "taps_ps": list(taps * 1e12), "offset_ps": offset * 1e12,
+              "step_ps": settings["step"] * 1e12, "band": settings["band"], "coarse": settings["coarse"],
+              "fine": settings["fine"], "kcal": settings["kcal"], "lock_count": LOCK_COUNT, "word": WORD,
+              "clocks": 200, "hold_clocks": 16, "word_clocks": 16, "result": str(folder / "settling.json")}
+    (folder / "settling_config.json").write_text(json.dumps(config))
+    (folder / "settling.json").unlink(missing_ok=True)
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / "settling"
+    try:
+        runner.build(sources=[ROOT / path for path in LOGIC_FILES[1:]], hdl_toplevel="distal_logic",
+                     build_dir=build, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
+        runner.test(hdl_toplevel="distal_logic", test_module="loop_settling", build_dir=build, test_dir=build,
+                    seed=1, extra_env={"DISTAL_SETTLING": str(folder / "settling_config.json")},
+                    log_file=build / "test.log")
+    except (Exception, SystemExit) as error:
+        raise simulate.SimulationError(f"settling run failed: {error!r}; see {build}") from None
+    if not (folder / "settling.json").is_file():
+        raise simulate.SimulationError(f"settling run wrote no result; see {build}/test.log")
+    return json.loads((folder / "settling.json").read_text())
+
+
+def locked_run(corner, folder, settings, settling):
+    """Ten and more reference cycles on transistors alone, started at the settling run's lock codes."""
+    settle_cycles, window = 8, 5
+    applied = settling["applied"]
+    master = tuple(applied[0]["master"])
+    times = [0.0] + [(settle_cycles + window + 2 * index) * PERIOD for index in range(1, len(applied))]
+    # The last code reaches the output one holding-register capture and one path delay later.
+    word1_start = times[-1] + 3 * PERIOD
+    stop = word1_start + (window + 1) * PERIOD
+    in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
+    groups = (in_use + 1) // 8 + 1
+    set_schedule = [(time, *step["set"]) for time, step in zip(times, applied)]
+    reset_schedule = [(time, *step["reset"]) for time, step in zip(times, applied)]
+    text = simulate.deck("DISTAL channel on transistors, started in lock", corner,
+                         decks.locked_bench(PERIOD, corner.vdd, settings["band"], master, set_schedule,
+                                            reset_schedule, groups, stop))
+    output, cost = simulate.run(text, folder, "locked", minutes=60)
+    data = waveform.read_wrdata(folder / "locked.txt")
+    time, half = data["time"], corner.vdd / 2
+
+    def rises(node):
+        return measure.crossings(time, data[f"v({node})"], half, "rise")
+
+    def inside(edges, span):
+        return edges[(edges > span[0]) & (edges < span[1])]
+
+    word0 = (settle_cycles * PERIOD, (settle_cycles + window) * PERIOD)
+    word1 = (word1_start, stop)
+    replica, master_edges = rises("xdut.xmaster.r_out"), rises("xdut.xmaster.m_out")
+    error = measure.skew(inside(replica, word0), master_edges, PERIOD)
+    decisions = numpy.interp(inside(replica, word0) + PERIOD / 2, time, data["v(early)"]) > half
+    output_edges, reference = rises("ck_out"), rises("xdut.ck_in")
+    shifts = [measure.phase_shift(inside(reference, span), inside(output_edges, span), PERIOD)
+              for span in (word0, word1)]
+    first, last = inside(output_edges, word0)[[0, -1]]
+    return {"cost": cost, "error": error, "decisions": decisions,
+            "quarter_error": measure.shift_error(shifts[0], shifts[1], PERIOD, 0.25),
+            "jitter": max(measure.period_jitter_pp(inside(output_edges, span)) for span in (word0, word1)),
+            "power": measure.average_power(time, data["vdd#branch"], corner.vdd, first, last)}
+
+
+def plot_settling(folder, corner, settling, transistor_error):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    trace = numpy.array(settling["trace"])
+    time = trace[:, 0] * 4 * PERIOD * 1e9
+    figure, axis = pyplot.subplots(figsize=(7, 3.2), dpi=100)
+    axis.step(time, trace[:, 3], where="post", linewidth=1.0, label="settling run (line fitted to the line bench)")
+    if settling["lock_clock"] is not None:
+        axis.axvline(settling["lock_clock"] * 4 * PERIOD * 1e9, color="green", linestyle="--", linewidth=0.8,
+                     label="locked asserted")
+    if transistor_error is not None:
+        axis.axhline(transistor_error * 1e12, color="red", linestyle=":", linewidth=1.0,
+                     label="transistor run at the lock codes")
+    axis.axhline(0, color="black", linewidth=0.5)
+    axis.set_xlabel("time after release (ns)")
+    axis.set_ylabel("master - replica edge (ps)")
+    axis.set_title(f"Lock from a preset at {corner.name}, 400 MHz")
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "lock_transient.png")
+
+
+def two_runs(corner, folder, settings, taps, offset):
+    """The specification's two-run form: the settling run and a short transistor run started in lock."""
+    settling = settling_run(folder, settings, taps, offset)
+    lock_clock = settling["lock_clock"]
+    print(f"settling run: start {settling['start']}, "
+          f"{'lock after %d logic cycles' % lock_clock if lock_clock is not None else 'no lock'}, "
+          f"channel applications {len(settling['applied'])}")
+    results = {"start_error_ps": abs(settling["start_error_ps"])}
+    if lock_clock is None or not settling["held"] or not settling["locked_at_end"] or settling["lost_at_end"]:
+        results["locked"] = 0
+        plot_settling(folder, corner, settling, None)
+        return results
+
+    locked = locked_run(corner, folder, settings, settling)
+    master = settling["applied"][0]["master"]
+    periods = (taps[master[0]] + offset + master[1] * settings["step"]) / PERIOD
+    error = locked["error"].mean()
+    early = locked["decisions"].mean()
+    right_count = round(periods) == 1
+    right_sign = abs(error) < 1e-12 or (error < 0) == (early > 0.5)
+    near = abs(error) <= settings["step"] + 5e-12
+    print(f"transistor run: {locked['cost'].timepoints} time points in {locked['cost'].seconds:.0f} s, "
+          f"master {error * 1e12:.1f} ps from the replica edge, detector early in {early:.0%} of cycles, "
+          f"master delay {periods:.3f} periods")
+    results["locked"] = int(right_count and right_sign and near)
+    plot_settling(folder, corner, settling, error)
+    results["quarter_error_ps"] = locked["quarter_error"] * 1e12
+    results["period_jitter_pp_ps"] = locked["jitter"] * 1e12
+    results["power_mw"] = locked["power"] * 1e3
+    return results
+
+
+def whole_loop(corner, folder, settings):
+    """The whole loop on transistors with the logic in d_cosim, as one run."""
+    compile_logic(folder, settings)
+    text = simulate.deck("DISTAL closed loop at 400 MHz", corner,
+                         decks.loop_bench(PERIOD, corner.vdd, "loop_top", 160 * PERIOD))
+    output, cost = simulate.run(text, folder, "loop", minutes=600)
+    print(f"whole loop: {cost.timepoints} time points in {cost.seconds:.0f} s, "
+          f"{cost.seconds_per_point * 1e3:.1f} ms a point")
+    results, error, replica, lock_edges = figures(corner, folder, settings)
+    plot(folder, corner, error, replica, lock_edges, settings)
+    return results
+
+
 def main():
     corner = simulate.Corner.from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     settings = preset(corner, folder)
-    print(f"preset: band {settings['band']}, coarse {settings['coarse']}, fine {settings['fine']}, "
-          f"K {settings['kcal'] / 64:.2f}, fine step {settings['step'] * 1e12:.2f} ps, "
-          f"predicted error {settings['predicted_error'] * 1e12:.0f} ps")
+    taps, offset = settings.pop("taps"), settings.pop("offset")
+    print(f"line bench: band {settings['band']}, coarse step {settings['coarse_step'] * 1e12:.1f} ps, "
+          f"fine step {settings['step'] * 1e12:.2f} ps, K {settings['kcal'] / 64:.2f}, "
+          f"preset ({settings['coarse']}, {settings['fine']}), predicted error "
+          f"{settings['predicted_error'] * 1e12:.0f} ps")
 
-    compile_logic(folder, settings)
-    stop = 160 * PERIOD
-    text = simulate.deck("DISTAL closed loop at 400 MHz", corner,
-                         decks.loop_bench(PERIOD, corner.vdd, "loop_top", stop))
-    output, cost = simulate.run(text, folder, "loop", minutes=90)
-    print(f"loop run: {cost.timepoints} time points in {cost.seconds:.0f} s, "
-          f"{cost.seconds_per_point * 1e3:.1f} ms a point")
-
-    results, error, replica, lock_edges = figures(corner, folder, settings)
-    plot(folder, corner, error, replica, lock_edges, settings)
+    if os.environ.get("DISTAL_LOOP") == "whole":
+        results = whole_loop(corner, folder, settings)
+    else:
+        results = two_runs(corner, folder, settings, taps, offset)
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
 

@@ -52,6 +52,7 @@ module loop_top #(
   assign script[7] = {4'd0, 8'h01};                  // release
   assign script[8] = {4'd1, 8'(Word)};
 
+  localparam int Quiet     = 4;    // the logic's reset synchroniser runs on after rst_n rises
   localparam int AfterWord = 10;   // walk of two applications, then a window of three cycles
 
   int step, wait_count, log_file;
@@ -68,11 +69,14 @@ module loop_top #(
     end else begin
       reg_en <= 1'b0;
       reg_we <= 1'b0;
-      if (step < Writes - 1 || (step == Writes - 1 && locked && wait_count == WordWait)) begin
+      if (wait_count < Quiet && step == 0) begin
+        wait_count <= wait_count + 1;
+      end else if (step < Writes - 1 || (step == Writes - 1 && locked && wait_count == WordWait)) begin
         reg_en <= 1'b1;
         reg_we <= 1'b1;
         {reg_addr, reg_wdata} <= script[step];
         step <= step + 1;
+        if (step == 0) wait_count <= 0;
       end else if (step == Writes - 1 && locked) begin
         wait_count <= wait_count + 1;
       end else if (step == Writes) begin

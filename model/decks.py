@@ -151,3 +151,71 @@ def loop_bench(period, vdd, logic, stop, reset=2e-9):
         ".endc",
     ]
     return "\n".join(body)
+
+
+def pwl(levels, vdd, edge=50e-12):
+    """Piecewise-linear source text for a list of (time, bit) steps."""
+    points, previous = [f"0 {vdd * levels[0][1]:g}"], levels[0][1]
+    for time, bit in levels[1:]:
+        if bit != previous:
+            points += [f"{time:g} {vdd * previous:g}", f"{time + edge:g} {vdd * bit:g}"]
+            previous = bit
+    if len(points) == 1:
+        return f"{vdd * levels[0][1]:g}"
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_schedule(prefix, schedule, vdd):
+    """Sources for one path's code nets that follow a list of (time, coarse, fine) applications."""
+    lines = []
+    for node in code_nodes(prefix):
+        steps = []
+        for time, coarse, fine in schedule:
+            if node.startswith(f"{prefix}_lo"):
+                bit = coarse % 8 == int(node[len(prefix) + 3:])
+            elif node.startswith(f"{prefix}_hi"):
+                bit = coarse // 8 == int(node[len(prefix) + 3:])
+            else:
+                bit = (fine >> int(node[len(prefix) + 2:])) & 1
+            steps.append((time, int(bit)))
+        lines.append(f"v{node} {node} 0 {pwl(steps, vdd)}")
+    return "\n".join(lines)
+
+
+def locked_bench(period, vdd, band, master, set_schedule, reset_schedule, groups, stop, reset=2e-9):
+    """The whole channel on transistors at fixed master codes and a scheduled channel walk, no logic."""
+    top = (["vdd", "0", "ck_ref", "rst_n", "ck_out", "ck_ctl", "early", "b0", "b1", "b2"]
+           + [f"en{g}" for g in range(GROUPS)] + code_nodes("m") + ["m_load", "cal"] + code_nodes("s")
+           + code_nodes("r") + ["ch_load"])
+    saved = ["v(xdut.ck_in)", "v(xdut.xmaster.m_out)", "v(xdut.xmaster.r_out)", "v(ck_out)", "v(early)",
+             "vdd#branch"]
+    body = [
+        "* SUPPLY, REFERENCE AND RESET",
+        f"vdd vdd 0 {vdd:g}",
+        source(period, vdd),
+        f"vrst rst_n 0 pwl(0 {vdd:g} 100p {vdd:g} 200p 0 {reset:g} 0 {reset + 100e-12:g} {vdd:g})",
+        "",
+        "* CODES",
+        band_levels(band, vdd),
+        "\n".join(f"ven{g} en{g} 0 {vdd * (g < groups):g}" for g in range(GROUPS)),
+        code_levels("m", *master, vdd),
+        code_schedule("s", set_schedule, vdd),
+        code_schedule("r", reset_schedule, vdd),
+        f"vmload m_load 0 {vdd:g}",
+        f"vchload ch_load 0 {vdd:g}",
+        "vcal cal 0 0",
+        "",
+        "* CHANNEL",
+        wrap(top, "xdut") + " distal",
+        "cspine ck_out 0 1p",
+        "",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 5p {stop:g} 0 25p",
+        "rusage all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata locked.txt " + " ".join(saved),
+        ".endc",
+    ]
+    return "\n".join(body)

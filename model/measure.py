@@ -211,3 +211,19 @@ def worst(values, key=abs):
     if bad.size:
         raise ValueError(f"worst: key gives a non-finite score at index {bad[0]}")
     return float(array[scores == scores.max()].max())
+
+
+# DELAY LINES
+
+def chain_delays(reference_edges, tap_edges):
+    """Return the delay of each tap of a chain from the reference, timing each cell on its last edge."""
+    previous = _edges("reference_edges", reference_edges, minimum=1)
+    delays = [0.0]
+    for index, edges in enumerate(tap_edges, 1):
+        current = _edges(f"tap_edges[{index}]", edges, minimum=1)
+        cause = previous[previous < current[-1]]
+        if not cause.size:
+            raise ValueError(f"tap {index}: its last edge comes before any edge of the tap before it")
+        delays.append(delays[-1] + float(current[-1] - cause[-1]))
+        previous = current
+    return np.array(delays)

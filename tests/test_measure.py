@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (average_power, crossings, duty, period_jitter_pp, periods, phase_shift, shift_error,
-                           skew, worst)
+from model.measure import (average_power, chain_delays, crossings, duty, period_jitter_pp, periods, phase_shift,
+                           shift_error, skew, worst)
 from model.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -318,3 +318,35 @@ def test_measures_on_a_real_ngspice_file(tmp_path):
     # Four whole cycles: 1.8 mA into rload and 1.8 V less a 0.72 V mean across rpull.
     power = average_power(time, wave["i(vdd)"], VDD, 0.2e-9, 10.2e-9)
     assert power == pytest.approx(VDD * (1.8e-3 + 1.08e-3), rel=1e-6)
+
+
+# CHAIN DELAYS
+
+def test_chain_delays_known_line():
+    period, cell = 2.5e-9, 70e-12
+    reference = 0.3e-9 + period * np.arange(6)
+    taps = [reference + (index + 1) * cell for index in range(4)]
+    assert chain_delays(reference, taps) == pytest.approx([0, 70e-12, 140e-12, 210e-12, 280e-12], abs=1e-16)
+
+
+def test_chain_delays_ignores_lost_first_pulses():
+    period = 2.5e-9
+    reference = period * np.arange(6)
+    slow_start = [np.array([0.2e-9, 2.6e-9, 5.1e-9, 7.6e-9, 10.1e-9, 12.6e-9]),
+                  np.array([7.75e-9, 10.25e-9, 12.75e-9])]
+    delays = chain_delays(reference, slow_start)
+    assert delays == pytest.approx([0, 100e-12, 250e-12], abs=1e-16)
+
+
+def test_chain_delays_longer_than_a_period():
+    period, cell = 1e-9, 400e-12
+    reference = period * np.arange(8)
+    taps = [reference[:8 - index] + (index + 1) * cell for index in range(5)]
+    assert chain_delays(reference, taps)[-1] == pytest.approx(5 * cell, abs=1e-16)
+
+
+def test_chain_delays_rejects_a_tap_with_no_cause():
+    with pytest.raises(ValueError):
+        chain_delays(np.array([1e-9, 2e-9]), [np.array([0.5e-9])])
+    with pytest.raises(ValueError):
+        chain_delays(np.array([1e-9, 2e-9]), [np.array([])])
