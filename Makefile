@@ -17,7 +17,7 @@ $(BUILD)/rtl/distal_logic.vvp: rtl/*.sv benches/loop_top.sv
 
 $(BUILD)/rtl/synth.log: rtl/*.sv
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $@ -p "read_slang rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/tap_decode.sv; hierarchy -top distal_logic; synth -top distal_logic; stat"
+	yosys -q -l $@ -p "read_slang rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/tap_decode.sv; hierarchy -top distal_logic; synth -top distal_logic -noabc; stat"
 
 # MAIN JOB
 # The loop run at one corner, with its lock-transient plot.

@@ -151,6 +151,16 @@ def figures(corner, folder, settings):
     return results, error, replica, lock_edges
 
 
+def finish(figure, axis, folder, xlabel, title):
+    axis.axhline(0, color="black", linewidth=0.5)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("master - replica edge (ps)")
+    axis.set_title(title)
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "lock_transient.png")
+
+
 def plot(folder, corner, error, replica, lock_edges, settings):
     import matplotlib
     matplotlib.use("Agg")
@@ -160,13 +170,8 @@ def plot(folder, corner, error, replica, lock_edges, settings):
     axis.plot(replica * 1e9, error * 1e12, ".-", markersize=3, linewidth=0.8, label="master - replica edge")
     for edge in lock_edges[:1]:
         axis.axvline(edge * 1e9, color="green", linestyle="--", linewidth=0.8, label="locked asserted")
-    axis.axhline(0, color="black", linewidth=0.5)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("phase error (ps)")
-    axis.set_title(f"Loop run at {corner.name}, 400 MHz, band {settings['band']}, transistors (schematic)")
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "lock_transient.png")
+    finish(figure, axis, folder, "time (ns)",
+           f"Loop run at {corner.name}, 400 MHz, band {settings['band']}, transistors (schematic)")
 
 
 def settling_run(folder, settings, taps, offset):
@@ -250,13 +255,7 @@ def plot_settling(folder, corner, settling, transistor_error):
     if transistor_error is not None:
         axis.axhline(transistor_error * 1e12, color="red", linestyle=":", linewidth=1.0,
                      label="transistor run at the lock codes")
-    axis.axhline(0, color="black", linewidth=0.5)
-    axis.set_xlabel("time after release (ns)")
-    axis.set_ylabel("master - replica edge (ps)")
-    axis.set_title(f"Lock from a preset at {corner.name}, 400 MHz")
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "lock_transient.png")
+    finish(figure, axis, folder, "time after release (ns)", f"Lock from a preset at {corner.name}, 400 MHz")
 
 
 def two_runs(corner, folder, settings, taps, offset):

@@ -110,12 +110,27 @@ def logic_outputs():
 PROBES = ["ck_in", "xmaster.m_out", "xmaster.r_out", "xchannel.s_edge", "xchannel.r_edge", "ck_out", "ck_ctl"]
 
 
+def distal_ports():
+    """Nets of the distal subcircuit, in its port order."""
+    return (["vdd", "0", "ck_ref", "rst_n", "ck_out", "ck_ctl", "early", "b0", "b1", "b2"]
+            + [f"en{g}" for g in range(GROUPS)] + code_nodes("m") + ["m_load", "cal"] + code_nodes("s")
+            + code_nodes("r") + ["ch_load"])
+
+
+def control(saved, stop, data, stop_when=None):
+    """Transient, accounting and the wrdata file of the saved vectors."""
+    lines = [".control", "save " + " ".join(saved)]
+    if stop_when:
+        lines.append(f"stop when {stop_when}")
+    lines += [f"tran 5p {stop:g} 0 25p", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data} " + " ".join(saved), ".endc"]
+    return lines
+
+
 def loop_bench(period, vdd, logic, stop, reset=2e-9):
     """The whole channel on transistors with the logic in d_cosim, from power-on reset to the word window."""
     outputs = logic_outputs()
-    top = (["vdd", "0", "ck_ref", "rst_n", "ck_out", "ck_ctl", "early", "b0", "b1", "b2"]
-           + [f"en{g}" for g in range(GROUPS)] + code_nodes("m") + ["m_load", "cal"] + code_nodes("s")
-           + code_nodes("r") + ["ch_load"])
+    top = distal_ports()
     probes = [f"v(xdut.{name})" if "." in name or name == "ck_in" else f"v({name})" for name in PROBES]
     saved = probes + ["v(locked)", "v(lost)", "v(done)", "v(early)", "vdd#branch"]
     body = [
@@ -140,15 +155,7 @@ def loop_bench(period, vdd, logic, stop, reset=2e-9):
         wrap(["["] + [f"d_{name}" for name in outputs] + ["]", "["] + outputs + ["]"], "adac") + " to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p",
         "",
-        ".control",
-        "save " + " ".join(saved),
-        "stop when v(done) > " + f"{vdd / 2:g}",
-        f"tran 5p {stop:g} 0 25p",
-        "rusage all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata loop.txt " + " ".join(saved),
-        ".endc",
+        *control(saved, stop, "loop.txt", f"v(done) > {vdd / 2:g}"),
     ]
     return "\n".join(body)
 
@@ -184,9 +191,7 @@ def code_schedule(prefix, schedule, vdd):
 
 def locked_bench(period, vdd, band, master, set_schedule, reset_schedule, groups, stop, reset=2e-9):
     """The whole channel on transistors at fixed master codes and a scheduled channel walk, no logic."""
-    top = (["vdd", "0", "ck_ref", "rst_n", "ck_out", "ck_ctl", "early", "b0", "b1", "b2"]
-           + [f"en{g}" for g in range(GROUPS)] + code_nodes("m") + ["m_load", "cal"] + code_nodes("s")
-           + code_nodes("r") + ["ch_load"])
+    top = distal_ports()
     saved = ["v(xdut.ck_in)", "v(xdut.xmaster.m_out)", "v(xdut.xmaster.r_out)", "v(ck_out)", "v(early)",
              "vdd#branch"]
     body = [
@@ -209,13 +214,6 @@ def locked_bench(period, vdd, band, master, set_schedule, reset_schedule, groups
         wrap(top, "xdut") + " distal",
         "cspine ck_out 0 1p",
         "",
-        ".control",
-        "save " + " ".join(saved),
-        f"tran 5p {stop:g} 0 25p",
-        "rusage all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata locked.txt " + " ".join(saved),
-        ".endc",
+        *control(saved, stop, "locked.txt"),
     ]
     return "\n".join(body)
