@@ -43,6 +43,8 @@ The line bench inside the loop bench gives these block figures, also from the sc
 
 The lock transient at tt is in `doc/plots/lock_transient_tt_027C_1v80.png`.
 
+The stretch rows (a fine step of 15 ps or less, duty within 50 ±1.5%) and the logic power are not measured yet, because the fine bench, the channel bench and the flow are not built. They gate nothing, so they are not on the pending list, and the sign-off run prints them as not measured.
+
 The cost of the loop decks is given under Runs below.
 
 ## Sign-off
@@ -112,7 +114,7 @@ The loop bench (`benches/loop.py`) runs three simulations at each corner:
 
 1. The line bench. The master coarse line, master and replica paths at a fixed code and two fine lines, on transistors for 11 reference cycles, with every tap loaded by the channel's muxes. It gives the tap delays, the master-to-replica offset and the fine step, and from them the band, the preset codes about 150 ps early of lock, and K.
 2. The settling run. The logic in Icarus (cocotb) closes the loop around a line that holds exactly those measured tap delays, offset and fine step. It is preset in manual mode, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
-3. The transistor run. Every analog block on transistors, with no logic, for 26 reference cycles. The master is held at the settling run's lock codes and the channel follows the recorded codes from word 0 to word 64.
+3. The transistor run. Every analog block on transistors, with no logic, for 26 to 28 reference cycles. The master is held at the settling run's lock codes and the channel follows the recorded codes from word 0 to word 64.
 
 The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64, and the power over the word-0 cycles. The transistor run holds the codes, so its jitter is that of the analog path with the codes still, which is also the case in the closed loop while the master dithers, since the channel is remapped only when the ideal code moves by 0.75 of a step.
 
