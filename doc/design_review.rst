@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design began by reviewers who had no part in it. They worked concrete cases through it by hand (headroom, range, start-up and stability at the worst corner, the logic's sequences, the run time of the longest bench) and reported only faults that a failing case shows. A second reading of the plan added cases 12 to 14. Nothing in either reading was simulated. Every fix below is in the design, and no limit of the specification was eased.
+The plan was reviewed before design began, from the requirements and the plan alone. Concrete cases were worked through it (headroom, range, start-up and stability at the worst corner, the logic's sequences, the run time of the longest bench), and only faults that a failing case shows were kept. A second reading of the plan added cases 12 to 14. Nothing in either reading was simulated. Every fix below is in the design, and no limit of the specification was eased.
 
 "Pending" in the last column means that the test or run named there is not built yet and stands on the pending list of the sign-off configuration.
 

@@ -118,7 +118,7 @@ The loop bench (`benches/loop.py`) runs three simulations at each corner:
 
 The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64, and the power over the word-0 cycles. The transistor run holds the codes, so its jitter is that of the analog path with the codes still, which is also the case in the closed loop while the master dithers, since the channel is remapped only when the ideal code moves by 0.75 of a step.
 
-This is the specification's two-run form. The whole loop as one deck (`make loop-whole`, 5,800 transistors and the logic in d_cosim) cost 145 to 180 ms a time point on this machine, with about 110 to 140 time points a reference cycle, so 15 to 25 s a cycle. The register preset, acquisition, lock detection and the word step take about 150 reference cycles, so the whole loop needs about an hour a corner on an idle core, and two to three hours with other runs beside it. That is over the 30 minutes a corner of the specification. The two-run loop bench takes about 15 minutes a corner.
+This is the specification's two-run form. The whole loop as one deck (`make loop-whole`, 5,800 transistors and the logic in d_cosim) cost 145 to 180 ms a time point on this machine, with about 110 to 140 time points a reference cycle, so 15 to 25 s a cycle. The register preset, acquisition, lock detection and the word step take about 150 reference cycles, so the whole loop needs 40 to 60 minutes a corner on an idle core, and two to three hours with other runs beside it. That is over the 30 minutes a corner of the specification. The two-run loop bench takes about 15 minutes a corner.
 
 No run of `make loop-whole` has finished yet, so the rows above stand on the two-run form. The whole loop on transistors stays on the pending list until a run of it has locked.
 

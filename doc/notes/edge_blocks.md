@@ -1,6 +1,6 @@
 # Edge block failures
 
-These are the failures met while sizing rx, pd, code_reg, rs_combiner, out_buffer and div4 on the schematic, at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89.
+These are the failures met while sizing rx, pd, code_reg, rs_combiner, out_buffer and div4 on the schematic, at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The figures are from short testbenches of each block, run while sizing, and those decks are not in the project yet.
 
 ## code_reg bits would not write
 

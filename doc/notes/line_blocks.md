@@ -1,5 +1,7 @@
 # Line blocks
 
+The figures in these notes are from short testbenches of each block on the schematic, run at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 while the blocks were sized. Those decks are not in the project yet, and the block figures that the loop uses come from the line bench inside the loop bench.
+
 ## Coarse cell too slow in band 0
 
 - The first coarse cell (enable NAND2 of 1 um devices, driver of 1 and 2 um) took 101 ps rising and 119 ps falling per cell in band 0 at tt, against 31 to 40 ps.

@@ -18,7 +18,7 @@ Codes now change only when ch_load has been low for a full clock, and an applica
 
 Generic synthesis in Yosys gives 4227 cells and a longest path of 442 gates, from the phase word to the channel codes.
 The mapping is recomputed in one clock as an 8 by 18 bit product, two 6-bit restoring divisions of 19-bit values and the adders between them.
-This is open. It cannot meet 10 ns at ss_100C_1v60, and it is nearly three times the 1500 cells of DISTAL architecture, Budgets. A mapping pipelined over a few clocks would add its latency to every application, and the loop run's word window would have to allow for it.
+This is open. It has not been timed yet, and with 442 gate levels it is not expected to meet 10 ns at ss_100C_1v60. It is also nearly three times the 1500 cells of DISTAL architecture, Budgets. A mapping pipelined over a few clocks would add its latency to every application, and the loop run's word window would have to allow for it.
 
 ## Bench
 
