@@ -120,7 +120,7 @@ The figure `locked` is 1 when the settling run locks and holds lock, and the tra
 
 This is the specification's two-run form. The whole loop as one deck (`make loop-whole`, 5,800 transistors and the logic in d_cosim) cost 145 to 180 ms a time point on this machine, with about 110 to 140 time points a reference cycle, so 15 to 25 s a cycle. The register preset, acquisition, lock detection and the word step take about 150 reference cycles, so the whole loop needs 40 to 60 minutes a corner on an idle core, and two to three hours with other runs beside it. That is over the 30 minutes a corner of the specification. The two-run loop bench takes about 15 minutes a corner.
 
-No run of `make loop-whole` has finished yet, so the rows above stand on the two-run form. The whole loop on transistors stays on the pending list until a run of it has locked.
+No run of `make loop-whole` has finished yet, so the rows above stand on the two-run form. A run at tt that was stopped unfinished stepped past the lock codes that the two-run form finds, with its detector still reading early (see `doc/notes/loop.md`). The two-run form may therefore hide a fault of the whole loop, and the whole loop on transistors stays on the pending list until a run of it has locked.
 
 ## Changes from the plan
 

@@ -39,3 +39,9 @@ The loop was closed on behavioural blocks first, and transistor figures then rep
 
 Step 2 moved the lock point from the plan's band and code to band 0 and n = 30, because the coarse cell is twice as slow as planned, and the acquisition then carried once, from (28, 31) to (29, 28). Step 3 moved the residual error by 0.8 ps, within the detector's measured offset.
 The blocks were not swapped in one at a time inside one deck. The logic's loop dynamics come only from steps 1 and 2, and step 3 holds the codes.
+
+## Whole loop disagrees with the two-run form (open)
+
+A run of the whole loop as one deck at tt (the logic in d_cosim, every block on transistors) was stopped unfinished at 320 ns of simulated time.
+It was released 157 ps early at (28, 27) like the settling run, and its acquisition steps matched the settling run up to (30, 29). There the settling run and the transistor run both put the master within one step of lock (the transistor run measured 9.2 ps early at (30, 27)), but the whole loop read early again and stepped on to (31, 26) and (31, 30), about 100 ps late by the line bench's taps.
+The cause is not found yet. The run's waveforms are written only at its end, so the detector output of that run was not seen. Candidates are the detector input or output under the logic's bridges, and the decision timing through div4 and the synchroniser, which the two-run form does not exercise.
