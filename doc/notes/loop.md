@@ -44,4 +44,4 @@ The blocks were not swapped in one at a time inside one deck. The logic's loop d
 
 A run of the whole loop as one deck at tt (the logic in d_cosim, every block on transistors) was stopped unfinished at 320 ns of simulated time.
 It was released 157 ps early at (28, 27) like the settling run, and its acquisition steps matched the settling run up to (30, 29). There the settling run and the transistor run both put the master within one step of lock (the transistor run measured 9.2 ps early at (30, 27)), but the whole loop read early again and stepped on to (31, 26) and (31, 30), about 100 ps late by the line bench's taps.
-The cause is not found yet. The run's waveforms are written only at its end, so the detector output of that run was not seen. Candidates are the detector input or output under the logic's bridges, and the decision timing through div4 and the synchroniser, which the two-run form does not exercise.
+The cause is not found yet. The run's waveforms are written only at its end, so the detector output of that run was not seen. Every decision of that run since the release read early, with no reversal, so a detector that is never clocked or an early net held high would give the same sequence. Candidates are the detector input or output under the logic's bridges, and the decision timing through div4 and the synchroniser, which the two-run form does not exercise. The bit order of the logic's outputs at the d_cosim boundary was checked on a small deck (most significant bit first) and is not the cause.
