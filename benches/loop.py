@@ -11,7 +11,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import decks, measure, simulate, waveform  # noqa: E402
+from measurement import decks, measure, simulate, waveform  # noqa: E402
 
 ROOT = simulate.ROOT
 PERIOD = 2.5e-9

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (average_power, chain_delays, crossings, duty, period_jitter_pp, periods, phase_shift,
+from measurement.measure import (average_power, chain_delays, crossings, duty, period_jitter_pp, periods, phase_shift,
                            shift_error, skew, worst)
-from model.waveform import read_wrdata
+from measurement.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8

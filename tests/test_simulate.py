@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from model import simulate
+from measurement import simulate
 
 RC = """rc step
 vin in 0 pulse(0 1 10p 10p 10p 1n 2n)
