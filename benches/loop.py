@@ -14,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measurement import decks, measure, simulate, waveform  # noqa: E402
 
 ROOT = simulate.ROOT
-PERIOD = 2.5e-9
+# The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
+FREQUENCY_MHZ = float(os.environ.get("SIGNOFF_FREQUENCY_MHZ") or 400)
+PERIOD = 1e-6 / FREQUENCY_MHZ
 LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/tap_decode.sv"]
 WINDOW = (32, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
@@ -171,7 +173,7 @@ def plot(folder, corner, error, replica, lock_edges, settings):
     for edge in lock_edges[:1]:
         axis.axvline(edge * 1e9, color="green", linestyle="--", linewidth=0.8, label="locked asserted")
     finish(figure, axis, folder, "time (ns)",
-           f"Loop run at {corner.name}, 400 MHz, band {settings['band']}, transistors (schematic)")
+           f"Loop run at {corner.name}, {FREQUENCY_MHZ:g} MHz, band {settings['band']}, transistors (schematic)")
 
 
 def settling_run(folder, settings, taps, offset):
@@ -199,6 +201,29 @@ def settling_run(folder, settings, taps, offset):
     return json.loads((folder / "settling.json").read_text())
 
 
+def code_bits(coarse, fine):
+    """Levels of one path's code nets in the order of code_reg's d ports: lo0..7, hi0..7, f0..4."""
+    return ([int(coarse % 8 == j) for j in range(8)] + [int(coarse // 8 == i) for i in range(8)]
+            + [(fine >> k) & 1 for k in range(5)])
+
+
+def write_walk(path, times, set_codes, reset_codes, vdd, edge=50e-12):
+    """The channel's code levels for the locked run's filesource, a row at each change and one an edge later."""
+    if not times or len(times) != len(set_codes) or len(times) != len(reset_codes):
+        raise ValueError("the walk needs one set and one reset code at each time")
+    if any(later <= earlier + edge for earlier, later in zip(times, times[1:])):
+        raise ValueError("the walk's times must rise by more than an edge")
+    rows, previous = [], None
+    for time, set_code, reset_code in zip(times, set_codes, reset_codes):
+        levels = [vdd * bit for bit in code_bits(*set_code) + code_bits(*reset_code)]
+        if previous is not None:
+            rows += [[time] + previous, [time + edge] + levels]
+        else:
+            rows.append([0.0] + levels)
+        previous = levels
+    Path(path).write_text("".join(" ".join(f"{value:.6g}" for value in row) + "\n" for row in rows))
+
+
 def locked_run(corner, folder, settings, settling):
     """Ten and more reference cycles on transistors alone, started at the settling run's lock codes."""
     settle_cycles, window = 8, 5
@@ -209,12 +234,11 @@ def locked_run(corner, folder, settings, settling):
     word1_start = times[-1] + 3 * PERIOD
     stop = word1_start + (window + 1) * PERIOD
     in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
-    groups = (in_use + 1) // 8 + 1
-    set_schedule = [(time, *step["set"]) for time, step in zip(times, applied)]
-    reset_schedule = [(time, *step["reset"]) for time, step in zip(times, applied)]
-    text = simulate.deck("DISTAL channel on transistors, started in lock", corner,
-                         decks.locked_bench(PERIOD, corner.vdd, settings["band"], master, set_schedule,
-                                            reset_schedule, groups, stop))
+    write_walk(folder / "channel_walk.txt", times, [step["set"] for step in applied],
+               [step["reset"] for step in applied], corner.vdd)
+    parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
+                  "groups": (in_use + 1) // 8 + 1, "stop": stop}
+    text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)
     output, cost = simulate.run(text, folder, "locked", minutes=60)
     data = waveform.read_wrdata(folder / "locked.txt")
     time, half = data["time"], corner.vdd / 2
@@ -237,7 +261,8 @@ def locked_run(corner, folder, settings, settling):
     return {"cost": cost, "error": error, "decisions": decisions,
             "quarter_error": measure.shift_error(shifts[0], shifts[1], PERIOD, 0.25),
             "jitter": max(measure.period_jitter_pp(inside(output_edges, span)) for span in (word0, word1)),
-            "power": measure.average_power(time, data["vdd#branch"], corner.vdd, first, last)}
+            "power": measure.average_power(time, data["vdd#branch"], corner.vdd, first, last),
+            "edge_errors": measure.edge_errors(output_edges, PERIOD, output_edges[0] - PERIOD / 2, stop)}
 
 
 def plot_settling(folder, corner, settling, transistor_error):
@@ -255,7 +280,7 @@ def plot_settling(folder, corner, settling, transistor_error):
     if transistor_error is not None:
         axis.axhline(transistor_error * 1e12, color="red", linestyle=":", linewidth=1.0,
                      label="transistor run at the lock codes")
-    finish(figure, axis, folder, "time after release (ns)", f"Lock from a preset at {corner.name}, 400 MHz")
+    finish(figure, axis, folder, "time after release (ns)", f"Lock from a preset at {corner.name}, {FREQUENCY_MHZ:g} MHz")
 
 
 def two_runs(corner, folder, settings, taps, offset):
@@ -287,14 +312,14 @@ def two_runs(corner, folder, settings, taps, offset):
     results["quarter_error_ps"] = locked["quarter_error"] * 1e12
     results["period_jitter_pp_ps"] = locked["jitter"] * 1e12
     results["power_mw"] = locked["power"] * 1e3
+    results["edge_errors"] = locked["edge_errors"]
     return results
 
 
 def whole_loop(corner, folder, settings):
     """The whole loop on transistors with the logic in d_cosim, as one run."""
     compile_logic(folder, settings)
-    text = simulate.deck("DISTAL closed loop at 400 MHz", corner,
-                         decks.loop_bench(PERIOD, corner.vdd, "loop_top", 160 * PERIOD))
+    text = simulate.deck_file("benches/loop_whole.sp", corner, {"period": PERIOD, "stop": 160 * PERIOD})
     output, cost = simulate.run(text, folder, "loop", minutes=600)
     print(f"whole loop: {cost.timepoints} time points in {cost.seconds:.0f} s, "
           f"{cost.seconds_per_point * 1e3:.1f} ms a point")

@@ -82,7 +82,7 @@ def line_bench(period, band, coarse, vdd, cycles=4):
         ".control",
         "save " + " ".join(["v(ck_in)"] + [f"v(t{i})" for i in range(1, TAPS)]
                            + ["v(xmaster.m_out)", "v(xmaster.r_out)", "v(ck_fine)", "v(fine_light)", "v(fine_heavy)"]),
-        f"tran 2p {cycles * period + 200e-12:g} 0 25p",
+        f"tran 2p {cycles * period + 200e-12:g} 0 5p",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -121,6 +121,28 @@ def period_jitter_pp(edge_times):
     return float(spans.max() - spans.min())
 
 
+def edge_errors(edge_times, period, start, stop):
+    """Return the count of missing and extra edges against a clock of the given period over [start, stop].
+
+    Each gap between edges counts |round(gap / period) - 1|, so a gap of two periods is one missing
+    edge and a runt half a period after an edge is one extra. The gaps from start to the first edge
+    and from the last edge to stop count the edges missing at either end.
+    """
+    period = _scalar("period", period, positive=True)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not start < stop:
+        raise ValueError(f"edge_errors: window [{start:g}, {stop:g}] is empty")
+    edges = np.asarray(edge_times, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        return int(round((stop - start) / period))
+    gaps = np.diff(edges)
+    inside = int(np.sum(np.abs(np.round(gaps / period) - 1)))
+    ends = int(np.floor((edges[0] - start) / period) + np.floor((stop - edges[-1]) / period))
+    return inside + ends
+
+
 # DUTY
 
 def duty(time, values, level):

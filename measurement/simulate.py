@@ -9,7 +9,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/master.sp", "spice/channel.sp", "spice/distal.sp"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-OPTIONS = ".options method=trap klu bypass=1 trtol=15 acct"
 
 # ERRORS ngspice reports without failing its exit code
 FATAL = re.compile(r"(?im)^.*\b(error|fatal|cannot|can't find|unknown subckt|singular matrix|"
@@ -58,8 +57,27 @@ def deck(title, corner, body, levels=True):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     if levels:
         lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [OPTIONS, body, ".end"]
+    lines += [body, ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck_file(path, corner, parameters=None):
+    """A deck of benches/ at a corner: its title, the header and cells, its parameters, then its own lines.
+
+    The simulator options come with the header. Includes of project files are made absolute, since
+    the run folder is not the project's root.
+    """
+    path = ROOT / path
+    if not path.is_file():
+        raise SimulationError(f"deck {path} is missing")
+    title, *lines = path.read_text().splitlines()
+    head = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    head += [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            lines[number] = f".include {ROOT / words[1]}"
+    return "\n".join(head + lines) + "\n"
 
 
 def run(text, folder, name, minutes=60):

@@ -33,3 +33,30 @@ def test_read_log_rejects_an_empty_file(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         loop.read_log(path)
+
+
+# CHANNEL WALK
+
+def test_code_bits_known_code():
+    bits = loop.code_bits(29, 27)
+    assert bits[:8] == [0, 0, 0, 0, 0, 1, 0, 0]
+    assert bits[8:16] == [0, 0, 0, 1, 0, 0, 0, 0]
+    assert bits[16:] == [1, 1, 0, 1, 1]
+
+
+def test_write_walk_rows(tmp_path):
+    path = tmp_path / "walk.txt"
+    loop.write_walk(path, [0.0, 30e-9], [(0, 0), (14, 3)], [(29, 27), (43, 30)], 1.8)
+    rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
+    assert [row[0] for row in rows] == pytest.approx([0.0, 30e-9, 30.05e-9])
+    assert len(rows[0]) == 1 + 42
+    assert rows[1][1:] == rows[0][1:]
+    assert rows[2][1 + 8 + 1] == pytest.approx(1.8)      # set tap 14 is group 1
+    assert rows[2][1 + 21 + 5] == 0 and rows[0][1 + 21 + 5] == pytest.approx(1.8)   # reset tap 29 then 43
+
+
+def test_write_walk_rejects_bad_schedule(tmp_path):
+    with pytest.raises(ValueError):
+        loop.write_walk(tmp_path / "walk.txt", [0.0, 10e-12], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8)
+    with pytest.raises(ValueError):
+        loop.write_walk(tmp_path / "walk.txt", [0.0], [(0, 0)], [], 1.8)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measurement.measure import (average_power, chain_delays, crossings, duty, period_jitter_pp, periods, phase_shift,
-                           shift_error, skew, worst)
+from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, period_jitter_pp, periods,
+                                 phase_shift, shift_error, skew, worst)
 from measurement.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -350,3 +350,36 @@ def test_chain_delays_rejects_a_tap_with_no_cause():
         chain_delays(np.array([1e-9, 2e-9]), [np.array([0.5e-9])])
     with pytest.raises(ValueError):
         chain_delays(np.array([1e-9, 2e-9]), [np.array([])])
+
+
+# EDGE COUNT
+
+def test_edge_errors_clean_clock():
+    edges = 1e-9 + 2.5e-9 * np.arange(20)
+    assert edge_errors(edges, 2.5e-9, 0.5e-9, edges[-1] + 1e-9) == 0
+
+
+def test_edge_errors_missing_and_extra():
+    edges = list(1e-9 + 2.5e-9 * np.arange(20))
+    gapped = edges[:5] + edges[7:]
+    assert edge_errors(gapped, 2.5e-9, 0.5e-9, edges[-1] + 1e-9) == 2
+    runt = sorted(edges + [edges[8] + 0.6e-9])
+    assert edge_errors(runt, 2.5e-9, 0.5e-9, edges[-1] + 1e-9) == 1
+
+
+def test_edge_errors_quarter_step_is_no_error():
+    edges = np.concatenate((2.5e-9 * np.arange(10), 2.5e-9 * np.arange(10, 20) + 0.625e-9))
+    assert edge_errors(edges, 2.5e-9, -1e-9, edges[-1] + 1e-9) == 0
+
+
+def test_edge_errors_stopped_output():
+    edges = 2.5e-9 * np.arange(10)
+    assert edge_errors(edges, 2.5e-9, -1e-9, edges[-1] + 10 * 2.5e-9 + 1e-9) == 10
+    assert edge_errors([], 2.5e-9, 0, 25e-9) == 10
+
+
+def test_edge_errors_bad_window():
+    with pytest.raises(ValueError):
+        edge_errors([1e-9, 3.5e-9], 2.5e-9, 5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        edge_errors([1e-9, 3.5e-9], -2.5e-9, 0, 1e-8)
