@@ -17,7 +17,7 @@ ROOT = simulate.ROOT
 # The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
 FREQUENCY_MHZ = float(os.environ.get("SIGNOFF_FREQUENCY_MHZ") or 400)
 PERIOD = 1e-6 / FREQUENCY_MHZ
-LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/tap_decode.sv"]
+LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/phase_map.sv", "rtl/tap_decode.sv"]
 WINDOW = (32, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
@@ -181,7 +181,7 @@ def settling_run(folder, settings, taps, offset):
     config = {"period_ps": PERIOD * 1e12, "taps_ps": list(taps * 1e12), "offset_ps": offset * 1e12,
               "step_ps": settings["step"] * 1e12, "band": settings["band"], "coarse": settings["coarse"],
               "fine": settings["fine"], "kcal": settings["kcal"], "lock_count": LOCK_COUNT, "word": WORD,
-              "clocks": 200, "hold_clocks": 16, "word_clocks": 16, "result": str(folder / "settling.json")}
+              "clocks": 200, "hold_clocks": 16, "word_clocks": 200, "result": str(folder / "settling.json")}
     (folder / "settling_config.json").write_text(json.dumps(config))
     (folder / "settling.json").unlink(missing_ok=True)
     from cocotb_tools.runner import get_runner

@@ -53,7 +53,7 @@ module loop_top #(
   assign script[8] = {4'd1, 8'(Word)};
 
   localparam int Quiet     = 4;    // the logic's reset synchroniser runs on after rst_n rises
-  localparam int AfterWord = 10;   // walk of two applications, then a window of three cycles
+  localparam int AfterWord = 160;  // walk of two or three applications, then a window of three cycles
 
   int step, wait_count, log_file;
 

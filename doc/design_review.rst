@@ -84,3 +84,68 @@ The plan was reviewed before design began, from the requirements and the plan al
      - major
      - The reset target is the set path's realised delay kK + f plus the unrounded P/2, and only the reset fine code is rounded.
      - Logic bench mapping case (K = 3.6, n = 35, F = 2, word 10); row ``duty`` (channel bench, pending).
+
+Review of the first loop
+------------------------
+
+The first loop was read as built, its CI run was repeated on a clean clone, and the waveforms of its transistor runs were measured. A reviewer with no part in the plan then worked cases through the revised plan by hand. The table keeps each finding with its failing case, the fix in the design, and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Simulator accuracy. With trtol=15 and a 25 ps step limit the master path at (28, 27) came out 54 ps short of its converged offset against the replica (master path of about 5.6 ns), and the fine step 6% long, so every fitted line and the two-run lock were off by about one coarse cell. An unfinished whole-loop run that seemed to step past lock was in fact right, and the two-run form was wrong.
+     - blocker
+     - Options chosen by a convergence check: a 5 ps step limit with the default truncation tolerance, under which halving both moves the offset and the fine step by less than 2 ps. Every figure was measured again on these options.
+     - The convergence bench (``make convergence``, recorded in the notes); ``make loop-whole`` at tt recorded in the README.
+   * - 2
+     - Coarse window. At 72, 94 and 55 ps a cell in band 0 (tt, ss, ff), 400 MHz locks near n = 30 at tt and n = 24 at ss, below the window of 32 to 59.
+     - blocker
+     - Window 20 to 59, with the band search scanning upward from n = 20 at fine 0. The coarse cell is kept.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` (line bench); cold-start cases at 200, 236, 300 and 400 MHz on each corner's fit.
+   * - 3
+     - Harmonic check at n/3. The master path's high time is 0.54 to 0.75 T at a 50% input and up to 0.85 T at 60%, so a true lock at ss probed at n = 7 reads UP and is taken for 2T, and every restart repeats it.
+     - blocker
+     - Two probes, at P/2 - 2K and P/2 + 2K fine steps. Only UP then DOWN is 2T, and a lock at T can never read that pair. The line bench prints H at both ends of each band at input duty 40 and 60%, and the model carries it.
+     - Logic bench cases with H at 0.25 T and 0.85 T, each with a lock at T and at 2T.
+   * - 4
+     - Line enables. The enables followed the new codes at once while the channel's registers load only on a path edge with ch_load high. With word 124 at tt the reset path holds tap 33, a write of 0 stopped group 4 first, and ck_out stopped while locked stayed 1.
+     - blocker
+     - The enables cover the union of the driven codes and the codes a register may still hold, until one cycle after ch_load.
+     - Logic bench case for word 124 then 0; the loop bench's count of missing and extra output edges.
+   * - 5
+     - The periodic probe disturbed the output. At tt the probe took n below the floor of 16, and the P average fell from 234.7 to about 184 steps, which put the reset edge 270 ps early for about 50 of every 256 logic cycles.
+     - major
+     - The P average, the remap, the lock window, the run length and the range check are frozen while a probe runs.
+     - Logic bench case: channel codes and lost unchanged through a periodic check.
+   * - 6
+     - Band capacitor switch. The unused plate on an off nfet floated and pumped below ground for about eight cycles, stretching the first edges to 140 to 230 ps a cell and losing pulses.
+     - major
+     - No floating plate and no switch that loads one edge more than the other (see the line notes for the switch chosen).
+     - Line bench at every corner and at the crossings, with the rise-fall difference a cell printed for each band.
+   * - 7
+     - Single-cycle mapping. 4,227 generic cells and a path of 442 gates from the word to the channel codes cannot meet 10 ns at the slow corner.
+     - major
+     - The product and both divisions run sequentially in a mapper of their own, one quotient bit a cycle.
+     - Mapper unit test against a reference of the same equations; logic bench mapping cases; the flow rows (pending).
+   * - 8
+     - Benches assembled as netlist text in Python.
+     - major
+     - Every one-run bench is a deck file named by ``deck =``. The command benches read deck files with parameters, and the loop's code walk comes from a data file.
+     - The decks in ``benches/``.
+   * - 9
+     - The model package held the measurement code, the wrdata reader and the ngspice runner.
+     - minor
+     - The edge model alone is in ``model/``, and the rest is in ``measurement/``.
+     - The tree.
+   * - 10
+     - The committed lock transient was the settling run around a fitted line, labelled as if it were transistors.
+     - minor
+     - The plot says that it is the settling run around the fitted model, and the transistor lock transient of the whole-loop run is added.
+     - README plots.

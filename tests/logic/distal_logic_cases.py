@@ -1,18 +1,56 @@
 import json
 import math
 import os
+import sys
 from fractions import Fraction
+from pathlib import Path
 
 import cocotb
+import numpy
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.closed_loop import ClosedLoop, read, write  # noqa: E402
+from model.edge import LineParameters  # noqa: E402
 
 # REGISTER MAP
 CTRL, PHASE, STATUS, BAND, COARSE, FINE, KCAL_LOW, KCAL_HIGH, LOCKCNT = range(9)
 ENABLE, RESTART, MANUAL, HOLD = 0x01, 0x02, 0x04, 0x08
-STATE_IDLE, STATE_TRACK, STATE_ERROR = 1, 5, 7
+STATE_WAIT, STATE_SEARCH, STATE_CHECK, STATE_ACQUIRE, STATE_TRACK, STATE_CALIBRATE, STATE_ERROR = range(1, 8)
 
 OUTPUTS = ["reg_rdata", "band_therm", "line_en", "m_hi", "m_lo", "m_fine", "s_hi", "s_lo", "s_fine",
            "r_hi", "r_lo", "r_fine", "m_load", "ch_load", "cal", "locked", "lost", "cal_fail"]
+
+# LOGIC FIGURES
+SEARCH_WINDOW = (20, 59)
+K_NOMINAL = [448, 717, 1147, 1835]      # 6.6 fixed point, band 0 at 7.0 and a ratio of 1.6
+COLD_LOCK_LIMIT = 1200                  # reference cycles
+SLIP_LIMIT = 512
+CHECK_INTERVAL = 256
+
+# LINE FIGURES
+# Coarse step of band 0, fine step and master high time at each corner, from the
+# line bench of the first loop at 400 MHz. A corner with a fitted line in
+# tests/cases takes that file instead.
+CORNERS = {
+    "tt": {"coarse_ps": 73.5, "fine_ps": 10.6, "high_fraction": 0.63, "file": "line_tt_027C_1v80.json"},
+    "ss": {"coarse_ps": 97.5, "fine_ps": 14.4, "high_fraction": 0.75, "file": "line_ss_125C_1v71.json"},
+    "ff": {"coarse_ps": 56.3, "fine_ps": 7.0, "high_fraction": 0.54, "file": "line_ff_n40C_1v89.json"},
+}
+FREQUENCIES_MHZ = [200, 236, 300, 400]
+
+
+def line(corner, period_ps, fitted=True, **changes):
+    figures = CORNERS[corner]
+    path = ROOT / "tests" / "cases" / figures["file"]
+    if fitted and path.is_file() and not changes:
+        return LineParameters.from_json(path)
+    settings = {"coarse_ps": figures["coarse_ps"], "fine_ps": figures["fine_ps"],
+                "high_fraction": figures["high_fraction"], "period_ps": period_ps}
+    settings.update(changes)
+    return LineParameters.ideal(**settings)
 
 
 def k_code(k_steps):
@@ -20,123 +58,573 @@ def k_code(k_steps):
     return round(k_steps * 64)
 
 
-# BEHAVIOURAL LINE
-class Line:
-    """Master and replica paths of the line, and the detector, with ideal steps.
-
-    The master delay is n D + F s + L0 and the replica delay is L0. The detector
-    says early when the master edge falls within the half period before a
-    replica edge, so the master needs more delay.
-    """
-
-    def __init__(self, period_ps, coarse_ps, fine_ps, replica_ps=400.0):
-        self.period_ps = period_ps
-        self.coarse_ps = coarse_ps
-        self.fine_ps = fine_ps
-        self.replica_ps = replica_ps
-
-    def delay(self, coarse, fine):
-        return coarse * self.coarse_ps + fine * self.fine_ps + self.replica_ps
-
-    def early(self, coarse, fine):
-        lag = (self.replica_ps - self.delay(coarse, fine)) % self.period_ps
-        return int(lag < self.period_ps / 2)
+def bits(signal):
+    text = str(signal.value)
+    if any(bit not in "01" for bit in text):
+        raise AssertionError(f"{signal._name} is {text}")
+    return int(text, 2)
 
 
 def one_hot(value, name):
-    bits = int(value)
-    if bits == 0 or bits & (bits - 1):
-        raise AssertionError(f"{name} is not one-hot: {bits:08b}")
-    return bits.bit_length() - 1
+    if value == 0 or value & (value - 1):
+        raise AssertionError(f"{name} is not one-hot: {value:08b}")
+    return value.bit_length() - 1
 
 
 def tap(dut, prefix):
-    hi = one_hot(getattr(dut, f"{prefix}_hi").value, f"{prefix}_hi")
-    lo = one_hot(getattr(dut, f"{prefix}_lo").value, f"{prefix}_lo")
-    return 8 * hi + lo, int(getattr(dut, f"{prefix}_fine").value)
+    hi = one_hot(bits(getattr(dut, f"{prefix}_hi")), f"{prefix}_hi")
+    lo = one_hot(bits(getattr(dut, f"{prefix}_lo")), f"{prefix}_lo")
+    return 8 * hi + lo, bits(getattr(dut, f"{prefix}_fine"))
 
 
-async def run_clock(dut, line):
-    """ck_ctl at a quarter of the reference, following the line's period."""
-    while True:
-        half_ps = round(2 * line.period_ps)
-        dut.clk.value = 1
-        await Timer(half_ps, unit="ps")
-        dut.clk.value = 0
-        await Timer(half_ps, unit="ps")
+def state_of(dut):
+    return bits(dut.ctrl.state)
 
 
-async def run_line(dut, line):
-    """Detector decision two reference periods after each clock edge."""
-    while True:
-        await RisingEdge(dut.clk)
-        await ReadOnly()
-        coarse, fine = tap(dut, "m")
-        decision = line.early(coarse, fine)
-        await Timer(round(2 * line.period_ps), unit="ps")
-        dut.early.value = decision
+async def sample(dut):
+    """Outputs just after the next rising edge of ck_ctl."""
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    band = bin(bits(dut.band_therm)).count("1")
+    return {
+        "band": band,
+        "master": tap(dut, "m"),
+        "set": tap(dut, "s"),
+        "reset": tap(dut, "r"),
+        "ch_load": bits(dut.ch_load),
+        "cal": bits(dut.cal),
+        "locked": bits(dut.locked),
+        "lost": bits(dut.lost),
+        "cal_fail": bits(dut.cal_fail),
+        "line_en": bits(dut.line_en),
+        "state": state_of(dut),
+    }
 
 
-async def start(dut, line, with_line=True):
+async def quiet_inputs(dut):
     dut.rst_n.value = 0
     dut.early.value = 0
     dut.reg_en.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
-    cocotb.start_soon(run_clock(dut, line))
+
+
+async def begin(dut, parameters, period_ps, seed=1, duty=0.5):
+    """The loop closed around the model, after a reset of the logic."""
+    await quiet_inputs(dut)
+    loop = ClosedLoop(dut, parameters, period_ps, duty=duty, seed=seed)
+    loop.start()
+    await Timer(round(12 * period_ps), unit="ps")
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 4)
+    return loop
+
+
+async def run_clock(dut, period_ps):
+    """ck_ctl alone, a quarter of the reference, for cases without the line."""
+    half = round(2 * period_ps)
+    while True:
+        dut.clk.value = 1
+        await Timer(half, unit="ps")
+        dut.clk.value = 0
+        await Timer(half, unit="ps")
+
+
+async def begin_open(dut, period_ps=2500):
+    await quiet_inputs(dut)
+    clock = cocotb.start_soon(run_clock(dut, period_ps))
     await ClockCycles(dut.clk, 4)
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 4)
-    if with_line:
-        return cocotb.start_soon(run_line(dut, line))
-    return None
+    return clock
 
 
-async def write(dut, addr, value):
-    await FallingEdge(dut.clk)
-    dut.reg_en.value = 1
-    dut.reg_we.value = 1
-    dut.reg_addr.value = addr
-    dut.reg_wdata.value = value
-    await FallingEdge(dut.clk)
-    dut.reg_en.value = 0
-    dut.reg_we.value = 0
-
-
-async def read(dut, addr):
-    await FallingEdge(dut.clk)
-    dut.reg_en.value = 1
-    dut.reg_we.value = 0
-    dut.reg_addr.value = addr
-    await FallingEdge(dut.clk)
-    dut.reg_en.value = 0
-    return int(dut.reg_rdata.value)
-
-
-async def preset(dut, coarse, fine, k_steps, band=0):
+async def preset(dut, coarse, fine, k_steps=None, band=0, k=None):
+    k = k_code(k_steps) if k is None else k
     await write(dut, CTRL, MANUAL)
     await write(dut, BAND, band)
     await write(dut, COARSE, coarse)
     await write(dut, FINE, fine)
-    await write(dut, KCAL_LOW, k_code(k_steps) & 0xFF)
-    await write(dut, KCAL_HIGH, k_code(k_steps) >> 8)
+    await write(dut, KCAL_LOW, k & 0xFF)
+    await write(dut, KCAL_HIGH, k >> 8)
 
 
-async def sample(dut):
-    """Outputs just after the next rising edge."""
-    await RisingEdge(dut.clk)
-    await ReadOnly()
-    return {
-        "master": tap(dut, "m"),
-        "set": tap(dut, "s"),
-        "reset": tap(dut, "r"),
-        "ch_load": int(dut.ch_load.value),
-        "locked": int(dut.locked.value),
-        "lost": int(dut.lost.value),
-        "line_en": int(dut.line_en.value),
-    }
+async def read_k(dut):
+    return (await read(dut, KCAL_LOW)) | (await read(dut, KCAL_HIGH)) << 8
+
+
+def lock_codes(parameters, period_ps, band, early_ps=0.0, fine_least=0):
+    """Latest master codes at most early_ps before the given delay, with a fine code of at least fine_least."""
+    delay = parameters.offset_ps + parameters.taps_ps[band][:, None] + parameters.fine_ps[None, :]
+    delay[delay > period_ps - early_ps] = -numpy.inf
+    delay[:, :fine_least] = -numpy.inf
+    coarse, fine = numpy.unravel_index(numpy.argmax(delay), delay.shape)
+    return int(coarse), int(fine)
+
+
+def expected_band(parameters, period_ps):
+    """Band that the upward search accepts: the first with its change from early to late in the window."""
+    for band in range(4):
+        delay = parameters.offset_ps + parameters.taps_ps[band]
+        last_early = int(numpy.nonzero(delay <= period_ps)[0].max(initial=-1))
+        if SEARCH_WINDOW[0] <= last_early < SEARCH_WINDOW[1]:
+            return band
+    return None
+
+
+def fine_step(parameters):
+    return parameters.fine_ps[-1] / (len(parameters.fine_ps) - 1)
+
+
+def true_k(parameters, band):
+    first, last = SEARCH_WINDOW
+    coarse = (parameters.taps_ps[band, last] - parameters.taps_ps[band, first]) / (last - first)
+    return coarse / fine_step(parameters)
+
+
+async def wait_lock(dut, loop, limit_cycles):
+    """Reference cycles from now to locked, or None."""
+    start = loop.reference_cycles
+    while loop.reference_cycles - start <= limit_cycles:
+        now = await sample(dut)
+        if now["locked"]:
+            return loop.reference_cycles - start, now
+    return None, now
+
+
+async def hold_lock(dut, loop, cycles):
+    """Every sample over the next cycles of ck_ctl, failing on a drop of lock or lost."""
+    history = []
+    for cycle in range(cycles):
+        now = await sample(dut)
+        assert now["locked"], f"lock dropped {cycle} cycles on"
+        assert not now["lost"], f"lost set {cycle} cycles on"
+        history.append(now)
+    return history
+
+
+def delay_error(loop, codes):
+    """Master delay less one period, in ps, unwrapped, so a lock at 2T shows as about T."""
+    band, (coarse, fine) = codes["band"], codes["master"]
+    return loop.model.parameters.delay_ps(band, coarse, fine) - loop.model.period_ps
+
+
+# RESET
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output bit is 0 or 1 during and after reset.
+
+    This case runs first, so the logic starts from the simulator's unknown state.
+    """
+    await quiet_inputs(dut)
+    cocotb.start_soon(run_clock(dut, 2500))
+
+    unknown = set()
+    for phase in ("in reset", "after release"):
+        await ClockCycles(dut.clk, 3)
+        await ReadOnly()
+        for name in OUTPUTS:
+            for index, bit in enumerate(reversed(str(getattr(dut, name).value))):
+                if bit not in "01":
+                    unknown.add((name, index))
+                    dut._log.error("%s[%d] is %s %s", name, index, bit, phase)
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+    result_file = os.environ.get("DISTAL_LOGIC_RESULT", "reset_result.json")
+    with open(result_file, "w") as handle:
+        json.dump({"reset_unknown_outputs": len(unknown)}, handle)
+    assert not unknown, f"{len(unknown)} unknown output bits"
+
+
+# COLD START
+async def cold_start(dut, corner, mhz):
+    period_ps = 1e6 / mhz
+    parameters = line(corner, period_ps)
+    band = expected_band(parameters, period_ps)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+
+    cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+    dut._log.info("%s at %d MHz (%s): locked after %s reference cycles at band %d, codes %s",
+                  corner, mhz, parameters.source, cycles, now["band"], now["master"])
+    assert cycles is not None, f"no lock within {COLD_LOCK_LIMIT} reference cycles"
+    assert now["band"] == band, f"locked in band {now['band']}, not {band}"
+    assert not now["cal_fail"], "calibration failed"
+
+    history = await hold_lock(dut, loop, 64)
+    errors = [delay_error(loop, item) for item in history]
+    step = fine_step(parameters)
+    assert max(abs(error) for error in errors) <= 2 * step, \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+
+    k = await read_k(dut) / 64
+    expected = true_k(parameters, band)
+    dut._log.info("calibrated K %.3f, line %.3f", k, expected)
+    assert abs(k - expected) <= 0.05 * expected, f"K {k:.3f} against {expected:.3f}"
+    loop.kill()
+
+
+def cold_start_case(corner, mhz):
+    async def case(dut):
+        await cold_start(dut, corner, mhz)
+    case.__doc__ = f"Cold start at {mhz} MHz on the {corner} line: lock at T in the right band."
+    return cocotb.test(name=f"cold_start_{corner}_{mhz}")(case)
+
+
+for _corner in CORNERS:
+    for _mhz in FREQUENCIES_MHZ:
+        globals()[f"cold_start_{_corner}_{_mhz}"] = cold_start_case(_corner, _mhz)
+
+
+# HARMONIC CHECK
+async def harmonic(dut, high_fraction, harmonic_number):
+    """Preset at T or at 2T with the master's high time at high_fraction of T, then release."""
+    period_ps = 2500.0
+    parameters = line("tt", period_ps, high_fraction=high_fraction)
+    k = true_k(parameters, 0)
+    band = 0 if harmonic_number == 1 else 1
+    coarse, fine = lock_codes(parameters, harmonic_number * period_ps, band, early_ps=60)
+    k_band = k if band == 0 else k * 1.6
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, coarse, fine, k_band, band=band)
+    await write(dut, LOCKCNT, 4)
+    await write(dut, CTRL, ENABLE)
+
+    lost_seen, searched = False, False
+    start = loop.reference_cycles
+    while loop.reference_cycles - start <= COLD_LOCK_LIMIT + 200:
+        now = await sample(dut)
+        lost_seen |= bool(now["lost"])
+        searched |= now["state"] == STATE_SEARCH
+        if now["locked"] and now["state"] == STATE_TRACK:
+            break
+    dut._log.info("H %.2f T, preset at %dT (%d, %d) band %d: locked %d at %s band %d, lost %d, searched %d",
+                  high_fraction, harmonic_number, coarse, fine, band, now["locked"], now["master"], now["band"],
+                  lost_seen, searched)
+    assert now["locked"], "no lock"
+    if harmonic_number == 1:
+        assert not lost_seen and not searched, "a lock at T was taken for 2T"
+    else:
+        assert lost_seen and searched, "a lock at 2T passed the check"
+        await write(dut, STATUS, 0x02)
+    history = await hold_lock(dut, loop, 40)
+    errors = [delay_error(loop, item) for item in history]
+    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+    loop.kill()
+
+
+def harmonic_case(high_fraction, harmonic_number):
+    async def case(dut):
+        await harmonic(dut, high_fraction, harmonic_number)
+    name = f"harmonic_h{round(100 * high_fraction)}_{'t' if harmonic_number == 1 else '2t'}"
+    case.__doc__ = f"High time {high_fraction} T, lock preset at {harmonic_number}T."
+    return cocotb.test(name=name)(case)
+
+
+for _high in (0.25, 0.85):
+    for _harmonic in (1, 2):
+        globals()[f"harmonic_h{round(100 * _high)}_{_harmonic}"] = harmonic_case(_high, _harmonic)
+
+
+# PRESET RELEASE
+async def release_tt(dut, word=None, early_ps=120, lock_count=4, fine_least=0, fitted=True):
+    """Locked at tt and 400 MHz from a preset, in the way the loop bench starts."""
+    period_ps = 2500.0
+    parameters = line("tt", period_ps, fitted=fitted)
+    k = true_k(parameters, 0)
+    coarse, fine = lock_codes(parameters, period_ps, 0, early_ps=early_ps, fine_least=fine_least)
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, coarse, fine, k)
+    await write(dut, LOCKCNT, lock_count)
+    if word is not None:
+        await write(dut, PHASE, word)
+    await write(dut, CTRL, ENABLE)
+    cycles, now = await wait_lock(dut, loop, 400)
+    assert cycles is not None, "no lock after release"
+    return loop, parameters, (coarse, fine), k
+
+
+@cocotb.test()
+async def preset_release(dut):
+    """Manual preset 120 ps early at 400 MHz, release, lock with LOCKCNT of 4."""
+    period_ps = 2500.0
+    parameters = line("tt", period_ps)
+    k = true_k(parameters, 0)
+    coarse, fine = lock_codes(parameters, period_ps, 0, early_ps=120)
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, coarse, fine, k)
+    await write(dut, LOCKCNT, 4)
+    await write(dut, CTRL, ENABLE)
+    step_ps = fine_step(parameters)
+
+    lock_cycle, moves, previous, errors, states = None, [], (coarse, fine), [], set()
+    for cycle in range(200):
+        now = await sample(dut)
+        states.add(now["state"])
+        if now["state"] in (STATE_ACQUIRE, STATE_TRACK) and now["master"] != previous:
+            moves.append((cycle, parameters.delay_ps(0, *now["master"]) - parameters.delay_ps(0, *previous)))
+        if now["state"] in (STATE_ACQUIRE, STATE_TRACK):
+            previous = now["master"]
+        if now["locked"] and lock_cycle is None:
+            lock_cycle = cycle
+        if lock_cycle is not None:
+            assert now["locked"], f"lock dropped at cycle {cycle}"
+            errors.append(delay_error(loop, now))
+        assert not now["lost"], f"lost set at cycle {cycle}"
+    dut._log.info("locked after %s cycles, states %s, moves %s", lock_cycle, sorted(states), moves[:12])
+
+    # steps of 4 on fresh decisions until the first reversal, then single steps
+    # after four equal decisions
+    large = [index for index, (_, change) in enumerate(moves) if abs(change) > 2 * step_ps]
+    assert large == list(range(len(large))) and len(large) >= 2, "acquisition steps"
+    for (was, _), (now_cycle, change) in zip(moves, moves[1:]):
+        if abs(change) > 2 * step_ps:
+            assert now_cycle - was == 3, f"acquisition step {now_cycle - was} cycles after the last"
+        else:
+            assert now_cycle - was >= 4, f"tracking step {now_cycle - was} cycles after the last"
+    assert STATE_SEARCH not in states and STATE_CALIBRATE not in states, "release ran a search or a calibration"
+    assert lock_cycle is not None and lock_cycle <= 50, f"locked after {lock_cycle} cycles"
+    assert max(errors) - min(errors) <= 1.5 * step_ps, "master moves over more than a step once locked"
+    assert abs(sum(errors) / len(errors)) <= step_ps, f"mean error {sum(errors) / len(errors):.1f} ps"
+    loop.kill()
+
+
+# LINE ENABLES
+@cocotb.test()
+async def word_124_to_0(dut):
+    """Enables cover every tap that a holding register may still hold, through a write of 124 then 0.
+
+    The ideal tt line puts the master at tap 30 and the reset path of word 124 at
+    tap 33, so group 4 serves the reset register alone.
+    """
+    loop, parameters, start, k = await release_tt(dut, early_ps=100, fitted=False)
+    await write(dut, PHASE, 124)
+
+    def group_covered(line_en, tap_code):
+        return all((line_en >> group) & 1 for group in range(tap_code // 8 + 1))
+
+    held = {"set": None, "reset": None}
+    master_last = None
+    top_reset, misses, loads, master_edges = 0, [], 0, 0
+    for cycle in range(700):
+        if cycle == 300:
+            await write(dut, PHASE, 0)
+        now = await sample(dut)
+        if held["set"] is None:
+            held = {"set": now["set"][0], "reset": now["reset"][0]}
+        possible = [held["set"], held["reset"], now["set"][0], now["reset"][0], now["master"][0]]
+        if master_last is not None:
+            possible.append(master_last)
+        for code in possible:
+            if not group_covered(now["line_en"], code):
+                misses.append((cycle, code, now["line_en"]))
+        if now["ch_load"]:
+            # the registers may take the new codes at any path edge in this cycle
+            held = {"set": now["set"][0], "reset": now["reset"][0]}
+            loads += 1
+        master_last = now["master"][0]
+        top_reset = max(top_reset, now["reset"][0])
+        assert now["locked"] and not now["lost"], f"lock lost at cycle {cycle}"
+
+    dut._log.info("master %s, highest reset tap %d, %d loads, misses %s", now["master"], top_reset, loads,
+                  misses[:5])
+    assert top_reset >= 33 > now["master"][0] + 1, "the case does not hold the reset path above the master"
+    assert loads >= 6, f"{loads} loads"
+    assert not misses, f"{len(misses)} cycles with a held tap stopped, first {misses[0]}"
+    assert now["set"] == (0, 0), "word 0 not reached"
+    loop.kill()
+
+
+# PERIODIC HARMONIC CHECK
+@cocotb.test()
+async def periodic_check(dut):
+    """Channel codes, P and lost stay unchanged through a periodic harmonic check."""
+    loop, parameters, start, k = await release_tt(dut, word=64)
+    history = await hold_lock(dut, loop, 200)
+
+    probes, before = 0, None
+    for cycle in range(2 * CHECK_INTERVAL + 40):
+        now = await sample(dut)
+        if now["state"] == STATE_CHECK:
+            if before is None:
+                before = {"set": history[-1]["set"], "reset": history[-1]["reset"],
+                          "period": bits(dut.ctrl.period_mean), "master": history[-1]["master"]}
+                probes += 1
+            assert now["set"] == before["set"] and now["reset"] == before["reset"], \
+                f"channel codes moved during the check at cycle {cycle}"
+            assert bits(dut.ctrl.period_mean) == before["period"], "P moved during the check"
+            assert not now["ch_load"], "ch_load during the check"
+        elif before is not None:
+            assert now["master"] == before["master"] or now["state"] == STATE_TRACK, "master not restored"
+            assert abs(delay_error(loop, now)) <= 2 * fine_step(parameters), "master not back at lock"
+            before = None
+        assert now["locked"] and not now["lost"], f"lock or lost changed at cycle {cycle}"
+        history.append(now)
+    dut._log.info("%d periodic checks passed", probes)
+    assert probes >= 2, f"{probes} periodic checks in {2 * CHECK_INTERVAL + 40} cycles"
+    loop.kill()
+
+
+# CALIBRATION FAILURE
+@cocotb.test()
+async def calibration_fails(dut):
+    """A fine span shorter than a coarse step: cal_fail set and the band's nominal K kept."""
+    period_ps = 2500.0
+    parameters = line("tt", period_ps, fine_ps=2.0)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+
+    calibrated, failed = False, False
+    for _ in range(500):
+        now = await sample(dut)
+        calibrated |= now["state"] == STATE_CALIBRATE
+        if calibrated and now["state"] != STATE_CALIBRATE:
+            break
+    await ClockCycles(dut.clk, 4)
+    failed = bits(dut.cal_fail)
+    k = await read_k(dut)
+    status = await read(dut, STATUS)
+    dut._log.info("calibration ran %d, cal_fail %d, K %.3f, STATUS %#04x", calibrated, failed, k / 64, status)
+    assert calibrated, "no calibration"
+    assert failed and status & 0x04, "cal_fail not set"
+    assert k == K_NOMINAL[now["band"]], f"K {k / 64:.3f} is not the band's nominal value"
+    loop.kill()
+
+
+# PERIOD STEP
+async def period_step(dut, factor, cold):
+    period_ps = 2500.0
+    parameters = line("tt", period_ps)
+    if cold:
+        loop = await begin(dut, parameters, period_ps)
+        await write(dut, CTRL, ENABLE)
+        cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+        assert cycles is not None, "no lock before the step"
+    else:
+        loop, parameters, start, k = await release_tt(dut, early_ps=0, fine_least=24)
+    await hold_lock(dut, loop, 16)
+    k = await read_k(dut) / 64
+
+    loop.set_period(period_ps * factor)
+    step_ps = fine_step(parameters)
+    previous, coarse_moves, settled, tail = None, 0, None, []
+    for cycle in range(400):
+        now = await sample(dut)
+        assert not now["lost"], f"lost set {cycle} cycles after the step"
+        if now["state"] == STATE_TRACK and previous is not None and now["master"] != previous:
+            change = parameters.delay_ps(now["band"], *now["master"]) - parameters.delay_ps(now["band"], *previous)
+            assert abs(change) <= 1.5 * step_ps, f"{previous} to {now['master']} moves {change:.1f} ps"
+            coarse_moves += now["master"][0] != previous[0]
+        if now["state"] == STATE_TRACK:
+            previous = now["master"]
+        error = abs(delay_error(loop, now))
+        if settled is None and error <= step_ps:
+            settled = cycle
+        if cycle >= 300:
+            tail.append(error)
+    dut._log.info("period x %.3f: resettled after %s cycles, %d coarse moves, K %.3f", factor, settled,
+                  coarse_moves, k)
+    assert settled is not None and settled <= 200, f"resettled after {settled} cycles"
+    assert coarse_moves >= 1, "no coarse boundary crossed"
+    assert max(tail) <= 1.5 * step_ps, f"tail error up to {max(tail):.1f} ps"
+    assert now["locked"], "not locked after the step"
+    loop.kill()
+
+
+@cocotb.test()
+async def period_step_longer(dut):
+    """A 5% longer period while locked from a preset near the top of the fine range, through a carry up."""
+    await period_step(dut, 1.05, cold=False)
+
+
+@cocotb.test()
+async def period_step_shorter(dut):
+    """A 5% shorter period while locked after a cold start, through a carry down."""
+    await period_step(dut, 1 / 1.05, cold=True)
+
+
+# REFERENCE STOP
+@cocotb.test()
+async def reference_stop(dut):
+    """The reference and ck_ctl stop for 2 us and come back: the loop holds lock without lost."""
+    loop, parameters, start, k = await release_tt(dut)
+    await hold_lock(dut, loop, 20)
+    before = await sample(dut)
+    loop.stop()
+    await Timer(2, unit="us")
+    loop.resume()
+    lost_seen, dropped, last = False, False, None
+    for cycle in range(300):
+        last = await sample(dut)
+        lost_seen |= bool(last["lost"])
+        dropped |= not last["locked"]
+    dut._log.info("before the stop %s, after %s, lost %d, lock dropped %d", before["master"], last["master"],
+                  lost_seen, dropped)
+    assert not lost_seen and not dropped, "the stop cost the lock"
+    assert abs(delay_error(loop, last)) <= 2 * fine_step(parameters), "master away from one period"
+    loop.kill()
+
+
+# RESTART
+@cocotb.test()
+async def restart(dut):
+    """A restart while locked runs the cold sequence again and locks at T."""
+    loop, parameters, start, k = await release_tt(dut)
+    await hold_lock(dut, loop, 8)
+    await write(dut, CTRL, ENABLE | RESTART)
+    states = []
+    cycles, now = None, None
+    begin_cycles = loop.reference_cycles
+    while loop.reference_cycles - begin_cycles <= COLD_LOCK_LIMIT + 100:
+        now = await sample(dut)
+        if not states or states[-1] != now["state"]:
+            states.append(now["state"])
+        if now["locked"] and len(states) > 2:
+            cycles = loop.reference_cycles - begin_cycles
+            break
+    dut._log.info("restart: states %s, locked after %s reference cycles at %s", states, cycles, now["master"])
+    assert states[:2] == [STATE_WAIT, STATE_SEARCH] or states[1:3] == [STATE_WAIT, STATE_SEARCH], \
+        f"states {states}"
+    assert STATE_CALIBRATE in states, "no calibration after the restart"
+    assert cycles is not None and cycles <= COLD_LOCK_LIMIT, f"locked after {cycles} reference cycles"
+    assert abs(delay_error(loop, now)) <= 2 * fine_step(parameters)
+    loop.kill()
+
+
+# LOCK LOSS
+@cocotb.test()
+async def lock_loss(dut):
+    """A detector stuck at early while locked: lost after 512 decisions, then ERROR under hold."""
+    loop, parameters, start, k = await release_tt(dut)
+    await write(dut, CTRL, ENABLE | HOLD)
+    await ClockCycles(dut.clk, 8)
+    assert await read(dut, STATUS) == (STATE_TRACK << 4) | 0x01
+
+    loop.kill()
+    clock = cocotb.start_soon(run_clock(dut, 2500))
+    await FallingEdge(dut.clk)
+    dut.early.value = 1
+    lost_cycle, probe_cycles = None, 0
+    for cycle in range(700):
+        now = await sample(dut)
+        probe_cycles += now["state"] == STATE_CHECK
+        if now["lost"]:
+            lost_cycle = cycle
+            break
+        assert now["locked"], f"lock dropped before lost, cycle {cycle}"
+    dut._log.info("lost after %s cycles of a stuck detector, %d of them probing", lost_cycle, probe_cycles)
+    assert lost_cycle is not None and 0 <= lost_cycle - probe_cycles - SLIP_LIMIT <= 8, \
+        f"lost after {lost_cycle} cycles"
+    assert now["locked"] == 0
+    held = now["master"]
+    await ClockCycles(dut.clk, 8)
+    assert await read(dut, STATUS) == (STATE_ERROR << 4) | 0x02
+    assert tap(dut, "m") == held, "codes moved in ERROR"
+    clock.kill()
 
 
 # MAPPING REFERENCE
@@ -172,142 +660,29 @@ def enabled_groups(top_tap):
     return (1 << (top_tap // 8 + 1)) - 1
 
 
-# CASES
-@cocotb.test()
-async def reset_outputs(dut):
-    """Every output bit is 0 or 1 during and after reset.
-
-    This case runs first, so the logic starts from the simulator's unknown state.
-    """
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    dut.rst_n.value = 0
-    dut.early.value = 0
-    dut.reg_en.value = 0
-    dut.reg_we.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    cocotb.start_soon(run_clock(dut, line))
-
-    unknown = set()
-    for phase in ("in reset", "after release"):
-        await ClockCycles(dut.clk, 3)
-        await ReadOnly()
-        for name in OUTPUTS:
-            for index, bit in enumerate(reversed(str(getattr(dut, name).value))):
-                if bit not in "01":
-                    unknown.add((name, index))
-                    dut._log.error("%s[%d] is %s %s", name, index, bit, phase)
-        await FallingEdge(dut.clk)
-        dut.rst_n.value = 1
-
-    result_file = os.environ.get("DISTAL_LOGIC_RESULT", "reset_result.json")
-    with open(result_file, "w") as handle:
-        json.dump({"reset_unknown_outputs": len(unknown)}, handle)
-    assert not unknown, f"{len(unknown)} unknown output bits"
-
-
-@cocotb.test()
-async def preset_lock(dut):
-    """Manual preset 120 ps early at 400 MHz, then release."""
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    await start(dut, line)
-    await preset(dut, coarse=60, fine=22, k_steps=3.6)
-    assert line.period_ps - line.delay(60, 22) + line.replica_ps == 120
-    await write(dut, LOCKCNT, 4)
-    await write(dut, CTRL, ENABLE)
-
-    lock_cycle = None
-    delays = []
-    moves = []
-    previous = (60, 22)
-    for cycle in range(300):
+async def settle_channel(dut, cycles=200):
+    """Samples until the channel codes have been still for the given cycles."""
+    now = await sample(dut)
+    still = 0
+    for _ in range(1000):
+        was = now
         now = await sample(dut)
-        if now["master"] != previous:
-            moves.append((cycle, line.delay(*now["master"]) - line.delay(*previous)))
-            previous = now["master"]
-        if now["locked"] and lock_cycle is None:
-            lock_cycle = cycle
-        if lock_cycle is not None:
-            assert now["locked"], f"lock dropped at cycle {cycle}"
-        assert not now["lost"], f"lost set at cycle {cycle}"
-        if cycle >= 100:
-            delays.append(line.delay(*now["master"]))
-
-    dut._log.info("locked after %s cycles, moves %s", lock_cycle, moves[:12])
-
-    # steps of 4 on fresh decisions until the first reversal, then single steps
-    # after four equal decisions
-    large = [index for index, (_, change) in enumerate(moves) if abs(change) > 2 * line.fine_ps]
-    assert large == list(range(len(large))) and len(large) >= 2, "acquisition steps"
-    for (was, _), (now, change) in zip(moves, moves[1:]):
-        if abs(change) > 2 * line.fine_ps:
-            assert now - was == 3, f"acquisition step {now - was} cycles after the last"
-        else:
-            assert now - was >= 4, f"tracking step {now - was} cycles after the last"
-    assert lock_cycle is not None and lock_cycle <= 40, f"locked after {lock_cycle} cycles"
-    spread = max(delays) - min(delays)
-    assert spread <= line.fine_ps + 1e-9, f"master moves over {spread} ps once locked"
-    mean_lag = sum(delays) / len(delays) - line.replica_ps
-    assert abs(mean_lag - line.period_ps) <= line.fine_ps, f"mean master delay {mean_lag} ps"
-
-
-@cocotb.test()
-async def period_step(dut):
-    """A 5% period decrease while locked, through coarse boundaries."""
-    line = Line(period_ps=2500, coarse_ps=39.5, fine_ps=10)
-    k_steps = 3.95
-    await start(dut, line)
-    await preset(dut, coarse=62, fine=1, k_steps=k_steps)
-    await write(dut, LOCKCNT, 8)
-    await write(dut, CTRL, ENABLE)
-
-    for cycle in range(100):
-        now = await sample(dut)
-    assert now["locked"], "no lock before the period step"
-
-    line.period_ps = 2375
-    previous = now["master"]
-    coarse_moves = 0
-    settled_cycle = None
-    tail = []
-    for cycle in range(400):
-        now = await sample(dut)
-        assert now["locked"], f"lock dropped at cycle {cycle} after the step"
-        assert not now["lost"], f"lost set at cycle {cycle} after the step"
-        if now["master"] != previous:
-            was, is_ = previous, now["master"]
-            change = line.delay(*is_) - line.delay(*was)
-            held = held_period(*is_, k_steps)[0] - held_period(*was, k_steps)[0]
-            assert 0 < abs(change) <= 1.5 * line.fine_ps, f"{was} to {is_} moves {change} ps"
-            assert (change > 0) == (held > 0), f"{was} to {is_} reverses the delay"
-            if is_[0] != was[0]:
-                coarse_moves += 1
-            previous = is_
-        error = abs(line.delay(*now["master"]) - line.replica_ps - line.period_ps)
-        if settled_cycle is None and error <= line.fine_ps:
-            settled_cycle = cycle
-        if cycle >= 300:
-            tail.append(line.delay(*now["master"]))
-
-    dut._log.info("resettled after %s cycles, %d coarse moves", settled_cycle, coarse_moves)
-    assert coarse_moves >= 2, f"only {coarse_moves} coarse moves, no boundary crossed"
-    assert settled_cycle is not None and settled_cycle <= 120, f"resettled after {settled_cycle} cycles"
-    assert max(tail) - min(tail) <= line.fine_ps + 1e-9
-    assert all(abs(d - line.replica_ps - line.period_ps) <= line.fine_ps for d in tail)
+        still = still + 1 if (now["set"], now["reset"]) == (was["set"], was["reset"]) else 0
+        if still >= cycles:
+            return now
+    raise AssertionError("channel codes never settled")
 
 
 @cocotb.test()
 async def mapping(dut):
-    """Set and reset codes at K = 3.6, n = 35, F = 2 (P about 128)."""
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    await start(dut, line)
+    """Set and reset codes at K = 3.6, n = 35, F = 2 (P about 128), with one shared rounding."""
+    clock = await begin_open(dut)
     await preset(dut, coarse=35, fine=2, k_steps=3.6)
     period, k = held_period(35, 2, 3.6)
 
     for word in (10, 0, 64, 40, 200):
         await write(dut, PHASE, word)
-        for _ in range(24):
-            now = await sample(dut)
+        now = await settle_channel(dut, 60)
         expected = reference_codes(word, period, k)
         dut._log.info("word %d: set %s reset %s, expected %s", word, now["set"], now["reset"], expected)
         assert (now["set"], now["reset"]) == expected, f"word {word}"
@@ -315,17 +690,47 @@ async def mapping(dut):
             assert now["set"] == (1, 1)
         top_tap = max(now["master"][0], now["set"][0], now["reset"][0])
         assert now["line_en"] == enabled_groups(top_tap), f"line_en {now['line_en']:08b}"
-    assert int(dut.m_load.value) == 1 and int(dut.cal.value) == 0
+    assert bits(dut.m_load) == 1 and bits(dut.cal) == 0
+    clock.kill()
+
+
+@cocotb.test()
+async def word_write_phases(dut):
+    """A one-word change written at every cycle of the mapper's period reaches the channel."""
+    clock = await begin_open(dut)
+    await preset(dut, coarse=35, fine=2, k_steps=3.6)
+    period, k = held_period(35, 2, 3.6)
+    first, second = reference_codes(10, period, k), reference_codes(11, period, k)
+    assert first != second
+
+    missed = []
+    for offset in range(27):
+        await write(dut, PHASE, 10)
+        now = await settle_channel(dut, 60)
+        assert (now["set"], now["reset"]) == first
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if bits(dut.ctrl.map_valid):
+                break
+        for _ in range(offset):
+            await FallingEdge(dut.clk)
+        await write(dut, PHASE, 11)
+        now = await settle_channel(dut, 60)
+        if (now["set"], now["reset"]) != second:
+            missed.append(offset)
+    dut._log.info("word 10 to 11 missed at offsets %s", missed)
+    assert not missed, f"the write of word 11 was lost at offsets {missed} after valid"
+    clock.kill()
 
 
 @cocotb.test()
 async def word_walk(dut):
-    """A word write from 0 to 128 walks the channel in steps of at most 32."""
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    await start(dut, line)
+    """A word write from 0 to 128 walks the channel in steps of at most 32 codes, four loads."""
+    clock = await begin_open(dut)
     await preset(dut, coarse=62, fine=31, k_steps=3.6)
     period, k = held_period(62, 31, 3.6)
-    await ClockCycles(dut.clk, 8)
+    await settle_channel(dut, 60)
 
     history = []
 
@@ -336,8 +741,8 @@ async def word_walk(dut):
     watch = cocotb.start_soon(monitor())
     await ClockCycles(dut.clk, 4)
     await write(dut, PHASE, 128)
-    await ClockCycles(dut.clk, 40)
-    watch.cancel()
+    await ClockCycles(dut.clk, 400)
+    watch.kill()
     first = history[0]
 
     # reference walk of the ideal set delay
@@ -350,19 +755,19 @@ async def word_walk(dut):
     def codes(index):
         return history[index]["set"], history[index]["reset"]
 
-    applied = []
+    applied, applied_cycles = [], []
     for index in range(1, len(history)):
-        changed = codes(index) != codes(index - 1)
-        if changed:
+        if codes(index) != codes(index - 1):
             applied.append(codes(index))
+            applied_cycles.append(index)
             assert history[index - 1]["ch_load"] == 0, f"codes changed under ch_load, cycle {index}"
             assert history[index]["ch_load"] == 0, f"codes changed under ch_load, cycle {index}"
         if index >= 2:
             loaded = codes(index - 1) != codes(index - 2)
             assert history[index]["ch_load"] == loaded, f"ch_load {history[index]['ch_load']} at cycle {index}"
 
-    dut._log.info("applications %s, reference walk %s", applied, walk)
-    assert len(applied) >= 3, f"{len(applied)} applications"
+    dut._log.info("applications %s at cycles %s, reference walk %s", applied, applied_cycles, walk)
+    assert len(applied) == 4, f"{len(applied)} loads"
 
     # realised steps, with half a step of rounding at each end
     chain = [first["set"], *[codes[0] for codes in applied]]
@@ -375,16 +780,16 @@ async def word_walk(dut):
         step = min(step, period - step)
         assert step <= 33, f"reset step of {float(step)} fine steps"
     assert applied == walk
+    clock.kill()
 
 
 @cocotb.test()
 async def registers(dut):
     """Reset values, manual writes, KCAL of 24.0 and the lost flag."""
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    await start(dut, line, with_line=False)
+    clock = await begin_open(dut)
 
-    resets = {CTRL: 0, PHASE: 0, STATUS: STATE_IDLE << 4, BAND: 0, COARSE: 32, FINE: 16,
-              KCAL_LOW: 0x00, KCAL_HIGH: 0x01, LOCKCNT: 16}
+    resets = {CTRL: 0, PHASE: 0, STATUS: STATE_WAIT << 4, BAND: 0, COARSE: 32, FINE: 16,
+              KCAL_LOW: K_NOMINAL[0] & 0xFF, KCAL_HIGH: K_NOMINAL[0] >> 8, LOCKCNT: 16}
     for addr, value in resets.items():
         got = await read(dut, addr)
         assert got == value, f"register {addr} reads {got:#04x} after reset, not {value:#04x}"
@@ -406,54 +811,23 @@ async def registers(dut):
     assert await read(dut, KCAL_HIGH) == 0x06
     assert await read(dut, COARSE) == 40
     assert await read(dut, BAND) == 2
-    assert int(dut.band_therm.value) == 0b011
+    assert bits(dut.band_therm) == 0b011
     await write(dut, PHASE, 1)
-    for _ in range(8):
-        now = await sample(dut)
+    now = await settle_channel(dut, 60)
     period, k = held_period(40, 0, 24.0)
     assert (now["set"], now["reset"]) == reference_codes(1, period, k) == ((0, 4), (20, 4))
 
-    # lost from a coarse code below 16, cleared by writing 1
+    # lost from a coarse code below 16, and ERROR under hold; cleared by writing 1
     await write(dut, COARSE, 15)
-    await write(dut, CTRL, ENABLE)
-    await ClockCycles(dut.clk, 4)
+    await write(dut, CTRL, ENABLE | HOLD)
+    await ClockCycles(dut.clk, 30)
     status = await read(dut, STATUS)
     assert status == (STATE_ERROR << 4) | 0x02, f"STATUS {status:#04x}"
-    assert int(dut.lost.value) == 1 and int(dut.locked.value) == 0
+    assert bits(dut.lost) == 1 and bits(dut.locked) == 0
     await write(dut, STATUS, 0x00)
     assert await read(dut, STATUS) & 0x02, "lost cleared by a write of 0"
     await write(dut, STATUS, 0x02)
     status = await read(dut, STATUS)
     assert status == STATE_ERROR << 4, f"STATUS {status:#04x} after the clear"
-    assert int(dut.lost.value) == 0
-
-
-@cocotb.test()
-async def lock_loss(dut):
-    """A detector stuck at early while locked: lost after 512 decisions, then ERROR under hold."""
-    line = Line(period_ps=2500, coarse_ps=36, fine_ps=10)
-    detector = await start(dut, line)
-    await preset(dut, coarse=60, fine=22, k_steps=3.6)
-    await write(dut, LOCKCNT, 4)
-    await write(dut, CTRL, ENABLE | HOLD)
-    await ClockCycles(dut.clk, 60)
-    assert await read(dut, STATUS) == (STATE_TRACK << 4) | 0x01
-
-    detector.cancel()
-    await FallingEdge(dut.clk)
-    dut.early.value = 1
-    lost_cycle = None
-    for cycle in range(600):
-        now = await sample(dut)
-        if now["lost"]:
-            lost_cycle = cycle
-            break
-        assert now["locked"], f"lock dropped before lost, cycle {cycle}"
-    dut._log.info("lost after %s cycles of a stuck detector", lost_cycle)
-    assert lost_cycle is not None and 512 <= lost_cycle <= 520, f"lost after {lost_cycle} cycles"
-    assert now["locked"] == 0
-    held = now["master"]
-    await ClockCycles(dut.clk, 8)
-    assert await read(dut, STATUS) == (STATE_ERROR << 4) | 0x02
-    assert tap(dut, "m") == held, "codes moved in ERROR"
-
+    assert bits(dut.lost) == 0
+    clock.kill()

@@ -8,8 +8,12 @@ from xml.etree import ElementTree
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("tap_decode.sv", "distal_ctrl.sv", "distal_logic.sv")]
-CASES = ["reset_outputs", "preset_lock", "period_step", "mapping", "word_walk", "registers", "lock_loss"]
+SOURCES = [ROOT / "rtl" / name for name in ("tap_decode.sv", "phase_map.sv", "distal_ctrl.sv", "distal_logic.sv")]
+CASES = ["reset_outputs",
+         *[f"cold_start_{corner}_{mhz}" for corner in ("tt", "ss", "ff") for mhz in (200, 236, 300, 400)],
+         *[f"harmonic_h{high}_{lock}" for high in (25, 85) for lock in ("t", "2t")],
+         "preset_release", "word_124_to_0", "periodic_check", "calibration_fails", "period_step_longer",
+         "period_step_shorter", "reference_stop", "restart", "lock_loss", "mapping", "word_write_phases", "word_walk", "registers"]
 SEED = 20240601
 
 
@@ -18,7 +22,7 @@ def fail(message):
     sys.exit(2)
 
 
-def count_failures(results_file):
+def count_failures(results_file, cases):
     if not results_file.is_file():
         fail(f"no results file {results_file}")
     try:
@@ -30,16 +34,20 @@ def count_failures(results_file):
         broken = case.find("failure") is not None or case.find("error") is not None
         skipped = case.find("skipped") is not None
         outcome[case.get("name")] = "fail" if broken or skipped else "pass"
-    missing = [name for name in CASES if name not in outcome]
+    missing = [name for name in cases if name not in outcome]
     if missing:
         fail(f"cases not executed: {', '.join(missing)}")
-    return sum(outcome[name] == "fail" for name in CASES)
+    for name in cases:
+        print(f"{name}: {outcome[name]}", file=sys.stderr)
+    return sum(outcome[name] == "fail" for name in cases)
 
 
 def main():
     parser = argparse.ArgumentParser(description="DISTAL logic bench under Icarus")
     parser.add_argument("--build-dir", type=Path, default=None)
+    parser.add_argument("--cases", nargs="+", choices=CASES, help="run these cases alone (reset_outputs always runs)")
     args = parser.parse_args()
+    cases = CASES if not args.cases else ["reset_outputs", *[name for name in args.cases if name != "reset_outputs"]]
     build_dir = (args.build_dir or Path(tempfile.mkdtemp(prefix="distal_logic_"))).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
 
@@ -71,6 +79,7 @@ def main():
         runner.test(
             hdl_toplevel="distal_logic",
             test_module="distal_logic_cases",
+            testcase=None if cases == CASES else cases,
             build_dir=build_dir,
             test_dir=build_dir,
             seed=SEED,
@@ -81,7 +90,7 @@ def main():
     except (Exception, SystemExit) as error:
         fail(f"build or simulation failed ({error!r}), logs in {build_dir}")
 
-    failures = count_failures(results_file)
+    failures = count_failures(results_file, cases)
     if not reset_file.is_file():
         fail(f"no reset result {reset_file}")
     try:

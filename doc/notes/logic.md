@@ -39,3 +39,62 @@ The reset case now runs first, from the simulator's unknown state, and fails on 
 Icarus rejected `state_next = hold ? StateError : StateIdle` as an assignment that needs an explicit cast.
 Icarus types a conditional between enum values as a plain vector.
 The choice is written as two if branches.
+
+## Start-up sequence
+
+A cold start runs wait (16 cycles), band search, harmonic check, acquisition to the first reversal, calibration and tracking.
+A release from manual mode runs the harmonic check, then acquisition from the preset codes with the preset K, then tracking.
+It runs no band search and no calibration, and KCAL keeps the written value.
+The check adds about 11 logic cycles before acquisition starts, and the release case of the logic bench (tt, 400 MHz, preset 120 ps early, LOCKCNT 4) locks 24 logic cycles after the release.
+
+The range fault no longer waits in ERROR.
+With a band search in place, a fault of range, slip or harmonic check sets lost and restarts the cold sequence, and only hold (or a search with no band found) leaves the loop in ERROR.
+The registers case now writes hold with enable to see ERROR after a preset below 16.
+
+KCAL resets to 7.0, the nominal K of band 0, where it was 4.0.
+The nominal K of each band is band 0 at 7.0 with a band ratio of 1.6 (7.0, 11.2, 17.92, 28.67).
+
+## Calibration
+
+We relock at n2 = n1 + round((F1 + 16) / K) with the K in use, so that F2 lands near mid-range for a K within about 25% of nominal.
+F1 and F2 are found by successive approximation (five fresh decisions each) and summed over the 16 decisions after it, and a restoring division by n2 - n1 gives K to 6 fractional bits.
+Before the first approximation the master moves one coarse cell when its fine code is below 8 or above 23, which keeps the lock inside the fine range of n1 for K up to 16.
+
+Calibration fails (cal_fail, nominal K kept) when a step of the 16-decision average leaves the fine range at n1 or at n2, when n2 passes 63, when n2 equals n1, or when K comes out below 2.0.
+After a failure the master goes back to the codes the calibration started from and acquires again, then tracks without a second calibration.
+
+## Decision latency
+
+The loop uses a decision 3 logic cycles after a code change, as in the first loop.
+A new master code reaches the detector after the next master path edge (up to T), the next edge out of the tap mux (up to T) and the fine line, so the first fresh decision needs 2T plus the fine line's base delay to stay under one logic cycle (4T).
+With the edge model at 400 MHz a fine-line base of 4.3 ns passes at every corner, and 5.5 ns fails at ff (no lock), since the decision taken as fresh then still comes from the old codes.
+If the fitted fine line runs that long at 400 MHz, the loop needs one more stale decision.
+
+## Cell count
+
+The first version of the new controller came to 5,501 generic cells for the whole logic (`synth -noabc`), about 4,200 of them in distal_ctrl.
+One large combinational block with many assignments per register gave long mux chains, comparisons with constants were built as adders, and every adder costs about 7 generic cells a bit without ABC.
+We decoded the states once, moved every coarse step through one adder, wrote the constant comparisons as bit tests, built the enables from a thermometer per group code, and let the calibration's relock count share the period multiplier's adder.
+
+The logic is now 3,903 cells (distal_ctrl about 2,840 and phase_map about 990 when each is synthesised alone) with a longest path of 47 generic gates, against 6,544 cells and 309 gates for the first loop's logic by the same command (`ltp -noff` after `synth -noabc`).
+This is well above the 1,500 cells of the plan.
+The larger parts of distal_ctrl are the calibration datapath, the period mean (a shift-add multiplier of the sums of n and F by K), the two remap subtractors with their applied P and K, and the counters of the lock detector.
+
+## Channel
+
+A word written on the edge where phase_map takes its next inputs was missing from the next result, and the flag that keeps the walk going was cleared on that stale result.
+A change of one word at P = 128 (half a fine step) moves no code by the remap rule, so the write was lost.
+The flag now also holds for a write on the latch edge, and the case word_write_phases writes at every cycle of the mapper's period (the old logic lost the write at offset 24).
+
+phase_map takes applied_ideal on the same edge that raises valid, one cycle before distal_ctrl applies the result, so every second result of a walk repeats the last step.
+A walk step takes two mapper periods (50 logic cycles), and 0 to 128 takes about 185 logic cycles.
+
+## Bench
+
+The fitted line files are not in tests/cases yet, so the cold starts run on LineParameters.ideal with the first loop's figures at 400 MHz (coarse 73.5, 97.5, 56.3 ps, fine 10.6, 14.4, 7.0 ps, H 0.63, 0.75, 0.54 T at tt, ss, ff).
+The bench takes `tests/cases/line_<corner>.json` instead when it is there.
+The harmonic, calibration-failure and word 124 cases keep the ideal line, since each needs a given geometry.
+
+The 2T harmonic cases first failed on lost, which is sticky and which those cases expect, so they clear it before checking that lock holds.
+The 5% longer-period case from a cold start at (33, 7) crossed no coarse boundary, so it now starts from a preset with the fine code near the top of its range.
+The lock loss case allows for the probe cycles of the periodic check, which freeze the run length.
