@@ -86,10 +86,69 @@ module distal_ctrl (
     endcase
   endfunction
 
-  // Groups 0 to g of the coarse line.
-  function automatic logic [7:0] groups_to(input logic [2:0] group);
-    return {&group, group[2] & group[1], group[2] & (group[1] | group[0]), group[2],
-            group[2] | (group[1] & group[0]), group[2] | group[1], |group, 1'b1};
+  // Groups 0 to g of the coarse line for the highest g of six group codes.
+  function automatic logic [7:0] groups_to(input logic [17:0] groups);
+    logic [2:0] group, any;
+    logic       high_pair, outer_pair, low_pair, all;
+    any = '0;
+    {high_pair, outer_pair, low_pair, all} = '0;
+    for (int i = 0; i < 6; i++) begin
+      group      = groups[3 * i +: 3];
+      any        = any | group;
+      high_pair  = high_pair | group[2] & group[1];
+      outer_pair = outer_pair | group[2] & group[0];
+      low_pair   = low_pair | group[1] & group[0];
+      all        = all | &group;
+    end
+    return {all, high_pair, high_pair | outer_pair, any[2], any[2] | low_pair, any[2] | any[1], |any, 1'b1};
+  endfunction
+
+  // RIPPLE ARITHMETIC
+  // Sums, differences and counts are written as ripple chains, two XOR gates
+  // and one multiplexer a bit, where the generic adder would build a carry tree.
+  function automatic logic [20:0] add(input logic [19:0] a, b, input logic carry);
+    logic [20:0] sum;
+    for (int i = 0; i < 20; i++) begin
+      sum[i] = a[i] ^ b[i] ^ carry;
+      carry  = a[i] ^ b[i] ? carry : a[i];
+    end
+    sum[20] = carry;
+    return sum;
+  endfunction
+
+  // {borrow, a - b}
+  function automatic logic [20:0] subtract(input logic [19:0] a, b);
+    logic [20:0] difference;
+    logic        borrow;
+    borrow = 1'b0;
+    for (int i = 0; i < 20; i++) begin
+      difference[i] = a[i] ^ b[i] ^ borrow;
+      borrow        = a[i] ^ b[i] ? b[i] : borrow;
+    end
+    difference[20] = borrow;
+    return difference;
+  endfunction
+
+  function automatic logic [9:0] increment(input logic [9:0] a);
+    logic [9:0] sum;
+    logic       carry;
+    carry = 1'b1;
+    for (int i = 0; i < 10; i++) begin
+      sum[i] = a[i] ^ carry;
+      carry  = a[i] & carry;
+    end
+    return sum;
+  endfunction
+
+  function automatic logic [9:0] decrement(input logic [9:0] a);
+    logic [9:0] difference;
+    logic       borrow;
+    borrow = 1'b1;
+    for (int i = 0; i < 10; i++) begin
+      difference[i] = a[i] ^ borrow;
+      borrow        = !a[i] & borrow;
+    end
+    return difference;
   endfunction
 
   // RESET SYNCHRONISER
@@ -130,20 +189,23 @@ module distal_ctrl (
   logic [4:0]  fine;
   logic [11:0] k_cal;
 
+  logic [7:0] write_low;   // addresses 0 to 7
+
   assign write_strobe = reg_en && reg_we;
   assign read_strobe  = reg_en && !reg_we;
+  assign write_low    = {8{write_strobe && !reg_addr[3]}} & 8'(8'b1 << reg_addr[2:0]);
 
-  assign write_ctrl       = write_strobe && reg_addr == AddrCtrl;
-  assign write_phase      = write_strobe && reg_addr == AddrPhase;
-  assign write_status     = write_strobe && reg_addr == AddrStatus;
+  assign write_ctrl       = write_low[AddrCtrl];
+  assign write_phase      = write_low[AddrPhase];
+  assign write_status     = write_low[AddrStatus];
   assign write_lock_count = write_strobe && reg_addr == AddrLockCount;
 
   // Loop codes take register writes in manual mode only.
-  assign write_band      = manual && write_strobe && reg_addr == AddrBand;
-  assign write_coarse    = manual && write_strobe && reg_addr == AddrCoarse;
-  assign write_fine      = manual && write_strobe && reg_addr == AddrFine;
-  assign write_kcal_low  = manual && write_strobe && reg_addr == AddrKcalLow;
-  assign write_kcal_high = manual && write_strobe && reg_addr == AddrKcalHigh;
+  assign write_band      = manual && write_low[AddrBand];
+  assign write_coarse    = manual && write_low[AddrCoarse];
+  assign write_fine      = manual && write_low[AddrFine];
+  assign write_kcal_low  = manual && write_low[AddrKcalLow];
+  assign write_kcal_high = manual && write_low[AddrKcalHigh];
 
   // CONTROL REGISTERS
   always_ff @(posedge clk or negedge rst_core_n) begin
@@ -167,22 +229,22 @@ module distal_ctrl (
   end
 
   // READ BACK
+  // A tree on the address bits, since a case statement becomes a wide
+  // one-hot selector with a decoder per register.
+  logic [7:0] read_ctrl_phase, read_status_band, read_coarse_fine, read_kcal, read_low, read_high, read_value;
+
+  assign read_ctrl_phase  = reg_addr[0] ? phase_word : {4'b0, hold, manual, 1'b0, enable};
+  assign read_status_band = reg_addr[0] ? {6'b0, band} : {1'b0, state, 1'b0, cal_fail, lost, locked};
+  assign read_coarse_fine = reg_addr[0] ? {3'b0, fine} : {2'b0, coarse};
+  assign read_kcal        = reg_addr[0] ? {4'b0, k_cal[11:8]} : k_cal[7:0];
+  assign read_low         = reg_addr[1] ? read_status_band : read_ctrl_phase;
+  assign read_high        = reg_addr[1] ? read_kcal : read_coarse_fine;
+  assign read_value       = reg_addr[2] ? read_high : read_low;
+
   always_ff @(posedge clk or negedge rst_core_n) begin
-    if (!rst_core_n) reg_rdata <= '0;
-    else if (read_strobe) begin
-      case (reg_addr)
-        AddrCtrl:      reg_rdata <= {4'b0, hold, manual, 1'b0, enable};
-        AddrPhase:     reg_rdata <= phase_word;
-        AddrStatus:    reg_rdata <= {1'b0, state, 1'b0, cal_fail, lost, locked};
-        AddrBand:      reg_rdata <= {6'b0, band};
-        AddrCoarse:    reg_rdata <= {2'b0, coarse};
-        AddrFine:      reg_rdata <= {3'b0, fine};
-        AddrKcalLow:   reg_rdata <= k_cal[7:0];
-        AddrKcalHigh:  reg_rdata <= {4'b0, k_cal[11:8]};
-        AddrLockCount: reg_rdata <= lock_limit;
-        default:       reg_rdata <= 8'h00;
-      endcase
-    end
+    if (!rst_core_n)      reg_rdata <= '0;
+    else if (read_strobe) reg_rdata <= !reg_addr[3] ? read_value
+                                     : reg_addr[2:0] == 3'd0 ? lock_limit : 8'h00;
   end
 
   // STATE DECODE
@@ -204,18 +266,19 @@ module distal_ctrl (
   // A carry moves the coarse code by one and the fine code by round(K), so the
   // delay changes by the step alone. A carry by the span of 32 would reverse it.
   logic              step_large;
-  logic signed [6:0] step_amount, fine_sum, fine_carried;
+  logic        [6:0] step_amount, fine_sum, fine_carried;
   logic        [5:0] k_round;
   logic              carry_up, carry_down;
   logic        [4:0] fine_stepped;
 
-  assign k_round      = k_cal[11:6] + 6'(k_cal[5]);
-  assign step_amount  = step_large ? (decision ? 7'sd4 : -7'sd4) : (decision ? 7'sd1 : -7'sd1);
-  assign fine_sum     = $signed({2'b0, fine}) + step_amount;
-  assign carry_up     = !fine_sum[6] && fine_sum[5] && coarse != 6'd63;
-  assign carry_down   = fine_sum[6] && coarse != 6'd0;
-  assign fine_carried = fine_sum + (carry_up ? -$signed({1'b0, k_round}) : carry_down ? $signed({1'b0, k_round}) : 7'sd0);
-  assign fine_stepped = fine_carried[6] ? 5'd0 : fine_carried[5] ? 5'd31 : fine_carried[4:0];
+  assign k_round      = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
+  assign step_amount  = {{4{!decision}}, step_large || !decision, !decision && !step_large, !step_large};
+  assign fine_sum     = 7'(add(20'(fine), 20'(step_amount), 1'b0));
+  assign carry_up     = !fine_sum[6] && fine_sum[5] && !(&coarse);
+  assign carry_down   = fine_sum[6] && |coarse;
+  assign fine_carried = 7'(add(20'(fine_sum), 20'({7{carry_up}} ^ ({7{carry_up || carry_down}} & {1'b0, k_round})),
+                               carry_up));
+  assign fine_stepped = fine_carried[4:0] & {5{!fine_carried[6]}} | {5{fine_carried[5] && !fine_carried[6]}};
 
   // HARMONIC PROBES
   // The master is probed at P/2 - 2K and P/2 + 2K with P = n K + F of the codes
@@ -225,8 +288,8 @@ module distal_ctrl (
   logic [4:0] saved_fine, probe_fine;
   logic [6:0] probe_twice;        // 2 (P/2 - n/2 K) + 1, in fine steps
 
-  assign probe_low   = saved_coarse[5:2] == 4'd0 ? 6'd0 : {1'b0, saved_coarse[5:1]} - 6'd2;
-  assign probe_twice = 7'(saved_fine) + 7'd1 + (saved_coarse[0] ? {1'b0, k_cal[11:6]} : 7'd0);
+  assign probe_low   = |saved_coarse[5:2] ? {1'b0, 4'(decrement(10'(saved_coarse[5:2]))), saved_coarse[1]} : 6'd0;
+  assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
   assign probe_fine  = probe_twice[6] ? 5'd31 : probe_twice[5:1];
 
   // SHARED ADDER
@@ -235,7 +298,7 @@ module distal_ctrl (
   // the multiplier has long finished, and the mean is held during calibration.
   logic [25:0] product;        // partial sum above the multiplier bits left
   logic [3:0]  product_count;
-  logic [13:0] cal_work;       // relock count, then dividend and quotient
+  logic [12:0] cal_work;       // relock count, then dividend and quotient
   logic [16:0] shared_a, shared_b, shared_sum;
   logic        shared_carry;
 
@@ -245,17 +308,17 @@ module distal_ctrl (
       shared_b     = product[0] ? {5'b0, k_cal} : 17'd0;
       shared_carry = 1'b0;
     end else if (phase == CalRound) begin
-      shared_a     = {3'b0, cal_work};
+      shared_a     = {4'b0, cal_work};
       shared_b     = {6'b0, k_cal[11:1]};
       shared_carry = 1'b0;
     end else begin
-      shared_a     = {3'b0, cal_work};
+      shared_a     = {4'b0, cal_work};
       shared_b     = ~{5'b0, k_cal};
       shared_carry = 1'b1;
     end
   end
 
-  assign shared_sum = shared_a + shared_b + 17'(shared_carry);
+  assign shared_sum = 17'(add(20'(shared_a), 20'(shared_b), shared_carry));
 
   // SEQUENCER
   logic [2:0] state_next, phase_next;
@@ -267,7 +330,8 @@ module distal_ctrl (
   logic [1:0] agree_count;
   logic [9:0] run_length;
   logic [7:0] check_timer;
-  logic       range_fault, slip_fault;
+  logic       range_fault, slip_fault, search_top, k_small;
+  logic [3:0] count_up, count_down;
   logic       cal_next, cal_fail_set, k_divided;
 
   // code actions, in priority order below
@@ -276,7 +340,9 @@ module distal_ctrl (
 
   // calibration datapath
   logic [9:0]  cal_sum, cal_sum_next;   // 16 (M + F1 - F2)
-  logic [13:0] cal_difference;
+  logic [9:0]  fine_sum_total;
+  logic        fine_subtract;
+  logic [12:0] cal_difference;
   logic [5:0]  cal_remainder, cal_divisor;
   logic [6:0]  remainder_shifted;
   logic [7:0]  remainder_difference;
@@ -284,254 +350,166 @@ module distal_ctrl (
 
   assign range_fault = coarse[5:4] == 2'b00;      // n below 16
   assign slip_fault  = locked && run_length[9];   // 512 decisions without a reversal
+  assign search_top  = coarse[5] && coarse[4] && (coarse[3] || &coarse[2:0]);   // SearchEnd - SearchStride or more
+  assign k_small     = !k_round[5] && !(k_round[4] && |k_round[3:0]);            // round(K) of 16 or less
+  assign count_up    = 4'(increment(10'(count)));
+  assign count_down  = 4'(decrement(10'(count)));
 
   assign sar_mask             = 5'b1 << count[2:0];
   assign sar_below            = sar_mask >> 1;
   assign sar_next             = (decision ? fine : fine & ~sar_mask) | sar_below;
-  assign cal_sum_next         = cal_sum + (phase == CalMean2 ? ~10'(fine) : 10'(fine)) + 10'(phase == CalMean2);
-  assign cal_difference       = shared_sum[13:0];
+  assign cal_sum_next         = fine_sum_total;
+  assign cal_difference       = shared_sum[12:0];
   assign remainder_shifted    = {cal_remainder, cal_work[11]};
-  assign remainder_difference = {1'b0, remainder_shifted} - {2'b0, cal_divisor};
+  assign remainder_difference = 8'(subtract(20'(remainder_shifted), 20'(cal_divisor)));
 
-  always_comb begin
-    state_next       = state;
-    phase_next       = phase;
-    count_next       = count;
-    cold_next        = cold;
-    periodic_next    = periodic;
-    from_preset_next = from_preset;
-    seen_early_next  = seen_early;
-    backing_next     = backing;
-    probe_early_next = probe_early;
-    cal_next         = cal;
-    cal_fail_set     = 1'b0;
-    k_divided        = 1'b0;
-    fault            = 1'b0;
-    step_request     = 1'b0;
-    step_large       = 1'b0;
-    load_saved       = 1'b0;
-    load_probe       = 1'b0;
-    load_start       = 1'b0;
-    load_end         = 1'b0;
-    coarse_move      = 1'b0;
-    coarse_up4       = 1'b0;
-    coarse_down      = 1'b0;
-    fine_mid         = 1'b0;
-    fine_approximate = 1'b0;
-    band_first       = 1'b0;
-    band_up          = 1'b0;
-    save_codes       = !in_check && !in_calibrate;
+  // Every event below belongs to one state, and the events of a state exclude
+  // each other. A stop overrides them all, outside reset and wait.
+  logic stop_active, count_zero;
+  logic wait_go, wait_preset, wait_done, wait_count;
+  logic search_fresh, search_found, search_back, search_turn, search_up, search_up4, search_end, search_last;
+  logic search_fail, search_band;
+  logic check_probe, check_first, check_second, check_end;
+  logic acquire_fresh, acquire_step, acquire_done, track_fault, track_check, track_step;
+  logic cal_start, start_up, start_down, cal_search, search_end_phase, cal_mean, mean_fail, mean_step, mean_end;
+  logic cal_round, cal_relock, relock_step, relock_fail, relock_done, divide_end, divide_fail;
+  logic go_wait, go_search, go_check, go_acquire, go_track, go_calibrate, go_error, go_any;
+  logic phase_zero, phase_load, count_four;
+  logic [2:0] state_target, phase_target;
 
-    if (in_reset) state_next = StateWait;
+  assign stop_active = stop && !in_reset && !in_wait;
+  assign count_zero  = count == 4'd0;
 
-    // A release from manual mode goes straight to the harmonic check and
-    // acquisition from the preset codes. A cold start waits first.
-    if (in_wait) begin
-      count_next = '0;
-      if (enable && !manual) begin
-        if (from_preset) begin
-          state_next       = StateCheck;
-          phase_next       = '0;
-          periodic_next    = 1'b0;
-          cold_next        = 1'b0;
-          from_preset_next = 1'b0;
-        end else if (count == 4'(WaitCycles - 1)) begin
-          state_next      = StateSearch;
-          load_start      = 1'b1;
-          band_first      = 1'b1;
-          seen_early_next = 1'b0;
-          backing_next    = 1'b0;
-          cold_next       = 1'b1;
-        end else begin
-          count_next = count + 4'd1;
-        end
-      end
-    end
+  // A release from manual mode goes straight to the harmonic check and
+  // acquisition from the preset codes. A cold start waits first.
+  assign wait_go     = in_wait && enable && !manual;
+  assign wait_preset = wait_go && from_preset;
+  assign wait_done   = wait_go && !from_preset && &count;
+  assign wait_count  = wait_go && !from_preset && !(&count);
 
-    // Late readings before the first early one are the slope toward the
-    // stable point at zero delay and are passed over.
-    if (in_search && fresh) begin
-      if (decision) seen_early_next = 1'b1;
-      if (backing) begin
-        if (decision) begin
-          state_next    = StateCheck;
-          phase_next    = '0;
-          periodic_next = 1'b0;
-        end else begin
-          coarse_move = 1'b1;
-          coarse_down = 1'b1;
-        end
-      end else if (decision || !seen_early) begin
-        if (coarse < 6'(SearchEnd - SearchStride)) begin
-          coarse_move = 1'b1;
-          coarse_up4  = 1'b1;
-        end else if (coarse != 6'(SearchEnd)) begin
-          load_end = 1'b1;
-        end else if (band == 2'd3) begin
-          fault = 1'b1;
-        end else begin
-          band_up         = 1'b1;
-          load_start      = 1'b1;
-          seen_early_next = 1'b0;
-        end
-      end else begin
-        backing_next = 1'b1;
-        coarse_move  = 1'b1;
-        coarse_down  = 1'b1;
-      end
-    end
+  // Late readings before the first early one are the slope toward the
+  // stable point at zero delay and are passed over.
+  assign search_fresh = in_search && fresh;
+  assign search_found = search_fresh && backing && decision;
+  assign search_back  = search_fresh && !decision && (backing || seen_early);
+  assign search_turn  = search_fresh && !decision && !backing && seen_early;
+  assign search_up    = search_fresh && !backing && (decision || !seen_early);
+  assign search_up4   = search_up && !search_top;
+  assign search_last  = search_up && search_top && coarse == 6'(SearchEnd);
+  assign search_end   = search_up && search_top && coarse != 6'(SearchEnd);
+  assign search_fail  = search_last && &band;
+  assign search_band  = search_last && !(&band);
 
-    if (in_check) begin
-      if (phase == 3'd0) begin
-        load_probe = 1'b1;
-        phase_next = 3'd1;
-      end else if (fresh) begin
-        phase_next = phase + 3'd1;
-        if (phase == 3'd1) begin
-          probe_early_next = decision;
-          coarse_move      = 1'b1;
-          coarse_up4       = 1'b1;
-        end else if (phase == 3'd2) begin
-          probe_early_next = probe_early && !decision;   // early then late: 2T
-          load_saved       = 1'b1;
-        end else begin
-          phase_next = phase;
-          if (probe_early)   fault = 1'b1;
-          else if (periodic) state_next = StateTrack;
-          else               state_next = StateAcquire;
-        end
-      end
-    end
+  // early then late at the probes: 2T
+  assign check_probe  = in_check && phase == 3'd0;
+  assign check_first  = in_check && fresh && phase == 3'd1;
+  assign check_second = in_check && fresh && phase == 3'd2;
+  assign check_end    = in_check && fresh && (phase[2] || &phase[1:0]);
 
-    if (in_acquire) begin
-      if (range_fault) fault = 1'b1;
-      else if (fresh) begin
-        if (acquire_first || decision == acquire_up) begin
-          step_request = 1'b1;
-          step_large   = 1'b1;
-        end else if (cold) begin
-          state_next = StateCalibrate;
-          phase_next = CalStart;
-        end else begin
-          state_next = StateTrack;
-        end
-      end
-    end
+  assign acquire_fresh = in_acquire && !range_fault && fresh;
+  assign acquire_step  = acquire_fresh && (acquire_first || decision == acquire_up);
+  assign acquire_done  = acquire_fresh && !(acquire_first || decision == acquire_up);
 
-    if (in_track) begin
-      if (range_fault || slip_fault) fault = 1'b1;
-      else if (check_timer == 8'hff) begin
-        state_next    = StateCheck;
-        phase_next    = '0;
-        periodic_next = 1'b1;
-      end else if (decision == last_decision && agree_count == 2'd3) begin
-        step_request = 1'b1;
-      end
-    end
+  assign track_fault = in_track && (range_fault || slip_fault);
+  assign track_check = in_track && !(range_fault || slip_fault) && &check_timer;
+  assign track_step  = in_track && !(range_fault || slip_fault) && !(&check_timer)
+                    && decision == last_decision && &agree_count;
 
-    // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
-    // cal high and the master moved to n2 = n1 + round((F1 + M/2) / K), the same
-    // for F2, then the division with the master back at (n1, F1).
-    if (in_calibrate) begin
-      case (phase)
-        CalStart: begin
-          // keep the lock inside the fine range of n1
-          if (k_round <= 6'd16 && fine > 5'd23) begin
-            coarse_move = 1'b1;
-          end else if (k_round <= 6'd16 && fine < 5'd8 && coarse[5:4] != 2'b00) begin
-            coarse_move = 1'b1;
-            coarse_down = 1'b1;
-          end
-          fine_mid   = 1'b1;
-          count_next = 4'd4;
-          phase_next = CalSearch1;
-        end
-        CalSearch1, CalSearch2: if (fresh) begin
-          fine_approximate = 1'b1;
-          count_next       = count - 4'd1;
-          if (count == 4'd0) phase_next = phase + 3'd1;
-        end
-        CalMean1, CalMean2: begin
-          if (fresh) begin
-            if (fine_sum[6] || fine_sum[5]) cal_fail_set = 1'b1;
-            else                            step_request = 1'b1;
-          end
-          count_next = count - 4'd1;
-          if (count == 4'd0) begin
-            if (phase == CalMean1) begin
-              save_codes = 1'b1;
-              cal_next   = 1'b1;
-              phase_next = CalRound;
-            end else begin
-              cal_next   = 1'b0;
-              load_saved = 1'b1;
-              count_next = 4'd11;
-              phase_next = CalDivide;
-            end
-          end
-        end
-        CalRound: phase_next = CalRelock;
-        CalRelock: begin
-          if (!shared_sum[16]) begin
-            if (coarse == 6'd63) cal_fail_set = 1'b1;
-            else                 coarse_move = 1'b1;
-          end else begin
-            fine_mid   = 1'b1;
-            count_next = 4'd4;
-            phase_next = CalSearch2;
-          end
-        end
-        default: begin
-          count_next = count - 4'd1;
-          if (count == 4'd0) begin
-            // a quotient below 2.0 or no relock step is a failure
-            if (cal_divisor == 6'd0 || cal_work[10:6] == 5'd0) cal_fail_set = 1'b1;
-            else begin
-              k_divided  = 1'b1;
-              state_next = StateTrack;
-            end
-          end
-        end
-      endcase
+  // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
+  // cal high and the master moved to n2 = n1 + round((F1 + M/2) / K), the same
+  // for F2, then the division with the master back at (n1, F1). Before the
+  // first approximation the master moves a cell to keep the lock inside the
+  // fine range of n1.
+  assign cal_start        = in_calibrate && phase == CalStart;
+  assign start_up         = cal_start && k_small && fine[4] && fine[3];
+  assign start_down       = cal_start && k_small && !fine[4] && !fine[3] && coarse[5:4] != 2'b00;
+  assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
+  assign search_end_phase = cal_search && count_zero;
+  assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
+  assign mean_fail        = cal_mean && fresh && (fine_sum[6] || fine_sum[5]);
+  assign mean_step        = cal_mean && fresh && !(fine_sum[6] || fine_sum[5]);
+  assign mean_end         = cal_mean && count_zero;
+  assign cal_round        = in_calibrate && phase == CalRound;
+  assign cal_relock       = in_calibrate && phase == CalRelock;
+  assign relock_step      = cal_relock && !shared_sum[16] && !(&coarse);
+  assign relock_fail      = cal_relock && !shared_sum[16] && &coarse;
+  assign relock_done      = cal_relock && shared_sum[16];
+  assign divide_end       = in_calibrate && phase == CalDivide && count_zero;
+  // a quotient below 2.0 or no relock step is a failure
+  assign divide_fail      = divide_end && (cal_divisor == 6'd0 || cal_work[10:6] == 5'd0);
+  assign k_divided        = divide_end && !divide_fail;
+  assign cal_fail_set     = mean_fail || relock_fail || divide_fail;
 
-      // A failed calibration keeps the nominal K and acquires again from the
-      // codes it started from.
-      if (cal_fail_set) begin
-        cal_next     = 1'b0;
-        load_saved   = 1'b1;
-        coarse_move  = 1'b0;
-        step_request = 1'b0;
-        cold_next    = 1'b0;
-        state_next   = StateAcquire;
-      end
-    end
+  assign fault = search_fail || check_end && probe_early || in_acquire && range_fault || track_fault;
 
-    if (fault) begin
-      if (hold || in_search) state_next = StateError;
-      else begin
-        state_next       = StateWait;
-        from_preset_next = 1'b0;
-      end
-      cal_next = 1'b0;
-    end
+  // CODE ACTIONS
+  // A failed calibration keeps the nominal K and acquires again from the
+  // codes it started from. Stops leave the master at the codes held before a
+  // probe or a calibration.
+  assign step_request     = acquire_step || track_step || mean_step;
+  assign step_large       = acquire_step;
+  assign load_saved       = check_second || mean_end && phase == CalMean2 || cal_fail_set
+                         || stop_active && (in_check || in_calibrate);
+  assign load_probe       = check_probe;
+  assign load_start       = wait_done || search_band;
+  assign load_end         = search_end;
+  assign coarse_up4       = search_up4 || check_first;
+  assign coarse_down      = search_back || start_down;
+  assign coarse_move      = coarse_up4 || coarse_down || start_up || relock_step;
+  assign fine_mid         = cal_start || relock_done;
+  assign fine_approximate = cal_search;
+  assign band_first       = wait_done;
+  assign band_up          = search_band;
+  assign save_codes       = !in_check && !in_calibrate || mean_end && phase == CalMean1;
 
-    // Stops leave the master at the codes held before a probe or a calibration.
-    if (stop && !in_reset && !in_wait) begin
-      state_next = StateWait;
-      cal_next   = 1'b0;
-      load_saved = in_check || in_calibrate;
-    end
-    if (manual)  from_preset_next = 1'b1;
-    if (restart) from_preset_next = 1'b0;
-  end
+  // NEXT STATE
+  assign go_wait      = in_reset || stop_active || fault && !hold && !in_search;
+  assign go_error     = !stop_active && fault && (hold || in_search);
+  assign go_search    = wait_done;
+  assign go_check     = wait_preset || !stop && (search_found || track_check);
+  assign go_acquire   = !stop && (cal_fail_set || check_end && !probe_early && !periodic);
+  assign go_track     = !stop && (check_end && !probe_early && periodic || acquire_done && !cold || k_divided);
+  assign go_calibrate = !stop && acquire_done && cold;
+  assign go_any       = go_wait || go_error || go_search || go_check || go_acquire || go_track || go_calibrate;
+
+  assign state_target = {go_acquire || go_track || go_calibrate || go_error,
+                         go_search || go_check || go_calibrate || go_error,
+                         go_wait || go_check || go_track || go_error};
+  assign state_next   = go_any ? state_target : state;
+
+  // phase 1 to 7 in binary from the events that set it
+  assign phase_zero   = wait_preset || search_found || track_check || acquire_done && cold;
+  assign phase_target = {relock_done || search_end_phase && phase[2] || mean_end,
+                         check_first || check_second || cal_round || mean_end || search_end_phase && !phase[2],
+                         check_probe || cal_start || check_second || cal_round || search_end_phase && phase[2]
+                         || mean_end && !phase[2]};
+  assign phase_load   = phase_zero || |phase_target || search_end_phase;
+  assign phase_next   = phase_load ? phase_target : phase;
+
+  assign count_four = cal_start || relock_done;
+  assign count_next = in_wait ? count_up & {4{wait_count}}
+                    : count_four ? 4'd4
+                    : mean_end && phase == CalMean2 ? 4'd11
+                    : cal_search || cal_mean || in_calibrate && phase == CalDivide ? count_down
+                    : count;
+
+  assign cold_next        = wait_done || cold && !wait_preset && !cal_fail_set;
+  assign periodic_next    = track_check || periodic && !wait_preset && !search_found;
+  assign from_preset_next = !restart && (manual || from_preset && !wait_preset && !(fault && !hold && !in_search));
+  assign seen_early_next  = !wait_done && !search_band && (seen_early || search_fresh && decision);
+  assign backing_next     = !wait_done && (backing || search_turn);
+  assign probe_early_next = check_first ? decision : check_second ? probe_early && !decision : probe_early;
+  assign cal_next         = !stop_active && !fault && !cal_fail_set && (mean_end ? phase == CalMean1 : cal);
 
   // MASTER CODES
   logic [1:0]  band_next;
   logic [5:0]  coarse_next;
   logic [4:0]  fine_next;
   logic [11:0] k_next;
-  logic        master_change;
+  logic        master_change, coarse_back;
   logic [1:0]  settle;
+
+  assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1
 
   always_comb begin
     coarse_next = coarse;
@@ -541,7 +519,8 @@ module distal_ctrl (
     else if (load_start)  coarse_next = 6'(SearchStart);
     else if (load_end)    coarse_next = 6'(SearchEnd);
     else if (coarse_move || (step_request && (carry_up || carry_down)))
-      coarse_next = coarse + (coarse_down || (step_request && carry_down) ? 6'h3f : coarse_up4 ? 6'd4 : 6'd1);
+      coarse_next = 6'(add(20'(coarse), 20'({{3{coarse_back}}, coarse_back || coarse_up4, coarse_back,
+                                              coarse_back || !coarse_up4}), 1'b0));
 
     fine_next = fine;
     if (write_fine)            fine_next = reg_wdata[4:0];
@@ -555,7 +534,7 @@ module distal_ctrl (
     band_next = band;
     if (write_band)      band_next = reg_wdata[1:0];
     else if (band_first) band_next = '0;
-    else if (band_up)    band_next = band + 2'd1;
+    else if (band_up)    band_next = {band[1] ^ band[0], !band[0]};
 
     k_next = k_cal;
     if (write_kcal_low)  k_next[7:0] = reg_wdata;
@@ -585,7 +564,7 @@ module distal_ctrl (
       k_cal  <= k_next;
       cal    <= cal_next;
       if (master_change)       settle <= 2'(StaleDecisions);
-      else if (settle != 2'd0) settle <= settle - 2'd1;
+      else if (settle != 2'd0) settle <= {settle[1] && settle[0], !settle[0]};
       if (save_codes) begin
         saved_coarse <= coarse;
         saved_fine   <= fine;
@@ -634,11 +613,11 @@ module distal_ctrl (
       if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
 
       case (phase)
-        CalMean1:  cal_work <= {2'b0, 6'(fine) + 6'd16, 6'b0};
+        CalMean1:  cal_work <= {1'b0, fine[4], !fine[4], fine[3:0], 6'b0};   // F1 + 16
         CalRound:  cal_work <= cal_difference;
         CalRelock: if (!shared_sum[16]) cal_work <= cal_difference;
-        CalMean2:  cal_work <= {2'b0, cal_sum_next, 2'b0};
-        CalDivide: cal_work <= {cal_work[12:0], !remainder_difference[7]};
+        CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};
+        CalDivide: cal_work <= {cal_work[11:0], !remainder_difference[7]};
         default: ;
       endcase
 
@@ -648,19 +627,25 @@ module distal_ctrl (
       else                    cal_remainder <= '0;
 
       if (phase == CalRound)                                cal_divisor <= '0;
-      else if (phase == CalRelock && !shared_sum[16]) cal_divisor <= cal_divisor + 6'd1;
+      else if (phase == CalRelock && !shared_sum[16]) cal_divisor <= 6'(increment(10'(cal_divisor)));
     end
   end
 
   // ACQUISITION, HYSTERESIS AND REVERSALS
   // Stale decisions count toward the hysteresis and the run length. A periodic
   // probe freezes both, together with the lock window and the check timer.
+  // The run length keeps its bit 9 once set and its low bits running, so the
+  // low two bits count the agreeing decisions as well.
+  logic [9:0] run_length_up;
+
+  assign agree_count   = run_length[1:0];
+  assign run_length_up = 10'(add(20'(run_length[8:0]), 20'd0, 1'b1));
+
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       acquire_first <= 1'b1;
       acquire_up    <= 1'b0;
       last_decision <= 1'b0;
-      agree_count   <= '0;
       run_length    <= '0;
       check_timer   <= '0;
     end else begin
@@ -672,13 +657,10 @@ module distal_ctrl (
 
       if (!probing) last_decision <= decision;
       if (in_track) begin
-        if (decision != last_decision) agree_count <= 2'd1;
-        else                           agree_count <= agree_count + 2'd1;
         if (decision != last_decision) run_length <= 10'd1;
-        else if (!run_length[9])       run_length <= run_length + 10'd1;
-        check_timer <= check_timer + 8'd1;
+        else                           run_length <= {run_length[9] || run_length_up[9], run_length_up[8:0]};
+        check_timer <= 8'(increment(10'(check_timer)));
       end else if (!probing) begin
-        agree_count <= 2'd1;
         run_length  <= 10'd1;
         check_timer <= '0;
       end
@@ -692,8 +674,9 @@ module distal_ctrl (
   logic [7:0]        window_left;
   logic              window_exit, lost_set;
 
-  assign window_offset_next = window_offset + (decision ? 3'sd1 : -3'sd1);
-  assign window_exit        = step_request && (window_offset_next > LockWindow || window_offset_next < -LockWindow);
+  assign window_offset_next = 3'(add(20'(window_offset), 20'({!decision, !decision, 1'b1}), 1'b0));
+  assign window_exit        = step_request && (window_offset_next == 3'(LockWindow + 1)
+                                               || window_offset_next[2:1] == 2'b10);   // 3, -3 or -4
   assign lost_set           = fault && !in_wait;
 
   always_ff @(posedge clk or negedge rst_core_n) begin
@@ -708,7 +691,7 @@ module distal_ctrl (
         window_left   <= lock_limit;
       end else if (in_track) begin
         if (step_request)         window_offset <= window_offset_next;
-        if (window_left != 8'd0) window_left   <= window_left - 8'd1;
+        if (window_left != 8'd0) window_left   <= 8'(decrement(10'(window_left)));
       end
 
       if (lost_set || stop || (!in_track && !probing)) locked <= 1'b0;
@@ -728,8 +711,14 @@ module distal_ctrl (
   logic [8:0]  fine_total, fine_total_next;
   logic [17:0] period_mean;    // 1/64 fine step
 
-  assign coarse_total_next = coarse_total + 10'(coarse);
-  assign fine_total_next   = fine_total + 9'(fine);
+  assign coarse_total_next = 10'(add(20'(coarse_total), 20'(coarse), 1'b0));
+  assign fine_total_next   = fine_sum_total[8:0];
+
+  // The fine sum is held during calibration, so it lends its adder to the
+  // calibration's sum.
+  assign fine_subtract  = in_calibrate && phase == CalMean2;
+  assign fine_sum_total = 10'(add(20'(in_calibrate ? cal_sum : {1'b0, fine_total}),
+                                  20'({10{fine_subtract}} ^ 10'(fine)), fine_subtract));
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
@@ -741,7 +730,7 @@ module distal_ctrl (
       period_mean   <= 18'(PeriodReset);
     end else begin
       if (!in_check && !in_calibrate) begin
-        mean_count <= mean_count + 4'd1;
+        mean_count <= 4'(increment(10'(mean_count)));
         if (mean_count == 4'd15) begin
           coarse_total <= '0;
           fine_total   <= '0;
@@ -756,63 +745,81 @@ module distal_ctrl (
         product_count <= 4'd10;
       end else if (product_count != 4'd0) begin
         product       <= {shared_sum, product[9:1]};
-        product_count <= product_count - 4'd1;
+        product_count <= 4'(decrement(10'(product_count)));
       end
       if (product_count == 4'd1) period_mean <= 18'({shared_sum, product[9:1]} >> 4);
     end
   end
 
   // PHASE MAPPING
-  logic [17:0]        target_ideal, set_ideal, applied_ideal, applied_period, map_period;
-  logic [11:0]        applied_k, map_k;
-  logic [5:0]         set_tap, reset_tap;
-  logic [4:0]         set_fine_code, reset_fine_code;
-  logic               walk_clamped, map_valid;
-  logic [18:0]        ideal_offset, period_offset;
-  logic               remap, remap_pending, word_stale, write_last;
-  logic               apply, load_request, channel_change;
+  logic [17:0] product_ideal, set_ideal, applied_ideal, applied_period, map_period;
+  logic [11:0] applied_k, map_k;
+  logic [5:0]  set_tap, reset_tap;
+  logic [4:0]  set_fine_code, reset_fine_code;
+  logic        walk_clamped, map_ready, map_clamp, map_valid;
+  logic [18:0] offset;
+  logic        remap, remap_pending, word_stale, write_last, ideal_moved;
+  logic        apply, apply_next, load_request, channel_change;
 
+  // The channel takes the results from the mapper's working registers, which
+  // hold them through the load cycle and the cycle of valid. The mapper's
+  // output registers serve a reader that samples after valid and are unused
+  // here, so synthesis drops them.
   phase_map mapper (
     .clk,
-    .rst_n         (rst_core_n),
-    .word          (phase_word),
-    .period        (period_mean),
-    .k             (k_cal),
+    .rst_n           (rst_core_n),
+    .word            (phase_word),
+    .period          (period_mean),
+    .k               (k_cal),
     .applied_ideal,
-    .target_ideal,
-    .set_ideal,
-    .walk_clamped,
-    .set_tap,
-    .set_fine      (set_fine_code),
-    .reset_tap,
-    .reset_fine    (reset_fine_code),
-    .map_period,
-    .map_k,
-    .valid         (map_valid)
+    .target_ideal    (),
+    .set_ideal       (),
+    .walk_clamped    (),
+    .set_tap         (),
+    .set_fine        (),
+    .reset_tap       (),
+    .reset_fine      (),
+    .map_period      (),
+    .map_k           (),
+    .valid           (map_valid),
+    .ready           (map_ready),
+    .clamp_cycle     (map_clamp),
+    .product_work    (product_ideal),
+    .period_work     (map_period),
+    .k_work          (map_k),
+    .set_ideal_work  (set_ideal),
+    .clamped_work    (walk_clamped),
+    .set_tap_work    (set_tap),
+    .set_fine_work   (set_fine_code),
+    .reset_tap_work  (reset_tap),
+    .reset_fine_work (reset_fine_code)
   );
 
-  // |offset| of at least 48 (0.75 step) and 96 (1.5 steps) in 1/64 step
+  // Offsets of 48 (0.75 step) and 96 (1.5 steps) or more either way, in 1/64 step
   function automatic logic beyond_48(input logic [18:0] offset);
-    logic [18:0] size;
-    size = offset[18] ? ~offset : offset;   // |offset| - 1 when negative
-    return |size[17:6] || (size[5] && size[4] && (!offset[18] || &size[3:0]));
+    return offset[18] ? !(&offset[17:6]) || !offset[5] && (!offset[4] || !(|offset[3:0]))
+                      : |offset[17:6] || offset[5] && offset[4];
   endfunction
 
   function automatic logic beyond_96(input logic [18:0] offset);
-    logic [18:0] size;
-    size = offset[18] ? ~offset : offset;
-    return |size[17:7] || (size[6] && size[5] && (!offset[18] || &size[4:0]));
+    return offset[18] ? !(&offset[17:7]) || !offset[6] && (!offset[5] || !(|offset[4:0]))
+                      : |offset[17:7] || offset[6] && offset[5];
   endfunction
 
   // CHANNEL APPLICATION
+  // The remap rule is decided in the mapper's load cycle, from the state and
+  // the pending write as they will stand on the cycle of valid, and the codes
+  // are applied on the cycle of valid. The applied P, K and ideal delay move
+  // on the load edge, since nothing reads them before the next load cycle.
+  // One subtractor serves both offsets: the target's in the clamp cycle, kept
+  // as a flag, and P's in the load cycle.
   // The holding registers write on every path clock edge while ch_load is high.
   // Codes therefore stay still on the edge where ch_load falls as well, which
   // costs a third clock an application.
-  assign ideal_offset   = {1'b0, target_ideal} - {1'b0, applied_ideal};
-  assign period_offset  = {1'b0, map_period} - {1'b0, applied_period};
-  assign remap          = remap_pending || beyond_48(ideal_offset) || beyond_96(period_offset)
-                       || map_k != applied_k;
-  assign apply          = map_valid && remap && !load_request && !ch_load && !probing;
+  assign offset         = 19'(subtract(20'(map_clamp ? product_ideal : map_period),
+                                       20'(map_clamp ? applied_ideal : applied_period)));
+  assign remap          = remap_pending || write_phase || ideal_moved || beyond_96(offset) || map_k != applied_k;
+  assign apply_next     = map_ready && remap && !(state_next == StateCheck && periodic_next);
   assign channel_change = set_tap != s_coarse || set_fine_code != s_fine
                        || reset_tap != r_coarse || reset_fine_code != r_fine;
 
@@ -828,22 +835,29 @@ module distal_ctrl (
       applied_ideal  <= '0;
       applied_period <= 18'(PeriodReset);
       applied_k      <= 12'(KReset);
+      ideal_moved    <= 1'b0;
+      apply          <= 1'b0;
       remap_pending  <= 1'b0;
       word_stale     <= 1'b0;
       write_last     <= 1'b0;
       load_request   <= 1'b0;
       ch_load        <= 1'b0;
     end else begin
-      load_request <= apply && channel_change;
-      ch_load      <= load_request;
-      if (apply) begin
-        s_coarse       <= set_tap;
-        s_fine         <= set_fine_code;
-        r_coarse       <= reset_tap;
-        r_fine         <= reset_fine_code;
+      if (map_clamp) ideal_moved <= beyond_48(offset);
+      apply <= apply_next;
+      if (apply_next) begin
         applied_ideal  <= set_ideal;
         applied_period <= map_period;
         applied_k      <= map_k;
+      end
+
+      load_request <= apply && channel_change;
+      ch_load      <= load_request;
+      if (apply) begin
+        s_coarse <= set_tap;
+        s_fine   <= set_fine_code;
+        r_coarse <= reset_tap;
+        r_fine   <= reset_fine_code;
       end
 
       write_last <= write_phase;
@@ -873,14 +887,13 @@ module distal_ctrl (
       set_held     <= '0;
       reset_held   <= 3'(ResetTapReset / 8);
       ch_load_last <= 1'b0;
-      line_en      <= groups_to(3'(CoarseReset / 8)) | groups_to(3'(ResetTapReset / 8));
+      line_en      <= groups_to({3'(CoarseReset / 8), 3'(ResetTapReset / 8), 12'd0});
     end else begin
       set_held     <= set_held_next;
       reset_held   <= reset_held_next;
       ch_load_last <= ch_load;
-      line_en      <= groups_to(coarse_next[5:3]) | groups_to(coarse[5:3])
-                    | groups_to(set_group_next) | groups_to(set_held_next)
-                    | groups_to(reset_group_next) | groups_to(reset_held_next);
+      line_en      <= groups_to({coarse_next[5:3], coarse[5:3], set_group_next, set_held_next,
+                                     reset_group_next, reset_held_next});
     end
   end
 

@@ -17,7 +17,22 @@ module phase_map (
   output logic [4:0]  reset_fine,
   output logic [17:0] map_period,
   output logic [11:0] map_k,
-  output logic        valid
+  output logic        valid,
+  // Working registers for a reader on the same clock. P, K and the set
+  // results hold through the load cycle with ready high and through the
+  // cycle of valid, the reset codes through the cycle of valid, and the
+  // product through the clamp cycle alone.
+  output logic        ready,           // load cycle with a result
+  output logic        clamp_cycle,
+  output logic [17:0] product_work,
+  output logic [17:0] period_work,
+  output logic [11:0] k_work,
+  output logic [17:0] set_ideal_work,
+  output logic        clamped_work,
+  output logic [5:0]  set_tap_work,
+  output logic [4:0]  set_fine_work,
+  output logic [5:0]  reset_tap_work,
+  output logic [4:0]  reset_fine_work
 );
 
   // The load cycle publishes one result and latches the inputs of the next on
@@ -42,6 +57,32 @@ module phase_map (
 
   localparam int WalkBits  = 11;
   localparam int WalkLimit = 1 << WalkBits;   // 32 fine steps
+
+  // RIPPLE ARITHMETIC
+  // Sums and differences are written as ripple chains, two XOR gates and one
+  // multiplexer a bit, where the generic adder would build a carry tree.
+  function automatic logic [20:0] add(input logic [19:0] a, b, input logic carry);
+    logic [20:0] sum;
+    for (int i = 0; i < 20; i++) begin
+      sum[i] = a[i] ^ b[i] ^ carry;
+      carry  = a[i] ^ b[i] ? carry : a[i];
+    end
+    sum[20] = carry;
+    return sum;
+  endfunction
+
+  // {borrow, a - b}
+  function automatic logic [20:0] subtract(input logic [19:0] a, b);
+    logic [20:0] difference;
+    logic        borrow;
+    borrow = 1'b0;
+    for (int i = 0; i < 20; i++) begin
+      difference[i] = a[i] ^ b[i] ^ borrow;
+      borrow        = a[i] ^ b[i] ? b[i] : borrow;
+    end
+    difference[20] = borrow;
+    return difference;
+  endfunction
 
   // SEQUENCER
   state_t     state;
@@ -88,78 +129,83 @@ module phase_map (
   end
 
   // WORKING REGISTERS
-  logic [17:0] period_held, product, set_ideal_work;
+  // Results stay in place through the cycle of valid, so the first product
+  // step adds to zero rather than to a cleared register.
+  logic [17:0] period_held, product;
   logic [11:0] k_held;
   logic [7:0]  multiplier;
-  logic [18:0] divisor;
+  logic [17:0] divisor;
   logic [19:0] remainder;                // 1/128 step
-  logic [19:0] reset_sum;
-  logic [5:0]  quotient, set_tap_work;
-  logic [4:0]  set_fine_work;
-  logic        clamped_work;
+  logic [5:0]  quotient;
+  logic        first_step;
+
+  assign first_step = state == StateMultiply && step == 3'd7;
 
   // SHARED ADDER
-  // The product, 2 u + P, the set remainder taken off it and 128 f added back
-  // go through one adder, one operation a cycle.
+  // The product, 2 u less the set remainder, 128 f added back and the half
+  // period go through one adder, one operation a cycle.
   logic [19:0] adder_a, adder_b, adder_sum;
   logic        adder_carry;
 
-  assign adder_a = state == StateMultiply  ? {2'b0, product}
-                 : state == StateSetDivide ? {1'b0, set_ideal_work, 1'b0}
-                 : reset_sum;
+  assign adder_a = state == StateRound ? {1'b0, set_ideal_work, 1'b0}
+                 : first_step          ? 20'd0
+                 : remainder;
   assign adder_b = state == StateRound   ? ~remainder
                  : state == StateRealise ? {8'b0, set_fine_work, 7'b0}
-                 : multiplier[0] || state == StateSetDivide ? {2'b0, period_held} : 20'd0;
+                 : multiplier[0] || state == StateWrap ? {2'b0, period_held} : 20'd0;
   assign adder_carry = state == StateRound;
-  assign adder_sum   = adder_a + adder_b + 20'(adder_carry);
+  assign adder_sum   = 20'(add(adder_a, adder_b, adder_carry));
 
   // INPUT LATCH AND PRODUCT
-  // The product shifts right one multiplier bit a cycle and drops the bit that
-  // falls out, which leaves w P / 256 after eight. The applied delay waits in
-  // the divisor register, which is free until the clamp.
+  // The product builds up in the remainder register, shifting right one
+  // multiplier bit a cycle and dropping the bit that falls out, which leaves
+  // w P / 256 after eight. The applied delay waits in the divisor register,
+  // which is free until the clamp.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       period_held <= 18'(PeriodReset);
       k_held      <= 12'(KReset);
       multiplier  <= '0;
       product     <= '0;
-    end else if (state == StateLoad) begin
-      period_held <= period;
-      k_held      <= k;
-      multiplier  <= word;
-      product     <= '0;
-    end else if (state == StateMultiply) begin
-      multiplier <= multiplier >> 1;
-      product    <= adder_sum[18:1];
+    end else begin
+      if (state == StateLoad) begin
+        period_held <= period;
+        k_held      <= k;
+        multiplier  <= word;
+      end else if (state == StateMultiply) begin
+        multiplier <= multiplier >> 1;
+      end
+      if (state == StateClamp) product <= remainder[17:0];
     end
   end
 
   // WALK CLAMP
   // The offset of the target from the applied delay comes from the divider's
-  // subtractor, with the product copied into the remainder register. The limit
+  // subtractor, with the product still in the remainder register. The limit
   // tests read the bits of the offset, because the flow synthesises without ABC
   // and would build each comparison with a constant as another carry chain on
   // the longest path.
   logic [20:0]        trial;
   logic signed [18:0] ideal_offset;
   logic [17:0]        clamp_ideal;
+  logic [6:0]         walk_end;
   logic               walk_up, walk_down, clamp_active;
 
-  assign trial        = {1'b0, remainder} - {2'b0, divisor};
+  assign trial        = subtract(remainder, {2'b0, divisor});
   assign ideal_offset = trial[18:0];
   assign walk_up      = !ideal_offset[18] && (|ideal_offset[17:WalkBits+1]
                         || ideal_offset[WalkBits] && |ideal_offset[WalkBits-1:0]);
   assign walk_down    = ideal_offset[18] && !(&ideal_offset[17:WalkBits]);
   assign clamp_active = walk_up || walk_down;
-  assign clamp_ideal  = walk_up   ? divisor[17:0] + 18'(WalkLimit)
-                      : walk_down ? divisor[17:0] - 18'(WalkLimit)
-                      : product;
+  assign walk_end     = 7'(add(20'(divisor[17:WalkBits]), {13'b0, {6{walk_down}}, 1'b1}, 1'b0));
+  assign clamp_ideal  = clamp_active ? {walk_end, divisor[WalkBits-1:0]} : remainder[17:0];
 
   // RESTORING DIVISION
   // Delays are divided by 2K in 1/128 step, one quotient bit a cycle from bit 5.
   // A quotient of 64 or more needs no special case, because every trial then
   // fits. The tap reads 63 and the remainder is the dividend less 63 divisors.
-  // The wrap at one period is one more trial, against 2P.
+  // In 1/128 step the period reads 2P, so the reset delay is the realised set
+  // delay plus P, or less P where that fits, which takes the wrap at one period.
   logic fits, dividing;
 
   assign fits     = !trial[20];
@@ -171,29 +217,29 @@ module phase_map (
       divisor   <= '0;
       quotient  <= '0;
     end else begin
-      if (state == StateClamp)                            remainder <= {1'b0, clamp_ideal, 1'b0};
-      else if (state == StateMultiply)                    remainder <= {2'b0, adder_sum[18:1]};
-      else if (state == StateRealise)                     remainder <= adder_sum;
-      else if ((dividing || state == StateWrap) && fits)  remainder <= {1'b0, trial[18:0]};
+      if (state == StateClamp)                              remainder <= {1'b0, clamp_ideal, 1'b0};
+      else if (state == StateMultiply)                      remainder <= {2'b0, adder_sum[18:1]};
+      else if ((dividing || state == StateWrap) && fits)    remainder <= {1'b0, trial[18:0]};
+      else if (state == StateRound || state == StateRealise
+               || state == StateWrap)                       remainder <= adder_sum;
 
-      if (state == StateLoad)                             divisor <= {1'b0, applied_ideal};
-      else if (state == StateClamp || state == StateWrap) divisor <= {1'b0, k_held, 6'b0};
-      else if (state == StateRealise)                     divisor <= {period_held, 1'b0};
+      if (state == StateLoad)                             divisor <= applied_ideal;
+      else if (state == StateClamp || state == StateWrap) divisor <= {k_held, 6'b0};
+      else if (state == StateRealise)                     divisor <= period_held;
       else if (dividing)                                  divisor <= divisor >> 1;
 
       if (dividing) quotient <= {quotient[4:0], fits};
     end
   end
 
-  // SET CODES AND RESET DELAY
-  // The reset delay 2 u - r + 128 f + P is built up modulo 2^20 as 2 u + P,
-  // less r, plus 128 f. A sum of 2^19 or more always wraps, and the wrap keeps
-  // 19 bits.
-  logic [19:0] rounded;
-  logic [4:0]  remainder_fine;
+  // SET CODES
+  // The realised set delay 2 u - r + 128 f takes the place of the set
+  // remainder. A wrap keeps 19 bits.
+  logic [5:0] rounded;
+  logic [4:0] remainder_fine;
 
-  assign rounded        = (remainder + 20'd64) >> 7;
-  assign remainder_fine = |rounded[19:5] ? 5'd31 : rounded[4:0];
+  assign rounded        = 6'(add(20'(remainder[11:7]), 20'd0, remainder[6]));
+  assign remainder_fine = rounded[4:0] | {5{rounded[5] || |remainder[19:12]}};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -201,19 +247,25 @@ module phase_map (
       clamped_work   <= 1'b0;
       set_tap_work   <= '0;
       set_fine_work  <= '0;
-      reset_sum      <= '0;
     end else begin
       if (state == StateClamp) begin
         set_ideal_work <= clamp_ideal;
         clamped_work   <= clamp_active;
       end
-      if (state == StateSetDivide || state == StateRound) reset_sum <= adder_sum;
       if (state == StateRound) begin
         set_tap_work  <= quotient;
         set_fine_work <= remainder_fine;
       end
     end
   end
+
+  assign ready           = state == StateLoad && !first_pass;
+  assign period_work     = period_held;
+  assign k_work          = k_held;
+  assign clamp_cycle     = state == StateClamp;
+  assign product_work    = remainder[17:0];
+  assign reset_tap_work  = quotient;
+  assign reset_fine_work = remainder_fine;
 
   // OUTPUTS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -229,8 +281,8 @@ module phase_map (
       map_k        <= 12'(KReset);
       valid        <= 1'b0;
     end else begin
-      valid <= state == StateLoad && !first_pass;
-      if (state == StateLoad && !first_pass) begin
+      valid <= ready;
+      if (ready) begin
         target_ideal <= product;
         set_ideal    <= set_ideal_work;
         walk_clamped <= clamped_work;

@@ -98,3 +98,50 @@ The harmonic, calibration-failure and word 124 cases keep the ideal line, since 
 The 2T harmonic cases first failed on lost, which is sticky and which those cases expect, so they clear it before checking that lock holds.
 The 5% longer-period case from a cold start at (33, 7) crossed no coarse boundary, so it now starts from a preset with the fine code near the top of its range.
 The lock loss case allows for the probe cycles of the periodic check, which freeze the run length.
+
+## Cell count, second pass
+
+We brought the logic from 3,903 to 2,674 generic cells with no change at any output, cycle for cycle.
+The longest path stays at 47 gates, the fine step with its carry by K through the fine code priority into the settle counter.
+
+| Block (`synth -noabc`, `ltp -noff`) | Cells before | Cells after | Path before | Path after |
+|---|---|---|---|---|
+| distal_logic | 3,903 | 2,674 | 47 | 47 |
+| distal_ctrl, phase_map as a black box | 2,843 | 1,986 | 47 | 47 |
+| phase_map alone | 985 | 720 | 24 | 32 |
+| tap_decode | 26 | 26 | 3 | 3 |
+
+The changes, in the order made, with the whole logic after each:
+
+- Ripple chains in phase_map (adder, divider subtractor, the walk limit as a step of the top 7 bits, the rounding as a 5-bit increment): 3,676.
+- phase_map builds the reset delay as the realised set delay plus or less P and drops the 20-bit reset sum, and the product builds up in the remainder register: 3,638.
+- Read-back as a tree on the address bits: 3,599.
+- Ripple chains for the step with carry, the probes, the shared adder, the counters and the calibration sums, and the remaining limits as bit tests: 3,325.
+- The channel takes the mapper's results from its working registers, so the mapper's output registers drop out, and the two offset subtractors become ripple chains: 3,090.
+- The sequencer written as one event per state and transition instead of one procedural block: 2,852.
+- The remap rule decided in the mapper's load cycle, which drops the mapper's registered P and K: 2,830.
+- The coarse step as a ripple chain: 2,819.
+- One subtractor for both remap offsets, the target's taken in the clamp cycle and kept as a flag: 2,745.
+- Write strobes from one decoder, and the line enables summed per group bit: 2,721.
+- The fine adder shared by the period mean and the calibration sum, and the remap limits tested on the offset bits: 2,702.
+- The agreeing-decision count read from the low bits of the run length: 2,679.
+- The calibration work register at 13 bits: 2,674.
+
+phase_map keeps its registered outputs, which its own testbench reads, and gains ports for its working registers.
+A generic adder costs about 7 cells a bit without ABC, and a ripple chain 3.
+The chains set the longest path of phase_map alone (32 gates, the divider subtractor into the walk clamp), but not that of the whole logic.
+Each step was checked against the previous logic in one simulation with both copies side by side and every output compared at every cycle, over closed-loop cold starts at three corners, a 2T preset, a failing calibration, a stuck detector, manual walks and 60,000 cycles of random decisions and register traffic.
+
+The 1,500 cells of DISTAL architecture, Budgets, are out of reach without dropping a function.
+The 444 flip-flops alone take 30% of that budget, and the largest parts that are left are these:
+
+- phase_map, about 580 cells in place (P, K, word, remainder, divisor and set results, with one adder and one subtractor)
+- the sequencer and its next-state logic, about 330
+- the remap rule and channel application, about 260 with the applied P, K and ideal delay
+- the period mean, about 240 with the shared adder (sums of n and F, product, P)
+- the calibration datapath, about 190
+- the master codes with K, about 180
+
+The remap limits came out of the second pass asymmetric.
+A positive offset of the target remapped the channel from 48 (0.75 step) and a negative one only from -64, and P from 96 and from -128, because the bit test of a negative offset asked for all its low bits clear.
+The negative tests now take the low bits up to 16 and 32 as well, which matches plain comparisons with plus and minus 48 and 96 over every 19-bit offset.
