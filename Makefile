@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
+# Each transistor bench holds 4 to 6 GB, since every kit device keeps its own model cards.
+JOBS ?= 3
 BUILD := build
 
-.PHONY: setup rtl loop loop-whole check test clean
+.PHONY: setup rtl loop loop-sweep loop-whole convergence long crossings check test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,8 +28,29 @@ loop:
 	mkdir -p doc/plots
 	cp $(BUILD)/signoff/distal.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
 
+# FREQUENCY SWEEP
+# The loop run at tt over five reference frequencies, outside CI.
+loop-sweep:
+	$(SIGNOFF) sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400
+
+# SIMULATOR OPTIONS
+# The master path's offset and fine step under the first loop's options, the chosen ones and the chosen ones halved.
+convergence:
+	$(SIGNOFF) sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4
+
+# LONG BENCHES
+# Benches too long for CI at the converged options, one bench at one corner (BENCH = line, detector, model, settle).
+BENCH ?= line
+long:
+	$(SIGNOFF) sim benches/long.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# The line and detector decks at the crossings of the specification's ranges, once, outside CI.
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml line detector
+
 # WHOLE LOOP
-# The closed loop on transistors as one run, about two hours at one corner, outside CI.
+# The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.
 loop-whole:
 	DISTAL_LOOP=whole $(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 
@@ -36,7 +59,7 @@ check:
 	$(PYTHON) -m pytest -q tests
 
 test: rtl check
-	$(SIGNOFF) run signoff/distal.toml
+	$(SIGNOFF) run signoff/distal.toml -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

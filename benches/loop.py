@@ -10,71 +10,85 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.append(str(Path(__file__).resolve().parent))
 
-from measurement import decks, measure, simulate, waveform  # noqa: E402
+from measurement import measure, simulate, waveform  # noqa: E402
+from model.edge import LineParameters  # noqa: E402
 
 ROOT = simulate.ROOT
 # The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
 FREQUENCY_MHZ = float(os.environ.get("SIGNOFF_FREQUENCY_MHZ") or 400)
 PERIOD = 1e-6 / FREQUENCY_MHZ
 LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/phase_map.sv", "rtl/tap_decode.sv"]
-WINDOW = (32, 59)           # lock codes that the band search accepts
+WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
 WORD = 64
 
 
-def characterise(corner, folder, band):
-    """Tap delays, master-to-replica offset and fine step of one band, from the line bench."""
-    text = simulate.deck("master line at a fixed code", corner, decks.line_bench(PERIOD, band, 32, corner.vdd, cycles=11))
-    simulate.run(text, folder, f"line_band{band}", minutes=20)
+def characterise(corner, folder, band, cycles=8):
+    """The edge model's line for one band, from the master line at a fixed code at this corner.
+
+    Every tap, the master path at n = 32, the replica and two fine lines at codes 0 and 16 give the
+    tap delays, the offset, the replica delay, a linear fine line and the master path's high time.
+    The detector is taken as ideal, and the other bands are this one scaled by 1.6 a band, since the
+    settling run starts in manual mode and never leaves its band.
+    """
+    parameters = {"period": PERIOD, "band": band, "m_coarse": 32, "m_fine": 0, "stop": cycles * PERIOD + 200e-12}
+    simulate.run(simulate.deck_file("benches/loop_line.sp", corner, parameters), folder, f"line_band{band}", minutes=60)
     data = waveform.read_wrdata(folder / "line.txt")
     time, half = data["time"], corner.vdd / 2
 
     def rises(node):
         return measure.crossings(time, data[f"v({node})"], half, "rise")
 
-    # The first edges run slow while the plates of the unused band capacitors pump up, and a
-    # pulse can die on the way down the line, so each cell is timed on its last edge.
-    taps = measure.chain_delays(rises("ck_in"), [rises(f"t{index}") for index in range(1, decks.TAPS)])
+    reference = rises("ck_in")
+    taps = measure.chain_delays(reference, [rises(f"t{index}") for index in range(1, 64)]) * 1e12
     master, replica = rises("xmaster.m_out"), rises("xmaster.r_out")
-    wrapped = measure.skew(replica[-1:], master, PERIOD)[0]
-    offset = (wrapped - taps[32] + PERIOD / 2) % PERIOD - PERIOD / 2
-    light, heavy = rises("fine_light"), rises("fine_heavy")
-    step = (heavy[-1] - light[-1]) / 16
-    return taps, offset, step
+    offset = measure.skew(replica[-1:], master, PERIOD)[0] * 1e12 - taps[32]
+    offset = (offset + PERIOD * 1e12 / 2) % (PERIOD * 1e12) - PERIOD * 1e12 / 2
+    replica_delay = (replica[-1] - reference[reference < replica[-1]][-1]) * 1e12
+    while replica_delay < 0:
+        replica_delay += PERIOD * 1e12
+    light, heavy, source = rises("fine_light"), rises("fine_heavy"), rises("ck_fine")
+    step = (heavy[-1] - light[-1]) / 16 * 1e12
+    fine_base = (light[-1] - source[source < light[-1]][-1]) * 1e12
+    falls = measure.crossings(time, data["v(xmaster.m_out)"], half, "fall")
+    high = (falls[falls > master[-2]][0] - master[-2]) * 1e12
+    scale = 1.6 ** (numpy.arange(4) - band)
+    return LineParameters(taps_ps=numpy.outer(scale, taps), fine_ps=step * numpy.arange(32), cal_ps=32 * step,
+                          offset_ps=offset, replica_ps=replica_delay, high_base_ps=high - 0.5 * PERIOD * 1e12,
+                          high_cell_ps=numpy.zeros(4), fine_base_ps=fine_base,
+                          source=f"loop bench line run at {corner.name}, band {band}, schematic")
 
 
-def lock_code(taps, offset, step, fine):
-    """Coarse code whose delay at this fine code is closest to one period."""
-    delay = taps + offset + fine * step
-    return int(numpy.argmin(abs(delay - PERIOD))), delay
+def fitted_line(corner, folder):
+    """Band 0 first, then the heavier bands, until one takes this period between n = 20 and n = 60."""
+    for band in range(4):
+        parameters = characterise(corner, folder, band)
+        delay = parameters.offset_ps + parameters.taps_ps[band]
+        if PERIOD * 1e12 <= delay[WINDOW[1] + 1]:
+            return parameters
+    raise simulate.SimulationError(f"no band takes a period of {PERIOD * 1e12:.0f} ps")
 
 
-def preset(corner, folder):
-    """Band, preset codes and K for a start about 150 ps early of lock."""
-    band = 0
-    for _ in range(3):
-        taps, offset, step = characterise(corner, folder, band)
-        code, _ = lock_code(taps, offset, step, 0)
-        if code < WINDOW[0] and band > 0:
-            band -= 1
-        elif code > WINDOW[1] and band < 3:
-            band += 1
-        else:
+def preset(parameters):
+    """Band that the search takes, preset codes about 150 ps early of lock, and K, from the fitted line."""
+    period_ps, step_ps = PERIOD * 1e12, parameters.fine_ps[-1] / (len(parameters.fine_ps) - 1)
+    for band, taps in enumerate(parameters.taps_ps):
+        # A band takes every period from the delay at n = 20 to that at n = 60, both at fine 0.
+        if parameters.offset_ps + taps[WINDOW[0]] < period_ps <= parameters.offset_ps + taps[WINDOW[1] + 1]:
             break
     else:
-        raise simulate.SimulationError("no band puts one period inside the search window")
+        raise simulate.SimulationError(f"no band of the fitted line takes a period of {period_ps:.0f} ps")
 
     coarse_step = (taps[WINDOW[1]] - taps[WINDOW[0]]) / (WINDOW[1] - WINDOW[0])
-    k = coarse_step / step
-    target = PERIOD - START_ERROR
-    delay = taps[:, None] + offset + numpy.arange(32)[None, :] * step
-    delay[delay > target] = -1
+    delay = parameters.offset_ps + taps[:, None] + parameters.fine_ps[None, :]
+    delay[delay > period_ps - START_ERROR * 1e12] = -numpy.inf
     coarse, fine = numpy.unravel_index(numpy.argmax(delay), delay.shape)
-    return {"band": band, "coarse": int(coarse), "fine": int(fine), "kcal": int(round(k * 64)), "step": step,
-            "coarse_step": coarse_step, "predicted_error": delay[coarse, fine] - PERIOD, "taps": taps,
-            "offset": offset}
+    return {"band": band, "coarse": int(coarse), "fine": int(fine), "kcal": int(round(coarse_step / step_ps * 64)),
+            "step": step_ps * 1e-12, "coarse_step": coarse_step * 1e-12,
+            "predicted_error": (delay[coarse, fine] - period_ps) * 1e-12}
 
 
 def compile_logic(folder, settings):
@@ -176,10 +190,11 @@ def plot(folder, corner, error, replica, lock_edges, settings):
            f"Loop run at {corner.name}, {FREQUENCY_MHZ:g} MHz, band {settings['band']}, transistors (schematic)")
 
 
-def settling_run(folder, settings, taps, offset):
-    """Closed loop of the logic in Icarus around a line fitted to this corner's line bench."""
-    config = {"period_ps": PERIOD * 1e12, "taps_ps": list(taps * 1e12), "offset_ps": offset * 1e12,
-              "step_ps": settings["step"] * 1e12, "band": settings["band"], "coarse": settings["coarse"],
+def settling_run(folder, settings, parameters):
+    """Closed loop of the logic in Icarus around the edge model fitted at this corner."""
+    parameters.to_json(folder / "line_fit.json")
+    config = {"period_ps": PERIOD * 1e12, "parameters": str(folder / "line_fit.json"),
+              "band": settings["band"], "coarse": settings["coarse"],
               "fine": settings["fine"], "kcal": settings["kcal"], "lock_count": LOCK_COUNT, "word": WORD,
               "clocks": 200, "hold_clocks": 16, "word_clocks": 200, "result": str(folder / "settling.json")}
     (folder / "settling_config.json").write_text(json.dumps(config))
@@ -207,35 +222,44 @@ def code_bits(coarse, fine):
             + [(fine >> k) & 1 for k in range(5)])
 
 
-def write_walk(path, times, set_codes, reset_codes, vdd, edge=50e-12):
-    """The channel's code levels for the locked run's filesource, a row at each change and one an edge later."""
+def write_walk(path, times, set_codes, reset_codes, vdd, period, edge=50e-12):
+    """The channel's codes and ch_load for the locked run's filesource, a row before and after each change.
+
+    As in the logic, ch_load is low while the codes change and high for two periods from half a period
+    later, so each holding register sees a whole low phase and a rising edge of its path with ch_load
+    high. It stays high from the start until a period before the first change, so the registers take
+    the first codes after reset.
+    """
     if not times or len(times) != len(set_codes) or len(times) != len(reset_codes):
         raise ValueError("the walk needs one set and one reset code at each time")
-    if any(later <= earlier + edge for earlier, later in zip(times, times[1:])):
-        raise ValueError("the walk's times must rise by more than an edge")
-    rows, previous = [], None
-    for time, set_code, reset_code in zip(times, set_codes, reset_codes):
-        levels = [vdd * bit for bit in code_bits(*set_code) + code_bits(*reset_code)]
-        if previous is not None:
-            rows += [[time] + previous, [time + edge] + levels]
-        else:
-            rows.append([0.0] + levels)
-        previous = levels
+    if any(later < earlier + 3 * period for earlier, later in zip(times, times[1:])):
+        raise ValueError("the walk's changes must lie at least three periods apart")
+    codes = [[vdd * bit for bit in code_bits(*set_code) + code_bits(*reset_code)]
+             for set_code, reset_code in zip(set_codes, reset_codes)]
+    events = []
+    if len(times) > 1:
+        events.append((times[1] - period, codes[0], 0.0))
+    for time, levels in zip(times[1:], codes[1:]):
+        events += [(time, levels, 0.0), (time + period / 2, levels, vdd), (time + 2.5 * period, levels, 0.0)]
+    rows, levels, load = [[0.0] + codes[0] + [vdd]], codes[0], vdd
+    for time, new_levels, new_load in events:
+        rows += [[time] + levels + [load], [time + edge] + new_levels + [new_load]]
+        levels, load = new_levels, new_load
     Path(path).write_text("".join(" ".join(f"{value:.6g}" for value in row) + "\n" for row in rows))
 
 
 def locked_run(corner, folder, settings, settling):
     """Ten and more reference cycles on transistors alone, started at the settling run's lock codes."""
-    settle_cycles, window = 8, 5
+    settle_cycles, window = 5, 5
     applied = settling["applied"]
     master = tuple(applied[0]["master"])
-    times = [0.0] + [(settle_cycles + window + 2 * index) * PERIOD for index in range(1, len(applied))]
+    times = [0.0] + [(settle_cycles + window + 3 * index) * PERIOD for index in range(1, len(applied))]
     # The last code reaches the output one holding-register capture and one path delay later.
     word1_start = times[-1] + 3 * PERIOD
     stop = word1_start + (window + 1) * PERIOD
     in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
     write_walk(folder / "channel_walk.txt", times, [step["set"] for step in applied],
-               [step["reset"] for step in applied], corner.vdd)
+               [step["reset"] for step in applied], corner.vdd, PERIOD)
     parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
                   "groups": (in_use + 1) // 8 + 1, "stop": stop}
     text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)
@@ -273,19 +297,19 @@ def plot_settling(folder, corner, settling, transistor_error):
     trace = numpy.array(settling["trace"])
     time = trace[:, 0] * 4 * PERIOD * 1e9
     figure, axis = pyplot.subplots(figsize=(7, 3.2), dpi=100)
-    axis.step(time, trace[:, 3], where="post", linewidth=1.0, label="settling run (line fitted to the line bench)")
+    axis.step(time, trace[:, 3], where="post", linewidth=1.0, label="settling run, RTL around the edge model fitted here")
     if settling["lock_clock"] is not None:
         axis.axvline(settling["lock_clock"] * 4 * PERIOD * 1e9, color="green", linestyle="--", linewidth=0.8,
                      label="locked asserted")
     if transistor_error is not None:
         axis.axhline(transistor_error * 1e12, color="red", linestyle=":", linewidth=1.0,
                      label="transistor run at the lock codes")
-    finish(figure, axis, folder, "time after release (ns)", f"Lock from a preset at {corner.name}, {FREQUENCY_MHZ:g} MHz")
+    finish(figure, axis, folder, "time after release (ns)", f"Settling run at {corner.name}, {FREQUENCY_MHZ:g} MHz: logic in Icarus, model line")
 
 
-def two_runs(corner, folder, settings, taps, offset):
+def two_runs(corner, folder, settings, parameters):
     """The specification's two-run form: the settling run and a short transistor run started in lock."""
-    settling = settling_run(folder, settings, taps, offset)
+    settling = settling_run(folder, settings, parameters)
     lock_clock = settling["lock_clock"]
     print(f"settling run: start {settling['start']}, "
           f"{'lock after %d logic cycles' % lock_clock if lock_clock is not None else 'no lock'}, "
@@ -298,7 +322,7 @@ def two_runs(corner, folder, settings, taps, offset):
 
     locked = locked_run(corner, folder, settings, settling)
     master = settling["applied"][0]["master"]
-    periods = (taps[master[0]] + offset + master[1] * settings["step"]) / PERIOD
+    periods = parameters.delay_ps(settings["band"], *master) * 1e-12 / PERIOD
     error = locked["error"].mean()
     early = locked["decisions"].mean()
     right_count = round(periods) == 1
@@ -333,9 +357,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    settings = preset(corner, folder)
-    taps, offset = settings.pop("taps"), settings.pop("offset")
-    print(f"line bench: band {settings['band']}, coarse step {settings['coarse_step'] * 1e12:.1f} ps, "
+    parameters = fitted_line(corner, folder)
+    settings = preset(parameters)
+    print(f"fitted line: band {settings['band']}, coarse step {settings['coarse_step'] * 1e12:.1f} ps, "
           f"fine step {settings['step'] * 1e12:.2f} ps, K {settings['kcal'] / 64:.2f}, "
           f"preset ({settings['coarse']}, {settings['fine']}), predicted error "
           f"{settings['predicted_error'] * 1e12:.0f} ps")
@@ -343,7 +367,7 @@ def main():
     if os.environ.get("DISTAL_LOOP") == "whole":
         results = whole_loop(corner, folder, settings)
     else:
-        results = two_runs(corner, folder, settings, taps, offset)
+        results = two_runs(corner, folder, settings, parameters)
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
 

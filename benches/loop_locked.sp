@@ -48,18 +48,18 @@ vmload m_load 0 {vdd}
 vcal cal 0 0
 
 * CHANNEL CODES
-* The walk of the settling run, as levels in volts from a data file that the bench writes.
+* The walk of the settling run with its ch_load pulses, as levels in volts from a data file that
+* the bench writes.
 awalk
 + %v([ s_lo0 s_lo1 s_lo2 s_lo3 s_lo4 s_lo5 s_lo6 s_lo7 s_hi0 s_hi1 s_hi2 s_hi3 s_hi4 s_hi5
 + s_hi6 s_hi7 s_f0 s_f1 s_f2 s_f3 s_f4 r_lo0 r_lo1 r_lo2 r_lo3 r_lo4 r_lo5 r_lo6 r_lo7 r_hi0
-+ r_hi1 r_hi2 r_hi3 r_hi4 r_hi5 r_hi6 r_hi7 r_f0 r_f1 r_f2 r_f3 r_f4 ]) channel_walk
++ r_hi1 r_hi2 r_hi3 r_hi4 r_hi5 r_hi6 r_hi7 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ]) channel_walk
 .model channel_walk filesource(file="channel_walk.txt"
 + amploffset=[
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ]
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ]
 + amplscale=[
-+ 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 ]
++ 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 ]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-vchload ch_load 0 {vdd}
 
 * CHANNEL
 xdut

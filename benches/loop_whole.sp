@@ -55,11 +55,109 @@ adac
 
 .control
 save v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(xdut.xchannel.s_edge) v(xdut.xchannel.r_edge) v(ck_out) v(ck_ctl) v(locked) v(lost) v(done) v(early) vdd#branch
-stop when v(done) > 0.9
-run
-rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(xdut.xchannel.s_edge) v(xdut.xchannel.r_edge) v(ck_out) v(ck_ctl) v(locked) v(lost) v(done) v(early) vdd#branch
+alias checkpoint wrdata loop.txt v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(xdut.xchannel.s_edge) v(xdut.xchannel.r_edge) v(ck_out) v(ck_ctl) v(locked) v(lost) v(done) v(early) vdd#branch
+* The waveforms are written every 20 ns up to 380 ns and at the end, so that a run cut short still
+* shows its course. A breakpoint is deleted once reached, since its condition stays true.
+stop when v(done) > 0.9
+stop when time > 20n
+run
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 40n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 60n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 80n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 100n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 120n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 140n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 160n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 180n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 200n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 220n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 240n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 260n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 280n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 300n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 320n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 340n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 360n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+stop when time > 380n
+resume
+checkpoint
+delete all
+stop when v(done) > 0.9
+resume
+rusage all
+checkpoint
 .endc
 .end

@@ -171,9 +171,6 @@ class FineLine:
         cells = self.light_ps + self.heavy_ps * (numpy.arange(FINE_CELLS) < code)
         return numpy.concatenate(([0.0], numpy.cumsum(cells)))
 
-    def delay(self, code):
-        return self._bounds(code)[-1]
-
     def _exit(self, edge):
         time, position, _ = edge
         return time + self.bounds[-1] - numpy.interp(position, numpy.arange(FINE_CELLS + 1), self.bounds)

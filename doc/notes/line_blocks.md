@@ -43,3 +43,33 @@ The figures in these notes are from short testbenches of each block on the schem
 - The first mux took 0.75 to 0.86 ns for a falling tap at tt, which narrowed the low pulse to about 0.6 ns before the fine line.
 - The falling edge passes three 4-high stacks, and the NOR4 pullup of 0.64 um pfets was the slowest.
 - We widened the NOR4 pfets to 2 um, the output gate nfets to 1 um, the second-level nfets to 0.55 um and the first-level select nfets to 1.26 um, which gives 0.51 to 0.67 ns at tt and 0.73 to 0.93 ns at ss.
+
+## Unused band plates pumped below vss
+
+- In the first coarse cell the plate of an unused band capacitor hung on an off nfet. Each falling edge of mid pushed the plate below vss until the switch's drain junction clamped it, so the capacitor loaded falling edges only and charged up over about eight cycles. The first edges through an idle line took 140 to 230 ps a cell in band 0 at tt against 72 ps later, and a chain of 40 cells lost pulses.
+- We kept the nfet to vss for a band that is on and tied the plate of a band that is off to mid through a minimum pfet whose gate is the same band bit. The capacitor then holds no charge and its plate follows mid. A lone nfet between mid and the capacitor would pass a high only to about VDD - Vtn and load one edge more than the other, and a transmission gate would need the complement of every band bit in every cell.
+- A chain of cells now takes the same time on its first edge as on every later one, within 0.2 ps a cell at tt, ss and ff in every band.
+
+## Bottom plates slowed band 0
+
+- The kit's MIM model has no capacitance from the bottom plate to substrate. The met3 plate of an unused band rides with mid, so its 1.4 to 2.3 fF (area and edge terms of the kit's extraction table, and 5 um of wire) loads every cell in band 0. With these loads the cell above ran at 82 ps a cell in band 0 at tt.
+- We widened the enable gate by 1.35 (nfets of 3.38 and 4.73 um, pfet of 6.08 um), folded each band switch into two fingers on one drain, and resized the capacitors (sides of 5.08, 5.99 and 7.8 um) with switches of 33 fF a micron, to keep steps of 1.6 between bands.
+- A chain of 24 cells on the schematic gives the figures below (ps a cell, mean of rise and fall). Band 0 stays 4 ps above the first cut's 72 ps, which carried no bottom-plate load.
+
+| Corner | Band 0 | Band 1 / 0 | Band 2 / 1 | Band 3 / 2 |
+|---|---|---|---|---|
+| tt_027C_1v80 | 76.5 | 1.59 | 1.62 | 1.61 |
+| ss_125C_1v71 | 99.6 | 1.57 | 1.70 | 1.65 |
+| ff_n40C_1v89 | 57.9 | 1.55 | 1.55 | 1.58 |
+
+## Rise and fall apart at ss
+
+- With a band capacitor switched in, the rising edge of a cell is 25 to 36 ps slower than its falling edge at ss_125C_1v71, while at tt the two are within 5 ps and at ff the falling edge is 5 to 20 ps slower (chain of 24 cells, bands 1 to 3).
+- Under a band load mid is set by the enable gate, whose pull-down is a stack of two nfets against one pfet. The stack loses more drive than a single device where the devices are far from velocity saturation (slow and hot) and less where they are close to it (fast and cold), so no one ratio of the two balances every corner. The band switch plays no part: the plates stay within 0.6 V of vss in every band.
+- This is left as it is. At ss it narrows the high time of the master path by about 25 ps a cell in bands 1 and 2 and 36 ps in band 3, and the line bench prints the difference for every band and the high time at both ends of each band.
+
+## Line bench operating point and size
+
+- The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. We did not find which node made the matrix singular.
+- The deck now takes the channel's two tap muxes and fine lines as leaf cells with their codes tied, leaves the channel's code registers out (their clock inputs stay as inverter loads), and holds the master's register at n = 20 by `.ic` for the operating point. The operating point then converges by gmin stepping, and the first master edge already takes tap 20.
+- The deck still holds about 7,000 devices and ngspice needs 5.4 GB for it, because every kit device carries its own model. It must not start beside two other decks of that size on this machine.

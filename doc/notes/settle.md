@@ -1,0 +1,69 @@
+# Settle bench
+
+The settle bench holds the edge model to the transistors on one figure: the time the master loop takes to resettle after the reference period gets 5% shorter at 400 MHz. Both halves start from the same preset, run the same register sequence and see the same step, and the same code measures both.
+
+## Runs
+
+- The bench reruns the line and detector decks at its corner and fits the edge model (`model/fit.py`).
+- The preset comes from the fit. It lies two fine steps early of lock in the lowest band whose lock code falls in the search window of 20 to 59, with the fine code nearest mid-range. KCAL is that band's mean coarse step over the window, in fine steps.
+- A first model run finds when locked rises after the release. The step is placed 16 reference edges (four logic cycles) after that.
+- The model run has `settle_top` and `distal_logic` under Icarus, with `benches/closed_loop.py` around the fitted model.
+- The transistor run is `benches/settle.sp`: rx, div4, the master level (coarse line, master and replica paths, detector) and the channel's two tap muxes as loads on every tap, with `settle_top` and `distal_logic` in d_cosim. It holds about 4,200 transistors.
+
+`settle_top` holds the register sequence of both runs. At the first logic clock edge after 30 ns it writes CTRL (enable and manual), BAND, COARSE, FINE, KCAL and LOCKCNT = 2, one a cycle, and then releases the loop. It raises `done` eight logic cycles after the first early decision that follows the step, or at once if locked is low at the step, and the transistor run stops there.
+
+The reference is two pulse sources through 50 ohm with 100 ps edges, one at 2.5 ns and one at 2.375 ns, joined by a behavioural switch at a moment when both are low. The new period starts at the reference edge after the switch.
+
+## Definition
+
+The error of a master edge is its time less the nearest replica edge, both at the detector inputs. On transistors these are `m_out` and `r_out` of the master level. In the model they are the master edge times of `EdgeLoop` and the reference edges plus `replica_ps`.
+
+- The step time is the first reference edge that ends a short period.
+- The resettle time runs from the step time to the first master edge after which every master edge of the run is within one fine step of its replica edge.
+- One fine step is the fitted mean step of the master fine line, `fine_ps[31] / 31`, the same number for both halves.
+- At least 32 master edges must follow that moment, and the error must have left the band after the step, or the bench fails.
+
+The bench prints `resettle_transistor_ns`, `resettle_model_ns` and `resettle_error_pct`, the distance of the model from the transistors as a share of the transistor figure.
+
+The figure moves in steps of one tracking step, 16 reference edges (38 ns at 2.375 ns), because the error moves one fine step every four decisions. A lock point a few ps to either side of the band's edge, or a dither phase one logic cycle apart at the step, moves the resettle time by that much. With a line set from the first loop's figures (73.5 ps coarse, 10.63 ps fine), the model gave 416.9 ns with the release at one logic cycle and 435.9 ns with the release one cycle earlier, so the two halves must run the same sequence to the cycle.
+
+## Development runs at tt
+
+No run of the bench itself has finished. The runs below used the first loop's cells (before the coarse cell's band switch changed), a register sequence that started one logic cycle earlier than today's, the preset (31, 27) with K = 6.92 and the step after reference edge 136 (342.6 ns). The model half of each comparison ran the same sequence.
+
+| Run | Step limit | Result |
+|---|---|---|
+| transistors 1 | 5 ps | stopped at 38 ns once its cost was known |
+| transistors 2 | 5 ps | stopped at 138 ns, since it could not finish in the time left |
+| transistors 3 | 10 ps | locked at 278.4 ns, stepped and resettled (below) |
+
+The line for the model was fitted to band 0 of the line deck at tt with the same cells and the 10 ps step limit, with the detector terms left at zero because the detector deck was not run: fine step 10.25 ps, offset -14.4 ps, replica 3459.3 ps. The model locked at 277.7 ns. Before the step the transistors read -18.8 ps at (31, 27) and +20.6 ps at (31, 31) against -25.0 and +16.0 ps in the model, so the line deck's offset sits about 5 ps early of the settle deck's. After the step both moved one fine step every 38.0 ns, and the transistor error stayed 3.9 to 5.6 ps above the model's through the slew (124.4 against 120.5 ps just after the step, 64.6 against 59.0 ps 250 ns later).
+
+A constant offset moves the resettle time by a whole tracking step whenever it carries one code across the band's edge. Here the model's code 18 after the step lies at +7.8 ps, inside the band, and the transistors' at about +14.6 ps, outside it.
+
+## Cost
+
+The transistor run is the long part.
+
+| Run | Corner | Step limit | Time points a ns | ms a time point | Simulated ns a minute |
+|---|---|---|---|---|---|
+| settle deck, first 100 ns | tt_027C_1v80 | 5 ps | 205 | 87 | 3.0 to 3.4 |
+| settle deck, first 200 ns | tt_027C_1v80 | 10 ps | 112 | 90 to 120 | 3.3 to 6 |
+
+These are from runs with other simulations beside them on the machine, and the ms a point rose by half while memory was short. ngspice lowers trtol to 1 for every deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices") whatever the header sets, so the deck runs at trtol = 1. The deck takes 3.4 GB of memory.
+
+A run at tt is about 340 ns to the step (preset, harmonic check, acquisition and lock) and about 560 ns after it (about 12 tracking steps of 38 ns, then the hold), so about 900 ns, or 4.5 to 5 hours at the 5 ps step limit. At ss the fine step is larger and the resettle shorter. At ff it is about 18 steps, so about 1.1 us.
+
+## Failures met
+
+### Step before lock
+
+The first placement put the step at a fixed 240 ns. A release from manual now passes the two-probe harmonic check before acquisition, about ten logic cycles, and a run with a behavioural line stopped at the step unlocked. The step is now placed from the model run's lock time.
+
+### div4 pulse at the end of reset
+
+The transistor div4 gives one ck_ctl pulse of 0.77 ns as rst_n rises (2.20 to 2.97 ns at tt), before its first true edge at 8.04 ns. The edge model's divider does not, so a register sequence that counted clock edges ran one logic cycle earlier on transistors than in the model. `settle_top` now starts its writes at a set time.
+
+### Logic clock phase
+
+The model's divider raises ck_ctl on the second reference edge after reset and the transistor div4 on the third. The model run therefore leaves reset one reference edge later, and the bench checks that every transistor ck_ctl edge follows a reference edge whose index is 3 modulo 4.
