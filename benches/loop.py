@@ -232,7 +232,7 @@ def write_walk(path, times, set_codes, reset_codes, vdd, period, edge=50e-12):
     """
     if not times or len(times) != len(set_codes) or len(times) != len(reset_codes):
         raise ValueError("the walk needs one set and one reset code at each time")
-    if any(later < earlier + 3 * period for earlier, later in zip(times, times[1:])):
+    if any(later < earlier + 3 * period - edge for earlier, later in zip(times, times[1:])):
         raise ValueError("the walk's changes must lie at least three periods apart")
     codes = [[vdd * bit for bit in code_bits(*set_code) + code_bits(*reset_code)]
              for set_code, reset_code in zip(set_codes, reset_codes)]

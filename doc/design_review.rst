@@ -103,12 +103,12 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - Simulator accuracy. With trtol=15 and a 25 ps step limit the master path at (28, 27) came out 54 ps short of its converged offset against the replica (master path of about 5.6 ns), and the fine step 6% long, so every fitted line and the two-run lock were off by about one coarse cell. An unfinished whole-loop run that seemed to step past lock was in fact right, and the two-run form was wrong.
      - blocker
      - Options chosen by a convergence check: a 5 ps step limit with the default truncation tolerance, under which halving both moves the offset and the fine step by less than 2 ps. Every figure was measured again on these options.
-     - The convergence bench (``make convergence``, recorded in the notes); ``make loop-whole`` at tt recorded in the README.
+     - The simulator study in the notes, made on scratch copies of the first loop's line deck (``make convergence`` repeats it on the present deck and has not been run yet); ``make loop-whole`` at tt, which has not finished a run on the converged options (pending).
    * - 2
      - Coarse window. At 72, 94 and 55 ps a cell in band 0 (tt, ss, ff), 400 MHz locks near n = 30 at tt and n = 24 at ss, below the window of 32 to 59.
      - blocker
      - Window 20 to 59, with the band search scanning upward from n = 20 at fine 0. The coarse cell is kept.
-     - Rows ``range_low``, ``range_high`` and ``band_overlap`` (line bench); cold-start cases at 200, 236, 300 and 400 MHz on each corner's fit.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` (line bench, outside CI); cold-start cases of the logic bench at 200, 236, 300 and 400 MHz on each corner's line.
    * - 3
      - Harmonic check at n/3. The master path's high time is 0.54 to 0.75 T at a 50% input and up to 0.85 T at 60%, so a true lock at ss probed at n = 7 reads UP and is taken for 2T, and every restart repeats it.
      - blocker
@@ -118,7 +118,7 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - Line enables. The enables followed the new codes at once while the channel's registers load only on a path edge with ch_load high. With word 124 at tt the reset path holds tap 33, a write of 0 stopped group 4 first, and ck_out stopped while locked stayed 1.
      - blocker
      - The enables cover the union of the driven codes and the codes a register may still hold, until one cycle after ch_load.
-     - Logic bench case for word 124 then 0; the loop bench's count of missing and extra output edges.
+     - Logic bench case for word 124 then 0; the loop bench's count of missing and extra output edges (row ``output_edges`` of the project's configuration).
    * - 5
      - The periodic probe disturbed the output. At tt the probe took n below the floor of 16, and the P average fell from 234.7 to about 184 steps, which put the reset edge 270 ps early for about 50 of every 256 logic cycles.
      - major
@@ -128,12 +128,12 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - Band capacitor switch. The unused plate on an off nfet floated and pumped below ground for about eight cycles, stretching the first edges to 140 to 230 ps a cell and losing pulses.
      - major
      - No floating plate and no switch that loads one edge more than the other (see the line notes for the switch chosen).
-     - Line bench at every corner and at the crossings, with the rise-fall difference a cell printed for each band.
+     - Line bench, with the rise-fall difference a cell printed for each band (1.7 ps in band 0 and 5.0 ps in band 1 at tt). The crossings have not been run yet.
    * - 7
      - Single-cycle mapping. 4,227 generic cells and a path of 442 gates from the word to the channel codes cannot meet 10 ns at the slow corner.
      - major
      - The product and both divisions run sequentially in a mapper of their own, one quotient bit a cycle.
-     - Mapper unit test against a reference of the same equations; logic bench mapping cases; the flow rows (pending).
+     - Mapper unit test against a reference of the same equations; logic bench mapping cases; the flow rows (pending). The whole logic is 2,674 generic cells, over the plan's 1,500 (pending).
    * - 8
      - Benches assembled as netlist text in Python.
      - major
@@ -147,5 +147,5 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
    * - 10
      - The committed lock transient was the settling run around a fitted line, labelled as if it were transistors.
      - minor
-     - The plot says that it is the settling run around the fitted model, and the transistor lock transient of the whole-loop run is added.
+     - The plot says that it is the settling run around the fitted model. The transistor lock transient waits for a finished whole-loop run (pending).
      - README plots.

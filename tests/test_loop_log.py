@@ -64,6 +64,12 @@ def test_write_walk_single_application_keeps_load_high(tmp_path):
     assert len(rows) == 1 and rows[0][-1] == pytest.approx(1.8)
 
 
+def test_write_walk_takes_spacing_of_three_periods(tmp_path):
+    period = 1e-6 / 400
+    times = [0.0] + [(10 + 3 * index) * period for index in range(1, 4)]
+    loop.write_walk(tmp_path / "walk.txt", times, [(0, 0)] * 4, [(16, 7)] * 4, 1.8, period)
+
+
 def test_write_walk_rejects_bad_schedule(tmp_path):
     with pytest.raises(ValueError):
         loop.write_walk(tmp_path / "walk.txt", [0.0, 7e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9)

@@ -40,8 +40,19 @@ The loop was closed on behavioural blocks first, and transistor figures then rep
 Step 2 moved the lock point from the plan's band and code to band 0 and n = 30, because the coarse cell is twice as slow as planned, and the acquisition then carried once, from (28, 31) to (29, 28). Step 3 moved the residual error by 0.8 ps, within the detector's measured offset.
 The blocks were not swapped in one at a time inside one deck. The logic's loop dynamics come only from steps 1 and 2, and step 3 holds the codes.
 
-## Whole loop disagrees with the two-run form (open)
+## Whole loop against the two-run form
 
-A run of the whole loop as one deck at tt (the logic in d_cosim, every block on transistors) was stopped unfinished at 320 ns of simulated time.
-It was released 157 ps early at (28, 27) like the settling run, and its acquisition steps matched the settling run up to (30, 29). There the settling run and the transistor run both put the master within one step of lock (the transistor run measured 9.2 ps early at (30, 27)), but the whole loop read early again and stepped on to (31, 26) and (31, 30), about 100 ps late by the line bench's taps.
-The cause is not found yet. The run's waveforms are written only at its end, so the detector output of that run was not seen. Every decision of that run since the release read early, with no reversal, so a detector that is never clocked or an early net held high would give the same sequence. Candidates are the detector input or output under the logic's bridges, and the decision timing through div4 and the synchroniser, which the two-run form does not exercise. The bit order of the logic's outputs at the d_cosim boundary was checked on a small deck (most significant bit first) and is not the cause.
+A run of the whole loop as one deck at tt, stopped unfinished at 320 ns, seemed to step past the two-run form's lock (30, 27) to (31, 30). A later run that wrote its waveforms every 20 ns locked at (31, 29), and the two-run form was the one in error.
+The first loop's simulator options (trtol=15, 25 ps step limit) put the master path about 54 ps short over its 5.6 ns, and the line bench fitted the lock a few codes low. The whole loop's bridges forced short steps and came close to the converged figure.
+On the converged options (5 ps step limit, `doc/notes/convergence.md`) the loop bench's line run at tt with the first loop's coarse cell put the preset 150 ps early at (31, 14), which is (31, 29) at lock, where the whole loop had locked.
+The whole-loop deck now writes its waveforms every 20 ns, so a run cut short still shows its course. No run of it on the converged options has finished: at about 2 ns of simulated time a minute it needs three to four hours at tt, and two runs were stopped when the machine ran out of memory beside other runs.
+
+## Transistor run lost its output in the word walk
+
+The loop bench's transistor run held ch_load high and changed the channel's codes at arbitrary moments. In the first run on the converged options ck_out stopped for good at 44.5 ns, one cycle after the third code change.
+A holding register wrote while its codes were changing and took a half-changed code that selects no tap, so its path gave no more edges to clock in a better one.
+The run now drives ch_load as the logic does, low while the codes change and high for two periods from half a period later, and the code changes lie three periods apart. With a pulse of one period the output ran on, but the word-64 shift came out 306 ps short of a quarter, one walk step of four coarse cells, because a register missed its only chance to load.
+
+## Memory
+
+Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
