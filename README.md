@@ -1,55 +1,78 @@
 # DISTAL
 
-DISTAL is one channel of a calibrated digital delay-locked clock generator for the PHY of a wide stacked-memory interface, in SKY130 at 1.8 V from -40 to 125 °C. It takes a 200 to 400 MHz reference and returns a copy shifted by word/256 of a period. A master line of coarse cells and a fine line locks its delay to one reference period against a replica path. The logic measures the period in coarse cells and fine steps, maps the 8-bit phase word to a coarse tap and a fine code, and forms the reset edge as the set edge plus half a period. An RS latch combines the two edges into a 50% clock that drives a 1 pF clock spine.
+DISTAL is one channel of a calibrated digital delay-locked clock generator for the PHY of a wide stacked-memory interface, in SKY130 at 1.8 V from -40 to 125 °C. It takes a 200 to 400 MHz reference and returns a copy shifted by word/256 of a period. A master line of coarse cells and a fine line locks its delay to one reference period against a replica path. The logic finds the band, checks that the lock is at one period and not two, measures how many fine steps make a coarse cell, maps the 8-bit phase word to a coarse tap and a fine code, and forms the reset edge as the set edge plus half a period. An RS latch combines the two edges into a 50% clock that drives a 1 pF clock spine.
 
-The technique is the calibrated delay-locked line with phase-to-time mapping and RS-latch duty correction of the published design (RTL-based Clock Recovery Architecture with All-Digital Duty-Cycle Correction, ISSCC paper 14.1, its Figures 14.1.4 and 14.1.5), carried from 0.13 µm and 1.2 V to SKY130. The analog part is hand-written SPICE on the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`. The logic is SystemVerilog.
+The technique is the calibrated delay-locked line with phase-to-time mapping and RS-latch duty correction of the published design (RTL-based Clock Recovery Architecture with All-Digital Duty-Cycle Correction, ISSCC paper 14.1, its Figures 14.1.4 and 14.1.5), carried from 0.13 µm and 1.2 V to SKY130. The analog part is hand-written SPICE on the kit's `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`. The logic is SystemVerilog, and an edge-by-edge model in Python stands in for the analog part when the logic runs under Icarus.
 
 ```
 ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0..t63 (t0 = ck_in)
                        |     +-> tap_mux (master code) -> fine_line -> pd.d   <- code_reg
-                       |     +-> tap_mux (tap 0)       -> fine_line -> pd.clk -> early
+                       |     +-> tap_mux (tap 0)       -> fine_line -> pd.clk -> early   (all heavy with cal)
                        |     +-> tap_mux (set code)    -> fine_line -> set   -+  <- code_reg
                        |     +-> tap_mux (reset code)  -> fine_line -> reset -+-> rs_combiner -> out_buffer -> ck_out (1 pF)
-                       +-> div4 -> ck_ctl -> distal_logic (SystemVerilog) -> codes, loads, status
+                       +-> div4 -> ck_ctl -> distal_logic (SystemVerilog) -> band, codes, enables, cal, status
 ```
-
-This release closes the first loop. Band search, the harmonic check and the calibration of K are not built yet, so the loop starts from preset codes and a preset K, and the rows that need them are open.
-
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at 400 MHz. The run that made it is named in the last column. Rows that are not met, or whose bench is not built, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options, and the run that made it is named in the last column. Rows that are not met, or whose bench does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
-| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source and run |
-|---|---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | schematic, loop bench: settling run and transistor run |
-| start_error_ps (lock_start_error) | at least 100 | 157.2 | 150.9 | 153.4 | schematic, loop bench: settling run on the line fitted at that corner |
-| quarter_error_ps (quarter_shift) | at most 50 | 1.2 | 1.2 | 5.9 | schematic, loop bench: transistor run |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 0.8 | 2.7 | 10.6 | schematic, loop bench: transistor run |
-| power_mw (power) | at most 8 at tt | 6.37 | 5.46 | 7.96 | schematic, loop bench: transistor run, 400 MHz into 1 pF |
-| failures (logic_bench) | 0 | 0 | | | logic bench, RTL in Icarus |
-| reset_unknown_outputs (logic_reset) | 0 | 0 | | | logic bench, RTL in Icarus |
+The loop rows below are from `signoff run signoff/distal.toml` in a clean clone (the CI run of this release), loop bench at 400 MHz: the line run and the transistor run on the schematic, the settling run in Icarus around the edge model fitted to that line run.
 
-These figures were printed by `signoff sim signoff/distal.toml loop` at each corner and `signoff sim signoff/distal.toml logic`. The figures at ss and ff other than power are held to the same limits, and power at ss and ff is given for information.
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | no figure | no figure |
+| start_error_ps (lock_start_error) | at least 100 | 150.1 | no figure | no figure |
+| quarter_error_ps (quarter_shift) | at most 50 | 2.5 | no figure | no figure |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | no figure | no figure |
+| power_mw (power) | at most 8 at tt | 6.90 | no figure | no figure |
+| edge_errors (output_edges, project row) | 0 | 0 | no figure | no figure |
 
-The line bench inside the loop bench gives these block figures, also from the schematic at 400 MHz:
-
-| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Loop bench step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| coarse step, band 0, mean of cells 32 to 59 (ps) | 73.5 | 97.5 | 56.3 |
-| fine step (ps) | 10.63 | 14.35 | 7.03 |
-| K, fine steps a coarse cell | 6.92 | 6.80 | 8.02 |
-| preset codes (coarse, fine) | (28, 27) | (22, 15) | (39, 21) |
-| lock after release, logic cycles (settling run) | 17 | 14 | 23 |
+| line run: band, coarse step (ps), fine step (ps), K | 0, 77.3, 10.07, 7.67 | 0, 102.1, 14.45, 7.06 | 0, 57.2, 7.17, 7.97 |
+| preset codes, predicted error (ps) | (28, 19), -150 | (23, 0), -156 | (38, 25), -151 |
+| settling run: lock after release (logic cycles), channel applications | 27, 4 | 24, 4 | 33, 6 |
+| transistor run: master less replica (ps), detector early | -1.6, 100% | -10 to -12.7 |  |
+| transistor run: time points, seconds | 14,383, 2,103 | |  |
 
-The lock transient at tt is in `doc/plots/lock_transient_tt_027C_1v80.png`.
+At ss and ff the transistor run lost its output. At ss the master held 10 to 12 ps early of the replica (within one fine step of 14.5 ps), and ck_out ran through the word walk until its last step (set (6, 1), reset (18, 3) at 47.5 ns), then gave a few more edges and stopped low at 60 ns. At ff the same happened after the last step (set (10, 8), reset (32, 7) at 62.5 ns), with the output stopping at 71.5 ns. The bench therefore printed no figure at ss and ff, and those rows stand pending. The cause is not found yet. The first loop met these rows at ss and ff with its own coarse cell and options.
 
-The stretch rows (a fine step of 15 ps or less, duty within 50 ±1.5%) and the logic power are not measured yet, because the fine bench, the channel bench and the flow are not built. They gate nothing, so they are not on the pending list, and the sign-off run prints them as not measured.
+Against the first loop's figures at tt (trtol=15 and 25 ps), the converged options and the new band switch moved the coarse step from 73.5 to 77.3 ps, the fine step from 10.63 to 10.07 ps, K from 6.92 to 7.67, the lock from (30, 27) to (29, 26), the quarter error from 1.2 to 2.5 ps, the period jitter from 0.8 to 2.1 ps and the power from 6.37 to 6.90 mW.
 
-The cost of the loop decks is given under Runs below.
+The logic bench in the same run gave failures = 0 and reset_unknown_outputs = 0 (30 cases).
 
+The line bench at tt is the one run of it on the present design. It was made by `signoff sim` of `benches/line.sp` with its post script at tt_027C_1v80 (schematic, converged options), and its ss and ff runs were stopped unfinished when CI needed the machine's memory.
+
+| Figure (line bench, tt_027C_1v80, schematic) | Band 0 | Band 1 | Band 2 | Band 3 | Whole line |
+|---|---|---|---|---|---|
+| Locked range, n = 60 to n = 20 at fine 0 (MHz) | 215.9 to 648.3 | 134.0 to 401.8 | 84.4 to 253.0 | 52.6 to 157.7 | 52.6 to 648.3 |
+| Coarse cell (ps) | 76.5 | 122.0 | 197.5 | 317.8 | |
+| Rise-fall difference a cell (ps) | 1.72 | 5.03 | 0.29 | -1.23 | |
+| H at n = 20 and n = 60, 40% input (% of the band's period) | 48.4, 42.3 | 42.5, 38.8 | 44.0, 41.7 | 43.0, 41.5 | |
+| H at n = 20 and n = 60, 60% input (% of the band's period) | 68.5, 62.4 | 62.6, 58.8 | 64.0, 61.7 | 63.0, 61.6 | |
+| Least overlap of adjacent bands (%) | | | | | 69.4 |
+| Fine step, code 16 and all 32 cells heavy (ps) | | | | | 9.86, 10.02 |
+
+The rows range_low (at most 200 MHz), range_high (at least 400 MHz) and band_overlap (at least 10%) hold at tt by this run, and stand pending until the bench runs at every corner.
+
+The cold starts of the logic bench (RTL in Icarus around the edge model, on lines set from the first loop's figures at each corner, not from a fit on this design) lock within these reference cycles, against 1,200:
+
+| Line | 200 MHz | 236 MHz | 300 MHz | 400 MHz |
+|---|---|---|---|---|
+| tt (73.5 ps coarse, 10.6 ps fine, H 0.63 T) | 750, band 1 | 670, band 0 | 638, band 0 | 586, band 0 |
+| ss (97.5 ps, 14.4 ps, H 0.75 T) | 626, band 0 | 602, band 0 | 590, band 0 | 586, band 0 |
+| ff (56.3 ps, 7.0 ps, H 0.54 T) | 774, band 1 | 742, band 1 | 742, band 1 | 650, band 0 |
+
+The row cold_lock needs these counts from the model bench on lines fitted at each corner, which runs outside CI and has not finished a run on this design. The resettle after a 5% step (row model_agreement) comes from the settle bench, which has not finished a run either.
+
+The logic is 2,674 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. The flow, which is not built yet, will time it at 10 ns.
+
+The whole loop as one deck (`make loop-whole`) has not finished a run on the converged options. It simulates about 2 ns a minute at tt, so it needs three to four hours, and two runs this release were stopped when the machine ran out of memory beside other runs. The first loop's diagnostic run locked at (31, 29), and on the converged options the loop bench's line run with the same coarse cell puts the lock at (31, 29) too, where the first loop's options had put it at (30, 27) (`doc/notes/loop.md`).
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on the machine (read `signoff help`). It runs the benches of `signoff/distal.toml` at the typical, slow and fast corners of `signoff/distal.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stand on the pending list the run ends in SIGNOFF OPEN, and no release is cut.
+The project's sign-off is the `signoff` command, which must be installed on the machine (read `signoff help`). `signoff run signoff/distal.toml` runs the benches of that configuration at the typical, slow and fast corners of `signoff/distal.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stand on the pending list (`signoff/pending`) the run ends in SIGNOFF OPEN, and no release is cut.
+
+The benches that take longer than CI allows at the converged simulator options (line, detector, model and settle) are in `benches/long.toml`, a configuration outside `signoff/` that includes the same locked limits. Their rows stand on the pending list with that reason, and `make long BENCH=... CORNER=...` runs them one at a time.
 
 ## Set-up and use
 
@@ -61,7 +84,15 @@ make loop      # the loop bench at tt_027C_1v80, with doc/plots/lock_transient_t
 make test      # builds the logic, runs the unit tests, then signoff run signoff/distal.toml
 ```
 
-`make loop CORNER=ss_125C_1v71` runs another corner. `make loop-whole` runs the whole closed loop on transistors as one deck (see Runs), which takes hours and is not part of CI.
+| Target | What it runs | Where |
+|---|---|---|
+| `make loop CORNER=...` | the loop bench at one corner | outside CI, also part of `make test` |
+| `make loop-sweep` | the loop bench at tt over 200, 250, 300, 350 and 400 MHz | outside CI |
+| `make loop-whole` | the whole closed loop on transistors as one deck, three to four hours | outside CI |
+| `make long BENCH=line CORNER=...` | a bench of `benches/long.toml` (line, detector, model, settle) at one corner | outside CI |
+| `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
+| `make crossings` | the line and detector decks at the crossings of the specification's ranges | outside CI |
+| `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
 ## Ports
 
@@ -91,57 +122,72 @@ Register access is synchronous to ck_ctl through reg_en, reg_we, reg_addr[3:0], 
 |---|---|---|---|
 | 0 | CTRL | 0x00 | [0] enable, [1] restart (clears itself), [2] manual, [3] hold |
 | 1 | PHASE | 0x00 | phase word w, the shift in 1/256 of a period |
-| 2 | STATUS | state 1 | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [7:4] state |
+| 2 | STATUS | state 0 | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [7:4] state |
 | 3 | BAND | 0 | band in use, 0 to 3 |
 | 4 | COARSE | 32 | master coarse code |
 | 5 | FINE | 16 | master fine code |
-| 6, 7 | KCAL | 4.0 | fine steps per coarse cell, 6.6 fixed point (low byte, then high nibble) |
+| 6, 7 | KCAL | 7.0 | fine steps per coarse cell, 6.6 fixed point (low byte, then high nibble) |
 | 8 | LOCKCNT | 16 | decisions in the lock window before locked is set |
 
-In manual mode BAND to KCAL take writes and set the loop's codes directly. Clearing manual with enable set releases the loop from those codes. The states are 0 reset, 1 idle, 4 acquire, 5 track and 7 error.
+In manual mode BAND to KCAL take writes and set the loop's codes directly. The states are 0 reset, 1 wait, 2 band search, 3 harmonic check, 4 acquire, 5 track, 6 calibrate and 7 error.
 
-## Loop
+## Operation
 
-The detector samples the master path's edge on the replica path's edge. A decision reaches the counter three logic cycles after a code change, because the line settles and then passes a two-flop synchroniser. The counter acquires in steps of 4 fine codes, one step per fresh decision, until the first reversal. It then tracks one code at a time after four equal decisions, so the master dithers by one step. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
+After reset and an enable write the logic waits 16 logic cycles and then searches the bands from the lightest. In each band the master starts at n = 20 with fine 0 and steps up in strides of 4, then back one at a time to the first UP to DOWN change after an UP. DOWN readings before the first UP are passed over, because below T - H the detector reads toward the stable point at zero delay. A band with no change by n = 59 hands over to the next heavier one, and no band at all is an error.
 
-Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began. Lost is set when the decisions show no reversal for 512 decisions while locked, which is longer than the slowest resettle from a 5% period step, or when the coarse code leaves 16 to 63. A loss restarts the loop unless hold or manual is set.
+The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, where P = n K + F is the lock delay in fine steps. A lock at 2T reads UP then DOWN, which a lock at T can never read, whatever the master path's high time H between two cells and T - 2 cells. The check runs before lock and every 256 logic cycles in tracking, and during a probe the P average, the remap, the lock window, the run length and the range check are frozen, so the channel and the loss rule never see it.
 
-The set path takes u = w P / 256 with P = n K + F, the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. A word write walks the channel in steps of at most 32 fine codes, and each change is loaded by ch_load a cycle after the codes settle.
+The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A decision reaches the counter three logic cycles after a code change, because the line settles and then passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
 
+The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0, 1.6 times more a band).
+
+Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
+
+The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. The mapper (`rtl/phase_map.sv`) computes this over 25 logic cycles with one adder and one subtractor, one quotient bit a cycle. A word write walks the channel in steps of at most 32 fine codes, and the channel is remapped when the ideal code moves by 0.75 of a step or P by 1.5 steps. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
+
+Every timing deck runs with a 5 ps step limit and the default truncation tolerance. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long, and halving the chosen step limit moved the offset by 2.8 ps and the fine step by 0.02 ps (`doc/notes/convergence.md`). Every figure of this release was measured again on these options.
 
 The loop bench (`benches/loop.py`) runs three simulations at each corner:
 
-1. The line bench. The master coarse line, master and replica paths at a fixed code and two fine lines, on transistors for 11 reference cycles, with every tap loaded by the channel's muxes. It gives the tap delays, the master-to-replica offset and the fine step, and from them the band, the preset codes about 150 ps early of lock, and K.
-2. The settling run. The logic in Icarus (cocotb) closes the loop around a line that holds exactly those measured tap delays, offset and fine step. It is preset in manual mode, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
-3. The transistor run. Every analog block on transistors, with no logic, for 26 to 28 reference cycles. The master is held at the settling run's lock codes and the channel follows the recorded codes from word 0 to word 64.
+1. The line run (`benches/loop_line.sp`). The master coarse line with every tap loaded by the channel's muxes, the master and replica paths at tap 32 and two fine lines, on transistors for 8 reference cycles. It gives the tap delays, the master-to-replica offset, the replica delay, the fine step and the master path's high time, which set the edge model for the band that takes the period, the preset codes about 150 ps early of lock, and K.
+2. The settling run. The logic in Icarus (cocotb) closes the loop around that edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
+3. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them.
 
-The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64, and the power over the word-0 cycles. The transistor run holds the codes, so its jitter is that of the analog path with the codes still, which is also the case in the closed loop while the master dithers, since the channel is remapped only when the ideal code moves by 0.75 of a step.
+The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included. This is the specification's two-run form, since the whole loop as one deck takes three to four hours a corner on converged options.
 
-This is the specification's two-run form. The whole loop as one deck (`make loop-whole`, 5,800 transistors and the logic in d_cosim) cost 145 to 180 ms a time point on this machine, with about 110 to 140 time points a reference cycle, so 15 to 25 s a cycle. The register preset, acquisition, lock detection and the word step take about 150 reference cycles, so the whole loop needs 40 to 60 minutes a corner on an idle core, and two to three hours with other runs beside it. That is over the 30 minutes a corner of the specification. The two-run loop bench takes about 15 minutes a corner.
+The line, detector, model and settle benches rerun their decks themselves at their corner, because benches share no results.
 
-No run of `make loop-whole` has finished yet, so the rows above stand on the two-run form. A run at tt that was stopped unfinished stepped past the lock codes that the two-run form finds, with its detector still reading early (see `doc/notes/loop.md`). The two-run form may therefore hide a fault of the whole loop, and the whole loop on transistors stays on the pending list until a run of it has locked.
+- `line` (`benches/line.sp`, `benches/line_post.py`) runs each band at its own period from 40% and 60% input duty and gives the band edges at n = 20 and n = 60 with fine 0, the overlap of adjacent bands, the master path's high time at both ends of each band and the rise-fall difference a cell.
+- `detector` (`benches/detector.sp`, `benches/detector_post.py`) sweeps d across clk at the detector in both directions and gives its offset and aperture.
+- `model` (`benches/model.py`) fits the edge model (`model/fit.py`) from both decks and runs twelve cold starts of the RTL around it, at 200, 236, 300 and 400 MHz from three seeded start states each, and prints the worst count.
+- `settle` (`benches/settle.py`, `benches/settle.sp`) steps the reference period by 5% under the master loop on transistors with the RTL in d_cosim, and under the RTL around the fitted model, and compares the resettle times.
 
+The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 30 cases, among them cold starts at four frequencies on each corner's line, the harmonic check with H at 0.25 T and 0.85 T at T and at 2T, word 124 then 0, a calibration that cannot succeed, 5% period steps each way and the reference stopping. It also runs the Icarus reset test.
 ## Changes from the plan
 
 - Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one.
 - The master holding register loads on every edge (m_load held high). The channel's registers load only while ch_load is high, and the logic raises ch_load a full cycle after it changes the codes, so a path edge never writes a half-changed code.
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
-- The coarse cell runs at 72 ps a cell in band 0 at tt, against a plan of 31 to 40 ps, and its spread over the corners is 1.7 to 1 rather than 3 to 1. At tt and 400 MHz the loop therefore locks in band 0 at a coarse code of about 30, below the search window of 32 to 59, and at ss 400 MHz is out of the window. This stands as an open item of the line bench (see `doc/notes/line_blocks.md`).
+- The coarse cell runs at about 77 ps a cell in band 0 at tt, against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
+- An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
+- The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
+- The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
 - The fine line's base delay is about 3.2 ns at tt (100 ps a cell), longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once.
 
 ## Design notes
 
-- `doc/design_review.rst` holds the review of the plan and the test or run that covers each finding.
-- `doc/notes/` holds a short note for each design failure met, with its cause and fix.
+- `doc/design_review.rst` holds the review of the plan and the review of the first loop, with the test or run that covers each finding.
+- `doc/notes/` holds a short note for each design failure met, with its cause and fix, and the simulator study (`convergence.md`).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels `master.sp`, `channel.sp` and `distal.sp`, which include no leaf file |
-| `rtl/` | `distal_logic` (top), `distal_ctrl` and `tap_decode` |
-| `benches/` | the loop bench (`loop.py`), its settling run (`loop_settling.py`) and the register sequence of the whole-loop deck (`loop_top.sv`) |
-| `model/` | deck text, the ngspice runner, the wrdata reader and the waveform measurements |
-| `tests/` | unit tests of the measurements and runner (pytest), and the logic testbench (`tests/logic`, cocotb under Icarus) |
+| `rtl/` | `distal_logic` (top), `distal_ctrl`, `phase_map` and `tap_decode` |
+| `benches/` | deck files, the loop, model and settle benches, the cocotb glue around the edge model (`closed_loop.py`), the d_cosim register sequences, `simulator.inc` (the step limit) and the configurations outside CI (`long.toml`, `crossings.toml`) |
+| `model/` | the edge-by-edge model (`edge.py`) and its fit to the line and detector decks (`fit.py`) |
+| `measurement/` | crossings, periods, skews and power from ngspice output, the wrdata reader and the ngspice runner |
+| `tests/` | unit tests (pytest), the logic testbench (`tests/logic`, cocotb under Icarus), test inputs (`tests/cases`) and the logic fault (`tests/faults`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |

@@ -25,21 +25,29 @@ The error of a master edge is its time less the nearest replica edge, both at th
 
 The bench prints `resettle_transistor_ns`, `resettle_model_ns` and `resettle_error_pct`, the distance of the model from the transistors as a share of the transistor figure.
 
-The figure moves in steps of one tracking step, 16 reference edges (38 ns at 2.375 ns), because the error moves one fine step every four decisions. A lock point a few ps to either side of the band's edge, or a dither phase one logic cycle apart at the step, moves the resettle time by that much. With a line set from the first loop's figures (73.5 ps coarse, 10.63 ps fine), the model gave 416.9 ns with the release at one logic cycle and 435.9 ns with the release one cycle earlier, so the two halves must run the same sequence to the cycle.
+The figure moves in steps of one tracking step, 16 reference edges (38 ns at 2.375 ns), because the error moves one fine step every four decisions. A lock point a few ps to either side of the band's edge, or a dither phase one logic cycle apart at the step, moves the resettle time by that much. With a line set from the first loop's figures (73.5 ps coarse, 10.63 ps fine), the model gave 416.9 ns with today's sequence and 435.9 ns with the release one logic cycle earlier, so the two halves must run the same sequence to the cycle.
 
 ## Development runs at tt
 
-No run of the bench itself has finished. The runs below used the first loop's cells (before the coarse cell's band switch changed), a register sequence that started one logic cycle earlier than today's, the preset (31, 27) with K = 6.92 and the step after reference edge 136 (342.6 ns). The model half of each comparison ran the same sequence.
+No run of the bench itself has finished. The runs below used the first loop's cells (before the coarse cell's band switch changed), a register sequence that started one logic cycle earlier than today's, 3 fF on early in place of today's synchroniser input and 10 fF, the preset (31, 27) with K = 6.92 and the step after reference edge 136 (342.6 ns). The model half of each comparison ran the same sequence.
 
 | Run | Step limit | Result |
 |---|---|---|
 | transistors 1 | 5 ps | stopped at 38 ns once its cost was known |
 | transistors 2 | 5 ps | stopped at 138 ns, since it could not finish in the time left |
-| transistors 3 | 10 ps | locked at 278.4 ns, stepped and resettled (below) |
+| transistors 3 | 10 ps | locked at 278.4 ns, stepped, resettled 476.1 ns after the step (below) |
 
 The line for the model was fitted to band 0 of the line deck at tt with the same cells and the 10 ps step limit, with the detector terms left at zero because the detector deck was not run: fine step 10.25 ps, offset -14.4 ps, replica 3459.3 ps. The model locked at 277.7 ns. Before the step the transistors read -18.8 ps at (31, 27) and +20.6 ps at (31, 31) against -25.0 and +16.0 ps in the model, so the line deck's offset sits about 5 ps early of the settle deck's. After the step both moved one fine step every 38.0 ns, and the transistor error stayed 3.9 to 5.6 ps above the model's through the slew (124.4 against 120.5 ps just after the step, 64.6 against 59.0 ps 250 ns later).
 
-A constant offset moves the resettle time by a whole tracking step whenever it carries one code across the band's edge. Here the model's code 18 after the step lies at +7.8 ps, inside the band, and the transistors' at about +14.6 ps, outside it.
+A constant offset moves the resettle time by a whole tracking step whenever it carries one code across the band's edge. Here the model's code 18 after the step lay at +7.8 ps, inside the band of 10.25 ps, and the transistors' at +12.6 ps, outside it. The transistors resettled at code 17 (+2.1 ps), one step later.
+
+| Figure (tt_027C_1v80, development) | Transistors (run 3, schematic) | Model (band 0 fit) |
+|---|---|---|
+| locked rises | 278.4 ns | 277.7 ns |
+| resettle after the step | 476.1 ns | 435.7 ns |
+| distance from the transistors | | 8.5% |
+
+The line deck selects taps on the channel it loads the line with (set path at n = 60, reset path at tap 0), and the settle deck's channel muxes select none. This is one candidate for the 5 ps, not separated yet.
 
 ## Cost
 
@@ -47,12 +55,12 @@ The transistor run is the long part.
 
 | Run | Corner | Step limit | Time points a ns | ms a time point | Simulated ns a minute |
 |---|---|---|---|---|---|
-| settle deck, first 100 ns | tt_027C_1v80 | 5 ps | 205 | 87 | 3.0 to 3.4 |
-| settle deck, first 200 ns | tt_027C_1v80 | 10 ps | 112 | 90 to 120 | 3.3 to 6 |
+| 2, first 100 ns | tt_027C_1v80 | 5 ps | 205 | 87 | 3.0 to 3.4 |
+| 3, whole run to 955 ns | tt_027C_1v80 | 10 ps | 132 | 105.7 (126,178 points in 13,341 s) | 4.0 to 5.7 |
 
-These are from runs with other simulations beside them on the machine, and the ms a point rose by half while memory was short. ngspice lowers trtol to 1 for every deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices") whatever the header sets, so the deck runs at trtol = 1. The deck takes 3.4 GB of memory.
+These are from runs with other simulations beside them on the machine. While memory was short the cost rose to 324 ms a point. The line deck takes 5.5 GB and was stopped twice by the kernel for lack of memory. ngspice lowers trtol to 1 for every deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices") whatever the header sets, so the deck runs at trtol = 1. The deck takes 3.4 GB of memory.
 
-A run at tt is about 340 ns to the step (preset, harmonic check, acquisition and lock) and about 560 ns after it (about 12 tracking steps of 38 ns, then the hold), so about 900 ns, or 4.5 to 5 hours at the 5 ps step limit. At ss the fine step is larger and the resettle shorter. At ff it is about 18 steps, so about 1.1 us.
+A run at tt is about 340 ns to the step (preset, harmonic check, acquisition and lock) and about 620 ns after it (about 12 tracking steps of 38 ns, then the hold), so about 960 ns. That is about 200,000 time points and 5 to 5.5 hours at the 5 ps step limit, and 3.7 hours at 10 ps (run 3). At ss the fine step is larger and the resettle shorter. At ff it is about 18 steps, so about 1.2 us.
 
 ## Failures met
 
