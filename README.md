@@ -32,12 +32,14 @@ The loop rows below are from `signoff run signoff/distal.toml` in a clean clone 
 | line run: band, coarse step (ps), fine step (ps), K | 0, 77.3, 10.07, 7.67 | 0, 102.1, 14.45, 7.06 | 0, 57.2, 7.17, 7.97 |
 | preset codes, predicted error (ps) | (28, 19), -150 | (23, 0), -156 | (38, 25), -151 |
 | settling run: lock after release (logic cycles), channel applications | 27, 4 | 24, 4 | 33, 6 |
-| transistor run: master less replica (ps), detector early | -1.6, 100% | -10 to -12.7 |  |
-| transistor run: time points, seconds | 14,383, 2,103 | |  |
+| transistor run: master less replica (ps) | -1.6 | -10 to -12.7 | +5.4 to +7.1 |
+| transistor run: time points, seconds | 14,383, 2,103 | 14,362, 2,092 | not read |
 
 At ss and ff the transistor run lost its output. At ss the master held 10 to 12 ps early of the replica (within one fine step of 14.5 ps), and ck_out ran through the word walk until its last step (set (6, 1), reset (18, 3) at 47.5 ns), then gave a few more edges and stopped low at 60 ns. At ff the same happened after the last step (set (10, 8), reset (32, 7) at 62.5 ns), with the output stopping at 71.5 ns. The bench therefore printed no figure at ss and ff, and those rows stand pending. The cause is not found yet. The first loop met these rows at ss and ff with its own coarse cell and options.
 
 Against the first loop's figures at tt (trtol=15 and 25 ps), the converged options and the new band switch moved the coarse step from 73.5 to 77.3 ps, the fine step from 10.63 to 10.07 ps, K from 6.92 to 7.67, the lock from (30, 27) to (29, 26), the quarter error from 1.2 to 2.5 ps, the period jitter from 0.8 to 2.1 ps and the power from 6.37 to 6.90 mW.
+
+The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of that CI run at tt, the RTL in Icarus around the edge model, with the transistor run's master error as a line. A transistor lock transient waits for a finished whole-loop run.
 
 The logic bench in the same run gave failures = 0 and reset_unknown_outputs = 0 (30 cases).
 
