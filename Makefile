@@ -31,12 +31,12 @@ loop:
 # FREQUENCY SWEEP
 # The loop run at tt over five reference frequencies, outside CI.
 loop-sweep:
-	$(SIGNOFF) sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400
+	$(SIGNOFF) sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400 -j $(JOBS)
 
 # SIMULATOR OPTIONS
 # The master path's offset and fine step under the first loop's options, the chosen ones and the chosen ones halved.
 convergence:
-	$(SIGNOFF) sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4
+	$(SIGNOFF) sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4 -j $(JOBS)
 
 # LONG BENCHES
 # Benches too long for CI at the converged options, one bench at one corner (BENCH = line, detector, model, settle).

@@ -669,10 +669,12 @@ module distal_ctrl (
 
   // LOCK DETECTOR
   // The window follows the tracking steps since tracking began, and locked is
-  // set after LOCKCNT decisions inside it.
+  // set after LOCKCNT decisions inside it, counted from the first reversal in
+  // tracking. Acquisition ends up to four steps past lock, so without that
+  // reversal a short LOCKCNT could declare lock while the master still slews.
   logic signed [2:0] window_offset, window_offset_next;
   logic [7:0]        window_left;
-  logic              window_exit, lost_set;
+  logic              window_exit, lost_set, dithering;
 
   assign window_offset_next = 3'(add(20'(window_offset), 20'({!decision, !decision, 1'b1}), 1'b0));
   assign window_exit        = step_request && (window_offset_next == 3'(LockWindow + 1)
@@ -683,15 +685,18 @@ module distal_ctrl (
     if (!rst_core_n) begin
       window_offset <= '0;
       window_left   <= '0;
+      dithering     <= 1'b0;
       locked        <= 1'b0;
       lost          <= 1'b0;
     end else begin
       if ((!in_track && !probing) || (in_track && window_exit)) begin
         window_offset <= '0;
         window_left   <= lock_limit;
+        dithering     <= 1'b0;
       end else if (in_track) begin
-        if (step_request)         window_offset <= window_offset_next;
-        if (window_left != 8'd0) window_left   <= 8'(decrement(10'(window_left)));
+        if (step_request)                       window_offset <= window_offset_next;
+        if (decision != last_decision)          dithering     <= 1'b1;
+        if (dithering && window_left != 8'd0) window_left   <= 8'(decrement(10'(window_left)));
       end
 
       if (lost_set || stop || (!in_track && !probing)) locked <= 1'b0;
@@ -743,11 +748,12 @@ module distal_ctrl (
       if (!in_check && !in_calibrate && mean_count == 4'd15) begin
         product       <= {1'b0, fine_total_next, 6'b0, coarse_total_next};
         product_count <= 4'd10;
-      end else if (product_count != 4'd0) begin
+      end else if (product_count != 4'd0 && !in_check) begin
         product       <= {shared_sum, product[9:1]};
         product_count <= 4'(decrement(10'(product_count)));
       end
-      if (product_count == 4'd1) period_mean <= 18'({shared_sum, product[9:1]} >> 4);
+      // A product still in progress when a check starts waits for its end, so P holds through the probes.
+      if (product_count == 4'd1 && !in_check) period_mean <= 18'({shared_sum, product[9:1]} >> 4);
     end
   end
 

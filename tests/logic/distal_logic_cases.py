@@ -607,6 +607,8 @@ async def lock_loss(dut):
     loop.kill()
     clock = cocotb.start_soon(run_clock(dut, 2500))
     await FallingEdge(dut.clk)
+    # Early decisions just before the stuck detector already count toward the 512.
+    prior = bits(dut.ctrl.run_length) & 0x1FF if bits(dut.ctrl.last_decision) else 0
     dut.early.value = 1
     lost_cycle, probe_cycles = None, 0
     for cycle in range(700):
@@ -616,8 +618,9 @@ async def lock_loss(dut):
             lost_cycle = cycle
             break
         assert now["locked"], f"lock dropped before lost, cycle {cycle}"
-    dut._log.info("lost after %s cycles of a stuck detector, %d of them probing", lost_cycle, probe_cycles)
-    assert lost_cycle is not None and 0 <= lost_cycle - probe_cycles - SLIP_LIMIT <= 8, \
+    dut._log.info("lost after %s cycles of a stuck detector, %d of them probing, %d early decisions before it",
+                  lost_cycle, probe_cycles, prior)
+    assert lost_cycle is not None and 0 <= lost_cycle - probe_cycles - (SLIP_LIMIT - prior) <= 8, \
         f"lost after {lost_cycle} cycles"
     assert now["locked"] == 0
     held = now["master"]

@@ -145,3 +145,13 @@ The 444 flip-flops alone take 30% of that budget, and the largest parts that are
 The remap limits came out of the second pass asymmetric.
 A positive offset of the target remapped the channel from 48 (0.75 step) and a negative one only from -64, and P from 96 and from -128, because the bit test of a negative offset asked for all its low bits clear.
 The negative tests now take the low bits up to 16 and 32 as well, which matches plain comparisons with plus and minus 48 and 96 over every 19-bit offset.
+
+## Cases that failed on the fitted tt line
+
+Run on the line and detector decks' fit at tt (`tests/cases/line_tt_027C_1v80.json`, first logic bench run with it on 2026-12-20), two cases of the bench failed that had passed on the ideal line:
+
+- preset_release. Acquisition moves four fine steps a decision until the first reversal, so tracking can start up to four steps past lock; here it began 27 ps late at cycle 26 and took three more steps down. The lock window counted LOCKCNT decisions from the start of tracking, so with LOCKCNT = 4 locked rose at cycle 27 while the master still slewed, and the master moved 30 ps after locked. Fix: the LOCKCNT count starts at the first reversal of the decisions in tracking (and again after each window exit). Locked then rose at cycle 45, with the master dithering by one step from there. With the default LOCKCNT of 16 the lock comes up to about four decisions later than before.
+- periodic_check. The period mean multiplies its block sums by K one bit a cycle after each block of 16 decisions. A block that ended just before a periodic check finished its product during the probes, so P moved inside the check (15,993 to 16,001 in 1/64 steps). Fix: the product waits while the state is the check and finishes after it.
+
+After these two fixes lock_loss failed once by four cycles: its expected slip counted 512 decisions from the moment the detector sticks, but the loop had read early four times just before, and those decisions count toward the 512 as the architecture says. The case now reads the agreeing run at that moment and expects lost after the rest of the 512; the scenario is unchanged.
+The logic is 2,685 generic cells with both fixes (11 more).
