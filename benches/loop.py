@@ -222,13 +222,15 @@ def code_bits(coarse, fine):
             + [(fine >> k) & 1 for k in range(5)])
 
 
-def write_walk(path, times, set_codes, reset_codes, vdd, period, edge=50e-12):
+def write_walk(path, times, set_codes, reset_codes, vdd, period, until, edge=50e-12):
     """The channel's codes and ch_load for the locked run's filesource, a row before and after each change.
 
     As in the logic, ch_load is low while the codes change and high for two periods from half a period
     later, so each holding register sees a whole low phase and a rising edge of its path with ch_load
     high. It stays high from the start until a period before the first change, so the registers take
-    the first codes after reset.
+    the first codes after reset. A last row at until, the run's end, holds the last levels:
+    past its last row ngspice's filesource drives every output to 0, which wrote a code with no
+    tap into a holding register at ss and at ff and stopped ck_out.
     """
     if not times or len(times) != len(set_codes) or len(times) != len(reset_codes):
         raise ValueError("the walk needs one set and one reset code at each time")
@@ -245,6 +247,9 @@ def write_walk(path, times, set_codes, reset_codes, vdd, period, edge=50e-12):
     for time, new_levels, new_load in events:
         rows += [[time] + levels + [load], [time + edge] + new_levels + [new_load]]
         levels, load = new_levels, new_load
+    if until <= rows[-1][0]:
+        raise ValueError("the walk must end after its last change")
+    rows.append([until] + levels + [load])
     Path(path).write_text("".join(" ".join(f"{value:.6g}" for value in row) + "\n" for row in rows))
 
 
@@ -259,7 +264,7 @@ def locked_run(corner, folder, settings, settling):
     stop = word1_start + (window + 1) * PERIOD
     in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
     write_walk(folder / "channel_walk.txt", times, [step["set"] for step in applied],
-               [step["reset"] for step in applied], corner.vdd, PERIOD)
+               [step["reset"] for step in applied], corner.vdd, PERIOD, stop + PERIOD)
     parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
                   "groups": (in_use + 1) // 8 + 1, "stop": stop}
     text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)

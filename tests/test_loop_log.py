@@ -46,12 +46,13 @@ def test_code_bits_known_code():
 
 def test_write_walk_rows(tmp_path):
     path = tmp_path / "walk.txt"
-    loop.write_walk(path, [0.0, 30e-9], [(0, 0), (14, 3)], [(29, 27), (43, 30)], 1.8, 2.5e-9)
+    loop.write_walk(path, [0.0, 30e-9], [(0, 0), (14, 3)], [(29, 27), (43, 30)], 1.8, 2.5e-9, 60e-9)
     rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
     assert [row[0] for row in rows] == pytest.approx([0.0, 27.5e-9, 27.55e-9, 30e-9, 30.05e-9, 31.25e-9, 31.3e-9,
-                                                      36.25e-9, 36.3e-9])
+                                                      36.25e-9, 36.3e-9, 60e-9])
     assert all(len(row) == 1 + 43 for row in rows)
-    assert [row[-1] for row in rows] == pytest.approx([1.8, 1.8, 0, 0, 0, 0, 1.8, 1.8, 0])
+    assert [row[-1] for row in rows] == pytest.approx([1.8, 1.8, 0, 0, 0, 0, 1.8, 1.8, 0, 0])
+    assert rows[-1][1:] == rows[-2][1:]      # the last codes hold to the end of the run
     assert rows[3][1:-1] == rows[0][1:-1]
     assert rows[4][1 + 8 + 1] == pytest.approx(1.8)      # set tap 14 is group 1
     assert rows[4][1 + 21 + 5] == 0 and rows[0][1 + 21 + 5] == pytest.approx(1.8)   # reset tap 29 then 43
@@ -59,19 +60,22 @@ def test_write_walk_rows(tmp_path):
 
 def test_write_walk_single_application_keeps_load_high(tmp_path):
     path = tmp_path / "walk.txt"
-    loop.write_walk(path, [0.0], [(0, 0)], [(16, 7)], 1.8, 2.5e-9)
+    loop.write_walk(path, [0.0], [(0, 0)], [(16, 7)], 1.8, 2.5e-9, 20e-9)
     rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
-    assert len(rows) == 1 and rows[0][-1] == pytest.approx(1.8)
+    assert len(rows) == 2 and rows[1][0] == pytest.approx(20e-9)
+    assert rows[0][1:] == rows[1][1:] and rows[1][-1] == pytest.approx(1.8)
 
 
 def test_write_walk_takes_spacing_of_three_periods(tmp_path):
     period = 1e-6 / 400
     times = [0.0] + [(10 + 3 * index) * period for index in range(1, 4)]
-    loop.write_walk(tmp_path / "walk.txt", times, [(0, 0)] * 4, [(16, 7)] * 4, 1.8, period)
+    loop.write_walk(tmp_path / "walk.txt", times, [(0, 0)] * 4, [(16, 7)] * 4, 1.8, period, 40 * period)
 
 
 def test_write_walk_rejects_bad_schedule(tmp_path):
     with pytest.raises(ValueError):
-        loop.write_walk(tmp_path / "walk.txt", [0.0, 7e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9)
+        loop.write_walk(tmp_path / "walk.txt", [0.0, 7e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9, 60e-9)
     with pytest.raises(ValueError):
-        loop.write_walk(tmp_path / "walk.txt", [0.0], [(0, 0)], [], 1.8, 2.5e-9)
+        loop.write_walk(tmp_path / "walk.txt", [0.0], [(0, 0)], [], 1.8, 2.5e-9, 60e-9)
+    with pytest.raises(ValueError):      # ends before its last change
+        loop.write_walk(tmp_path / "walk.txt", [0.0, 30e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9, 35e-9)
