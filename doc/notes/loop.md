@@ -53,6 +53,12 @@ The loop bench's transistor run held ch_load high and changed the channel's code
 A holding register wrote while its codes were changing and took a half-changed code that selects no tap, so its path gave no more edges to clock in a better one.
 The run now drives ch_load as the logic does, low while the codes change and high for two periods from half a period later, and the code changes lie three periods apart. With a pulse of one period the output ran on, but the word-64 shift came out 306 ps short of a quarter, one walk step of four coarse cells, because a register missed its only chance to load.
 
+## Transistor run lost its output at ss and ff
+
+On the converged options the loop bench's transistor run stopped ck_out at ss (60 ns) and at ff (71.5 ns), a few cycles after the last step of the word walk, while the master held within a fine step of the replica.
+A rerun of the ss deck that saved the holding registers showed the set register holding no tap at all after 54 ns: its last write pulse (0.7 ns long at ss) was still open when the walk's data file ran out at 53.8 ns, and past its last row ngspice's filesource drives every output to 0 (checked with a small deck on the same file). The register took the all-zero code and its path gave no more edges. At tt the write pulse is shorter and had closed before the file's end, so the tt run was not hit.
+This was a fault of the bench, not of the channel. The walk's file now ends with a row at the end of the run that holds the last codes (benches/loop.py, write_walk, with a unit test).
+
 ## Memory
 
 Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
