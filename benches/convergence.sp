@@ -103,8 +103,9 @@ xpd_fine vdd 0 fine_light fine_heavy fine_early pd
 .meas tran offset3_ps param='1e12*(master3 - replica3 - period*floor((master3 - replica3)/period + 0.5))'
 .meas tran step3_ps param='1e12*(heavy3 - light3 - period*floor((heavy3 - light3)/period + 0.5))/16'
 
+* In batch mode ngspice runs the .tran card after the control section, so the control
+* section holds no run of its own (one there ran the whole deck twice).
 .control
-run
 rusage all
 .endc
 .end
