@@ -33,6 +33,8 @@ What the model leaves out:
 - The decks drive no fine code but 16 (a channel path at tap 0) and all heavy (a replica copy with cal high). We take the fine line as linear through code 0 with the least-squares slope of those two points. At tt they give 9.91 and 10.07 ps a step.
 - The reference edge of the model is ck_in. ck_ctl is taken to change at the same moment, so the div4 delay is left out of the decision timing.
 
+The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one line deck run and one detector deck run, gathered in FOLDER, and writes the JSON with SOURCE, the runs it came from, in its `source` field. The tt file comes from runs of `signoff sim benches/long.toml line` and `detector` at tt_027C_1v80 on this release's cells (schematic, converged options). A corner without a file runs on the line set from the first loop's figures, and the bench's log says which.
+
 ## Glue
 
 `ClosedLoop(dut, parameters, period_ps)` runs the reference as a coroutine, toggles ck_ctl on every second reference edge as div4 does, reads the codes after each edge and writes `early` at the decision times. The decision times are exact to 1 ps, because the model resolves each edge's decisions up to one period ahead, which the driven codes hold for. `set_period`, `stop` and `resume` act on the reference, and ck_ctl stops with it. Register access (`write`, `read`) drives on the falling edge of ck_ctl.
