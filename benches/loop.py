@@ -259,8 +259,11 @@ def locked_run(corner, folder, settings, settling):
     applied = settling["applied"]
     master = tuple(applied[0]["master"])
     times = [0.0] + [(settle_cycles + window + 3 * index) * PERIOD for index in range(1, len(applied))]
-    # The last code reaches the output one holding-register capture and one path delay later.
-    word1_start = times[-1] + 3 * PERIOD
+    # The last code reaches the output after ch_load (half a period), the holding register's capture
+    # on its path's next rising edge (up to a period more) and the edges already inside the path, whose
+    # fine line alone is 4.3 ns at ss. At ss the output took the last code 4.4 periods after the change,
+    # so the second window starts six periods after it.
+    word1_start = times[-1] + 6 * PERIOD
     stop = word1_start + (window + 1) * PERIOD
     in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
     write_walk(folder / "channel_walk.txt", times, [step["set"] for step in applied],
