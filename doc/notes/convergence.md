@@ -28,6 +28,20 @@ Every timing deck runs with a 5 ps step limit (`benches/simulator.inc`) and the 
 
 These runs were made with scratch copies of the first loop's line deck. `make convergence` runs the same measurement from the deck `benches/convergence.sp` with the present coarse cell, under the first loop's options (variant 1), 10 ps (2), the chosen options (3) and the chosen options halved (4).
 
+## Recorded run
+
+`make convergence JOBS=1` at tt_027C_1v80 on this release (`signoff sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4`, schematic, present coarse cell). Each figure is the mean of the deck's three cycles, which agree within 0.02 ps.
+
+| Variant | trtol | Step limit | Offset at (28, 27) (ps) | Fine step (ps) | Analysis (s) |
+|---|---|---|---|---|---|
+| 1, first loop | 15 | 25 ps | -17.2 | 10.80 | 265 |
+| 2 | 7 | 10 ps | -62.8 | 10.04 | 528 |
+| 3, chosen | 7 | 5 ps | -69.2 | 10.06 | 1,004 |
+| 4, chosen halved | 3.5 | 2.5 ps | -72.3 | 10.05 | 1,984 |
+
+Halving the chosen options moves the offset by 3.1 ps and the fine step by 0.02 ps. The fine step meets the 2 ps aim; the offset misses it by 1.1 ps, as in the study above, so the row simulator_options stays pending. The moves shrink by about half for each halving (45.5, 6.4 and 3.1 ps), which puts the 5 ps result about 6 ps short of the converged offset, 0.6 of a fine step. The loop corrects a constant offset by itself; the figures it moves are the preset's predicted error and the model's agreement with the transistors.
+A first start of this run ran every variant twice, since the deck's control section held a run of its own besides the batch run of the .tran card; that run was stopped and the control section now holds only the accounting.
+
 ## Cost
 
 At 5 ps a timing deck takes about 4.5 times the time points of the first loop's options. A master-line deck of about 2,500 transistors takes about 0.1 s a time point on this machine, and a channel deck about twice that. Every SKY130 device instance holds its own copy of the kit's model cards, about 1.5 MB, so a line deck takes about 5.5 GB and the whole channel more. Several of these at once ran the machine out of memory, and the kernel stopped the largest runs.
