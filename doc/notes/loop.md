@@ -59,6 +59,11 @@ On the converged options the loop bench's transistor run stopped ck_out at ss (6
 A rerun of the ss deck that saved the holding registers showed the set register holding no tap at all after 54 ns: its last write pulse (0.7 ns long at ss) was still open when the walk's data file ran out at 53.8 ns, and past its last row ngspice's filesource drives every output to 0 (checked with a small deck on the same file). The register took the all-zero code and its path gave no more edges. At tt the write pulse is shorter and had closed before the file's end, so the tt run was not hit.
 This was a fault of the bench, not of the channel. The walk's file now ends with a row at the end of the run that holds the last codes (benches/loop.py, write_walk, with a unit test).
 
+## Period jitter at ss from a window placed too early
+
+With the walk's file mended, the ss run (signoff sim at ss_125C_1v71, this release) locked and gave every figure, but a period jitter of 188.2 ps and a quarter error of 29.1 ps. A rerun that saved the channel's internal nodes showed the channel correct and slow to show a new code: ch_load rises half a period after the change, the holding register writes on its path's next rising edge (50.9 ns for a change at 47.5 ns), and the set path's fine line alone is 4.3 ns long at ss, so the edges already inside the path leave with the old codes and one or two leave half-changed. The output took the last code at 58.6 ns, 4.4 periods after the change, and the bench's second window began three periods after it and caught two edges of that transition (periods of 2,475 and 2,685 ps).
+The transition of a deliberate word step is not locked jitter, so the bench now starts its second window six periods after the last step. The channel's latency from a code change to the output, up to about 4.5 periods at ss, is a figure of the channel for its datasheet.
+
 ## Memory
 
 Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
