@@ -66,7 +66,9 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - With a band capacitor switched in, the rising edge of a cell is 25 to 36 ps slower than its falling edge at ss_125C_1v71, while at tt the two are within 5 ps and at ff the falling edge is 5 to 20 ps slower (chain of 24 cells, bands 1 to 3).
 - Under a band load mid is set by the enable gate, whose pull-down is a stack of two nfets against one pfet. The stack loses more drive than a single device where the devices are far from velocity saturation (slow and hot) and less where they are close to it (fast and cold), so no one ratio of the two balances every corner. The band switch plays no part: the plates stay within 0.6 V of vss in every band.
-- This is left as it is. At ss it narrows the high time of the master path by about 25 ps a cell in bands 1 and 2 and 36 ps in band 3, and the line bench prints the difference for every band and the high time at both ends of each band.
+- This was left as it is. At ss it narrows the high time of the master path by about 25 ps a cell in bands 1 and 2 and 36 ps in band 3, and the line bench prints the difference for every band and the high time at both ends of each band.
+- That was wrong. The line bench at ss_125C_1v71 on this release (`signoff sim benches/long.toml line --corner ss_125C_1v71`, schematic, converged options) lost the edge in band 1 at 40% input duty: the high time fell from 1,585 ps at tap 1 to 85 ps at tap 55 (25 ps a cell), taps 56 to 63 never rose, and the post script stopped with no figure, so the range rows have none at ss. Read from the same run's data files, the high time at 40% input falls by 5.4 ps a cell in band 0, 25 in bands 1 and 2 and 36 in band 3; bands 2 and 3 keep their edge only because their periods are longer. Band 0 alone spans 200 to 400 MHz at ss (it locks at n = 25 to 50 there), so the loop does not pick band 1 at ss inside the specified range, but a line that can lose an edge is a fault, and it takes the harmonic check's H with it.
+- Fix to make (not made in this release, pending row line_ss_pulse_shrink): take the enable out of the signal path of seven cells in eight. Only the first cell of each group needs the enable gate, since a group whose first cell is held gives no edges to the rest; the other cells become plain inverter pairs, with a single nfet against a single pfet at mid, which can be sized to balance under band load at every corner. Every line figure then has to be measured again at the three corners.
 
 ## Line bench operating point and size
 
