@@ -102,8 +102,8 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
    * - 1
      - Simulator accuracy. With trtol=15 and a 25 ps step limit the master path at (28, 27) came out 54 ps short of its converged offset against the replica (master path of about 5.6 ns), and the fine step 6% long, so every fitted line and the two-run lock were off by about one coarse cell. An unfinished whole-loop run that seemed to step past lock was in fact right, and the two-run form was wrong.
      - blocker
-     - Options chosen by a convergence check: a 5 ps step limit with the default truncation tolerance, under which halving both moves the offset and the fine step by less than 2 ps. Every figure was measured again on these options.
-     - The simulator study in the notes, made on scratch copies of the first loop's line deck (``make convergence`` repeats it on the present deck and has not been run yet); ``make loop-whole`` at tt, which has not finished a run on the converged options (pending).
+     - Options chosen by a convergence check: a 5 ps step limit with the default truncation tolerance. Halving both moves the fine step by 0.02 ps and the offset at fixed codes by 3.1 ps, over the 2 ps aimed at (pending ``simulator_options``). Every figure was measured again on these options.
+     - The recorded run of ``make convergence`` at tt in the simulator notes; ``make loop-whole`` at tt, which has not finished a run on the converged options (pending).
    * - 2
      - Coarse window. At 72, 94 and 55 ps a cell in band 0 (tt, ss, ff), 400 MHz locks near n = 30 at tt and n = 24 at ss, below the window of 32 to 59.
      - blocker
@@ -128,12 +128,12 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - Band capacitor switch. The unused plate on an off nfet floated and pumped below ground for about eight cycles, stretching the first edges to 140 to 230 ps a cell and losing pulses.
      - major
      - No floating plate and no switch that loads one edge more than the other (see the line notes for the switch chosen).
-     - Line bench, with the rise-fall difference a cell printed for each band (1.7 ps in band 0 and 5.0 ps in band 1 at tt). The crossings have not been run yet.
+     - Line bench, with the rise-fall difference a cell printed for each band (1.7 ps in band 0 and 5.0 ps in band 1 at tt). At ss the cell narrows a high pulse by 25 ps in band 1 and the line lost its edge at 40% input, from the enable stack and not the switch (pending ``line_ss_pulse_shrink``). The crossings have not been run yet.
    * - 7
      - Single-cycle mapping. 4,227 generic cells and a path of 442 gates from the word to the channel codes cannot meet 10 ns at the slow corner.
      - major
      - The product and both divisions run sequentially in a mapper of their own, one quotient bit a cycle.
-     - Mapper unit test against a reference of the same equations; logic bench mapping cases; the flow rows (pending). The whole logic is 2,674 generic cells, over the plan's 1,500 (pending).
+     - Mapper unit test against a reference of the same equations; logic bench mapping cases; the flow rows (pending). The whole logic is 2,685 generic cells, over the plan's 1,500 (pending).
    * - 8
      - Benches assembled as netlist text in Python.
      - major
