@@ -143,20 +143,20 @@ The counter acquires in steps of 4 fine codes until the first reversal and then 
 
 The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0, 1.6 times more a band).
 
-Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
+Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
 
 The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. The mapper (`rtl/phase_map.sv`) computes this over 25 logic cycles with one adder and one subtractor, one quotient bit a cycle. A word write walks the channel in steps of at most 32 fine codes, and the channel is remapped when the ideal code moves by 0.75 of a step or P by 1.5 steps. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
-Every timing deck runs with a 5 ps step limit and the default truncation tolerance. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long, and halving the chosen step limit moved the offset by 2.8 ps and the fine step by 0.02 ps (`doc/notes/convergence.md`). Every figure of this release was measured again on these options.
+Every timing deck runs with a 5 ps step limit and the default truncation tolerance. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long, and in the recorded run of `make convergence` at tt halving the chosen step limit and trtol moved the offset by 3.1 ps and the fine step by 0.02 ps (`doc/notes/convergence.md`; pending row simulator_options, since the aim was 2 ps). Every figure of this release was measured again on these options.
 
 The loop bench (`benches/loop.py`) runs three simulations at each corner:
 
 1. The line run (`benches/loop_line.sp`). The master coarse line with every tap loaded by the channel's muxes, the master and replica paths at tap 32 and two fine lines, on transistors for 8 reference cycles. It gives the tap delays, the master-to-replica offset, the replica delay, the fine step and the master path's high time, which set the edge model for the band that takes the period, the preset codes about 150 ps early of lock, and K.
 2. The settling run. The logic in Icarus (cocotb) closes the loop around that edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
-3. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them.
+3. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run.
 
-The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included. This is the specification's two-run form, since the whole loop as one deck takes three to four hours a corner on converged options.
+The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included. This is the specification's two-run form, since the whole loop as one deck takes three to four hours a corner on converged options.
 
 The line, detector, model and settle benches rerun their decks themselves at their corner, because benches share no results.
 
@@ -175,7 +175,9 @@ The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 
 - An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
 - The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
-- The fine line's base delay is about 3.2 ns at tt (100 ps a cell), longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once.
+- The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss, longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
+- The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
+- The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
 
 ## Design notes
 
