@@ -20,24 +20,24 @@ The loop rows below are from `signoff run signoff/distal.toml` in a clean clone 
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 1 | no figure | no figure |
-| start_error_ps (lock_start_error) | at least 100 | 150.1 | no figure | no figure |
-| quarter_error_ps (quarter_shift) | at most 50 | 2.5 | no figure | no figure |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | no figure | no figure |
-| power_mw (power) | at most 8 at tt | 6.90 | no figure | no figure |
-| edge_errors (output_edges, project row) | 0 | 0 | no figure | no figure |
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
+| start_error_ps (lock_start_error) | at least 100 | 150.1 | 155.9 | 151.0 |
+| quarter_error_ps (quarter_shift) | at most 50 | 2.1 | 1.7 | 3.5 |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | 2.5 | 1.7 |
+| power_mw (power) | at most 8 at tt | 6.89 | 6.36 | 8.76 (not a row at ff) |
+| edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 |
 
 | Loop bench step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | line run: band, coarse step (ps), fine step (ps), K | 0, 77.3, 10.07, 7.67 | 0, 102.1, 14.45, 7.06 | 0, 57.2, 7.17, 7.97 |
 | preset codes, predicted error (ps) | (28, 19), -150 | (23, 0), -156 | (38, 25), -151 |
-| settling run: lock after release (logic cycles), channel applications | 27, 4 | 24, 4 | 33, 6 |
-| transistor run: master less replica (ps) | -1.6 | -10 to -12.7 | +5.4 to +7.1 |
-| transistor run: time points, seconds | 14,383, 2,103 | 14,362, 2,092 | not read |
+| settling run: lock after release (logic cycles), channel applications | 33, 4 | 34, 4 | 47, 5 |
+| transistor run: master from the replica edge (ps) | 8.5 | 3.3 | 6.4 |
+| transistor run: time points, seconds | 15,915, 2,243 | 15,891, 2,171 | 17,614, 2,520 |
 
-At ss and ff the transistor run lost its output. At ss the master held 10 to 12 ps early of the replica (within one fine step of 14.5 ps), and ck_out ran through the word walk until its last step (set (6, 1), reset (18, 3) at 47.5 ns), then gave a few more edges and stopped low at 60 ns. At ff the same happened after the last step (set (10, 8), reset (32, 7) at 62.5 ns), with the output stopping at 71.5 ns. The bench therefore printed no figure at ss and ff, and those rows stand pending. The cause is not found yet. The first loop met these rows at ss and ff with its own coarse cell and options.
+The previous release's CI run lost ck_out at ss and ff a few cycles after the last step of the word walk. The cause was the bench: past the last row of its data file ngspice's filesource drives every code to 0, and at ss and ff a holding register was still writing then, took a code with no tap, and its path stopped. With that mended, a run of the loop bench at ss (`signoff sim signoff/distal.toml loop --corner ss_125C_1v71`, schematic) gave a period jitter of 188 ps, because its second window began while the output was still taking the last code; the channel takes a new code up to about 4.5 periods after the change at ss, and the window now starts six periods after the last step (`doc/notes/loop.md`). Neither change touches the circuit.
 
-Against the first loop's figures at tt (trtol=15 and 25 ps), the converged options and the new band switch moved the coarse step from 73.5 to 77.3 ps, the fine step from 10.63 to 10.07 ps, K from 6.92 to 7.67, the lock from (30, 27) to (29, 26), the quarter error from 1.2 to 2.5 ps, the period jitter from 0.8 to 2.1 ps and the power from 6.37 to 6.90 mW.
+Against the first loop's figures at tt (trtol=15 and 25 ps), the converged options and the new band switch moved the coarse step from 73.5 to 77.3 ps, the fine step from 10.63 to 10.07 ps, K from 6.92 to 7.67, the lock from (30, 27) to (29, 26), the quarter error from 1.2 to 2.1 ps, the period jitter from 0.8 to 2.1 ps and the power from 6.37 to 6.89 mW. The lock codes of this CI run are (29, 26) at tt, (23, 11) at ss and (41, 22) at ff.
 
 The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of that CI run at tt, the RTL in Icarus around the edge model, with the transistor run's master error as a line. A transistor lock transient waits for a finished whole-loop run.
 
