@@ -43,7 +43,7 @@ The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of that
 
 The logic bench in the same run gave failures = 0 and reset_unknown_outputs = 0 (30 cases).
 
-The line bench at tt is the one run of it on the present design that gave figures. It was made by `signoff sim` of `benches/line.sp` with its post script at tt_027C_1v80 (schematic, converged options). Its run at ss_125C_1v71 on this release gave none: in band 1 at 40% input duty the coarse cells narrowed the high pulse by 25 ps a cell, from 1,585 ps at tap 1 to 85 ps at tap 55, and taps 56 to 63 never rose, so the post script stopped (read from the run's data files: 5.4 ps a cell in band 0, 25 in bands 1 and 2, 36 in band 3 at ss). The cause is the enable gate's stack of two nfets against one pfet under the band load, and the fix planned is to keep the enable gate in the first cell of each group only (`doc/notes/line_blocks.md`, pending row line_ss_pulse_shrink). Band 0 alone spans 200 to 400 MHz at ss, where the loop rows above are met. The run at ff_n40C_1v89 had not finished when this was written.
+The line bench at tt is the one run of it on the present design that gave figures. It was made by `signoff sim` of `benches/line.sp` with its post script at tt_027C_1v80 (schematic, converged options). Its run at ss_125C_1v71 on this release gave none: in band 1 at 40% input duty the coarse cells narrowed the high pulse by 25 ps a cell, from 1,585 ps at tap 1 to 85 ps at tap 55, and taps 56 to 63 never rose, so the post script stopped (read from the run's data files: 5.4 ps a cell in band 0, 25 in bands 1 and 2, 36 in band 3 at ss). The cause is the enable gate's stack of two nfets against one pfet under the band load, and the fix planned is to keep the enable gate in the first cell of each group only (`doc/notes/line_blocks.md`, pending row line_ss_pulse_shrink). Band 0 alone spans 200 to 400 MHz at ss, where the loop rows above are met. Its run at ff_n40C_1v89 gave none either: the deck's operating point left ck_in and the path ends near mid-supply, every path end rose together at 2.44 ns, and the post script found the master path ahead of the replica and stopped (pending row line_ff_operating_point). The detector bench at ff on this release gave an offset of -0.50 ps and an aperture of 0.51 ps (`signoff sim benches/long.toml detector --corner ff_n40C_1v89`, schematic).
 
 | Figure (line bench, tt_027C_1v80, schematic) | Band 0 | Band 1 | Band 2 | Band 3 | Whole line |
 |---|---|---|---|---|---|

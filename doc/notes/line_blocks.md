@@ -75,3 +75,4 @@ The figures in these notes are from short testbenches of each block on the schem
 - The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. We did not find which node made the matrix singular.
 - The deck now takes the channel's two tap muxes and fine lines as leaf cells with their codes tied, leaves the channel's code registers out (their clock inputs stay as inverter loads), and holds the master's register at n = 20 by `.ic` for the operating point. The operating point then converges by gmin stepping, and the first master edge already takes tap 20.
 - The deck still holds about 7,000 devices and ngspice needs 5.4 GB for it, because every kit device carries its own model. It must not start beside two other decks of that size on this machine.
+- At ff_n40C_1v89 the deck's operating point went wrong on this release (`signoff sim benches/long.toml line --corner ff_n40C_1v89`, schematic): dynamic gmin stepping failed in every run, true gmin stepping finished, and the solution left ck_in at 0.82 V with its source at 0 V and the path ends near 0.91 V. Every path end then rose together at 2.44 ns as that state resolved, the post script took it for the first edge, found the master path ahead of the replica and stopped, so the bench gave no figure at ff. The cause is not found yet; an `.ic` on the receiver and the fine lines' nodes, or a held input for the first nanoseconds, are the first things to try (pending row line_ff_operating_point).
