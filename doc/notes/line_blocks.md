@@ -68,11 +68,31 @@ The figures in these notes are from short testbenches of each block on the schem
 - Under a band load mid is set by the enable gate, whose pull-down is a stack of two nfets against one pfet. The stack loses more drive than a single device where the devices are far from velocity saturation (slow and hot) and less where they are close to it (fast and cold), so no one ratio of the two balances every corner. The band switch plays no part: the plates stay within 0.6 V of vss in every band.
 - This was left as it is. At ss it narrows the high time of the master path by about 25 ps a cell in bands 1 and 2 and 36 ps in band 3, and the line bench prints the difference for every band and the high time at both ends of each band.
 - That was wrong. The line bench at ss_125C_1v71 on this release (`signoff sim benches/long.toml line --corner ss_125C_1v71`, schematic, converged options) lost the edge in band 1 at 40% input duty: the high time fell from 1,585 ps at tap 1 to 85 ps at tap 55 (25 ps a cell), taps 56 to 63 never rose, and the post script stopped with no figure, so the range rows have none at ss. Read from the same run's data files, the high time at 40% input falls by 5.4 ps a cell in band 0, 25 in bands 1 and 2 and 36 in band 3; bands 2 and 3 keep their edge only because their periods are longer. Band 0 alone spans 200 to 400 MHz at ss (it locks at n = 25 to 50 there), so the loop does not pick band 1 at ss inside the specified range, but a line that can lose an edge is a fault, and it takes the harmonic check's H with it.
-- Fix to make (not made in this release, pending row line_ss_pulse_shrink): take the enable out of the signal path of seven cells in eight. Only the first cell of each group needs the enable gate, since a group whose first cell is held gives no edges to the rest; the other cells become plain inverter pairs, with a single nfet against a single pfet at mid, which can be sized to balance under band load at every corner. Every line figure then has to be measured again at the three corners.
+- The fix first planned was to keep the enable gate in the first cell of each group only, with plain inverter pairs elsewhere. A pair with a single nfet sized to balance at tt still gave 21 to 29 ps a cell at ss_125C_1v71 in bands 1 to 3, so the imbalance is mostly n against p under the band load, not the stack, and that fix was dropped.
+
+## Coarse cell with mirrored stages
+
+- Both stages of the cell are now the same NAND2 with the same devices, and each band capacitor is split in equal halves on mid and on out, each half with its own nfet switch and pfet tie. A rising edge then passes one stack pull-down and one pfet pull-up on equal loads, and so does a falling edge, so the n/p ratio cancels at every corner instead of being tuned at one.
+- The second stage's lower nfet has its gate on vdd. With en low, mid sits high and that stack alone holds out low, so a stopped cell still gives a static low output.
+- Equal stages alone left the rising edge 1 to 2 ps slower at every corner, because out carries about 6 fF of tap load that mid does not. We narrowed the nfets until the stack matches the pfet at tt rather than adding a dummy load on mid. Scaling the second stage up by 1.13 made things worse (up to 9 ps a cell at ff), so both stages keep identical sizes.
+- With 33 fF of capacitor a micron of switch, band 1's switches hid part of its capacitor from its fast edges, and the band 2 to band 1 ratio spread by 0.15 between ff and ss. Band 1's switches are now sized at 24 fF a micron.
+- Chains of 24 cells loaded as in the line (scratch decks, not kept in the project, converged options, schematic) give the figures below, against the previous cell in the same deck. Rise less fall is in ps a cell for bands 0 to 3.
+
+| Corner | Band 0 (ps) | Band 1 / 0 | Band 2 / 1 | Band 3 / 2 | Rise less fall, this cell | Rise less fall, previous cell |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 76.3 | 1.65 | 1.62 | 1.61 | 0.0, 0.2, 0.1, 0.0 | 1.6, 5.0, 0.2, -1.3 |
+| ss_125C_1v71 | 99.2 | 1.66 | 1.68 | 1.66 | -1.0, -0.7, -0.7, -0.8 | 5.1, 24.8, 24.9, 36.1 |
+| ff_n40C_1v89 | 57.8 | 1.58 | 1.56 | 1.57 | 0.5, 0.6, 0.5, 0.4 | -1.4, -5.4, -12.4, -20.5 |
+| ss_n40C_1v71 | 93.7 | 1.86 | 1.71 | 1.63 | 1.2, 1.8, 1.3, 1.1 | -1.2, -11.8, -33.3, -60.6 |
+| ff_125C_1v71 | 77.2 | 1.50 | 1.53 | 1.58 | -0.2, -0.1, -0.1, -0.1 | 5.0, 9.5, 6.8, 5.6 |
+
+- The first edge through an idle chain is within 0.16 ps a cell of later edges at every corner. A stopped cell holds out within 11 mV of vss while its input toggles, and leaks 0.83 uA at ff_125C_1v71 (0.75 uA before).
+- The cost is 13% more energy per edge (110 fJ a cell in band 0 at tt against 97 fJ), 19% more gate load on every tap, en lines that drive 8.9 um of gate a cell against 5.2 um, and seven more devices a cell (19 against 12).
 
 ## Line bench operating point and size
 
 - The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. We did not find which node made the matrix singular.
 - The deck now takes the channel's two tap muxes and fine lines as leaf cells with their codes tied, leaves the channel's code registers out (their clock inputs stay as inverter loads), and holds the master's register at n = 20 by `.ic` for the operating point. The operating point then converges by gmin stepping, and the first master edge already takes tap 20.
 - The deck still holds about 7,000 devices and ngspice needs 5.4 GB for it, because every kit device carries its own model. It must not start beside two other decks of that size on this machine.
-- At ff_n40C_1v89 the deck's operating point went wrong on this release (`signoff sim benches/long.toml line --corner ff_n40C_1v89`, schematic): dynamic gmin stepping failed in every run, true gmin stepping finished, and the solution left ck_in at 0.82 V with its source at 0 V and the path ends near 0.91 V. Every path end then rose together at 2.44 ns as that state resolved, the post script took it for the first edge, found the master path ahead of the replica and stopped, so the bench gave no figure at ff. The cause is not found yet; an `.ic` on the receiver and the fine lines' nodes, or a held input for the first nanoseconds, are the first things to try (pending row line_ff_operating_point).
+- At ff_n40C_1v89 the deck's operating point went wrong on this release (`signoff sim benches/long.toml line --corner ff_n40C_1v89`, schematic): dynamic gmin stepping failed in every run, true gmin stepping finished, and the solution left ck_in at 0.82 V with its source at 0 V and the path ends near 0.91 V. Every path end then rose together at 2.44 ns as that state resolved, the post script took it for the first edge, found the master path ahead of the replica and stopped, so the bench gave no figure at ff. A `.nodeset` of ck_in and every tap at 0 V gave the same false solution. The cause is ngspice's device bypass: a chain of coarse cells at the same corner settled on a false operating point with `bypass=1` and on the true one with `bypass=0`, and every configuration now runs with `bypass=0` (`doc/notes/convergence.md`).
+- The present deck's logs at tt and ss show no singular-matrix warning.
