@@ -42,6 +42,12 @@ These runs were made with scratch copies of the first loop's line deck. `make co
 Halving the chosen options moves the offset by 3.1 ps and the fine step by 0.02 ps. The fine step meets the 2 ps aim; the offset misses it by 1.1 ps, as in the study above, so the row simulator_options stays pending. The moves shrink by about half for each halving (45.5, 6.4 and 3.1 ps), which puts the 5 ps result about 6 ps short of the converged offset, 0.6 of a fine step. The loop corrects a constant offset by itself; the figures it moves are the preset's predicted error and the model's agreement with the transistors.
 A first start of this run ran every variant twice, since the deck's control section held a run of its own besides the batch run of the .tran card; that run was stopped and the control section now holds only the accounting.
 
+## Device bypass
+
+ngspice's device bypass (`bypass=1`) skips a device's evaluation when its terminal voltages have hardly moved. At ff_n40C_1v89 it let the operating point of a coarse-cell chain settle on a false solution, with the taps near 1.1 V and 20 mA drawn in each cell, where `bypass=0` gives the true one (taps at 0 V, 0.25 nA). The line deck at that corner met the same fault on this release, with ck_in at 0.82 V and every tap at 0.42 V at time zero after dynamic gmin stepping had failed. A `.nodeset` of ck_in and every tap at 0 V left the line deck's solution as it was.
+
+On a 24-cell chain at tt the transient with `bypass=0` took the same 18,980 time points as with `bypass=1` and 18% longer, and the tap crossings agreed within 0.02 ps. Every configuration now runs with `bypass=0`. The study and the recorded run above were made with `bypass=1`.
+
 ## Cost
 
 At 5 ps a timing deck takes about 4.5 times the time points of the first loop's options. A master-line deck of about 2,500 transistors takes about 0.1 s a time point on this machine, and a channel deck about twice that. Every SKY130 device instance holds its own copy of the kit's model cards, about 1.5 MB, so a line deck takes about 5.5 GB and the whole channel more. Several of these at once ran the machine out of memory, and the kernel stopped the largest runs.

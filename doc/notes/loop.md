@@ -24,7 +24,7 @@ The line bench now times each cell on its last edge, and the loop run spends its
 ## Simulation time
 
 The first loop deck took 130 ms a time point with ngspice's default sparse solver, most of it in matrix factorisation of about 30,000 equations.
-KLU cuts the factorisation by a factor of 20 and bypass saves another quarter, so the loop decks run with `klu bypass=1`.
+KLU cuts the factorisation by a factor of 20 and bypass saved another quarter, so the loop decks ran with `klu bypass=1` until bypass was found to give a false operating point at ff_n40C_1v89 (`doc/notes/convergence.md`). They now run with `klu bypass=0`.
 A looser truncation tolerance (trtol of 15) with a 25 ps step limit halved the time points again, and moved a tap delay by 3 ps in 1.4 ns against the default.
 
 ## Closing the loop step by step
