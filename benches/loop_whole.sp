@@ -8,8 +8,9 @@ DISTAL closed loop, every block on transistors and the logic in d_cosim
 vdd vdd 0 {vdd}
 vsrc ck_ref_src 0 pulse(0 {vdd} 200p 100p 100p {period/2 - 100p} {period})
 rsrc ck_ref_src ck_ref 50
-* The reset falls after the start so that the logic sees an edge on it.
-vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 2n 0 2.1n {vdd})
+* The reset falls after the start so that the logic sees an edge on it, and holds for four
+* reference edges, since div4 clears on its clock and a shorter reset leaves a runt ck_ctl pulse.
+vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 {200p + 3.5 * period} 0 {300p + 3.5 * period} {vdd})
 
 * CHANNEL
 xdut
@@ -22,7 +23,8 @@ xdut
 cspine ck_out 0 1p
 
 * LOGIC
-* Bridge delays are 1 ps because the XSPICE default of 1 ns would add a logic-cycle offset.
+* Bridge delays are 1 ps because the XSPICE default of 1 ns would add a logic-cycle offset. The
+* logic's own delay stands for a flip-flop's clock to output.
 aadc
 + [ ck_ctl rst_n early ] [ d_ck_ctl d_rst_n d_early ] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -35,7 +37,7 @@ alogic
 + d_r_hi4 d_r_hi3 d_r_hi2 d_r_hi1 d_r_hi0 d_r_lo7 d_r_lo6 d_r_lo5 d_r_lo4 d_r_lo3 d_r_lo2
 + d_r_lo1 d_r_lo0 d_r_f4 d_r_f3 d_r_f2 d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost
 + d_cal_fail d_done ] logic
-.model logic d_cosim simulation="ivlng" sim_args=["loop_top"]
+.model logic d_cosim simulation="ivlng" sim_args=["loop_top"] delay=300p
 adac
 + [ d_b2 d_b1 d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_hi7 d_m_hi6 d_m_hi5
 + d_m_hi4 d_m_hi3 d_m_hi2 d_m_hi1 d_m_hi0 d_m_lo7 d_m_lo6 d_m_lo5 d_m_lo4 d_m_lo3 d_m_lo2

@@ -21,6 +21,7 @@ from measurement import measure, simulate, waveform  # noqa: E402
 PERIOD = 2.5e-9
 STEP = 0.05                 # the period gets 5% shorter
 FIRST_EDGE = 200e-12
+RESET_PERIODS = 3.5          # rst_n rises between reference edges 3 and 4
 START_TIME = 30e-9          # first register write, at the next logic clock edge
 LOCK_COUNT = 2
 PRESET_STEPS = 2            # preset this many fine steps early of lock
@@ -43,7 +44,7 @@ def step_timing(edges, period=PERIOD, step=STEP, first=FIRST_EDGE):
     after = period * (1 - step)
     last = first + edges * period
     return {"period": period, "period_after": after, "first_edge": first, "after_edge": last + after,
-            "switch_time": last + 0.75 * after}
+            "switch_time": last + 0.75 * after, "reset_end": first + RESET_PERIODS * period}
 
 
 # MEASUREMENT
@@ -182,11 +183,10 @@ def model_run(folder, parameters_file, settings, step_edges, name):
     return json.loads(result.read_text())
 
 
-# The deck's reset ends between reference edges 0 and 1. The model's div4 raises the logic
-# clock on the second edge after reset and the transistor div4 on the third, so the model
-# leaves reset between edges 1 and 2.
-MODEL_RESET_PS = round((FIRST_EDGE + 1.5 * PERIOD) * 1e12)
-CLOCK_PHASE = 3
+# The deck holds reset over reference edges 0 to 3, so that div4 clears on its clock, and
+# both dividers then raise the logic clock on the second edge after reset, edge 5.
+MODEL_RESET_PS = round((FIRST_EDGE + RESET_PERIODS * PERIOD) * 1e12)
+CLOCK_PHASE = 1
 
 
 @cocotb.test()
@@ -200,8 +200,8 @@ async def settle_model(dut):
     period_ps = PERIOD * 1e12
 
     # REFERENCE AND RESET
-    # Edges fall on the transistor run's times, first_edge + k T. The edge at k = 0 comes
-    # during reset and is left out.
+    # Edges fall on the transistor run's times, first_edge + k T. Edges 0 to 3 come during
+    # reset.
     dut.rst_n.value = 1
     await Timer(100, unit="ps")
     dut.rst_n.value = 0
@@ -295,7 +295,7 @@ def transistor_run(corner, folder, settings, minutes=600):
         return measure.crossings(time, data[f"v({node})"], half, "rise")
 
     reference = rises("ck_in")
-    phase = clock_phase(reference, rises("ck_ctl"), FIRST_EDGE + 2 * timing["period"])
+    phase = clock_phase(reference, rises("ck_ctl"), FIRST_EDGE + (RESET_PERIODS + 0.5) * timing["period"])
     if phase != [CLOCK_PHASE]:
         raise BenchError(f"the logic clock follows reference edges {phase} modulo 4, the model's follows {CLOCK_PHASE}")
     step_time = first_short_period(reference, timing["period"], timing["period_after"])

@@ -5,6 +5,7 @@ DISTAL master loop through a 5% reference period step
 * Parameters from the settle bench:
 * period, period_after    reference period before and after the step
 * first_edge, after_edge  first rising edge of each period, the second one period_after past the last old edge
+* reset_end               rst_n rises, after four reference edges so that div4 clears on its clock
 * switch_time             a moment when both references are low, between the last old edge and the first new one
 * stop_time               end of the transient, if done never rises
 
@@ -16,7 +17,7 @@ DISTAL master loop through a 5% reference period step
 * SUPPLY AND RESET
 * The reset falls after the start so that the logic sees an edge on it.
 vdd vdd 0 {vdd}
-vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 2n 0 2.1n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 {reset_end} 0 {reset_end + 100p} {vdd})
 
 * REFERENCE
 * Two pulse sources, one for each period, and a switch between them while both are low.

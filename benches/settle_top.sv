@@ -49,8 +49,8 @@ module settle_top #(
   assign script[6] = {4'd8, 8'(LockCnt)};
   assign script[7] = {4'd0, 8'h01};                  // release
 
-  // The writes start at a set time rather than a count of clock edges, because div4
-  // gives one short ck_ctl pulse as rst_n rises, which the edge model's divider does not.
+  // The writes start at a set time rather than a count of clock edges, so that the
+  // transistor run and the model write at the same moment.
   int step;
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -29,6 +29,11 @@ def test_step_timing_places_the_switch_between_edges():
     assert last + PERIOD / 2 + 100e-12 < timing["switch_time"] < timing["after_edge"]
 
 
+def test_step_timing_ends_reset_between_edges_3_and_4():
+    timing = settle.step_timing(100, PERIOD, 0.05, 200e-12)
+    assert 200e-12 + 3 * PERIOD < timing["reset_end"] < 200e-12 + 4 * PERIOD - 100e-12
+
+
 def test_first_short_period_known_edge():
     edges = reference()
     assert settle.first_short_period(edges, PERIOD, AFTER) == pytest.approx(edges[10])

@@ -104,7 +104,7 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
 | ck_ref | in | reference clock, 200 to 400 MHz, from the controller |
-| rst_n | in | power-on reset, active low, also forces every holding register to tap 0 and fine 0 |
+| rst_n | in | power-on reset, active low, also forces every holding register to tap 0 and fine 0; must stay low over at least two ck_ref edges, because div4 clears on its clock |
 | ck_out | out | shifted 50% clock into the 1 pF clock spine |
 | ck_ctl | out | logic clock, ck_ref divided by 4 |
 | early | out | detector decision, master edge before the replica edge |

@@ -70,8 +70,7 @@ The first placement put the step at a fixed 240 ns. A release from manual now pa
 
 ### div4 pulse at the end of reset
 
-The transistor div4 gives one ck_ctl pulse of 0.77 ns as rst_n rises (2.20 to 2.97 ns at tt), before its first true edge at 8.04 ns. The edge model's divider does not, so a register sequence that counted clock edges ran one logic cycle earlier on transistors than in the model. `settle_top` now starts its writes at a set time.
-
-### Logic clock phase
-
-The model's divider raises ck_ctl on the second reference edge after reset and the transistor div4 on the third. The model run therefore leaves reset one reference edge later, and the bench checks that every transistor ck_ctl edge follows a reference edge whose index is 3 modulo 4.
+The transistor div4 gave one ck_ctl pulse of 0.77 ns as rst_n rose (2.20 to 2.97 ns at tt), before its first true edge at 8.04 ns, and it raised ck_ctl on the third reference edge after reset where the model's divider does so on the second.
+- div4 clears its flip-flops on its clock, and the deck held rst_n low over one reference edge only, so the second flip-flop kept its start-up state and the output followed it as soon as reset ended.
+- The deck now holds rst_n low over four reference edges (it rises 3.5 periods after the first), as the README's port table requires. A scratch deck of rx and div4 alone, not kept in the project (tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, converged options, schematic, 400 MHz), then shows no pulse, and ck_ctl first rises 0.14 to 0.24 ns after the second ck_in edge after reset at all three corners, as in the model.
+- The model run leaves reset at the same moment as the deck, and the bench checks that every transistor ck_ctl edge follows a reference edge whose index is 1 modulo 4. `settle_top` still starts its writes at a set time, the same in both runs. No settle run has been made since this change.
