@@ -158,6 +158,8 @@ The loop bench (`benches/loop.py`) runs three simulations at each corner:
 
 The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included. This is the specification's two-run form, since the whole loop as one deck takes three to four hours a corner on converged options.
 
+The coarse bench (`benches/coarse.sp`) runs a chain of 26 coarse cells, each tap loaded by four unselected mux inputs and the next cell, in each band at its own period, and prints the delay a cell, the band ratios and the magnitude of the rise less fall delay a cell. That last figure is the project's row coarse_rise_fall (at most 3 ps), since a larger one narrows or widens the high pulse down the line.
+
 The line, detector, model and settle benches rerun their decks themselves at their corner, because benches share no results.
 
 - `line` (`benches/line.sp`, `benches/line_post.py`) runs each band at its own period from 40% and 60% input duty and gives the band edges at n = 20 and n = 60 with fine 0, the overlap of adjacent bands, the master path's high time at both ends of each band and the rise-fall difference a cell.
@@ -166,6 +168,7 @@ The line, detector, model and settle benches rerun their decks themselves at the
 - `settle` (`benches/settle.py`, `benches/settle.sp`) steps the reference period by 5% under the master loop on transistors with the RTL in d_cosim, and under the RTL around the fitted model, and compares the resettle times.
 
 The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 30 cases, among them cold starts at four frequencies on each corner's line, the harmonic check with H at 0.25 T and 0.85 T at T and at 2T, word 124 then 0, a calibration that cannot succeed, 5% period steps each way and the reference stopping. It also runs the Icarus reset test.
+
 ## Changes from the plan
 
 - Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one.
@@ -173,6 +176,8 @@ The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
 - The coarse cell runs at about 77 ps a cell in band 0 at tt, against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
 - An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
+- The coarse cell is two identical NAND2 stages, and each band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
+- ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
 - The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
 - The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss, longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
