@@ -48,6 +48,25 @@ ngspice's device bypass (`bypass=1`) skips a device's evaluation when its termin
 
 On a 24-cell chain at tt the transient with `bypass=0` took the same 18,980 time points as with `bypass=1` and 18% longer, and the tap crossings agreed within 0.02 ps. Every configuration now runs with `bypass=0`. The study and the recorded run above were made with `bypass=1`.
 
+## Bypass and the order of convergence
+
+The recorded run's moves shrank by about half for each halving, as if the error were first order in the step, although the trapezoidal rule is second order. A smaller deck at tt_027C_1v80 (rx, 30 coarse cells of this release in band 0, the master path at tap 28 and fine 27 and the replica path at tap 0 and fine 0, about 2,850 transistors, a scratch deck not kept in the project) shows that bypass made it so. Offsets are means over two cycles, which agree within 0.03 ps.
+
+| Step limit | Offset, `bypass=0` (ps) | Move on halving (ps) | Offset, `bypass=1` (ps) | Time points |
+|---|---|---|---|---|
+| 10 ps | -138.04 | | -138.34 | 1,218 |
+| 5 ps | -145.47 | 7.42 | -145.40 | 2,367 |
+| 2.5 ps | -147.28 | 1.82 | -148.41 | 4,666 |
+| 1.25 ps | -147.76 | 0.48 | -148.56 | 9,265 |
+| 0.625 ps | -147.89 | 0.12 | -148.30 | 18,464 |
+
+- With `bypass=0` each halving cuts the move to a quarter (order 1.9 to 2.0), and halving the 5 ps limit with trtol from 7 to 3.5 moves the offset by 1.82 ps, inside the 2 ps aim. The 5 ps result is then about 2.5 ps from the extrapolated -147.93 ps.
+- With `bypass=1` the moves are 7.05, 3.01, 0.16 and -0.26 ps. The error that bypass adds is 0.07 ps at 5 ps but 1.1 ps at 2.5 ps, and it does not shrink with the step. The 3.0 ps move from 5 to 2.5 ps matches the recorded run's 3.1 ps.
+- trtol of 1 or 3.5 and reltol of 1e-4 change neither the time points nor the offset at 5 ps and 2.5 ps. Gear integration is also second order, with 3.3 to 3.7 times the error at the same step. Cubic instead of linear interpolation of the crossings moves them by 0.012 ps at 5 ps.
+- The single path delay (about 5.8 ns) moves by 3.75 ps on halving from 5 ps. The decks' figures are differences of edges that share most of their path, so the offset is the figure that the aim applies to.
+
+The convergence bench has not been run again with `bypass=0`, so the recorded run above still shows the 3.1 ps move and the row simulator_options stays pending until it is.
+
 ## Cost
 
 At 5 ps a timing deck takes about 4.5 times the time points of the first loop's options. A master-line deck of about 2,500 transistors takes about 0.1 s a time point on this machine, and a channel deck about twice that. Every SKY130 device instance holds its own copy of the kit's model cards, about 1.5 MB, so a line deck takes about 5.5 GB and the whole channel more. Several of these at once ran the machine out of memory, and the kernel stopped the largest runs.
