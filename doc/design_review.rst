@@ -128,7 +128,7 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - Band capacitor switch. The unused plate on an off nfet floated and pumped below ground for about eight cycles, stretching the first edges to 140 to 230 ps a cell and losing pulses.
      - major
      - No floating plate and no switch that loads one edge more than the other (see the line notes for the switch chosen).
-     - Line bench, with the rise-fall difference a cell printed for each band (1.7 ps in band 0 and 5.0 ps in band 1 at tt). At ss the cell narrows a high pulse by 25 ps in band 1 and the line lost its edge at 40% input, from the enable stack and not the switch (pending ``line_ss_pulse_shrink``). The crossings have not been run yet.
+     - Line bench, with the rise-fall difference a cell printed for each band, and the coarse bench in CI (row ``coarse_rise_fall``). The cell that first carried this switch narrowed a high pulse by 25 ps a cell in band 1 at ss and the line lost its edge at 40% input, from the n/p imbalance under the band load and not the switch. The coarse cell is now two mirrored stages with the band load split between them, within 0.9 ps a cell in every band at tt, ss and ff (line runs of this release). The line deck has not been run at the crossings yet.
    * - 7
      - Single-cycle mapping. 4,227 generic cells and a path of 442 gates from the word to the channel codes cannot meet 10 ns at the slow corner.
      - major

@@ -31,9 +31,9 @@ SLIP_LIMIT = 512
 CHECK_INTERVAL = 256
 
 # LINE FIGURES
-# Coarse step of band 0, fine step and master high time at each corner, from the
-# line bench of the first loop at 400 MHz. A corner with a fitted line in
-# tests/cases takes that file instead.
+# Each corner's line is fitted to its line and detector decks (tests/cases). The
+# figures below, from the first loop's line bench at 400 MHz, serve only the cases
+# that need a line of a given shape.
 CORNERS = {
     "tt": {"coarse_ps": 73.5, "fine_ps": 10.6, "high_fraction": 0.63, "file": "line_tt_027C_1v80.json"},
     "ss": {"coarse_ps": 97.5, "fine_ps": 14.4, "high_fraction": 0.75, "file": "line_ss_125C_1v71.json"},
@@ -45,7 +45,9 @@ FREQUENCIES_MHZ = [200, 236, 300, 400]
 def line(corner, period_ps, fitted=True, **changes):
     figures = CORNERS[corner]
     path = ROOT / "tests" / "cases" / figures["file"]
-    if fitted and path.is_file() and not changes:
+    if fitted and not changes:
+        if not path.is_file():
+            raise FileNotFoundError(f"no fitted line for {corner}: {path}")
         return LineParameters.from_json(path)
     settings = {"coarse_ps": figures["coarse_ps"], "fine_ps": figures["fine_ps"],
                 "high_fraction": figures["high_fraction"], "period_ps": period_ps}

@@ -93,6 +93,12 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. We did not find which node made the matrix singular.
 - The deck now takes the channel's two tap muxes and fine lines as leaf cells with their codes tied, leaves the channel's code registers out (their clock inputs stay as inverter loads), and holds the master's register at n = 20 by `.ic` for the operating point. The operating point then converges by gmin stepping, and the first master edge already takes tap 20.
-- The deck still holds about 7,000 devices and ngspice needs 5.4 GB for it, because every kit device carries its own model. It must not start beside two other decks of that size on this machine.
+- The deck still holds about 7,000 devices (7,450 with the mirrored coarse cell) and ngspice needs 5.4 GB for it (5.7 GB now), because every kit device carries its own copy of the kit's model bins. Three of these ran side by side on this release, each taking 110 to 125 minutes.
 - At ff_n40C_1v89 the deck's operating point went wrong on this release (`signoff sim benches/long.toml line --corner ff_n40C_1v89`, schematic): dynamic gmin stepping failed in every run, true gmin stepping finished, and the solution left ck_in at 0.82 V with its source at 0 V and the path ends near 0.91 V. Every path end then rose together at 2.44 ns as that state resolved, the post script took it for the first edge, found the master path ahead of the replica and stopped, so the bench gave no figure at ff. A `.nodeset` of ck_in and every tap at 0 V gave the same false solution. The cause is ngspice's device bypass: a chain of coarse cells at the same corner settled on a false operating point with `bypass=1` and on the true one with `bypass=0`, and every configuration now runs with `bypass=0` (`doc/notes/convergence.md`).
 - The present deck's logs at tt and ss show no singular-matrix warning.
+
+## High time at ss
+
+- The line runs of this release give the master path a high time at n = 20 of 92.3% of the period at ss_125C_1v71 from a 60% input at 400 MHz, so about 190 ps stay low. The harmonic check tells a lock at 2T for H up to T less two coarse cells, 92.1% there.
+- The coarse cells widen the pulse by 0.84 ps a cell, about 17 ps over 20 cells. The receiver, the tap mux and the fine line add the rest, and the run does not separate them.
+- This is left open (pending row harmonic_check_high_time). The fine line is to be rebuilt with a thermometer select before it is drawn, and its falling edge is the first place to look.

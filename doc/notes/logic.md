@@ -91,8 +91,7 @@ A walk step takes two mapper periods (50 logic cycles), and 0 to 128 takes about
 
 ## Bench
 
-The fitted line files are not in tests/cases yet, so the cold starts run on LineParameters.ideal with the first loop's figures at 400 MHz (coarse 73.5, 97.5, 56.3 ps, fine 10.6, 14.4, 7.0 ps, H 0.63, 0.75, 0.54 T at tt, ss, ff).
-The bench takes `tests/cases/line_<corner>.json` instead when it is there.
+The cold starts run on the lines fitted at tt, ss and ff in `tests/cases/line_<corner>.json`, and a missing file fails the case. Before the ss and ff line runs gave figures, those corners ran on LineParameters.ideal with the first loop's figures at 400 MHz (coarse 97.5 and 56.3 ps, fine 14.4 and 7.0 ps, H 0.75 and 0.54 T).
 The harmonic, calibration-failure and word 124 cases keep the ideal line, since each needs a given geometry.
 
 The 2T harmonic cases first failed on lost, which is sticky and which those cases expect, so they clear it before checking that lock holds.
