@@ -271,7 +271,9 @@ def locked_run(corner, folder, settings, settling):
     parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
                   "groups": (in_use + 1) // 8 + 1, "stop": stop}
     text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)
-    output, cost = simulate.run(text, folder, "locked", minutes=60)
+    # About 50 minutes at ff with device bypass off on an idle machine; the bound leaves room for a
+    # loaded one, since a CI run at ff with another deck beside it passed 60 minutes.
+    output, cost = simulate.run(text, folder, "locked", minutes=120)
     data = waveform.read_wrdata(folder / "locked.txt")
     time, half = data["time"], corner.vdd / 2
 

@@ -65,7 +65,16 @@ The recorded run's moves shrank by about half for each halving, as if the error 
 - trtol of 1 or 3.5 and reltol of 1e-4 change neither the time points nor the offset at 5 ps and 2.5 ps. Gear integration is also second order, with 3.3 to 3.7 times the error at the same step. Cubic instead of linear interpolation of the crossings moves them by 0.012 ps at 5 ps.
 - The single path delay (about 5.8 ns) moves by 3.75 ps on halving from 5 ps. The decks' figures are differences of edges that share most of their path, so the offset is the figure that the aim applies to.
 
-The convergence bench has not been run again with `bypass=0`, so the recorded run above still shows the 3.1 ps move and the row simulator_options stays pending until it is.
+## Recorded run with bypass off
+
+The convergence bench ran again on this release, with the mirrored coarse cell and `bypass=0` as every configuration now runs (`signoff sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=3,4 -j 1`, schematic). Each figure is the mean of the deck's three cycles, which agree within 0.01 ps.
+
+| Variant | trtol | Step limit | Offset at (28, 27) (ps) | Fine step (ps) | Time points | Analysis (s) |
+|---|---|---|---|---|---|---|
+| 3, chosen | 7 | 5 ps | -96.81 | 10.063 | 7,805 | 1,175 |
+| 4, chosen halved | 3.5 | 2.5 ps | -98.58 | 10.067 | 15,404 | 2,047 |
+
+Halving the chosen options moves the offset by 1.77 ps and the fine step by 0.004 ps, both inside the 2 ps aim, so the run justifies the 5 ps step limit with bypass off. The offset differs from the earlier runs' because the coarse cell changed. The runs shared the machine with a CI run, so the analysis times are longer than on an idle machine.
 
 ## Cost
 
