@@ -64,6 +64,12 @@ This was a fault of the bench, not of the channel. The walk's file now ends with
 With the walk's file mended, the ss run (signoff sim at ss_125C_1v71, this release) locked and gave every figure, but a period jitter of 188.2 ps and a quarter error of 29.1 ps. A rerun that saved the channel's internal nodes showed the channel correct and slow to show a new code: ch_load rises half a period after the change, the holding register writes on its path's next rising edge (50.9 ns for a change at 47.5 ns), and the set path's fine line alone is 4.3 ns long at ss, so the edges already inside the path leave with the old codes and one or two leave half-changed. The output took the last code at 58.6 ns, 4.4 periods after the change, and the bench's second window began three periods after it and caught two edges of that transition (periods of 2,475 and 2,685 ps).
 The transition of a deliberate word step is not locked jitter, so the bench now starts its second window six periods after the last step. The channel's latency from a code change to the output, up to about 4.5 periods at ss, is a figure of the channel for its datasheet.
 
+## Transistor run past its bound at ff
+
+- In the clean-clone CI run of commit d19e68f the loop bench's transistor run at ff_n40C_1v89 was stopped by the bench's own 60-minute bound on that run, so the ff rows gave no figure. tt took 2,543 s and ss 2,407 s in the same run.
+- With device bypass off a run takes about 18% longer than before, the previous release's ff run had taken 42 minutes with bypass on, and a convergence run shared the machine.
+- The bound on the transistor run is now 120 minutes. CI has not been run on it yet.
+
 ## Memory
 
 Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
