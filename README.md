@@ -16,24 +16,24 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 
 Every figure below is from the schematic (no block is drawn yet) on the converged simulator options, and the run that made it is named in the last column. Rows that are not met, or whose bench does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
-The loop rows below are from `signoff run signoff/distal.toml` in a clean clone of commit d19e68f (a CI run of this release), loop bench at 400 MHz: the line run and the transistor run on the schematic, the settling run in Icarus around the edge model fitted to that line run. That run ended in SIGNOFF FAIL. Its transistor run at ff was stopped by the bench's own 60-minute bound on that run, because with device bypass off and a convergence run beside it on the machine the run took longer than the 42 minutes that the previous release's run at ff had taken with bypass on. The bound is now 120 minutes, and the CI run has not been repeated since, so the rows at ff have no figure on this release. The coarse bench, the logic bench and the fault passed in that run.
+The loop rows below are from `signoff run signoff/distal.toml` in a clean clone of commit f65ab51 (a CI run of this release, `.ci/run` with an empty HOME, SIGNOFF OPEN, exit 0, 74 minutes on 8 cores with three jobs), loop bench at 400 MHz: the line run and the transistor run on the schematic, the settling run in Icarus around the edge model fitted to that line run. The coarse bench, the logic bench and the fault passed in the same run. The CI run before it (commit d19e68f) had stopped the transistor run at ff at the bench's 60-minute bound, and the next one did not finish inside two hours: at ff_n40C_1v89 the deck's operating point failed every method and fell into ngspice's slow transient search. Every configuration now gives each node 1e12 ohm to ground, and the tt and ss loop figures moved by at most 0.1 ps from the run before (`doc/notes/loop.md`).
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 1 | 1 | no figure |
-| start_error_ps (lock_start_error) | at least 100 | 151.9 | 156.6 | 152.6 (settling run, not printed as a figure) |
-| quarter_error_ps (quarter_shift) | at most 50 | 3.4 | 3.8 | no figure |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | 2.5 | no figure |
-| power_mw (power) | at most 8 at tt | 7.24 | 6.03 | no figure |
-| edge_errors (output_edges, project row) | 0 | 0 | 0 | no figure |
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
+| start_error_ps (lock_start_error) | at least 100 | 151.9 | 156.5 | 152.6 |
+| quarter_error_ps (quarter_shift) | at most 50 | 3.4 | 3.8 | 2.7 |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | 2.5 | 1.7 |
+| power_mw (power) | at most 8 at tt | 7.24 | 6.03 | 9.33 |
+| edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 |
 
 | Loop bench step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | line run: band, coarse step (ps), fine step (ps), K | 0, 76.3, 10.06, 7.58 | 0, 98.7, 14.46, 6.83 | 0, 57.9, 7.17, 8.08 |
 | preset codes, predicted error (ps) | (29, 14), -152 | (20, 26), -157 | (40, 5), -153 |
 | settling run: lock after release (logic cycles), channel applications, lock codes | 33, 4, (29, 30) | 30, 4, (21, 31) | 47, 5, (40, 27) |
-| transistor run: master from the replica edge (ps) | 9.9 | 14.8 | stopped at 60 minutes |
-| transistor run: time points, seconds | 15,908, 2,543 | 15,891, 2,407 | |
+| transistor run: master from the replica edge (ps) | 9.9 | 14.8 | 5.0 |
+| transistor run: time points, seconds | 15,908, 3,007 | 15,891, 2,826 | 17,601, 3,274 |
 
 The previous release's CI run lost ck_out at ss and ff a few cycles after the last step of the word walk. The cause was the bench: past the last row of its data file ngspice's filesource drives every code to 0, and at ss and ff a holding register was still writing then, took a code with no tap, and its path stopped. With that mended, a run of the loop bench at ss (`signoff sim signoff/distal.toml loop --corner ss_125C_1v71`, schematic) gave a period jitter of 188 ps, because its second window began while the output was still taking the last code; the channel takes a new code up to about 4.5 periods after the change at ss, and the window now starts six periods after the last step (`doc/notes/loop.md`). Neither change touches the circuit.
 
@@ -173,7 +173,7 @@ Locked is set after LOCKCNT decisions within two fine steps of the position wher
 The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. The mapper (`rtl/phase_map.sv`) computes this over 25 logic cycles with one adder and one subtractor, one quotient bit a cycle. A word write walks the channel in steps of at most 32 fine codes, and the channel is remapped when the ideal code moves by 0.75 of a step or P by 1.5 steps. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
-Every timing deck runs with a 5 ps step limit, the default truncation tolerance and device bypass off. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long. In this release's run of the convergence bench at tt (variants 3 and 4, schematic) halving the chosen step limit and trtol moved the offset by 1.77 ps and the fine step by 0.004 ps, inside the 2 ps aim. With bypass on, the previous release's run had moved the offset by 3.1 ps, because the error that bypass adds does not shrink with the step (`doc/notes/convergence.md`). Every figure of this release was measured on these options, apart from the detector runs, which ran with bypass on.
+Every timing deck runs with a 5 ps step limit, the default truncation tolerance and device bypass off, and every node has 1e12 ohm to ground so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long. In this release's run of the convergence bench at tt (variants 3 and 4, schematic) halving the chosen step limit and trtol moved the offset by 1.77 ps and the fine step by 0.004 ps, inside the 2 ps aim. With bypass on, the previous release's run had moved the offset by 3.1 ps, because the error that bypass adds does not shrink with the step (`doc/notes/convergence.md`). Every figure of this release was measured on these options, apart from the detector runs, which ran with bypass on.
 
 The loop bench (`benches/loop.py`) runs three simulations at each corner:
 

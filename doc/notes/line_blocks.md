@@ -101,4 +101,6 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - The line runs of this release give the master path a high time at n = 20 of 92.3% of the period at ss_125C_1v71 from a 60% input at 400 MHz, so about 190 ps stay low. The harmonic check tells a lock at 2T for H up to T less two coarse cells, 92.1% there.
 - The coarse cells widen the pulse by 0.84 ps a cell, about 17 ps over 20 cells. The receiver, the tap mux and the fine line add the rest, and the run does not separate them.
-- This is left open (pending row harmonic_check_high_time). The fine line is to be rebuilt with a thermometer select before it is drawn, and its falling edge is the first place to look.
+- A scratch deck at ss_125C_1v71 (in /work/runs/lead/hsplit, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
+- Cause: the mux was sized for rising taps alone (see Mux tap spread and Mux falling edge above). A rising tap goes through a 3-high nfet stack, a pfet, a 4-high stack and so on, and a falling tap through the other device of each level, and at ss the stacks slow the falling tap far more than the pfets slow the rising one.
+- This is left open (pending row harmonic_check_high_time). The fix is a mux whose levels pass rising and falling taps through equal strengths, as the coarse cell now does. It moves the master path and every fitted line, so it goes with the fine line's thermometer select, which is to be rebuilt before it is drawn, and the line benches are rerun once for both.
