@@ -39,7 +39,7 @@ The previous release's CI run lost ck_out at ss and ff a few cycles after the la
 
 Against the previous release's CI run at tt (previous coarse cell, bypass on), the quarter error moved from 2.1 to 3.4 ps, the period jitter stayed at 2.1 ps and the power rose from 6.89 to 7.24 mW, about the 13% more energy a cell of the mirrored coarse cell.
 
-The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of the previous release's CI run at tt, the RTL in Icarus around the edge model, with the transistor run's master error as a line. A transistor lock transient waits for a finished whole-loop run.
+The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of the CI run of commit f65ab51 at tt, the RTL in Icarus around the edge model fitted to that run's line run (model), with the transistor run's master error at the lock codes as a line (schematic). The two excursions of about 1 ns after the release are the harmonic check's probes at P/2 - 2K and P/2 + 2K. A transistor lock transient waits for a finished whole-loop run.
 
 The logic bench in the same run gave failures = 0 and reset_unknown_outputs = 0 (30 cases).
 
@@ -91,7 +91,7 @@ The cold starts of the logic bench (RTL in Icarus around the edge model) lock wi
 
 The row cold_lock needs these counts from the model bench, which refits the line at its corner and runs three seeded start states at each frequency. It runs outside CI and has not finished a run on this design. The resettle after a 5% step (row model_agreement) comes from the settle bench, which has not finished a run either.
 
-The logic is 2,685 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. The flow, which is not built yet, will time it at 10 ns.
+The logic is 2,685 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. Mapped onto sky130_fd_sc_hd at tt_025C_1v80 by Yosys (`synth`, `dfflibmap` and `abc` with that Liberty, run once by hand on this release, not a make target) it is 2,888 cells and 25,457 um2, 445 of them flip-flops. The flow, which is not built yet, will time it at 10 ns.
 
 The whole loop as one deck (`make loop-whole`) has not finished a run on the converged options. It simulates about 2 ns a minute at tt, so it needs three to four hours, and two runs of the previous release were stopped when the machine ran out of memory beside other runs. The first loop's diagnostic run locked at (31, 29) (`doc/notes/loop.md`).
 
