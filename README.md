@@ -77,7 +77,7 @@ The line bench ran at each corner on this release, each run made by `signoff sim
 
 The rise-fall difference is the coarse cell's own, now within 0.9 ps a cell in every band at every corner. The previous coarse cell narrowed the high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 at 40% input, so its line run at ss gave no figure, and its run at ff gave none either because device bypass let the deck's operating point settle on a false solution (`doc/notes/line_blocks.md`, `doc/notes/convergence.md`). The coarse bench in CI keeps the rise-fall difference as the project's row coarse_rise_fall.
 
-At ss the master path's high time at n = 20 is 92.3% of the period from a 60% input, which leaves a low time of about 190 ps at 400 MHz. The coarse cells add about 17 ps of it over 20 cells, and the rest is added by the receiver, the tap mux and the fine line, which this run does not measure apart. That is just past the harmonic check's range, which tells a lock at 2T from one at T for H up to T less two coarse cells (92.1% here). The band search finds the lock at T first in band 0, so the check only guards, but at this corner and input duty it has no margin left (pending row harmonic_check_high_time).
+At ss the master path's high time at n = 20 is 92.3% of the period from a 60% input, which leaves a low time of about 190 ps at 400 MHz. The coarse cells add about 17 ps of it over 20 cells. A scratch deck of the master path alone at ss (receiver, 20 coarse cells, one tap mux, the fine line at code 0; schematic, not committed, `doc/notes/line_blocks.md`) puts 525 ps of the stretch in the tap mux, whose levels were sized for rising taps alone, 88 ps in the fine line and 24 ps in the receiver and coarse cells. At tt and ff the same deck gives the mux 375 and 263 ps, and the fine line narrows the pulse there. That is just past the harmonic check's range, which tells a lock at 2T from one at T for H up to T less two coarse cells (92.1% here). The band search finds the lock at T first in band 0, so the check only guards, but at this corner and input duty it has no margin left (pending row harmonic_check_high_time).
 
 The detector bench gave an offset of -1.00, -1.50 and -0.50 ps and an aperture of 0.48, 0.77 and 0.51 ps at tt, ss and ff (`signoff sim benches/long.toml detector`, schematic, runs made with device bypass on, which moves no transient figure of note). Its figures at the crossings are in `doc/notes/crossings.md`.
 
