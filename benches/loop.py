@@ -47,12 +47,10 @@ def characterise(corner, folder, band, cycles=8):
     master, replica = rises("xmaster.m_out"), rises("xmaster.r_out")
     offset = measure.skew(replica[-1:], master, PERIOD)[0] * 1e12 - taps[32]
     offset = (offset + PERIOD * 1e12 / 2) % (PERIOD * 1e12) - PERIOD * 1e12 / 2
-    replica_delay = (replica[-1] - reference[reference < replica[-1]][-1]) * 1e12
-    while replica_delay < 0:
-        replica_delay += PERIOD * 1e12
+    replica_delay = measure.path_delay(reference, replica) * 1e12
     light, heavy, source = rises("fine_light"), rises("fine_heavy"), rises("ck_fine")
-    step = (heavy[-1] - light[-1]) / 16 * 1e12
-    fine_base = (light[-1] - source[source < light[-1]][-1]) * 1e12
+    fine_base = measure.path_delay(source, light) * 1e12
+    step = (measure.path_delay(source, heavy) * 1e12 - fine_base) / 16
     falls = measure.crossings(time, data["v(xmaster.m_out)"], half, "fall")
     high = (falls[falls > master[-2]][0] - master[-2]) * 1e12
     scale = 1.6 ** (numpy.arange(4) - band)

@@ -237,6 +237,22 @@ def worst(values, key=abs):
 
 # DELAY LINES
 
+def path_delay(source_edges, path_edges):
+    """Return a path's delay from its source, pairing its n-th edge with the source's n-th edge.
+
+    The path must start at rest, so that its first edge comes from the source's first one. The
+    delay is taken on the last pair, and may be longer than a period.
+    """
+    source = _edges("source_edges", source_edges, minimum=1)
+    path = _edges("path_edges", path_edges, minimum=1)
+    if path.size > source.size:
+        raise ValueError(f"path_edges: {path.size} edges from {source.size} source edges")
+    delays = path - source[:path.size]
+    if np.any(delays <= 0):
+        raise ValueError(f"path_edges: edge {int(np.argmax(delays <= 0))} comes before its source edge")
+    return float(delays[-1])
+
+
 def chain_delays(reference_edges, tap_edges):
     """Return the delay of each tap of a chain from the reference, timing each cell on its last edge."""
     previous = _edges("reference_edges", reference_edges, minimum=1)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, period_jitter_pp, periods,
-                                 phase_shift, shift_error, skew, worst)
+from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, path_delay, period_jitter_pp,
+                                 periods, phase_shift, shift_error, skew, worst)
 from measurement.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -383,3 +383,38 @@ def test_edge_errors_bad_window():
         edge_errors([1e-9, 3.5e-9], 2.5e-9, 5e-9, 1e-9)
     with pytest.raises(ValueError):
         edge_errors([1e-9, 3.5e-9], -2.5e-9, 0, 1e-8)
+
+
+def test_path_delay_longer_than_a_period():
+    period, delay = 2.5e-9, 3.45e-9
+    source = 0.2e-9 + period * np.arange(8)
+    path = source[source + delay < 20e-9] + delay
+    assert path_delay(source, path) == pytest.approx(delay, abs=1e-16)
+
+
+def test_path_delay_shorter_than_a_period():
+    period, delay = 4e-9, 3.45e-9
+    source = 0.2e-9 + period * np.arange(5)
+    assert path_delay(source, source + delay) == pytest.approx(delay, abs=1e-16)
+
+
+def test_path_delay_takes_the_last_pair():
+    source = 1e-9 * np.arange(1, 5)
+    path = source + np.array([0.50e-9, 0.52e-9, 0.54e-9, 0.60e-9])
+    assert path_delay(source, path) == pytest.approx(0.60e-9, abs=1e-16)
+
+
+def test_path_delay_rejects_swapped_inputs():
+    source = 1e-9 * np.arange(1, 5)
+    with pytest.raises(ValueError):
+        path_delay(source + 0.3e-9, source)
+
+
+def test_path_delay_rejects_more_path_edges_than_source_edges():
+    with pytest.raises(ValueError):
+        path_delay(np.array([1e-9]), np.array([1.5e-9, 2.5e-9]))
+
+
+def test_path_delay_rejects_an_empty_path():
+    with pytest.raises(ValueError):
+        path_delay(np.array([1e-9]), np.array([]))
