@@ -74,6 +74,12 @@ The transition of a deliberate word step is not locked jitter, so the bench now 
 - Fix: every node has 1e12 ohm to ground (ngspice's rshunt, in every configuration's simulator options). On the same deck gmin stepping then found the point in 2,511 iterations and 132 s. 1e12 ohm draws 2 pA at 1.89 V, against leakage of nanoamperes a gate and edge currents of milliamperes, so it moves no timing figure. The same deck started from zero node voltages (uic) also ran, at 201 s for its first 5 ns beside three other decks, but that form was not kept, since it starts the floating nodes at 0 V rather than at a solved point.
 - The clean-clone CI run of commit f65ab51, which has the fix, ended SIGNOFF OPEN in 74 minutes. The transistor runs took 3,007 s at tt, 2,826 s at ss and 3,274 s at ff (17,601 time points), and every loop row was met at the three corners; the tt and ss figures moved by at most 0.1 ps from the run of commit d19e68f.
 
+## Replica delay folded into one period
+
+- The frequency sweep's run at 300 MHz (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=300`, commit f65ab51) stopped after its line run: the edge model refused a replica delay of 117 ps with a fine line of 3,214 ps at code 0.
+- The line run timed each path from the last reference edge before the path's last edge, which folds a path longer than a period back into one period. The replica path is about 3,450 ps at tt, so at 300 MHz it folded to 117 ps, while the fine line's own delay (3,214 ps) did not fold. At 400 MHz both folded by one period, so their difference, the mux, came out right, but the settling run's model then held a fine line of 714 ps at tt, 1,758 ps at ss and 20 ps at ff, against 3,214, 4,258 and 2,520 ps.
+- The line run now pairs each path edge with the source edge of the same rank (`path_delay` in `measurement/measure.py`, with its unit tests). Rerun on the line data of the CI run of commit f65ab51, the settling runs at 400 MHz gave the same lock cycle, start error and channel codes at tt, ss and ff as before, so that run's transistor figures stand. At 200 and 250 MHz no path folds, and the sweep's runs there are unchanged by the fix.
+
 ## Memory
 
 Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
