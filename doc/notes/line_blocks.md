@@ -103,4 +103,4 @@ The figures in these notes are from short testbenches of each block on the schem
 - The coarse cells widen the pulse by 0.84 ps a cell, about 17 ps over 20 cells. The receiver, the tap mux and the fine line add the rest, and the run does not separate them.
 - A scratch deck at ss_125C_1v71 (in /work/runs/lead/hsplit, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
 - Cause: the mux was sized for rising taps alone (see Mux tap spread and Mux falling edge above). A rising tap goes through a 3-high nfet stack, a pfet, a 4-high stack and so on, and a falling tap through the other device of each level, and at ss the stacks slow the falling tap far more than the pfets slow the rising one.
-- This is left open (pending row harmonic_check_high_time). The fix is a mux whose levels pass rising and falling taps through equal strengths, as the coarse cell now does. It moves the master path and every fitted line, so it goes with the fine line's thermometer select, which is to be rebuilt before it is drawn, and the line benches are rerun once for both.
+- This is left open (pending row harmonic_check_high_time). The fix is a mux whose levels pass rising and falling taps through equal strengths, as the coarse cell now does. It moves the master path and every fitted line, so it goes with the fine line's thermometer select, which is to be rebuilt before it is drawn, and the line benches are rerun once for both. A candidate was designed on scratch decks (in /work/runs/mux, not committed, 21 ngspice runs): every edge passes two nfet pull-downs and two pfet pull-ups, with opposite-order stacks at the second level and the output gate and a third level on two shared half lines. Its stretch at taps 0, 20 and 59 is at most 9 ps at tt, 25 ps at ss and -21 ps at ff, against 201 to 634 ps for today's mux, for 646 devices against 552 and the same tap load. A rising tap takes about 350 ps at tt, 126 ps longer than today. Open on it: the fine line behind it (skewed toward the falling edge to offset today's mux), a select change during a code write, where a half line can have two drivers or none for one inverter delay, and power-up with no group selected, where both half lines float until the code register's reset.
