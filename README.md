@@ -35,6 +35,30 @@ The loop rows below are from `signoff run signoff/distal.toml` in a clean clone 
 | transistor run: master from the replica edge (ps) | 9.9 | 14.8 | 5.0 |
 | transistor run: time points, seconds | 15,908, 3,007 | 15,891, 2,826 | 17,601, 3,274 |
 
+The loop bench ran at tt at five reference frequencies (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=F`, each frequency as its own run, schematic, outside CI; `make loop-sweep` runs the same five in one command). The 400 MHz column is the CI run above. The other runs used a clean clone of the commit named in the table. The loop bench's line-run fix of commit 6ef1774 (`doc/notes/loop.md`) changes no figure at 200, 250 or 400 MHz, because at 200 and 250 MHz no path is longer than a period and at 400 MHz the settling run gave the same codes with and without it.
+
+| Figure (tt_027C_1v80) | 200 MHz | 250 MHz | 300 MHz | 350 MHz | 400 MHz |
+|---|---|---|---|---|---|
+| commit of the run | f65ab51 | f65ab51 | 6ef1774 | 6ef1774 | f65ab51 |
+| band, coarse step (ps), K | 1, 125.7, 12.48 | 0, 76.3, 7.58 | 0, 76.3, 7.58 | 0, 76.3, 7.58 | 0, 76.3, 7.58 |
+| preset codes | (37, 20) | (50, 4) | (41, 6) | (35, 4) | (29, 14) |
+| settling run: lock after release (logic cycles), channel applications | 37, 6 | 37, 6 | 37, 5 | 33, 5 | 33, 4 |
+| lock codes | (38, 23) | (50, 19) | (41, 21) | (35, 20) | (29, 30) |
+| locked | no figure | 1 | 1 | 1 | 1 |
+| start_error_ps | no figure | 150.5 | 150.2 | 151.8 | 151.9 |
+| quarter_error_ps | no figure | 1.2 | 2.1 | 1.5 | 3.4 |
+| period_jitter_pp_ps, noiseless | no figure | 2.1 | 2.1 | 2.1 | 2.1 |
+| power_mw | no figure | 5.83 | 6.48 | 6.93 | 7.24 |
+| edge_errors | no figure | 0 | 0 | 0 | 0 |
+| transistor run: master from the replica edge (ps) | no figure | -1.1 | -0.3 | 8.8 | 9.9 |
+| transistor run: time points, seconds | no figure | 30,091, 6,318 | 23,141, 4,941 | 19,889, 4,324 | 15,908, 3,007 |
+
+Every frequency whose run finished locked, in band 0 from 250 to 400 MHz. At 200 MHz the bench picked band 1, since band 0 cannot reach the period by n = 60, and its settling run locked; its transistor run (185 ns of simulated time, about two hours beside the other runs) had not finished when this table was written, so that column has no transistor figure (pending row loop_sweep_200). The power falls less than in proportion to the frequency. The energy a cycle is 23.3 pJ at 250 MHz, 21.6 pJ at 300 MHz, 19.8 pJ at 350 MHz and 18.1 pJ at 400 MHz, and the transistor run enables 7, 6, 5 and 4 groups of the coarse line at those frequencies, since the lock code and the channel's codes sit higher at longer periods. Failures met on the way, none of them in the circuit:
+
+- 300 MHz, first run (commit f65ab51): the bench stopped after its line run, because the line run folded the replica path's delay into one period and the edge model refused it. Mended in commit 6ef1774 and rerun (the column above).
+- 350 MHz, first run (commit f65ab51): stopped during its transistor run once the fold was found, since its line run had folded both path delays. Rerun on commit 6ef1774 (the column above).
+- 200 MHz, first attempt: its line run was stopped by the kernel when the machine ran out of memory beside the CI run and two scratch decks. Rerun from the start (the column above), with the transistor run still running at the end.
+
 The previous release's CI run lost ck_out at ss and ff a few cycles after the last step of the word walk. The cause was the bench: past the last row of its data file ngspice's filesource drives every code to 0, and at ss and ff a holding register was still writing then, took a code with no tap, and its path stopped. With that mended, a run of the loop bench at ss (`signoff sim signoff/distal.toml loop --corner ss_125C_1v71`, schematic) gave a period jitter of 188 ps, because its second window began while the output was still taking the last code; the channel takes a new code up to about 4.5 periods after the change at ss, and the window now starts six periods after the last step (`doc/notes/loop.md`). Neither change touches the circuit.
 
 Against the previous release's CI run at tt (previous coarse cell, bypass on), the quarter error moved from 2.1 to 3.4 ps, the period jitter stayed at 2.1 ps and the power rose from 6.89 to 7.24 mW, about the 13% more energy a cell of the mirrored coarse cell.
