@@ -53,11 +53,11 @@ The loop bench ran at tt at five reference frequencies (`signoff sim signoff/dis
 | transistor run: master from the replica edge (ps) | no figure | -1.1 | -0.3 | 8.8 | 9.9 |
 | transistor run: time points, seconds | no figure | 30,091, 6,318 | 23,141, 4,941 | 19,889, 4,324 | 15,908, 3,007 |
 
-Every frequency whose run finished locked, in band 0 from 250 to 400 MHz. At 200 MHz the bench picked band 1, since band 0 cannot reach the period by n = 60, and its settling run locked; its transistor run (185 ns of simulated time, about two hours beside the other runs) had not finished when this table was written, so that column has no transistor figure (pending row loop_sweep_200). The power falls less than in proportion to the frequency. The energy a cycle is 23.3 pJ at 250 MHz, 21.6 pJ at 300 MHz, 19.8 pJ at 350 MHz and 18.1 pJ at 400 MHz, and the transistor run enables 7, 6, 5 and 4 groups of the coarse line at those frequencies, since the lock code and the channel's codes sit higher at longer periods. Failures met on the way, none of them in the circuit:
+Every frequency whose run finished locked, in band 0 from 250 to 400 MHz. At 200 MHz the bench picked band 1, since band 0 cannot reach the period by n = 60, and its settling run locked; its transistor run (185 ns of simulated time) was stopped by the bench's own 120-minute bound on that run, beside three other transistor decks, so that column has no transistor figure (pending row loop_sweep_200). The power falls less than in proportion to the frequency. The energy a cycle is 23.3 pJ at 250 MHz, 21.6 pJ at 300 MHz, 19.8 pJ at 350 MHz and 18.1 pJ at 400 MHz, and the transistor run enables 7, 6, 5 and 4 groups of the coarse line at those frequencies, since the lock code and the channel's codes sit higher at longer periods. Failures met on the way, none of them in the circuit:
 
 - 300 MHz, first run (commit f65ab51): the bench stopped after its line run, because the line run folded the replica path's delay into one period and the edge model refused it. Mended in commit 6ef1774 and rerun (the column above).
 - 350 MHz, first run (commit f65ab51): stopped during its transistor run once the fold was found, since its line run had folded both path delays. Rerun on commit 6ef1774 (the column above).
-- 200 MHz, first attempt: its line run was stopped by the kernel when the machine ran out of memory beside the CI run and two scratch decks. Rerun from the start (the column above), with the transistor run still running at the end.
+- 200 MHz, first attempt: its line run was stopped by the kernel when the machine ran out of memory beside the CI run and two scratch decks. Rerun from the start (the column above), and stopped at the bound as above.
 
 The previous release's CI run lost ck_out at ss and ff a few cycles after the last step of the word walk. The cause was the bench: past the last row of its data file ngspice's filesource drives every code to 0, and at ss and ff a holding register was still writing then, took a code with no tap, and its path stopped. With that mended, a run of the loop bench at ss (`signoff sim signoff/distal.toml loop --corner ss_125C_1v71`, schematic) gave a period jitter of 188 ps, because its second window began while the output was still taking the last code; the channel takes a new code up to about 4.5 periods after the change at ss, and the window now starts six periods after the last step (`doc/notes/loop.md`). Neither change touches the circuit.
 
