@@ -115,7 +115,7 @@ The cold starts of the logic bench (RTL in Icarus around the edge model) lock wi
 
 The row cold_lock needs these counts from the model bench, which refits the line at its corner and runs three seeded start states at each frequency. It runs outside CI and has not finished a run on this design. The resettle after a 5% step (row model_agreement) comes from the settle bench, which has not finished a run either.
 
-The logic is 2,685 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. Mapped onto sky130_fd_sc_hd at tt_025C_1v80 by Yosys (`synth`, `dfflibmap` and `abc` with that Liberty, run once by hand on this release, not a make target) it is 2,888 cells and 25,457 um2, 445 of them flip-flops. The flow, which is not built yet, will time it at 10 ns.
+The logic is 2,685 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. Mapped onto sky130_fd_sc_hd at tt_025C_1v80 by Yosys (`synth`, `dfflibmap` and `abc` with that Liberty, one Yosys run on this release outside make and CI) it is 2,888 cells and 25,457 um2, 445 of them flip-flops. The flow, which is not built yet, will time it at 10 ns.
 
 The whole loop as one deck (`make loop-whole`) has not finished a run on the converged options. It simulates about 2 ns a minute at tt, so it needs three to four hours, and two runs of the previous release were stopped when the machine ran out of memory beside other runs. The first loop's diagnostic run locked at (31, 29) (`doc/notes/loop.md`).
 
