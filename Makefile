@@ -1,13 +1,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt_027C_1v80
-# Each transistor bench holds 4 to 6 GB, since every kit device keeps its own model cards.
-JOBS ?= 3
+# Each transistor bench holds several GB, since every kit device keeps its own model cards.
+# .ci/run sets JOBS from the machine's cores and memory.
+JOBS ?= 2
 BUILD := build
 
 .PHONY: setup rtl loop loop-sweep loop-whole convergence long crossings check test clean
 
 setup:
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq python3-pip; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # LOGIC BUILD
@@ -23,7 +25,7 @@ $(BUILD)/rtl/synth.log: rtl/*.sv
 
 # MAIN JOB
 # The loop run at one corner, with its lock-transient plot.
-loop:
+loop: setup
 	$(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 	mkdir -p doc/plots
 	cp $(BUILD)/signoff/distal.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_transient_$(CORNER).png
@@ -36,18 +38,18 @@ loop-sweep:
 # SIMULATOR OPTIONS
 # The master path's offset and fine step under the first loop's options, the chosen ones and the chosen ones halved.
 convergence:
-	$(SIGNOFF) sim signoff/distal.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4 -j $(JOBS)
+	$(SIGNOFF) sim benches/long.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4 -j $(JOBS)
 
 # LONG BENCHES
-# Benches too long for CI at the converged options, one bench at one corner (BENCH = line, detector, model, settle).
-BENCH ?= line
+# Benches too long for CI at the converged options, one bench at one corner (BENCH = settle).
+BENCH ?= settle
 long:
 	$(SIGNOFF) sim benches/long.toml $(BENCH) --corner $(CORNER)
 
 # CROSSINGS
-# The line and detector decks at the crossings of the specification's ranges, once, outside CI.
+# The coarse, line and detector decks at the crossings of the specification's ranges, once, outside CI.
 crossings:
-	$(SIGNOFF) sim benches/crossings.toml line detector
+	$(SIGNOFF) sim benches/crossings.toml coarse line detector
 
 # WHOLE LOOP
 # The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.
@@ -55,10 +57,10 @@ loop-whole:
 	DISTAL_LOOP=whole $(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 
 # TESTS
-check:
+check: setup
 	$(PYTHON) -m pytest -q tests
 
-test: rtl check
+test: setup rtl check
 	$(SIGNOFF) run signoff/distal.toml -j $(JOBS)
 
 clean:

@@ -31,17 +31,11 @@ def one_hot(value, name):
     return value.bit_length() - 1
 
 
-def band_of(therm):
-    if therm not in (0b000, 0b001, 0b011, 0b111):
-        raise AssertionError(f"band_therm is not a thermometer: {therm:03b}")
-    return bin(therm).count("1")
-
-
 def master_codes(dut):
     """Band, tap, fine code and cal as the logic drives them; tap is None with no select set."""
     hi, lo = one_hot(bits(dut.m_hi, "m_hi"), "m_hi"), one_hot(bits(dut.m_lo, "m_lo"), "m_lo")
     coarse = None if hi is None or lo is None else 8 * hi + lo
-    return band_of(bits(dut.band_therm, "band_therm")), coarse, bits(dut.m_fine, "m_fine"), bits(dut.cal, "cal")
+    return bits(dut.band, "band"), coarse, bits(dut.m_fine, "m_fine"), bits(dut.cal, "cal")
 
 
 # REGISTER ACCESS

@@ -19,8 +19,6 @@ xrx_fine vdd 0 ck_ref ck_fine rx
 
 * CODES
 vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
 ven0 en0 0 {vdd}
 ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
@@ -55,7 +53,7 @@ vcal cal 0 0
 
 * MASTER LINE AND PATHS
 xmaster
-+ vdd 0 ck_in b0 b1 b2 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4 m_lo5
++ vdd 0 ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4 m_lo5
 + m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0 m_f1 m_f2 m_f3 m_f4 m_load
 + rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.append(str(Path(__file__).resolve().parent))
 
 from measurement import measure, simulate, waveform  # noqa: E402
-from model.edge import LineParameters  # noqa: E402
+from model import fit  # noqa: E402
 
 ROOT = simulate.ROOT
 # The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
@@ -24,50 +24,6 @@ WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
 WORD = 64
-
-
-def characterise(corner, folder, band, cycles=8):
-    """The edge model's line for one band, from the master line at a fixed code at this corner.
-
-    Every tap, the master path at n = 32, the replica and two fine lines at codes 0 and 16 give the
-    tap delays, the offset, the replica delay, a linear fine line and the master path's high time.
-    The detector is taken as ideal, and the other bands are this one scaled by 1.6 a band, since the
-    settling run starts in manual mode and never leaves its band.
-    """
-    parameters = {"period": PERIOD, "band": band, "m_coarse": 32, "m_fine": 0, "stop": cycles * PERIOD + 200e-12}
-    simulate.run(simulate.deck_file("benches/loop_line.sp", corner, parameters), folder, f"line_band{band}", minutes=60)
-    data = waveform.read_wrdata(folder / "line.txt")
-    time, half = data["time"], corner.vdd / 2
-
-    def rises(node):
-        return measure.crossings(time, data[f"v({node})"], half, "rise")
-
-    reference = rises("ck_in")
-    taps = measure.chain_delays(reference, [rises(f"t{index}") for index in range(1, 64)]) * 1e12
-    master, replica = rises("xmaster.m_out"), rises("xmaster.r_out")
-    offset = measure.skew(replica[-1:], master, PERIOD)[0] * 1e12 - taps[32]
-    offset = (offset + PERIOD * 1e12 / 2) % (PERIOD * 1e12) - PERIOD * 1e12 / 2
-    replica_delay = measure.path_delay(reference, replica) * 1e12
-    light, heavy, source = rises("fine_light"), rises("fine_heavy"), rises("ck_fine")
-    fine_base = measure.path_delay(source, light) * 1e12
-    step = (measure.path_delay(source, heavy) * 1e12 - fine_base) / 16
-    falls = measure.crossings(time, data["v(xmaster.m_out)"], half, "fall")
-    high = (falls[falls > master[-2]][0] - master[-2]) * 1e12
-    scale = 1.6 ** (numpy.arange(4) - band)
-    return LineParameters(taps_ps=numpy.outer(scale, taps), fine_ps=step * numpy.arange(32), cal_ps=32 * step,
-                          offset_ps=offset, replica_ps=replica_delay, high_base_ps=high - 0.5 * PERIOD * 1e12,
-                          high_cell_ps=numpy.zeros(4), fine_base_ps=fine_base,
-                          source=f"loop bench line run at {corner.name}, band {band}, schematic")
-
-
-def fitted_line(corner, folder):
-    """Band 0 first, then the heavier bands, until one takes this period between n = 20 and n = 60."""
-    for band in range(4):
-        parameters = characterise(corner, folder, band)
-        delay = parameters.offset_ps + parameters.taps_ps[band]
-        if PERIOD * 1e12 <= delay[WINDOW[1] + 1]:
-            return parameters
-    raise simulate.SimulationError(f"no band takes a period of {PERIOD * 1e12:.0f} ps")
 
 
 def preset(parameters):
@@ -365,7 +321,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    parameters = fitted_line(corner, folder)
+    parameters, checks = fit.measure(corner, folder)
+    print(fit.summary(parameters, checks))
     settings = preset(parameters)
     print(f"fitted line: band {settings['band']}, coarse step {settings['coarse_step'] * 1e12:.1f} ps, "
           f"fine step {settings['step'] * 1e12:.2f} ps, K {settings['kcal'] / 64:.2f}, "

@@ -12,9 +12,7 @@ rsrc ck_ref_src ck_ref 50
 vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 2n 0 2.1n {vdd})
 
 * MASTER CODES
-vb0 b0 0 {vdd*(band > 0)}
-vb1 b1 0 {vdd*(band > 1)}
-vb2 b2 0 {vdd*(band > 2)}
+vb0 b0 0 {vdd*band}
 ven0 en0 0 {vdd*(groups > 0)}
 ven1 en1 0 {vdd*(groups > 1)}
 ven2 en2 0 {vdd*(groups > 2)}
@@ -63,7 +61,7 @@ awalk
 
 * CHANNEL
 xdut
-+ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 b1 b2 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1
++ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1
 + m_lo2 m_lo3 m_lo4 m_lo5 m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0
 + m_f1 m_f2 m_f3 m_f4 m_load cal s_lo0 s_lo1 s_lo2 s_lo3 s_lo4 s_lo5 s_lo6 s_lo7 s_hi0 s_hi1
 + s_hi2 s_hi3 s_hi4 s_hi5 s_hi6 s_hi7 s_f0 s_f1 s_f2 s_f3 s_f4 r_lo0 r_lo1 r_lo2 r_lo3 r_lo4

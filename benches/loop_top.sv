@@ -12,7 +12,7 @@ module loop_top #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       early,
-  output logic [2:0] band_therm,
+  output logic       band,
   output logic [7:0] line_en,
   output logic [7:0] m_hi,
   output logic [7:0] m_lo,
@@ -91,7 +91,7 @@ module loop_top #(
 
   always @(posedge clk) begin
     $fwrite(log_file, "%0t %0d %b %b %b %0d %b %b %0d %b %b %0d %b %b %b\n",
-            $time, step, band_therm, m_hi, m_lo, m_fine, s_hi, s_lo, s_fine,
+            $time, step, band, m_hi, m_lo, m_fine, s_hi, s_lo, s_fine,
             r_hi, r_lo, r_fine, ch_load, locked, lost);
     $fflush(log_file);
   end

@@ -4,8 +4,8 @@
 import argparse
 import json
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -74,11 +74,17 @@ def report(records, limit):
     return misses
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has run."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
-    parser = argparse.ArgumentParser(description="DISTAL model bench: line and detector decks, fit, cold starts")
+    parser = argparse.ArgumentParser(description="DISTAL model bench: the fit's block decks, the fit, cold starts")
     parser.add_argument("--parameters", type=Path, help="skip the decks and use this fitted line")
     args = parser.parse_args()
-    started = time.monotonic()
+    started = cpu_seconds()
     try:
         if args.parameters:
             folder = Path(os.environ.get("SIGNOFF_DIR") or "build/model").resolve()
@@ -91,12 +97,12 @@ def main():
         parameters_file = folder / "line_fit.json"
         parameters.to_json(parameters_file)
         print(fit.summary(parameters, checks))
-        decks_done = time.monotonic()
+        fitted = cpu_seconds()
         records = cold_starts(folder, parameters_file, FREQUENCIES_MHZ, SEEDS, LIMIT_CYCLES)
     except (simulate.SimulationError, ValueError, OSError, KeyError) as error:
         fail(error)
     misses = report(records, LIMIT_CYCLES)
-    print(f"model bench: decks and fit {decks_done - started:.0f} s, cold starts {time.monotonic() - decks_done:.0f} s")
+    print(f"model bench CPU time: decks and fit {fitted - started:.0f} s, cold starts {cpu_seconds() - fitted:.0f} s")
     if misses:
         print(f"{misses} of {len(records)} cold starts did not lock within {LIMIT_CYCLES} reference cycles",
               file=sys.stderr)

@@ -15,7 +15,7 @@ module settle_top #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       early,
-  output logic [2:0] band_therm,
+  output logic       band,
   output logic [7:0] line_en,
   output logic [7:0] m_hi,
   output logic [7:0] m_lo,
@@ -107,7 +107,7 @@ module settle_top #(
 
   always @(posedge clk) begin
     $fwrite(log_file, "%0.3f %0d %b %b %b %0d %b %b %b %b\n",
-            $realtime, step, band_therm, m_hi, m_lo, m_fine, early, locked, lost, done);
+            $realtime, step, band, m_hi, m_lo, m_fine, early, locked, lost, done);
     $fflush(log_file);
   end
 

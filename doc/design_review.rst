@@ -149,3 +149,68 @@ The first loop was read as built, its CI run was repeated on a clean clone, and 
      - minor
      - The plot says that it is the settling run around the fitted model. The transistor lock transient waits for a finished whole-loop run (pending).
      - README plots.
+
+Review of the logic and model work
+----------------------------------
+
+The design was read as it stood after the logic, model and corners work, with a clean-clone CI run of 70 minutes and 196 CPU-minutes on 8 cores. Three reviewers with no part in the design worked cases on small decks of their own, on the edge model with the logic in Icarus, and on the cost of every bench. Findings 1, 2, 5 and 6 were reproduced in simulation. Findings 4, 9 and 10 are mended with the benches that fit CI. The others are mended by the circuit and logic repairs that follow, so the tests named for them are pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The master holding register writes on every master edge (m_load tied high) while the logic changes the code on ck_ctl. A select bit rises through two 0.42 um nfets in series and falls through 1.26 um pfets, so at ss a change from tap 3 to tap 4 landing 131 to 331 ps before the write pulse leaves no tap selected. The path output then stays low and only rst_n recovers the loop.
+     - blocker
+     - A handshake for the master path like the channel's, or a binary register with the one-hot select decoded after it, and write devices sized for equal set-up in both polarities.
+     - A code_reg bench at every corner that sweeps the change across the write pulse both ways and counts outputs with no tap or two (pending, circuit repairs).
+   * - 2
+     - With the replica path's low time near 200 ps (ss, 60% input, 400 MHz) the detector's 0.42 um precharge devices leave the last deciding side at 1.19 to 1.26 V, so the next decision repeats the last one over more than 60 ps of skew. At a 360 ps low time the dead band is 16.6 ps, more than a fine step.
+     - blocker
+     - Equalise the latch nodes while clk is low and widen the precharge devices about three times, with the d-side dummy widened to match.
+     - The detector bench, driven through the real tap mux and fine line at input duty 40 and 60%, with project rows for offset and aperture (pending, circuit repairs).
+   * - 3
+     - A falling tap crosses the mux in 917 ps at ss against 327 ps for a rising one, because the first-level pfet and the four-high stacks were sized for rising taps. That stretch puts the master's high time at 92.3% of the period at ss and 60% input, leaves the harmonic check no margin and starves the detector.
+     - major
+     - A balanced mux, both edges within 20 ps at every corner and tap position, the fixed delay carried by the fit.
+     - A tap mux bench at taps 0, 21, 42 and 63, and the line bench's high time at both ends of each band (pending, circuit repairs).
+   * - 4
+     - Bands 2 and 3 serve no specified frequency but hold 77% of each coarse cell's plate area, 8 of its 19 devices, bottom-plate load on both of its nodes in band 0, and 57% of the line bench's time. Band 3's cell is also longer than the fine span at tt and ss, so it could never calibrate.
+     - major
+     - Two bands. The cell keeps one switched load, sized so that 200 MHz at ff locks in band 1 by n = 55 and 400 MHz at ss locks in band 0 above n = 22. The logic's band code, band search and cases follow.
+     - Coarse bench in both bands, rows range_low, range_high and band_overlap from the line bench in CI.
+   * - 5
+     - Locked rises while the mapping still uses a period average from search and acquisition at the nominal K. On the ss fit at 220 MHz the reset path stays up to 14% of T short of half a period for 40 cycles after locked rises.
+     - major
+     - Clear the period average on entering tracking and raise locked only after the channel has been mapped from a tracked period and the calibrated K.
+     - Logic bench case checking the channel codes at locked's rise (pending, logic repairs).
+   * - 6
+     - Released from manual at band 0, (60, 0), on the ff fit at 220 MHz the master sticks at (63, 31) for good with locked and lost low, because the carry is suppressed at 63 and acquisition ends only on a reversal.
+     - major
+     - A carry request at the window's top is a range fault that hands over to the next band.
+     - Logic bench case releasing at (60, 0) in a band that cannot reach the period (pending, logic repairs).
+   * - 7
+     - A 20% period step while locked leaves the master 561 to 703 ps off with locked high for 160 to 400 logic cycles, since tracking moves one step per four decisions and the slip rule needs 512.
+     - major
+     - A run of 32 equal decisions while locked clears locked and slews several codes a decision until the first reversal. Lost stays for a slip of 512.
+     - Logic bench cases for 20% steps each way and a 5% step without lost (pending, logic repairs).
+   * - 8
+     - Manual mode from reset never loads the channel. The logic resets the reset path to (17, 1) and code_reg to tap 0, and word 0 maps to (17, 1) again, so ch_load never toggles.
+     - minor
+     - Reset values of the logic and of the holding registers agree.
+     - Logic bench case for manual from reset at word 0 (pending, logic repairs).
+   * - 9
+     - CI cannot hold the remaining benches. The line deck of 7,225 transistors runs eight times a corner (110 to 125 minutes) and the model and settle benches rerun it, the kit's models take about 0.8 MB a transistor, and CI already took 196 CPU-minutes before the channel, fine and noise benches exist.
+     - blocker
+     - CI budgeted in CPU time, at most 180 CPU-minutes. The model is fitted from block decks (coarse chain, tap mux and fine line path, detector behind that path), no bench reruns another's deck, each deck holds only the circuit its figures need with every block loaded by its next stage, and each deck's step limit comes from a convergence check on its own figures.
+     - The README's run table, with the CPU time and memory of every bench from the CI run, and CI's own time.
+   * - 10
+     - The detector bench had no tap mux and a 50% input, so it could not show finding 2, and only the line bench, outside CI, drove the line at the input duties the specification allows.
+     - major
+     - Every block bench drives its block through the real previous stage at input duty 40 and 60% where the duty matters.
+     - The detector bench through the tap mux and fine line, and the line bench, both in CI.

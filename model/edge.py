@@ -20,17 +20,16 @@ cells it has not reached.
 
 The master path's output is high for
 
-    H = duty T + high_base_ps + n high_cell_ps[band]
+    H = duty T + high_base_ps + n high_cell_ps[band] + f high_fine_ps
 
-after each rising edge, and tap waveforms are taken to be high for the same time. The
-detector samples the master output at r_k - detector_offset_ps and reads early (UP,
-more delay needed) when it is high, that is when the master edge leads the replica
-edge by between detector_offset_ps and H + detector_offset_ps. Within half the
-aperture of either flip point the decision is drawn from the loop's generator.
+after each rising edge, with f the fine line's code as the edge leaves it. Tap waveforms
+are taken to be high for the same time with f = 0. The detector samples the master
+output at r_k - detector_offset_ps and reads early (UP, more delay needed) when it is
+high, that is when the master edge leads the replica edge by between detector_offset_ps
+and H + detector_offset_ps. Within half the aperture of either flip point the decision
+is drawn from the loop's generator.
 
-The line and detector benches give the taps, the offset, the replica delay, the high
-time and the detector's flip point. Figures they do not give are fitted by model/fit.py,
-which says how.
+model/fit.py fits every figure from its own block decks and says how.
 """
 
 import json
@@ -40,7 +39,7 @@ from pathlib import Path
 
 import numpy
 
-BANDS = 4
+BANDS = 2
 TAPS = 64
 FINE_CODES = 32
 FINE_CELLS = 32
@@ -60,17 +59,18 @@ def early(lead_ps, high_ps, detector_offset_ps=0.0):
 # LINE PARAMETERS
 @dataclass
 class LineParameters:
-    taps_ps: numpy.ndarray            # (4, 64), tap n above tap 0 per band
+    taps_ps: numpy.ndarray            # (2, 64), tap n above tap 0 per band
     fine_ps: numpy.ndarray            # (32,), master fine code f above code 0
     cal_ps: float                     # replica fine line all heavy
     offset_ps: float                  # master less replica, tap 0, fine 0, cal low
     replica_ps: float                 # reference edge to the replica edge at the detector
     high_base_ps: float
-    high_cell_ps: numpy.ndarray       # (4,)
+    high_cell_ps: numpy.ndarray       # (2,)
     detector_offset_ps: float = 0.0
     aperture_ps: float = 0.0
     fine_base_ps: float = 3200.0      # fine line at code 0, mux output to detector
     decision_delay_ps: float = 0.0    # replica edge to the detector output
+    high_fine_ps: float = 0.0         # master high time a heavy fine cell adds
     source: str = ""                  # run that made the figures
 
     def __post_init__(self):
@@ -78,7 +78,7 @@ class LineParameters:
         self.fine_ps = self._array("fine_ps", self.fine_ps, (FINE_CODES,))
         self.high_cell_ps = self._array("high_cell_ps", self.high_cell_ps, (BANDS,))
         for name in ("cal_ps", "offset_ps", "replica_ps", "high_base_ps", "detector_offset_ps", "aperture_ps",
-                     "fine_base_ps", "decision_delay_ps"):
+                     "fine_base_ps", "decision_delay_ps", "high_fine_ps"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
@@ -148,8 +148,8 @@ class LineParameters:
         """Master path edge less replica path edge, unwrapped, in steady state."""
         return float(self.offset_ps + self.taps_ps[band, coarse] + self.fine_ps[fine] - cal * self.cal_ps)
 
-    def high_ps(self, band, coarse, period_ps, duty=0.5):
-        return float(duty * period_ps + self.high_base_ps + coarse * self.high_cell_ps[band])
+    def high_ps(self, band, coarse, period_ps, duty=0.5, fine=0):
+        return float(duty * period_ps + self.high_base_ps + coarse * self.high_cell_ps[band] + fine * self.high_fine_ps)
 
 
 # FINE LINE
@@ -286,7 +286,8 @@ class EdgeLoop:
                 self.samples.append((time - self.parameters.detector_offset_ps,
                                      time + self.parameters.decision_delay_ps))
             elif time == master_time:
-                self.master_edges.append((time, self.master_line.leave(master_index)))
+                high = self.master_line.leave(master_index) + self.master_line.code * self.parameters.high_fine_ps
+                self.master_edges.append((time, high))
                 if self.reset:
                     self._capture(time, 0, 0)
                 elif self.load:

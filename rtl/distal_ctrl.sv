@@ -10,7 +10,7 @@ module distal_ctrl (
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,   // registered, one cycle after the read
-  output logic [2:0] band_therm,
+  output logic       band,        // b0 of every coarse cell, high in band 1
   output logic [7:0] line_en,
   output logic [5:0] m_coarse,
   output logic [4:0] m_fine,
@@ -57,10 +57,17 @@ module distal_ctrl (
   localparam logic [3:0] AddrKcalHigh  = 4'd7;
   localparam logic [3:0] AddrLockCount = 4'd8;
 
+  // NOMINAL K
+  // Band 0 is taken at 7.0 fine steps a cell and band 1 at BandRatio times
+  // that, both in 6.6 fixed point.
+  localparam real BandRatio = 2.1;   // band 1 cell delay over band 0's, coarse bench at tt
+  localparam int  KBand0    = 448;
+  localparam int  KBand1    = $rtoi(KBand0 * BandRatio + 0.5);
+
   // RESET VALUES
   localparam int CoarseReset    = 32;
   localparam int FineReset      = 16;
-  localparam int KReset         = 448;   // 7.0, the nominal K of band 0
+  localparam int KReset         = KBand0;
   localparam int LockReset      = 16;
   localparam int PeriodReset    = CoarseReset * KReset + FineReset * 64;
   localparam int ResetTapReset  = (PeriodReset / 2) / KReset;   // word 0, half a period
@@ -74,17 +81,6 @@ module distal_ctrl (
   localparam int StaleDecisions = 2;     // decisions still from the old codes after a change
   localparam int LockWindow     = 2;     // fine steps either side of the tracking start
   localparam int CalSteps       = 32;    // replica delay added by cal, in fine steps
-
-  // Nominal K of each band, band 0 at 7.0 fine steps a cell and each heavier
-  // band 1.6 times the one below, 6.6 fixed point.
-  function automatic logic [11:0] k_nominal(input logic [1:0] band_index);
-    case (band_index)
-      2'd0:    return 12'd448;    // 7.0
-      2'd1:    return 12'd717;    // 11.2
-      2'd2:    return 12'd1147;   // 17.92
-      default: return 12'd1835;   // 28.67
-    endcase
-  endfunction
 
   // Groups 0 to g of the coarse line for the highest g of six group codes.
   function automatic logic [7:0] groups_to(input logic [17:0] groups);
@@ -184,7 +180,6 @@ module distal_ctrl (
   logic [7:0]  phase_word;
   logic [7:0]  lock_limit;
   logic [2:0]  state;
-  logic [1:0]  band;
   logic [5:0]  coarse;
   logic [4:0]  fine;
   logic [11:0] k_cal;
@@ -234,7 +229,7 @@ module distal_ctrl (
   logic [7:0] read_ctrl_phase, read_status_band, read_coarse_fine, read_kcal, read_low, read_high, read_value;
 
   assign read_ctrl_phase  = reg_addr[0] ? phase_word : {4'b0, hold, manual, 1'b0, enable};
-  assign read_status_band = reg_addr[0] ? {6'b0, band} : {1'b0, state, 1'b0, cal_fail, lost, locked};
+  assign read_status_band = reg_addr[0] ? {7'b0, band} : {1'b0, state, 1'b0, cal_fail, lost, locked};
   assign read_coarse_fine = reg_addr[0] ? {3'b0, fine} : {2'b0, coarse};
   assign read_kcal        = reg_addr[0] ? {4'b0, k_cal[11:8]} : k_cal[7:0];
   assign read_low         = reg_addr[1] ? read_status_band : read_ctrl_phase;
@@ -397,8 +392,8 @@ module distal_ctrl (
   assign search_up4   = search_up && !search_top;
   assign search_last  = search_up && search_top && coarse == 6'(SearchEnd);
   assign search_end   = search_up && search_top && coarse != 6'(SearchEnd);
-  assign search_fail  = search_last && &band;
-  assign search_band  = search_last && !(&band);
+  assign search_fail  = search_last && band;
+  assign search_band  = search_last && !band;
 
   // early then late at the probes: 2T
   assign check_probe  = in_check && phase == 3'd0;
@@ -502,7 +497,7 @@ module distal_ctrl (
   assign cal_next         = !stop_active && !fault && !cal_fail_set && (mean_end ? phase == CalMean1 : cal);
 
   // MASTER CODES
-  logic [1:0]  band_next;
+  logic        band_next;
   logic [5:0]  coarse_next;
   logic [4:0]  fine_next;
   logic [11:0] k_next;
@@ -532,14 +527,14 @@ module distal_ctrl (
     else if (step_request)     fine_next = fine_stepped;
 
     band_next = band;
-    if (write_band)      band_next = reg_wdata[1:0];
-    else if (band_first) band_next = '0;
-    else if (band_up)    band_next = {band[1] ^ band[0], !band[0]};
+    if (write_band)      band_next = reg_wdata[0];
+    else if (band_first) band_next = 1'b0;
+    else if (band_up)    band_next = 1'b1;
 
     k_next = k_cal;
     if (write_kcal_low)  k_next[7:0] = reg_wdata;
     if (write_kcal_high) k_next[11:8] = reg_wdata[3:0];
-    if (band_first || band_up) k_next = k_nominal(band_next);
+    if (band_first || band_up) k_next = band_next ? 12'(KBand1) : 12'(KBand0);
     if (k_divided)             k_next = {cal_work[10:0], !remainder_difference[7]};
   end
 
@@ -549,7 +544,7 @@ module distal_ctrl (
   // A code change made at edge k is first seen in the decision used at edge k+3.
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      band         <= '0;
+      band         <= 1'b0;
       coarse       <= 6'(CoarseReset);
       fine         <= 5'(FineReset);
       k_cal        <= 12'(KReset);
@@ -904,9 +899,8 @@ module distal_ctrl (
   end
 
   // OUTPUTS
-  assign band_therm = {band == 2'd3, band >= 2'd2, band >= 2'd1};
-  assign m_coarse   = coarse;
-  assign m_fine     = fine;
-  assign m_load     = 1'b1;
+  assign m_coarse = coarse;
+  assign m_fine   = fine;
+  assign m_load   = 1'b1;
 
 endmodule

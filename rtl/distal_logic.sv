@@ -10,7 +10,7 @@ module distal_logic (
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
-  output logic [2:0] band_therm,
+  output logic       band,        // b0, high in band 1
   output logic [7:0] line_en,
   output logic [7:0] m_hi,
   output logic [7:0] m_lo,
@@ -40,7 +40,7 @@ module distal_logic (
     .reg_addr,
     .reg_wdata,
     .reg_rdata,
-    .band_therm,
+    .band,
     .line_en,
     .m_coarse,
     .m_fine,

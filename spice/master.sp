@@ -1,5 +1,5 @@
 .subckt master
-+ vdd vss ck_in b0 b1 b2 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4
++ vdd vss ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4
 + m_lo5 m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0 m_f1 m_f2 m_f3
 + m_f4 m_load rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41
@@ -7,70 +7,70 @@
 
 * COARSE LINE
 * Tap t0 is ck_in itself. Cell 64 drives nothing and only loads t63 like every other tap.
-xc1 vdd vss ck_in t1 en0 b0 b1 b2 coarse_cell
-xc2 vdd vss t1 t2 en0 b0 b1 b2 coarse_cell
-xc3 vdd vss t2 t3 en0 b0 b1 b2 coarse_cell
-xc4 vdd vss t3 t4 en0 b0 b1 b2 coarse_cell
-xc5 vdd vss t4 t5 en0 b0 b1 b2 coarse_cell
-xc6 vdd vss t5 t6 en0 b0 b1 b2 coarse_cell
-xc7 vdd vss t6 t7 en0 b0 b1 b2 coarse_cell
-xc8 vdd vss t7 t8 en0 b0 b1 b2 coarse_cell
-xc9 vdd vss t8 t9 en1 b0 b1 b2 coarse_cell
-xc10 vdd vss t9 t10 en1 b0 b1 b2 coarse_cell
-xc11 vdd vss t10 t11 en1 b0 b1 b2 coarse_cell
-xc12 vdd vss t11 t12 en1 b0 b1 b2 coarse_cell
-xc13 vdd vss t12 t13 en1 b0 b1 b2 coarse_cell
-xc14 vdd vss t13 t14 en1 b0 b1 b2 coarse_cell
-xc15 vdd vss t14 t15 en1 b0 b1 b2 coarse_cell
-xc16 vdd vss t15 t16 en1 b0 b1 b2 coarse_cell
-xc17 vdd vss t16 t17 en2 b0 b1 b2 coarse_cell
-xc18 vdd vss t17 t18 en2 b0 b1 b2 coarse_cell
-xc19 vdd vss t18 t19 en2 b0 b1 b2 coarse_cell
-xc20 vdd vss t19 t20 en2 b0 b1 b2 coarse_cell
-xc21 vdd vss t20 t21 en2 b0 b1 b2 coarse_cell
-xc22 vdd vss t21 t22 en2 b0 b1 b2 coarse_cell
-xc23 vdd vss t22 t23 en2 b0 b1 b2 coarse_cell
-xc24 vdd vss t23 t24 en2 b0 b1 b2 coarse_cell
-xc25 vdd vss t24 t25 en3 b0 b1 b2 coarse_cell
-xc26 vdd vss t25 t26 en3 b0 b1 b2 coarse_cell
-xc27 vdd vss t26 t27 en3 b0 b1 b2 coarse_cell
-xc28 vdd vss t27 t28 en3 b0 b1 b2 coarse_cell
-xc29 vdd vss t28 t29 en3 b0 b1 b2 coarse_cell
-xc30 vdd vss t29 t30 en3 b0 b1 b2 coarse_cell
-xc31 vdd vss t30 t31 en3 b0 b1 b2 coarse_cell
-xc32 vdd vss t31 t32 en3 b0 b1 b2 coarse_cell
-xc33 vdd vss t32 t33 en4 b0 b1 b2 coarse_cell
-xc34 vdd vss t33 t34 en4 b0 b1 b2 coarse_cell
-xc35 vdd vss t34 t35 en4 b0 b1 b2 coarse_cell
-xc36 vdd vss t35 t36 en4 b0 b1 b2 coarse_cell
-xc37 vdd vss t36 t37 en4 b0 b1 b2 coarse_cell
-xc38 vdd vss t37 t38 en4 b0 b1 b2 coarse_cell
-xc39 vdd vss t38 t39 en4 b0 b1 b2 coarse_cell
-xc40 vdd vss t39 t40 en4 b0 b1 b2 coarse_cell
-xc41 vdd vss t40 t41 en5 b0 b1 b2 coarse_cell
-xc42 vdd vss t41 t42 en5 b0 b1 b2 coarse_cell
-xc43 vdd vss t42 t43 en5 b0 b1 b2 coarse_cell
-xc44 vdd vss t43 t44 en5 b0 b1 b2 coarse_cell
-xc45 vdd vss t44 t45 en5 b0 b1 b2 coarse_cell
-xc46 vdd vss t45 t46 en5 b0 b1 b2 coarse_cell
-xc47 vdd vss t46 t47 en5 b0 b1 b2 coarse_cell
-xc48 vdd vss t47 t48 en5 b0 b1 b2 coarse_cell
-xc49 vdd vss t48 t49 en6 b0 b1 b2 coarse_cell
-xc50 vdd vss t49 t50 en6 b0 b1 b2 coarse_cell
-xc51 vdd vss t50 t51 en6 b0 b1 b2 coarse_cell
-xc52 vdd vss t51 t52 en6 b0 b1 b2 coarse_cell
-xc53 vdd vss t52 t53 en6 b0 b1 b2 coarse_cell
-xc54 vdd vss t53 t54 en6 b0 b1 b2 coarse_cell
-xc55 vdd vss t54 t55 en6 b0 b1 b2 coarse_cell
-xc56 vdd vss t55 t56 en6 b0 b1 b2 coarse_cell
-xc57 vdd vss t56 t57 en7 b0 b1 b2 coarse_cell
-xc58 vdd vss t57 t58 en7 b0 b1 b2 coarse_cell
-xc59 vdd vss t58 t59 en7 b0 b1 b2 coarse_cell
-xc60 vdd vss t59 t60 en7 b0 b1 b2 coarse_cell
-xc61 vdd vss t60 t61 en7 b0 b1 b2 coarse_cell
-xc62 vdd vss t61 t62 en7 b0 b1 b2 coarse_cell
-xc63 vdd vss t62 t63 en7 b0 b1 b2 coarse_cell
-xc64 vdd vss t63 t64 en7 b0 b1 b2 coarse_cell
+xc1 vdd vss ck_in t1 en0 b0 coarse_cell
+xc2 vdd vss t1 t2 en0 b0 coarse_cell
+xc3 vdd vss t2 t3 en0 b0 coarse_cell
+xc4 vdd vss t3 t4 en0 b0 coarse_cell
+xc5 vdd vss t4 t5 en0 b0 coarse_cell
+xc6 vdd vss t5 t6 en0 b0 coarse_cell
+xc7 vdd vss t6 t7 en0 b0 coarse_cell
+xc8 vdd vss t7 t8 en0 b0 coarse_cell
+xc9 vdd vss t8 t9 en1 b0 coarse_cell
+xc10 vdd vss t9 t10 en1 b0 coarse_cell
+xc11 vdd vss t10 t11 en1 b0 coarse_cell
+xc12 vdd vss t11 t12 en1 b0 coarse_cell
+xc13 vdd vss t12 t13 en1 b0 coarse_cell
+xc14 vdd vss t13 t14 en1 b0 coarse_cell
+xc15 vdd vss t14 t15 en1 b0 coarse_cell
+xc16 vdd vss t15 t16 en1 b0 coarse_cell
+xc17 vdd vss t16 t17 en2 b0 coarse_cell
+xc18 vdd vss t17 t18 en2 b0 coarse_cell
+xc19 vdd vss t18 t19 en2 b0 coarse_cell
+xc20 vdd vss t19 t20 en2 b0 coarse_cell
+xc21 vdd vss t20 t21 en2 b0 coarse_cell
+xc22 vdd vss t21 t22 en2 b0 coarse_cell
+xc23 vdd vss t22 t23 en2 b0 coarse_cell
+xc24 vdd vss t23 t24 en2 b0 coarse_cell
+xc25 vdd vss t24 t25 en3 b0 coarse_cell
+xc26 vdd vss t25 t26 en3 b0 coarse_cell
+xc27 vdd vss t26 t27 en3 b0 coarse_cell
+xc28 vdd vss t27 t28 en3 b0 coarse_cell
+xc29 vdd vss t28 t29 en3 b0 coarse_cell
+xc30 vdd vss t29 t30 en3 b0 coarse_cell
+xc31 vdd vss t30 t31 en3 b0 coarse_cell
+xc32 vdd vss t31 t32 en3 b0 coarse_cell
+xc33 vdd vss t32 t33 en4 b0 coarse_cell
+xc34 vdd vss t33 t34 en4 b0 coarse_cell
+xc35 vdd vss t34 t35 en4 b0 coarse_cell
+xc36 vdd vss t35 t36 en4 b0 coarse_cell
+xc37 vdd vss t36 t37 en4 b0 coarse_cell
+xc38 vdd vss t37 t38 en4 b0 coarse_cell
+xc39 vdd vss t38 t39 en4 b0 coarse_cell
+xc40 vdd vss t39 t40 en4 b0 coarse_cell
+xc41 vdd vss t40 t41 en5 b0 coarse_cell
+xc42 vdd vss t41 t42 en5 b0 coarse_cell
+xc43 vdd vss t42 t43 en5 b0 coarse_cell
+xc44 vdd vss t43 t44 en5 b0 coarse_cell
+xc45 vdd vss t44 t45 en5 b0 coarse_cell
+xc46 vdd vss t45 t46 en5 b0 coarse_cell
+xc47 vdd vss t46 t47 en5 b0 coarse_cell
+xc48 vdd vss t47 t48 en5 b0 coarse_cell
+xc49 vdd vss t48 t49 en6 b0 coarse_cell
+xc50 vdd vss t49 t50 en6 b0 coarse_cell
+xc51 vdd vss t50 t51 en6 b0 coarse_cell
+xc52 vdd vss t51 t52 en6 b0 coarse_cell
+xc53 vdd vss t52 t53 en6 b0 coarse_cell
+xc54 vdd vss t53 t54 en6 b0 coarse_cell
+xc55 vdd vss t54 t55 en6 b0 coarse_cell
+xc56 vdd vss t55 t56 en6 b0 coarse_cell
+xc57 vdd vss t56 t57 en7 b0 coarse_cell
+xc58 vdd vss t57 t58 en7 b0 coarse_cell
+xc59 vdd vss t58 t59 en7 b0 coarse_cell
+xc60 vdd vss t59 t60 en7 b0 coarse_cell
+xc61 vdd vss t60 t61 en7 b0 coarse_cell
+xc62 vdd vss t61 t62 en7 b0 coarse_cell
+xc63 vdd vss t62 t63 en7 b0 coarse_cell
+xc64 vdd vss t63 t64 en7 b0 coarse_cell
 
 * MASTER PATH
 xmux_m

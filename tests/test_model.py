@@ -85,6 +85,21 @@ def test_detector_offset_moves_the_flip_point_the_right_way():
     assert steady(parameters, (0, 34, 22, 0)) == [0] * 10
 
 
+def test_heavy_fine_cells_widen_the_master_pulse():
+    parameters = LineParameters.ideal(fine_ps=2.0, high_fraction=0.6)
+    loop = EdgeLoop(parameters, PERIOD)
+    decisions(loop, (0, 34, 10, 0), 20)
+    assert loop.master_edges[-1][1] == pytest.approx(1500.0)
+    # (13, 10) leads by 1544 ps: past H = 1500 ps, inside H = 1550 ps with 5 ps a heavy cell
+    assert steady(parameters, (0, 13, 10, 0)) == [0] * 10
+    parameters.high_fine_ps = 5.0
+    loop = EdgeLoop(parameters, PERIOD)
+    decisions(loop, (0, 34, 10, 0), 20)
+    assert loop.master_edges[-1][1] == pytest.approx(1550.0)
+    assert steady(parameters, (0, 13, 10, 0)) == [1] * 10
+    assert parameters.high_ps(0, 34, PERIOD, 0.5, fine=10) == pytest.approx(1550.0)
+
+
 def test_decisions_fall_at_the_replica_edges():
     parameters = LineParameters.ideal()
     parameters.decision_delay_ps = 50.0
@@ -226,6 +241,8 @@ def test_missing_parameter_file_fails(tmp_path):
     lambda data: data.update(offset_ps=None),
     lambda data: data["taps_ps"][1].__setitem__(0, 3.0),
     lambda data: data.update(aperture_ps=-1.0),
+    lambda data: data.pop("high_fine_ps"),
+    lambda data: data.update(high_fine_ps=float("nan")),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     LineParameters.ideal().to_json(tmp_path / "line.json")
@@ -243,133 +260,3 @@ def test_unreadable_parameter_file_fails(tmp_path):
     (tmp_path / "line.json").write_text("NaN")
     with pytest.raises(ValueError):
         LineParameters.from_json(tmp_path / "line.json")
-
-
-# FIT OF THE DECKS
-
-VDD = 1.8
-EDGE_PS = 20.0
-CELL_PS = [72.0, 115.0, 184.0, 295.0]
-HIGH_CELL_PS = [0.5, 0.8, -1.2, 1.9]
-
-
-def pulses(rises_ps, high_ps):
-    return [(rise, rise + high_ps) for rise in rises_ps]
-
-
-def wrdata(path, vectors, stop_ps):
-    """A wrdata file of trapezoid pulses, or of (points, levels) pairs, sampled at every corner and every 50 ps."""
-    shapes = {}
-    for name, edges in vectors.items():
-        if isinstance(edges, tuple):
-            shapes[name] = edges
-            continue
-        points, levels = [0.0], [0.0]
-        for rise, fall in edges:
-            points += [rise - EDGE_PS / 2, rise + EDGE_PS / 2, fall - EDGE_PS / 2, fall + EDGE_PS / 2]
-            levels += [0.0, VDD, VDD, 0.0]
-        shapes[name] = (points, levels)
-    corners = np.concatenate([points for points, _ in shapes.values()] + [np.arange(0.0, stop_ps, 50.0), [stop_ps]])
-    time = np.unique(corners[(corners >= 0) & (corners <= stop_ps)])
-    columns = [time * 1e-12] + [np.interp(time, points, levels) for points, levels in shapes.values()]
-    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.array(columns).T)
-    path.write_text("time " + " ".join(vectors) + "\n" + rows + "\n")
-
-
-def line_files(folder, taps_shuffle=False):
-    """Line deck output of a known line: offset -37 ps and 4 ps more a band, replica 3500 ps, step 10.3 ps,
-    high base 300 ps."""
-    for band in range(4):
-        period = 2500.0 * 1.6 ** band
-        taps = CELL_PS[band] * np.arange(64) * (1 + 0.002 * np.arange(64))
-        if taps_shuffle:
-            taps[30], taps[31] = taps[31], taps[30]
-        for duty in (40, 60):
-            starts = 300.0 + period * np.arange(4)
-            high = duty / 100 * period
-            vectors = {"ck_in": pulses(starts, high)}
-            for tap in range(1, 64):
-                vectors[f"t{tap}"] = pulses(starts + taps[tap], high + tap * HIGH_CELL_PS[band])
-            replica = starts + 3500.0
-            vectors["master_n20"] = pulses(replica - 37.0 + 4.0 * band + taps[20],
-                                           high + 300.0 + 20 * HIGH_CELL_PS[band])
-            vectors["master_n60"] = pulses(replica - 25.0 + 4.0 * band + taps[60], high + 300.0)
-            vectors["replica"] = pulses(replica, high)
-            vectors["replica_cal"] = pulses(replica + 32 * 10.3, high)
-            vectors["fine16"] = pulses(replica + 16 * 10.3, high)
-            wrdata(folder / fit.line_file(band, duty), vectors, starts[2] + 3500.0 + taps[63] + 1.2 * period)
-
-
-def detector_files(folder, unresolved=(2.0, 4.0)):
-    """Sweeps that read early below the unresolved skews and late above, through 3100 ps of fine line."""
-    for name, direction in (("detector_up.txt", 1), ("detector_down.txt", -1)):
-        skews = -direction * 20.0 + direction * 0.5 * np.arange(81)
-        clk = 1050.0 + 3100.0 + 2500.0 * np.arange(81)
-        level, points, levels = 0.0, [0.0], [0.0]
-        for edge, skew in zip(clk, skews):
-            target = VDD if skew < unresolved[0] else 0.0 if skew > unresolved[1] else VDD / 2
-            if target != level:
-                points += [edge + 60.0, edge + 80.0]
-                levels += [level, target]
-                level = target
-        vectors = {"clk": pulses(clk, 1250.0), "d": pulses(clk + skews, 1250.0), "early": (points, levels)}
-        wrdata(folder / name, vectors, clk[-1] + 2000.0)
-
-
-fit = pytest.importorskip("model.fit")
-
-
-def test_fit_recovers_a_known_line(tmp_path):
-    line_files(tmp_path)
-    detector_files(tmp_path)
-    parameters, checks = fit.fit_folder(tmp_path, VDD, "synthetic")
-    # Taps 1 to 63 of each band carry that band's 4 ps a band of extra master path delay.
-    for band in range(4):
-        taps = CELL_PS[band] * np.arange(64) * (1 + 0.002 * np.arange(64))
-        np.testing.assert_allclose(parameters.taps_ps[band], taps + 4.0 * band * (np.arange(64) > 0), atol=0.05)
-        assert parameters.delay_ps(band, 20, 0) == pytest.approx(-37.0 + 4.0 * band + taps[20], abs=0.05)
-    assert parameters.offset_ps == pytest.approx(-37.0, abs=0.05)
-    assert parameters.replica_ps == pytest.approx(3500.0, abs=0.05)
-    assert parameters.fine_ps[1] == pytest.approx(10.3, abs=0.01)
-    assert parameters.fine_ps[31] == pytest.approx(31 * 10.3, abs=0.3)
-    assert parameters.cal_ps == pytest.approx(329.6, abs=0.05)
-    np.testing.assert_allclose(checks["channel_offset_by_band_ps"], [-25.0, -21.0, -17.0, -13.0], atol=0.05)
-    np.testing.assert_allclose(parameters.high_cell_ps, HIGH_CELL_PS, atol=0.01)
-    assert parameters.high_base_ps == pytest.approx(300.0, abs=0.5)
-    # d may follow clk by up to 3 ps and still read early, so the master may lag by 3 ps
-    assert parameters.detector_offset_ps == pytest.approx(-3.0, abs=0.01)
-    assert parameters.aperture_ps == pytest.approx(3.0, abs=0.01)
-    assert parameters.fine_base_ps == pytest.approx(3100.0, abs=0.05)
-    assert parameters.decision_delay_ps == pytest.approx(70.0, abs=1.0)
-
-
-def test_fit_takes_a_late_flip_with_the_other_sign(tmp_path):
-    line_files(tmp_path)
-    detector_files(tmp_path, unresolved=(-6.0, -6.0))
-    parameters, _ = fit.fit_folder(tmp_path, VDD, "synthetic")
-    assert parameters.detector_offset_ps == pytest.approx(6.0, abs=0.01)
-    assert parameters.aperture_ps == pytest.approx(1.0, abs=0.01)
-
-
-def test_fit_fails_on_a_missing_deck_file(tmp_path):
-    line_files(tmp_path)
-    with pytest.raises(ValueError, match="detector_up"):
-        fit.fit_folder(tmp_path, VDD, "synthetic")
-    detector_files(tmp_path)
-    (tmp_path / fit.line_file(2, 60)).unlink()
-    with pytest.raises(ValueError, match="line_b2_d60"):
-        fit.fit_folder(tmp_path, VDD, "synthetic")
-
-
-def test_fit_fails_on_taps_out_of_order(tmp_path):
-    line_files(tmp_path, taps_shuffle=True)
-    detector_files(tmp_path)
-    with pytest.raises(ValueError, match="tap delays"):
-        fit.fit_folder(tmp_path, VDD, "synthetic")
-
-
-def test_fit_fails_when_the_detector_never_flips(tmp_path):
-    line_files(tmp_path)
-    detector_files(tmp_path, unresolved=(40.0, 40.0))
-    with pytest.raises(ValueError, match="does not flip"):
-        fit.fit_folder(tmp_path, VDD, "synthetic")

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -20,12 +21,24 @@ CTRL, PHASE, STATUS, BAND, COARSE, FINE, KCAL_LOW, KCAL_HIGH, LOCKCNT = range(9)
 ENABLE, RESTART, MANUAL, HOLD = 0x01, 0x02, 0x04, 0x08
 STATE_WAIT, STATE_SEARCH, STATE_CHECK, STATE_ACQUIRE, STATE_TRACK, STATE_CALIBRATE, STATE_ERROR = range(1, 8)
 
-OUTPUTS = ["reg_rdata", "band_therm", "line_en", "m_hi", "m_lo", "m_fine", "s_hi", "s_lo", "s_fine",
+OUTPUTS = ["reg_rdata", "band", "line_en", "m_hi", "m_lo", "m_fine", "s_hi", "s_lo", "s_fine",
            "r_hi", "r_lo", "r_fine", "m_load", "ch_load", "cal", "locked", "lost", "cal_fail"]
 
+
+def rtl_band_ratio():
+    """Band 1 load over band 0, as the RTL takes it for the nominal K."""
+    path = ROOT / "rtl" / "distal_ctrl.sv"
+    found = re.search(r"localparam\s+real\s+BandRatio\s*=\s*([0-9.]+)\s*;", path.read_text())
+    if not found:
+        raise ValueError(f"no BandRatio in {path}")
+    return float(found.group(1))
+
+
 # LOGIC FIGURES
+# The band ratio is read from the RTL, so that the sized load changes in one place.
 SEARCH_WINDOW = (20, 59)
-K_NOMINAL = [448, 717, 1147, 1835]      # 6.6 fixed point, band 0 at 7.0 and a ratio of 1.6
+BAND_RATIO = rtl_band_ratio()
+K_NOMINAL = [448, round(448 * BAND_RATIO)]   # 6.6 fixed point, band 0 at 7.0
 COLD_LOCK_LIMIT = 1200                  # reference cycles
 SLIP_LIMIT = 512
 CHECK_INTERVAL = 256
@@ -49,7 +62,7 @@ def line(corner, period_ps, fitted=True, **changes):
         if not path.is_file():
             raise FileNotFoundError(f"no fitted line for {corner}: {path}")
         return LineParameters.from_json(path)
-    settings = {"coarse_ps": figures["coarse_ps"], "fine_ps": figures["fine_ps"],
+    settings = {"coarse_ps": figures["coarse_ps"], "fine_ps": figures["fine_ps"], "band_ratio": BAND_RATIO,
                 "high_fraction": figures["high_fraction"], "period_ps": period_ps}
     settings.update(changes)
     return LineParameters.ideal(**settings)
@@ -87,9 +100,8 @@ async def sample(dut):
     """Outputs just after the next rising edge of ck_ctl."""
     await RisingEdge(dut.clk)
     await ReadOnly()
-    band = bin(bits(dut.band_therm)).count("1")
     return {
-        "band": band,
+        "band": bits(dut.band),
         "master": tap(dut, "m"),
         "set": tap(dut, "s"),
         "reset": tap(dut, "r"),
@@ -168,7 +180,7 @@ def lock_codes(parameters, period_ps, band, early_ps=0.0, fine_least=0):
 
 def expected_band(parameters, period_ps):
     """Band that the upward search accepts: the first with its change from early to late in the window."""
-    for band in range(4):
+    for band in range(len(parameters.taps_ps)):
         delay = parameters.offset_ps + parameters.taps_ps[band]
         last_early = int(numpy.nonzero(delay <= period_ps)[0].max(initial=-1))
         if SEARCH_WINDOW[0] <= last_early < SEARCH_WINDOW[1]:
@@ -281,6 +293,38 @@ for _corner in CORNERS:
         globals()[f"cold_start_{_corner}_{_mhz}"] = cold_start_case(_corner, _mhz)
 
 
+# SEARCH FAILURE
+@cocotb.test()
+async def search_fails(dut):
+    """A period that neither band takes by n = 59: the search tries band 0, then band 1, and stops in ERROR."""
+    period_ps = 10000.0
+    parameters = line("tt", period_ps, fitted=False)
+    assert expected_band(parameters, period_ps) is None, "the case's line takes the period"
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+
+    searched, now = [], None
+    for _ in range(600):
+        now = await sample(dut)
+        if now["state"] == STATE_SEARCH and now["band"] not in searched:
+            searched.append(now["band"])
+        if now["state"] == STATE_ERROR:
+            break
+    dut._log.info("bands searched %s, state %d, lost %d, codes %s band %d", searched, now["state"], now["lost"],
+                  now["master"], now["band"])
+    assert now["state"] == STATE_ERROR, f"state {now['state']} after 600 cycles, not ERROR"
+    assert searched == [0, 1], f"bands searched {searched}"
+    assert now["lost"] and not now["locked"], "lost not set, or locked"
+    held = now["master"]
+    await ClockCycles(dut.clk, 8)
+    assert await read(dut, STATUS) == (STATE_ERROR << 4) | 0x02
+    assert await read(dut, BAND) == 1
+    k = await read_k(dut)
+    assert k == K_NOMINAL[1], f"K {k / 64:.3f} in band 1, not {K_NOMINAL[1] / 64:.3f}"
+    assert tap(dut, "m") == held, "codes moved in ERROR"
+    loop.kill()
+
+
 # HARMONIC CHECK
 async def harmonic(dut, high_fraction, harmonic_number):
     """Preset at T or at 2T with the master's high time at high_fraction of T, then release."""
@@ -289,7 +333,7 @@ async def harmonic(dut, high_fraction, harmonic_number):
     k = true_k(parameters, 0)
     band = 0 if harmonic_number == 1 else 1
     coarse, fine = lock_codes(parameters, harmonic_number * period_ps, band, early_ps=60)
-    k_band = k if band == 0 else k * 1.6
+    k_band = k if band == 0 else k * BAND_RATIO
     loop = await begin(dut, parameters, period_ps)
     await preset(dut, coarse, fine, k_band, band=band)
     await write(dut, LOCKCNT, 4)
@@ -811,12 +855,15 @@ async def registers(dut):
     await write(dut, PHASE, 0)
 
     # K of 24.0 needs the high nibble
-    await preset(dut, coarse=40, fine=0, k_steps=24.0, band=2)
+    await preset(dut, coarse=40, fine=0, k_steps=24.0, band=1)
     assert await read(dut, KCAL_LOW) == 0x00
     assert await read(dut, KCAL_HIGH) == 0x06
     assert await read(dut, COARSE) == 40
-    assert await read(dut, BAND) == 2
-    assert bits(dut.band_therm) == 0b011
+    assert await read(dut, BAND) == 1
+    assert bits(dut.band) == 1
+    await write(dut, BAND, 2)
+    assert await read(dut, BAND) == 0, "BAND holds more than bit 0"
+    await write(dut, BAND, 1)
     await write(dut, PHASE, 1)
     now = await settle_channel(dut, 60)
     period, k = held_period(40, 0, 24.0)

@@ -11,6 +11,7 @@ ROOT = HERE.parents[1]
 SOURCES = [ROOT / "rtl" / name for name in ("tap_decode.sv", "phase_map.sv", "distal_ctrl.sv", "distal_logic.sv")]
 CASES = ["reset_outputs",
          *[f"cold_start_{corner}_{mhz}" for corner in ("tt", "ss", "ff") for mhz in (200, 236, 300, 400)],
+         "search_fails",
          *[f"harmonic_h{high}_{lock}" for high in (25, 85) for lock in ("t", "2t")],
          "preset_release", "word_124_to_0", "periodic_check", "calibration_fails", "period_step_longer",
          "period_step_shorter", "reference_stop", "restart", "lock_loss", "mapping", "word_write_phases", "word_walk", "registers"]

@@ -157,7 +157,7 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 | ck_out | out | shifted 50% clock into the 1 pF clock spine |
 | ck_ctl | out | logic clock, ck_ref divided by 4 |
 | early | out | detector decision, master edge before the replica edge |
-| b0, b1, b2 | in | band, a thermometer of the three switched loads of every coarse cell |
+| b0 | in | band 1, the switched load of every coarse cell |
 | en0 to en7 | in | runs coarse cells 8g+1 to 8g+8 |
 | m_lo0..7, m_hi0..7, m_f0..4 | in | master tap (one-hot groups, tap 8i+j) and fine code |
 | s_lo0..7, s_hi0..7, s_f0..4 | in | set path tap and fine code |
@@ -174,7 +174,7 @@ Register access is synchronous to ck_ctl through reg_en, reg_we, reg_addr[3:0], 
 | 0 | CTRL | 0x00 | [0] enable, [1] restart (clears itself), [2] manual, [3] hold |
 | 1 | PHASE | 0x00 | phase word w, the shift in 1/256 of a period |
 | 2 | STATUS | state 0 | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [7:4] state |
-| 3 | BAND | 0 | band in use, 0 to 3 |
+| 3 | BAND | 0 | band in use, 0 or 1 |
 | 4 | COARSE | 32 | master coarse code |
 | 5 | FINE | 16 | master fine code |
 | 6, 7 | KCAL | 7.0 | fine steps per coarse cell, 6.6 fixed point (low byte, then high nibble) |
@@ -190,7 +190,7 @@ The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, whe
 
 The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A decision reaches the counter three logic cycles after a code change, because the line settles and then passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
 
-The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0, 1.6 times more a band).
+The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
 
 Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
 
@@ -225,7 +225,7 @@ The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
 - The coarse cell runs at about 77 ps a cell in band 0 at tt, against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
 - An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
-- The coarse cell is two identical NAND2 stages, and each band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
+- The coarse cell is two identical NAND2 stages, and the band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
 - ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
 - The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.

@@ -104,3 +104,13 @@ The figures in these notes are from short testbenches of each block on the schem
 - A scratch deck at ss_125C_1v71 (in /work/runs/lead/hsplit, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
 - Cause: the mux was sized for rising taps alone (see Mux tap spread and Mux falling edge above). A rising tap goes through a 3-high nfet stack, a pfet, a 4-high stack and so on, and a falling tap through the other device of each level, and at ss the stacks slow the falling tap far more than the pfets slow the rising one.
 - This is left open (pending row harmonic_check_high_time). The fix is a mux whose levels pass rising and falling taps through equal strengths, as the coarse cell now does. It moves the master path and every fitted line, so it goes with the fine line's thermometer select, which is to be rebuilt before it is drawn, and the line benches are rerun once for both. A candidate was designed on scratch decks (in /work/runs/mux, not committed, 21 ngspice runs): every edge passes two nfet pull-downs and two pfet pull-ups, with opposite-order stacks at the second level and the output gate and a third level on two shared half lines. Its stretch at taps 0, 20 and 59 is at most 9 ps at tt, 25 ps at ss and -21 ps at ff, against 201 to 634 ps for today's mux, for 646 devices against 552 and the same tap load. A rising tap takes about 350 ps at tt, 126 ps longer than today. Open on it: the fine line behind it (skewed toward the falling edge to offset today's mux), a select change during a code write, where a half line can have two drivers or none for one inverter delay, and power-up with no group selected, where both half lines float until the code register's reset.
+
+## Two bands
+
+We dropped bands 2 and 3, which served no specified frequency, and kept one switched load a cell. With the plates of the other bands gone, band 0 became 16% faster (64.3 against 76.3 ps at tt), and the first sizing of band 1 (the old band 1's 60 fF with 1.15 um switches) gave 81.3 ps a cell at ff_n40C_1v89. 200 MHz would then need n = 61.5, outside the search window.
+
+- Fix: 79 fF in two 4.3 um halves with 1.65 um switches. Band 1 at ff is 95.6 ps, so 200 MHz locks at n = 52.3, and band 0 at ss is 83.2 ps, so 400 MHz locks at n = 30.0.
+- Sweep at ff, band 1 a cell (scratch decks, schematic): 3.72 um sides 81.3 ps, 4.1 um 90.4 ps, 4.4 um 98.3 ps, 4.7 um 106.7 ps.
+- The band ratio is now 2.09 at tt, 2.16 at ss and 1.96 at ff (1.83 to 2.44 at the crossings), and the least overlap of the two bands is 26.2%, at ss_n40C_1v71 (coarse bench, schematic).
+- Two bands do not lower the line's power at a given frequency. The switched charge per ps of delay is 0.893 fF/ps against 0.891 before, because the faster cell needs more cells for one period, so a lock at tt and 400 MHz moves from about n = 30 to n = 36 and runs five groups in place of four.
+- Once drawn, band 0 may slow down. 400 MHz at ss needs a band 0 cell of at most 113.6 ps (n above 22) against 83.2 ps on the schematic, a margin of 27%, which is less than the slowdown that extracted delay chains can show. The extracted line must be checked against this before the layout is signed off.
