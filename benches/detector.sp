@@ -1,24 +1,55 @@
-DISTAL detector bench: offset and aperture of pd from a vernier sweep of d across clk
+DISTAL detector bench: offset and aperture of pd behind the tap mux and fine line at 400 MHz
 
-* SUPPLY AND SOURCES
-* d runs one step a period longer than clk, so its edge walks across the clk edge from 20 ps
-* early to 20 ps late in 0.5 ps steps. With direction -1 it walks back.
-.param period=2.5n step=0.5p span=20p direction=1
+.include benches/tap_load.sp
+
+* SOURCES
+* clk and d come from sources of their own, each through a receiver, a tap mux at tap 0 and a fine
+* line, as the replica path reaches pd. d walks from 10 ps early to 8 ps late in 1 ps steps, one a
+* period, and then back to 8 ps early, and the post script takes each skew at pd's pins. The first
+* two decisions only set the detector's state.
+.param duty_pct=40 period=2.5n skew_step=1p skew_span=8p warm=2 max_step=10p cal_on=1
+.param first=200p width={duty_pct / 100 * period - 100p}
+.param turn={warm + 2 * skew_span / skew_step}
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100p} {period})
-rclk clk_src clk_pad 50
-vd d_src 0 pulse(0 {vdd} {1n - direction * span} 100p 100p {period / 2 - 100p} {period + direction * step})
-rd d_src d_pad 50
+vclk clk_src 0 pulse(0 {vdd} {first} 100p 100p {width} {period})
+rclk clk_src clk_ref 50
+vd_up d_up 0 pulse(0 {vdd} {first - skew_span - warm * skew_step} 100p 100p {width} {period + skew_step})
+vd_down d_down 0 pulse(0 {vdd} {first + skew_span + turn * skew_step} 100p 100p {width} {period - skew_step})
+bd d_src 0 v = time < {first + (turn + 1) * period - (1 - duty_pct / 100) * period / 2} ? v(d_up) : v(d_down)   $ swaps while both are low
+rd d_src d_ref 50
 
-* PATH END STAGES
-* The replica and master paths reach pd through their fine lines, here at code 0.
+* RECEIVERS
+* Each receiver drives the first coarse cell and the other three muxes' inputs, as ck_in does.
+xrx_clk vdd 0 clk_ref clk_in rx
+xcell_clk vdd 0 clk_in clk_t1 vdd 0 coarse_cell
+xload_clk vdd 0 clk_in tap_load inputs=3
+xrx_d vdd 0 d_ref d_in rx
+xcell_d vdd 0 d_in d_t1 vdd 0 coarse_cell
+xload_d vdd 0 d_in tap_load inputs=3
+
+* REPLICA PATH TO CLK
+* Every cell of both fine lines is heavy, so clk has the replica's low time in calibration, its
+* shortest, and the two paths stay alike. cal_on = 0 runs both lines at code 0, as in tracking.
+vcal cal 0 {vdd * cal_on}
+xmux_clk
++ vdd 0 clk_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0
++ clk_mux tap_mux
 xfine_clk
-+ vdd 0 clk_pad clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
-xfine_d
-+ vdd 0 d_pad d 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
-xreg_clk_n clk_register clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ replica dummy
++ vdd 0 clk_mux clk cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
++ cal cal cal cal cal cal cal cal cal cal cal cal fine_line
+xreg_clk_n clk_register clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
 xreg_clk_p clk_register clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreg_d_n d_register d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master register clock input
+
+* MASTER PATH TO D
+xmux_d
++ vdd 0 d_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0
++ d_mux tap_mux
+xfine_d
++ vdd 0 d_mux d cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
++ cal cal cal cal cal cal cal cal cal cal cal cal fine_line
+xreg_d_n d_register d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master's holding register clock input
 xreg_d_p d_register d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTOR AND ITS NEXT STAGE
@@ -27,26 +58,29 @@ xsync_n sync early 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsync_p sync early vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_early early 0 10f   $ 100 um to the logic
 
-* The transient step limit of every timing deck comes from the configuration.
-.csparam step_limit = {step_limit}
-.options noinit   $ keeps the node listing of each sweep's start out of the log
+.csparam max_step = {max_step}
+.csparam sweep_end = {first + (turn + 2 * skew_span / skew_step + 3) * period}
+.options noinit   $ keeps the node listing of each run's start out of the log
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(d) v(early)
 
-* SWEEPS
-* 81 decisions a sweep, and the last is read half a period after its clk edge.
-tran 1p 212n 0 $&step_limit
-rusage time
-wrdata detector_up.txt clk d early
-destroy all
-alterparam direction = -1
-reset
-tran 1p 212n 0 $&step_limit
-rusage time
-wrdata detector_down.txt clk d early
+* DUTIES
+* The run ends three periods after the last source edge, which covers the paths' delay and the
+* read of the last decision half a period after its clk edge at every corner.
+foreach duty 40 60
+  alterparam duty_pct = $duty
+  reset
+  tran 1p $&sweep_end 0 $&max_step
+  let points = length(time)
+  echo "duty $duty: $&points time points"
+  rusage time
+  wrdata detector_d{$duty}.txt clk d early
+  destroy all
+end
+rusage all
 .endc
 
 .end

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Offset and aperture of the phase detector from the detector bench's two vernier sweeps."""
-
 import os
 import sys
 from pathlib import Path
@@ -12,10 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measurement.measure import crossings  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
 
-SWEEPS = ("detector_up.txt", "detector_down.txt")
+DUTIES = (40, 60)
 COLUMNS = ["clk", "d", "early"]
 RESOLVED = 0.2       # a decision is resolved within this share of the supply from a rail
 
+
+def file_name(duty):
+    return f"detector_d{duty}.txt"
+
+
+# DECISIONS
 
 def decisions(data, vdd):
     """Skew (d rise less clk rise) and decision of every clk edge: 1 early, 0 late, None unresolved."""
@@ -42,6 +46,27 @@ def decisions(data, vdd):
     return samples
 
 
+def clk_low_time(data, vdd):
+    """Shortest low time of clk at the detector, from each fall to the next rise."""
+    time = data["time"]
+    rises = crossings(time, data["clk"], vdd / 2, "rise")
+    falls = crossings(time, data["clk"], vdd / 2, "fall")
+    lows = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    if not lows:
+        raise ValueError("clk: no low time between a fall and a rise")
+    return min(lows)
+
+
+# SWEEPS
+
+def split_sweep(samples):
+    """The rising and falling halves of a sweep that walks d late and back, split at its latest d edge."""
+    turn = int(np.argmax([skew for skew, _ in samples]))
+    if turn == 0 or turn == len(samples) - 1:
+        raise ValueError("the sweep does not walk d late and back")
+    return samples[:turn + 1], samples[turn:]
+
+
 def flip_range(samples):
     """Skews of one sweep between which its decision flips.
 
@@ -62,32 +87,66 @@ def flip_range(samples):
     return ordered[first_other - 1][0], ordered[last_other + 1][0]
 
 
-def offset_aperture(sweeps):
+def offset_aperture(ranges):
     """Middle and width of the skew range over which some sweep's decision is not fixed by the skew."""
-    if not sweeps:
+    if not ranges:
         raise ValueError("no sweep")
-    ranges = [flip_range(samples) for samples in sweeps]
     low = min(low for low, _ in ranges)
     high = max(high for _, high in ranges)
     return (low + high) / 2, high - low
 
 
+def measure_run(data, vdd):
+    """Offset, aperture, the flip of each direction and clk's low time at one input duty."""
+    rising, falling = split_sweep(decisions(data, vdd))
+    ranges = {}
+    for name, half in (("up", rising), ("down", falling)):
+        try:
+            ranges[name] = flip_range(half)
+        except ValueError as error:
+            raise ValueError(f"sweep {name}: {error}") from None
+    offset, aperture = offset_aperture(list(ranges.values()))
+    return {
+        "offset": offset,
+        "aperture": aperture,
+        "flip_up": sum(ranges["up"]) / 2,
+        "flip_down": sum(ranges["down"]) / 2,
+        "clk_low": clk_low_time(data, vdd),
+    }
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def figures(runs):
+    """Printed figures from {duty: run}: the worst offset and aperture over the duties, then each duty's own."""
+    result = {
+        "offset_ps": worst_signed(run["offset"] for run in runs.values()) * 1e12,
+        "aperture_ps": max(run["aperture"] for run in runs.values()) * 1e12,
+    }
+    for duty, run in sorted(runs.items()):
+        for name in ("offset", "aperture", "flip_up", "flip_down", "clk_low"):
+            result[f"{name}_d{duty}_ps"] = run[name] * 1e12
+    return result
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    sweeps = []
-    for name in SWEEPS:
+    runs = {}
+    for duty in DUTIES:
+        path = folder / file_name(duty)
         try:
-            sweeps.append(decisions(read_wrdata(folder / name, COLUMNS), vdd))
-            flip_range(sweeps[-1])
+            runs[duty] = measure_run(read_wrdata(path, COLUMNS), vdd)
         except ValueError as error:
-            raise ValueError(f"{name}: {error}") from None
-    offset, aperture = offset_aperture(sweeps)
-    flips = [sum(flip_range(samples)) / 2 for samples in sweeps]
-    print(f"offset_ps = {offset * 1e12:.4g}")
-    print(f"aperture_ps = {aperture * 1e12:.4g}")
-    print(f"flip_up_ps = {flips[0] * 1e12:.4g}")
-    print(f"flip_down_ps = {flips[1] * 1e12:.4g}")
+            raise ValueError(f"{path.name}: {error}") from None
+    for name, value in figures(runs).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

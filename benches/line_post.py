@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Band ranges, band overlap, high time and rise-fall difference from the line bench's edge data."""
-
 import os
 import sys
 from pathlib import Path
@@ -12,11 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measurement.measure import crossings  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
 
-BANDS = (0, 1, 2, 3)
+BANDS = (0, 1)
 DUTIES = (40, 60)
-FIRST_TAP, LAST_TAP = 20, 60       # the coarse window that the band search uses
-PATHS = ("master_n20", "master_n60", "replica", "replica_cal", "fine16")
-COLUMNS = ["ck_in"] + [f"t{tap}" for tap in range(1, 64)] + list(PATHS)
+FIRST_TAP, LAST_TAP = 20, 60       # the ends of a band
+COLUMNS = ["ck_in", f"t{FIRST_TAP}", f"t{LAST_TAP}", "m_out", "r_out", "sel60"]
 
 
 def file_name(band, duty):
@@ -25,73 +22,79 @@ def file_name(band, duty):
 
 # ONE RUN
 
-def _edges(data, name, level, count):
-    """First count rising crossings of a vector that starts low, and all its falling crossings."""
-    values = data[name]
+def _edges(data, name, level, rises, falls=0):
+    """The first rising crossings of a vector that starts low, and the falling crossings after the first rise."""
+    time, values = data["time"], data[name]
     if values[0] >= level:
         raise ValueError(f"{name} starts high")
-    rises = crossings(data["time"], values, level, "rise")
-    if rises.size < count:
-        raise ValueError(f"{name}: {rises.size} rising edges, {count} needed")
-    return rises[:count], crossings(data["time"], values, level, "fall")
+    up = crossings(time, values, level, "rise")
+    if up.size < rises:
+        raise ValueError(f"{name}: {up.size} rising edges, {rises} needed")
+    down = np.array([])
+    if falls:
+        down = crossings(time, values, level, "fall")
+        down = down[down > up[0]]
+        if down.size < falls:
+            raise ValueError(f"{name}: {down.size} falling edges after the first rise, {falls} needed")
+    return up, down
 
 
 def measure_run(data, vdd, duty):
-    """Delays over the replica, high times and cell delays of one band at one input duty."""
+    """Delays over the replica, high times and cell delays of one band at one input duty.
+
+    The master path passes its first pulse at n = 20 and, after the code move, the same input
+    pulse at n = 60, so both ends are timed against the replica's first edge.
+    """
     level = vdd / 2
-    edges = {}
-    for name in ["ck_in"] + [f"t{tap}" for tap in range(1, 64)] + list(PATHS):
-        edges[name] = _edges(data, name, level, 2)
-
-    ck_in = edges["ck_in"][0]
+    ck_in, _ = _edges(data, "ck_in", level, 2)
+    replica, _ = _edges(data, "r_out", level, 2)
+    master, master_fall = _edges(data, "m_out", level, 2, 2)
+    first, first_fall = _edges(data, f"t{FIRST_TAP}", level, 2, 1)
+    last, last_fall = _edges(data, f"t{LAST_TAP}", level, 1, 1)
     period = ck_in[1] - ck_in[0]
-    if not period > 0:
-        raise ValueError("ck_in: rising edges out of order")
 
-    # DELAYS OVER THE REPLICA
-    replica = edges["replica"][0]
-    over = {name: edges[name][0] - replica for name in ("master_n20", "master_n60", "replica_cal", "fine16")}
-    for name in ("master_n20", "master_n60"):
-        if not np.all(over[name] > 0):
-            raise ValueError(f"{name} does not follow the replica")
+    # CODE MOVE
+    # The select of n = 60 must rise after tap 20 has fallen and be high before tap 60 rises.
+    select = data["sel60"]
+    if np.interp(first_fall[0], data["time"], select) > 0.1 * vdd:
+        raise ValueError("sel60 rose before tap 20 fell, so the n = 20 pulse was cut")
+    if np.interp(last[0], data["time"], select) < 0.9 * vdd:
+        raise ValueError("sel60 was not high when tap 60 rose, so the n = 60 pulse is not the first edge")
 
-    # FIRST EDGE AGAINST THE SECOND
-    shifts = [abs(values[1] - values[0]) for values in over.values()]
-    shifts += [abs((edges[f"t{tap}"][0][1] - ck_in[1]) - (edges[f"t{tap}"][0][0] - ck_in[0])) for tap in range(1, 64)]
+    # MASTER PULSES
+    if not master[0] < master_fall[0] < master[1] < master_fall[1]:
+        raise ValueError("m_out: edges out of order, expected a pulse at n = 20 and then one at n = 60")
+    if not replica[0] > ck_in[0]:
+        raise ValueError("r_out rises before ck_in")
+    delays = {FIRST_TAP: master[0] - replica[0], LAST_TAP: master[1] - replica[0]}
+    if not delays[FIRST_TAP] > 0:
+        raise ValueError("the master path does not follow the replica")
 
     # HIGH TIME AT EACH END
     # The run's period is not the lock period of either end, so each high time is moved to that
     # end's lock period by the change of the input's high time, duty x (lock period - run period).
     high = {}
-    for name, code in (("master_n20", 20), ("master_n60", 60)):
-        rise = edges[name][0][0]
-        falls = edges[name][1][edges[name][1] > rise]
-        if falls.size == 0:
-            raise ValueError(f"{name}: no falling edge after the first rise")
-        lock_period = float(np.mean(over[name]))
-        high_time = falls[0] - rise + duty / 100 * (lock_period - period)
-        high[code] = (high_time, high_time / lock_period)
+    for index, code in enumerate((FIRST_TAP, LAST_TAP)):
+        lock_period = delays[code]
+        high_time = master_fall[index] - master[index] + duty / 100 * (lock_period - period)
+        high[code] = high_time / lock_period
 
-    # CELL DELAYS IN THE WINDOW
-    first, last = f"t{FIRST_TAP}", f"t{LAST_TAP}"
+    # CELLS IN THE WINDOW
     cells = LAST_TAP - FIRST_TAP
-    rise_cell = (edges[last][0][0] - edges[first][0][0]) / cells
-    fall_first = edges[first][1][edges[first][1] > edges[first][0][0]]
-    fall_last = edges[last][1][edges[last][1] > edges[last][0][0]]
-    if fall_first.size == 0 or fall_last.size == 0:
-        raise ValueError(f"{first} or {last}: no falling edge after the first rise")
-    fall_cell = (fall_last[0] - fall_first[0]) / cells
+    rise_cell = (last[0] - first[0]) / cells
+    fall_cell = (last_fall[0] - first_fall[0]) / cells
+
+    # FIRST EDGE AGAINST THE SECOND
+    shifts = [(edges[1] - ck_in[1]) - (edges[0] - ck_in[0]) for edges in (replica, first)]
 
     return {
         "period": period,
-        "d20": float(np.mean(over["master_n20"])),
-        "d60": float(np.mean(over["master_n60"])),
-        "cal": float(np.mean(over["replica_cal"])),
-        "fine16": float(np.mean(over["fine16"])),
-        "first_edge": float(max(shifts)),
+        "d20": delays[FIRST_TAP],
+        "d60": delays[LAST_TAP],
         "high": high,
         "rise_cell": rise_cell,
         "fall_cell": fall_cell,
+        "first_edge": max(abs(shift) for shift in shifts),
     }
 
 
@@ -117,37 +120,32 @@ def overlap_pct(ranges):
     return min(shares)
 
 
-def worst_signed(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values")
-    return max(values, key=abs)
-
-
 def figures(runs_by_band):
     """Printed figures from {band: {duty: run}}."""
     ranges = [band_range(list(runs_by_band[band].values())) for band in BANDS]
     result = {
-        "f_high_mhz": max(high for _, high in ranges) / 1e6,
         "f_low_mhz": min(low for low, _ in ranges) / 1e6,
+        "f_high_mhz": max(high for _, high in ranges) / 1e6,
         "overlap_pct": overlap_pct(ranges),
-        "first_edge_ps": max(run["first_edge"] for runs in runs_by_band.values() for run in runs.values()) * 1e12,
     }
+    shares = []
     for band, (low, high) in zip(BANDS, ranges):
         runs = runs_by_band[band]
         prefix = f"band{band}"
         result[f"{prefix}_f_low_mhz"] = low / 1e6
         result[f"{prefix}_f_high_mhz"] = high / 1e6
+        result[f"{prefix}_delay_n{FIRST_TAP}_ps"] = max(run["d20"] for run in runs.values()) * 1e12
+        result[f"{prefix}_delay_n{LAST_TAP}_ps"] = min(run["d60"] for run in runs.values()) * 1e12
         result[f"{prefix}_cell_ps"] = np.mean([(run["rise_cell"] + run["fall_cell"]) / 2 for run in runs.values()]) * 1e12
-        result[f"{prefix}_rise_fall_ps"] = worst_signed(run["rise_cell"] - run["fall_cell"] for run in runs.values()) * 1e12
-        for duty, run in runs.items():
-            for code, (high_time, share) in run["high"].items():
-                result[f"{prefix}_h_n{code}_d{duty}_ps"] = high_time * 1e12
-                result[f"{prefix}_h_n{code}_d{duty}_pct"] = share * 100
-    every = [run for runs in runs_by_band.values() for run in runs.values()]
-    result["fine16_ps"] = np.mean([run["fine16"] for run in every]) * 1e12
-    result["cal_ps"] = np.mean([run["cal"] for run in every]) * 1e12
+        result[f"{prefix}_rise_fall_ps"] = max(abs(run["rise_cell"] - run["fall_cell"]) for run in runs.values()) * 1e12
+        for duty, run in sorted(runs.items()):
+            for code, share in run["high"].items():
+                result[f"{prefix}_high_n{code}_d{duty}_pct"] = share * 100
+                shares.append(share * 100)
+    result["high_min_pct"] = min(shares)
+    result["high_max_pct"] = max(shares)
+    result["rise_fall_ps"] = max(result[f"band{band}_rise_fall_ps"] for band in BANDS)
+    result["first_edge_ps"] = max(run["first_edge"] for runs in runs_by_band.values() for run in runs.values()) * 1e12
     return result
 
 

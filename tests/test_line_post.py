@@ -10,13 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import line_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 EDGE = 40e-12
 
 
 def pulses(rises, falls, end):
-    """Trapezoidal waveform through the given 50% crossings, sampled at its corners and at random points."""
+    """Trapezoidal waveform through the given 50% crossings, sampled at its corners."""
     corners, levels = [0.0], [0.0]
     for rise, fall in zip(rises, falls):
         corners += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
@@ -26,27 +25,33 @@ def pulses(rises, falls, end):
     return np.array(corners), np.array(levels)
 
 
-def run_data(period=2.5e-9, duty=40, cell_rise=75e-12, cell_fall=72e-12, fixed=4e-9, d20=1.5e-9, d60=4.5e-9,
-             skew20=100e-12, skew60=300e-12, cal=340e-12, fine16=170e-12, late_first_tap=None, cycles=4):
-    """Edge data of one line run with known delays, in the columns of the line bench."""
-    starts = 0.3e-9 + period * np.arange(cycles)
+def run_data(period=2.5e-9, duty=40, cell_rise=65e-12, cell_fall=62e-12, replica=3.5e-9, d20=1.3e-9, d60=3.9e-9,
+             stretch20=100e-12, stretch60=300e-12, late_first=None, move=None):
+    """Edge data of one line run with known delays, in the columns of the line bench.
+
+    ck_in runs three periods. The master path passes the first input pulse at n = 20 and then
+    at n = 60, and sel60 rises at move, by default half way between tap 20's fall and tap 60's rise.
+    """
+    starts = 0.3e-9 + period * np.arange(3)
     high = duty / 100 * period
-    end = starts[-1] + period + fixed + d60 + 1e-9
     edges = {"ck_in": (starts, starts + high)}
-    for tap in range(1, 64):
+    for tap in (20, 60):
         rises = starts + tap * cell_rise
-        if late_first_tap == tap:
-            rises = rises + np.r_[50e-12, np.zeros(cycles - 1)]
+        if late_first == f"t{tap}":
+            rises = rises + np.r_[2e-12, 0.0, 0.0]
         edges[f"t{tap}"] = (rises, starts + high + tap * cell_fall)
-    edges["replica"] = (starts + fixed, starts + high + fixed)
-    edges["master_n20"] = (starts + fixed + d20, starts + high + fixed + d20 + skew20)
-    edges["master_n60"] = (starts + fixed + d60, starts + high + fixed + d60 + skew60)
-    edges["replica_cal"] = (starts + fixed + cal, starts + high + fixed + cal)
-    edges["fine16"] = (starts + fixed + fine16, starts + high + fixed + fine16)
+    rises = starts + replica + (np.r_[3e-12, 0.0, 0.0] if late_first == "r_out" else 0.0)
+    edges["r_out"] = (rises, starts + high + replica)
+    master = starts[0] + replica + np.array([d20, d60])
+    edges["m_out"] = (master, master + high + np.array([stretch20, stretch60]))
+    end = master[1] + high + stretch60 + 1e-9
 
     corners = {name: pulses(rises, falls, end) for name, (rises, falls) in edges.items()}
+    if move is None:
+        move = (edges["t20"][1][0] + edges["t60"][0][0]) / 2
+    corners["sel60"] = (np.array([0.0, move - EDGE / 2, move + EDGE / 2, end]), np.array([0.0, 0.0, VDD, VDD]))
     time = np.unique(np.concatenate([c for c, _ in corners.values()]
-                                    + [np.random.default_rng(1).uniform(0, end, 2000)]))
+                                    + [np.random.default_rng(1).uniform(0, end, 1500)]))
     data = {"time": time}
     for name, (c, levels) in corners.items():
         data[name] = np.interp(time, c, levels)
@@ -55,21 +60,18 @@ def run_data(period=2.5e-9, duty=40, cell_rise=75e-12, cell_fall=72e-12, fixed=4
 
 def write_run(path, data):
     names = ["time"] + line_post.COLUMNS
-    table = np.column_stack([data[name] for name in names])
-    header = " ".join(names)
-    np.savetxt(path, table, fmt="%.9e", header=header, comments="")
+    np.savetxt(path, np.column_stack([data[name] for name in names]), fmt="%.9e", header=" ".join(names),
+               comments="")
 
 
 # ONE RUN
 
 def test_run_gives_known_delays_and_cell_times():
     run = line_post.measure_run(run_data(), VDD, 40)
-    assert run["d20"] == pytest.approx(1.5e-9, abs=1e-15)
-    assert run["d60"] == pytest.approx(4.5e-9, abs=1e-15)
-    assert run["cal"] == pytest.approx(340e-12, abs=1e-15)
-    assert run["fine16"] == pytest.approx(170e-12, abs=1e-15)
-    assert run["rise_cell"] == pytest.approx(75e-12, abs=1e-16)
-    assert run["fall_cell"] == pytest.approx(72e-12, abs=1e-16)
+    assert run["d20"] == pytest.approx(1.3e-9, abs=1e-15)
+    assert run["d60"] == pytest.approx(3.9e-9, abs=1e-15)
+    assert run["rise_cell"] == pytest.approx(65e-12, abs=1e-16)
+    assert run["fall_cell"] == pytest.approx(62e-12, abs=1e-16)
     assert run["period"] == pytest.approx(2.5e-9, abs=1e-15)
     assert run["first_edge"] < 1e-15
 
@@ -77,38 +79,48 @@ def test_run_gives_known_delays_and_cell_times():
 @pytest.mark.parametrize("duty", [40, 60])
 def test_high_time_moves_to_the_lock_period_of_each_end(duty):
     run = line_post.measure_run(run_data(duty=duty), VDD, duty)
-    high20, share20 = run["high"][20]
-    high60, share60 = run["high"][60]
-    assert high20 == pytest.approx(duty / 100 * 1.5e-9 + 100e-12, abs=1e-15)
-    assert high60 == pytest.approx(duty / 100 * 4.5e-9 + 300e-12, abs=1e-15)
-    assert share20 == pytest.approx(duty / 100 + 100e-12 / 1.5e-9, abs=1e-9)
-    assert share60 == pytest.approx(duty / 100 + 300e-12 / 4.5e-9, abs=1e-9)
+    high = duty / 100 * 2.5e-9
+    assert run["high"][20] == pytest.approx((high + 100e-12 + duty / 100 * (1.3e-9 - 2.5e-9)) / 1.3e-9, abs=1e-9)
+    assert run["high"][60] == pytest.approx((high + 300e-12 + duty / 100 * (3.9e-9 - 2.5e-9)) / 3.9e-9, abs=1e-9)
 
 
-def test_slow_first_edge_is_reported():
-    run = line_post.measure_run(run_data(late_first_tap=33), VDD, 40)
-    assert run["first_edge"] == pytest.approx(50e-12, abs=1e-15)
+@pytest.mark.parametrize("path, shift", [("t20", 2e-12), ("r_out", 3e-12)])
+def test_slow_first_edge_is_reported(path, shift):
+    run = line_post.measure_run(run_data(late_first=path), VDD, 40)
+    assert run["first_edge"] == pytest.approx(shift, abs=1e-15)
 
 
 def test_path_that_starts_high_fails():
     data = run_data()
-    data["master_n20"] = VDD - data["master_n20"]
-    with pytest.raises(ValueError, match="master_n20 starts high"):
+    data["m_out"] = VDD - data["m_out"]
+    with pytest.raises(ValueError, match="m_out starts high"):
         line_post.measure_run(data, VDD, 40)
 
 
-def test_path_with_one_edge_fails():
+def test_master_with_one_pulse_fails():
     data = run_data()
-    data["master_n60"][data["time"] > 10.5e-9] = 0.0
-    with pytest.raises(ValueError, match="master_n60: 1 rising edges"):
+    data["m_out"][data["time"] > 6e-9] = 0.0
+    with pytest.raises(ValueError, match="m_out: 1 rising edges"):
         line_post.measure_run(data, VDD, 40)
 
 
-def test_dead_path_fails():
+def test_dead_tap_fails():
     data = run_data()
-    data["fine16"] = np.zeros_like(data["fine16"])
+    data["t60"] = np.zeros_like(data["t60"])
     with pytest.raises(ValueError, match="no rise crossing"):
         line_post.measure_run(data, VDD, 40)
+
+
+def test_early_code_move_fails():
+    data = run_data()
+    early = (data["time"][np.argmax(data["t20"] > VDD / 2)] + 0.2e-9)
+    with pytest.raises(ValueError, match="before tap 20 fell"):
+        line_post.measure_run(run_data(move=early), VDD, 40)
+
+
+def test_late_code_move_fails():
+    with pytest.raises(ValueError, match="not high when tap 60 rose"):
+        line_post.measure_run(run_data(move=4.5e-9), VDD, 40)
 
 
 def test_master_ahead_of_replica_fails():
@@ -152,55 +164,54 @@ def test_overlap_of_one_band_fails():
         line_post.overlap_pct([(100, 300)])
 
 
-def test_worst_signed_keeps_the_sign_in_both_orders():
-    assert line_post.worst_signed([-3.0, 2.0]) == -3.0
-    assert line_post.worst_signed([2.0, -3.0]) == -3.0
-    assert line_post.worst_signed([1.0, 5.0, -2.0]) == 5.0
-    with pytest.raises(ValueError):
-        line_post.worst_signed([])
-
-
-def band_runs(d20, d60, rise_fall=(3e-12, -1e-12)):
+def band_runs(d20, d60, cell=65e-12, rise_fall=(3e-12, -1e-12), high=((0.6, 0.55), (0.7, 0.65))):
     runs = {}
-    for duty, difference in zip(line_post.DUTIES, rise_fall):
-        runs[duty] = {"d20": d20, "d60": d60, "cal": 340e-12, "fine16": 170e-12, "first_edge": 0.0,
-                      "high": {20: (0.9e-9, 0.6), 60: (2.5e-9, 0.55)},
-                      "rise_cell": 75e-12 + difference, "fall_cell": 75e-12}
+    for duty, difference, (high20, high60) in zip(line_post.DUTIES, rise_fall, high):
+        runs[duty] = {"d20": d20, "d60": d60, "first_edge": 0.0, "high": {20: high20, 60: high60},
+                      "rise_cell": cell + difference, "fall_cell": cell}
     return runs
 
 
-def test_figures_of_four_bands():
-    runs = {band: band_runs(1.5e-9 * 1.6 ** band, 4.5e-9 * 1.6 ** band) for band in line_post.BANDS}
+def test_figures_of_two_bands():
+    runs = {0: band_runs(1.3e-9, 3.9e-9), 1: band_runs(2.7e-9, 8.0e-9, cell=134e-12, rise_fall=(-0.5e-12, 4e-12))}
     result = line_post.figures(runs)
-    assert result["f_high_mhz"] == pytest.approx(1e3 / 1.5)
-    assert result["f_low_mhz"] == pytest.approx(1e3 / (4.5 * 1.6 ** 3))
-    # Band 1 runs from 1 / 7.2 to 1 / 2.4 GHz and band 0 starts at 1 / 4.5 GHz.
-    assert result["overlap_pct"] == pytest.approx(100 * (1 / 2.4 - 1 / 4.5) / (1 / 2.4 - 1 / 7.2))
-    assert result["band2_rise_fall_ps"] == pytest.approx(3.0)
-    assert result["band0_cell_ps"] == pytest.approx((76.5 + 74.5) / 2)
-    assert result["band1_h_n60_d40_pct"] == pytest.approx(55.0)
-    assert result["fine16_ps"] == pytest.approx(170.0)
+    assert result["f_high_mhz"] == pytest.approx(1e3 / 1.3)
+    assert result["f_low_mhz"] == pytest.approx(1e3 / 8.0)
+    # Band 1 runs from 1 / 8.0 to 1 / 2.7 GHz and band 0 starts at 1 / 3.9 GHz.
+    assert result["overlap_pct"] == pytest.approx(100 * (1 / 2.7 - 1 / 3.9) / (1 / 2.7 - 1 / 8.0))
+    assert result["band0_rise_fall_ps"] == pytest.approx(3.0)
+    assert result["band1_rise_fall_ps"] == pytest.approx(4.0)
+    assert result["rise_fall_ps"] == pytest.approx(4.0)
+    assert result["band0_cell_ps"] == pytest.approx(65 + (3 - 1) / 4)
+    assert result["band1_delay_n60_ps"] == pytest.approx(8000)
+    assert result["band1_high_n60_d40_pct"] == pytest.approx(55.0)
+    assert result["band0_high_n20_d60_pct"] == pytest.approx(70.0)
+    assert result["high_min_pct"] == pytest.approx(55.0)
+    assert result["high_max_pct"] == pytest.approx(70.0)
+
+
+def test_figures_pick_the_worst_duty_in_both_orders():
+    for duties in (line_post.DUTIES, line_post.DUTIES[::-1]):
+        runs = {0: {}, 1: band_runs(2.7e-9, 8.0e-9)}
+        for duty, (d20, d60, difference) in zip(duties, ((1.3e-9, 3.9e-9, -2e-12), (1.35e-9, 3.8e-9, 1e-12))):
+            runs[0][duty] = {"d20": d20, "d60": d60, "first_edge": 0.0, "high": {20: 0.5, 60: 0.45},
+                             "rise_cell": 65e-12 + difference, "fall_cell": 65e-12}
+        result = line_post.figures(runs)
+        assert result["band0_f_high_mhz"] == pytest.approx(1e3 / 1.35)
+        assert result["band0_f_low_mhz"] == pytest.approx(1e3 / 3.8)
+        assert result["band0_delay_n20_ps"] == pytest.approx(1350)
+        assert result["band0_rise_fall_ps"] == pytest.approx(2.0)
 
 
 def test_figures_take_the_fastest_and_slowest_band_in_any_order():
-    scale = [1.0, 1.6, 1.6 ** 2, 1.6 ** 3]
-    runs = {band: band_runs(1.5e-9 * factor, 4.5e-9 * factor) for band, factor in zip(line_post.BANDS, scale[::-1])}
+    runs = {0: band_runs(2.7e-9, 8.0e-9), 1: band_runs(1.3e-9, 3.9e-9)}
     result = line_post.figures(runs)
-    assert result["f_high_mhz"] == pytest.approx(1e3 / 1.5)
-    assert result["f_low_mhz"] == pytest.approx(1e3 / (4.5 * 1.6 ** 3))
-    assert result["band3_f_high_mhz"] == pytest.approx(1e3 / 1.5)
+    assert result["f_high_mhz"] == pytest.approx(1e3 / 1.3)
+    assert result["f_low_mhz"] == pytest.approx(1e3 / 8.0)
+    assert result["band1_f_high_mhz"] == pytest.approx(1e3 / 1.3)
 
 
 # WHOLE SCRIPT
-
-def write_all(folder, **changes):
-    for band in line_post.BANDS:
-        for duty in line_post.DUTIES:
-            scale = 1.6 ** band
-            data = run_data(period=2.5e-9 * scale, duty=duty, cell_rise=75e-12 * scale, cell_fall=75e-12 * scale,
-                            d20=1.5e-9 * scale, d60=4.5e-9 * scale)
-            write_run(folder / line_post.file_name(band, duty), data)
-
 
 def post(folder, vdd=VDD):
     env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
@@ -213,34 +224,41 @@ def post(folder, vdd=VDD):
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("line")
-    write_all(folder)
+    for band, (period, cell, d20, d60) in enumerate(((2.5e-9, 65e-12, 1.3e-9, 3.9e-9), (4e-9, 134e-12, 2.7e-9, 8.0e-9))):
+        for duty in line_post.DUTIES:
+            data = run_data(period=period, duty=duty, cell_rise=cell, cell_fall=cell, d20=d20, d60=d60)
+            write_run(folder / line_post.file_name(band, duty), data)
     return folder
+
+
+def copy(folder, tmp_path):
+    for path in folder.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
 
 
 def test_script_prints_the_rows(folder):
     done = post(folder)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(printed["f_high_mhz"]) == pytest.approx(666.667, rel=1e-5)
-    assert float(printed["f_low_mhz"]) == pytest.approx(1e3 / (4.5 * 1.6 ** 3), rel=1e-5)
-    assert float(printed["overlap_pct"]) == pytest.approx(70.0, rel=1e-4)
-    assert float(printed["band3_cell_ps"]) == pytest.approx(75 * 1.6 ** 3, rel=1e-5)
+    assert float(printed["f_high_mhz"]) == pytest.approx(1e3 / 1.3, rel=1e-5)
+    assert float(printed["f_low_mhz"]) == pytest.approx(1e3 / 8.0, rel=1e-5)
+    assert float(printed["overlap_pct"]) == pytest.approx(100 * (1 / 2.7 - 1 / 3.9) / (1 / 2.7 - 1 / 8.0), rel=1e-4)
+    assert float(printed["band1_cell_ps"]) == pytest.approx(134, rel=1e-5)
+    assert float(printed["band0_high_n60_d60_pct"]) == pytest.approx(100 * (0.6 * 3.9e-9 + 300e-12) / 3.9e-9, rel=1e-5)
     assert float(printed["first_edge_ps"]) < 1e-3
 
 
 def test_script_fails_on_a_missing_file(folder, tmp_path):
-    for path in folder.iterdir():
-        (tmp_path / path.name).write_bytes(path.read_bytes())
-    (tmp_path / line_post.file_name(2, 60)).unlink()
+    copy(folder, tmp_path)
+    (tmp_path / line_post.file_name(1, 60)).unlink()
     done = post(tmp_path)
     assert done.returncode != 0
-    assert "line_b2_d60.txt" in done.stderr
+    assert "line_b1_d60.txt" in done.stderr
     assert "f_high_mhz" not in done.stdout
 
 
 def test_script_fails_on_a_garbled_file(folder, tmp_path):
-    for path in folder.iterdir():
-        (tmp_path / path.name).write_bytes(path.read_bytes())
+    copy(folder, tmp_path)
     name = line_post.file_name(1, 40)
     lines = (tmp_path / name).read_text().splitlines()
     lines[500] = lines[500][:40]
@@ -248,17 +266,17 @@ def test_script_fails_on_a_garbled_file(folder, tmp_path):
     done = post(tmp_path)
     assert done.returncode != 0
     assert "line 501" in done.stderr
+    assert "f_high_mhz" not in done.stdout
 
 
 def test_script_fails_on_a_file_without_a_path(folder, tmp_path):
-    for path in folder.iterdir():
-        (tmp_path / path.name).write_bytes(path.read_bytes())
+    copy(folder, tmp_path)
     name = line_post.file_name(0, 40)
-    text = (tmp_path / name).read_text().replace("master_n60", "master_60", 1)
+    text = (tmp_path / name).read_text().replace("r_out", "r_outx", 1)
     (tmp_path / name).write_text(text)
     done = post(tmp_path)
     assert done.returncode != 0
-    assert "master_n60" in done.stderr
+    assert "r_out" in done.stderr
 
 
 def test_script_fails_without_a_supply(folder):

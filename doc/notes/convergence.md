@@ -79,3 +79,31 @@ Halving the chosen options moves the offset by 1.77 ps and the fine step by 0.00
 ## Cost
 
 At 5 ps a timing deck takes about 4.5 times the time points of the first loop's options. A master-line deck of about 2,500 transistors takes about 0.1 s a time point on this machine, and a channel deck about twice that. Every SKY130 device instance holds its own copy of the kit's model cards, about 1.5 MB, so a line deck takes about 5.5 GB and the whole channel more. Several of these at once ran the machine out of memory, and the kernel stopped the largest runs.
+
+## Step limit of each deck
+
+With two bands every deck of the sign-off configuration was checked on its own figures: each ran at its chosen step limit and at half of it at tt_027C_1v80 (schematic), and every figure must move by less than a tenth of its margin, and by less than 2 ps where it is an offset between two long paths.
+
+| Deck | Chosen limit | Figure | At the limit | At half | Move | Allowed |
+|---|---|---|---|---|---|---|
+| coarse (`benches/coarse.sp`) | 5 ps | cell band 0 / band 1 (ps) | 64.271 / 134.158 | 64.190 / 134.131 | 0.08 / 0.03 | 0.47 |
+| | | rise-fall a cell, band 0 / band 1 (ps) | 0.016 / 0.098 | 0.009 / 0.099 | 0.007 / 0.001 | 0.29 |
+| line (`benches/line.sp`) | 5 ps | f_low_mhz / f_high_mhz | 124.22 / 780.30 | 124.25 / 781.32 | 0.03 / 1.02 | 7.6 / 38 |
+| | | overlap_pct | 45.66 | 45.55 | 0.12 | 3.6 |
+| | | band 0 delay at n = 20 / n = 60 (ps) | 1281.6 / 3854.6 | 1279.9 / 3849.5 | 1.7 / 5.1 | 10 |
+| detector (`benches/detector.sp`) | 10 ps | offset_ps / aperture_ps, fine 0 | -1.196 / 1.126 | -1.292 / 1.053 | 0.10 / 0.07 | 0.37 |
+| fit, coarse chain (`benches/fit_coarse.sp`) | 2.5 ps | tap 59 in band 0 (ps) | 3796.22 | 3794.82 | 1.41 | 2 |
+| fit, paths (`benches/fit_path.sp`) | 10 ps | master less replica at (band 0, 59, 31) (ps) | 4089.53 | 4089.41 | 0.13 | 2 |
+| | | master less replica at (band 1, 36, 18) (ps) | 5005.62 | 5006.12 | 0.50 | 2 |
+| | | fine step (ps) | 10.00 | 10.04 | 0.04 | 1.5 |
+| | | detector offset / aperture (ps) | 0.98 / 0.55 | 1.20 / 0.18 | 0.23 / 0.37 | 0.40 / 0.45 |
+| | | high time base (ps) | 158.46 | 157.26 | 1.20 | 12.8 |
+| loop, transistor run (`benches/loop_locked.sp`) | 5 ps | quarter_error_ps | 1.991 | 1.197 | 0.79 | 4.8 |
+| | | period_jitter_pp_ps | 2.122 | 2.099 | 0.02 | 4.8 |
+| | | power_mw | 7.329 | 7.320 | 0.009 | 0.067 |
+| | | edge_errors | 0 | 0 | 0 | 0 |
+| | | master less replica at the lock codes (ps) | 0.67 | -2.26 | 2.93 | see below |
+
+The line deck at 10 ps moved band 0's delay at n = 60 by 19.5 ps against the 10 ps that a range row with 60% margin tolerates, so it keeps 5 ps. The detector deck took the same decisions at 10 and 5 ps. The fit's rows come from its own check (both decks halved together move the master less replica at (0, 59, 31) by 1.54 ps). The loop rows are from one settling run's codes at tt on the provisional two-band cell, with the transistor run repeated at 2.5, 5, 10 and 20 ps (scratch copies of the bench's deck, schematic). At 10 ps the run took 13,890 time points against 15,916 at 5 ps and 31,390 at 2.5 ps, because the edges of the line, not the limit, set most steps, and the master's error moved by 5.1 ps, so the loop deck keeps 5 ps.
+
+The master's error at the lock codes moves by 2.9 ps from 5 to 2.5 ps, over the 2 ps aim. It is not a figure of the bench. It enters only the figure `locked`, which asks it to lie within one fine step and 5 ps of the replica edge (15 ps at tt), and it stays inside that window at both limits. Halving again would double the bench's 22 CPU-minutes a corner.

@@ -27,13 +27,23 @@ What the model leaves out:
 
 ## Fit
 
-`model/fit.py` takes every parameter from the line deck (`benches/line.sp`) and the detector deck (`benches/detector.sp`), which the bench reruns at its own corner. The rules are in the fit's docstring. Three of them need a reason:
+`model/fit.py` takes every parameter from two block decks that the bench runs at its own corner, so that no bench reruns the line deck. The loop and settle benches fit from the same decks.
 
-- The master path at n = 20 leads the replica by 15 ps less than the tap delay in band 0 at tt, 11 ps in band 1 and 7 ps in band 2. The mux passes a tap edge at a speed that follows the band, so we keep offset_ps from band 0 and add each heavier band's excess to its taps 1 to 63. The model's master path at n = 20 then matches the deck in every band.
-- The decks drive no fine code but 16 (a channel path at tap 0) and all heavy (a replica copy with cal high). We take the fine line as linear through code 0 with the least-squares slope of those two points. At tt they give 9.91 and 10.07 ps a step.
+- `benches/fit_coarse.sp` runs a 25-cell coarse chain in each band side by side, each from its own 50 ohm source and receiver with the loads of ck_in, and every tap loaded by the next cell and four unselected first-level mux inputs. It gives the cell delay of each band and the growth of the high time a cell.
+- `benches/fit_path.sp` runs the master and replica paths, each from its own receiver through a 3-cell chain, the tap mux and the fine line into pd, with the register clock input and pd's next stage as loads. Ten reference cycles put the master at mux positions 0, 21, 42 and 63 at input duty 40 and 60%, with a vernier on its source, so that every cycle is decided near pd's flip. It runs twice, band 0 with every fine cell light and band 1 with every cell heavy.
+
+What the model assumes from them:
+
+- Tap n of a band is the chain's tap n less ck_in up to tap 24, continued at the cell delay of taps 8 to 24 beyond it.
+- The master-to-replica offset is the difference of the two paths at position 0. A coarse edge passes the mux faster or slower than the receiver's edge (by -15.9 to -17.7 ps in band 0 and 2.2 to 4.1 ps in band 1 at tt), and that excess is measured at positions 21, 42 and 63, taken as linear between them and flat below 21.
+- Delays come from 40% cycles that follow a 40% pulse, so they do not depend on the input duty. At ss the fine line passes a rising edge early when the low time before it is short (27 ps early after a 235 ps low), which the model leaves out: near lock at ss and 60% input the master runs about 1 to 4 ps early of the model.
+- The high time is one line in n a band, with a base shared by the bands, plus a term a heavy fine cell (`high_fine_ps`), because the all-heavy fine line widens the pulse by 87 ps at tt, 44 ps at ss and 107 ps at ff.
+- The detector is one flip point and one aperture for both duties, taken from the same cycles.
 - The reference edge of the model is ck_in. ck_ctl is taken to change at the same moment, so the div4 delay is left out of the decision timing.
 
-The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one line deck run and one detector deck run, gathered in FOLDER, and writes the JSON with SOURCE, the runs it came from, in its `source` field. The tt file comes from runs of `signoff sim benches/long.toml line` and `detector` at tt_027C_1v80 on this release's cells (schematic, converged options). A corner without a file runs on the line set from the first loop's figures, and the bench's log says which.
+Both decks together cost 224 to 270 CPU-seconds a corner (the coarse deck 21 to 30 s at a 2.5 ps step limit, the path deck 203 to 240 s at 10 ps). The step limits come from the convergence check in `convergence.md`.
+
+The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one run of both decks, gathered in FOLDER, and writes the JSON with SOURCE, the run it came from, in its `source` field. The files of this release come from the model bench at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the two-band coarse cell (schematic).
 
 ## Glue
 
@@ -41,9 +51,13 @@ The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated f
 
 ## Cold start bench
 
-The bench `model` reruns the line and detector decks at its corner, fits the model's parameters (`model/fit.py`) and runs twelve cold starts of `distal_logic` under Icarus: 200, 236, 300 and 400 MHz, each from three start states. A cold start is a power-on reset released at a random phase of the reference, an enable write a random number of logic cycles later with no preset, and a random first detector output and detector seed. The count runs in reference cycles from the logic clock edge that takes the enable write to the edge where locked is first seen. A run passes when it locks within 3,000 reference cycles, holds lock for 300 logic cycles (past one periodic harmonic check) and ends within a quarter period of a one-period delay, so a lock at 2T counts as a miss. The bench prints `cold_lock_cycles`, the worst of the twelve, and 3,001 for a run that misses.
+The bench `model` runs the two block decks at its corner, fits the model's parameters (`model/fit.py`) and runs twelve cold starts of `distal_logic` under Icarus: 200, 236, 300 and 400 MHz, each from three start states. A cold start is a power-on reset released at a random phase of the reference, an enable write a random number of logic cycles later with no preset, and a random first detector output and detector seed. The count runs in reference cycles from the logic clock edge that takes the enable write to the edge where locked is first seen. A run passes when it locks within 3,000 reference cycles, holds lock for 300 logic cycles (past one periodic harmonic check) and ends within a quarter period of a one-period delay, so a lock at 2T counts as a miss. The bench prints `cold_lock_cycles`, the worst of the twelve, and 3,001 for a run that misses.
 
 ## Failures met
 
 - The first fit took the code-16 step from the channel path at tap 0 less the channel path's offset at n = 60. That offset holds the band-dependent mux speed of a coarse tap, so the step came out 11.1 ps in band 0 and 10.6 ps in band 2. The code-16 path and the replica both select tap 0, so their difference is taken as it stands (9.91 ps a step in every band).
 - The line and detector decks print `rusage time` alone, and the ngspice runner of the measurement package then reports no transient accounting after a clean run. The fit accepts that one complaint and sums the analysis times of the log, while every other fault of the run still fails the bench.
+- The first fit at ss took its delays from every cycle of the path deck and gave an offset of -9.1 ps, because the fine line passes a rising edge early after a short low time. Delays now come from 40% cycles that follow a 40% pulse, and the difference at 60% is kept among the fit's checks.
+- A move of the master from tap 0 to a coarse position while the tap still carried the previous 60% pulse merged two pulses at ss in band 1. Such a move now follows a 40% pulse.
+- With every fine cell heavy, a 60% input at 400 MHz and the master at position 63, the low pulse closed inside the fine line at ss (324 ps of low time at the mux output). The all-heavy run stays at 40%, since band 1 never runs at 400 MHz.
+- A parameter named `limit` stops an ngspice deck from parsing, since it is also a function name in parameter expressions.
