@@ -333,7 +333,7 @@ def measure(corner, folder, minutes=20, steps=None):
     costs = {"fit_coarse": run_deck(corner, folder, "fit_coarse", {"max_step": steps["fit_coarse"]}, minutes)}
     leads = advances(folder, corner.vdd)
     costs["fit_path"] = run_deck(corner, folder, "fit_path", {"max_step": steps["fit_path"], **leads}, minutes)
-    parameters, checks = fit_folder(folder, corner.vdd, f"model bench at {corner.name}, schematic")
+    parameters, checks = fit_folder(folder, corner.vdd, f"fit_coarse and fit_path at {corner.name}, schematic")
     checks["deck_costs"] = costs
     return parameters, checks
 
