@@ -173,12 +173,12 @@ The design was read as it stood after the logic, model and corners work, with a 
      - With the replica path's low time near 200 ps (ss, 60% input, 400 MHz) the detector's 0.42 um precharge devices leave the last deciding side at 1.19 to 1.26 V, so the next decision repeats the last one over more than 60 ps of skew. At a 360 ps low time the dead band is 16.6 ps, more than a fine step.
      - blocker
      - Equalise the latch nodes while clk is low and widen the precharge devices about three times, with the d-side dummy widened to match.
-     - The detector bench, driven through the real tap mux and fine line at input duty 40 and 60%, with project rows for offset and aperture (pending, circuit repairs).
+     - The detector bench, driven through the real tap mux and fine line at input duty 40 and 60%, with the project rows detector_offset and detector_aperture, now in CI. Its clk low time at ss and 60% input is 420 ps, and the aperture there 3.2 ps. The shorter low times are the master path's, on pd's d input, so the repair of pd is pending with the circuit repairs.
    * - 3
      - A falling tap crosses the mux in 917 ps at ss against 327 ps for a rising one, because the first-level pfet and the four-high stacks were sized for rising taps. That stretch puts the master's high time at 92.3% of the period at ss and 60% input, leaves the harmonic check no margin and starves the detector.
      - major
      - A balanced mux, both edges within 20 ps at every corner and tap position, the fixed delay carried by the fit.
-     - A tap mux bench at taps 0, 21, 42 and 63, and the line bench's high time at both ends of each band (pending, circuit repairs).
+     - The line bench's high time at both ends of each band, now in CI (98.8% of the n = 20 end's lock period in band 0 at ss and 60% input). A tap mux bench at taps 0, 21, 42 and 63 is pending with the circuit repairs.
    * - 4
      - Bands 2 and 3 serve no specified frequency but hold 77% of each coarse cell's plate area, 8 of its 19 devices, bottom-plate load on both of its nodes in band 0, and 57% of the line bench's time. Band 3's cell is also longer than the fine span at tt and ss, so it could never calibrate.
      - major

@@ -14,136 +14,129 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options, and the run that made it is named in the last column. Rows that are not met, or whose bench does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit d8a4789 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
-The loop rows below are from `signoff run signoff/distal.toml` in a clean clone of commit f65ab51 (a CI run of this release, `.ci/run` with an empty HOME, SIGNOFF OPEN, exit 0, 74 minutes on 8 cores with three jobs), loop bench at 400 MHz: the line run and the transistor run on the schematic, the settling run in Icarus around the edge model fitted to that line run. The coarse bench, the logic bench and the fault passed in the same run. The CI run before it (commit d19e68f) had stopped the transistor run at ff at the bench's 60-minute bound, and the next one did not finish inside two hours: at ff_n40C_1v89 the deck's operating point failed every method and fell into ngspice's slow transient search. Every configuration now gives each node 1e12 ohm to ground, and the tt and ss loop figures moved by at most 0.1 ps from the run before (`doc/notes/loop.md`).
+### Rows
 
-| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
-| start_error_ps (lock_start_error) | at least 100 | 151.9 | 156.5 | 152.6 |
-| quarter_error_ps (quarter_shift) | at most 50 | 3.4 | 3.8 | 2.7 |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.1 | 2.5 | 1.7 |
-| power_mw (power) | at most 8 at tt | 7.24 | 6.03 | 9.33 |
-| edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 |
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 200 | 124.2 | 93.1 | 174.0 | line |
+| range_high (MHz) | at least 400 | 780.3 | 606.1 | 1022.0 | line |
+| band_overlap (%) | at least 10 | 45.7 | 41.7 | 52.4 | line |
+| cold_lock (reference cycles) | at most 1,200 | 764 | 728 | 824 | model |
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
+| start_error_ps (lock_start_error) | at least 100 | 151.2 | 151.1 | 152.4 | loop, settling run |
+| quarter_error_ps (quarter_shift) | at most 50 | 0.76 | 3.29 | 1.66 | loop, transistor run |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.12 | 2.53 | 1.76 | loop, transistor run |
+| power_mw (power) | at most 8 at tt | 7.37 | 6.27 | 9.29 | loop, transistor run |
+| edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 | loop, transistor run |
+| rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 1.03 | 0.50 | coarse |
+| offset_ps (detector_offset, project row) | -5 to 5 | -1.25 | -2.30 | -0.60 | detector |
+| aperture_ps (detector_aperture, project row) | at most 5 | 1.02 | 3.16 | 1.63 | detector |
 
-| Loop bench step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.63 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.24 mW on the four-band cell, because the faster band-0 cell locks 400 MHz at n = 35 and runs five groups of the line in place of four.
+
+### Line and coarse cell
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| line run: band, coarse step (ps), fine step (ps), K | 0, 76.3, 10.06, 7.58 | 0, 98.7, 14.46, 6.83 | 0, 57.9, 7.17, 8.08 |
-| preset codes, predicted error (ps) | (29, 14), -152 | (20, 26), -157 | (40, 5), -153 |
-| settling run: lock after release (logic cycles), channel applications, lock codes | 33, 4, (29, 30) | 30, 4, (21, 31) | 47, 5, (40, 27) |
-| transistor run: master from the replica edge (ps) | 9.9 | 14.8 | 5.0 |
-| transistor run: time points, seconds | 15,908, 3,007 | 15,891, 2,826 | 17,601, 3,274 |
+| band 0, n = 60 to n = 20 at fine 0 (MHz) | 259.4 to 780.3 | 201.6 to 606.1 | 339.9 to 1022.0 |
+| band 1 (MHz) | 124.2 to 373.1 | 93.1 to 279.3 | 174.0 to 522.4 |
+| coarse cell, band 0 and band 1 (ps), line bench | 64.32, 134.18 | 83.30, 179.57 | 48.84, 95.58 |
+| coarse cell, band 0 and band 1 (ps), coarse bench | 64.27, 134.16 | 83.23, 179.52 | 48.82, 95.58 |
+| band ratio, coarse bench | 2.087 | 2.157 | 1.958 |
+| switched capacitance a cell, band 0 and band 1 (fF), coarse bench | 57.4, 131.3 | 59.0, 146.0 | 56.3, 118.9 |
+| H at n = 20 and n = 60 in band 0, 40% input (% of that end's lock period) | 52.7, 45.3 | 78.7, 54.9 | 30.1, 37.2 |
+| H at n = 20 and n = 60 in band 0, 60% input | 72.9, 65.5 | 98.8, 75.0 | 50.1, 57.3 |
+| H at n = 20 and n = 60 in band 1, 40% input | 46.1, 42.6 | 57.7, 46.8 | 35.0, 38.7 |
+| H at n = 20 and n = 60 in band 1, 60% input | 66.2, 62.6 | 77.8, 66.8 | 55.1, 58.7 |
 
-The loop bench ran at tt at five reference frequencies (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=F`, each frequency as its own run, schematic, outside CI; `make loop-sweep` runs the same five in one command). The 400 MHz column is the CI run above. The other runs used a clean clone of the commit named in the table. The loop bench's line-run fix of commit 6ef1774 (`doc/notes/loop.md`) changes no figure at 200, 250 or 400 MHz, because at 200 and 250 MHz no path is longer than a period and at 400 MHz the settling run gave the same codes with and without it.
+200 MHz at ff locks in band 1 at about n = 52, and 400 MHz at ss in band 0 at about n = 30. At the crossings of the specification's ranges the coarse bench (`make crossings`, run outside CI on this release) gives a least band overlap of 26.2%, at ss_n40C_1v71 (`doc/notes/line_blocks.md`).
 
-| Figure (tt_027C_1v80) | 200 MHz | 250 MHz | 300 MHz | 350 MHz | 400 MHz |
-|---|---|---|---|---|---|
-| commit of the run | f65ab51 | f65ab51 | 6ef1774 | 6ef1774 | f65ab51 |
-| band, coarse step (ps), K | 1, 125.7, 12.48 | 0, 76.3, 7.58 | 0, 76.3, 7.58 | 0, 76.3, 7.58 | 0, 76.3, 7.58 |
-| preset codes | (37, 20) | (50, 4) | (41, 6) | (35, 4) | (29, 14) |
-| settling run: lock after release (logic cycles), channel applications | 37, 6 | 37, 6 | 37, 5 | 33, 5 | 33, 4 |
-| lock codes | (38, 23) | (50, 19) | (41, 21) | (35, 20) | (29, 30) |
-| locked | no figure | 1 | 1 | 1 | 1 |
-| start_error_ps | no figure | 150.5 | 150.2 | 151.8 | 151.9 |
-| quarter_error_ps | no figure | 1.2 | 2.1 | 1.5 | 3.4 |
-| period_jitter_pp_ps, noiseless | no figure | 2.1 | 2.1 | 2.1 | 2.1 |
-| power_mw | no figure | 5.83 | 6.48 | 6.93 | 7.24 |
-| edge_errors | no figure | 0 | 0 | 0 | 0 |
-| transistor run: master from the replica edge (ps) | no figure | -1.1 | -0.3 | 8.8 | 9.9 |
-| transistor run: time points, seconds | no figure | 30,091, 6,318 | 23,141, 4,941 | 19,889, 4,324 | 15,908, 3,007 |
+At ss and 60% input the master path's high time at the n = 20 end of band 0 is 98.8% of that end's lock period (606 MHz, outside the specified range). At 400 MHz the lock is near n = 30, where a line through the bench's two ends puts it at about 87% of the period, against the 93% up to which the harmonic check tells a lock at 2T (an estimate, not measured at n = 30; pending row harmonic_check_high_time). The stretch is the tap mux's, whose levels were sized for rising taps alone.
 
-Every frequency whose run finished locked, in band 0 from 250 to 400 MHz. At 200 MHz the bench picked band 1, since band 0 cannot reach the period by n = 60, and its settling run locked; its transistor run (185 ns of simulated time) was stopped by the bench's own 120-minute bound on that run, beside three other transistor decks, so that column has no transistor figure (pending row loop_sweep_200). The power falls less than in proportion to the frequency. The energy a cycle is 23.3 pJ at 250 MHz, 21.6 pJ at 300 MHz, 19.8 pJ at 350 MHz and 18.1 pJ at 400 MHz, and the transistor run enables 7, 6, 5 and 4 groups of the coarse line at those frequencies, since the lock code and the channel's codes sit higher at longer periods. Failures met on the way, none of them in the circuit:
+### Detector
 
-- 300 MHz, first run (commit f65ab51): the bench stopped after its line run, because the line run folded the replica path's delay into one period and the edge model refused it. Mended in commit 6ef1774 and rerun (the column above).
-- 350 MHz, first run (commit f65ab51): stopped during its transistor run once the fold was found, since its line run had folded both path delays. Rerun on commit 6ef1774 (the column above).
-- 200 MHz, first attempt: its line run was stopped by the kernel when the machine ran out of memory beside the CI run and two scratch decks. Rerun from the start (the column above), and stopped at the bound as above.
+| Figure (detector bench) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| flip point, 40% input: up, down (ps) | -1.29, -1.15 | -2.31, -2.25 | -0.35, -0.22 |
+| flip point, 60% input: up, down (ps) | -1.35, -1.24 | -1.16, -3.37 | -0.29, -1.00 |
+| clk low time, 40% and 60% input (ps) | 1323, 822 | 926, 420 | 1540, 1039 |
 
-The previous release's CI run lost ck_out at ss and ff a few cycles after the last step of the word walk. The cause was the bench: past the last row of its data file ngspice's filesource drives every code to 0, and at ss and ff a holding register was still writing then, took a code with no tap, and its path stopped. With that mended, a run of the loop bench at ss (`signoff sim signoff/distal.toml loop --corner ss_125C_1v71`, schematic) gave a period jitter of 188 ps, because its second window began while the output was still taking the last code; the channel takes a new code up to about 4.5 periods after the change at ss, and the window now starts six periods after the last step (`doc/notes/loop.md`). Neither change touches the circuit.
+### Fitted edge model and cold starts
 
-Against the previous release's CI run at tt (previous coarse cell, bypass on), the quarter error moved from 2.1 to 3.4 ps, the period jitter stayed at 2.1 ps and the power rose from 6.89 to 7.24 mW, about the 13% more energy a cell of the mirrored coarse cell.
+| Figure (model bench's fit) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| fine step (ps), K in band 0 | 10.03, 6.39 | 14.40, 5.73 | 7.14, 6.84 |
+| cold start at 200, 236, 300, 400 MHz (reference cycles, band) | 764 (1), 740 (1), 696 (0), 612 (0) | 728 (1), 628 to 656 (0), 664 (0), 600 (0) | 824 (1), 800 (1), 764 (1), 652 (0) |
 
-The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of the CI run of commit f65ab51 at tt, the RTL in Icarus around the edge model fitted to that run's line run (model), with the transistor run's master error at the lock codes as a line (schematic). The two excursions of about 1 ns after the release are the harmonic check's probes at P/2 - 2K and P/2 + 2K. A transistor lock transient waits for a finished whole-loop run.
+Every cold start locked at one period with cal_fail low. The three seeded start states give the same count except at ss and 236 MHz. The logic bench's cold starts run on the lines of `tests/cases/line_CORNER.json`, which the fit generated from its block decks on this release's cells.
 
-The logic bench in the same run gave failures = 0 and reset_unknown_outputs = 0 (30 cases).
+### Loop bench steps
 
-The line bench ran at each corner on this release, each run made by `signoff sim benches/long.toml line --corner CORNER` (`benches/line.sp` with `benches/line_post.py`, schematic, converged options, device bypass off). The rows range_low (at most 200 MHz), range_high (at least 400 MHz) and band_overlap (at least 10%) hold at every corner by these runs, and stand on the pending list only because the bench runs outside CI.
+| Step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| fit: band, coarse step (ps), fine step (ps), K | 0, 64.1, 10.03, 6.39 | 0, 82.6, 14.40, 5.73 | 0, 48.9, 7.14, 6.84 |
+| preset codes, predicted error (ps) | (35, 11), -151 | (24, 26), -151 | (44, 28), -152 |
+| settling run: lock after release (logic cycles), channel applications, lock codes | 37, 4, (35, 26) | 34, 4, (26, 25) | 47, 5, (47, 29) |
+| transistor run: master from the replica edge (ps) | 3.8 | 1.6 | 6.9 |
+| transistor run: time points, seconds | 15,918, 1,410 | 15,891, 1,388 | 17,603, 1,616 |
 
-| Figure (line bench, tt_027C_1v80, schematic) | Band 0 | Band 1 | Band 2 | Band 3 | Whole line |
-|---|---|---|---|---|---|
-| Locked range, n = 60 to n = 20 at fine 0 (MHz) | 218.8 to 657.1 | 132.7 to 398.4 | 81.8 to 245.8 | 50.8 to 152.6 | 50.8 to 657.1 |
-| Coarse cell (ps) | 76.3 | 125.6 | 203.9 | 328.8 | |
-| Rise-fall difference a cell (ps) | 0.10 | 0.22 | 0.02 | -0.06 | |
-| H at n = 20 and n = 60, 40% input (% of the band's period) | 50.6, 44.5 | 46.4, 42.7 | 44.2, 41.8 | 42.8, 41.2 | |
-| H at n = 20 and n = 60, 60% input (% of the band's period) | 70.7, 64.6 | 66.5, 62.7 | 64.2, 61.8 | 62.8, 61.2 | |
-| Least overlap of adjacent bands (%) | | | | | 67.6 |
-| Fine step, code 16 and all 32 cells heavy (ps) | | | | | 9.86, 10.02 |
+The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of this CI run at tt, the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). The two excursions of about 1 ns after the release are the harmonic check's probes. A transistor lock transient waits for a finished whole-loop run.
 
-| Figure (line bench, ss_125C_1v71, schematic) | Band 0 | Band 1 | Band 2 | Band 3 | Whole line |
-|---|---|---|---|---|---|
-| Locked range, n = 60 to n = 20 at fine 0 (MHz) | 169.7 to 507.7 | 101.2 to 303.7 | 60.1 to 180.5 | 36.1 to 108.7 | 36.1 to 507.7 |
-| Coarse cell (ps) | 99.3 | 165.2 | 278.0 | 462.1 | |
-| Rise-fall difference a cell (ps) | -0.84 | -0.57 | -0.68 | -0.86 | |
-| H at n = 20 and n = 60, 40% input (% of the band's period) | 72.2, 52.3 | 59.2, 47.3 | 51.5, 44.4 | 47.1, 42.7 | |
-| H at n = 20 and n = 60, 60% input (% of the band's period) | 92.3, 72.5 | 79.3, 67.4 | 71.6, 64.5 | 67.1, 62.8 | |
-| Least overlap of adjacent bands (%) | | | | | 65.9 |
-| Fine step, code 16 and all 32 cells heavy (ps) | | | | | 14.22, 14.40 |
+### Cost of CI
 
-| Figure (line bench, ff_n40C_1v89, schematic) | Band 0 | Band 1 | Band 2 | Band 3 | Whole line |
-|---|---|---|---|---|---|
-| Locked range, n = 60 to n = 20 at fine 0 (MHz) | 288.3 to 865.5 | 182.8 to 548.6 | 117.2 to 352.0 | 74.5 to 224.0 | 74.5 to 865.5 |
-| Coarse cell (ps) | 57.7 | 91.0 | 142.2 | 223.8 | |
-| Rise-fall difference a cell (ps) | 0.56 | 0.57 | 0.39 | 0.34 | |
-| H at n = 20 and n = 60, 40% input (% of the band's period) | 31.5, 37.6 | 34.7, 38.5 | 36.9, 39.2 | 38.2, 39.6 | |
-| H at n = 20 and n = 60, 60% input (% of the band's period) | 51.5, 57.7 | 54.8, 58.6 | 56.9, 59.3 | 58.2, 59.6 | |
-| Least overlap of adjacent bands (%) | | | | | 71.2 |
-| Fine step, code 16 and all 32 cells heavy (ps) | | | | | 6.97, 7.13 |
+The whole `.ci/run` took 151.3 CPU-minutes (9,012 s user and 68 s system, `/usr/bin/time`) and 42.6 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. The table gives each deck's run from the same CI run (ngspice's own accounting). The transistor counts are of the deck's devices.
 
-The rise-fall difference is the coarse cell's own, now within 0.9 ps a cell in every band at every corner. The previous coarse cell narrowed the high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 at 40% input, so its line run at ss gave no figure, and its run at ff gave none either because device bypass let the deck's operating point settle on a false solution (`doc/notes/line_blocks.md`, `doc/notes/convergence.md`). The coarse bench in CI keeps the rise-fall difference as the project's row coarse_rise_fall.
+| Bench | Deck | Runs a corner | Transistors | Time points a run | CPU seconds a corner, tt / ss / ff | Peak memory |
+|---|---|---|---|---|---|---|
+| coarse | `coarse.sp` | 1 (both bands) | 494 | 2,586 | 4 / 4 / 4 | 0.26 GB |
+| line | `line.sp` | 4 | 3,224 | 1,409 to 3,824 | 359 / 432 / 333 | 2.5 GB |
+| detector | `detector.sp` | 2 | 2,332 | 10,946 | 665 / 529 / 604 | 1.8 GB |
+| model, loop, settle | `fit_coarse.sp` | 1 | 770 | 3,657 | 16 to 29 | 0.71 GB |
+| model, loop, settle | `fit_path.sp` | 2 | 2,478 | 3,327 to 3,357 | 189 to 226 | 1.9 GB |
+| model | fit and 12 cold starts in Icarus | | | | 239 / 226 / 263 | |
+| loop | `loop_locked.sp` | 1 | 5,985 | 15,891 to 17,603 | 1,410 / 1,388 / 1,616 | 4.7 GB |
+| loop | fit, settling run and transistor run | | | | 1,648 / 1,604 / 1,864 | |
+| logic | 31 cases in Icarus, and the fault | no corner | | | 16 each | |
 
-At ss the master path's high time at n = 20 is 92.3% of the period from a 60% input, which leaves a low time of about 190 ps at 400 MHz. The coarse cells add about 17 ps of it over 20 cells. A scratch deck of the master path alone at ss (receiver, 20 coarse cells, one tap mux, the fine line at code 0; schematic, not committed, `doc/notes/line_blocks.md`) puts 525 ps of the stretch in the tap mux, whose levels were sized for rising taps alone, 88 ps in the fine line and 24 ps in the receiver and coarse cells. At tt and ff the same deck gives the mux 375 and 263 ps, and the fine line narrows the pulse there. That is just past the harmonic check's range, which tells a lock at 2T from one at T for H up to T less two coarse cells (92.1% here). The band search finds the lock at T first in band 0, so the check only guards, but at this corner and input duty it has no margin left (pending row harmonic_check_high_time).
+The corners' benches add up to 2,915, 2,795 and 3,068 CPU-seconds (146 CPU-minutes), and the unit tests, the logic build and synthesis, the logic bench and its fault the rest. On a machine with 2 cores the same work takes about 76 minutes.
 
-The detector bench gave an offset of -1.00, -1.50 and -0.50 ps and an aperture of 0.48, 0.77 and 0.51 ps at tt, ss and ff (`signoff sim benches/long.toml detector`, schematic, runs made with device bypass on, which moves no transient figure of note). Its figures at the crossings are in `doc/notes/crossings.md`.
+### Logic
 
-The cold starts of the logic bench (RTL in Icarus around the edge model) lock within these reference cycles, against 1,200. Each line is fitted to the line run above and the detector run at its corner (`tests/cases/line_CORNER.json`, generated by `python3 -m model.fit` from the runs named in it). Logic bench of this release (`python3 tests/logic/run.py`; its cases draw no random input), all 30 cases passing:
+The logic is 2,643 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size). The flow, not built yet, will time it at 10 ns.
 
-| Line | 200 MHz | 236 MHz | 300 MHz | 400 MHz |
-|---|---|---|---|---|
-| tt, fitted (76.3 ps coarse in band 0, 10.03 ps fine) | 762, band 1 | 670, band 0 | 634, band 0 | 646, band 0 |
-| ss, fitted (98.7 ps, 14.42 ps) | 670, band 0 | 646, band 0 | 634, band 0 | 602, band 0 |
-| ff, fitted (57.9 ps, 7.15 ps) | 822, band 1 | 786, band 1 | 694, band 0 | 630, band 0 |
+### Runs outside CI
 
-The row cold_lock needs these counts from the model bench, which refits the line at its corner and runs three seeded start states at each frequency. It runs outside CI and has not finished a run on this design. The resettle after a 5% step (row model_agreement) comes from the settle bench, which has not finished a run either.
-
-The logic is 2,685 generic cells (`synth -noabc`, `make rtl`) with a longest path of 47 gates, against about 1,500 cells in the plan's budget. Mapped onto sky130_fd_sc_hd at tt_025C_1v80 by Yosys (`synth`, `dfflibmap` and `abc` with that Liberty, one Yosys run on this release outside make and CI) it is 2,888 cells and 25,457 um2, 445 of them flip-flops. The flow, which is not built yet, will time it at 10 ns.
-
-The whole loop as one deck (`make loop-whole`) has not finished a run on the converged options. It simulates about 2 ns a minute at tt, so it needs three to four hours, and two runs of the previous release were stopped when the machine ran out of memory beside other runs. The first loop's diagnostic run locked at (31, 29) (`doc/notes/loop.md`).
+The settle bench, the frequency sweep, the whole loop as one deck and the line and detector benches at the crossings have not run on the two-band design, apart from one settle attempt at tt (`doc/notes/settle.md`). Their rows stand on the pending list.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which must be installed on the machine (read `signoff help`). `signoff run signoff/distal.toml` runs the benches of that configuration at the typical, slow and fast corners of `signoff/distal.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stand on the pending list (`signoff/pending`) the run ends in SIGNOFF OPEN, and no release is cut.
 
-The benches that take longer than CI allows at the converged simulator options (line, detector, model and settle) are in `benches/long.toml`, a configuration outside `signoff/` that includes the same locked limits. Their rows stand on the pending list with that reason, and `make long BENCH=... CORNER=...` runs them one at a time.
+The settle bench takes longer than CI allows, so it stays in `benches/long.toml`, a configuration outside `signoff/` that includes the same locked limits, with the convergence bench. Its row stands on the pending list with that reason, and `make long BENCH=settle CORNER=...` runs it at one corner.
 
 ## Set-up and use
 
 The EDA tools (ngspice 45, Icarus Verilog 13, Yosys, `signoff`) and the SKY130 kit under `$PDK_ROOT` come with the machine. The Python packages come from PyPI:
 
 ```
-make setup     # numpy, matplotlib, pytest, cocotb
-make loop      # the loop bench at tt_027C_1v80, with doc/plots/lock_transient_tt_027C_1v80.png
-make test      # builds the logic, runs the unit tests, then signoff run signoff/distal.toml
+make loop      # installs the Python packages, then the loop bench at tt_027C_1v80
+make test      # installs them, builds the logic, runs the unit tests, then signoff run signoff/distal.toml
 ```
 
 | Target | What it runs | Where |
 |---|---|---|
-| `make loop CORNER=...` | the loop bench at one corner | outside CI, also part of `make test` |
+| `make setup` | the Python packages of `requirements.txt`, and pip itself where the machine lacks it | first step of `make loop`, `make check` and `make test` |
+| `make loop CORNER=...` | the loop bench at one corner, with its settling plot | outside CI, also part of `make test` |
 | `make loop-sweep` | the loop bench at tt over 200, 250, 300, 350 and 400 MHz | outside CI |
 | `make loop-whole` | the whole closed loop on transistors as one deck, three to four hours | outside CI |
-| `make long BENCH=line CORNER=...` | a bench of `benches/long.toml` (line, detector, model, settle) at one corner | outside CI |
+| `make long BENCH=settle CORNER=...` | a bench of `benches/long.toml` (settle, convergence) at one corner | outside CI |
 | `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
-| `make crossings` | the line and detector decks at the crossings of the specification's ranges | outside CI |
+| `make crossings` | the coarse, line and detector benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
+
+`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds one loop deck (5 GB, its measured peak is 4.84 GB) a job.
 
 ## Ports
 
@@ -197,29 +190,35 @@ Locked is set after LOCKCNT decisions within two fine steps of the position wher
 The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. The mapper (`rtl/phase_map.sv`) computes this over 25 logic cycles with one adder and one subtractor, one quotient bit a cycle. A word write walks the channel in steps of at most 32 fine codes, and the channel is remapped when the ideal code moves by 0.75 of a step or P by 1.5 steps. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
-Every timing deck runs with a 5 ps step limit, the default truncation tolerance and device bypass off, and every node has 1e12 ohm to ground so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The first loop's options (trtol=15, 25 ps) put the master path's offset 54 ps short of converged and the fine step 6% long. In this release's run of the convergence bench at tt (variants 3 and 4, schematic) halving the chosen step limit and trtol moved the offset by 1.77 ps and the fine step by 0.004 ps, inside the 2 ps aim. With bypass on, the previous release's run had moved the offset by 3.1 ps, because the error that bypass adds does not shrink with the step (`doc/notes/convergence.md`). Every figure of this release was measured on these options, apart from the detector runs, which ran with bypass on.
+Every timing deck runs with the default truncation tolerance, device bypass off and 1e12 ohm from every node to ground, so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The step limit is 5 ps unless a deck's own convergence check allows more, and each deck's check is one row of the table in `doc/notes/convergence.md`: halving the limit must move every figure by less than a tenth of its margin, and by less than 2 ps where the figure is an offset between two long paths.
 
-The loop bench (`benches/loop.py`) runs three simulations at each corner:
+The edge model is fitted from two block decks, which the model, loop and settle benches run at their own corner, since benches share no results (`doc/notes/model.md`).
 
-1. The line run (`benches/loop_line.sp`). The master coarse line with every tap loaded by the channel's muxes, the master and replica paths at tap 32 and two fine lines, on transistors for 8 reference cycles. It gives the tap delays, the master-to-replica offset, the replica delay, the fine step and the master path's high time, which set the edge model for the band that takes the period, the preset codes about 150 ps early of lock, and K.
-2. The settling run. The logic in Icarus (cocotb) closes the loop around that edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
-3. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run.
+- `benches/fit_coarse.sp` is a 25-cell coarse chain in each band, every tap loaded by the next cell and four unselected mux inputs. It gives the cell delay of each band and the growth of the high time a cell.
+- `benches/fit_path.sp` is the master and replica paths, each from its own receiver through the tap mux and fine line into pd. Ten reference cycles put the master at mux positions 0, 21, 42 and 63 from input duty 40 and 60%, and a second run takes every fine cell heavy. It gives the master-to-replica offset as the difference of the two paths, the mux's excess for a coarse edge, the fine step, the high time and the detector's flip point, aperture and decision delay.
 
-The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included. This is the specification's two-run form, since the whole loop as one deck takes three to four hours a corner on converged options.
+No bench reruns the line deck or another bench's deck. The benches of `signoff/distal.toml` are:
 
-The coarse bench (`benches/coarse.sp`) runs a chain of 26 coarse cells, each tap loaded by four unselected mux inputs and the next cell, in each band at its own period, and prints the delay a cell, the band ratios and the magnitude of the rise less fall delay a cell. That last figure is the project's row coarse_rise_fall (at most 3 ps), since a larger one narrows or widens the high pulse down the line.
+- `coarse` (`benches/coarse.sp`): a chain of 22 coarse cells, each tap loaded by four unselected mux inputs and the next cell, band 0 at 400 MHz and band 1 at 200 MHz. It prints the delay a cell, the band ratio, the switched capacitance a cell and the magnitude of the rise less fall delay a cell, which is the project's row coarse_rise_fall (at most 3 ps), since a larger one narrows or widens the high pulse down the line.
+- `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
+- `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -10 to +8 ps in 1 ps steps and back at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each).
+- `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
+- `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
+- `logic` (`tests/logic`): the RTL's loops closed around the edge model in 31 cases, and the Icarus reset test.
 
-The line, detector, model and settle benches rerun their decks themselves at their corner, because benches share no results.
+The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes three to four hours a corner:
 
-- `line` (`benches/line.sp`, `benches/line_post.py`) runs each band at its own period from 40% and 60% input duty and gives the band edges at n = 20 and n = 60 with fine 0, the overlap of adjacent bands, the master path's high time at both ends of each band and the rise-fall difference a cell.
-- `detector` (`benches/detector.sp`, `benches/detector_post.py`) sweeps d across clk at the detector in both directions and gives its offset and aperture.
-- `model` (`benches/model.py`) fits the edge model (`model/fit.py`) from both decks and runs twelve cold starts of the RTL around it, at 200, 236, 300 and 400 MHz from three seeded start states each, and prints the worst count.
-- `settle` (`benches/settle.py`, `benches/settle.sp`) steps the reference period by 5% under the master loop on transistors with the RTL in d_cosim, and under the RTL around the fitted model, and compares the resettle times.
+1. The settling run. The logic in Icarus (cocotb) closes the loop around the fitted edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode about 150 ps early of lock, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
+2. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run.
 
-The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 30 cases, among them cold starts at four frequencies on each corner's line, the harmonic check with H at 0.25 T and 0.85 T at T and at 2T, word 124 then 0, a calibration that cannot succeed, 5% period steps each way and the reference stopping. It also runs the Icarus reset test.
+The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included.
+
+The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.toml`) steps the reference period by 5% under the master loop on transistors with the RTL in d_cosim, and under the RTL around the fitted model, and compares the resettle times. Its deck holds the master level with the channel's first-level mux inputs as tap loads. It runs outside CI (`doc/notes/settle.md`).
 
 ## Changes from the plan
 
+- The coarse cell has one switched load, so two bands, in place of the plan's three loads. Bands 0 and 1 cover 200 to 400 MHz at every corner, and the other two held most of each cell's plate area and more than half of the line bench's time. Band 1's load (79 fF) is sized so that 200 MHz at ff locks in band 1 by n = 55 and 400 MHz at ss locks in band 0 above n = 22. The logic drives one band bit, and band 1's nominal K is 2.1 times band 0's, the coarse bench's ratio at tt. Two bands do not save power at a given frequency, because the faster band-0 cell needs more cells for a period (`doc/notes/line_blocks.md`).
+- The edge model is fitted from a coarse chain and the tap mux and fine line paths into the detector, not from the whole line, so that every bench fits CI's budget of CPU time.
 - Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one.
 - The master holding register loads on every edge (m_load held high). The channel's registers load only while ch_load is high, and the logic raises ch_load a full cycle after it changes the codes, so a path edge never writes a half-changed code.
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
@@ -235,7 +234,7 @@ The logic bench (`tests/logic`) closes the RTL's loops around the edge model in 
 
 ## Design notes
 
-- `doc/design_review.rst` holds the review of the plan and the review of the first loop, with the test or run that covers each finding.
+- `doc/design_review.rst` holds the review of the plan, the review of the first loop and the review of the logic and model work, with the test or run that covers each finding.
 - `doc/notes/` holds a short note for each design failure met, with its cause and fix, and the simulator study (`convergence.md`).
 
 ## Files

@@ -49,3 +49,7 @@ We set a ratio of 2.45 on the last stage alone, and the difference is now +0.7, 
 rs_combiner and out_buffer together draw 1.79 mW at tt and 400 MHz into 1 pF, against 1.65 mW in the power budget.
 The 1 pF alone takes 1.30 mW, and the buffer's own gate, junction and crowbar charge adds 0.41 mW where the budget allows 0.25 pF (0.33 mW).
 We cut the last stage from 42/99 um to 33.6/82.3 um (a taper of about 5 from 1 pF), which saved 66 uW, and the remaining 0.14 mW is not yet recovered.
+
+## pd aperture with a short clk low time
+
+With pd's clk taken through the replica's tap mux and fine line, every fine cell heavy as during calibration, the clk low time at ss and 60% input is 420 ps, and the aperture grows from 1.8 ps (fine line at code 0, 463 ps low) to 3.2 ps, with the flip at -1.2 ps going up and -3.4 ps going down (detector bench, schematic). No decision stuck at any corner, and the replica path gives the same low time in the line bench (461 ps). The shorter low times of 254 to 360 ps at ss are the master path's, which reaches pd's d input, so the precharge repair of pd still stands, together with the balanced tap mux.

@@ -114,3 +114,11 @@ We dropped bands 2 and 3, which served no specified frequency, and kept one swit
 - The band ratio is now 2.09 at tt, 2.16 at ss and 1.96 at ff (1.83 to 2.44 at the crossings), and the least overlap of the two bands is 26.2%, at ss_n40C_1v71 (coarse bench, schematic).
 - Two bands do not lower the line's power at a given frequency. The switched charge per ps of delay is 0.893 fF/ps against 0.891 before, because the faster cell needs more cells for one period, so a lock at tt and 400 MHz moves from about n = 30 to n = 36 and runs five groups in place of four.
 - Once drawn, band 0 may slow down. 400 MHz at ss needs a band 0 cell of at most 113.6 ps (n above 22) against 83.2 ps on the schematic, a margin of 27%, which is less than the slowdown that extracted delay chains can show. The extracted line must be checked against this before the layout is signed off.
+
+## Line bench on one pulse
+
+The line bench now holds the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel (3,224 transistors, 2.5 GB), and times both ends of a band on one input pulse. The master passes the first pulse at n = 20, and behavioural sources then move its selects to n = 60 for the same pulse, after tap 22 falls and before tap 60 rises. Four runs a corner (two bands, input duty 40 and 60%) take 5 to 7 CPU-minutes.
+
+- The first trigger of the move was tap 20's fall. The selects then moved 22 to 36 ps after it, while the first-level branch was still rising, which sped the branch and cut the n = 20 high time by 9.2 ps at tt in band 0, 16 ps at ss and 4.2 ps at tt in band 1. The move now follows tap 22, and a trigger at tap 24 moved the high time by 1.1 ps more (tt, band 0), so about 1 ps of the effect remains.
+- The n = 60 end is timed on the first edge through the line from rest, and the second edge through 60 cells is faster by 6.8, 10.4 and 3.5 ps at tt, ss and ff in band 0, so that end reads about 0.2% long. The bench prints `first_edge_ps` for tap 20 and the replica, since tap 60's second edge is not always inside the run.
+- After the first stop of each run ngspice prints "doAnalyses: Too many iterations without convergence", and later stops print "pause requested". The waveforms are continuous across the stop, and we take it as a message left from dynamic gmin stepping at the operating point, not checked in the ngspice source.
