@@ -34,7 +34,7 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | offset_ps (detector_offset, project row) | -5 to 5 | -1.25 | -2.30 | -0.60 | detector |
 | aperture_ps (detector_aperture, project row) | at most 5 | 1.02 | 3.16 | 1.63 | detector |
 
-The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.63 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.24 mW on the four-band cell, because the faster band-0 cell locks 400 MHz at n = 35 and runs five groups of the line in place of four.
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.63 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.24 mW on the four-band cell, because the faster band-0 cell locks 400 MHz at n = 35 and runs five groups of the line in place of four.
 
 ### Line and coarse cell
 
@@ -51,7 +51,7 @@ The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and 
 | H at n = 20 and n = 60 in band 1, 40% input | 46.1, 42.6 | 57.7, 46.8 | 35.0, 38.7 |
 | H at n = 20 and n = 60 in band 1, 60% input | 66.2, 62.6 | 77.8, 66.8 | 55.1, 58.7 |
 
-200 MHz at ff locks in band 1 at about n = 52, and 400 MHz at ss in band 0 at about n = 30. At the crossings of the specification's ranges the coarse bench (`make crossings`, run outside CI on this release) gives a least band overlap of 26.2%, at ss_n40C_1v71 (`doc/notes/line_blocks.md`).
+200 MHz at ff locks in band 1 at about n = 52, and 400 MHz at ss in band 0 at about n = 30. At the crossings of the specification's ranges (`signoff sim benches/crossings.toml coarse line detector`, run outside CI on this release) every row of the coarse, line and detector benches holds, and the least band overlap is 28.5% by the line bench, at ss_n40C_1v71 (`doc/notes/crossings.md`).
 
 At ss and 60% input the master path's high time at the n = 20 end of band 0 is 98.8% of that end's lock period (606 MHz, outside the specified range). At 400 MHz the lock is near n = 30, where a line through the bench's two ends puts it at about 87% of the period, against the 93% up to which the harmonic check tells a lock at 2T (an estimate, not measured at n = 30; pending row harmonic_check_high_time). The stretch is the tap mux's, whose levels were sized for rising taps alone.
 
@@ -108,7 +108,7 @@ The logic is 2,643 generic cells (`make rtl`, `synth -noabc`), against about 1,5
 
 ### Runs outside CI
 
-The settle bench, the frequency sweep, the whole loop as one deck and the line and detector benches at the crossings have not run on the two-band design, apart from one settle attempt at tt (`doc/notes/settle.md`). Their rows stand on the pending list.
+The settle bench, the frequency sweep and the whole loop as one deck have not run on the two-band design, apart from one settle attempt at tt (`doc/notes/settle.md`). Their rows stand on the pending list.
 
 ## Sign-off
 
