@@ -34,7 +34,7 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | offset_ps (detector_offset, project row) | -5 to 5 | -1.25 | -2.30 | -0.60 | detector |
 | aperture_ps (detector_aperture, project row) | at most 5 | 1.02 | 3.16 | 1.63 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.63 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.24 mW on the four-band cell, because the faster band-0 cell locks 400 MHz at n = 35 and runs five groups of the line in place of four.
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (31 cases) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.63 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.24 mW on the four-band cell (CI run of the previous release), because the faster band-0 cell locks 400 MHz at n = 35 and runs five groups of the line in place of four.
 
 ### Line and coarse cell
 
@@ -222,13 +222,13 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 - Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one.
 - The master holding register loads on every edge (m_load held high). The channel's registers load only while ch_load is high, and the logic raises ch_load a full cycle after it changes the codes, so a path edge never writes a half-changed code.
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
-- The coarse cell runs at about 77 ps a cell in band 0 at tt, against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
+- The coarse cell runs at about 64 ps a cell in band 0 at tt (coarse bench), against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
 - An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
-- The coarse cell is two identical NAND2 stages, and the band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in bands 1 to 3 at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
+- The coarse cell is two identical NAND2 stages, and the band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in the heavier bands of the four-band design at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
 - ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
 - The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
-- The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss, longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
+- The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss (fit of the model bench), longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
 - The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
 

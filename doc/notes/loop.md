@@ -82,4 +82,8 @@ The transition of a deliberate word step is not locked jitter, so the bench now 
 
 ## Memory
 
-Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. CI runs `signoff run` with three jobs at a time.
+Each SKY130 device instance keeps its own copy of the kit's model cards, about 1.5 MB, so a line deck holds about 5.5 GB and the channel deck about 5 GB. Runs that started beside each other ran the machine out of memory, and the kernel stopped the largest. On the two-band design the loop bench's transistor deck (5,985 transistors) peaks at 4.7 GB, the largest deck of CI, and `.ci/run` gives `signoff run` one job a core as far as the available memory holds 5 GB a job (four jobs on this machine's 8 cores and 20 GB free).
+
+## Fit from block decks
+
+The loop bench no longer runs its own line deck. It fits the edge model from the two block decks that the model bench runs (`model/fit.py`), and takes its preset and K from that fit. At tt the transistor run's master then sat 3.8 ps from the replica edge at the settling run's lock codes, against 9.9 ps with the line deck of the previous release, and 1.6 and 6.9 ps at ss and ff (CI run of this release, schematic). The bench costs 1,600 to 1,860 CPU-seconds a corner, of which the transistor run is 1,390 to 1,620.
