@@ -108,7 +108,7 @@ The logic is 2,643 generic cells (`make rtl`, `synth -noabc`), against about 1,5
 
 ### Runs outside CI
 
-The settle bench, the frequency sweep and the whole loop as one deck have not run on the two-band design, apart from one settle attempt at tt (`doc/notes/settle.md`). Their rows stand on the pending list.
+The frequency sweep and the whole loop as one deck have not run on the two-band design. The settle bench was started once at each corner and stopped unfinished: at tt and ss the transistors locked within 0.8 ns of the model, and at tt they followed the model's slew after the step 3.7 to 5.4 ps above it for 350 ns (`doc/notes/settle.md`). Their rows stand on the pending list.
 
 ## Sign-off
 

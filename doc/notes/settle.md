@@ -49,6 +49,25 @@ A constant offset moves the resettle time by a whole tracking step whenever it c
 
 The line deck selects taps on the channel it loads the line with (set path at n = 60, reset path at tap 0), and the settle deck's channel muxes select none. This is one candidate for the 5 ps, not separated yet.
 
+## Attempts on the two-band design
+
+Each attempt ran `signoff sim benches/long.toml settle --corner CORNER` on this release's cells (schematic, 5 ps step limit), with the fit from the block decks and the lean deck (about 3,600 transistors). All three were started in the same session and stopped at its end, so none gave a figure.
+
+| Corner | Preset, K | Model: lock, step, resettle after the step | Transistors when stopped | CPU time |
+|---|---|---|---|---|
+| tt_027C_1v80 | (36, 18), 6.39 | 422.7 ns, 465.1 ns, 450.0 ns | locked at 423.4 ns, stepped at 465.2 ns, stopped at 850 ns (175,884 points) | about 2.6 hours |
+| ss_125C_1v71 | (27, 17), 5.73 | 382.7 ns, 425.1 ns, 337.1 ns | locked at 383.5 ns, stopped at 400 ns before the step (82,000 points) | about 1.3 hours |
+| ff_n40C_1v89 | (49, 13), 6.84 | 382.7 ns, 425.1 ns, 636.8 ns | stopped at 350 ns before lock (71,768 points) | about 1.3 hours |
+
+The transistors locked within 0.8 ns of the model at tt and ss. After the step at tt the two errors fell together one fine step every 38 to 50 ns, with the transistors 3.7 to 5.4 ps above the model throughout, as in the development run of the previous release.
+
+| Time after the step at tt | 50 ns | 100 ns | 150 ns | 200 ns | 250 ns | 300 ns | 350 ns |
+|---|---|---|---|---|---|---|---|
+| transistors (ps) | 123.3 | 111.5 | 91.7 | 83.5 | 73.6 | 51.8 | 41.8 |
+| model (ps) | 118.0 | 107.9 | 87.8 | 78.0 | 68.0 | 48.0 | 37.9 |
+
+The model enters the band of one fine step (10.03 ps) at +7.9 ps, 450 ns after the step. With the transistors about 4 ps above it, their code at that moment would lie at about +12 ps, outside the band, and they would resettle one tracking step later, but the run did not get that far. A run needs about 1,000 ns at tt and 1,150 ns at ff, which at 5.5 to 6 simulated ns a minute on an idle core is about three hours a corner.
+
 ## Cost
 
 The transistor run is the long part.
