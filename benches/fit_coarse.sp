@@ -9,18 +9,14 @@ vdd vdd 0 {vdd}
 * TAP LOAD
 * Unselected first-level mux inputs: the branch is held high by its select pfets and the stack
 * below the tap's nfet is off.
-.subckt tap_load vdd vss tap count=4
-xn1 vdd tap stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={count}
-xn2 stack vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m={count}
-xp1 vdd tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={count}
-.ends tap_load
+.include benches/tap_load.sp
 
 * BAND 0 CHAIN
 vsrc0 src0 0 pulse(0 {vdd} {start - 50p} 100p 100p {duty * period - 100p} {period})
 rsrc0 src0 pad0 50
 xrx0 vdd 0 pad0 band0_0 rx
 xdiv0 vdd 0 band0_0 vdd ctl0 div4
-xload0_0 vdd 0 band0_0 tap_load
+xload0_0 vdd 0 band0_0 tap_load inputs=4
 xc0_1 vdd 0 band0_0 band0_1 vdd 0 coarse_cell
 xc0_2 vdd 0 band0_1 band0_2 vdd 0 coarse_cell
 xc0_3 vdd 0 band0_2 band0_3 vdd 0 coarse_cell
@@ -46,38 +42,38 @@ xc0_22 vdd 0 band0_21 band0_22 vdd 0 coarse_cell
 xc0_23 vdd 0 band0_22 band0_23 vdd 0 coarse_cell
 xc0_24 vdd 0 band0_23 band0_24 vdd 0 coarse_cell
 xc0_25 vdd 0 band0_24 band0_25 vdd 0 coarse_cell
-xload0_1 vdd 0 band0_1 tap_load
-xload0_2 vdd 0 band0_2 tap_load
-xload0_3 vdd 0 band0_3 tap_load
-xload0_4 vdd 0 band0_4 tap_load
-xload0_5 vdd 0 band0_5 tap_load
-xload0_6 vdd 0 band0_6 tap_load
-xload0_7 vdd 0 band0_7 tap_load
-xload0_8 vdd 0 band0_8 tap_load
-xload0_9 vdd 0 band0_9 tap_load
-xload0_10 vdd 0 band0_10 tap_load
-xload0_11 vdd 0 band0_11 tap_load
-xload0_12 vdd 0 band0_12 tap_load
-xload0_13 vdd 0 band0_13 tap_load
-xload0_14 vdd 0 band0_14 tap_load
-xload0_15 vdd 0 band0_15 tap_load
-xload0_16 vdd 0 band0_16 tap_load
-xload0_17 vdd 0 band0_17 tap_load
-xload0_18 vdd 0 band0_18 tap_load
-xload0_19 vdd 0 band0_19 tap_load
-xload0_20 vdd 0 band0_20 tap_load
-xload0_21 vdd 0 band0_21 tap_load
-xload0_22 vdd 0 band0_22 tap_load
-xload0_23 vdd 0 band0_23 tap_load
-xload0_24 vdd 0 band0_24 tap_load
-xload0_25 vdd 0 band0_25 tap_load
+xload0_1 vdd 0 band0_1 tap_load inputs=4
+xload0_2 vdd 0 band0_2 tap_load inputs=4
+xload0_3 vdd 0 band0_3 tap_load inputs=4
+xload0_4 vdd 0 band0_4 tap_load inputs=4
+xload0_5 vdd 0 band0_5 tap_load inputs=4
+xload0_6 vdd 0 band0_6 tap_load inputs=4
+xload0_7 vdd 0 band0_7 tap_load inputs=4
+xload0_8 vdd 0 band0_8 tap_load inputs=4
+xload0_9 vdd 0 band0_9 tap_load inputs=4
+xload0_10 vdd 0 band0_10 tap_load inputs=4
+xload0_11 vdd 0 band0_11 tap_load inputs=4
+xload0_12 vdd 0 band0_12 tap_load inputs=4
+xload0_13 vdd 0 band0_13 tap_load inputs=4
+xload0_14 vdd 0 band0_14 tap_load inputs=4
+xload0_15 vdd 0 band0_15 tap_load inputs=4
+xload0_16 vdd 0 band0_16 tap_load inputs=4
+xload0_17 vdd 0 band0_17 tap_load inputs=4
+xload0_18 vdd 0 band0_18 tap_load inputs=4
+xload0_19 vdd 0 band0_19 tap_load inputs=4
+xload0_20 vdd 0 band0_20 tap_load inputs=4
+xload0_21 vdd 0 band0_21 tap_load inputs=4
+xload0_22 vdd 0 band0_22 tap_load inputs=4
+xload0_23 vdd 0 band0_23 tap_load inputs=4
+xload0_24 vdd 0 band0_24 tap_load inputs=4
+xload0_25 vdd 0 band0_25 tap_load inputs=4
 
 * BAND 1 CHAIN
 vsrc1 src1 0 pulse(0 {vdd} {start - 50p} 100p 100p {duty * period - 100p} {period})
 rsrc1 src1 pad1 50
 xrx1 vdd 0 pad1 band1_0 rx
 xdiv1 vdd 0 band1_0 vdd ctl1 div4
-xload1_0 vdd 0 band1_0 tap_load
+xload1_0 vdd 0 band1_0 tap_load inputs=4
 xc1_1 vdd 0 band1_0 band1_1 vdd vdd coarse_cell
 xc1_2 vdd 0 band1_1 band1_2 vdd vdd coarse_cell
 xc1_3 vdd 0 band1_2 band1_3 vdd vdd coarse_cell
@@ -103,31 +99,31 @@ xc1_22 vdd 0 band1_21 band1_22 vdd vdd coarse_cell
 xc1_23 vdd 0 band1_22 band1_23 vdd vdd coarse_cell
 xc1_24 vdd 0 band1_23 band1_24 vdd vdd coarse_cell
 xc1_25 vdd 0 band1_24 band1_25 vdd vdd coarse_cell
-xload1_1 vdd 0 band1_1 tap_load
-xload1_2 vdd 0 band1_2 tap_load
-xload1_3 vdd 0 band1_3 tap_load
-xload1_4 vdd 0 band1_4 tap_load
-xload1_5 vdd 0 band1_5 tap_load
-xload1_6 vdd 0 band1_6 tap_load
-xload1_7 vdd 0 band1_7 tap_load
-xload1_8 vdd 0 band1_8 tap_load
-xload1_9 vdd 0 band1_9 tap_load
-xload1_10 vdd 0 band1_10 tap_load
-xload1_11 vdd 0 band1_11 tap_load
-xload1_12 vdd 0 band1_12 tap_load
-xload1_13 vdd 0 band1_13 tap_load
-xload1_14 vdd 0 band1_14 tap_load
-xload1_15 vdd 0 band1_15 tap_load
-xload1_16 vdd 0 band1_16 tap_load
-xload1_17 vdd 0 band1_17 tap_load
-xload1_18 vdd 0 band1_18 tap_load
-xload1_19 vdd 0 band1_19 tap_load
-xload1_20 vdd 0 band1_20 tap_load
-xload1_21 vdd 0 band1_21 tap_load
-xload1_22 vdd 0 band1_22 tap_load
-xload1_23 vdd 0 band1_23 tap_load
-xload1_24 vdd 0 band1_24 tap_load
-xload1_25 vdd 0 band1_25 tap_load
+xload1_1 vdd 0 band1_1 tap_load inputs=4
+xload1_2 vdd 0 band1_2 tap_load inputs=4
+xload1_3 vdd 0 band1_3 tap_load inputs=4
+xload1_4 vdd 0 band1_4 tap_load inputs=4
+xload1_5 vdd 0 band1_5 tap_load inputs=4
+xload1_6 vdd 0 band1_6 tap_load inputs=4
+xload1_7 vdd 0 band1_7 tap_load inputs=4
+xload1_8 vdd 0 band1_8 tap_load inputs=4
+xload1_9 vdd 0 band1_9 tap_load inputs=4
+xload1_10 vdd 0 band1_10 tap_load inputs=4
+xload1_11 vdd 0 band1_11 tap_load inputs=4
+xload1_12 vdd 0 band1_12 tap_load inputs=4
+xload1_13 vdd 0 band1_13 tap_load inputs=4
+xload1_14 vdd 0 band1_14 tap_load inputs=4
+xload1_15 vdd 0 band1_15 tap_load inputs=4
+xload1_16 vdd 0 band1_16 tap_load inputs=4
+xload1_17 vdd 0 band1_17 tap_load inputs=4
+xload1_18 vdd 0 band1_18 tap_load inputs=4
+xload1_19 vdd 0 band1_19 tap_load inputs=4
+xload1_20 vdd 0 band1_20 tap_load inputs=4
+xload1_21 vdd 0 band1_21 tap_load inputs=4
+xload1_22 vdd 0 band1_22 tap_load inputs=4
+xload1_23 vdd 0 band1_23 tap_load inputs=4
+xload1_24 vdd 0 band1_24 tap_load inputs=4
+xload1_25 vdd 0 band1_25 tap_load inputs=4
 
 * RUN
 * The fit reads the second pulse, so the first edge through the idle chains is left out. The

@@ -75,11 +75,7 @@ vsel63 sel63 0 pwl(0 0 {t3+s3-swap-ramp} 0 {t3+s3-swap+ramp} {vdd} {t4+s4-swap-r
 * TAP LOAD
 * Unselected first-level mux inputs: the branch is held high by its select pfets and the stack
 * below the tap's nfet is off.
-.subckt tap_load vdd vss tap count=4
-xn1 vdd tap stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={count}
-xn2 stack vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m={count}
-xp1 vdd tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={count}
-.ends tap_load
+.include benches/tap_load.sp
 
 * PATHS
 * Each path has its own receiver, so the master's skew can be set. ck carries the loads of ck_in
@@ -88,15 +84,15 @@ xp1 vdd tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * MASTER PATH
 xrx_m vdd 0 pad_m ck_m rx
 xdiv_m vdd 0 ck_m vdd ctl_m div4
-xload_m0 vdd 0 ck_m tap_load count=3
+xload_m0 vdd 0 ck_m tap_load inputs=3
 xc1_m vdd 0 ck_m t1_m vdd b0 coarse_cell
 xc2_m vdd 0 t1_m t2_m vdd b0 coarse_cell
 xc3_m vdd 0 t2_m t3_m vdd b0 coarse_cell
 xc4_m vdd 0 t3_m t4_m vdd b0 coarse_cell
-xload_m1 vdd 0 t1_m tap_load
-xload_m2 vdd 0 t2_m tap_load
-xload_m3 vdd 0 t3_m tap_load count=1
-xload_m4 vdd 0 t4_m tap_load
+xload_m1 vdd 0 t1_m tap_load inputs=4
+xload_m2 vdd 0 t2_m tap_load inputs=4
+xload_m3 vdd 0 t3_m tap_load inputs=1
+xload_m4 vdd 0 t4_m tap_load inputs=4
 xmux_m
 + vdd 0 ck_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 t3_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_m sel0 0 sel21 0 0 sel42 0 sel63
@@ -109,15 +105,15 @@ xfine_m
 * REPLICA PATH
 xrx_r vdd 0 pad_r ck_r rx
 xdiv_r vdd 0 ck_r vdd ctl_r div4
-xload_r0 vdd 0 ck_r tap_load count=3
+xload_r0 vdd 0 ck_r tap_load inputs=3
 xc1_r vdd 0 ck_r t1_r vdd b0 coarse_cell
 xc2_r vdd 0 t1_r t2_r vdd b0 coarse_cell
 xc3_r vdd 0 t2_r t3_r vdd b0 coarse_cell
 xc4_r vdd 0 t3_r t4_r vdd b0 coarse_cell
-xload_r1 vdd 0 t1_r tap_load
-xload_r2 vdd 0 t2_r tap_load
-xload_r3 vdd 0 t3_r tap_load count=1
-xload_r4 vdd 0 t4_r tap_load
+xload_r1 vdd 0 t1_r tap_load inputs=4
+xload_r2 vdd 0 t2_r tap_load inputs=4
+xload_r3 vdd 0 t3_r tap_load inputs=1
+xload_r4 vdd 0 t4_r tap_load inputs=4
 xmux_r
 + vdd 0 ck_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 t3_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_r vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0
