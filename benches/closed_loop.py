@@ -22,20 +22,9 @@ def bits(signal, name):
     return int(text, 2)
 
 
-def one_hot(value, name):
-    """Index of the one set bit, or None when no bit is set."""
-    if value == 0:
-        return None
-    if value & (value - 1):
-        raise AssertionError(f"{name} is not one-hot: {value:08b}")
-    return value.bit_length() - 1
-
-
 def master_codes(dut):
-    """Band, tap, fine code and cal as the logic drives them; tap is None with no select set."""
-    hi, lo = one_hot(bits(dut.m_hi, "m_hi"), "m_hi"), one_hot(bits(dut.m_lo, "m_lo"), "m_lo")
-    coarse = None if hi is None or lo is None else 8 * hi + lo
-    return bits(dut.band, "band"), coarse, bits(dut.m_fine, "m_fine"), bits(dut.cal, "cal")
+    """Band, tap, fine code and cal as the logic drives them."""
+    return bits(dut.band, "band"), bits(dut.m_coarse, "m_coarse"), bits(dut.m_fine, "m_fine"), bits(dut.cal, "cal")
 
 
 # REGISTER ACCESS
@@ -105,10 +94,7 @@ class ClosedLoop:
         return master_codes(self.dut)
 
     def error_ps(self):
-        band, coarse, fine, cal = self.codes()
-        if coarse is None:
-            raise AssertionError("the logic selects no master tap")
-        return self.model.error_ps(band, coarse, fine, cal)
+        return self.model.error_ps(*self.codes())
 
     # REFERENCE AND DIVIDER
     # div4 is held low while rst_n is low, and ck_ctl toggles on every second reference edge after.

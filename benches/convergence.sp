@@ -27,22 +27,12 @@ ven4 en4 0 {vdd}
 ven5 en5 0 {vdd}
 ven6 en6 0 {vdd}
 ven7 en7 0 {vdd}
-vm_lo0 m_lo0 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 0)}
-vm_lo1 m_lo1 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 1)}
-vm_lo2 m_lo2 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 2)}
-vm_lo3 m_lo3 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 3)}
-vm_lo4 m_lo4 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 4)}
-vm_lo5 m_lo5 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 5)}
-vm_lo6 m_lo6 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 6)}
-vm_lo7 m_lo7 0 {vdd*(m_coarse - 8*floor(m_coarse/8) == 7)}
-vm_hi0 m_hi0 0 {vdd*(floor(m_coarse/8) == 0)}
-vm_hi1 m_hi1 0 {vdd*(floor(m_coarse/8) == 1)}
-vm_hi2 m_hi2 0 {vdd*(floor(m_coarse/8) == 2)}
-vm_hi3 m_hi3 0 {vdd*(floor(m_coarse/8) == 3)}
-vm_hi4 m_hi4 0 {vdd*(floor(m_coarse/8) == 4)}
-vm_hi5 m_hi5 0 {vdd*(floor(m_coarse/8) == 5)}
-vm_hi6 m_hi6 0 {vdd*(floor(m_coarse/8) == 6)}
-vm_hi7 m_hi7 0 {vdd*(floor(m_coarse/8) == 7)}
+vm_c0 m_c0 0 {vdd*(floor(m_coarse/1) - 2*floor(m_coarse/2))}
+vm_c1 m_c1 0 {vdd*(floor(m_coarse/2) - 2*floor(m_coarse/4))}
+vm_c2 m_c2 0 {vdd*(floor(m_coarse/4) - 2*floor(m_coarse/8))}
+vm_c3 m_c3 0 {vdd*(floor(m_coarse/8) - 2*floor(m_coarse/16))}
+vm_c4 m_c4 0 {vdd*(floor(m_coarse/16) - 2*floor(m_coarse/32))}
+vm_c5 m_c5 0 {vdd*(floor(m_coarse/32) - 2*floor(m_coarse/64))}
 vm_f0 m_f0 0 {vdd*(floor(m_fine/1) - 2*floor(m_fine/2))}
 vm_f1 m_f1 0 {vdd*(floor(m_fine/2) - 2*floor(m_fine/4))}
 vm_f2 m_f2 0 {vdd*(floor(m_fine/4) - 2*floor(m_fine/8))}
@@ -53,11 +43,11 @@ vcal cal 0 0
 
 * MASTER LINE AND PATHS
 xmaster
-+ vdd 0 ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4 m_lo5
-+ m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0 m_f1 m_f2 m_f3 m_f4 m_load
-+ rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
-+ t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
-+ t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 master
++ vdd 0 ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2
++ m_f3 m_f4 m_load rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
++ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40
++ t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ master
 
 * CHANNEL MUX LOADS
 xload_s

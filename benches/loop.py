@@ -19,7 +19,7 @@ ROOT = simulate.ROOT
 # The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
 FREQUENCY_MHZ = float(os.environ.get("SIGNOFF_FREQUENCY_MHZ") or 400)
 PERIOD = 1e-6 / FREQUENCY_MHZ
-LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/phase_map.sv", "rtl/tap_decode.sv"]
+LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/phase_map.sv"]
 WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
@@ -57,14 +57,18 @@ def compile_logic(folder, settings):
 
 
 def read_log(path):
-    """Logic clock edges from the run log: time (s), script step, locked, lost, channel codes."""
+    """Logic clock edges from the run log: time (s), script step, set and reset codes, locked, lost."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 15:
-            raise ValueError(f"{path}:{number}: expected 15 fields, got {len(fields)}")
-        rows.append((float(fields[0]) * 1e-12, int(fields[1]), fields[6] + fields[7] + fields[8],
-                     fields[9] + fields[10] + fields[11], fields[13] == "1", fields[14] == "1"))
+        if len(fields) != 12:
+            raise ValueError(f"{path}:{number}: expected 12 fields, got {len(fields)}")
+        try:
+            codes = [int(field) for field in fields[1:9]]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: a code is not a number") from None
+        rows.append((float(fields[0]) * 1e-12, codes[0], (codes[4], codes[5]), (codes[6], codes[7]),
+                     fields[10] == "1", fields[11] == "1"))
     if not rows:
         raise ValueError(f"{path} is empty")
     return rows
@@ -171,9 +175,8 @@ def settling_run(folder, settings, parameters):
 
 
 def code_bits(coarse, fine):
-    """Levels of one path's code nets in the order of code_reg's d ports: lo0..7, hi0..7, f0..4."""
-    return ([int(coarse % 8 == j) for j in range(8)] + [int(coarse // 8 == i) for i in range(8)]
-            + [(fine >> k) & 1 for k in range(5)])
+    """Levels of one path's code nets in the order of code_reg's code ports: c0..5, f0..4."""
+    return [(coarse >> k) & 1 for k in range(6)] + [(fine >> k) & 1 for k in range(5)]
 
 
 def write_walk(path, times, set_codes, reset_codes, vdd, period, until, edge=50e-12):
@@ -183,8 +186,9 @@ def write_walk(path, times, set_codes, reset_codes, vdd, period, until, edge=50e
     later, so each holding register sees a whole low phase and a rising edge of its path with ch_load
     high. It stays high from the start until a period before the first change, so the registers take
     the first codes after reset. A last row at until, the run's end, holds the last levels:
-    past its last row ngspice's filesource drives every output to 0, which wrote a code with no
-    tap into a holding register at ss and at ff and stopped ck_out.
+    past its last row ngspice's filesource drives every output to 0, which once wrote a code with no
+    tap into a one-hot holding register at ss and at ff and stopped ck_out, and would now move both
+    paths to tap 0.
     """
     if not times or len(times) != len(set_codes) or len(times) != len(reset_codes):
         raise ValueError("the walk needs one set and one reset code at each time")

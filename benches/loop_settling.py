@@ -6,18 +6,15 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from closed_loop import (BAND, COARSE, CTRL, ENABLE, FINE, KCAL_HIGH, KCAL_LOW, LOCKCNT, MANUAL, PHASE,
-                         ClosedLoop, bits, one_hot)
+                         ClosedLoop, bits)
 from model.edge import LineParameters
 
 SETTINGS = json.loads(Path(os.environ["DISTAL_SETTLING"]).read_text())
 
 
 def codes(dut, prefix):
-    hi = one_hot(bits(getattr(dut, f"{prefix}_hi"), f"{prefix}_hi"), f"{prefix}_hi")
-    lo = one_hot(bits(getattr(dut, f"{prefix}_lo"), f"{prefix}_lo"), f"{prefix}_lo")
-    if hi is None or lo is None:
-        raise AssertionError(f"the logic selects no {prefix} tap")
-    return 8 * hi + lo, bits(getattr(dut, f"{prefix}_fine"), f"{prefix}_fine")
+    return (bits(getattr(dut, f"{prefix}_coarse"), f"{prefix}_coarse"),
+            bits(getattr(dut, f"{prefix}_fine"), f"{prefix}_fine"))
 
 
 def channel(dut):

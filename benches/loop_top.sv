@@ -14,14 +14,11 @@ module loop_top #(
   input  logic       early,
   output logic       band,
   output logic [7:0] line_en,
-  output logic [7:0] m_hi,
-  output logic [7:0] m_lo,
+  output logic [5:0] m_coarse,
   output logic [4:0] m_fine,
-  output logic [7:0] s_hi,
-  output logic [7:0] s_lo,
+  output logic [5:0] s_coarse,
   output logic [4:0] s_fine,
-  output logic [7:0] r_hi,
-  output logic [7:0] r_lo,
+  output logic [5:0] r_coarse,
   output logic [4:0] r_fine,
   output logic       m_load,
   output logic       ch_load,
@@ -90,9 +87,8 @@ module loop_top #(
   initial log_file = $fopen("logic.log", "w");
 
   always @(posedge clk) begin
-    $fwrite(log_file, "%0t %0d %b %b %b %0d %b %b %0d %b %b %0d %b %b %b\n",
-            $time, step, band, m_hi, m_lo, m_fine, s_hi, s_lo, s_fine,
-            r_hi, r_lo, r_fine, ch_load, locked, lost);
+    $fwrite(log_file, "%0t %0d %b %0d %0d %0d %0d %0d %0d %b %b %b\n",
+            $time, step, band, m_coarse, m_fine, s_coarse, s_fine, r_coarse, r_fine, ch_load, locked, lost);
     $fflush(log_file);
   end
 

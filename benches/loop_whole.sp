@@ -14,12 +14,9 @@ vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 {200p + 3.5 * period} 0 {300p + 3.5 *
 
 * CHANNEL
 xdut
-+ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1
-+ m_lo2 m_lo3 m_lo4 m_lo5 m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0
-+ m_f1 m_f2 m_f3 m_f4 m_load cal s_lo0 s_lo1 s_lo2 s_lo3 s_lo4 s_lo5 s_lo6 s_lo7 s_hi0 s_hi1
-+ s_hi2 s_hi3 s_hi4 s_hi5 s_hi6 s_hi7 s_f0 s_f1 s_f2 s_f3 s_f4 r_lo0 r_lo1 r_lo2 r_lo3 r_lo4
-+ r_lo5 r_lo6 r_lo7 r_hi0 r_hi1 r_hi2 r_hi3 r_hi4 r_hi5 r_hi6 r_hi7 r_f0 r_f1 r_f2 r_f3 r_f4
-+ ch_load distal
++ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3
++ m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2
++ s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load distal
 cspine ck_out 0 1p
 
 * LOGIC
@@ -29,28 +26,20 @@ aadc
 + [ ck_ctl rst_n early ] [ d_ck_ctl d_rst_n d_early ] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alogic
-+ [ d_ck_ctl d_rst_n d_early ] [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1
-+ d_en0 d_m_hi7 d_m_hi6 d_m_hi5 d_m_hi4 d_m_hi3 d_m_hi2 d_m_hi1 d_m_hi0 d_m_lo7 d_m_lo6
-+ d_m_lo5 d_m_lo4 d_m_lo3 d_m_lo2 d_m_lo1 d_m_lo0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_hi7
-+ d_s_hi6 d_s_hi5 d_s_hi4 d_s_hi3 d_s_hi2 d_s_hi1 d_s_hi0 d_s_lo7 d_s_lo6 d_s_lo5 d_s_lo4
-+ d_s_lo3 d_s_lo2 d_s_lo1 d_s_lo0 d_s_f4 d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_hi7 d_r_hi6 d_r_hi5
-+ d_r_hi4 d_r_hi3 d_r_hi2 d_r_hi1 d_r_hi0 d_r_lo7 d_r_lo6 d_r_lo5 d_r_lo4 d_r_lo3 d_r_lo2
-+ d_r_lo1 d_r_lo0 d_r_f4 d_r_f3 d_r_f2 d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost
-+ d_cal_fail d_done ] logic
++ [ d_ck_ctl d_rst_n d_early ] [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_c5
++ d_m_c4 d_m_c3 d_m_c2 d_m_c1 d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_c5 d_s_c4 d_s_c3
++ d_s_c2 d_s_c1 d_s_c0 d_s_f4 d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_c5 d_r_c4 d_r_c3 d_r_c2 d_r_c1
++ d_r_c0 d_r_f4 d_r_f3 d_r_f2 d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail
++ d_done ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["loop_top"] delay=300p
 adac
-+ [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_hi7 d_m_hi6 d_m_hi5
-+ d_m_hi4 d_m_hi3 d_m_hi2 d_m_hi1 d_m_hi0 d_m_lo7 d_m_lo6 d_m_lo5 d_m_lo4 d_m_lo3 d_m_lo2
-+ d_m_lo1 d_m_lo0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_hi7 d_s_hi6 d_s_hi5 d_s_hi4 d_s_hi3
-+ d_s_hi2 d_s_hi1 d_s_hi0 d_s_lo7 d_s_lo6 d_s_lo5 d_s_lo4 d_s_lo3 d_s_lo2 d_s_lo1 d_s_lo0
-+ d_s_f4 d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_hi7 d_r_hi6 d_r_hi5 d_r_hi4 d_r_hi3 d_r_hi2 d_r_hi1
-+ d_r_hi0 d_r_lo7 d_r_lo6 d_r_lo5 d_r_lo4 d_r_lo3 d_r_lo2 d_r_lo1 d_r_lo0 d_r_f4 d_r_f3 d_r_f2
-+ d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail d_done ] [ b0 en7
-+ en6 en5 en4 en3 en2 en1 en0 m_hi7 m_hi6 m_hi5 m_hi4 m_hi3 m_hi2 m_hi1 m_hi0 m_lo7 m_lo6
-+ m_lo5 m_lo4 m_lo3 m_lo2 m_lo1 m_lo0 m_f4 m_f3 m_f2 m_f1 m_f0 s_hi7 s_hi6 s_hi5 s_hi4 s_hi3
-+ s_hi2 s_hi1 s_hi0 s_lo7 s_lo6 s_lo5 s_lo4 s_lo3 s_lo2 s_lo1 s_lo0 s_f4 s_f3 s_f2 s_f1 s_f0
-+ r_hi7 r_hi6 r_hi5 r_hi4 r_hi3 r_hi2 r_hi1 r_hi0 r_lo7 r_lo6 r_lo5 r_lo4 r_lo3 r_lo2 r_lo1
-+ r_lo0 r_f4 r_f3 r_f2 r_f1 r_f0 m_load ch_load cal locked lost cal_fail done ] to_analog
++ [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_c5 d_m_c4 d_m_c3 d_m_c2 d_m_c1
++ d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_c5 d_s_c4 d_s_c3 d_s_c2 d_s_c1 d_s_c0 d_s_f4
++ d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_c5 d_r_c4 d_r_c3 d_r_c2 d_r_c1 d_r_c0 d_r_f4 d_r_f3 d_r_f2
++ d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail d_done ] [ b0 en7 en6 en5
++ en4 en3 en2 en1 en0 m_c5 m_c4 m_c3 m_c2 m_c1 m_c0 m_f4 m_f3 m_f2 m_f1 m_f0 s_c5 s_c4 s_c3
++ s_c2 s_c1 s_c0 s_f4 s_f3 s_f2 s_f1 s_f0 r_c5 r_c4 r_c3 r_c2 r_c1 r_c0 r_f4 r_f3 r_f2 r_f1
++ r_f0 m_load ch_load cal locked lost cal_fail done ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 .tran 1p {stop} 0 {step_limit}

@@ -9,7 +9,7 @@ module settle_top #(
   parameter real StartNs    = 30.0,   // first register write, at the first clock edge after this
   parameter real StepNs     = 400.0,  // reference period step
   parameter int  SkipCycles = 4,      // decisions after the step still from the old period
-  parameter int  HoldCycles = 8,      // logic cycles held after the first early decision
+  parameter int  HoldCycles = 8,      // logic cycles held after the second reversal
   parameter int  MaxCycles  = 160     // logic cycles after the step before giving up
 ) (
   input  logic       clk,
@@ -17,8 +17,7 @@ module settle_top #(
   input  logic       early,
   output logic       band,
   output logic [7:0] line_en,
-  output logic [7:0] m_hi,
-  output logic [7:0] m_lo,
+  output logic [5:0] m_coarse,
   output logic [4:0] m_fine,
   output logic       m_load,
   output logic       cal,
@@ -30,7 +29,7 @@ module settle_top #(
   logic       reg_en, reg_we;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
-  logic [7:0] s_hi, s_lo, r_hi, r_lo;
+  logic [5:0] s_coarse, r_coarse;
   logic [4:0] s_fine, r_fine;
   logic       ch_load, cal_fail;
 
@@ -74,17 +73,21 @@ module settle_top #(
 
   // END OF RUN
   // A shorter period leaves the master late, so the decisions read late until the
-  // master is back at lock. The first early decision after that starts the hold.
-  logic stepped, unlocked_at_step, resettling;
-  int   after_step, held;
+  // master is back at lock. A slew may carry it up to four codes past lock, which
+  // the first reversal shows, and tracking brings it back by the second. The
+  // second reversal starts the hold.
+  logic stepped, unlocked_at_step, resettling, last_early;
+  int   after_step, held, reversals;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stepped <= 1'b0;
       unlocked_at_step <= 1'b0;
       resettling <= 1'b0;
+      last_early <= 1'b0;
       after_step <= 0;
       held <= 0;
+      reversals <= 0;
       done <= 1'b0;
     end else if (!stepped) begin
       if ($realtime >= StepNs) begin
@@ -94,7 +97,9 @@ module settle_top #(
       end
     end else begin
       after_step <= after_step + 1;
-      if (!resettling && after_step >= SkipCycles && early) resettling <= 1'b1;
+      last_early <= early;
+      if (after_step >= SkipCycles && early != last_early) reversals <= reversals + 1;
+      if (reversals >= 2) resettling <= 1'b1;
       if (resettling) held <= held + 1;
       if (held >= HoldCycles || after_step >= MaxCycles) done <= 1'b1;
     end
@@ -106,8 +111,8 @@ module settle_top #(
   initial log_file = $fopen("logic.log", "w");
 
   always @(posedge clk) begin
-    $fwrite(log_file, "%0.3f %0d %b %b %b %0d %b %b %b %b\n",
-            $realtime, step, band, m_hi, m_lo, m_fine, early, locked, lost, done);
+    $fwrite(log_file, "%0.3f %0d %b %0d %0d %b %b %b %b\n",
+            $realtime, step, band, m_coarse, m_fine, early, locked, lost, done);
     $fflush(log_file);
   end
 

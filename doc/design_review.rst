@@ -168,17 +168,17 @@ The design was read as it stood after the logic, model and corners work, with a 
      - The master holding register writes on every master edge (m_load tied high) while the logic changes the code on ck_ctl. A select bit rises through two 0.42 um nfets in series and falls through 1.26 um pfets, so at ss a change from tap 3 to tap 4 landing 131 to 331 ps before the write pulse leaves no tap selected. The path output then stays low and only rst_n recovers the loop.
      - blocker
      - A handshake for the master path like the channel's, or a binary register with the one-hot select decoded after it, and write devices sized for equal set-up in both polarities.
-     - A code_reg bench at every corner that sweeps the change across the write pulse both ways and counts outputs with no tap or two (pending, circuit repairs).
+     - The code_reg bench in CI: the register drives a real tap mux while 66 code changes between taps 7 and 56 (every coarse bit flips) sweep from -425 to +1200 ps around the path edge in both directions, and the project row code_reg_race counts writes that leave no tap or two. The register now holds the binary code and decodes the selects after its latches, with 0.84 um write nfets (set-up of a 1 and a 0 within 12 ps at ss), and the master loads through m_load as the channel does. The old register gave 7 under the same sweep at ss. The loop bench's edge count.
    * - 2
      - With the replica path's low time near 200 ps (ss, 60% input, 400 MHz) the detector's 0.42 um precharge devices leave the last deciding side at 1.19 to 1.26 V, so the next decision repeats the last one over more than 60 ps of skew. At a 360 ps low time the dead band is 16.6 ps, more than a fine step.
      - blocker
      - Equalise the latch nodes while clk is low and widen the precharge devices about three times, with the d-side dummy widened to match.
-     - The detector bench, driven through the real tap mux and fine line at input duty 40 and 60%, with the project rows detector_offset and detector_aperture, now in CI. Its clk low time at ss and 60% input is 420 ps, and the aperture there 3.2 ps. The shorter low times are the master path's, on pd's d input, so the repair of pd is pending with the circuit repairs.
+     - The detector bench in CI, driven through the real tap mux and fine line at input duty 40 and 60%, with the project rows detector_offset and detector_aperture. pd now has 1.26 um precharge on its latch outputs, 0.84 um on x1, x2 and the tail, an equalising pfet across the latch outputs and a d-side dummy of the same pfet width. A scratch deck of pd alone (clk low times of 150 to 1,160 ps, not kept in the project) gave a dead band of at most 0.1 ps from 200 ps up at every corner, and 2.6 ps at ss and 150 ps, which stays open.
    * - 3
      - A falling tap crosses the mux in 917 ps at ss against 327 ps for a rising one, because the first-level pfet and the four-high stacks were sized for rising taps. That stretch puts the master's high time at 92.3% of the period at ss and 60% input, leaves the harmonic check no margin and starves the detector.
      - major
      - A balanced mux, both edges within 20 ps at every corner and tap position, the fixed delay carried by the fit.
-     - The line bench's high time at both ends of each band, now in CI (98.8% of the n = 20 end's lock period in band 0 at ss and 60% input). A tap mux bench at taps 0, 21, 42 and 63 is pending with the circuit repairs.
+     - The tap mux bench in CI at taps 0, 21, 42 and 63, project row tap_mux_rise_fall (at most 20 ps): 5.2, 0.8 and 6.0 ps at tt, ss and ff on the balanced mux, against 458, 646 and 319 ps before. The line bench's high time at both ends of each band in CI. Scratch decks of the master path at ss and 60% input give 61.8% of the period at n = 20 and 62.2% at n = 30, against 93% for the harmonic check.
    * - 4
      - Bands 2 and 3 serve no specified frequency but hold 77% of each coarse cell's plate area, 8 of its 19 devices, bottom-plate load on both of its nodes in band 0, and 57% of the line bench's time. Band 3's cell is also longer than the fine span at tt and ss, so it could never calibrate.
      - major
@@ -188,22 +188,22 @@ The design was read as it stood after the logic, model and corners work, with a 
      - Locked rises while the mapping still uses a period average from search and acquisition at the nominal K. On the ss fit at 220 MHz the reset path stays up to 14% of T short of half a period for 40 cycles after locked rises.
      - major
      - Clear the period average on entering tracking and raise locked only after the channel has been mapped from a tracked period and the calibrated K.
-     - Logic bench case checking the channel codes at locked's rise (pending, logic repairs).
+     - Logic bench cases lock_channel_ss_220 and lock_channel_ff_370: at locked's rise the set and reset paths are within one fine step of word/256 and of the half period.
    * - 6
      - Released from manual at band 0, (60, 0), on the ff fit at 220 MHz the master sticks at (63, 31) for good with locked and lost low, because the carry is suppressed at 63 and acquisition ends only on a reversal.
      - major
      - A carry request at the window's top is a range fault that hands over to the next band.
-     - Logic bench case releasing at (60, 0) in a band that cannot reach the period (pending, logic repairs).
+     - Logic bench case top_handover: released at (60, 0) in band 0 on the ff line at 220 MHz, the loop hands over to band 1 and locks there within 1,200 reference cycles.
    * - 7
      - A 20% period step while locked leaves the master 561 to 703 ps off with locked high for 160 to 400 logic cycles, since tracking moves one step per four decisions and the slip rule needs 512.
      - major
      - A run of 32 equal decisions while locked clears locked and slews several codes a decision until the first reversal. Lost stays for a slip of 512.
-     - Logic bench cases for 20% steps each way and a 5% step without lost (pending, logic repairs).
+     - Logic bench cases slew_longer_ss_290, slew_longer_ff_290, slew_shorter_ff_290, slew_shorter_ss_290, and period_step_longer and period_step_shorter for the 5% steps (locked falls and rises again, lost stays low). The 20% shorter step on the ss line failed while the old mux held the master path high for about 0.77 T (the slew ran toward 2T and the harmonic check set lost), and passes on the line refitted after the balanced mux.
    * - 8
      - Manual mode from reset never loads the channel. The logic resets the reset path to (17, 1) and code_reg to tap 0, and word 0 maps to (17, 1) again, so ch_load never toggles.
      - minor
      - Reset values of the logic and of the holding registers agree.
-     - Logic bench case for manual from reset at word 0 (pending, logic repairs).
+     - Logic bench case manual_from_reset: a preset at word 0 is mapped, ch_load rises and the reset path lands half a period from the set path.
    * - 9
      - CI cannot hold the remaining benches. The line deck of 7,225 transistors runs eight times a corner (110 to 125 minutes) and the model and settle benches rerun it, the kit's models take about 0.8 MB a transistor, and CI already took 196 CPU-minutes before the channel, fine and noise benches exist.
      - blocker

@@ -18,7 +18,7 @@ module distal_ctrl (
   output logic [4:0] s_fine,
   output logic [5:0] r_coarse,
   output logic [4:0] r_fine,
-  output logic       m_load,
+  output logic       m_load,      // the master register writes on its edges while high
   output logic       ch_load,
   output logic       cal,
   output logic       locked,
@@ -65,20 +65,17 @@ module distal_ctrl (
   localparam int  KBand1    = $rtoi(KBand0 * BandRatio + 0.5);
 
   // RESET VALUES
-  localparam int CoarseReset    = 32;
-  localparam int FineReset      = 16;
-  localparam int KReset         = KBand0;
-  localparam int LockReset      = 16;
-  localparam int PeriodReset    = CoarseReset * KReset + FineReset * 64;
-  localparam int ResetTapReset  = (PeriodReset / 2) / KReset;   // word 0, half a period
-  localparam int ResetFineReset = ((PeriodReset / 2) % KReset + 32) / 64;
+  // Every path code resets to tap 0 and fine 0, as its holding register does,
+  // so that the first code the logic drives after a reset is always loaded.
+  localparam int KReset    = KBand0;
+  localparam int LockReset = 16;
 
   // SEQUENCE AND LOOP LIMITS
   localparam int WaitCycles     = 16;
   localparam int SearchStart    = 20;
   localparam int SearchEnd      = 59;
   localparam int SearchStride   = 4;
-  localparam int StaleDecisions = 2;     // decisions still from the old codes after a change
+  localparam int StaleDecisions = 3;     // decisions still from the old codes after a change
   localparam int LockWindow     = 2;     // fine steps either side of the tracking start
   localparam int CalSteps       = 32;    // replica delay added by cal, in fine steps
 
@@ -263,13 +260,14 @@ module distal_ctrl (
   logic              step_large;
   logic        [6:0] step_amount, fine_sum, fine_carried;
   logic        [5:0] k_round;
-  logic              carry_up, carry_down;
+  logic              carry_request, carry_up, carry_down;
   logic        [4:0] fine_stepped;
 
   assign k_round      = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
   assign step_amount  = {{4{!decision}}, step_large || !decision, !decision && !step_large, !step_large};
   assign fine_sum     = 7'(add(20'(fine), 20'(step_amount), 1'b0));
-  assign carry_up     = !fine_sum[6] && fine_sum[5] && !(&coarse);
+  assign carry_request = !fine_sum[6] && fine_sum[5];
+  assign carry_up      = carry_request && !(&coarse);
   assign carry_down   = fine_sum[6] && |coarse;
   assign fine_carried = 7'(add(20'(fine_sum), 20'({7{carry_up}} ^ ({7{carry_up || carry_down}} & {1'b0, k_round})),
                                carry_up));
@@ -287,45 +285,28 @@ module distal_ctrl (
   assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
   assign probe_fine  = probe_twice[6] ? 5'd31 : probe_twice[5:1];
 
-  // SHARED ADDER
-  // The period multiplier and the calibration's relock count take turns on one
-  // adder. The relock count starts more than 30 cycles into a calibration, when
-  // the multiplier has long finished, and the mean is held during calibration.
-  logic [25:0] product;        // partial sum above the multiplier bits left
-  logic [3:0]  product_count;
+  // RELOCK ADDER
+  // The relock count adds K/2 to F1 + 16, then takes K away a cycle at a time.
+  // Bit 13 of the difference is its sign.
   logic [12:0] cal_work;       // relock count, then dividend and quotient
-  logic [16:0] shared_a, shared_b, shared_sum;
+  logic [13:0] shared_b, shared_sum;
   logic        shared_carry;
 
-  always_comb begin
-    if (product_count != 4'd0) begin
-      shared_a     = {1'b0, product[25:10]};
-      shared_b     = product[0] ? {5'b0, k_cal} : 17'd0;
-      shared_carry = 1'b0;
-    end else if (phase == CalRound) begin
-      shared_a     = {4'b0, cal_work};
-      shared_b     = {6'b0, k_cal[11:1]};
-      shared_carry = 1'b0;
-    end else begin
-      shared_a     = {4'b0, cal_work};
-      shared_b     = ~{5'b0, k_cal};
-      shared_carry = 1'b1;
-    end
-  end
-
-  assign shared_sum = 17'(add(20'(shared_a), 20'(shared_b), shared_carry));
+  assign shared_carry = phase != CalRound;
+  assign shared_b     = shared_carry ? ~{2'b0, k_cal} : {3'b0, k_cal[11:1]};
+  assign shared_sum   = 14'(add(20'({1'b0, cal_work}), 20'(shared_b), shared_carry));
 
   // SEQUENCER
   logic [2:0] state_next, phase_next;
   logic [3:0] count, count_next;
   logic       fresh, fault, step_request;
-  logic       cold, cold_next, periodic_next, from_preset, from_preset_next;
+  logic       cold, cold_next, periodic_next, from_preset, from_preset_next, slewing, slewing_next;
   logic       seen_early, seen_early_next, backing, backing_next, probe_early, probe_early_next;
   logic       acquire_first, acquire_up, last_decision;
   logic [1:0] agree_count;
   logic [9:0] run_length;
   logic [7:0] check_timer;
-  logic       range_fault, slip_fault, search_top, k_small;
+  logic       range_fault, slip_fault, search_top, past_window, k_small;
   logic [3:0] count_up, count_down;
   logic       cal_next, cal_fail_set, k_divided;
 
@@ -343,8 +324,9 @@ module distal_ctrl (
   logic [7:0]  remainder_difference;
   logic [4:0]  sar_mask, sar_below, sar_next;
 
-  assign range_fault = coarse[5:4] == 2'b00;      // n below 16
-  assign slip_fault  = locked && run_length[9];   // 512 decisions without a reversal
+  assign range_fault = coarse[5:4] == 2'b00;                   // n below 16
+  assign slip_fault  = (locked || slewing) && run_length[9];   // 512 decisions without a reversal
+  assign past_window = coarse >= 6'(SearchEnd);                 // n at the window's top or past it
   assign search_top  = coarse[5] && coarse[4] && (coarse[3] || &coarse[2:0]);   // SearchEnd - SearchStride or more
   assign k_small     = !k_round[5] && !(k_round[4] && |k_round[3:0]);            // round(K) of 16 or less
   assign count_up    = 4'(increment(10'(count)));
@@ -365,9 +347,10 @@ module distal_ctrl (
   logic search_fresh, search_found, search_back, search_turn, search_up, search_up4, search_end, search_last;
   logic search_fail, search_band;
   logic check_probe, check_first, check_second, check_end;
-  logic acquire_fresh, acquire_step, acquire_done, track_fault, track_check, track_step;
+  logic acquire_fresh, acquire_agree, acquire_step, acquire_done, acquire_top, top_band, top_fail;
+  logic track_fault, track_ready, track_slew, track_check, track_step, track_entry, error_fault;
   logic cal_start, start_up, start_down, cal_search, search_end_phase, cal_mean, mean_fail, mean_step, mean_end;
-  logic cal_round, cal_relock, relock_step, relock_fail, relock_done, divide_end, divide_fail;
+  logic cal_round, cal_relock, relock_step, relock_fail, relock_done, cal_restored, dividing, divide_end, divide_fail;
   logic go_wait, go_search, go_check, go_acquire, go_track, go_calibrate, go_error, go_any;
   logic phase_zero, phase_load, count_four;
   logic [2:0] state_target, phase_target;
@@ -401,13 +384,26 @@ module distal_ctrl (
   assign check_second = in_check && fresh && phase == 3'd2;
   assign check_end    = in_check && fresh && (phase[2] || &phase[1:0]);
 
-  assign acquire_fresh = in_acquire && !range_fault && fresh;
-  assign acquire_step  = acquire_fresh && (acquire_first || decision == acquire_up);
+  // A carry request at the window's top is a range fault, which hands over
+  // to band 1 as the search does, or stops in ERROR in band 1. Without it the
+  // master would stay pinned at (63, 31) in a band too light for the period.
+  assign acquire_fresh = in_acquire && !range_fault && !slip_fault && fresh;
+  assign acquire_agree = acquire_fresh && (acquire_first || decision == acquire_up);
+  assign acquire_top   = acquire_agree && carry_request && past_window;
+  assign acquire_step  = acquire_agree && !(carry_request && past_window);
   assign acquire_done  = acquire_fresh && !(acquire_first || decision == acquire_up);
+  assign top_band      = acquire_top && !band;
+  assign top_fail      = acquire_top && band;
 
+  // A run of 32 equal decisions while locked is a large period change. The
+  // master then slews in acquisition, four codes a fresh decision, until the
+  // first reversal. The run goes on counting there, so a slip of 512 still
+  // sets lost.
   assign track_fault = in_track && (range_fault || slip_fault);
-  assign track_check = in_track && !(range_fault || slip_fault) && &check_timer;
-  assign track_step  = in_track && !(range_fault || slip_fault) && !(&check_timer)
+  assign track_ready = in_track && !(range_fault || slip_fault);
+  assign track_slew  = track_ready && locked && run_length[5];
+  assign track_check = track_ready && !track_slew && &check_timer;
+  assign track_step  = track_ready && !track_slew && !(&check_timer)
                     && decision == last_decision && &agree_count;
 
   // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
@@ -426,27 +422,33 @@ module distal_ctrl (
   assign mean_end         = cal_mean && count_zero;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
-  assign relock_step      = cal_relock && !shared_sum[16] && !(&coarse);
-  assign relock_fail      = cal_relock && !shared_sum[16] && &coarse;
-  assign relock_done      = cal_relock && shared_sum[16];
-  assign divide_end       = in_calibrate && phase == CalDivide && count_zero;
+  assign relock_step      = cal_relock && !shared_sum[13] && !(&coarse);
+  assign relock_fail      = cal_relock && !shared_sum[13] && &coarse;
+  assign relock_done      = cal_relock && shared_sum[13];
+  // Tracking starts with the master back at (n1, F1) while the division runs
+  // on, which it does in 12 cycles, before the first P of tracking is due.
+  assign cal_restored     = mean_end && phase == CalMean2 && !mean_fail;
+  assign dividing         = (in_calibrate || in_track) && phase == CalDivide;
+  assign divide_end       = dividing && count_zero;
   // a quotient below 2.0 or no relock step is a failure
   assign divide_fail      = divide_end && (cal_divisor == 6'd0 || cal_work[10:6] == 5'd0);
   assign k_divided        = divide_end && !divide_fail;
   assign cal_fail_set     = mean_fail || relock_fail || divide_fail;
 
-  assign fault = search_fail || check_end && probe_early || in_acquire && range_fault || track_fault;
+  assign error_fault = search_fail || top_fail;
+  assign fault       = error_fault || check_end && probe_early || in_acquire && (range_fault || slip_fault)
+                    || track_fault;
 
   // CODE ACTIONS
   // A failed calibration keeps the nominal K and acquires again from the
   // codes it started from. Stops leave the master at the codes held before a
   // probe or a calibration.
   assign step_request     = acquire_step || track_step || mean_step;
-  assign step_large       = acquire_step;
+  assign step_large       = acquire_agree;
   assign load_saved       = check_second || mean_end && phase == CalMean2 || cal_fail_set
                          || stop_active && (in_check || in_calibrate);
   assign load_probe       = check_probe;
-  assign load_start       = wait_done || search_band;
+  assign load_start       = wait_done || search_band || top_band;
   assign load_end         = search_end;
   assign coarse_up4       = search_up4 || check_first;
   assign coarse_down      = search_back || start_down;
@@ -454,16 +456,17 @@ module distal_ctrl (
   assign fine_mid         = cal_start || relock_done;
   assign fine_approximate = cal_search;
   assign band_first       = wait_done;
-  assign band_up          = search_band;
+  assign band_up          = search_band || top_band;
   assign save_codes       = !in_check && !in_calibrate || mean_end && phase == CalMean1;
 
   // NEXT STATE
-  assign go_wait      = in_reset || stop_active || fault && !hold && !in_search;
-  assign go_error     = !stop_active && fault && (hold || in_search);
-  assign go_search    = wait_done;
+  assign track_entry  = !stop && (acquire_done && !cold || cal_restored);
+  assign go_wait      = in_reset || stop_active || fault && !hold && !error_fault;
+  assign go_error     = !stop_active && fault && (hold || error_fault);
+  assign go_search    = wait_done || !stop && top_band;
   assign go_check     = wait_preset || !stop && (search_found || track_check);
-  assign go_acquire   = !stop && (cal_fail_set || check_end && !probe_early && !periodic);
-  assign go_track     = !stop && (check_end && !probe_early && periodic || acquire_done && !cold || k_divided);
+  assign go_acquire   = !stop && (cal_fail_set || check_end && !probe_early && !periodic || track_slew);
+  assign go_track     = track_entry || !stop && check_end && !probe_early && periodic;
   assign go_calibrate = !stop && acquire_done && cold;
   assign go_any       = go_wait || go_error || go_search || go_check || go_acquire || go_track || go_calibrate;
 
@@ -473,7 +476,7 @@ module distal_ctrl (
   assign state_next   = go_any ? state_target : state;
 
   // phase 1 to 7 in binary from the events that set it
-  assign phase_zero   = wait_preset || search_found || track_check || acquire_done && cold;
+  assign phase_zero   = wait_preset || search_found || track_check || acquire_done && cold || divide_end;
   assign phase_target = {relock_done || search_end_phase && phase[2] || mean_end,
                          check_first || check_second || cal_round || mean_end || search_end_phase && !phase[2],
                          check_probe || cal_start || check_second || cal_round || search_end_phase && phase[2]
@@ -485,14 +488,15 @@ module distal_ctrl (
   assign count_next = in_wait ? count_up & {4{wait_count}}
                     : count_four ? 4'd4
                     : mean_end && phase == CalMean2 ? 4'd11
-                    : cal_search || cal_mean || in_calibrate && phase == CalDivide ? count_down
+                    : cal_search || cal_mean || dividing ? count_down
                     : count;
 
-  assign cold_next        = wait_done || cold && !wait_preset && !cal_fail_set;
+  assign cold_next        = wait_done || top_band || cold && !wait_preset && !cal_fail_set && !k_divided;
+  assign slewing_next     = track_slew || slewing && in_acquire && state_next == StateAcquire;
   assign periodic_next    = track_check || periodic && !wait_preset && !search_found;
-  assign from_preset_next = !restart && (manual || from_preset && !wait_preset && !(fault && !hold && !in_search));
-  assign seen_early_next  = !wait_done && !search_band && (seen_early || search_fresh && decision);
-  assign backing_next     = !wait_done && (backing || search_turn);
+  assign from_preset_next = !restart && (manual || from_preset && !wait_preset && !(fault && !hold && !error_fault));
+  assign seen_early_next  = !wait_done && !search_band && !top_band && (seen_early || search_fresh && decision);
+  assign backing_next     = !wait_done && !top_band && (backing || search_turn);
   assign probe_early_next = check_first ? decision : check_second ? probe_early && !decision : probe_early;
   assign cal_next         = !stop_active && !fault && !cal_fail_set && (mean_end ? phase == CalMean1 : cal);
 
@@ -501,7 +505,7 @@ module distal_ctrl (
   logic [5:0]  coarse_next;
   logic [4:0]  fine_next;
   logic [11:0] k_next;
-  logic        master_change, coarse_back;
+  logic        code_change, output_update, code_pending, handshake_idle, coarse_back;
   logic [1:0]  settle;
 
   assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1
@@ -538,32 +542,57 @@ module distal_ctrl (
     if (k_divided)             k_next = {cal_work[10:0], !remainder_difference[7]};
   end
 
-  assign master_change = coarse_next != coarse || fine_next != fine || band_next != band || cal_next != cal;
-  assign fresh         = settle == 2'd0;
+  // The codes saved before a probe or a calibration are written in every
+  // other state, so they need no reset.
+  always_ff @(posedge clk) begin
+    if (save_codes) begin
+      saved_coarse <= coarse;
+      saved_fine   <= fine;
+    end
+  end
 
-  // A code change made at edge k is first seen in the decision used at edge k+3.
+  // MASTER HANDSHAKE
+  // The master register writes on every master edge while m_load is high, so
+  // m_coarse and m_fine change only after m_load has been low for a whole
+  // cycle, and m_load is high for the one cycle after they have held for a
+  // whole cycle. A code that changes again before then waits and goes out
+  // at the next chance, and decisions count as fresh only from the code out.
+  // A code out at edge k is first seen in the decision used at edge k+4.
+  logic load_changed;   // code out at the last edge, m_load next
+
+  assign code_change    = coarse_next != coarse || fine_next != fine;
+  assign handshake_idle = !m_load && !load_changed;
+  assign output_update  = handshake_idle && (code_change || code_pending);
+  assign fresh          = settle == 2'd0 && !code_pending;
+
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       band         <= 1'b0;
-      coarse       <= 6'(CoarseReset);
-      fine         <= 5'(FineReset);
+      coarse       <= '0;
+      fine         <= '0;
       k_cal        <= 12'(KReset);
       cal          <= 1'b0;
       settle       <= '0;
-      saved_coarse <= 6'(CoarseReset);
-      saved_fine   <= 5'(FineReset);
+      m_coarse     <= '0;
+      m_fine       <= '0;
+      load_changed <= 1'b0;
+      m_load       <= 1'b0;
+      code_pending <= 1'b0;
     end else begin
       band   <= band_next;
       coarse <= coarse_next;
       fine   <= fine_next;
       k_cal  <= k_next;
       cal    <= cal_next;
-      if (master_change)       settle <= 2'(StaleDecisions);
+      if (output_update || band_next != band || cal_next != cal) settle <= 2'(StaleDecisions);
       else if (settle != 2'd0) settle <= {settle[1] && settle[0], !settle[0]};
-      if (save_codes) begin
-        saved_coarse <= coarse;
-        saved_fine   <= fine;
+      if (output_update) begin
+        m_coarse <= coarse_next;
+        m_fine   <= fine_next;
       end
+      load_changed <= output_update;
+      m_load       <= load_changed;
+      code_pending <= !handshake_idle && (code_pending || code_change);
     end
   end
 
@@ -579,6 +608,7 @@ module distal_ctrl (
       seen_early  <= 1'b0;
       backing     <= 1'b0;
       probe_early <= 1'b0;
+      slewing     <= 1'b0;
       cal_fail    <= 1'b0;
     end else begin
       state       <= state_next;
@@ -590,40 +620,35 @@ module distal_ctrl (
       seen_early  <= seen_early_next;
       backing     <= backing_next;
       probe_early <= probe_early_next;
+      slewing     <= slewing_next;
       if (band_first)        cal_fail <= 1'b0;
       else if (cal_fail_set) cal_fail <= 1'b1;
     end
   end
 
   // CALIBRATION DATAPATH
-  always_ff @(posedge clk or negedge rst_core_n) begin
-    if (!rst_core_n) begin
-      cal_sum       <= 10'(CalSteps * 16);
-      cal_work      <= '0;
-      cal_remainder <= '0;
-      cal_divisor   <= '0;
-    end else if (!in_calibrate) begin
-      cal_sum <= 10'(CalSteps * 16);
-    end else begin
-      if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
+  // Each register is set in calibration before it is read, so none has a reset.
+  always_ff @(posedge clk) begin
+    if (!in_calibrate)                               cal_sum <= 10'(CalSteps * 16);
+    else if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
 
+    if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};
+    else if (in_calibrate)
       case (phase)
         CalMean1:  cal_work <= {1'b0, fine[4], !fine[4], fine[3:0], 6'b0};   // F1 + 16
         CalRound:  cal_work <= cal_difference;
-        CalRelock: if (!shared_sum[16]) cal_work <= cal_difference;
+        CalRelock: if (!shared_sum[13]) cal_work <= cal_difference;
         CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};
-        CalDivide: cal_work <= {cal_work[11:0], !remainder_difference[7]};
         default: ;
       endcase
 
-      // restoring division by n2 - n1, one quotient bit a cycle
-      if (phase == CalDivide) cal_remainder <= remainder_difference[7] ? remainder_shifted[5:0]
-                                                                       : remainder_difference[5:0];
-      else                    cal_remainder <= '0;
+    // restoring division by n2 - n1, one quotient bit a cycle
+    if (dividing)          cal_remainder <= remainder_difference[7] ? remainder_shifted[5:0]
+                                                                    : remainder_difference[5:0];
+    else if (in_calibrate) cal_remainder <= '0;
 
-      if (phase == CalRound)                                cal_divisor <= '0;
-      else if (phase == CalRelock && !shared_sum[16]) cal_divisor <= 6'(increment(10'(cal_divisor)));
-    end
+    if (in_calibrate && phase == CalRound)                           cal_divisor <= '0;
+    else if (in_calibrate && phase == CalRelock && !shared_sum[13]) cal_divisor <= 6'(increment(10'(cal_divisor)));
   end
 
   // ACQUISITION, HYSTERESIS AND REVERSALS
@@ -651,14 +676,14 @@ module distal_ctrl (
       end
 
       if (!probing) last_decision <= decision;
-      if (in_track) begin
+      if (in_track || slewing) begin
         if (decision != last_decision) run_length <= 10'd1;
         else                           run_length <= {run_length[9] || run_length_up[9], run_length_up[8:0]};
-        check_timer <= 8'(increment(10'(check_timer)));
       end else if (!probing) begin
-        run_length  <= 10'd1;
-        check_timer <= '0;
+        run_length <= 10'd1;
       end
+      if (in_track)      check_timer <= 8'(increment(10'(check_timer)));
+      else if (!probing) check_timer <= '0;
     end
   end
 
@@ -667,9 +692,11 @@ module distal_ctrl (
   // set after LOCKCNT decisions inside it, counted from the first reversal in
   // tracking. Acquisition ends up to four steps past lock, so without that
   // reversal a short LOCKCNT could declare lock while the master still slews.
+  // Locked also waits for the channel to be mapped from a period measured in
+  // tracking and loaded, so that the channel is right when locked rises.
   logic signed [2:0] window_offset, window_offset_next;
   logic [7:0]        window_left;
-  logic              window_exit, lost_set, dithering;
+  logic              window_exit, lost_set, dithering, channel_ready, channel_quiet;
 
   assign window_offset_next = 3'(add(20'(window_offset), 20'({!decision, !decision, 1'b1}), 1'b0));
   assign window_exit        = step_request && (window_offset_next == 3'(LockWindow + 1)
@@ -694,8 +721,9 @@ module distal_ctrl (
         if (dithering && window_left != 8'd0) window_left   <= 8'(decrement(10'(window_left)));
       end
 
-      if (lost_set || stop || (!in_track && !probing)) locked <= 1'b0;
-      else if (in_track && !window_exit && window_left[7:1] == 7'd0) locked <= 1'b1;
+      if (lost_set || stop || track_slew || (!in_track && !probing)) locked <= 1'b0;
+      else if (in_track && !window_exit && window_left[7:1] == 7'd0 && channel_ready && channel_quiet)
+        locked <= 1'b1;
 
       if (lost_set)                          lost <= 1'b1;
       else if (write_status && reg_wdata[1]) lost <= 1'b0;
@@ -703,16 +731,21 @@ module distal_ctrl (
   end
 
   // PERIOD MEAN
-  // P = n K + F is averaged over blocks of 16 decisions. The sums of n and F
-  // are kept apart and multiplied by K afterwards, one bit a cycle, so that
-  // no parallel multiplier is needed. Probes and calibration are left out.
-  logic [3:0]  mean_count;
-  logic [9:0]  coarse_total, coarse_total_next;
-  logic [8:0]  fine_total, fine_total_next;
-  logic [17:0] period_mean;    // 1/64 fine step
+  // P = n K + F is averaged over blocks of 16 decisions and kept as the sums
+  // of n and F over the last block, which the mapper multiplies out. Probes
+  // and calibration are left out, so P holds through both. Entering tracking
+  // starts a new block, so the first P of tracking holds no decision of the
+  // search, the acquisition or the calibration.
+  logic [3:0] mean_count;
+  logic [9:0] coarse_total, coarse_total_next, coarse_held;
+  logic [8:0] fine_total, fine_total_next, fine_held;
+  logic       mean_run, period_done, period_tracked, map_restart;
 
   assign coarse_total_next = 10'(add(20'(coarse_total), 20'(coarse), 1'b0));
   assign fine_total_next   = fine_sum_total[8:0];
+  assign mean_run          = !in_check && !in_calibrate && !track_entry;
+  assign period_done       = mean_run && &mean_count;
+  assign map_restart       = period_done && in_track && !period_tracked;
 
   // The fine sum is held during calibration, so it lends its adder to the
   // calibration's sum.
@@ -722,57 +755,51 @@ module distal_ctrl (
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      mean_count    <= '0;
-      coarse_total  <= '0;
-      fine_total    <= '0;
-      product       <= '0;
-      product_count <= '0;
-      period_mean   <= 18'(PeriodReset);
+      mean_count     <= '0;
+      coarse_total   <= '0;
+      fine_total     <= '0;
+      coarse_held    <= '0;
+      fine_held      <= '0;
+      period_tracked <= 1'b0;
     end else begin
-      if (!in_check && !in_calibrate) begin
-        mean_count <= 4'(increment(10'(mean_count)));
-        if (mean_count == 4'd15) begin
-          coarse_total <= '0;
-          fine_total   <= '0;
-        end else begin
-          coarse_total <= coarse_total_next;
-          fine_total   <= fine_total_next;
-        end
+      if (track_entry || period_done) begin
+        mean_count   <= '0;
+        coarse_total <= '0;
+        fine_total   <= '0;
+      end else if (mean_run) begin
+        mean_count   <= 4'(increment(10'(mean_count)));
+        coarse_total <= coarse_total_next;
+        fine_total   <= fine_total_next;
+      end
+      if (period_done) begin
+        coarse_held <= coarse_total_next;
+        fine_held   <= fine_total_next;
       end
 
-      if (!in_check && !in_calibrate && mean_count == 4'd15) begin
-        product       <= {1'b0, fine_total_next, 6'b0, coarse_total_next};
-        product_count <= 4'd10;
-      end else if (product_count != 4'd0 && !in_check) begin
-        product       <= {shared_sum, product[9:1]};
-        product_count <= 4'(decrement(10'(product_count)));
-      end
-      // A product still in progress when a check starts waits for its end, so P holds through the probes.
-      if (product_count == 4'd1 && !in_check) period_mean <= 18'({shared_sum, product[9:1]} >> 4);
+      if (!in_track && !probing) period_tracked <= 1'b0;
+      else if (period_done)      period_tracked <= 1'b1;
     end
   end
 
   // PHASE MAPPING
-  logic [17:0] product_ideal, set_ideal, applied_ideal, applied_period, map_period;
-  logic [11:0] applied_k, map_k;
   logic [5:0]  set_tap, reset_tap;
   logic [4:0]  set_fine_code, reset_fine_code;
-  logic        walk_clamped, map_ready, map_clamp, map_valid;
-  logic [18:0] offset;
-  logic        remap, remap_pending, word_stale, write_last, ideal_moved;
-  logic        apply, apply_next, load_request, channel_change;
+  logic        walk_clamped, map_ready, map_load, map_valid;
+  logic        map_tracked, map_word_fresh, load_request, channel_change;
 
-  // The channel takes the results from the mapper's working registers, which
-  // hold them through the load cycle and the cycle of valid. The mapper's
-  // output registers serve a reader that samples after valid and are unused
-  // here, so synthesis drops them.
+  // The channel takes the results from the mapper's working registers in the
+  // load cycle. The mapper's output registers serve a reader that samples
+  // after valid and are unused here, so synthesis drops all but the set delay.
+  // The first P of tracking restarts the mapper, which saves up to a mapping
+  // before locked.
   phase_map mapper (
     .clk,
     .rst_n           (rst_core_n),
     .word            (phase_word),
-    .period          (period_mean),
+    .coarse_sum      (coarse_held),
+    .fine_sum        (fine_held),
     .k               (k_cal),
-    .applied_ideal,
+    .restart         (map_restart),
     .target_ideal    (),
     .set_ideal       (),
     .walk_clamped    (),
@@ -784,11 +811,7 @@ module distal_ctrl (
     .map_k           (),
     .valid           (map_valid),
     .ready           (map_ready),
-    .clamp_cycle     (map_clamp),
-    .product_work    (product_ideal),
-    .period_work     (map_period),
-    .k_work          (map_k),
-    .set_ideal_work  (set_ideal),
+    .load_cycle      (map_load),
     .clamped_work    (walk_clamped),
     .set_tap_work    (set_tap),
     .set_fine_work   (set_fine_code),
@@ -796,111 +819,83 @@ module distal_ctrl (
     .reset_fine_work (reset_fine_code)
   );
 
-  // Offsets of 48 (0.75 step) and 96 (1.5 steps) or more either way, in 1/64 step
-  function automatic logic beyond_48(input logic [18:0] offset);
-    return offset[18] ? !(&offset[17:6]) || !offset[5] && (!offset[4] || !(|offset[3:0]))
-                      : |offset[17:6] || offset[5] && offset[4];
-  endfunction
-
-  function automatic logic beyond_96(input logic [18:0] offset);
-    return offset[18] ? !(&offset[17:7]) || !offset[6] && (!offset[5] || !(|offset[4:0]))
-                      : |offset[17:7] || offset[6] && offset[5];
-  endfunction
-
   // CHANNEL APPLICATION
-  // The remap rule is decided in the mapper's load cycle, from the state and
-  // the pending write as they will stand on the cycle of valid, and the codes
-  // are applied on the cycle of valid. The applied P, K and ideal delay move
-  // on the load edge, since nothing reads them before the next load cycle.
-  // One subtractor serves both offsets: the target's in the clamp cycle, kept
-  // as a flag, and P's in the load cycle.
-  // The holding registers write on every path clock edge while ch_load is high.
-  // Codes therefore stay still on the edge where ch_load falls as well, which
-  // costs a third clock an application.
-  assign offset         = 19'(subtract(20'(map_clamp ? product_ideal : map_period),
-                                       20'(map_clamp ? applied_ideal : applied_period)));
-  assign remap          = remap_pending || write_phase || ideal_moved || beyond_96(offset) || map_k != applied_k;
-  assign apply_next     = map_ready && remap && !(state_next == StateCheck && periodic_next);
+  // Every result is applied in the load cycle. P is held through a probe
+  // and the word is the same, so the channel stays still there. The holding
+  // registers write on every path clock edge while ch_load is high, so codes
+  // also stay still on the edge where ch_load falls, and an application that
+  // changes a code takes three clocks.
+  // The channel is ready for lock after an application whose inputs held a P
+  // of tracking and the word as it stands, with no walk step left.
   assign channel_change = set_tap != s_coarse || set_fine_code != s_fine
                        || reset_tap != r_coarse || reset_fine_code != r_fine;
+  assign channel_quiet  = !map_ready && !load_request && !ch_load;
 
-  // The mapper takes its next inputs on the edge that raises valid, so a word
-  // written on that edge or later is missing from the result that follows, and
-  // the walk must not end on it.
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       s_coarse       <= '0;
       s_fine         <= '0;
-      r_coarse       <= 6'(ResetTapReset);
-      r_fine         <= 5'(ResetFineReset);
-      applied_ideal  <= '0;
-      applied_period <= 18'(PeriodReset);
-      applied_k      <= 12'(KReset);
-      ideal_moved    <= 1'b0;
-      apply          <= 1'b0;
-      remap_pending  <= 1'b0;
-      word_stale     <= 1'b0;
-      write_last     <= 1'b0;
+      r_coarse       <= '0;
+      r_fine         <= '0;
       load_request   <= 1'b0;
       ch_load        <= 1'b0;
+      map_tracked    <= 1'b0;
+      map_word_fresh <= 1'b0;
+      channel_ready  <= 1'b0;
     end else begin
-      if (map_clamp) ideal_moved <= beyond_48(offset);
-      apply <= apply_next;
-      if (apply_next) begin
-        applied_ideal  <= set_ideal;
-        applied_period <= map_period;
-        applied_k      <= map_k;
-      end
-
-      load_request <= apply && channel_change;
+      load_request <= map_ready && channel_change;
       ch_load      <= load_request;
-      if (apply) begin
+      if (map_ready) begin
         s_coarse <= set_tap;
         s_fine   <= set_fine_code;
         r_coarse <= reset_tap;
         r_fine   <= reset_fine_code;
       end
 
-      write_last <= write_phase;
-      if (write_phase)    word_stale <= 1'b1;
-      else if (map_valid) word_stale <= write_last;
-      if (write_phase)                                remap_pending <= 1'b1;
-      else if (apply && !walk_clamped && !word_stale) remap_pending <= 1'b0;
+      if (!in_track && !probing) map_tracked <= 1'b0;
+      else if (map_load)         map_tracked <= period_tracked;
+      if (map_load)         map_word_fresh <= !write_phase;
+      else if (write_phase) map_word_fresh <= 1'b0;
+
+      if (!in_track && !probing)                                       channel_ready <= 1'b0;
+      else if (map_ready && map_tracked && map_word_fresh && !walk_clamped) channel_ready <= 1'b1;
     end
   end
 
   // LINE ENABLES
   // A group runs while any holding register may still select a tap in it or
-  // in the group below. The channel's registers load only on a path edge while
-  // ch_load is high, so their old codes stay covered until a cycle after
-  // ch_load. The master register loads on every edge and is covered for one
-  // cycle after a change. Enables are registered from the next codes.
+  // in the group below. The registers load only on a path edge while their
+  // load is high, so their old codes stay covered until a cycle after the
+  // load. Enables are registered from the next codes.
+  logic [5:0] master_next;
   logic [2:0] set_group_next, reset_group_next, set_held, reset_held, set_held_next, reset_held_next;
-  logic       ch_load_last;
+  logic [2:0] master_held, master_held_next;
+  logic       ch_load_last, m_load_last;
 
-  assign set_group_next   = apply ? set_tap[5:3] : s_coarse[5:3];
-  assign reset_group_next = apply ? reset_tap[5:3] : r_coarse[5:3];
+  assign master_next      = output_update ? coarse_next : m_coarse;
+  assign set_group_next   = map_ready ? set_tap[5:3] : s_coarse[5:3];
+  assign reset_group_next = map_ready ? reset_tap[5:3] : r_coarse[5:3];
+  assign master_held_next = m_load_last ? m_coarse[5:3] : master_held;
   assign set_held_next    = ch_load_last ? s_coarse[5:3] : set_held;
   assign reset_held_next  = ch_load_last ? r_coarse[5:3] : reset_held;
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
+      master_held  <= '0;
       set_held     <= '0;
-      reset_held   <= 3'(ResetTapReset / 8);
+      reset_held   <= '0;
+      m_load_last  <= 1'b0;
       ch_load_last <= 1'b0;
-      line_en      <= groups_to({3'(CoarseReset / 8), 3'(ResetTapReset / 8), 12'd0});
+      line_en      <= groups_to('0);
     end else begin
+      master_held  <= master_held_next;
       set_held     <= set_held_next;
       reset_held   <= reset_held_next;
+      m_load_last  <= m_load;
       ch_load_last <= ch_load;
-      line_en      <= groups_to({coarse_next[5:3], coarse[5:3], set_group_next, set_held_next,
-                                     reset_group_next, reset_held_next});
+      line_en      <= groups_to({master_next[5:3], master_held_next, set_group_next, set_held_next,
+                                 reset_group_next, reset_held_next});
     end
   end
-
-  // OUTPUTS
-  assign m_coarse = coarse;
-  assign m_fine   = fine;
-  assign m_load   = 1'b1;
 
 endmodule

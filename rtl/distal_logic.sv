@@ -12,14 +12,11 @@ module distal_logic (
   output logic [7:0] reg_rdata,
   output logic       band,        // b0, high in band 1
   output logic [7:0] line_en,
-  output logic [7:0] m_hi,
-  output logic [7:0] m_lo,
+  output logic [5:0] m_coarse,    // binary taps, decoded after the holding registers
   output logic [4:0] m_fine,
-  output logic [7:0] s_hi,
-  output logic [7:0] s_lo,
+  output logic [5:0] s_coarse,
   output logic [4:0] s_fine,
-  output logic [7:0] r_hi,
-  output logic [7:0] r_lo,
+  output logic [5:0] r_coarse,
   output logic [4:0] r_fine,
   output logic       m_load,
   output logic       ch_load,
@@ -28,8 +25,6 @@ module distal_logic (
   output logic       lost,
   output logic       cal_fail
 );
-
-  logic [5:0] m_coarse, s_coarse, r_coarse;
 
   distal_ctrl ctrl (
     .clk,
@@ -55,10 +50,5 @@ module distal_logic (
     .lost,
     .cal_fail
   );
-
-  // TAP SELECTS
-  tap_decode master_taps (.code(m_coarse), .hi(m_hi), .lo(m_lo));
-  tap_decode set_taps    (.code(s_coarse), .hi(s_hi), .lo(s_lo));
-  tap_decode reset_taps  (.code(r_coarse), .hi(r_hi), .lo(r_lo));
 
 endmodule

@@ -5,9 +5,10 @@ module phase_map (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  word,
-  input  logic [17:0] period,          // P, 1/64 step
+  input  logic [9:0]  coarse_sum,      // n over a block of 16 decisions
+  input  logic [8:0]  fine_sum,        // F over the same block
   input  logic [11:0] k,               // K, 6.6 fixed point
-  input  logic [17:0] applied_ideal,   // 1/64 step
+  input  logic        restart,         // drop the result in progress and take new inputs
   output logic [17:0] target_ideal,
   output logic [17:0] set_ideal,
   output logic        walk_clamped,
@@ -15,19 +16,13 @@ module phase_map (
   output logic [4:0]  set_fine,
   output logic [5:0]  reset_tap,
   output logic [4:0]  reset_fine,
-  output logic [17:0] map_period,
+  output logic [17:0] map_period,      // P, 1/64 step
   output logic [11:0] map_k,
   output logic        valid,
-  // Working registers for a reader on the same clock. P, K and the set
-  // results hold through the load cycle with ready high and through the
-  // cycle of valid, the reset codes through the cycle of valid, and the
-  // product through the clamp cycle alone.
+  // Working registers for a reader on the same clock, which hold the
+  // results through the load cycle with ready high.
   output logic        ready,           // load cycle with a result
-  output logic        clamp_cycle,
-  output logic [17:0] product_work,
-  output logic [17:0] period_work,
-  output logic [11:0] k_work,
-  output logic [17:0] set_ideal_work,
+  output logic        load_cycle,      // inputs taken at the end of this cycle
   output logic        clamped_work,
   output logic [5:0]  set_tap_work,
   output logic [4:0]  set_fine_work,
@@ -36,24 +31,24 @@ module phase_map (
 );
 
   // The load cycle publishes one result and latches the inputs of the next on
-  // the same edge, so a result is published 25 cycles after its inputs are
-  // taken, and every 25 cycles.
-  typedef enum logic [2:0] {
-    StateLoad        = 3'd0,
-    StateMultiply    = 3'd1,
-    StateClamp       = 3'd2,
-    StateSetDivide   = 3'd3,
-    StateRound       = 3'd4,
-    StateRealise     = 3'd5,
-    StateWrap        = 3'd6,
-    StateResetDivide = 3'd7
+  // the same edge, so a result is published 35 cycles after its inputs are
+  // taken, and every 35 cycles. Every result is taken by the channel, so the
+  // walk starts from the last published set delay.
+  typedef enum logic [3:0] {
+    StateLoad        = 4'd0,
+    StatePeriod      = 4'd1,
+    StateMultiply    = 4'd2,
+    StateClamp       = 4'd3,
+    StateSetDivide   = 4'd4,
+    StateRound       = 4'd5,
+    StateRealise     = 4'd6,
+    StateWrap        = 4'd7,
+    StateResetDivide = 4'd8
   } state_t;
 
   // RESET VALUES
-  localparam int KReset         = 256;   // 4.0
-  localparam int PeriodReset    = 32 * KReset + 16 * 64;
-  localparam int ResetTapReset  = (PeriodReset / 2) / KReset;
-  localparam int ResetFineReset = ((PeriodReset / 2) % KReset + 32) / 64;
+  // Every code resets to tap 0 and fine 0, the mapping of a zero period.
+  localparam int KReset = 256;   // 4.0
 
   localparam int WalkBits  = 11;
   localparam int WalkLimit = 1 << WalkBits;   // 32 fine steps
@@ -86,42 +81,54 @@ module phase_map (
 
   // SEQUENCER
   state_t     state;
-  logic [2:0] step;                      // multiplier or quotient bit
+  logic [3:0] step;                      // multiplier or quotient bit
   logic       first_pass;                // nothing to publish yet
 
+  // A restart drops the result in progress. Its walk starts again from the
+  // last published set delay, since the clamp may have moved the working one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= StateLoad;
       step       <= '0;
       first_pass <= 1'b1;
+    end else if (restart) begin
+      state      <= StateLoad;
+      first_pass <= 1'b1;
     end else begin
       case (state)
         StateLoad: begin
-          state      <= StateMultiply;
-          step       <= 3'd7;
+          state      <= StatePeriod;
+          step       <= 4'd9;
           first_pass <= 1'b0;
         end
+        StatePeriod: begin
+          step <= step - 4'd1;
+          if (step == 4'd0) begin
+            state <= StateMultiply;
+            step  <= 4'd7;
+          end
+        end
         StateMultiply: begin
-          step <= step - 3'd1;
-          if (step == 3'd0) state <= StateClamp;
+          step <= step - 4'd1;
+          if (step == 4'd0) state <= StateClamp;
         end
         StateClamp: begin
           state <= StateSetDivide;
-          step  <= 3'd5;
+          step  <= 4'd5;
         end
         StateSetDivide: begin
-          step <= step - 3'd1;
-          if (step == 3'd0) state <= StateRound;
+          step <= step - 4'd1;
+          if (step == 4'd0) state <= StateRound;
         end
         StateRound:   state <= StateRealise;
         StateRealise: state <= StateWrap;
         StateWrap: begin
           state <= StateResetDivide;
-          step  <= 3'd5;
+          step  <= 4'd5;
         end
         StateResetDivide: begin
-          step <= step - 3'd1;
-          if (step == 3'd0) state <= StateLoad;
+          step <= step - 4'd1;
+          if (step == 4'd0) state <= StateLoad;
         end
         default: state <= StateLoad;
       endcase
@@ -129,21 +136,23 @@ module phase_map (
   end
 
   // WORKING REGISTERS
-  // Results stay in place through the cycle of valid, so the first product
-  // step adds to zero rather than to a cleared register.
+  // Every working register is written after a load before it is read, so
+  // none has a reset.
   logic [17:0] period_held, product;
   logic [11:0] k_held;
   logic [7:0]  multiplier;
   logic [17:0] divisor;
   logic [19:0] remainder;                // 1/128 step
   logic [5:0]  quotient;
-  logic        first_step;
+  logic [17:0] set_ideal_work;
+  logic        period_last, first_step;
 
-  assign first_step = state == StateMultiply && step == 3'd7;
+  assign period_last = state == StatePeriod && step == 4'd0;
+  assign first_step  = state == StateMultiply && step == 4'd7;
 
   // SHARED ADDER
-  // The product, 2 u less the set remainder, 128 f added back and the half
-  // period go through one adder, one operation a cycle.
+  // The period, the product, 2 u less the set remainder, 128 f added back
+  // and the half period go through one adder, one operation a cycle.
   logic [19:0] adder_a, adder_b, adder_sum;
   logic        adder_carry;
 
@@ -152,35 +161,31 @@ module phase_map (
                  : remainder;
   assign adder_b = state == StateRound   ? ~remainder
                  : state == StateRealise ? {8'b0, set_fine_work, 7'b0}
+                 : state == StatePeriod  ? (divisor[0] ? {8'b0, k_held} : 20'd0)
                  : multiplier[0] || state == StateWrap ? {2'b0, period_held} : 20'd0;
   assign adder_carry = state == StateRound;
   assign adder_sum   = 20'(add(adder_a, adder_b, adder_carry));
 
-  // INPUT LATCH AND PRODUCT
-  // The product builds up in the remainder register, shifting right one
-  // multiplier bit a cycle and dropping the bit that falls out, which leaves
-  // w P / 256 after eight. The applied delay waits in the divisor register,
-  // which is free until the clamp.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      period_held <= 18'(PeriodReset);
-      k_held      <= 12'(KReset);
-      multiplier  <= '0;
-      product     <= '0;
-    end else begin
-      if (state == StateLoad) begin
-        period_held <= period;
-        k_held      <= k;
-        multiplier  <= word;
-      end else if (state == StateMultiply) begin
-        multiplier <= multiplier >> 1;
-      end
-      if (state == StateClamp) product <= remainder[17:0];
+  // PERIOD AND PRODUCT
+  // P = (64 F + K n) / 16 over the block builds up in the remainder register,
+  // from 64 F, with the sum of n shifting out of the low divisor bits as the
+  // low bits of the sum shift in. The product w P / 256 builds up the same
+  // way, shifting right one multiplier bit a cycle and dropping the bit that
+  // falls out. The last set delay waits in the divisor register from the end
+  // of the period to the clamp.
+  always_ff @(posedge clk) begin
+    if (state == StateLoad) begin
+      k_held     <= k;
+      multiplier <= word;
+    end else if (state == StateMultiply) begin
+      multiplier <= multiplier >> 1;
     end
+    if (period_last)         period_held <= {adder_sum[12:0], divisor[9:5]};
+    if (state == StateClamp) product     <= remainder[17:0];
   end
 
   // WALK CLAMP
-  // The offset of the target from the applied delay comes from the divider's
+  // The offset of the target from the last set delay comes from the divider's
   // subtractor, with the product still in the remainder register. The limit
   // tests read the bits of the offset, because the flow synthesises without ABC
   // and would build each comparison with a constant as another carry chain on
@@ -211,25 +216,25 @@ module phase_map (
   assign fits     = !trial[20];
   assign dividing = state == StateSetDivide || state == StateResetDivide;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      remainder <= '0;
-      divisor   <= '0;
-      quotient  <= '0;
-    end else begin
-      if (state == StateClamp)                              remainder <= {1'b0, clamp_ideal, 1'b0};
-      else if (state == StateMultiply)                      remainder <= {2'b0, adder_sum[18:1]};
-      else if ((dividing || state == StateWrap) && fits)    remainder <= {1'b0, trial[18:0]};
-      else if (state == StateRound || state == StateRealise
-               || state == StateWrap)                       remainder <= adder_sum;
+  always_ff @(posedge clk) begin
+    // A product step sums two values below 2^18, so both shifts keep bit 19.
+    if (state == StateLoad)                               remainder <= {5'b0, fine_sum, 6'b0};
+    else if (state == StatePeriod || state == StateMultiply) remainder <= {1'b0, adder_sum[19:1]};
+    else if (state == StateClamp)                         remainder <= {1'b0, clamp_ideal, 1'b0};
+    else if ((dividing || state == StateWrap) && fits)    remainder <= {1'b0, trial[18:0]};
+    else if (state == StateRound || state == StateRealise
+             || state == StateWrap)                       remainder <= adder_sum;
 
-      if (state == StateLoad)                             divisor <= applied_ideal;
-      else if (state == StateClamp || state == StateWrap) divisor <= {k_held, 6'b0};
-      else if (state == StateRealise)                     divisor <= period_held;
-      else if (dividing)                                  divisor <= divisor >> 1;
+    // The sum of n holds bits 9 to 0 only, so the low bit of each period step
+    // enters at bit 9 of the same shift that the divisions use.
+    if (state == StateLoad)                             divisor <= {8'b0, coarse_sum};
+    else if (period_last)                               divisor <= set_ideal;
+    else if (state == StateClamp || state == StateWrap) divisor <= {k_held, 6'b0};
+    else if (state == StateRealise)                     divisor <= period_held;
+    else if (state == StatePeriod || dividing)
+      divisor <= {1'b0, divisor[17:11], divisor[10] || state == StatePeriod && adder_sum[0], divisor[9:1]};
 
-      if (dividing) quotient <= {quotient[4:0], fits};
-    end
+    if (dividing) quotient <= {quotient[4:0], fits};
   end
 
   // SET CODES
@@ -241,33 +246,24 @@ module phase_map (
   assign rounded        = 6'(add(20'(remainder[11:7]), 20'd0, remainder[6]));
   assign remainder_fine = rounded[4:0] | {5{rounded[5] || |remainder[19:12]}};
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      set_ideal_work <= '0;
-      clamped_work   <= 1'b0;
-      set_tap_work   <= '0;
-      set_fine_work  <= '0;
-    end else begin
-      if (state == StateClamp) begin
-        set_ideal_work <= clamp_ideal;
-        clamped_work   <= clamp_active;
-      end
-      if (state == StateRound) begin
-        set_tap_work  <= quotient;
-        set_fine_work <= remainder_fine;
-      end
+  always_ff @(posedge clk) begin
+    if (state == StateClamp) begin
+      set_ideal_work <= clamp_ideal;
+      clamped_work   <= clamp_active;
+    end
+    if (state == StateRound) begin
+      set_tap_work  <= quotient;
+      set_fine_work <= remainder_fine;
     end
   end
 
   assign ready           = state == StateLoad && !first_pass;
-  assign period_work     = period_held;
-  assign k_work          = k_held;
-  assign clamp_cycle     = state == StateClamp;
-  assign product_work    = remainder[17:0];
+  assign load_cycle      = state == StateLoad;
   assign reset_tap_work  = quotient;
   assign reset_fine_work = remainder_fine;
 
   // OUTPUTS
+  // The published set delay is where the next walk starts, so it keeps its reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       target_ideal <= '0;
@@ -275,9 +271,9 @@ module phase_map (
       walk_clamped <= 1'b0;
       set_tap      <= '0;
       set_fine     <= '0;
-      reset_tap    <= 6'(ResetTapReset);
-      reset_fine   <= 5'(ResetFineReset);
-      map_period   <= 18'(PeriodReset);
+      reset_tap    <= '0;
+      reset_fine   <= '0;
+      map_period   <= '0;
       map_k        <= 12'(KReset);
       valid        <= 1'b0;
     end else begin

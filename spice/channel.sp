@@ -1,10 +1,9 @@
 .subckt channel
-+ vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
-+ t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 s_lo0 s_lo1
-+ s_lo2 s_lo3 s_lo4 s_lo5 s_lo6 s_lo7 s_hi0 s_hi1 s_hi2 s_hi3 s_hi4 s_hi5 s_hi6 s_hi7 s_f0
-+ s_f1 s_f2 s_f3 s_f4 r_lo0 r_lo1 r_lo2 r_lo3 r_lo4 r_lo5 r_lo6 r_lo7 r_hi0 r_hi1 r_hi2
-+ r_hi3 r_hi4 r_hi5 r_hi6 r_hi7 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load rst_n ck_out
++ vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
++ t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
++ t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 s_c0 s_c1
++ s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2
++ r_f3 r_f4 ch_load rst_n ck_out
 
 * SET PATH
 xmux_s
@@ -18,10 +17,9 @@ xfine_s
 + sq_f3 sq_f3 sq_f3 sq_f3 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4
 + sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 vss fine_line
 xreg_s
-+ vdd vss s_edge ch_load rst_n s_lo0 s_lo1 s_lo2 s_lo3 s_lo4 s_lo5 s_lo6 s_lo7 s_hi0 s_hi1 s_hi2
-+ s_hi3 s_hi4 s_hi5 s_hi6 s_hi7 s_f0 s_f1 s_f2 s_f3 s_f4 sq_lo0 sq_lo1 sq_lo2 sq_lo3 sq_lo4
-+ sq_lo5 sq_lo6 sq_lo7 sq_hi0 sq_hi1 sq_hi2 sq_hi3 sq_hi4 sq_hi5 sq_hi6 sq_hi7 sq_f0 sq_f1
-+ sq_f2 sq_f3 sq_f4 code_reg
++ vdd vss s_edge ch_load rst_n s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 sq_lo0
++ sq_lo1 sq_lo2 sq_lo3 sq_lo4 sq_lo5 sq_lo6 sq_lo7 sq_hi0 sq_hi1 sq_hi2 sq_hi3 sq_hi4 sq_hi5
++ sq_hi6 sq_hi7 sq_f0 sq_f1 sq_f2 sq_f3 sq_f4 code_reg
 
 * RESET PATH
 xmux_r
@@ -35,10 +33,9 @@ xfine_r
 + rq_f3 rq_f3 rq_f3 rq_f3 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4
 + rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 vss fine_line
 xreg_r
-+ vdd vss r_edge ch_load rst_n r_lo0 r_lo1 r_lo2 r_lo3 r_lo4 r_lo5 r_lo6 r_lo7 r_hi0 r_hi1 r_hi2
-+ r_hi3 r_hi4 r_hi5 r_hi6 r_hi7 r_f0 r_f1 r_f2 r_f3 r_f4 rq_lo0 rq_lo1 rq_lo2 rq_lo3 rq_lo4
-+ rq_lo5 rq_lo6 rq_lo7 rq_hi0 rq_hi1 rq_hi2 rq_hi3 rq_hi4 rq_hi5 rq_hi6 rq_hi7 rq_f0 rq_f1
-+ rq_f2 rq_f3 rq_f4 code_reg
++ vdd vss r_edge ch_load rst_n r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 rq_lo0
++ rq_lo1 rq_lo2 rq_lo3 rq_lo4 rq_lo5 rq_lo6 rq_lo7 rq_hi0 rq_hi1 rq_hi2 rq_hi3 rq_hi4 rq_hi5
++ rq_hi6 rq_hi7 rq_f0 rq_f1 rq_f2 rq_f3 rq_f4 code_reg
 
 * COMBINER AND SPINE DRIVER
 xrs vdd vss s_edge r_edge ck_mid rs_combiner

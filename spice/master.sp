@@ -1,9 +1,9 @@
 .subckt master
-+ vdd vss ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_lo0 m_lo1 m_lo2 m_lo3 m_lo4
-+ m_lo5 m_lo6 m_lo7 m_hi0 m_hi1 m_hi2 m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0 m_f1 m_f2 m_f3
-+ m_f4 m_load rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
-+ t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41
-+ t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ vdd vss ck_in b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3 m_c4 m_c5
++ m_f0 m_f1 m_f2 m_f3 m_f4 m_load rst_n cal early t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
++ t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
++ t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59
++ t60 t61 t62 t63
 
 * COARSE LINE
 * Tap t0 is ck_in itself. Cell 64 drives nothing and only loads t63 like every other tap.
@@ -84,10 +84,9 @@ xfine_m
 + mq_f3 mq_f3 mq_f3 mq_f3 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4
 + mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 vss fine_line
 xreg_m
-+ vdd vss m_out m_load rst_n m_lo0 m_lo1 m_lo2 m_lo3 m_lo4 m_lo5 m_lo6 m_lo7 m_hi0 m_hi1 m_hi2
-+ m_hi3 m_hi4 m_hi5 m_hi6 m_hi7 m_f0 m_f1 m_f2 m_f3 m_f4 mq_lo0 mq_lo1 mq_lo2 mq_lo3 mq_lo4
-+ mq_lo5 mq_lo6 mq_lo7 mq_hi0 mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5 mq_hi6 mq_hi7 mq_f0 mq_f1
-+ mq_f2 mq_f3 mq_f4 code_reg
++ vdd vss m_out m_load rst_n m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 mq_lo0
++ mq_lo1 mq_lo2 mq_lo3 mq_lo4 mq_lo5 mq_lo6 mq_lo7 mq_hi0 mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5
++ mq_hi6 mq_hi7 mq_f0 mq_f1 mq_f2 mq_f3 mq_f4 code_reg
 
 * REPLICA PATH
 * Held at tap 0 with the master's mux and fine line, so fixed delays cancel in the comparison.

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
 
-LINE = "{time} {step} 000 00001000 00010000 27 00000001 00000001 0 00000100 00000010 1 {load} {locked} 0\n"
+LINE = "{time} {step} 0 35 27 3 9 18 1 {load} {locked} 0\n"
 
 
 def test_read_log_known_rows(tmp_path):
@@ -16,6 +16,7 @@ def test_read_log_known_rows(tmp_path):
     rows = loop.read_log(path)
     assert rows[0][0] == pytest.approx(8e-9) and rows[1][0] == pytest.approx(18e-9)
     assert [row[1] for row in rows] == [7, 8]
+    assert rows[0][2] == (3, 9) and rows[0][3] == (18, 1)
     assert [row[4] for row in rows] == [False, True]
     assert loop.first_time(rows, lambda row: row[1] >= 8) == pytest.approx(18e-9)
     assert loop.first_time(rows, lambda row: row[1] >= 9) is None
@@ -24,6 +25,13 @@ def test_read_log_known_rows(tmp_path):
 def test_read_log_rejects_a_short_row(tmp_path):
     path = tmp_path / "logic.log"
     path.write_text(LINE.format(time=8000, step=7, load=0, locked=0)[:20] + "\n")
+    with pytest.raises(ValueError):
+        loop.read_log(path)
+
+
+def test_read_log_rejects_a_garbled_code(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text(LINE.format(time=8000, step=7, load=0, locked=0).replace(" 18 ", " 1x "))
     with pytest.raises(ValueError):
         loop.read_log(path)
 
@@ -39,9 +47,9 @@ def test_read_log_rejects_an_empty_file(tmp_path):
 
 def test_code_bits_known_code():
     bits = loop.code_bits(29, 27)
-    assert bits[:8] == [0, 0, 0, 0, 0, 1, 0, 0]
-    assert bits[8:16] == [0, 0, 0, 1, 0, 0, 0, 0]
-    assert bits[16:] == [1, 1, 0, 1, 1]
+    assert bits[:6] == [1, 0, 1, 1, 1, 0]      # tap 29, least significant bit first
+    assert bits[6:] == [1, 1, 0, 1, 1]
+    assert loop.code_bits(8, 16) == [0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 1]
 
 
 def test_write_walk_rows(tmp_path):
@@ -50,12 +58,13 @@ def test_write_walk_rows(tmp_path):
     rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
     assert [row[0] for row in rows] == pytest.approx([0.0, 27.5e-9, 27.55e-9, 30e-9, 30.05e-9, 31.25e-9, 31.3e-9,
                                                       36.25e-9, 36.3e-9, 60e-9])
-    assert all(len(row) == 1 + 43 for row in rows)
+    assert all(len(row) == 1 + 23 for row in rows)
     assert [row[-1] for row in rows] == pytest.approx([1.8, 1.8, 0, 0, 0, 0, 1.8, 1.8, 0, 0])
     assert rows[-1][1:] == rows[-2][1:]      # the last codes hold to the end of the run
     assert rows[3][1:-1] == rows[0][1:-1]
-    assert rows[4][1 + 8 + 1] == pytest.approx(1.8)      # set tap 14 is group 1
-    assert rows[4][1 + 21 + 5] == 0 and rows[0][1 + 21 + 5] == pytest.approx(1.8)   # reset tap 29 then 43
+    assert rows[4][1:7] == pytest.approx([0, 1.8, 1.8, 1.8, 0, 0])      # set tap 14
+    assert rows[0][12:18] == pytest.approx([1.8, 0, 1.8, 1.8, 1.8, 0])   # reset tap 29, then 43
+    assert rows[4][12:18] == pytest.approx([1.8, 1.8, 0, 1.8, 0, 1.8])
 
 
 def test_write_walk_single_application_keeps_load_high(tmp_path):

@@ -180,6 +180,18 @@ def test_tap_decrease_onto_a_high_tap_passes_an_edge_at_once():
     assert 31096 not in times
 
 
+def test_load_low_holds_the_old_code():
+    parameters = LineParameters.ideal()
+    loop = EdgeLoop(parameters, PERIOD)
+    decisions(loop, (0, 33, 12, 0), 10)
+    held = decisions(loop, (0, 34, 12, 0), 10, start=10, load=False)
+    assert (loop.held_coarse, loop.held_fine) == (33, 12)
+    assert [held[time] for time in sorted(held)[-5:]] == [1] * 5
+    loaded = decisions(loop, (0, 34, 12, 0), 10, start=20)
+    assert (loop.held_coarse, loop.held_fine) == (34, 12)
+    assert [loaded[time] for time in sorted(loaded)[-5:]] == [0] * 5
+
+
 def test_reset_holds_tap_zero():
     parameters = LineParameters.ideal()
     loop = EdgeLoop(parameters, PERIOD)

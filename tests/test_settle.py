@@ -187,8 +187,11 @@ def model_resettle_ns(folder, fine_ps):
 
 
 def test_model_resettle_follows_the_fine_step(tmp_path):
-    # 125 ps at one fine step every four logic cycles (38 ns): about 12 steps at 10 ps, 6 at 20 ps
+    # 125 ps at one fine step every four logic cycles (38 ns) is 6 steps at 20 ps. At 10 ps the run
+    # of 32 equal decisions comes after 8 steps, then two slew steps of 4 codes pass lock by about
+    # 3.5 codes, which tracking takes back in about 16 logic cycles: 58 cycles in all.
     fine10 = model_resettle_ns(tmp_path / "fine10", 10.0)
     fine20 = model_resettle_ns(tmp_path / "fine20", 20.0)
-    assert 12 * 38 - 60 < fine10 < 12 * 38 + 60
+    print(f"resettle {fine10:.0f} ns at 10 ps, {fine20:.0f} ns at 20 ps")
+    assert 58 * 9.5 - 60 < fine10 < 58 * 9.5 + 60
     assert 6 * 38 - 60 < fine20 < 6 * 38 + 60

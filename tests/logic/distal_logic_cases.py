@@ -14,15 +14,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.closed_loop import ClosedLoop, read, write  # noqa: E402
-from model.edge import LineParameters  # noqa: E402
+from model.edge import LineParameters, wrap  # noqa: E402
 
 # REGISTER MAP
 CTRL, PHASE, STATUS, BAND, COARSE, FINE, KCAL_LOW, KCAL_HIGH, LOCKCNT = range(9)
 ENABLE, RESTART, MANUAL, HOLD = 0x01, 0x02, 0x04, 0x08
 STATE_WAIT, STATE_SEARCH, STATE_CHECK, STATE_ACQUIRE, STATE_TRACK, STATE_CALIBRATE, STATE_ERROR = range(1, 8)
 
-OUTPUTS = ["reg_rdata", "band", "line_en", "m_hi", "m_lo", "m_fine", "s_hi", "s_lo", "s_fine",
-           "r_hi", "r_lo", "r_fine", "m_load", "ch_load", "cal", "locked", "lost", "cal_fail"]
+OUTPUTS = ["reg_rdata", "band", "line_en", "m_coarse", "m_fine", "s_coarse", "s_fine", "r_coarse", "r_fine",
+           "m_load", "ch_load", "cal", "locked", "lost", "cal_fail"]
 
 
 def rtl_band_ratio():
@@ -41,7 +41,13 @@ BAND_RATIO = rtl_band_ratio()
 K_NOMINAL = [448, round(448 * BAND_RATIO)]   # 6.6 fixed point, band 0 at 7.0
 COLD_LOCK_LIMIT = 1200                  # reference cycles
 SLIP_LIMIT = 512
+SLEW_RUN = 32                           # equal decisions while locked before a slew
 CHECK_INTERVAL = 256
+FRESH_CYCLES = 4                        # code out to the first decision from it
+HANDOVER_LIMIT = 1200                   # reference cycles from a release at the top of band 0 to lock in band 1
+SLEW_RELOCK_LIMIT = 200                 # logic cycles from a 20% period step to locked
+RELEASE_LOCK_LIMIT = 100                # logic cycles from a release 120 ps early to locked
+CHANNEL_SETTLE = 80                     # logic cycles, past a block of P, its product and two mappings
 
 # LINE FIGURES
 # Each corner's line is fitted to its line and detector decks (tests/cases). The
@@ -80,16 +86,8 @@ def bits(signal):
     return int(text, 2)
 
 
-def one_hot(value, name):
-    if value == 0 or value & (value - 1):
-        raise AssertionError(f"{name} is not one-hot: {value:08b}")
-    return value.bit_length() - 1
-
-
 def tap(dut, prefix):
-    hi = one_hot(bits(getattr(dut, f"{prefix}_hi")), f"{prefix}_hi")
-    lo = one_hot(bits(getattr(dut, f"{prefix}_lo")), f"{prefix}_lo")
-    return 8 * hi + lo, bits(getattr(dut, f"{prefix}_fine"))
+    return bits(getattr(dut, f"{prefix}_coarse")), bits(getattr(dut, f"{prefix}_fine"))
 
 
 def state_of(dut):
@@ -105,6 +103,7 @@ async def sample(dut):
         "master": tap(dut, "m"),
         "set": tap(dut, "s"),
         "reset": tap(dut, "r"),
+        "m_load": bits(dut.m_load),
         "ch_load": bits(dut.ch_load),
         "cal": bits(dut.cal),
         "locked": bits(dut.locked),
@@ -217,6 +216,11 @@ async def hold_lock(dut, loop, cycles):
         assert not now["lost"], f"lost set {cycle} cycles on"
         history.append(now)
     return history
+
+
+def period_sums(dut):
+    """P as the logic keeps it, the sums of n and F over the last block."""
+    return bits(dut.ctrl.coarse_held), bits(dut.ctrl.fine_held)
 
 
 def delay_error(loop, codes):
@@ -389,7 +393,7 @@ async def release_tt(dut, word=None, early_ps=120, lock_count=4, fine_least=0, f
     if word is not None:
         await write(dut, PHASE, word)
     await write(dut, CTRL, ENABLE)
-    cycles, now = await wait_lock(dut, loop, 400)
+    cycles, now = await wait_lock(dut, loop, 4 * RELEASE_LOCK_LIMIT + 200)
     assert cycles is not None, "no lock after release"
     return loop, parameters, (coarse, fine), k
 
@@ -429,11 +433,11 @@ async def preset_release(dut):
     assert large == list(range(len(large))) and len(large) >= 2, "acquisition steps"
     for (was, _), (now_cycle, change) in zip(moves, moves[1:]):
         if abs(change) > 2 * step_ps:
-            assert now_cycle - was == 3, f"acquisition step {now_cycle - was} cycles after the last"
+            assert now_cycle - was == FRESH_CYCLES, f"acquisition step {now_cycle - was} cycles after the last"
         else:
             assert now_cycle - was >= 4, f"tracking step {now_cycle - was} cycles after the last"
     assert STATE_SEARCH not in states and STATE_CALIBRATE not in states, "release ran a search or a calibration"
-    assert lock_cycle is not None and lock_cycle <= 50, f"locked after {lock_cycle} cycles"
+    assert lock_cycle is not None and lock_cycle <= RELEASE_LOCK_LIMIT, f"locked after {lock_cycle} cycles"
     assert max(errors) - min(errors) <= 1.5 * step_ps, "master moves over more than a step once locked"
     assert abs(sum(errors) / len(errors)) <= step_ps, f"mean error {sum(errors) / len(errors):.1f} ps"
     loop.kill()
@@ -453,26 +457,24 @@ async def word_124_to_0(dut):
     def group_covered(line_en, tap_code):
         return all((line_en >> group) & 1 for group in range(tap_code // 8 + 1))
 
-    held = {"set": None, "reset": None}
-    master_last = None
-    top_reset, misses, loads, master_edges = 0, [], 0, 0
+    held = None
+    top_reset, misses, loads = 0, [], 0
     for cycle in range(700):
         if cycle == 300:
             await write(dut, PHASE, 0)
         now = await sample(dut)
-        if held["set"] is None:
-            held = {"set": now["set"][0], "reset": now["reset"][0]}
-        possible = [held["set"], held["reset"], now["set"][0], now["reset"][0], now["master"][0]]
-        if master_last is not None:
-            possible.append(master_last)
+        if held is None:
+            held = {"set": now["set"][0], "reset": now["reset"][0], "master": now["master"][0]}
+        possible = [*held.values(), now["set"][0], now["reset"][0], now["master"][0]]
         for code in possible:
             if not group_covered(now["line_en"], code):
                 misses.append((cycle, code, now["line_en"]))
+        # the registers may take the new codes at any path edge in a cycle with their load high
         if now["ch_load"]:
-            # the registers may take the new codes at any path edge in this cycle
-            held = {"set": now["set"][0], "reset": now["reset"][0]}
+            held |= {"set": now["set"][0], "reset": now["reset"][0]}
             loads += 1
-        master_last = now["master"][0]
+        if now["m_load"]:
+            held["master"] = now["master"][0]
         top_reset = max(top_reset, now["reset"][0])
         assert now["locked"] and not now["lost"], f"lock lost at cycle {cycle}"
 
@@ -498,11 +500,11 @@ async def periodic_check(dut):
         if now["state"] == STATE_CHECK:
             if before is None:
                 before = {"set": history[-1]["set"], "reset": history[-1]["reset"],
-                          "period": bits(dut.ctrl.period_mean), "master": history[-1]["master"]}
+                          "period": period_sums(dut), "master": history[-1]["master"]}
                 probes += 1
             assert now["set"] == before["set"] and now["reset"] == before["reset"], \
                 f"channel codes moved during the check at cycle {cycle}"
-            assert bits(dut.ctrl.period_mean) == before["period"], "P moved during the check"
+            assert period_sums(dut) == before["period"], "P moved during the check"
             assert not now["ch_load"], "ch_load during the check"
         elif before is not None:
             assert now["master"] == before["master"] or now["state"] == STATE_TRACK, "master not restored"
@@ -557,23 +559,30 @@ async def period_step(dut, factor, cold):
 
     loop.set_period(period_ps * factor)
     step_ps = fine_step(parameters)
-    previous, coarse_moves, settled, tail = None, 0, None, []
+    previous, coarse_moves, settled, last_out, tail, unlocked = None, 0, None, None, [], []
     for cycle in range(400):
         now = await sample(dut)
         assert not now["lost"], f"lost set {cycle} cycles after the step"
+        # a slew moves the master in acquisition, so moves are taken between tracking samples
         if now["state"] == STATE_TRACK and previous is not None and now["master"] != previous:
             change = parameters.delay_ps(now["band"], *now["master"]) - parameters.delay_ps(now["band"], *previous)
             assert abs(change) <= 1.5 * step_ps, f"{previous} to {now['master']} moves {change:.1f} ps"
             coarse_moves += now["master"][0] != previous[0]
-        if now["state"] == STATE_TRACK:
-            previous = now["master"]
+        previous = now["master"] if now["state"] == STATE_TRACK else None
+        if now["state"] == STATE_CHECK:
+            continue   # a periodic probe moves the master away on purpose
         error = abs(delay_error(loop, now))
         if settled is None and error <= step_ps:
             settled = cycle
+        if error > step_ps:
+            last_out = cycle
+        if not now["locked"]:
+            unlocked.append(cycle)
         if cycle >= 300:
             tail.append(error)
-    dut._log.info("period x %.3f: resettled after %s cycles, %d coarse moves, K %.3f", factor, settled,
-                  coarse_moves, k)
+    dut._log.info("period x %.3f: within a step after %s cycles, last outside at %s, %d coarse moves, K %.3f, "
+                  "locked low for %d cycles (%s to %s)", factor, settled, last_out, coarse_moves, k, len(unlocked),
+                  unlocked[0] if unlocked else None, unlocked[-1] if unlocked else None)
     assert settled is not None and settled <= 200, f"resettled after {settled} cycles"
     assert coarse_moves >= 1, "no coarse boundary crossed"
     assert max(tail) <= 1.5 * step_ps, f"tail error up to {max(tail):.1f} ps"
@@ -644,35 +653,274 @@ async def restart(dut):
 # LOCK LOSS
 @cocotb.test()
 async def lock_loss(dut):
-    """A detector stuck at early while locked: lost after 512 decisions, then ERROR under hold."""
-    loop, parameters, start, k = await release_tt(dut)
+    """A detector stuck at late while locked: unlocked after 32 decisions, lost after 512, then ERROR under hold.
+
+    The slew that follows the first 32 moves the master a code a cycle, which on the fitted lines leaves
+    the coarse window before 512 decisions. A line of 25 fine steps a cell keeps it inside, so the slip
+    rule is what sets lost.
+    """
+    period_ps = 10000.0
+    parameters = line("tt", period_ps, fitted=False, coarse_ps=250.0, fine_ps=10.0)
+    coarse, fine = lock_codes(parameters, period_ps, 0, early_ps=60)
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, coarse, fine, true_k(parameters, 0))
+    await write(dut, LOCKCNT, 4)
     await write(dut, CTRL, ENABLE | HOLD)
+    cycles, now = await wait_lock(dut, loop, 800)
+    assert cycles is not None, "no lock after release"
     await ClockCycles(dut.clk, 8)
     assert await read(dut, STATUS) == (STATE_TRACK << 4) | 0x01
 
     loop.kill()
-    clock = cocotb.start_soon(run_clock(dut, 2500))
+    clock = cocotb.start_soon(run_clock(dut, period_ps))
     await FallingEdge(dut.clk)
-    # Early decisions just before the stuck detector already count toward the 512.
-    prior = bits(dut.ctrl.run_length) & 0x1FF if bits(dut.ctrl.last_decision) else 0
-    dut.early.value = 1
-    lost_cycle, probe_cycles = None, 0
+    # Late decisions just before the stuck detector, the two in the synchroniser
+    # included, already count toward the run.
+    ctrl = dut.ctrl
+    if bits(ctrl.early_meta):
+        prior = 0
+    elif bits(ctrl.decision):
+        prior = 1
+    elif bits(ctrl.last_decision):
+        prior = 2
+    else:
+        prior = (bits(ctrl.run_length) & 0x1FF) + 2
+    dut.early.value = 0
+    unlock_cycle, lost_cycle, probe_cycles = None, None, 0
     for cycle in range(700):
         now = await sample(dut)
-        probe_cycles += now["state"] == STATE_CHECK
+        if unlock_cycle is None:
+            probe_cycles += now["state"] == STATE_CHECK
+            if not now["locked"]:
+                unlock_cycle = cycle
         if now["lost"]:
             lost_cycle = cycle
             break
-        assert now["locked"], f"lock dropped before lost, cycle {cycle}"
-    dut._log.info("lost after %s cycles of a stuck detector, %d of them probing, %d early decisions before it",
-                  lost_cycle, probe_cycles, prior)
+    dut._log.info("stuck detector: unlocked after %s cycles, lost after %s, %d probe cycles, %d late decisions "
+                  "before it, master %s", unlock_cycle, lost_cycle, probe_cycles, prior, now["master"])
+    assert unlock_cycle is not None and 0 <= unlock_cycle - probe_cycles - (SLEW_RUN - prior) <= 8, \
+        f"unlocked after {unlock_cycle} cycles"
     assert lost_cycle is not None and 0 <= lost_cycle - probe_cycles - (SLIP_LIMIT - prior) <= 8, \
         f"lost after {lost_cycle} cycles"
-    assert now["locked"] == 0
+    assert now["master"][0] >= 16, "the slew left the coarse window, so the slip rule was not what set lost"
     held = now["master"]
     await ClockCycles(dut.clk, 8)
     assert await read(dut, STATUS) == (STATE_ERROR << 4) | 0x02
     assert tap(dut, "m") == held, "codes moved in ERROR"
+    clock.kill()
+
+
+# MASTER HANDSHAKE
+@cocotb.test()
+async def master_handshake(dut):
+    """Through a cold start the master code moves only after m_load has been low a whole cycle, m_load rises
+    only on a code held a whole cycle, every code is loaded, and fresh decisions come from a loaded code."""
+    period_ps = 1e6 / 236
+    parameters = line("ss", period_ps)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+
+    history, lock_cycle = [], None
+    for cycle in range(600):
+        now = await sample(dut)
+        now["held"] = (loop.model.held_coarse, loop.model.held_fine)
+        now["fresh"] = bits(dut.ctrl.fresh)
+        history.append(now)
+        if now["locked"] and lock_cycle is None:
+            lock_cycle = cycle
+        if lock_cycle is not None and cycle >= lock_cycle + 64:
+            break
+    assert lock_cycle is not None, "no lock"
+
+    changes, loads, stale, early_change, early_load, unloaded = 0, 0, [], [], [], []
+    pending = None
+    for index in range(2, len(history)):
+        was, now = history[index - 1], history[index]
+        if now["master"] != was["master"]:
+            changes += 1
+            # m_load is low in the cycle before the edge and in the cycle after it
+            if was["m_load"] or now["m_load"]:
+                early_change.append(index)
+            if pending is not None:
+                unloaded.append(pending)
+            pending = index
+        if now["m_load"] and not was["m_load"]:
+            loads += 1
+            if now["master"] != was["master"]:
+                early_load.append(index)
+            pending = None
+        if now["fresh"] and any(item["held"] != item["master"] for item in history[index - 1:index + 1]):
+            stale.append(index)
+    dut._log.info("%d code changes, %d loads, lock at cycle %d", changes, loads, lock_cycle)
+    assert not early_change, f"code changed with m_load high near cycles {early_change[:5]}"
+    assert not early_load, f"m_load rose on a code not held a whole cycle at cycles {early_load[:5]}"
+    assert not unloaded, f"codes out at cycles {unloaded[:5]} were never loaded"
+    assert not stale, f"fresh decisions from an unloaded code at cycles {stale[:5]}"
+    assert changes >= 20 and loads >= 20, "too few code changes to check"
+    assert history[-1]["held"] == history[-1]["master"]
+    loop.kill()
+
+
+# CHANNEL AT LOCK
+async def channel_at_lock(dut, corner, mhz, word):
+    period_ps = 1e6 / mhz
+    parameters = line(corner, period_ps)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, PHASE, word)
+    await write(dut, CTRL, ENABLE)
+    cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+    assert cycles is not None, f"no lock within {COLD_LOCK_LIMIT} reference cycles"
+
+    def path_ps(codes):
+        return parameters.taps_ps[now["band"], codes[0]] + parameters.fine_ps[codes[1]]
+
+    step = fine_step(parameters)
+    shift_error = path_ps(now["set"]) - word / 256 * period_ps
+    half_error = wrap(path_ps(now["reset"]) - path_ps(now["set"]) - period_ps / 2, period_ps)
+    dut._log.info("%s at %d MHz, word %d: locked after %d reference cycles, set %s reset %s, set %.1f ps and "
+                  "reset %.1f ps from their delays (fine step %.1f ps)", corner, mhz, word, cycles, now["set"],
+                  now["reset"], shift_error, half_error, step)
+    assert abs(shift_error) <= step, f"set path {shift_error:.1f} ps from word/256 of the period"
+    assert abs(half_error) <= step, f"reset path {half_error:.1f} ps from half a period after the set path"
+    assert not now["ch_load"], "locked before the channel's registers loaded"
+    loop.kill()
+
+
+@cocotb.test()
+async def lock_channel_ss_220(dut):
+    """Cold start at 220 MHz on the ss line with word 64: the channel is right when locked rises."""
+    await channel_at_lock(dut, "ss", 220, 64)
+
+
+@cocotb.test()
+async def lock_channel_ff_370(dut):
+    """Cold start at 370 MHz on the ff line with word 0: the channel is right when locked rises."""
+    await channel_at_lock(dut, "ff", 370, 0)
+
+
+# TOP OF THE LINE
+@cocotb.test()
+async def top_handover(dut):
+    """Release at (60, 0) in band 0 on the ff line at 220 MHz, which band 0 cannot reach: the carry past the
+    window's top hands over to band 1, which locks."""
+    period_ps = 1e6 / 220
+    parameters = line("ff", period_ps)
+    assert expected_band(parameters, period_ps) == 1, "the case's line takes the period in band 0"
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, 60, 0, true_k(parameters, 0), band=0)
+    await write(dut, CTRL, ENABLE)
+
+    start, handover, top, lost_seen, now = loop.reference_cycles, None, 0, False, None
+    while loop.reference_cycles - start <= HANDOVER_LIMIT:
+        now = await sample(dut)
+        top = max(top, now["master"][0]) if now["band"] == 0 else top
+        if handover is None and now["band"] == 1:
+            handover = loop.reference_cycles - start
+        lost_seen |= bool(now["lost"])
+        if now["locked"]:
+            break
+    cycles = loop.reference_cycles - start
+    dut._log.info("handover to band 1 after %s reference cycles (highest band 0 tap %d), locked %d after %d, "
+                  "codes %s band %d, lost %d", handover, top, now["locked"], cycles, now["master"], now["band"],
+                  lost_seen)
+    assert handover is not None, "no handover to band 1"
+    assert now["locked"] and now["band"] == 1, f"no lock in band 1 within {HANDOVER_LIMIT} reference cycles"
+    assert not lost_seen, "lost set by the handover"
+    history = await hold_lock(dut, loop, 32)
+    errors = [delay_error(loop, item) for item in history]
+    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+    loop.kill()
+
+
+# SLEW
+async def slew(dut, corner, factor):
+    """Locked at 290 MHz after a cold start, then a period step by factor."""
+    period_ps = 1e6 / 290
+    parameters = line(corner, period_ps)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+    cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+    assert cycles is not None, "no lock before the step"
+    await hold_lock(dut, loop, 16)
+
+    loop.set_period(period_ps * factor)
+    fell, rose, states, slew_moves = None, None, [], 0
+    previous = now["master"]
+    for cycle in range(SLEW_RELOCK_LIMIT + 100):
+        now = await sample(dut)
+        assert not now["lost"], f"lost set {cycle} cycles after the step"
+        if not states or states[-1] != now["state"]:
+            states.append(now["state"])
+        if fell is None and not now["locked"]:
+            fell = cycle
+        if fell is not None and rose is None and now["locked"]:
+            rose = cycle
+        if now["state"] == STATE_ACQUIRE and now["master"] != previous:
+            slew_moves += 1
+        previous = now["master"]
+        if rose is not None and cycle >= rose + 32:
+            break
+    error = delay_error(loop, now)
+    dut._log.info("period x %.2f: locked fell %s and rose %s logic cycles after the step, %d slew moves, "
+                  "states %s, master %s %.1f ps from one period", factor, fell, rose, slew_moves, states,
+                  now["master"], error)
+    assert fell is not None, "locked stayed high"
+    assert STATE_ACQUIRE in states and slew_moves >= 2, "no slew"
+    assert rose is not None and rose <= SLEW_RELOCK_LIMIT, f"locked again after {rose} logic cycles"
+    assert now["locked"] and abs(error) <= 2 * fine_step(parameters), f"master {error:.1f} ps from one period"
+    loop.kill()
+
+
+def slew_case(corner, factor):
+    async def case(dut):
+        await slew(dut, corner, factor)
+    change = "longer" if factor > 1 else "shorter"
+    case.__doc__ = (f"A 20% {change} period while locked at 290 MHz on the {corner} line: locked falls, the "
+                    "master slews and locks again, lost stays low.")
+    return cocotb.test(name=f"slew_{change}_{corner}_290")(case)
+
+
+for _corner in ("ss", "ff"):
+    for _factor in (1.2, 0.8):
+        globals()[f"slew_{'longer' if _factor > 1 else 'shorter'}_{_corner}_290"] = slew_case(_corner, _factor)
+
+
+# MANUAL FROM RESET
+@cocotb.test()
+async def manual_from_reset(dut):
+    """Every path code resets to tap 0, fine 0 as the holding registers do; a manual preset at word 0 then
+    loads the master and the channel, with the reset path half a period from the set path."""
+    await quiet_inputs(dut)
+    clock = cocotb.start_soon(run_clock(dut, 2500))
+    await ClockCycles(dut.clk, 3)
+    await ReadOnly()
+    for prefix in ("m", "s", "r"):
+        assert tap(dut, prefix) == (0, 0), f"{prefix} codes {tap(dut, prefix)} in reset"
+    assert bits(dut.line_en) == enabled_groups(0), f"line_en {bits(dut.line_en):08b} in reset"
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 4)
+
+    # P = 34 x 7.0 + 2 = 240, so the reset path is at P/2 = 17 x 7.0 + 1
+    loads = {"m_load": 0, "ch_load": 0}
+
+    async def monitor():
+        while True:
+            now = await sample(dut)
+            for name in loads:
+                loads[name] += now[name]
+
+    watch = cocotb.start_soon(monitor())
+    await preset(dut, 34, 2, k_steps=7.0)
+    now = await settle_channel(dut)
+    watch.cancel()
+    period, k = held_period(34, 2, 7.0)
+    dut._log.info("set %s reset %s after %d master and %d channel loads", now["set"], now["reset"], loads["m_load"],
+                  loads["ch_load"])
+    assert loads["m_load"] >= 1, "the preset master code was never loaded"
+    assert loads["ch_load"] >= 1, "ch_load never rose"
+    assert (now["set"], now["reset"]) == reference_codes(0, period, k) == ((0, 0), (17, 1))
     clock.kill()
 
 
@@ -709,7 +957,7 @@ def enabled_groups(top_tap):
     return (1 << (top_tap // 8 + 1)) - 1
 
 
-async def settle_channel(dut, cycles=200):
+async def settle_channel(dut, cycles=CHANNEL_SETTLE):
     """Samples until the channel codes have been still for the given cycles."""
     now = await sample(dut)
     still = 0
@@ -731,7 +979,7 @@ async def mapping(dut):
 
     for word in (10, 0, 64, 40, 200):
         await write(dut, PHASE, word)
-        now = await settle_channel(dut, 60)
+        now = await settle_channel(dut)
         expected = reference_codes(word, period, k)
         dut._log.info("word %d: set %s reset %s, expected %s", word, now["set"], now["reset"], expected)
         assert (now["set"], now["reset"]) == expected, f"word {word}"
@@ -739,7 +987,8 @@ async def mapping(dut):
             assert now["set"] == (1, 1)
         top_tap = max(now["master"][0], now["set"][0], now["reset"][0])
         assert now["line_en"] == enabled_groups(top_tap), f"line_en {now['line_en']:08b}"
-    assert bits(dut.m_load) == 1 and bits(dut.cal) == 0
+    assert bits(dut.m_load) == 0 and bits(dut.cal) == 0
+    assert tap(dut, "m") == (35, 2), "the preset master code is not out"
     clock.kill()
 
 
@@ -755,7 +1004,7 @@ async def word_write_phases(dut):
     missed = []
     for offset in range(27):
         await write(dut, PHASE, 10)
-        now = await settle_channel(dut, 60)
+        now = await settle_channel(dut)
         assert (now["set"], now["reset"]) == first
         while True:
             await RisingEdge(dut.clk)
@@ -765,7 +1014,7 @@ async def word_write_phases(dut):
         for _ in range(offset):
             await FallingEdge(dut.clk)
         await write(dut, PHASE, 11)
-        now = await settle_channel(dut, 60)
+        now = await settle_channel(dut)
         if (now["set"], now["reset"]) != second:
             missed.append(offset)
     dut._log.info("word 10 to 11 missed at offsets %s", missed)
@@ -779,7 +1028,7 @@ async def word_walk(dut):
     clock = await begin_open(dut)
     await preset(dut, coarse=62, fine=31, k_steps=3.6)
     period, k = held_period(62, 31, 3.6)
-    await settle_channel(dut, 60)
+    await settle_channel(dut)
 
     history = []
 
@@ -837,7 +1086,7 @@ async def registers(dut):
     """Reset values, manual writes, KCAL of 24.0 and the lost flag."""
     clock = await begin_open(dut)
 
-    resets = {CTRL: 0, PHASE: 0, STATUS: STATE_WAIT << 4, BAND: 0, COARSE: 32, FINE: 16,
+    resets = {CTRL: 0, PHASE: 0, STATUS: STATE_WAIT << 4, BAND: 0, COARSE: 0, FINE: 0,
               KCAL_LOW: K_NOMINAL[0] & 0xFF, KCAL_HIGH: K_NOMINAL[0] >> 8, LOCKCNT: 16}
     for addr, value in resets.items():
         got = await read(dut, addr)
@@ -845,7 +1094,7 @@ async def registers(dut):
 
     # loop codes ignore writes outside manual mode
     await write(dut, COARSE, 40)
-    assert await read(dut, COARSE) == 32
+    assert await read(dut, COARSE) == 0
     await write(dut, PHASE, 0x5A)
     assert await read(dut, PHASE) == 0x5A
     await write(dut, LOCKCNT, 7)
@@ -865,7 +1114,7 @@ async def registers(dut):
     assert await read(dut, BAND) == 0, "BAND holds more than bit 0"
     await write(dut, BAND, 1)
     await write(dut, PHASE, 1)
-    now = await settle_channel(dut, 60)
+    now = await settle_channel(dut)
     period, k = held_period(40, 0, 24.0)
     assert (now["set"], now["reset"]) == reference_codes(1, period, k) == ((0, 4), (20, 4))
 

@@ -6,17 +6,17 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
 from cocotb.types import LogicArray
 
 SEED = 20240611
-CYCLES = 25          # load edge to load edge
+CYCLES = 35          # load edge to load edge
 WALK_LIMIT = 2048    # 32 fine steps, 1/64 step
 
-INPUTS = {"word": 8, "period": 18, "k": 12, "applied_ideal": 18}
+INPUTS = {"word": 8, "coarse_sum": 10, "fine_sum": 9, "k": 12}
 RESULTS = ["target_ideal", "set_ideal", "walk_clamped", "set_tap", "set_fine",
            "reset_tap", "reset_fine", "map_period", "map_k"]
 
-# word 0 at P = 32 x 4.0 + 16 and K = 4.0
-RESET_INPUTS = {"word": 0, "period": 9216, "k": 256, "applied_ideal": 0}
+# word 0 at P = 0 and K = 4.0, every code at tap 0 and fine 0
+RESET_INPUTS = {"word": 0, "coarse_sum": 0, "fine_sum": 0, "k": 256}
 RESET_RESULTS = {"target_ideal": 0, "set_ideal": 0, "walk_clamped": 0, "set_tap": 0, "set_fine": 0,
-                 "reset_tap": 18, "reset_fine": 0, "map_period": 9216, "map_k": 256}
+                 "reset_tap": 0, "reset_fine": 0, "map_period": 0, "map_k": 256}
 
 
 # REFERENCE
@@ -32,8 +32,17 @@ def round_fine(remainder):
     return min((remainder + 64) >> 7, 31)
 
 
-def phase_map(word, period, k, applied_ideal):
-    """Every result of the mapping, in the fixed-point units of the ports."""
+def period_of(coarse_sum, fine_sum, k):
+    """P in 1/64 step from the sums of n and F over a block of 16, 18 bits kept."""
+    return ((64 * fine_sum + k * coarse_sum) >> 4) % 2**18
+
+
+def phase_map(word, coarse_sum, fine_sum, k, applied_ideal):
+    """Every result of the mapping, in the fixed-point units of the ports.
+
+    applied_ideal is the set delay of the last published result, where the walk starts.
+    """
+    period = period_of(coarse_sum, fine_sum, k)
     target = word * period >> 8
     offset = target - applied_ideal
     if offset > WALK_LIMIT:
@@ -66,8 +75,16 @@ def target_of(word, period):
     return word * period >> 8
 
 
-def applied_near(target, offset):
-    return min(max(target + offset, 0), 2**18 - 1)
+def block(coarse, fine, k, word=0):
+    """Inputs of a block of 16 decisions at one code."""
+    return {"word": word, "coarse_sum": 16 * coarse, "fine_sum": 16 * fine, "k": k}
+
+
+def word_near(target, period, offset):
+    """Word whose target lies nearest to target + offset at the given period."""
+    if period == 0:
+        return 0
+    return min(max(round((target + offset) * 256 / period), 0), 255)
 
 
 # BENCH
@@ -91,6 +108,7 @@ def drive_unknown(dut):
 async def start(dut, inputs):
     """Clock, reset and first inputs; returns at the falling edge of the release."""
     drive(dut, inputs)
+    dut.restart.value = 0
     dut.rst_n.value = 0
     Clock(dut.clk, 10, unit="ns").start(start_high=False)
     await ClockCycles(dut.clk, 3)
@@ -102,7 +120,8 @@ class Bench:
     """Drives the ports at falling edges and checks every published result.
 
     A result published at a load edge belongs to the inputs taken at the load
-    edge before it. The first load after reset is not marked by valid, so the
+    edge before it, and its walk starts from the set delay published before it
+    (0 after reset). The first load after reset is not marked by valid, so the
     inputs must stay put from reset until the first valid.
     """
 
@@ -110,6 +129,7 @@ class Bench:
         self.dut = dut
         self.driven = dict(inputs)
         self.latched = dict(inputs)
+        self.applied = 0
         self.cycle = 0
         self.valid_cycles = []
         self.previous = None
@@ -124,12 +144,13 @@ class Bench:
         published = None
         if read(self.dut, "valid"):
             self.valid_cycles.append(self.cycle)
-            expected = phase_map(**self.latched)
+            expected = phase_map(**self.latched, applied_ideal=self.applied)
             if now != expected:
-                self.misses.append((dict(self.latched), now, expected))
+                self.misses.append((dict(self.latched), self.applied, now, expected))
             self.checked += 1
             published = self.latched
             self.latched = dict(self.driven)
+            self.applied = expected["set_ideal"]
         elif self.previous is not None and now != self.previous:
             changed = [name for name in RESULTS if now[name] != self.previous[name]]
             self.misses.append(("outputs moved without valid", self.cycle, changed))
@@ -140,14 +161,15 @@ class Bench:
         drive(self.dut, inputs)
         self.driven = dict(inputs)
 
-    def report(self, limit=20):
+    def report(self, limit=20, intervals=True):
         for miss in self.misses[:limit]:
             self.dut._log.error("miss: %s", miss)
-        intervals = {b - a for a, b in zip(self.valid_cycles, self.valid_cycles[1:])}
+        between = {b - a for a, b in zip(self.valid_cycles, self.valid_cycles[1:])}
         self.dut._log.info("%d results checked, %d misses, valid every %s cycles",
-                           self.checked, len(self.misses), sorted(intervals))
+                           self.checked, len(self.misses), sorted(between))
         assert not self.misses, f"{len(self.misses)} misses, first {self.misses[0]}"
-        assert intervals == {CYCLES}, f"valid every {sorted(intervals)} cycles"
+        if intervals:
+            assert between == {CYCLES}, f"valid every {sorted(between)} cycles"
 
 
 async def run_cases(dut, cases):
@@ -175,6 +197,7 @@ async def run_cases(dut, cases):
 async def reset_values(dut):
     """Outputs are known and at their reset values in reset, whatever the inputs."""
     drive_unknown(dut)
+    dut.restart.value = 0
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     Clock(dut.clk, 10, unit="ns").start(start_high=False)
@@ -184,10 +207,10 @@ async def reset_values(dut):
         assert read(dut, "valid") == 0
 
     # reset values are the mapping of the reset inputs
-    assert phase_map(**RESET_INPUTS) == RESET_RESULTS
+    assert phase_map(**RESET_INPUTS, applied_ideal=0) == RESET_RESULTS
 
-    # held until the first result
-    quarter = RESET_INPUTS | {"word": 64, "applied_ideal": 2304}
+    # held until the first result; n = 32, F = 0 and K = 4.0 give P = 8192
+    quarter = block(32, 0, 256, word=64)
     drive(dut, quarter)
     dut.rst_n.value = 1
     for cycle in range(1, CYCLES + 1):
@@ -197,8 +220,9 @@ async def reset_values(dut):
     await FallingEdge(dut.clk)
     assert read(dut, "valid") == 1
     result = {name: read(dut, name) for name in RESULTS}
-    assert (result["set_tap"], result["set_fine"], result["reset_tap"], result["reset_fine"]) == (9, 0, 27, 0)
-    assert result == phase_map(**quarter)
+    assert (result["set_tap"], result["set_fine"], result["reset_tap"], result["reset_fine"]) == (8, 0, 24, 0)
+    assert result["map_period"] == 8192
+    assert result == phase_map(**quarter, applied_ideal=0)
 
     # asynchronous: back to reset values between clock edges
     await ClockCycles(dut.clk, 7)
@@ -212,99 +236,137 @@ async def reset_values(dut):
 
 @cocotb.test()
 async def hand_worked(dut):
-    """Cases worked by hand, in 1/64 step for delays and 1/128 step inside the division."""
+    """Cases worked by hand, in 1/64 step for delays and 1/128 step inside the division.
+
+    Each walk starts from the set delay of the case before, 0 for the first.
+    """
     k = 230                        # K = 3.6 as 6.6, 3.59375
-    period = 35 * k + 2 * 64       # n = 35, F = 2: P = 8178
+    # n = 35, F = 2 over the block: P = (64 x 32 + 230 x 560) / 16 = 8178
+    steady = {"coarse_sum": 560, "fine_sum": 32, "k": k}
     cases = [
         # u = 10 x 8178 / 256 = 319; 638 / 460 = 1 r 178, f = 242 >> 7 = 1;
         # reset 638 - 178 + 128 + 8178 = 8766 / 460 = 19 r 26, f = 0
-        ({"word": 10, "period": period, "k": k, "applied_ideal": 319},
-         {"target_ideal": 319, "set_ideal": 319, "walk_clamped": 0,
+        (steady | {"word": 10},
+         {"target_ideal": 319, "set_ideal": 319, "walk_clamped": 0, "map_period": 8178,
           "set_tap": 1, "set_fine": 1, "reset_tap": 19, "reset_fine": 0}),
-        # u = 4089 walks up from 0 to 2048; 4096 / 460 = 8 r 416, f = 480 >> 7 = 3;
-        # reset 4096 - 416 + 384 + 8178 = 12242 / 460 = 26 r 282, f = 2
-        ({"word": 128, "period": period, "k": k, "applied_ideal": 0},
-         {"target_ideal": 4089, "set_ideal": 2048, "walk_clamped": 1,
+        # u = 4089 walks up from 319 to 2367; 4734 / 460 = 10 r 134, f = 198 >> 7 = 1;
+        # reset 4734 - 134 + 128 + 8178 = 12906 / 460 = 28 r 26, f = 0
+        (steady | {"word": 128},
+         {"target_ideal": 4089, "set_ideal": 2367, "walk_clamped": 1, "map_period": 8178,
+          "set_tap": 10, "set_fine": 1, "reset_tap": 28, "reset_fine": 0}),
+        # u = 4089 within a walk step of 2367; 8178 / 460 = 17 r 358, f = 422 >> 7 = 3;
+        # reset 8178 - 358 + 384 + 8178 = 16382 wraps at 16356 to 26, tap 0 and f = 0
+        (steady | {"word": 128},
+         {"target_ideal": 4089, "set_ideal": 4089, "walk_clamped": 0, "map_period": 8178,
+          "set_tap": 17, "set_fine": 3, "reset_tap": 0, "reset_fine": 0}),
+        # u = 0 walks down from 4089 to 2041; 4082 / 460 = 8 r 402, f = 466 >> 7 = 3;
+        # reset 4082 - 402 + 384 + 8178 = 12242 / 460 = 26 r 282, f = 2
+        (steady | {"word": 0},
+         {"target_ideal": 0, "set_ideal": 2041, "walk_clamped": 1, "map_period": 8178,
           "set_tap": 8, "set_fine": 3, "reset_tap": 26, "reset_fine": 2}),
-        # u = 0 walks down from 5000 to 2952; 5904 / 460 = 12 r 384, f = 3;
-        # reset 5904 + 8178 = 14082 / 460 = 30 r 282, f = 2
-        ({"word": 0, "period": period, "k": k, "applied_ideal": 5000},
-         {"target_ideal": 0, "set_ideal": 2952, "walk_clamped": 1,
-          "set_tap": 12, "set_fine": 3, "reset_tap": 30, "reset_fine": 2}),
-        # u = 6389; 12778 / 460 = 27 r 358, f = 3; reset 12778 - 358 + 384 + 8178
-        # = 20982 wraps at 16356 to 4626 / 460 = 10 r 26, f = 0
-        ({"word": 200, "period": period, "k": k, "applied_ideal": 6389},
-         {"target_ideal": 6389, "set_ideal": 6389, "walk_clamped": 0,
-          "set_tap": 27, "set_fine": 3, "reset_tap": 10, "reset_fine": 0}),
-        # K = 40.0, P = 9200, u = 4600; 9200 / 5120 = 1 r 4080, f = 4144 >> 7 = 32,
-        # held at 31; reset 9200 - 4080 + 3968 + 9200 = 18288 / 5120 = 3 r 2928, f = 23
-        ({"word": 128, "period": 9200, "k": 2560, "applied_ideal": 4600},
-         {"target_ideal": 4600, "set_ideal": 4600, "walk_clamped": 0,
+        # K = 40.0 and sums 57 and 20: P = (1280 + 145920) / 16 = 9200, u = 4600 walks up
+        # from 2041 to 4089; 8178 / 5120 = 1 r 3058, f = 3122 >> 7 = 24;
+        # reset 8178 - 3058 + 3072 + 9200 = 17392 / 5120 = 3 r 2032, f = 16
+        ({"word": 128, "coarse_sum": 57, "fine_sum": 20, "k": 2560},
+         {"target_ideal": 4600, "set_ideal": 4089, "walk_clamped": 1, "map_period": 9200,
+          "set_tap": 1, "set_fine": 24, "reset_tap": 3, "reset_fine": 16}),
+        # then u = 4600; 9200 / 5120 = 1 r 4080, f = 4144 >> 7 = 32, held at 31;
+        # reset 9200 - 4080 + 3968 + 9200 = 18288 / 5120 = 3 r 2928, f = 23
+        ({"word": 128, "coarse_sum": 57, "fine_sum": 20, "k": 2560},
+         {"target_ideal": 4600, "set_ideal": 4600, "walk_clamped": 0, "map_period": 9200,
           "set_tap": 1, "set_fine": 31, "reset_tap": 3, "reset_fine": 23}),
-        # K = 2.0, P = 2^18 - 1, u = 261119; 522238 >= 64 x 256, so tap 63 and
-        # r = 522238 - 63 x 256 = 506110, f = 31; reset 63 x 256 + 3968 + 262143
-        # = 282239, again tap 63 and f = 31
-        ({"word": 255, "period": 2**18 - 1, "k": 128, "applied_ideal": 261119},
-         {"target_ideal": 261119, "set_ideal": 261119, "walk_clamped": 0,
-          "set_tap": 63, "set_fine": 31, "reset_tap": 63, "reset_fine": 31}),
+        # K = 2.0 at n = 63, F = 31: P = (31744 + 129024) / 16 = 10048, u = 255 x 10048 / 256
+        # = 10008 walks up from 4600 to 6648; 13296 / 256 = 51 r 240, f = 2;
+        # reset 13296 - 240 + 256 + 10048 = 23360 wraps at 20096 to 3264 / 256 = 12 r 192, f = 2
+        ({"word": 255, "coarse_sum": 1008, "fine_sum": 496, "k": 128},
+         {"target_ideal": 10008, "set_ideal": 6648, "walk_clamped": 1, "map_period": 10048,
+          "set_tap": 51, "set_fine": 2, "reset_tap": 12, "reset_fine": 2}),
+        # then to 8696; 17392 >= 64 x 256, so tap 63 and r = 17392 - 16128 = 1264, f = 10;
+        # reset 17392 - 1264 + 1280 + 10048 = 27456 wraps to 7360 / 256 = 28 r 192, f = 2
+        ({"word": 255, "coarse_sum": 1008, "fine_sum": 496, "k": 128},
+         {"target_ideal": 10008, "set_ideal": 8696, "walk_clamped": 1, "map_period": 10048,
+          "set_tap": 63, "set_fine": 10, "reset_tap": 28, "reset_fine": 2}),
     ]
+    applied = 0
     for inputs, worked in cases:
-        expected = worked | {"map_period": inputs["period"], "map_k": inputs["k"]}
-        assert phase_map(**inputs) == expected, f"reference disagrees with the hand result for {inputs}"
+        expected = worked | {"map_k": inputs["k"]}
+        assert phase_map(**inputs, applied_ideal=applied) == expected, \
+            f"reference disagrees with the hand result for {inputs}"
+        applied = expected["set_ideal"]
 
     await run_cases(dut, [inputs for inputs, _ in cases])
 
 
 @cocotb.test()
 async def edge_cases(dut):
-    """Words 0 to 255 at K from 2.0 to 63.98, small and large P, with and without a walk."""
+    """Words 0 to 255 at K from 2.0 to 63.98, small and large P, and walks at and past their limit."""
     words = [0, 1, 64, 127, 128, 129, 192, 255]
     # 2.0, 3.6, 4.0, 6.92, 24.0, 31.5, just above 31.5, 40.0, 63.98; then 0 and 1.0,
     # which calibration never gives
     k_codes = [128, 230, 256, 443, 1536, 2016, 2017, 2560, 4095, 0, 64]
+    # no decision, one F of 1, n of 1, 16, 35 with F 2, 63 with F 31, and the widest sums
+    sums = [(0, 0), (0, 1), (16, 0), (256, 0), (560, 32), (1008, 496), (1023, 511)]
     cases = []
     for k in k_codes:
-        for period in sorted({1, 64, 16 * k, 35 * k + 2 * 64, 63 * k + 31 * 64, 2**18 - 1}):
+        for coarse_sum, fine_sum in sums:
             for word in words:
-                cases.append({"word": word, "period": period, "k": k,
-                              "applied_ideal": target_of(word, period)})
+                cases.append({"word": word, "coarse_sum": coarse_sum, "fine_sum": fine_sum, "k": k})
 
-    # walk clamped up and down, and the limits of the walk
+    # long walks both ways at n = 63, F = 31
     for k in [230, 1536, 4095]:
-        for period in [16 * k, 63 * k + 31 * 64]:
-            for word in [0, 64, 128, 255]:
-                target = target_of(word, period)
-                for applied in [0, 2**18 - 1] + [applied_near(target, offset)
-                                                 for offset in (-2049, -2048, 2048, 2049)]:
-                    cases.append({"word": word, "period": period, "k": k, "applied_ideal": applied})
+        for word in [0, 64, 128, 255, 0]:
+            cases.append({"word": word, "coarse_sum": 1008, "fine_sum": 496, "k": k})
 
-    expected = [phase_map(**case) for case in cases]
-    assert any(result["walk_clamped"] and result["set_ideal"] > case["applied_ideal"]
-               for case, result in zip(cases, expected))
-    assert any(result["walk_clamped"] and result["set_ideal"] < case["applied_ideal"]
-               for case, result in zip(cases, expected))
+    applied, expected = 0, []
+    for case in cases:
+        expected.append(phase_map(**case, applied_ideal=applied))
+        expected[-1]["offset"] = expected[-1]["target_ideal"] - applied
+        applied = expected[-1]["set_ideal"]
+    assert any(result["walk_clamped"] and result["offset"] > 0 for result in expected)
+    assert any(result["walk_clamped"] and result["offset"] < 0 for result in expected)
     assert any(result["set_fine"] == 31 and case["k"] > 2016 for case, result in zip(cases, expected))
     assert any(result["reset_tap"] == 63 for result in expected)
+    for result in expected:
+        del result["offset"]
+    await run_cases(dut, cases)
+
+
+@cocotb.test()
+async def walk_limits(dut):
+    """A step of exactly the walk limit is taken whole, and one more is clamped, both ways."""
+    # K = 63.98 with sums 256 and 4 gives P = (256 + 1048320) / 16 = 65536, where a
+    # word of 8 gives 2048; sums 256 and 12 give P = 65568, where it gives 2049
+    cases = [{"word": word, "coarse_sum": 256, "fine_sum": fine_sum, "k": 4095}
+             for word, fine_sum in [(0, 4), (8, 4), (0, 4), (8, 12), (8, 12), (0, 12), (0, 12)]]
+    applied, steps = 0, []
+    for case in cases:
+        result = phase_map(**case, applied_ideal=applied)
+        steps.append((result["target_ideal"] - applied, result["walk_clamped"]))
+        applied = result["set_ideal"]
+    assert steps == [(0, 0), (2048, 0), (-2048, 0), (2049, 1), (1, 0), (-2049, 1), (-1, 0)], steps
     await run_cases(dut, cases)
 
 
 @cocotb.test()
 async def random_cases(dut):
-    """Random words, codes and applied delays from a fixed seed."""
+    """Random words, codes and sums from a fixed seed, with walks of every length."""
     rng = random.Random(SEED)
-    cases = []
+    cases, target = [], 0
     for index in range(600):
         k = rng.randint(128, 4095)
-        word = rng.randint(0, 255)
         if index % 2:
-            period = rng.randint(16, 63) * k + rng.randint(0, 31) * 64
+            coarse, fine = rng.randint(16, 63), rng.randint(0, 31)
+            coarse_sum = 16 * coarse + rng.randint(-8, 8)
+            fine_sum = max(16 * fine + rng.randint(-8, 8), 0)
         else:
-            period = rng.randint(0, 2**18 - 1)
+            coarse_sum, fine_sum = rng.randint(0, 1023), rng.randint(0, 511)
+        period = period_of(coarse_sum, fine_sum, k)
         if index % 3 == 0:
-            applied = rng.randint(0, 2**18 - 1)
+            word = rng.randint(0, 255)
         else:
-            applied = applied_near(target_of(word, period), rng.randint(-3000, 3000))
-        cases.append({"word": word, "period": period, "k": k, "applied_ideal": applied})
+            word = word_near(target, period, rng.randint(-3000, 3000))
+        cases.append({"word": word, "coarse_sum": coarse_sum, "fine_sum": fine_sum, "k": k})
+        target = target_of(word, period)
     await run_cases(dut, cases)
 
 
@@ -314,11 +376,7 @@ async def inputs_latched(dut):
     rng = random.Random(SEED + 1)
 
     def draw():
-        k = rng.randint(128, 4095)
-        word = rng.randint(0, 255)
-        period = rng.randint(16, 63) * k + rng.randint(0, 31) * 64
-        return {"word": word, "period": period, "k": k,
-                "applied_ideal": applied_near(target_of(word, period), rng.randint(-3000, 3000))}
+        return block(rng.randint(16, 63), rng.randint(0, 31), rng.randint(128, 4095), word=rng.randint(0, 255))
 
     first = draw()
     bench = Bench(dut, first)
@@ -333,3 +391,30 @@ async def inputs_latched(dut):
         await bench.step()
     assert bench.checked >= 40, f"only {bench.checked} results"
     bench.report()
+
+
+@cocotb.test()
+async def restart_drops(dut):
+    """A restart at any cycle of a mapping drops its result, and the next result takes the inputs of the
+    load after the restart and walks from the last published set delay."""
+    steady = block(35, 2, 230)
+    bench = Bench(dut, steady)
+    await start(dut, steady)
+
+    # Each restart comes a given number of cycles after valid, with a word that
+    # needs a walk, so a dropped clamp would move the start of the next walk.
+    for delay in range(CYCLES):
+        while await bench.step() is None:
+            assert bench.cycle < (delay + 3) * 3 * CYCLES, "no result"
+        bench.drive(steady | {"word": 128 * (delay % 2)})
+        for _ in range(delay):
+            await bench.step()
+        dut.restart.value = 1
+        await bench.step()
+        dut.restart.value = 0
+        bench.latched = dict(bench.driven)
+        for steps in range(1, 2 * CYCLES):
+            if await bench.step() is not None:
+                break
+        assert steps == CYCLES + 1, f"result {steps} cycles after a restart {delay} cycles after valid"
+    bench.report(intervals=False)

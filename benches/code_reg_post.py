@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measurement.measure import crossings  # noqa: E402
+from measurement.waveform import read_wrdata  # noqa: E402
+
+FILE = "code_reg.txt"
+CODE = [f"c{bit}" for bit in range(6)]
+LOW = [f"lo{index}" for index in range(8)]
+HIGH = [f"hi{index}" for index in range(8)]
+COLUMNS = ["ck"] + CODE + LOW + HIGH
+
+TRANSITIONS = [(7, 56), (56, 7)]   # the deck's code changes, each swept on its own
+SPAN = (-400e-12, 1150e-12)   # offsets from the clock edge that every transition must reach
+STEP = 25e-12                 # largest gap in the sweep, twice that within one transition
+TOLERANCE = 1e-12             # on SPAN and STEP, for the crossings' interpolation
+MERGE = 20e-12                # bit crossings this close together are one code change
+GUARD = 60e-12                # the code is read this far either side of a change
+SAMPLE_LEAD = 100e-12         # a write's result is read this long before the next clock edge
+DECIDED = 0.2                 # a select within this share of the supply from a rail is decided
+
+
+# CODE CHANGES
+
+def code_at(data, time, vdd):
+    """The coarse code that the bit levels give at a time."""
+    return sum(int(np.interp(time, data["time"], data[name]) > vdd / 2) << bit for bit, name in enumerate(CODE))
+
+
+def bit_crossings(data, name, vdd):
+    """Crossing times of one code bit, rising and falling; none for a bit that never changes."""
+    high = data[name] >= vdd / 2
+    found = []
+    if np.any(~high[:-1] & high[1:]):
+        found.append(crossings(data["time"], data[name], vdd / 2, "rise"))
+    if np.any(high[:-1] & ~high[1:]):
+        found.append(crossings(data["time"], data[name], vdd / 2, "fall"))
+    return found
+
+
+def code_changes(data, vdd):
+    """(time, old code, new code) of every change of the coarse code, in time order."""
+    found = [times for name in CODE for times in bit_crossings(data, name, vdd)]
+    times = np.sort(np.concatenate(found)) if found else np.array([])
+    if times.size == 0:
+        raise ValueError("the code never changes")
+    groups = np.split(times, np.flatnonzero(np.diff(times) > MERGE) + 1)
+    changes = []
+    for group in groups:
+        time = float(np.mean(group))
+        old, new = code_at(data, time - GUARD, vdd), code_at(data, time + GUARD, vdd)
+        if old == new:
+            raise ValueError(f"code crossings at {time * 1e9:.4f} ns leave the code at {old}")
+        changes.append((time, old, new))
+    return changes
+
+
+# WRITES
+
+def selected(data, time, vdd):
+    """Taps selected at a time, and whether every select line is decided."""
+    levels = {name: float(np.interp(time, data["time"], data[name])) / vdd for name in LOW + HIGH}
+    decided = all(level < DECIDED or level > 1 - DECIDED for level in levels.values())
+    low = [index for index, name in enumerate(LOW) if levels[name] > 0.5]
+    high = [index for index, name in enumerate(HIGH) if levels[name] > 0.5]
+    return [8 * row + column for row in high for column in low], decided
+
+
+def reset_tap(data, vdd):
+    """The tap that the reset selects, read just before the first clock edge; it must be tap 0."""
+    edges = crossings(data["time"], data["ck"], vdd / 2, "rise")
+    taps, decided = selected(data, edges[0] - SAMPLE_LEAD, vdd)
+    if not decided or taps != [0]:
+        raise ValueError(f"the reset selects taps {taps}{'' if decided else ', some select undecided'}, not tap 0")
+    return taps[0]
+
+
+def writes(data, vdd):
+    """Every clock edge whose result is read before the next one, with the code change it met.
+
+    A change belongs to the clock edge nearest to it, and its offset is its time less that edge's,
+    positive when the code changes after the edge.
+    """
+    edges = crossings(data["time"], data["ck"], vdd / 2, "rise")
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} clock edges, at least 3 needed")
+    period = float(np.median(np.diff(edges)))
+    changes = {}
+    for time, old, new in code_changes(data, vdd):
+        index = int(np.argmin(np.abs(edges - time)))
+        if index in changes:
+            raise ValueError(f"two code changes at the clock edge at {edges[index] * 1e9:.4f} ns")
+        changes[index] = (float(time - edges[index]), old, new)
+
+    result = []
+    for index, edge in enumerate(edges):
+        sample = edge + period - SAMPLE_LEAD
+        if sample > data["time"][-1]:
+            break
+        taps, decided = selected(data, sample, vdd)
+        present = code_at(data, edge, vdd)
+        offset, old, new = changes.get(index, (None, present, present))
+        result.append({"edge": float(edge), "offset": offset, "old": old, "new": new, "taps": taps,
+                       "decided": decided})
+    late = [index for index in changes if index >= len(result)]
+    if late:
+        raise ValueError(f"{len(late)} code changes have no read before the next clock edge")
+    return result
+
+
+# SWEEP
+
+def coverage(offsets, name, step):
+    """Raise unless the offsets reach both ends of SPAN with no gap over step."""
+    if not offsets:
+        raise ValueError(f"no change {name} in the sweep")
+    offsets = np.sort(offsets)
+    if offsets[0] > SPAN[0] + TOLERANCE or offsets[-1] < SPAN[1] - TOLERANCE:
+        raise ValueError(f"change {name} swept from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps, "
+                         f"short of {SPAN[0] * 1e12:.0f} to {SPAN[1] * 1e12:.0f} ps")
+    gap = float(np.max(np.diff(offsets))) if offsets.size > 1 else np.inf
+    if gap > step + TOLERANCE:
+        raise ValueError(f"change {name} has a {gap * 1e12:.1f} ps gap in its sweep, more than {step * 1e12:.0f} ps")
+
+
+def figures(results):
+    """race_count, sweep_steps, partial_writes and window_close_ps from the writes."""
+    swept = [write for write in results if write["offset"] is not None]
+    unknown = sorted({(write["old"], write["new"]) for write in swept} - set(TRANSITIONS))
+    if unknown:
+        raise ValueError(f"code changes outside the sweep's list: {unknown}")
+    races = [write for write in results if not write["decided"] or len(write["taps"]) != 1]
+    for write in results:
+        kept = ~(write["old"] ^ write["new"]) & 63
+        if write not in races and (write["taps"][0] ^ write["old"]) & kept:
+            raise ValueError(f"the write at {write['edge'] * 1e9:.4f} ns selects tap {write['taps'][0]}, "
+                             f"which is not made of the bits of {write['old']} and {write['new']}")
+
+    closes = []
+    for transition in TRANSITIONS:
+        own = [write for write in swept if (write["old"], write["new"]) == transition]
+        coverage([write["offset"] for write in own], f"{transition[0]} -> {transition[1]}", 2 * STEP)
+        taken = [write["offset"] for write in own if write["decided"] and write["taps"] == [transition[1]]]
+        if not taken:
+            raise ValueError(f"change {transition[0]} -> {transition[1]} was never written")
+        closes.append(max(taken))
+
+    coverage([write["offset"] for write in swept], "of either direction", STEP)
+
+    partial = [write for write in swept if write not in races and write["taps"][0] not in (write["old"], write["new"])]
+    return {"race_count": len(races), "sweep_steps": len(swept), "partial_writes": len(partial),
+            "window_close_ps": min(closes) * 1e12}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    path = folder / FILE
+    try:
+        data = read_wrdata(path, COLUMNS)
+        results = {"reset_tap": reset_tap(data, vdd), **figures(writes(data, vdd))}
+    except ValueError as error:
+        raise ValueError(f"{path.name}: {error}") from None
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError) as error:
+        print(f"code_reg_post: {error}", file=sys.stderr)
+        sys.exit(1)

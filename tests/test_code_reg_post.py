@@ -1,0 +1,284 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import code_reg_post  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+PERIOD = 2.5e-9
+FIRST = 1e-9
+CLOCK_EDGE = 100e-12
+CODE_EDGE = 50e-12
+SLIDE = 25e-12
+START = -425e-12
+CHANGES = 66
+SETTLE = 500e-12      # the selects follow a write this long after its clock edge
+
+
+# SWEEP AS THE DECK MAKES IT
+
+def schedule(skip=(), changes=CHANGES):
+    """(time, old, new) of every code change between 7 and 56, each 25 ps later than the last.
+
+    skip holds the indices of changes to leave out; leave out pairs to keep the codes in turn.
+    """
+    result, code = [], 7
+    for index in range(changes):
+        new = 56 if index % 2 == 0 else 7
+        if index in skip:
+            continue
+        result.append((FIRST + (2 + index) * PERIOD + START + index * SLIDE, code, new))
+        code = new
+    return result
+
+
+def lines_of(code, one_hot):
+    """Register state lines for a code: six binary bits, or the sixteen one-hot selects."""
+    if one_hot:
+        return [int(code % 8 == index) for index in range(8)] + [int(code // 8 == index) for index in range(8)]
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def selects_of(lines, one_hot, decode=None):
+    if one_hot:
+        return lines
+    code = sum(bit << index for index, bit in enumerate(lines))
+    return lines_of((decode or {}).get(code, code), True)
+
+
+def register(close_one=1050e-12, close_zero=1050e-12, one_hot=False, skip=(), changes=CHANGES, undecided=None,
+             reset_code=0, decode=None):
+    """Waveforms of the deck's sweep around a model register.
+
+    A state line that a change moves takes its new value when the change comes before the edge plus
+    the close of that value, and keeps the old one otherwise. With one_hot the sixteen selects are
+    the state, as in the old register; otherwise the six bits are, decoded after the latches.
+    undecided is the index of a write whose lo3 is left at half the supply.
+    """
+    sweep = schedule(skip, changes)
+    end = FIRST + (changes + 2) * PERIOD - 25e-12
+    edges = FIRST + PERIOD * np.arange(int((end - FIRST) / PERIOD) + 1)
+
+    corners = {"ck": ([0.0], [0.0])}
+    for edge in edges:
+        corners["ck"][0].extend([edge - CLOCK_EDGE / 2, edge + CLOCK_EDGE / 2, edge + PERIOD / 2 - CLOCK_EDGE / 2,
+                                 edge + PERIOD / 2 + CLOCK_EDGE / 2])
+        corners["ck"][1].extend([0.0, VDD, VDD, 0.0])
+
+    code_times, codes = [0.0], [7]
+    for time, _, new in sweep:
+        code_times.append(time)
+        codes.append(new)
+    for bit, name in enumerate(code_reg_post.CODE):
+        times, values = [0.0], [VDD * ((7 >> bit) & 1)]
+        for time, old, new in sweep:
+            times += [time - CODE_EDGE / 2, time + CODE_EDGE / 2]
+            values += [VDD * ((old >> bit) & 1), VDD * ((new >> bit) & 1)]
+        corners[name] = (times, values)
+
+    by_edge = {int(np.argmin(np.abs(edges - time))): (time, old, new) for time, old, new in sweep}
+    state = lines_of(reset_code, one_hot)
+    select_times, select_levels = [0.0], [selects_of(state, one_hot, decode)]
+    for index, edge in enumerate(edges):
+        if index in by_edge:
+            time, old, new = by_edge[index]
+            offset = time - edge
+            state = [line_new if line_old == line_new or offset < (close_one if line_new else close_zero) else line_old
+                     for line_old, line_new in zip(lines_of(old, one_hot), lines_of(new, one_hot))]
+        else:
+            present = codes[int(np.searchsorted(code_times, edge)) - 1]
+            state = lines_of(present, one_hot)
+        levels = [float(level) for level in selects_of(state, one_hot, decode)]
+        if index == undecided:
+            levels[3] = 0.5
+        select_times += [edge + SETTLE - CODE_EDGE / 2, edge + SETTLE + CODE_EDGE / 2]
+        select_levels += [select_levels[-1], levels]
+    for line, name in enumerate(code_reg_post.LOW + code_reg_post.HIGH):
+        corners[name] = (select_times, [VDD * levels[line] for levels in select_levels])
+
+    time = np.unique(np.concatenate([np.array(times) for times, _ in corners.values()] + [np.linspace(0, end, 4000)]))
+    time = time[(time >= 0) & (time <= end)]
+    data = {"time": time}
+    for name, (times, values) in corners.items():
+        data[name] = np.interp(time, times, values)
+    return data
+
+
+def offsets_in(transition, low, high):
+    """Offsets of one transition's changes in [low, high), from the schedule."""
+    found = []
+    for time, old, new in schedule():
+        offset = time - FIRST - round((time - FIRST) / PERIOD) * PERIOD
+        if (old, new) == transition and low <= offset < high:
+            found.append(offset)
+    return found
+
+
+def write(path, data):
+    names = ["time"] + code_reg_post.COLUMNS
+    np.savetxt(path, np.column_stack([data[name] for name in names]), fmt="%.12e", header=" ".join(names),
+               comments="")
+
+
+# CHANGES AND WRITES
+
+def test_changes_found_with_their_codes():
+    changes = code_reg_post.code_changes(register(), VDD)
+    assert len(changes) == CHANGES
+    assert changes[0][1:] == (7, 56) and changes[1][1:] == (56, 7)
+    np.testing.assert_allclose(changes[0][0], FIRST + 2 * PERIOD + START, atol=1e-13)
+
+
+def test_offsets_positive_when_the_code_changes_after_the_edge():
+    results = code_reg_post.writes(register(), VDD)
+    swept = [write for write in results if write["offset"] is not None]
+    assert len(swept) == CHANGES
+    np.testing.assert_allclose(swept[0]["offset"], START, atol=1e-13)
+    np.testing.assert_allclose(swept[1]["offset"], START + SLIDE, atol=1e-13)
+    np.testing.assert_allclose(swept[CHANGES - 1]["offset"], START + (CHANGES - 1) * SLIDE, atol=1e-13)
+    assert results[0]["offset"] is None and results[0]["taps"] == [7]
+
+
+def test_writes_read_before_the_next_edge():
+    results = code_reg_post.writes(register(close_one=1050e-12, close_zero=1050e-12), VDD)
+    early = next(write for write in results if write["offset"] is not None and write["offset"] < 0)
+    late = next(write for write in results if write["offset"] is not None and write["offset"] > 1100e-12)
+    assert early["taps"] == [early["new"]]
+    assert late["taps"] == [late["old"]]
+
+
+# FIGURES
+
+def test_balanced_binary_register_has_no_race():
+    result = code_reg_post.figures(code_reg_post.writes(register(1050e-12, 1050e-12), VDD))
+    assert result["race_count"] == 0
+    assert result["sweep_steps"] == CHANGES
+    assert result["partial_writes"] == 0
+    latest = min(max(offsets_in(transition, -1e-9, 1050e-12)) for transition in code_reg_post.TRANSITIONS)
+    assert result["window_close_ps"] == pytest.approx(latest * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("close_one, close_zero", [(950e-12, 1100e-12), (1100e-12, 950e-12)])
+def test_unbalanced_binary_register_writes_partial_codes_but_one_tap(close_one, close_zero):
+    result = code_reg_post.figures(code_reg_post.writes(register(close_one, close_zero), VDD))
+    window = sum(len(offsets_in(transition, 950e-12, 1100e-12)) for transition in code_reg_post.TRANSITIONS)
+    assert result["race_count"] == 0
+    assert result["partial_writes"] == window
+
+
+@pytest.mark.parametrize("close_one, close_zero", [(930e-12, 1100e-12), (1100e-12, 930e-12)])
+def test_one_hot_register_counts_no_tap_and_two_taps(close_one, close_zero):
+    result = code_reg_post.figures(code_reg_post.writes(register(close_one, close_zero, one_hot=True), VDD))
+    window = sum(len(offsets_in(transition, 930e-12, 1100e-12)) for transition in code_reg_post.TRANSITIONS)
+    assert window > 5
+    assert result["race_count"] == window
+    assert result["sweep_steps"] == CHANGES
+
+
+def test_write_without_change_must_keep_its_code():
+    # 7 and 56 differ in every bit, so only the writes of the unchanged code 7 before the sweep can
+    # show a decoder that puts a code on the wrong tap.
+    data = register(decode={7: 15})
+    with pytest.raises(ValueError, match="not made of the bits"):
+        code_reg_post.figures(code_reg_post.writes(data, VDD))
+
+
+def test_undecided_select_counts_as_race():
+    result = code_reg_post.figures(code_reg_post.writes(register(undecided=40), VDD))
+    assert result["race_count"] == 1
+
+
+def test_reset_reads_tap_zero():
+    assert code_reg_post.reset_tap(register(), VDD) == 0
+
+
+@pytest.mark.parametrize("reset_code", [7, 63])
+def test_reset_to_another_tap_fails(reset_code):
+    with pytest.raises(ValueError, match="reset"):
+        code_reg_post.reset_tap(register(reset_code=reset_code), VDD)
+
+
+def test_reset_with_no_tap_fails():
+    data = register()
+    data["lo0"] = np.where(data["time"] < FIRST, 0.0, data["lo0"])
+    with pytest.raises(ValueError, match="reset"):
+        code_reg_post.reset_tap(data, VDD)
+
+
+def test_missing_steps_fail():
+    with pytest.raises(ValueError, match="gap"):
+        code_reg_post.figures(code_reg_post.writes(register(skip={30, 31}), VDD))
+
+
+def test_short_sweep_fails():
+    with pytest.raises(ValueError, match="short of"):
+        code_reg_post.figures(code_reg_post.writes(register(changes=60), VDD))
+
+
+def test_change_outside_the_list_fails():
+    data = register()
+    data["c5"] = np.zeros_like(data["c5"])      # 7 and 24 in place of 7 and 56
+    with pytest.raises(ValueError, match="outside"):
+        code_reg_post.figures(code_reg_post.writes(data, VDD))
+
+
+def test_flat_clock_fails():
+    data = register()
+    data["ck"] = np.zeros_like(data["ck"])
+    with pytest.raises(ValueError):
+        code_reg_post.writes(data, VDD)
+
+
+def test_change_without_a_read_fails():
+    data = register()
+    keep = data["time"] <= FIRST + (CHANGES + 1) * PERIOD + 1300e-12
+    data = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(ValueError, match="no read"):
+        code_reg_post.writes(data, VDD)
+
+
+# SCRIPT
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "code_reg_post.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    write(tmp_path / code_reg_post.FILE, register())
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert printed["race_count"] == "0" and printed["sweep_steps"] == str(CHANGES)
+    assert printed["reset_tap"] == "0"
+
+
+def test_script_fails_on_missing_file(tmp_path):
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_script_fails_on_missing_column(tmp_path):
+    data = register()
+    names = ["time"] + [name for name in code_reg_post.COLUMNS if name != "hi7"]
+    np.savetxt(tmp_path / code_reg_post.FILE, np.column_stack([data[name] for name in names]), fmt="%.12e",
+               header=" ".join(names), comments="")
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_script_fails_on_cut_row(tmp_path):
+    path = tmp_path / code_reg_post.FILE
+    write(path, register())
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-1] + [text[-1][:30]]) + "\n")
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""

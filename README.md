@@ -152,10 +152,10 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 | early | out | detector decision, master edge before the replica edge |
 | b0 | in | band 1, the switched load of every coarse cell |
 | en0 to en7 | in | runs coarse cells 8g+1 to 8g+8 |
-| m_lo0..7, m_hi0..7, m_f0..4 | in | master tap (one-hot groups, tap 8i+j) and fine code |
-| s_lo0..7, s_hi0..7, s_f0..4 | in | set path tap and fine code |
-| r_lo0..7, r_hi0..7, r_f0..4 | in | reset path tap and fine code |
-| m_load, ch_load | in | load enables of the master and channel holding registers |
+| m_c0..5, m_f0..4 | in | master tap and fine code, binary (the holding register decodes the one-hot selects after its latches) |
+| s_c0..5, s_f0..4 | in | set path tap and fine code, binary |
+| r_c0..5, r_f0..4 | in | reset path tap and fine code, binary |
+| m_load, ch_load | in | load enables of the master and channel holding registers, raised only after the codes have held for a logic cycle |
 | cal | in | replica fine line all heavy, for the calibration |
 
 ## Registers
@@ -168,8 +168,8 @@ Register access is synchronous to ck_ctl through reg_en, reg_we, reg_addr[3:0], 
 | 1 | PHASE | 0x00 | phase word w, the shift in 1/256 of a period |
 | 2 | STATUS | state 0 | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [7:4] state |
 | 3 | BAND | 0 | band in use, 0 or 1 |
-| 4 | COARSE | 32 | master coarse code |
-| 5 | FINE | 16 | master fine code |
+| 4 | COARSE | 0 | master coarse code |
+| 5 | FINE | 0 | master fine code |
 | 6, 7 | KCAL | 7.0 | fine steps per coarse cell, 6.6 fixed point (low byte, then high nibble) |
 | 8 | LOCKCNT | 16 | decisions in the lock window before locked is set |
 
@@ -177,17 +177,17 @@ In manual mode BAND to KCAL take writes and set the loop's codes directly. The s
 
 ## Operation
 
-After reset and an enable write the logic waits 16 logic cycles and then searches the bands from the lightest. In each band the master starts at n = 20 with fine 0 and steps up in strides of 4, then back one at a time to the first UP to DOWN change after an UP. DOWN readings before the first UP are passed over, because below T - H the detector reads toward the stable point at zero delay. A band with no change by n = 59 hands over to the next heavier one, and no band at all is an error.
+After reset and an enable write the logic waits 16 logic cycles and then searches the bands from the lightest. In each band the master starts at n = 20 with fine 0 and steps up in strides of 4, then back one at a time to the first UP to DOWN change after an UP. DOWN readings before the first UP are passed over, because below T - H the detector reads toward the stable point at zero delay. A band with no change by n = 59 hands over to the next heavier one, and no band at all is an error. In acquisition a carry request at n = 59, the window's top, is a range fault that hands over to band 1 in the same way (or ends in the error state in band 1), so the master can never stall at the top of the line.
 
 The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, where P = n K + F is the lock delay in fine steps. A lock at 2T reads UP then DOWN, which a lock at T can never read, whatever the master path's high time H between two cells and T - 2 cells. The check runs before lock and every 256 logic cycles in tracking, and during a probe the P average, the remap, the lock window, the run length and the range check are frozen, so the channel and the loss rule never see it.
 
-The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A decision reaches the counter three logic cycles after a code change, because the line settles and then passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
+The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A master code goes out only after m_load has been low for a whole cycle, m_load is then high for one cycle, and the first decision from that code reaches the counter four logic cycles after the code went out, because the register loads on the path's next edge, the line settles and the decision passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
 
 The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
 
-Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
+Entering tracking clears the period average P. Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock, and only once the channel has been mapped from a P measured in tracking and the calibrated K and loaded. A run of 32 equal decisions while locked clears locked and slews the master four codes a fresh decision until the first reversal, after which it tracks and locks again; this catches a large change of the reference period. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
 
-The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. The mapper (`rtl/phase_map.sv`) computes this over 25 logic cycles with one adder and one subtractor, one quotient bit a cycle. A word write walks the channel in steps of at most 32 fine codes, and the channel is remapped when the ideal code moves by 0.75 of a step or P by 1.5 steps. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
+The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 35 logic cycles with one adder and one subtractor, one quotient bit a cycle, and the channel takes every result. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
 Every timing deck runs with the default truncation tolerance, device bypass off and 1e12 ohm from every node to ground, so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The step limit is 5 ps unless a deck's own convergence check allows more, and each deck's check is one row of the table in `doc/notes/convergence.md`: halving the limit must move every figure by less than a tenth of its margin, and by less than 2 ps where the figure is an offset between two long paths.
@@ -219,15 +219,15 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 
 - The coarse cell has one switched load, so two bands, in place of the plan's three loads. Bands 0 and 1 cover 200 to 400 MHz at every corner, and the other two held most of each cell's plate area and more than half of the line bench's time. Band 1's load (79 fF) is sized so that 200 MHz at ff locks in band 1 by n = 55 and 400 MHz at ss locks in band 0 above n = 22. The logic drives one band bit, and band 1's nominal K is 2.1 times band 0's, the coarse bench's ratio at tt. Two bands do not save power at a given frequency, because the faster band-0 cell needs more cells for a period (`doc/notes/line_blocks.md`).
 - The edge model is fitted from a coarse chain and the tap mux and fine line paths into the detector, not from the whole line, so that every bench fits CI's budget of CPU time.
-- Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one.
-- The master holding register loads on every edge (m_load held high). The channel's registers load only while ch_load is high, and the logic raises ch_load a full cycle after it changes the codes, so a path edge never writes a half-changed code.
+- Every holding register (`code_reg`) resets to tap 0 and fine 0. It is clocked by its own path's output, so a power-up code that selects no tap would never clock in a better one. The logic's path codes reset to the same values, so the first code it drives after a reset or a manual write is always loaded (logic bench case manual_from_reset).
+- Every holding register holds the binary code and decodes the one-hot selects after its latches, so a half-written code still selects exactly one tap. Every path, the master included, loads only while its load enable is high, and the logic raises m_load and ch_load only after the codes have held for a full logic cycle. The master register once loaded on every edge while the logic changed its one-hot code, and at ss a change inside a window of about 175 ps left no tap selected, which stopped the path for good (`doc/notes/edge_blocks.md`).
 - Loss of lock is a run of 512 decisions without a reversal, not a distance of 8 steps from the locked code, so normal tracking of a 5% period step does not restart the clock.
 - The coarse cell runs at about 64 ps a cell in band 0 at tt (coarse bench), against a plan of 31 to 40 ps, and spreads 1.7 to 1 over the corners rather than 3 to 1. The search window is therefore 20 to 59, so that 400 MHz at ss still falls in band 0.
 - An unused band capacitor has its plate tied to the cell node through a minimum pfet, so it holds no charge and never floats below ground. The first loop's plates on an off nfet pumped below ground for about eight cycles and lost pulses.
 - The coarse cell is two identical NAND2 stages, and the band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in the heavier bands of the four-band design at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
 - ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
-- The phase mapping runs over 25 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
+- The phase mapping runs over 35 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
 - The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss (fit of the model bench), longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
 - The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
@@ -242,7 +242,7 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 | Path | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels `master.sp`, `channel.sp` and `distal.sp`, which include no leaf file |
-| `rtl/` | `distal_logic` (top), `distal_ctrl`, `phase_map` and `tap_decode` |
+| `rtl/` | `distal_logic` (top), `distal_ctrl` and `phase_map` |
 | `benches/` | deck files, the loop, model and settle benches, the cocotb glue around the edge model (`closed_loop.py`), the d_cosim register sequences, `simulator.inc` (the step limit) and the configurations outside CI (`long.toml`, `crossings.toml`) |
 | `model/` | the edge-by-edge model (`edge.py`) and its fit to the line and detector decks (`fit.py`) |
 | `measurement/` | crossings, periods, skews and power from ngspice output, the wrdata reader and the ngspice runner |

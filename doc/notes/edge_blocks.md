@@ -24,7 +24,7 @@ We precharge the tail with a 0.42 um pfet on clk, and both histories now flip at
 
 The flip then sat between +3.0 and +8.1 ps (d late) at tt, although the two inputs crossed 50% together.
 The plain dummies on d (devices with source and drain tied) matched the clk load at 50%, but clk also carries the Miller charge of the tail and precharge drains that fall during evaluation, so above 0.9 V d led clk by up to 7 ps.
-We made the d dummy an inverter of the tail and precharge widths, which gives 5.37 fF on d against 5.33 fF on clk and an offset of -0.85 to -2.25 ps over the corners.
+We made the d dummy an inverter of the tail and precharge widths, which gives 5.37 fF on d against 5.33 fF on clk and an offset of -0.85 to -2.25 ps over the corners. The recovery repair below widened both to 9.4 to 9.7 fF.
 
 ## div4 output high during reset
 
@@ -53,3 +53,24 @@ We cut the last stage from 42/99 um to 33.6/82.3 um (a taper of about 5 from 1 p
 ## pd aperture with a short clk low time
 
 With pd's clk taken through the replica's tap mux and fine line, every fine cell heavy as during calibration, the clk low time at ss and 60% input is 420 ps, and the aperture grows from 1.8 ps (fine line at code 0, 463 ps low) to 3.2 ps, with the flip at -1.2 ps going up and -3.4 ps going down (detector bench, schematic). No decision stuck at any corner, and the replica path gives the same low time in the line bench (461 ps). The shorter low times of 254 to 360 ps at ss are the master path's, which reaches pd's d input, so the precharge repair of pd still stands, together with the balanced tap mux.
+
+## pd recovery after a short clk low time
+
+The precharge devices of 0.42 um left the side that decided last 0.40 V low after a 200 ps clk low time at ss (1.43 V), so the next decision repeated the last one. On a scratch deck of pd behind the fine line's end buffer (schematic, 1 ps sweeps of d up and down at 400 MHz) the dead band was 26 ps at tt and 200 ps, 22 ps at ff and 150 ps, and at ss no flip came within 30 ps either way at 150 and 200 ps.
+- Wider precharge alone (1.26 um) left 3.1 ps of dead band at ss and 200 ps, and an equalising pfet alone left 3.2 ps.
+- We use both: set_b and reset_b precharge at 1.26 um, x1, x2 and the tail at 0.84 um, and a 0.84 um pfet across set_b and reset_b on clk low. At ss and 200 ps both sides now start 2 mV apart at 1.773 V, and the dead band is at most 0.1 ps at every corner from 200 ps up.
+- 1.26 um on every precharge device made clk's load 10.7 to 12.1 fF, so clk stopped short of ground at a 150 ps low time and the dead band at ss grew to 3.8 to 5.1 ps. An equaliser across x1 and x2 changed nothing measurable and was left out.
+- The d-side dummy pfet is the sum of every pfet on clk (5.88 um). A dummy 0.84 um narrower moved the flip point by 1.4 to 2.9 ps.
+- Open: at ss and a 150 ps low time (138 ps at the pin) a 2.6 ps dead band is left. The balanced tap mux keeps clk's low time far above that.
+
+Each input now carries 9.4 to 9.7 fF in place of 5.3 fF. The clk-to-early delay grew by 9 to 25 ps, and the edges that reach pd by 6 to 15 ps, on both paths alike. The detector bench (schematic) gives an offset of -1.31, -1.22 and -0.53 ps and an aperture of 1.13, 1.12 and 1.93 ps at tt, ss and ff, against -1.25, -2.30 and -0.60 ps and 1.02, 3.16 and 1.63 ps before.
+
+## Master register took a code with no tap
+
+The master's holding register wrote on every master edge while the logic changed its one-hot code on ck_ctl. A select rose through two 0.42 um nfets in series and fell through 1.26 um pfets, so at ss a 1 needed 168 ps more set-up than a 0, and a change in between left no tap selected. The path then stopped, and nothing but rst_n could clock its register again. The code_reg bench's sweep gave 7 such writes at ss on the old register.
+- The register now holds the 6-bit binary tap and decodes the selects after its latches with two static 3-to-8 decoders, so a half-written code still selects exactly one tap.
+- The write nfets are 0.84 um. At ss a 1 then needs its change 140 ps before the write pulse ends and a 0 needs 152 ps (12 ps apart). With 1.26 um nfets they were 109 and 165 ps.
+- The master loads through m_load like the channel, so its code is stable for a logic cycle before a write.
+- The first decoder (0.42 um NAND pfets) put a valid select 574 to 673 ps after the write pulse at ss. Wider devices bring it to 452 to 649 ps, 160 to 206 ps later than the one-hot register.
+- The write pulse NAND takes rst_n, so nothing is written during reset, and the register resets to tap 0 and fine 0 through one 0.42 um pfet a bit.
+- The bench's ff run needs about twice the Newton iterations a point of ss. Neither the step limit nor the tap levels changed that, so the bench sweeps one pair of codes (7 and 56, every coarse bit flips) with the two directions 25 ps apart to stay near 2 CPU-minutes.

@@ -103,7 +103,22 @@ The figures in these notes are from short testbenches of each block on the schem
 - The coarse cells widen the pulse by 0.84 ps a cell, about 17 ps over 20 cells. The receiver, the tap mux and the fine line add the rest, and the run does not separate them.
 - A scratch deck at ss_125C_1v71 (in /work/runs/lead/hsplit, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
 - Cause: the mux was sized for rising taps alone (see Mux tap spread and Mux falling edge above). A rising tap goes through a 3-high nfet stack, a pfet, a 4-high stack and so on, and a falling tap through the other device of each level, and at ss the stacks slow the falling tap far more than the pfets slow the rising one.
-- This is left open (pending row harmonic_check_high_time). The fix is a mux whose levels pass rising and falling taps through equal strengths, as the coarse cell now does. It moves the master path and every fitted line, so it goes with the fine line's thermometer select, which is to be rebuilt before it is drawn, and the line benches are rerun once for both. A candidate was designed on scratch decks (in /work/runs/mux, not committed, 21 ngspice runs): every edge passes two nfet pull-downs and two pfet pull-ups, with opposite-order stacks at the second level and the output gate and a third level on two shared half lines. Its stretch at taps 0, 20 and 59 is at most 9 ps at tt, 25 ps at ss and -21 ps at ff, against 201 to 634 ps for today's mux, for 646 devices against 552 and the same tap load. A rising tap takes about 350 ps at tt, 126 ps longer than today. Open on it: the fine line behind it (skewed toward the falling edge to offset today's mux), a select change during a code write, where a half line can have two drivers or none for one inverter delay, and power-up with no group selected, where both half lines float until the code register's reset.
+- Mended by the balanced tap mux below. The scratch decks of the balanced mux give the master path a high time of 61.8% at n = 20 and 62.2% at n = 30 at ss from a 60% input, against 93% for the harmonic check, and the line bench at ss gives 64.4% at n = 20 and 61.4% at n = 60 in band 0.
+
+## Balanced tap mux
+
+The mux keeps its one-hot first level (a NAND3 of the tap, its lo select and a hi nfet shared by the group's eight branches). Each group's eight branches drive one shared bus, where a driver pulls down only while its buffered lo is high and pulls up through one pfet. Eight third-level drivers share the output line with pfet enables from an inverted hi, and the output gate is a copy of a third-level driver scaled to the fine line's input. Every edge passes one stacked and one single nfet and one stacked and one single pfet, and each stage is sized so that its two edges take as long as its partner stage's. Every tap passes identical devices, so the spread over taps is under 0.1 ps.
+- The first version carried full drain junctions on the eight-driver buses and took 395 ps for a rising tap at tt. Drains shared in pairs between neighbouring drivers, with the enables on the bus side, brought it to 353 ps.
+- Balanced at tt, it drifted at ff (-3, -7 and +16 ps at tt, ss and ff), because the second level's edges took 1.5 to 1.7 times the first level's and the n/p shift at ff did not cancel. A wider second level (data nfet 2.5 um, pfet 1.6 um, enable 1.2 um) matched the two levels.
+- The tap mux bench (schematic) gives a rise less fall of 5.2, 0.8 and 6.0 ps at tt, ss and ff, against 458, 646 and 319 ps before. A rising tap takes 362 ps at tt, 145 ps more than before (188 ps more at ss, 116 ps at ff), and the mux takes 188 fJ a period at tt against 146 fJ. It has 595 devices against 552, the same tap load, 9% more gate on each lo line and 47% less on each hi line.
+- The selects must be exactly one-hot. With no select a bus only keeps its charge, and with two, two drivers fight until the selects settle. The binary holding register's static decoder gives exactly one select in every state.
+
+## Fine line after the balanced mux
+
+The fine cell had been skewed toward the falling edge to offset the old mux (branch pfet 0.75 um, combiner pfet 0.9 um), so the line fell 247 ps early at code 0 at tt. With the balanced mux it is resized to combiner nfets 0.545 um and pfets 1.44 um, branch pfets 0.88 um and a load inverter of 0.46 um. The rising step at tt is now 10.08 to 10.17 ps a code (mean 10.12 ps, 1.7% above before), and the falling step 11.77 ps.
+- The whole path (mux and fine line) passes rising and falling edges within 21 and 27 ps at tt and within 12 and 18 ps at ss at codes 0 and 31, but at ff it spans +41 ps at code 0 to -57 ps at code 31. A rising step passes the branch's nfet stack and a falling step a single pfet, so over 31 codes rise less fall moves by -47, +29 and -95 ps at tt, ss and ff. No sizing of today's cell removes that, and a wider load inverter pfet or select nfet made it worse. It goes with the fine cell's rebuild for the thermometer select.
+- The kit's nfet model has a bin edge at 0.55 um for a length of 0.15 um. Moving the combiner nfet from 0.545 to 0.55 um moved the line's rise less fall by +44 ps at ff and -13 ps at ss, so it stays at 0.545 um.
+- The resized line takes about 22% more energy a cycle at tt (1,430 against 1,169 fJ at code 0), about 0.5 mW for the four lines and muxes at 400 MHz.
 
 ## Two bands
 

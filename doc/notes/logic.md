@@ -154,3 +154,83 @@ Run on the line and detector decks' fit at tt (`tests/cases/line_tt_027C_1v80.js
 
 After these two fixes lock_loss failed once by four cycles: its expected slip counted 512 decisions from the moment the detector sticks, but the loop had read early four times just before, and those decisions count toward the 512 as the architecture says. The case now reads the agreeing run at that moment and expects lost after the rest of the 512; the scenario is unchanged.
 The logic is 2,685 generic cells with both fixes (11 more).
+
+## Binary codes and the master handshake
+
+The logic now drives binary taps (m_coarse, s_coarse, r_coarse) and the holding registers decode the one-hot selects after their latches, so tap_decode has gone from the logic.
+The master register follows the channel's handshake.
+A master code goes out only after m_load has been low for a whole cycle, and m_load is high for the one cycle after the code has held for a whole cycle.
+The logic keeps its own working code and a code that changes again before the next chance waits, so the relock of a calibration, which moves n once a cycle, goes out as one jump.
+Decisions count as fresh only from the code out, which puts the first fresh decision at edge k+4 for a code out at edge k (StaleDecisions 3, one more than before).
+Acquisition and the band search now step every four cycles, and the tracking hysteresis stays at four decisions, so a tracking step needs the latest decision fresh and a reversal needs four fresh ones.
+The line enables cover the held master code until a cycle after m_load, as they do for the channel.
+
+The edge model already held the old code while load was low, so it is unchanged, and test_model has a case for it.
+
+- The first version stepped by four or one from acquire_step, which itself tested the carry request that the step size sets, a combinational loop that yosys reported. The step size now comes from the agreeing decision alone.
+
+## Reset values and the mapper
+
+Every path code resets to tap 0 and fine 0, as the holding registers do, and so does the master's working code (COARSE and FINE read 0 after reset).
+P resets to zero, so the channel stays at (0, 0) until the first block of decisions after a preset has been mapped, which takes up to 16 + 35 + 35 cycles.
+The bench's settle_channel now waits 80 stable cycles, because with the old 60 it returned before the first mapping in mapping, word_write_phases, word_walk and manual_from_reset.
+
+The channel takes every mapper result, so the applied P, K and ideal delay and the remap rule have gone.
+P is held as the sums of n and F over the last block of 16 decisions, and the mapper multiplies them out by K in ten cycles of its own adder before w P / 256, so a mapping takes 35 cycles.
+The walk starts from the last published set delay, which lets the logic restart the mapper at any cycle.
+With P frozen through a probe and the word unchanged, every result there repeats the codes in place, so nothing needs suppressing during a check.
+
+## Lock and tracking entry
+
+Entering tracking clears the block of P, and locked waits until a mapping whose inputs held a P of tracking, the word as it stands and no walk step left has been applied and ch_load has fallen.
+The first P of tracking restarts the mapper, so locked comes about 56 cycles after tracking starts.
+Tracking now starts when calibration restores (n1, F1), and the 12 cycles of the division run in tracking, before the first P is due.
+
+- The flag that marks the mapper's inputs as taken in tracking was not cleared when tracking ended. After a slew, locked rose 18 cycles after falling, from a mapping of the period before the step. The flag now clears with the others.
+- The lock gating and the longer latency took cold starts from 822 to 1,110 reference cycles on the ff line at 200 MHz, 144 of them in the search, check, acquisition and calibration and 144 in the wait for the channel. Starting tracking at the calibration's restore brought it to 1,062.
+- The release in periodic_check, with word 64, locked after 107 cycles, past the 100 of the bench's helper, because the restart dropped a walk step in progress. The helper waits 150 cycles.
+
+## Top of the line and slewing
+
+A carry request in acquisition at n = 59, the window's top, or above it is a range fault.
+In band 0 it hands over to a search in band 1 (cold, so calibration follows, and lost stays low), and in band 1 it sets lost and stops in ERROR, as a failed search does.
+Released at (60, 0) in band 0 on the ff line at 220 MHz, the loop hands over after 170 reference cycles and locks in band 1 at (47, 7) after 938.
+
+A run of 32 equal decisions while locked clears locked and sends the master into acquisition, which steps four codes on each fresh decision until the first reversal and then tracks and relocks.
+Four codes is acquisition's step, so the slew passes lock by at most four codes and tracking takes at most four single steps back.
+The run keeps counting through the slew, so a slip of 512 still sets lost.
+
+| Case (logic bench) | Locked falls | Locked again | Lost |
+|---|---|---|---|
+| 20% longer period, ss line, 290 MHz | 34 | 136 | low |
+| 20% longer period, ff line, 290 MHz | 34 | 180 | low |
+| 20% shorter period, ff line, 290 MHz | 27 | 173 | low |
+| 20% shorter period, ss line, 290 MHz | 34 | none | set by the harmonic check |
+| 5% longer period, tt line, 400 MHz | 35 | 97 | low |
+| 5% shorter period, tt line, 400 MHz | 30 | 92 | low |
+
+Counts are logic cycles after the period step.
+
+- At ss the fitted master path is high for about 0.77 T, so after a 20% shorter period the master edge lies inside the high time before the next replica edge and reads early. The slew runs toward 2T and off the top of band 0, band 1 finds the 2T lock, and the harmonic check sets lost and restarts. It was a listed miss of the bench until the balanced tap mux shortened the high time, and passes on the ss line refitted after it.
+- The stuck-detector case of lock_loss could no longer reach 512 decisions, because the slew moves a code a cycle and the master left the line first. The case now uses a line of 25 fine steps a cell, where the slew stays inside the window, and checks that locked falls after 32 decisions and lost after 512.
+- The 5% step is no faster. At 10 ps steps (125 ps) tracking has done 8 steps when the run reaches 32, and the slew passes lock by about 3.5 codes, which tracking takes back: the settle bench's model resettles in 552 ns, against about 456 ns without slewing. At 20 ps the step ends before a run of 32.
+- The periodic check timer restarts with tracking after a slew, so the 5% cases met a probe in their last 100 cycles, where the master sits at half a period on purpose. The cases leave probe cycles out of the error.
+
+## Cell count, third pass
+
+| Logic (`make rtl`, `synth -noabc`) | Generic cells |
+|---|---|
+| Before this work (444 flip-flops) | 2,645 |
+| Binary codes, handshake, slew, top fault, lock gating, every result applied | 2,493 |
+| P as sums mapped by the mapper, datapath registers without reset | 2,404 |
+| Shared shifts in the mapper (404 flip-flops) | 2,377 |
+
+The same RTL mapped by abc on sky130_fd_sc_hd (tt_025C_1v80) gives 2,314 cells and 22,046 um2, against 2,688 cells and 25,218 um2 before.
+Registers without reset map to flops with a built-in enable, where a reset flop with an enable needs a mux beside it.
+
+We left K's division in distal_ctrl.
+The mapper's divider produces six quotient bits into its own register, and K needs twelve, so moving it would bring an input mux on the remainder and divisor, a wider quotient and a mode in the mapper's sequencer, for about the 36 cells that the division's own subtractor and remainder cost.
+
+## Calibration on the refitted ss line
+
+With the lines refitted after the balanced tap mux, the pd repair and the fine line's resize, cold_start_ss_300 calibrates K = 5.328 where the line's mean coarse cell over its mean fine step gives 5.623, 5.2% low against the case's 5%. The other eleven cold starts pass the same check. The fitted fine steps at ss are even (14.6 to 14.7 ps, with the first at 16.1 ps), so the fine line's shape does not explain it, and the cause is not found yet. The case stays in the bench as a listed miss.

@@ -43,7 +43,7 @@ What the model assumes from them:
 
 Both decks together cost 224 to 270 CPU-seconds a corner (the coarse deck 21 to 30 s at a 2.5 ps step limit, the path deck 203 to 240 s at 10 ps). The step limits come from the convergence check in `convergence.md`.
 
-The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one run of both decks, gathered in FOLDER, and writes the JSON with SOURCE, the run it came from, in its `source` field. The files of this release come from the model bench at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the two-band coarse cell (schematic).
+The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one run of both decks, gathered in FOLDER, and writes the JSON with SOURCE, the run it came from, in its `source` field. The files of this release come from the model bench at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the balanced tap mux, the repaired pd and the binary holding register (schematic).
 
 ## Glue
 
