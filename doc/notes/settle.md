@@ -29,7 +29,7 @@ The figure moves in steps of one tracking step, 16 reference edges (38 ns at 2.3
 
 ## Development runs at tt
 
-No run of the bench itself has finished. The runs below used the first loop's cells (before the coarse cell's band switch changed), a register sequence that started one logic cycle earlier than today's, 3 fF on early in place of today's synchroniser input and 10 fF, the preset (31, 27) with K = 6.92 and the step after reference edge 136 (342.6 ns). The model half of each comparison ran the same sequence.
+These development runs came before any run of the bench itself. The runs below used the first loop's cells (before the coarse cell's band switch changed), a register sequence that started one logic cycle earlier than today's, 3 fF on early in place of today's synchroniser input and 10 fF, the preset (31, 27) with K = 6.92 and the step after reference edge 136 (342.6 ns). The model half of each comparison ran the same sequence.
 
 | Run | Step limit | Result |
 |---|---|---|
@@ -67,6 +67,24 @@ The transistors locked within 0.8 ns of the model at tt and ss. After the step a
 | model (ps) | 118.0 | 107.9 | 87.8 | 78.0 | 68.0 | 48.0 | 37.9 |
 
 The model enters the band of one fine step (10.03 ps) at +7.9 ps, 450 ns after the step. With the transistors about 4 ps above it, their code at that moment would lie at about +12 ps, outside the band, and they would resettle one tracking step later, but the run did not get that far. A run needs about 1,000 ns at tt and 1,150 ns at ff, which at 5.5 to 6 simulated ns a minute on an idle core is about three hours a corner.
+
+### Second attempt at each corner
+
+The three corners were started again together in the next session on the same commit (5bdb470, the two-band cells before the circuit and logic repairs), from a worktree of that commit, so that the repairs made beside them did not reach the runs. The machine carried the repair work at the same time, at 2.5 to 7 simulated ns a minute.
+
+| Corner | Result | Simulated, time points | CPU time |
+|---|---|---|---|
+| ff_n40C_1v89 | stopped during the fit's decks, to leave the cores to tt and ss, since at the rate seen it could not reach its 1,150 ns in the session | none | about 4 minutes |
+| ss_125C_1v71 | locked at 383.5 ns (model 382.7 ns), stepped at 425.3 ns, then did not resettle: stopped at 800 ns | 800 ns, 165,637 | 2.6 hours |
+| tt_027C_1v80 | finished: locked at 423.4 ns (model 422.7 ns), stepped at 465.2 ns, resettled 487.96 ns after the step against the model's 449.97 ns, resettle_error_pct = 7.78 (row model_agreement at most 20, met on the schematic) | about 1,070 ns, 224,200 | 12,253 s (3.4 hours, 54.7 ms a point) |
+
+At ss the master path stopped taking its codes after the step. From 461 ns to 841 ns the logic read late on every decision and walked the fine code from 20 down to 9, one step every 38 ns as the model does, but the master's period stayed equal to the reference's to within 0.3 ps, and its error stayed at 134 to 138 ps from 50 ns after the step to the end, where the model's fell from 120 to 5 ps over 350 ns. Before the step every code change showed in the master's periods (fine 20 to 19 at 337.5 ns and 19 to 20 at 397.5 ns, each as one long and one short period netting one fine step). The deck saves no node of the holding register, so the cause is not separated. That register, the tap mux and the detector have since been replaced by the circuit repairs, and the run has not been repeated on them.
+
+At tt the run finished, the first finished run of the bench (`signoff sim benches/long.toml settle --corner tt_027C_1v80`, schematic, 5 ps step limit). The transistors followed the model's slew 3.1 to 6.0 ps above it, as in the first attempt, and 450 ns after the step their error was 11.0 ps, just outside the band of one fine step (10.03 ps), where the model's was 7.9 ps, inside it. They resettled one tracking step later, 487.96 ns after the step, as the first attempt had predicted. The figure is one tracking step (38 ns) apart from the model's, which is the granularity of the definition above.
+
+### On the repaired logic
+
+The repaired logic raises locked only once the channel is mapped from a tracked period, and slews after 32 equal decisions while locked. The bench's model half at tt (tt line of the block decks before the repairs, 400 MHz) now locks at 853 ns against 423 ns and resettles 554.5 ns after the step against 450.0 ns: by the time the run of 32 is reached, tracking has covered 8 of the 12.5 codes, and the slew passes lock by about 3.5 codes that tracking then takes back. The run would end at about 1,590 ns, half as long again as the runs above. No transistor run has been made on the repaired design. Placing the period step once tracking has begun, not at locked, or presetting the loop at lock, would shorten it, and the slew gains over tracking only for steps larger than a run of 32 decisions can track.
 
 ## Cost
 
