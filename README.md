@@ -98,7 +98,7 @@ The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of this
 
 ### Cost of CI
 
-The whole `.ci/run` took 181.2 CPU-minutes (10,804 s user and 68 s system, `/usr/bin/time`) and 63.0 minutes on 8 cores with three signoff jobs, against the budget of 180 CPU-minutes. This run shared the machine with a settle run outside CI for its whole length, which cut signoff to three jobs by memory and raises the CPU time of each deck, so it is over the budget as measured. A second clean-clone run of the following commit (9a49d39, which changes only documents and the pending list) on an otherwise idle machine was started to measure the cost without that load; it had not finished when this README was written, so CI's CPU time within the budget is not shown yet.
+The whole `.ci/run` took 181.2 CPU-minutes (10,804 s user and 68 s system, `/usr/bin/time`) and 63.0 minutes on 8 cores with three signoff jobs, against the budget of 180 CPU-minutes. This run shared the machine with a settle run outside CI for its whole length, which cut signoff to three jobs by memory and raises the CPU time of each deck, so it is over the budget as measured. A second clean-clone run of commit 9a49d39 (which changes only documents and the pending list) on an otherwise idle machine, with four signoff jobs, gave every row the same figure and took 181.4 CPU-minutes (10,811 s user and 75 s system) and 50.5 minutes. CI is therefore 1.4 CPU-minutes over its budget on this release, which is not met (pending row ci_budget). The largest items are the loop bench's transistor runs (1,590 to 1,790 s a corner in the second run), the detector bench (650 to 760 s) and the line bench (420 to 600 s). On a machine with 2 cores the same work would take about 91 minutes.
 
 | Bench | Deck | Runs a corner | Transistors | Time points a run | CPU seconds a corner, tt / ss / ff | Peak memory |
 |---|---|---|---|---|---|---|
