@@ -168,17 +168,17 @@ The design was read as it stood after the logic, model and corners work, with a 
      - The master holding register writes on every master edge (m_load tied high) while the logic changes the code on ck_ctl. A select bit rises through two 0.42 um nfets in series and falls through 1.26 um pfets, so at ss a change from tap 3 to tap 4 landing 131 to 331 ps before the write pulse leaves no tap selected. The path output then stays low and only rst_n recovers the loop.
      - blocker
      - A handshake for the master path like the channel's, or a binary register with the one-hot select decoded after it, and write devices sized for equal set-up in both polarities.
-     - The code_reg bench in CI: the register drives a real tap mux while 66 code changes between taps 7 and 56 (every coarse bit flips) sweep from -425 to +1200 ps around the path edge in both directions, and the project row code_reg_race counts writes that leave no tap or two. The register now holds the binary code and decodes the selects after its latches, with 0.84 um write nfets (set-up of a 1 and a 0 within 12 ps at ss), and the master loads through m_load as the channel does. The old register gave 7 under the same sweep at ss. The loop bench's edge count.
+     - The code_reg bench in CI: the register drives a real tap mux while 66 code changes between taps 7 and 56 (every coarse bit flips) sweep from -425 to +1200 ps around the path edge in both directions, and the project row code_reg_race counts writes that leave no tap or two. The register now holds the binary code and decodes the selects after its latches, with 0.84 um write nfets (set-up of a 1 and a 0 within 12 ps at ss), and the master loads through m_load as the channel does. The old register gave 7 under the same sweep at ss (schematic, scratch copy outside the project). The loop bench's edge count.
    * - 2
      - With the replica path's low time near 200 ps (ss, 60% input, 400 MHz) the detector's 0.42 um precharge devices leave the last deciding side at 1.19 to 1.26 V, so the next decision repeats the last one over more than 60 ps of skew. At a 360 ps low time the dead band is 16.6 ps, more than a fine step.
      - blocker
      - Equalise the latch nodes while clk is low and widen the precharge devices about three times, with the d-side dummy widened to match.
-     - The detector bench in CI, driven through the real tap mux and fine line at input duty 40 and 60%, with the project rows detector_offset and detector_aperture. pd now has 1.26 um precharge on its latch outputs, 0.84 um on x1, x2 and the tail, an equalising pfet across the latch outputs and a d-side dummy of the same pfet width. A scratch deck of pd alone (clk low times of 150 to 1,160 ps, not kept in the project) gave a dead band of at most 0.1 ps from 200 ps up at every corner, and 2.6 ps at ss and 150 ps, which stays open.
+     - The detector bench in CI, driven through the real tap mux and fine line at input duty 40 and 60%, with the project rows detector_offset and detector_aperture. pd now has 1.26 um precharge on its latch outputs, 0.84 um on x1, x2 and the tail, an equalising pfet across the latch outputs and a d-side dummy of the same pfet width. A scratch deck of pd alone (schematic, clk low times of 150 to 1,160 ps, not kept in the project) gave a dead band of at most 0.1 ps from 200 ps up at every corner, and 2.6 ps at ss and 150 ps, which stays open.
    * - 3
      - A falling tap crosses the mux in 917 ps at ss against 327 ps for a rising one, because the first-level pfet and the four-high stacks were sized for rising taps. That stretch puts the master's high time at 92.3% of the period at ss and 60% input, leaves the harmonic check no margin and starves the detector.
      - major
      - A balanced mux, both edges within 20 ps at every corner and tap position, the fixed delay carried by the fit.
-     - The tap mux bench in CI at taps 0, 21, 42 and 63, project row tap_mux_rise_fall (at most 20 ps): 5.2, 0.8 and 6.0 ps at tt, ss and ff on the balanced mux, against 458, 646 and 319 ps before. The line bench's high time at both ends of each band in CI. Scratch decks of the master path at ss and 60% input give 61.8% of the period at n = 20 and 62.2% at n = 30, against 93% for the harmonic check.
+     - The tap mux bench in CI at taps 0, 21, 42 and 63, project row tap_mux_rise_fall (at most 20 ps): 5.2, 0.8 and 6.0 ps at tt, ss and ff on the balanced mux (schematic, CI run of 03d5e0f), against 458, 646 and 319 ps before. The line bench's high time at both ends of each band in CI. Scratch decks of the master path at ss and 60% input (schematic, not kept in the project) give 61.8% of the period at n = 20 and 62.2% at n = 30, against 93% for the harmonic check.
    * - 4
      - Bands 2 and 3 serve no specified frequency but hold 77% of each coarse cell's plate area, 8 of its 19 devices, bottom-plate load on both of its nodes in band 0, and 57% of the line bench's time. Band 3's cell is also longer than the fine span at tt and ss, so it could never calibrate.
      - major
