@@ -67,7 +67,7 @@ Each input now carries 9.4 to 9.7 fF in place of 5.3 fF. The clk-to-early delay 
 
 ## Master register took a code with no tap
 
-The master's holding register wrote on every master edge while the logic changed its one-hot code on ck_ctl. A select rose through two 0.42 um nfets in series and fell through 1.26 um pfets, so at ss a 1 needed 168 ps more set-up than a 0, and a change in between left no tap selected. The path then stopped, and nothing but rst_n could clock its register again. The code_reg bench's sweep gave 7 such writes at ss on the old register.
+The master's holding register wrote on every master edge while the logic changed its one-hot code on ck_ctl. A select rose through two 0.42 um nfets in series and fell through 1.26 um pfets, so at ss a 1 needed 168 ps more set-up than a 0, and a change in between left no tap selected. The path then stopped, and nothing but rst_n could clock its register again. The code_reg bench's sweep gave 7 such writes at ss on the old register (schematic, a scratch copy of the bench outside the project). The set-up and delay figures below are from scratch decks with the tap mux as load (schematic).
 - The register now holds the 6-bit binary tap and decodes the selects after its latches with two static 3-to-8 decoders, so a half-written code still selects exactly one tap.
 - The write nfets are 0.84 um. At ss a 1 then needs its change 140 ps before the write pulse ends and a 0 needs 152 ps (12 ps apart). With 1.26 um nfets they were 109 and 165 ps.
 - The master loads through m_load like the channel, so its code is stable for a logic cycle before a write.

@@ -115,7 +115,7 @@ The mux keeps its one-hot first level (a NAND3 of the tap, its lo select and a h
 
 ## Fine line after the balanced mux
 
-The fine cell had been skewed toward the falling edge to offset the old mux (branch pfet 0.75 um, combiner pfet 0.9 um), so the line fell 247 ps early at code 0 at tt. With the balanced mux it is resized to combiner nfets 0.545 um and pfets 1.44 um, branch pfets 0.88 um and a load inverter of 0.46 um. The rising step at tt is now 10.08 to 10.17 ps a code (mean 10.12 ps, 1.7% above before), and the falling step 11.77 ps.
+The fine cell had been skewed toward the falling edge to offset the old mux (branch pfet 0.75 um, combiner pfet 0.9 um), so the line fell 247 ps early at code 0 at tt. With the balanced mux it is resized to combiner nfets 0.545 um and pfets 1.44 um, branch pfets 0.88 um and a load inverter of 0.46 um. On scratch decks of the mux and fine line (schematic, not kept in the project) the rising step at tt is now 10.08 to 10.17 ps a code (mean 10.12 ps, 1.7% above before), and the falling step 11.77 ps.
 - The whole path (mux and fine line) passes rising and falling edges within 21 and 27 ps at tt and within 12 and 18 ps at ss at codes 0 and 31, but at ff it spans +41 ps at code 0 to -57 ps at code 31. A rising step passes the branch's nfet stack and a falling step a single pfet, so over 31 codes rise less fall moves by -47, +29 and -95 ps at tt, ss and ff. No sizing of today's cell removes that, and a wider load inverter pfet or select nfet made it worse. It goes with the fine cell's rebuild for the thermometer select.
 - The kit's nfet model has a bin edge at 0.55 um for a length of 0.15 um. Moving the combiner nfet from 0.545 to 0.55 um moved the line's rise less fall by +44 ps at ff and -13 ps at ss, so it stays at 0.545 um.
 - The resized line takes about 22% more energy a cycle at tt (1,430 against 1,169 fJ at code 0), about 0.5 mW for the four lines and muxes at 400 MHz.
