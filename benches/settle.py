@@ -25,7 +25,7 @@ RESET_PERIODS = 3.5          # rst_n rises between reference edges 3 and 4
 START_TIME = 30e-9          # first register write, at the next logic clock edge
 LOCK_COUNT = 2
 PRESET_STEPS = 2            # preset this many fine steps early of lock
-LOCK_MARGIN = 16            # reference edges from the model's lock to the step
+TRACK_MARGIN = 16           # reference edges from the model's entry into tracking to the step
 WINDOW = (20, 59)           # lock codes that the band search accepts
 HOLD_EDGES = 32             # master edges that must stay in the band after the resettle
 HOLD_CYCLES = 8             # logic cycles held after the first early decision
@@ -113,9 +113,9 @@ def clock_phase(reference_edges, clock_edges, settle_time):
     return sorted(set((index % 4).tolist()))
 
 
-def lock_before(step_time, time, locked, half):
-    """True when locked rose before step_time and is still high there."""
-    high = numpy.asarray(locked) > half
+def high_before(step_time, time, signal, half):
+    """True when signal rose before step_time and is still high there."""
+    high = numpy.asarray(signal) > half
     index = numpy.searchsorted(time, step_time)
     return bool(index < len(high) and high[index] and high[:index].any())
 
@@ -237,8 +237,9 @@ async def settle_model(dut):
     while get_sim_time("ps") < config["stop_time"] * 1e12:
         await RisingEdge(dut.clk)
         await ReadOnly()
-        clocks.append([get_sim_time("ps"), bits(dut.locked, "locked"), bits(dut.lost, "lost")])
-        if bits(dut.done, "done") or (not timing and clocks[-1][1]):
+        clocks.append([get_sim_time("ps"), bits(dut.locked, "locked"), bits(dut.lost, "lost"),
+                       bits(dut.tracking, "tracking")])
+        if bits(dut.done, "done") or (not timing and clocks[-1][3]):
             break
     loop.kill()
 
@@ -254,8 +255,8 @@ def model_resettle(result, timing, tolerance):
     replica = references + result["replica_ps"] * 1e-12
     clocks = numpy.array(result["clocks"], dtype=float)
     step_time = first_short_period(references, timing["period"], timing["period_after"])
-    if not lock_before(step_time, clocks[:, 0] * 1e-12, clocks[:, 1], 0.5):
-        raise BenchError("the model did not lock before the period step")
+    if not high_before(step_time, clocks[:, 0] * 1e-12, clocks[:, 3], 0.5):
+        raise BenchError("the model was not tracking at the period step")
     if clocks[:, 2].any():
         raise BenchError("lost was set in the model run")
     errors = edge_errors(master, replica, timing["period_after"])
@@ -278,7 +279,7 @@ def compile_logic(folder, settings, step_time):
 
 
 def transistor_run(corner, folder, settings, minutes=600):
-    """Master loop on transistors with the logic in d_cosim: preset, lock, step and resettle."""
+    """Master loop on transistors with the logic in d_cosim: preset, acquisition, step and resettle."""
     timing = step_timing(settings["step_edges"])
     stop = timing["switch_time"] + (MAX_CYCLES + 4) * 4 * timing["period_after"]
     compile_logic(folder, settings, timing["switch_time"])
@@ -299,8 +300,8 @@ def transistor_run(corner, folder, settings, minutes=600):
     if phase != [CLOCK_PHASE]:
         raise BenchError(f"the logic clock follows reference edges {phase} modulo 4, the model's follows {CLOCK_PHASE}")
     step_time = first_short_period(reference, timing["period"], timing["period_after"])
-    if not lock_before(step_time, time, data["v(locked)"], half):
-        raise BenchError("the loop did not lock before the period step")
+    if not high_before(step_time, time, data["v(tracking)"], half):
+        raise BenchError("the loop was not tracking at the period step")
     if (data["v(lost)"] > half).any():
         raise BenchError("lost was set during the run")
     master, replica = rises("xmaster.m_out"), rises("xmaster.r_out")
@@ -328,15 +329,15 @@ def main():
           f"{settings['preset_error_ps']:+.1f} ps from lock, fine step {settings['step_ps']:.2f} ps")
 
     # MODEL
-    lock = model_run(folder, parameters_file, settings, None, "model_lock")
-    locked = [clock[0] for clock in lock["clocks"] if clock[1]]
-    if not locked:
-        raise BenchError("the model did not lock from the preset")
-    step_edges = math.ceil((locked[0] * 1e-12 - FIRST_EDGE) / PERIOD) + LOCK_MARGIN
+    lock = model_run(folder, parameters_file, settings, None, "model_track")
+    tracking = [clock[0] for clock in lock["clocks"] if clock[3]]
+    if not tracking:
+        raise BenchError("the model did not reach tracking from the preset")
+    step_edges = math.ceil((tracking[0] * 1e-12 - FIRST_EDGE) / PERIOD) + TRACK_MARGIN
     timing = step_timing(step_edges)
     model = model_run(folder, parameters_file, settings, step_edges, "model_step")
     _, model_time = model_resettle(model, timing, tolerance)
-    print(f"model run: lock at {locked[0] / 1e3:.1f} ns, step after reference edge {step_edges}, "
+    print(f"model run: tracking at {tracking[0] / 1e3:.1f} ns, step after reference edge {step_edges}, "
           f"resettled {model_time * 1e9:.1f} ns after the step")
 
     # TRANSISTORS

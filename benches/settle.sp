@@ -118,13 +118,13 @@ aadc [ ck_ctl rst_n early ] [ d_ck_ctl d_rst_n d_early ] to_logic
 alogic
 + [ d_ck_ctl d_rst_n d_early ] [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_c5
 + d_m_c4 d_m_c3 d_m_c2 d_m_c1 d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_m_load d_cal d_locked
-+ d_lost d_done ] logic
++ d_lost d_tracking d_done ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["settle_top"] delay=300p   $ about a flip-flop's clock to output
 adac
 + [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_c5 d_m_c4 d_m_c3 d_m_c2 d_m_c1
-+ d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_m_load d_cal d_locked d_lost d_done ] [ b0 en7
-+ en6 en5 en4 en3 en2 en1 en0 m_c5 m_c4 m_c3 m_c2 m_c1 m_c0 m_f4 m_f3 m_f2 m_f1 m_f0 m_load cal
-+ locked lost done ] to_analog
++ d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_m_load d_cal d_locked d_lost d_tracking d_done ]
++ [ b0 en7 en6 en5 en4 en3 en2 en1 en0 m_c5 m_c4 m_c3 m_c2 m_c1 m_c0 m_f4 m_f3 m_f2 m_f1 m_f0
++ m_load cal locked lost tracking done ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * RUN
@@ -134,7 +134,7 @@ adac
 * stopped early still leaves its edges. The register sequence raises done once the
 * loop has resettled and held, or has given up.
 .control
-save v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(done)
+save v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(tracking) v(done)
 set wr_singlescale
 set wr_vecnames
 let mark = chunk
@@ -143,7 +143,7 @@ stop when time > $&mark
 run
 let last = length(time) - 1
 while time[last] < stop_time - 1p and v(done)[last] < half
-  wrdata settle.txt v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(done)
+  wrdata settle.txt v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(tracking) v(done)
   let mark = mark + chunk
   delete all
   stop when v(done) > $&half
@@ -152,6 +152,6 @@ while time[last] < stop_time - 1p and v(done)[last] < half
   let last = length(time) - 1
 end
 rusage all
-wrdata settle.txt v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(done)
+wrdata settle.txt v(ck_in) v(xmaster.m_out) v(xmaster.r_out) v(early) v(ck_ctl) v(locked) v(lost) v(tracking) v(done)
 .endc
 .end

@@ -23,6 +23,7 @@ module settle_top #(
   output logic       cal,
   output logic       locked,
   output logic       lost,
+  output logic       tracking,     // the sequencer is in tracking
   output logic       done          // resettled and held, or given up: the run can stop
 );
 
@@ -34,6 +35,9 @@ module settle_top #(
   logic       ch_load, cal_fail;
 
   distal_logic logic_core (.*);
+
+  // The step comes once tracking has begun, so the run shows the sequencer's state.
+  assign tracking = logic_core.ctrl.in_track;
 
   // REGISTER WRITES
   // Preset in manual mode, then release.
@@ -73,16 +77,15 @@ module settle_top #(
 
   // END OF RUN
   // A shorter period leaves the master late, so the decisions read late until the
-  // master is back at lock. A slew may carry it up to four codes past lock, which
-  // the first reversal shows, and tracking brings it back by the second. The
-  // second reversal starts the hold.
-  logic stepped, unlocked_at_step, resettling, last_early;
+  // master is back at lock, which the first reversal shows; the second reversal
+  // starts the hold. A run that is not tracking at the step ends there.
+  logic stepped, untracked_at_step, resettling, last_early;
   int   after_step, held, reversals;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stepped <= 1'b0;
-      unlocked_at_step <= 1'b0;
+      untracked_at_step <= 1'b0;
       resettling <= 1'b0;
       last_early <= 1'b0;
       after_step <= 0;
@@ -92,8 +95,8 @@ module settle_top #(
     end else if (!stepped) begin
       if ($realtime >= StepNs) begin
         stepped <= 1'b1;
-        unlocked_at_step <= !locked;
-        done <= !locked;
+        untracked_at_step <= !tracking;
+        done <= !tracking;
       end
     end else begin
       after_step <= after_step + 1;
@@ -111,8 +114,8 @@ module settle_top #(
   initial log_file = $fopen("logic.log", "w");
 
   always @(posedge clk) begin
-    $fwrite(log_file, "%0.3f %0d %b %0d %0d %b %b %b %b\n",
-            $realtime, step, band, m_coarse, m_fine, early, locked, lost, done);
+    $fwrite(log_file, "%0.3f %0d %b %0d %0d %b %b %b %b %b\n",
+            $realtime, step, band, m_coarse, m_fine, early, tracking, locked, lost, done);
     $fflush(log_file);
   end
 

@@ -144,13 +144,13 @@ def test_clock_phase_without_clock_fails():
         settle.clock_phase(edges, [0.5e-9], 1e-9)
 
 
-# LOCK BEFORE THE STEP
+# TRACKING BEFORE THE STEP
 
-def test_lock_before_the_step():
+def test_high_before_the_step():
     time = numpy.linspace(0, 100e-9, 101)
-    assert settle.lock_before(60e-9, time, numpy.where(time > 40e-9, 1.8, 0.0), 0.9)
-    assert not settle.lock_before(60e-9, time, numpy.where(time > 70e-9, 1.8, 0.0), 0.9)
-    assert not settle.lock_before(60e-9, time, numpy.where((time > 40e-9) & (time < 50e-9), 1.8, 0.0), 0.9)
+    assert settle.high_before(60e-9, time, numpy.where(time > 40e-9, 1.8, 0.0), 0.9)
+    assert not settle.high_before(60e-9, time, numpy.where(time > 70e-9, 1.8, 0.0), 0.9)
+    assert not settle.high_before(60e-9, time, numpy.where((time > 40e-9) & (time < 50e-9), 1.8, 0.0), 0.9)
 
 
 # ERROR PERCENTAGE
@@ -177,21 +177,22 @@ def model_resettle_ns(folder, fine_ps):
     parameters_file = folder / "line.json"
     parameters.to_json(parameters_file)
     settings = settle.preset(parameters, 2500.0)
-    lock = settle.model_run(folder, parameters_file, settings, None, "lock")
-    locked = [clock[0] for clock in lock["clocks"] if clock[1]]
-    assert locked, "no lock from the preset"
-    edges = int(numpy.ceil((locked[0] * 1e-12 - settle.FIRST_EDGE) / settle.PERIOD)) + settle.LOCK_MARGIN
+    lock = settle.model_run(folder, parameters_file, settings, None, "track")
+    tracking = [clock[0] for clock in lock["clocks"] if clock[3]]
+    assert tracking, "no tracking from the preset"
+    edges = int(numpy.ceil((tracking[0] * 1e-12 - settle.FIRST_EDGE) / settle.PERIOD)) + settle.TRACK_MARGIN
     result = settle.model_run(folder, parameters_file, settings, edges, "step")
     _, resettle = settle.model_resettle(result, settle.step_timing(edges), fine_ps * 1e-12)
     return resettle * 1e9
 
 
 def test_model_resettle_follows_the_fine_step(tmp_path):
-    # 125 ps at one fine step every four logic cycles (38 ns) is 6 steps at 20 ps. At 10 ps the run
-    # of 32 equal decisions comes after 8 steps, then two slew steps of 4 codes pass lock by about
-    # 3.5 codes, which tracking takes back in about 16 logic cycles: 58 cycles in all.
+    # The preset lies two codes early (18 ps at 10 ps, 48.5 ps at 20 ps), and acquisition's large step of
+    # four leaves the master two codes late as tracking begins, where one tracking step comes before the
+    # period step. After it the master is 147 ps late at 10 ps and 156.5 ps late at 20 ps, and one code a
+    # tracking step (38 ns) brings it within one fine step after 13 steps (494 ns) and 6 steps (228 ns).
     fine10 = model_resettle_ns(tmp_path / "fine10", 10.0)
     fine20 = model_resettle_ns(tmp_path / "fine20", 20.0)
     print(f"resettle {fine10:.0f} ns at 10 ps, {fine20:.0f} ns at 20 ps")
-    assert 58 * 9.5 - 60 < fine10 < 58 * 9.5 + 60
-    assert 6 * 38 - 60 < fine20 < 6 * 38 + 60
+    assert 13 * 38 - 20 < fine10 < 13 * 38 + 20
+    assert 6 * 38 - 20 < fine20 < 6 * 38 + 20
