@@ -4,10 +4,12 @@ DISTAL detector bench: offset and aperture of pd behind the tap mux and fine lin
 
 * SOURCES
 * clk and d come from sources of their own, each through a receiver, a tap mux at tap 0 and a fine
-* line, as the replica path reaches pd. d walks from 10 ps early to 8 ps late in 1 ps steps, one a
-* period, and then back to 8 ps early, and the post script takes each skew at pd's pins. The first
-* two decisions only set the detector's state.
-.param duty_pct=40 period=2.5n skew_step=1p skew_span=8p warm=2 max_step=10p cal_on=1
+* line, as the replica path reaches pd. d walks from 8 ps early to 6 ps late in 1 ps steps, one a
+* period, and then back to 6 ps early, and the post script takes each skew at pd's pins. The first
+* two decisions only set the detector's state. The sweep spans a picosecond beyond the rows' 5 ps
+* either way; a flip outside it, or half of an aperture outside it, finds no sure early or late
+* decision on that side, and the post script then fails.
+.param duty_pct=40 period=2.5n skew_step=1p skew_span=6p warm=2 max_step=10p cal_on=1
 .param first=200p width={duty_pct / 100 * period - 100p}
 .param turn={warm + 2 * skew_span / skew_step}
 vdd vdd 0 {vdd}

@@ -216,7 +216,9 @@ def locked_run(corner, folder, settings, settling):
     settle_cycles, window = 5, 5
     applied = settling["applied"]
     master = tuple(applied[0]["master"])
-    times = [0.0] + [(settle_cycles + window + 3 * index) * PERIOD for index in range(1, len(applied))]
+    # The first change comes as the first window ends: ch_load falls a period before it, which moves
+    # no code, and the holding registers take the new codes half a period after it at the earliest.
+    times = [0.0] + [(settle_cycles + window + 3 * index) * PERIOD for index in range(len(applied) - 1)]
     # The last code reaches the output after ch_load (half a period), the holding register's capture
     # on its path's next rising edge (up to a period more) and the edges already inside the path, whose
     # fine line alone is 4.3 ns at ss. At ss the output took the last code 4.4 periods after the change,

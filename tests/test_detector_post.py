@@ -14,8 +14,8 @@ VDD = 1.8
 PERIOD = 2.5e-9
 EDGE = 40e-12
 STEP = 1e-12
-# d from 10 ps early to 8 ps late and back to 8 ps early, as the bench sweeps it
-SKEWS = np.r_[np.arange(-10, 9), np.arange(7, -9, -1)] * STEP
+# d from 8 ps early to 6 ps late and back to 6 ps early, as the bench sweeps it
+SKEWS = np.r_[np.arange(-8, 7), np.arange(5, -7, -1)] * STEP
 
 
 def sweep(flip=3.2e-12, hysteresis=0.0, unresolved=(), inverted=False, duty=40, skews=SKEWS):
@@ -66,7 +66,7 @@ def write(path, data):
 def test_decisions_give_skew_with_d_later_positive():
     samples = detector_post.decisions(sweep(), VDD)
     np.testing.assert_allclose([skew for skew, _ in samples], SKEWS, atol=1e-16)
-    assert samples[0][1] == 1 and samples[18][1] == 0 and samples[-1][1] == 1
+    assert samples[0][1] == 1 and samples[14][1] == 0 and samples[-1][1] == 1
 
 
 def test_decisions_mark_unresolved_reads():
@@ -91,12 +91,12 @@ def test_clk_low_time(duty):
 
 def test_sweep_splits_at_its_latest_edge():
     rising, falling = detector_post.split_sweep(detector_post.decisions(sweep(), VDD))
-    assert len(rising) == 19 and len(falling) == 17
-    assert rising[-1][0] == pytest.approx(8e-12) and falling[0][0] == pytest.approx(8e-12)
+    assert len(rising) == 15 and len(falling) == 13
+    assert rising[-1][0] == pytest.approx(6e-12) and falling[0][0] == pytest.approx(6e-12)
 
 
 def test_sweep_that_only_rises_fails():
-    samples = detector_post.decisions(sweep(skews=np.arange(-10, 9) * STEP), VDD)
+    samples = detector_post.decisions(sweep(skews=np.arange(-8, 7) * STEP), VDD)
     with pytest.raises(ValueError, match="does not walk d late and back"):
         detector_post.split_sweep(samples)
 
