@@ -47,9 +47,9 @@ long:
 	$(SIGNOFF) sim benches/long.toml $(BENCH) --corner $(CORNER)
 
 # CROSSINGS
-# The coarse, line and detector decks at the crossings of the specification's ranges, once, outside CI.
+# The coarse, tap mux, holding register, line and detector decks at the crossings of the specification's ranges, once, outside CI.
 crossings:
-	$(SIGNOFF) sim benches/crossings.toml coarse line detector
+	$(SIGNOFF) sim benches/crossings.toml coarse tap_mux code_reg line detector
 
 # WHOLE LOOP
 # The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.

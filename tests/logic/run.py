@@ -21,9 +21,9 @@ CASES = ["reset_outputs",
 SEED = 20240601
 # Cases that fail for a known reason. They run and print like the others but are not counted as failures.
 MISSES = {
-    "cold_start_ss_300": "on the ss line refitted after the balanced tap mux and the fine line's resize the "
-                         "calibration gives K = 5.328 against the line's 5.623, 5.2% low against the case's 5%; "
-                         "the cause is not found yet",
+    "cold_start_ss_300": "on the ss line the calibration gives K = 5.328 against the line's 5.623, 5.2% low against "
+                         "the case's 5%: F1 and F2 resolve to whole fine steps around the model's dither, and at "
+                         "300 MHz n2 - n1 = 3, so K moves in thirds of a step (doc/notes/logic.md)",
 }
 
 

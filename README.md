@@ -14,7 +14,7 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit 03d5e0f with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f21bd85 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
@@ -26,17 +26,17 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | cold_lock (reference cycles) | at most 1,200 | 980 | 944 | 1,068 | model |
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
 | start_error_ps (lock_start_error) | at least 100 | 152.5 | 150.2 | 150.2 | loop, settling run |
-| quarter_error_ps (quarter_shift) | at most 50 | 0.52 | 7.74 | 3.13 | loop, transistor run |
+| quarter_error_ps (quarter_shift) | at most 50 | 1.00 | 7.11 | 2.98 | loop, transistor run |
 | period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.02 | 2.52 | 1.66 | loop, transistor run |
-| power_mw (power) | at most 8 at tt | 7.80 | | | loop, transistor run |
+| power_mw (power) | at most 8 at tt | 7.79 | | | loop, transistor run |
 | edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 | loop, transistor run |
 | rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 1.03 | 0.50 | coarse |
 | rise_fall_ps (tap_mux_rise_fall, project row) | at most 20 | 5.24 | 0.82 | 6.01 | tap_mux |
 | race_count (code_reg_race, project row) | 0 | 0 | 0 | 0 | code_reg |
-| offset_ps (detector_offset, project row) | -5 to 5 | -1.33 | -1.14 | -0.03 | detector |
-| aperture_ps (detector_aperture, project row) | at most 5 | 1.12 | 0.98 | 0.95 | detector |
+| offset_ps (detector_offset, project row) | -5 to 5 | -1.21 | -1.21 | -0.14 | detector |
+| aperture_ps (detector_aperture, project row) | at most 5 | 0.96 | 1.02 | 0.99 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (40 cases, one of them a listed miss, below) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.20 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.37 mW, mostly because the fine line resized for the balanced tap mux takes about 22% more energy a cycle (`doc/notes/line_blocks.md`).
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (40 cases, one of them a listed miss, below) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.21 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.37 mW, mostly because the fine line resized for the balanced tap mux takes about 22% more energy a cycle (`doc/notes/line_blocks.md`).
 
 Cold starts take longer than before the repairs (980 against 764 at tt), because every master code now waits for its load handshake, decisions come a cycle later, and locked waits for the channel to be mapped from a tracked period.
 
@@ -71,8 +71,8 @@ The balanced mux passes a rising tap 145 ps later than the old one at tt (188 ps
 
 | Figure (detector bench) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| flip point, 40% input: up, down (ps) | -1.33, -1.30 | -1.14, -1.16 | -0.04, -0.03 |
-| flip point, 60% input: up, down (ps) | -1.27, -1.23 | -1.14, -1.16 | -0.01, 0.00 |
+| flip point, 40% input: up, down (ps) | -1.23, -1.20 | -1.20, -1.17 | -0.11, -0.12 |
+| flip point, 60% input: up, down (ps) | -1.16, -1.11 | -1.21, -1.18 | -0.15, -0.14 |
 | clk low time, 40% and 60% input (ps) | 1468, 966 | 1516, 1011 | 1431, 930 |
 
 ### Fitted edge model and cold starts
@@ -92,24 +92,30 @@ Every cold start locked at one period with cal_fail low. The logic bench's cold 
 | preset codes, predicted error (ps) | (33, 23), -152 | (23, 31), -150 | (47, 7), -150 |
 | settling run: lock after release (logic cycles), channel applications | 85, 3 | 81, 3 | 93, 4 |
 | transistor run: master from the replica edge (ps) | 8.8 | 1.7 | 2.0 |
-| transistor run: time points, seconds | 14,375, 1,530 | 14,355, 1,493 | 16,058, 1,742 |
+| transistor run: time points, seconds | 12,836, 1,342 | 12,819, 1,285 | 14,503, 1,554 |
 
 The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of this CI run at tt, the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). The two excursions of about 1 ns after the release are the harmonic check's probes, acquisition steps every four logic cycles, and locked rises at about 850 ns, once the channel has been mapped from a period measured in tracking. A transistor lock transient waits for a finished whole-loop run.
 
 ### Cost of CI
 
-The whole `.ci/run` took 181.2 CPU-minutes (10,804 s user and 68 s system, `/usr/bin/time`) and 63.0 minutes on 8 cores with three signoff jobs, against the budget of 180 CPU-minutes. This run shared the machine with a settle run outside CI for its whole length, which cut signoff to three jobs by memory and raises the CPU time of each deck, so it is over the budget as measured. A second clean-clone run of commit 9a49d39 (which changes only documents and the pending list) on an otherwise idle machine, with four signoff jobs, gave every row the same figure and took 181.4 CPU-minutes (10,811 s user and 75 s system) and 50.5 minutes. CI is therefore 1.4 CPU-minutes over its budget on this release, which is not met (pending row ci_budget). The largest items are the loop bench's transistor runs (1,590 to 1,790 s a corner in the second run), the detector bench (650 to 760 s) and the line bench (420 to 600 s). On a machine with 2 cores the same work would take about 91 minutes.
+The whole `.ci/run` of commit f21bd85 took 155.4 CPU-minutes (9,249 s user and 78 s system, `/usr/bin/time`) and 78.7 minutes on 8 cores, against the budget of 180 CPU-minutes. It shared the machine with three settle runs outside CI, which left memory for two signoff jobs. The previous release took 181.4 CPU-minutes on an idle machine with four jobs (commit 9a49d39), over the budget. Two cuts brought it under, with no row's limit or bench condition changed:
+
+- The detector bench sweeps d from 8 ps early to 6 ps late and back to 6 ps early, in place of 10 ps early to 8 ps late and back to 8 ps early: 29 decisions a run in place of 37. The sweep still spans a picosecond beyond the rows' 5 ps either way, and its post script fails on a flip, or half an aperture, outside it. Every flip point moved by at most 0.14 ps and every aperture by at most 0.16 ps.
+- The loop bench's transistor run makes its first code change as the word-0 window ends, three periods earlier than before: ch_load falls a period before that change, which moves no code, and the holding registers take the new codes half a period after it at the earliest, so no code changes inside the window. The run is 11% shorter, and quarter_shift moved by 0.48, 0.63 and 0.15 ps at tt, ss and ff, period_jitter by at most 0.01 ps and the power by 0.01 mW.
+
+The largest items are the loop bench's transistor runs (1,285 to 1,554 s a corner), the line bench (448 to 588 s) and the detector bench (533 to 536 s). On a machine with 2 cores the same work would take about 78 minutes.
 
 | Bench | Deck | Runs a corner | Transistors | Time points a run | CPU seconds a corner, tt / ss / ff | Peak memory |
 |---|---|---|---|---|---|---|
-| coarse | `coarse.sp` | 1 (both bands) | 494 | 2,586 | 8 / 8 / 9 | 0.26 GB |
-| tap_mux | `tap_mux.sp` | 1 | 689 | 2,608 | 13 / 20 / 21 | 0.6 GB |
-| code_reg | `code_reg.sp` | 1 | 864 | 3,473 to 4,385 | 58 / 47 / 98 | 0.69 GB |
-| line | `line.sp` | 4 | 3,311 | 2,246 to 3,704 (last of the four) | 422 / 511 / 377 | 2.7 GB |
-| detector | `detector.sp` | 2 | 2,419 | 10,946 | 776 / 702 / 830 | 1.9 GB |
-| model, loop | `fit_coarse.sp` | 1 | 770 | 3,657 | 25 to 49 | 0.71 GB |
-| model, loop | `fit_path.sp` | 2 | 2,564 | 6,680 to 6,684 (both runs) | 256 to 283 | 2.0 GB |
-| loop | `loop_locked.sp` | 1 | 6,307 | 14,355 to 16,058 | 1,530 / 1,493 / 1,742 | 5.0 GB |
+| coarse | `coarse.sp` | 1 (both bands) | 494 | 2,586 | 8 / 8 / 8 | 0.26 GB |
+| tap_mux | `tap_mux.sp` | 1 | 689 | 2,608 | 13 / 13 / 13 | 0.6 GB |
+| code_reg | `code_reg.sp` | 1 | 864 | 3,646 / 3,473 / 4,385 | 36 / 37 / 83 | 0.71 GB |
+| line | `line.sp` | 4 | 3,311 | 2,887 / 3,704 / 2,246 (last of the four) | 485 / 588 / 448 | 2.6 GB |
+| detector | `detector.sp` | 2 | 2,419 | 8,599 (last of the two) | 536 / 533 / 536 | 1.9 GB |
+| model, loop | `fit_coarse.sp` | 1 | 770 | 3,657 | 21 to 28 | 0.71 GB |
+| model, loop | `fit_path.sp` | 2 | 2,564 | 3,327 to 3,357 | 217 to 327 for both | 2.0 GB |
+| loop | `loop_locked.sp` | 1 | 6,307 | 12,836 / 12,819 / 14,503 | 1,342 / 1,285 / 1,554 | 5.0 GB |
+| model | the fit and 12 cold starts in Icarus | | | | 290 / 264 / 291 in all | |
 | logic | 40 cases in Icarus, and the fault | no corner | | | | |
 
 ### Logic

@@ -233,4 +233,16 @@ The mapper's divider produces six quotient bits into its own register, and K nee
 
 ## Calibration on the refitted ss line
 
-With the lines refitted after the balanced tap mux, the pd repair and the fine line's resize, cold_start_ss_300 calibrates K = 5.328 where the line's mean coarse cell over its mean fine step gives 5.623, 5.2% low against the case's 5%. The other eleven cold starts pass the same check. The fitted fine steps at ss are even (14.6 to 14.7 ps, with the first at 16.1 ps), so the fine line's shape does not explain it, and the cause is not found yet. The case stays in the bench as a listed miss.
+With the lines refitted after the balanced tap mux, the pd repair and the fine line's resize, cold_start_ss_300 calibrates K = 5.328 where the line's mean coarse cell over its mean fine step gives 5.623, 5.2% low against the case's 5%. The other eleven cold starts pass the same check. The fitted fine steps at ss are even (14.6 to 14.7 ps, with the first at 16.1 ps), and the fitted coarse cells are even to 0.1 ps over the window, so neither the fine line's shape nor the coarse cell explains it.
+
+The cause is the calibration's resolution. Around the edge model the master dithers between two adjacent fine codes with the same pattern of decisions wherever the lock point lies between them, so the mean of 16 decisions resolves F1 and F2 only to the dither's midpoint, and M + F1 - F2 comes out as a whole number of steps (within one step of the truth). K = (M + F1 - F2) / (n2 - n1) is then a whole number over n2 - n1. A probe of the sequencer's registers in the same cases showed n2 - n1 = 3 on the ss line at 236, 300, 320 and 400 MHz, with F1 at 7 or 8 and F2 between 20 and 24, so K can only be a whole number of steps over 3: 5.0, 5.33 or 5.67. At 300 MHz the two means gave M + F1 - F2 = 16 steps and the 6-bit quotient 5.328, 0.29 from the true 5.623; at 236 and 400 MHz they gave 17 steps and 5.656 (0.6%).
+
+A scratch scan outside the project (the logic bench's cold start at word 64, Icarus around the fitted tt, ss and ff lines of `tests/cases/`, 200 to 400 MHz in steps of 20 MHz, 33 cold starts) showed how far this reaches:
+
+| Line | K from the calibration, against the line | set path at lock, from a quarter period (ps) | fine step (ps) |
+|---|---|---|---|
+| tt | -1.2 to +2.6% | -5.5 to +2.2 | 10.2 |
+| ss | -5.2 to +2.3% (at 220, 300 and 320 MHz, each with n2 - n1 = 3) | -13.6 to +6.1 | 14.7 |
+| ff | -2.5 to +2.7% | -3.7 to +4.9 | 7.2 |
+
+The quarter shift stays within one fine step even where K is 5.2% low, because the mapping uses the same K for P = nK + F and for the tap: u = wP/256 and its tap floor(u/K) scale together, so a K error cancels except in the rounding. The 5% bound of the case is therefore a proxy that the calibration's whole-step resolution cannot always meet at n2 - n1 = 3, and the rows that K serves (quarter_shift, and the duty through the half-period path) do not depend on it at this size. The case stays in the bench as a listed miss with this cause; the calibration is left as designed.

@@ -6,11 +6,11 @@ The settle bench holds the edge model to the transistors on one figure: the time
 
 - The bench runs the fit's two block decks at its corner and fits the edge model (`model/fit.py`), as the model and loop benches do.
 - The preset comes from the fit. It lies two fine steps early of lock in the lowest band whose lock code falls in the search window of 20 to 59, with the fine code nearest mid-range. KCAL is that band's mean coarse step over the window, in fine steps.
-- A first model run finds when locked rises after the release. The step is placed 16 reference edges (four logic cycles) after that.
+- A first model run finds when the sequencer enters tracking after the release (the harmonic check and acquisition lie between). The step is placed 16 reference edges (four logic cycles) after that, before locked rises: on the repaired logic locked waits for the channel to be mapped from a period measured in tracking, about 550 ns later at tt, and a step after locked would make each transistor run about 1,590 ns long in place of about 900 ns.
 - The model run has `settle_top` and `distal_logic` under Icarus, with `benches/closed_loop.py` around the fitted model.
 - The transistor run is `benches/settle.sp`: rx, div4, the master level (coarse line, master and replica paths, detector) and the channel's two tap muxes as first-level loads on every tap (`benches/tap_load.sp`), with `settle_top` and `distal_logic` in d_cosim. It holds about 3,600 transistors, where the first deck with both whole muxes held about 4,200.
 
-`settle_top` holds the register sequence of both runs. At the first logic clock edge after 30 ns it writes CTRL (enable and manual), BAND, COARSE, FINE, KCAL and LOCKCNT = 2, one a cycle, and then releases the loop. It raises `done` eight logic cycles after the first early decision that follows the step, or at once if locked is low at the step, and the transistor run stops there.
+`settle_top` holds the register sequence of both runs. At the first logic clock edge after 30 ns it writes CTRL (enable and manual), BAND, COARSE, FINE, KCAL and LOCKCNT = 2, one a cycle, and then releases the loop. It also brings out `tracking`, the sequencer's tracking state, which both runs record. It raises `done` eight logic cycles after the second reversal of the decisions that follows the step, or at once if the sequencer is not tracking at the step, and the transistor run stops there. Since the step comes before locked, the run holds no slew (which the logic starts only while locked); the logic bench's slew cases cover it around the model.
 
 The reference is two pulse sources through 50 ohm with 100 ps edges, one at 2.5 ns and one at 2.375 ns, joined by a behavioural switch at a moment when both are low. The new period starts at the reference edge after the switch.
 
