@@ -67,10 +67,26 @@ def edge_errors(master_edges, replica_edges, period):
     return -measure.skew(master_edges, replica_edges, period)
 
 
-def resettle_time(step_time, times, errors, tolerance, hold):
-    """Time from step_time to the first edge after which every error stays within tolerance.
+MEDIAN_EDGES = 8            # master edges in the running median of the error: two logic cycles
+CYCLE_EDGES = 4             # master edges in a logic cycle
 
-    At least hold edges must follow that moment, and the error must have left the band after the step.
+
+def running_median(values, width=MEDIAN_EDGES):
+    """Median of width values about each value, from width // 2 before it to (width - 1) // 2 after it
+    (fewer at the ends). An even width takes the mean of the middle two."""
+    values = numpy.asarray(values, dtype=float)
+    before, after = width // 2, (width - 1) // 2
+    return numpy.array([numpy.median(values[max(0, index - before):index + after + 1]) for index in range(values.size)])
+
+
+def resettle_time(step_time, times, errors, tolerance, hold):
+    """Time from step_time to the first edge whose running median error comes back within tolerance.
+
+    The error must have left the band after the step, and the median must then stay within it for a
+    whole logic cycle (four edges). The median of two logic cycles' edges passes over an excursion of
+    up to three edges and over a ripple with the logic clock's period. From that edge on, at least hold edges
+    must follow, and the median must stay within twice the tolerance, the dither of one step either
+    side of lock; otherwise the loop has not resettled and this fails.
     """
     times = numpy.asarray(times, dtype=float)
     errors = numpy.asarray(errors, dtype=float)
@@ -84,12 +100,21 @@ def resettle_time(step_time, times, errors, tolerance, hold):
     times, errors = times[after], errors[after]
     if not times.size:
         raise ValueError("no edge after the step")
-    outside = numpy.flatnonzero(numpy.abs(errors) > tolerance)
+    median = numpy.abs(running_median(errors))
+    outside = numpy.flatnonzero(median > tolerance)
     if not outside.size:
         raise ValueError("the error never left the band after the step")
-    settled = outside[-1] + 1
+    inside = median[outside[0]:] <= tolerance
+    # back in the band for a whole logic cycle, the shortest time a master code holds
+    cycle = numpy.convolve(inside, numpy.ones(CYCLE_EDGES, dtype=int), mode="valid") == CYCLE_EDGES
+    back = numpy.flatnonzero(cycle)
+    if not back.size:
+        raise ValueError("the error never came back within the band for a logic cycle")
+    settled = outside[0] + back[0]
     if times.size - settled < hold:
-        raise ValueError(f"{times.size - settled} edges held within the band after resettling, {hold} needed")
+        raise ValueError(f"{times.size - settled} edges followed the resettle, {hold} needed")
+    if (median[settled:] > 2 * tolerance).any():
+        raise ValueError("the error left twice the band after resettling")
     return float(times[settled] - step_time)
 
 

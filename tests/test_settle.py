@@ -75,35 +75,81 @@ def ramp(step_time=100e-9, slope=-1e-12, start=125e-12, edges=200):
 
 def test_resettle_time_known_answer():
     times, errors = ramp()
-    # 125 ps falling 1 ps an edge is within 10 ps from the 115th edge after the step
-    result = settle.resettle_time(100e-9, times, errors, 10.5e-12, hold=16)
+    # 125 ps falling 1 ps an edge is at 10 ps on the 115th edge after the step, where the median of
+    # the eight edges about it is 10.5 ps
+    result = settle.resettle_time(100e-9, times, errors, 11e-12, hold=16)
     assert result == pytest.approx(115 * AFTER)
 
 
 def test_resettle_time_scales_with_tolerance():
     times, errors = ramp()
-    wide = settle.resettle_time(100e-9, times, errors, 20.5e-12, hold=16)
-    narrow = settle.resettle_time(100e-9, times, errors, 10.5e-12, hold=16)
+    wide = settle.resettle_time(100e-9, times, errors, 21e-12, hold=16)
+    narrow = settle.resettle_time(100e-9, times, errors, 11e-12, hold=16)
     assert narrow - wide == pytest.approx(10 * AFTER)
 
 
-def test_resettle_time_takes_the_last_excursion():
+def test_resettle_time_passes_over_one_edge():
     times, errors = ramp()
     errors = errors.copy()
-    errors[150] = -15e-12
-    assert settle.resettle_time(100e-9, times, errors, 10.5e-12, hold=16) == pytest.approx((151 - 5) * AFTER)
+    errors[150] = -100e-12
+    errors[60] = 2e-12
+    assert settle.resettle_time(100e-9, times, errors, 11e-12, hold=16) == pytest.approx(115 * AFTER)
+
+
+def test_resettle_time_keeps_a_later_dither_within_two_bands():
+    times, errors = ramp()
+    errors = errors.copy()
+    errors[150:160] = -16e-12
+    assert settle.resettle_time(100e-9, times, errors, 11e-12, hold=16) == pytest.approx(115 * AFTER)
+
+
+def test_resettle_time_fails_on_a_later_excursion():
+    times, errors = ramp()
+    errors = errors.copy()
+    errors[150:160] = -25e-12
+    with pytest.raises(ValueError, match="twice the band"):
+        settle.resettle_time(100e-9, times, errors, 11e-12, hold=16)
+
+
+def test_running_median_known_answer():
+    values = numpy.array([1.0, 9.0, 2.0, 8.0, 3.0, 7.0, 100.0, 6.0])
+    assert settle.running_median(values, 3) == pytest.approx([5.0, 2.0, 8.0, 3.0, 7.0, 7.0, 7.0, 53.0])
+    assert settle.running_median(values[::-1], 3) == pytest.approx([53.0, 7.0, 7.0, 7.0, 3.0, 8.0, 2.0, 5.0])
+    # width 4: two values before and one after, or fewer at the ends; the mean of the middle two
+    assert settle.running_median(values, 4) == pytest.approx([5.0, 2.0, 5.0, 5.5, 5.0, 7.5, 6.5, 7.0])
+
+
+def test_resettle_time_passes_over_a_ripple_of_the_logic_clock():
+    # two edges 1 ps inside the band and two 3 ps outside it each logic cycle are still outside; the
+    # error comes back to zero on the 135th edge after the step
+    times, errors = ramp()
+    errors = errors.copy()
+    errors[100:] = numpy.where(numpy.arange(100) % 4 < 2, 9e-12, 13e-12)
+    errors[140:] = 0.0
+    assert settle.resettle_time(100e-9, times, errors, 10e-12, hold=16) == pytest.approx(135 * AFTER, abs=2 * AFTER)
+
+
+def test_resettle_time_needs_a_logic_cycle_in_the_band():
+    # four edges inside the band among 13 ps ones, spread so that the median of eight is inside the band
+    # on one edge alone (the 103rd after the step), do not count
+    times, errors = ramp()
+    errors = errors.copy()
+    errors[100:140] = 13e-12
+    errors[[104, 105, 106, 111]] = 0.0
+    errors[140:] = 0.0
+    assert settle.resettle_time(100e-9, times, errors, 10e-12, hold=16) == pytest.approx(135 * AFTER, abs=2 * AFTER)
 
 
 def test_resettle_time_counts_negative_errors():
     times, errors = ramp()
-    mirrored = settle.resettle_time(100e-9, times, -errors, 10.5e-12, hold=16)
+    mirrored = settle.resettle_time(100e-9, times, -errors, 11e-12, hold=16)
     assert mirrored == pytest.approx(115 * AFTER)
 
 
 def test_resettle_time_without_hold_fails():
     times, errors = ramp(edges=125)
     with pytest.raises(ValueError):
-        settle.resettle_time(100e-9, times, errors, 10.5e-12, hold=16)
+        settle.resettle_time(100e-9, times, errors, 11e-12, hold=16)
 
 
 def test_resettle_time_never_settled_fails():
@@ -125,7 +171,7 @@ def test_resettle_time_rejects_garbled_input():
     errors = errors.copy()
     errors[3] = numpy.nan
     with pytest.raises(ValueError):
-        settle.resettle_time(100e-9, times, errors, 10.5e-12, hold=16)
+        settle.resettle_time(100e-9, times, errors, 11e-12, hold=16)
 
 
 # LOGIC CLOCK PHASE

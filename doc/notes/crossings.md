@@ -2,6 +2,22 @@
 
 The signed-off corners pair slow devices with the low supply and the hot end, and fast devices with the high supply and the cold end. The crossings take the other pairings once, outside CI, through `benches/crossings.toml`: ss devices at 1.71 V and -40 C, ff devices at 1.71 V and 125 C, and typical devices with the kit's resistors and capacitors at their high and at their low corner. Each run is `signoff sim benches/crossings.toml BENCH --corner NAME` on the schematic with the converged simulator options.
 
+## Repaired design
+
+On this release's cells (the balanced tap mux, the repaired pd and the binary holding register) the coarse, tap mux and holding register benches ran at the four crossings (`signoff sim benches/crossings.toml coarse tap_mux code_reg`, schematic, commit fce05d3's decks).
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 | tt_027C_1v80_rc_high | tt_027C_1v80_rc_low |
+|---|---|---|---|---|
+| coarse cell, band 0 and band 1 (ps) | 78.44, 191.36 | 65.28, 119.50 | 64.32, 145.27 | 64.22, 123.94 |
+| band ratio | 2.440 | 1.831 | 2.259 | 1.930 |
+| coarse rise less fall, worst band (ps, project row at most 3) | 1.40 | 0.20 | 0.15 | 0.06 |
+| tap mux, rising and falling tap, worst of taps 0, 21, 42, 63 (ps) | 484.7, 516.5 | 332.6, 326.7 | 362.4, 367.6 | 362.4, 367.5 |
+| tap mux rise less fall (ps, project row at most 20) | 31.8 | 5.9 | 5.2 | 5.2 |
+| holding register: writes with no tap or two (project row 0), partial writes | 0, 16 | 0, 1 | 0, 3 | 0, 3 |
+
+- The tap mux misses its project row at ss and -40 C: the falling tap takes 31.8 ps longer than the rising one, where at the signed-off corners the difference is 0.8 to 6.0 ps. The falling path runs through two pfets and two nfet stacks whose balance moves with temperature differently from the rising path's, and at ss the cold end slows the falling path most. The difference stretches the high time of the master path's pulses by 31.8 ps, 1.3% of a 400 MHz period, which moves H and the harmonic check's margin by about that much, and enters the channel's duty only through the difference between the set and reset paths, which share one mux design. The mux is not resized here: recentring it would take about 13 ps from the falling path at every corner, which leaves the two crossings at about +19 and -19 ps and moves every fitted line. The miss stands on the pending list (tap_mux_crossing).
+- A partial write is one whose write pulse came so near the clock edge that the register took some bits of the new code and kept others, so the path selected one tap that is neither the old nor the new code. None left no tap or two.
+
 ## Two-band design
 
 The coarse, line and detector benches ran at the four crossings on the two-band design (`signoff sim benches/crossings.toml coarse` by corner, and `signoff sim benches/crossings.toml line detector -j 4`, schematic). Every row of these benches holds at every crossing.

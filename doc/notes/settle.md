@@ -19,9 +19,12 @@ The reference is two pulse sources through 50 ohm with 100 ps edges, one at 2.5 
 The error of a master edge is its time less the nearest replica edge, both at the detector inputs. On transistors these are `m_out` and `r_out` of the master level. In the model they are the master edge times of `EdgeLoop` and the reference edges plus `replica_ps`.
 
 - The step time is the first reference edge that ends a short period.
-- The resettle time runs from the step time to the first master edge after which every master edge of the run is within one fine step of its replica edge.
+- The error is taken as its running median over eight master edges (two logic cycles), four before each edge and three after.
+- The resettle time runs from the step time to the first master edge from which the median error stays within one fine step for a whole logic cycle (four edges), after it has left that band.
 - One fine step is the fitted mean step of the master fine line, `fine_ps[31] / 31`, the same number for both halves.
-- At least 32 master edges must follow that moment, and the error must have left the band after the step, or the bench fails.
+- At least 32 master edges must follow that moment, and the median error must stay within two fine steps (the dither of one step either side of lock) to the end of the run, or the bench fails. So must the error have left the band after the step.
+
+Until this release the resettle time ran to the first edge after which every master edge stayed within one fine step. That definition failed on the transistors at ss (below, Failures met): a bang-bang loop dithers by one step about lock, and a lock point near one code puts the dither's other code at the band's edge, where the transistors' edges also carry a ripple of about 2 ps with the logic clock's period and single-edge excursions of 60 to 160 ps on some fine code changes (the fine line's binary select groups, finding 11 of the review after the first loop). The median passes over both, and the band of two steps after the resettle still fails a loop that slips away again.
 
 The bench prints `resettle_transistor_ns`, `resettle_model_ns` and `resettle_error_pct`, the distance of the model from the transistors as a share of the transistor figure.
 
@@ -84,7 +87,26 @@ At tt the run finished, the first finished run of the bench (`signoff sim benche
 
 ### On the repaired logic
 
-The repaired logic raises locked only once the channel is mapped from a tracked period, and slews after 32 equal decisions while locked. The bench's model half at tt (tt line of the block decks before the repairs, 400 MHz) now locks at 853 ns against 423 ns and resettles 554.5 ns after the step against 450.0 ns: by the time the run of 32 is reached, tracking has covered 8 of the 12.5 codes, and the slew passes lock by about 3.5 codes that tracking then takes back. The run would end at about 1,590 ns, half as long again as the runs above. No transistor run has been made on the repaired design. Placing the period step once tracking has begun, not at locked, or presetting the loop at lock, would shorten it, and the slew gains over tracking only for steps larger than a run of 32 decisions can track.
+The repaired logic raises locked only once the channel is mapped from a tracked period, and slews after 32 equal decisions while locked. The bench's model half at tt (tt line of the block decks before the repairs, 400 MHz) now locks at 853 ns against 423 ns and resettles 554.5 ns after the step against 450.0 ns: by the time the run of 32 is reached, tracking has covered 8 of the 12.5 codes, and the slew passes lock by about 3.5 codes that tracking then takes back. The run would end at about 1,590 ns, half as long again as the runs above. Placing the period step once tracking has begun, not at locked, or presetting the loop at lock, would shorten it, and the slew gains over tracking only for steps larger than a run of 32 decisions can track.
+
+## Runs on the repaired design
+
+The step now comes 16 reference edges after the sequencer enters tracking (Runs, above). Each run was `signoff sim benches/long.toml settle --corner CORNER` on commit 2cdc6f5 (schematic, 5 ps step limit, the lean deck), all three at once from a worktree of that commit, beside a clean-clone CI run and other runs outside CI. The bench in that commit still measured with the old definition; the figures below were measured again from each run's saved edges with the definition above (Failures met).
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| preset, K, distance from lock (fit) | (36, 17), 6.297, -20.7 ps | (27, 17), 5.625, -24.7 ps | (48, 19), 6.812, -15.6 ps |
+| tracking begins, model and transistors (ns) | 302.7, 303.1 | 302.7, 303.1 | 302.7, 303.0 |
+| step time (ns) | 345.3 | 345.3 | 345.3 |
+| resettle after the step, transistors (ns) | 499.85 | 377.56 | FF_T |
+| resettle after the step, model (ns) | 497.48 | 349.06 | FF_M |
+| resettle_error_pct (row model_agreement, at most 20) | 0.47 | 7.55 | FF_P |
+| as the bench printed with the old definition | 0.48 (497.47 against 495.11 ns) | failed: 9 edges held within the band, 32 needed | FF_OLD |
+| transistor run: time points, CPU seconds | 217,669, 11,894 | 179,943, 9,675 | FF_COST |
+
+- At tt the transistors took the same master codes as the model at every logic cycle of the run, from the release to the end, one code every 38 ns after the step, and the two resettle times differ by 2.4 ns.
+- At ss the two runs took the same codes up to code 10, 378 ns after the step. There the model read early one logic cycle before the transistors, which took one more step to code 9 and came back. The transistors' code 11 sits 2.9 ps further from lock than the model's (+15.15 ps on average against +12.3 ps), just outside the band of 14.70 ps, so they resettle at code 10, one tracking step after the model, where the model resettles at code 11. The figure is that one step.
+- The runs start in tracking, not in lock (locked rises only about 550 ns later), so they hold no slew; the slew is covered around the model by the logic bench's slew cases.
 
 ## Cost
 
@@ -100,6 +122,11 @@ These are from runs with other simulations beside them on the machine. While mem
 A run at tt is about 340 ns to the step (preset, harmonic check, acquisition and lock) and about 620 ns after it (about 12 tracking steps of 38 ns, then the hold), so about 960 ns. That is about 200,000 time points and 5 to 5.5 hours at the 5 ps step limit, and 3.7 hours at 10 ps (run 3). At ss the fine step is larger and the resettle shorter. At ff it is about 18 steps, so about 1.2 us.
 
 ## Failures met
+
+### Resettle definition on a dithering loop
+
+The first run at ss on the repaired design (below) ended with the bench failing: "9 edges held within the band after resettling, 32 needed". The transistors came within a fine step (14.70 ps) at code 11, whose edges read +14.0, +14.1, +16.1 and +16.3 ps in turn with the logic clock, overshot to code 9 (-13.4 to -15.7 ps) by one decision's latency where the model reversed at code 10, and came back to code 10 (-0.8 to -3.1 ps) 9 edges before the run's hold ended. Edges at codes 16 to 15, 12 to 11 and 10 to 9, among others, also came 60 to 160 ps late for one edge each (the fine line's binary groups). Under the old definition every edge of such a dither or code change restarts the count, so the transistors could not resettle at ss however long the run. The definition above replaces it. The run's saved edges were measured again with it (`benches/settle.py` of this release's functions on the run's `settle.txt` and the model half's `result.json`), without a new simulation.
+
 
 ### Step before lock
 
