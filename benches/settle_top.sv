@@ -36,7 +36,7 @@ module settle_top #(
 
   distal_logic logic_core (.*);
 
-  // The step comes once tracking has begun, so the run shows the sequencer's state.
+  // Brought out because the period step comes once the sequencer has begun tracking.
   assign tracking = logic_core.ctrl.in_track;
 
   // REGISTER WRITES

@@ -124,7 +124,24 @@ The logic is 2,376 generic cells (`make rtl`, `synth -noabc`), and 2,314 cells (
 
 ### Runs outside CI
 
-The settle bench finished at tt on the cells before the circuit and logic repairs (`signoff sim benches/long.toml settle --corner tt_027C_1v80`, schematic): the transistors resettled 487.96 ns after the 5% period step and the model 449.97 ns after it, resettle_error_pct = 7.78 against row model_agreement's 20%, in 12,253 CPU-seconds. At ss on the same cells the master path stopped taking its codes after the step and did not resettle, and at ff the run was stopped before lock (`doc/notes/settle.md`). The frequency sweep and the whole loop as one deck have not run on this release. Their rows stand on the pending list.
+The settle bench ran at every corner on this release's design (`signoff sim benches/long.toml settle --corner CORNER` on commit 2cdc6f5, schematic), with the period step 16 reference edges after the sequencer enters tracking. Measured with the bench's definition of commit d677a6e from each run's saved edges, the model came within 0.47% of the transistors at tt (497.48 against 499.85 ns after the step) and 7.55% at ss (349.06 against 377.56 ns), and 1.03% at ff (684.29 against 691.41 ns), against row model_agreement's 20%. The bench as run printed 0.48% at tt and failed at ss and ff under its former definition, which the transistors' one-step dither and single-edge excursions on fine code changes could not meet (`doc/notes/settle.md`). Each transistor run took 2.7 to 3.9 CPU-hours (180,000 to 258,000 time points), so the bench stays outside CI and its row on the pending list.
+
+The loop bench ran at tt over the five frequencies of `make loop-sweep` (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400` on commit f21bd85, schematic):
+
+| Figure | 200 MHz | 250 MHz | 300 MHz | 350 MHz | 400 MHz |
+|---|---|---|---|---|---|
+| band, preset codes | 1, (34, 28) | 1, (27, 22) | 0, (49, 4) | 0, (40, 14) | 0, (33, 23) |
+| settling run: lock after release (logic cycles), start error (ps) | 85, 150.8 | 85, 150.6 | 85, 151.4 | 85, 151.6 | 85, 152.5 |
+| locked | 1 | 1 | 1 | no figure | 1 |
+| quarter_error_ps | 0.82 | 1.41 | 6.56 | no figure | 1.00 |
+| period_jitter_pp_ps, noiseless | 1.98 | 1.96 | 2.05 | no figure | 2.02 |
+| power_mw | 5.82 | 6.43 | 6.73 | no figure | 7.79 |
+| edge_errors | 0 | 0 | 0 | no figure | 0 |
+| transistor run: time points, CPU seconds | 31,417, 3,121 | 25,215, 2,485 | 19,074, 1,832 | failed | 12,836, 1,203 |
+
+At 350 MHz the settling run locked, but ngspice found no operating point for the transistor run at its codes (master (40, 29) in the deck, set path (11, 1), reset path (33, 3), "Transient op failed, timestep too small", with singular-matrix warnings at device body nodes), so the bench failed with no figure. The cause is not found; the failure stands on the pending list (loop_sweep). The whole loop as one deck has not run on this release (pending row whole_loop).
+
+The coarse, tap mux, holding register, line and detector benches ran at the four crossings of the specification's ranges (ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and tt with the passives at their high and low corner; `make crossings`' benches on commits f21bd85 and fce05d3, schematic). Every row of those benches holds there but one: at ss and -40 C the tap mux's falling tap is 31.8 ps slower than its rising one, against the project row's 20 ps (pending row tap_mux_crossing). The line bench's H there, which carries that difference, is at most 63.0%, 30 points inside the harmonic check's limit; the least band overlap is 28.4% and the detector offset -2.90 ps, both at ss and -40 C (`doc/notes/crossings.md`).
 
 ## Sign-off
 
@@ -149,7 +166,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make loop-whole` | the whole closed loop on transistors as one deck, three to four hours | outside CI |
 | `make long BENCH=settle CORNER=...` | a bench of `benches/long.toml` (settle, convergence) at one corner | outside CI |
 | `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
-| `make crossings` | the coarse, line and detector benches at the crossings of the specification's ranges | outside CI |
+| `make crossings` | the coarse, tap mux, holding register, line and detector benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
 `.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds one loop deck (5 GB, its measured peak is 4.99 GB) a job.

@@ -4,7 +4,7 @@ The signed-off corners pair slow devices with the low supply and the hot end, an
 
 ## Repaired design
 
-On this release's cells (the balanced tap mux, the repaired pd and the binary holding register) the coarse, tap mux and holding register benches ran at the four crossings (`signoff sim benches/crossings.toml coarse tap_mux code_reg`, schematic, commit fce05d3's decks).
+On this release's cells (the balanced tap mux, the repaired pd and the binary holding register) the coarse, tap mux, holding register, line and detector benches ran at the four crossings (`signoff sim benches/crossings.toml coarse tap_mux code_reg` from the working tree of commit f21bd85 with the crossings configuration of fce05d3, and `signoff sim benches/crossings.toml line detector -j 4` on commit fce05d3, schematic). Every row of these benches holds at every crossing but the tap mux's rise-fall difference at ss and -40 C.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | tt_027C_1v80_rc_high | tt_027C_1v80_rc_low |
 |---|---|---|---|---|
@@ -14,8 +14,17 @@ On this release's cells (the balanced tap mux, the repaired pd and the binary ho
 | tap mux, rising and falling tap, worst of taps 0, 21, 42, 63 (ps) | 484.7, 516.5 | 332.6, 326.7 | 362.4, 367.6 | 362.4, 367.5 |
 | tap mux rise less fall (ps, project row at most 20) | 31.8 | 5.9 | 5.2 | 5.2 |
 | holding register: writes with no tap or two (project row 0), partial writes | 0, 16 | 0, 1 | 0, 3 | 0, 3 |
+| f_low_mhz (at most 200), f_high_mhz (at least 400) | 86.7, 634.1 | 139.5, 767.9 | 114.6, 779.0 | 134.3, 780.3 |
+| overlap_pct (at least 10) | 28.4 | 58.4 | 37.0 | 53.4 |
+| band 0 and band 1 cell, line bench (ps) | 78.53, 191.42 | 65.32, 119.53 | 64.37, 145.30 | 64.27, 123.97 |
+| rise-fall a cell, line bench, worst band (ps) | 1.49 | 0.11 | 0.19 | 0.11 |
+| H, least and greatest over both bands, n = 20 and 60, 40% and 60% input (%) | 39.9, 63.0 | 38.3, 59.5 | 39.4, 60.9 | 39.3, 60.9 |
+| detector offset, aperture, worst of 40 and 60% input (ps; project rows at most 5) | -2.90, 1.02 | -0.16, 1.05 | -1.21, 0.96 | -1.21, 0.96 |
+| detector clk low time at 40% and 60% input (ps) | 1280, 778 | 1536, 1034 | 1468, 966 | 1468, 966 |
 
-- The tap mux misses its project row at ss and -40 C: the falling tap takes 31.8 ps longer than the rising one, where at the signed-off corners the difference is 0.8 to 6.0 ps. The falling path runs through two pfets and two nfet stacks whose balance moves with temperature differently from the rising path's, and at ss the cold end slows the falling path most. The difference stretches the high time of the master path's pulses by 31.8 ps, 1.3% of a 400 MHz period, which moves H and the harmonic check's margin by about that much, and enters the channel's duty only through the difference between the set and reset paths, which share one mux design. The mux is not resized here: recentring it would take about 13 ps from the falling path at every corner, which leaves the two crossings at about +19 and -19 ps and moves every fitted line. The miss stands on the pending list (tap_mux_crossing).
+- The tap mux misses its project row at ss and -40 C: the falling tap takes 31.8 ps longer than the rising one, where at the signed-off corners the difference is 0.8 to 6.0 ps. The falling path runs through two pfets and two nfet stacks whose balance moves with temperature differently from the rising path's, and at ss the cold end slows the falling path most. The difference stretches the high time of each path's pulses by 31.8 ps, 1.3% of a 400 MHz period. The line bench's H there, which carries it, is at most 63.0% (band 0, n = 20, 60% input), against 86.5% with the old mux, which leaves the harmonic check (2T told for H up to about 93%) 30 points. The channel's duty takes its edges from the rising edges of the set and reset paths, which share one mux design. The mux is not resized here: recentring it would take about 13 ps from the falling path at every corner, which leaves the two crossings at about +19 and -19 ps and moves every fitted line. The miss stands on the pending list (tap_mux_crossing).
+- The detector's offset is largest at ss and -40 C (-2.90 ps, a fifth of a fine step there), as on the two-band design (-2.25 ps); the passive corners give the tt figures, since its paths hold no kit resistor or MIM capacitor.
+- The blocks that only the loop bench holds (rs_combiner, out_buffer and div4) have not run at the crossings; the loop bench is not part of the crossings configuration.
 - A partial write is one whose write pulse came so near the clock edge that the register took some bits of the new code and kept others, so the path selected one tap that is neither the old nor the new code. None left no tap or two.
 
 ## Two-band design

@@ -98,13 +98,13 @@ The step now comes 16 reference edges after the sequencer enters tracking (Runs,
 | preset, K, distance from lock (fit) | (36, 17), 6.297, -20.7 ps | (27, 17), 5.625, -24.7 ps | (48, 19), 6.812, -15.6 ps |
 | tracking begins, model and transistors (ns) | 302.7, 303.1 | 302.7, 303.1 | 302.7, 303.0 |
 | step time (ns) | 345.3 | 345.3 | 345.3 |
-| resettle after the step, transistors (ns) | 499.85 | 377.56 | FF_T |
-| resettle after the step, model (ns) | 497.48 | 349.06 | FF_M |
-| resettle_error_pct (row model_agreement, at most 20) | 0.47 | 7.55 | FF_P |
-| as the bench printed with the old definition | 0.48 (497.47 against 495.11 ns) | failed: 9 edges held within the band, 32 needed | FF_OLD |
-| transistor run: time points, CPU seconds | 217,669, 11,894 | 179,943, 9,675 | FF_COST |
+| resettle after the step, transistors (ns) | 499.85 | 377.56 | 691.41 |
+| resettle after the step, model (ns) | 497.48 | 349.06 | 684.29 |
+| resettle_error_pct (row model_agreement, at most 20) | 0.47 | 7.55 | 1.03 |
+| as the bench printed with the old definition | 0.48 (497.47 against 495.11 ns) | failed: 9 edges held within the band, 32 needed | failed: 14 edges held within the band, 32 needed |
+| transistor run: time points, CPU seconds | 217,669, 11,894 | 179,943, 9,675 | 258,227, 14,060 |
 
-- At tt the transistors took the same master codes as the model at every logic cycle of the run, from the release to the end, one code every 38 ns after the step, and the two resettle times differ by 2.4 ns.
+- At tt and ff the transistors took the same master codes, decisions and tracking state as the model at every logic cycle of the run, from the release to the end, one code every 38 ns after the step. The resettle times differ by 2.4 ns at tt and 7.1 ns at ff. At ff the bench as run failed under its former definition for the same reasons as at ss.
 - At ss the two runs took the same codes up to code 10, 378 ns after the step. There the model read early one logic cycle before the transistors, which took one more step to code 9 and came back. The transistors' code 11 sits 2.9 ps further from lock than the model's (+15.15 ps on average against +12.3 ps), just outside the band of 14.70 ps, so they resettle at code 10, one tracking step after the model, where the model resettles at code 11. The figure is that one step.
 - The runs start in tracking, not in lock (locked rises only about 550 ns later), so they hold no slew; the slew is covered around the model by the logic bench's slew cases.
 
@@ -116,6 +116,9 @@ The transistor run is the long part.
 |---|---|---|---|---|---|
 | 2, first 100 ns | tt_027C_1v80 | 5 ps | 205 | 87 | 3.0 to 3.4 |
 | 3, whole run to 955 ns | tt_027C_1v80 | 10 ps | 132 | 105.7 (126,178 points in 13,341 s) | 4.0 to 5.7 |
+| repaired design, to 1,046 ns | tt_027C_1v80 | 5 ps | 208 | 54.6 (217,669 points in 11,894 s) | 5.3 |
+| repaired design, to 866 ns | ss_125C_1v71 | 5 ps | 208 | 53.8 (179,943 points in 9,675 s) | 5.4 |
+| repaired design, to 1,236 ns | ff_n40C_1v89 | 5 ps | 209 | 54.4 (258,227 points in 14,060 s) | 5.3 |
 
 These are from runs with other simulations beside them on the machine. While memory was short the cost rose to 324 ms a point. The line deck takes 5.5 GB and was stopped twice by the kernel for lack of memory. ngspice lowers trtol to 1 for every deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices") whatever the header sets, so the deck runs at trtol = 1. The deck takes 3.4 GB of memory.
 
