@@ -27,8 +27,10 @@ LOCK_COUNT = 2
 PRESET_STEPS = 2            # preset this many fine steps early of lock
 TRACK_MARGIN = 16           # reference edges from the model's entry into tracking to the step
 WINDOW = (20, 59)           # lock codes that the band search accepts
-HOLD_EDGES = 32             # master edges that must stay in the band after the resettle
-HOLD_CYCLES = 8             # logic cycles held after the first early decision
+HOLD_EDGES = 32             # master edges that must follow the resettle
+MEDIAN_EDGES = 8            # master edges in the running median of the error: two logic cycles
+CYCLE_EDGES = 4             # master edges in a logic cycle
+HOLD_CYCLES = 8             # logic cycles the run goes on after the second reversal that follows the step
 MAX_CYCLES = 160            # logic cycles after the step before the run gives up
 DECK = "benches/settle.sp"
 
@@ -67,10 +69,6 @@ def edge_errors(master_edges, replica_edges, period):
     return -measure.skew(master_edges, replica_edges, period)
 
 
-MEDIAN_EDGES = 8            # master edges in the running median of the error: two logic cycles
-CYCLE_EDGES = 4             # master edges in a logic cycle
-
-
 def running_median(values, width=MEDIAN_EDGES):
     """Median of width values about each value, from width // 2 before it to (width - 1) // 2 after it
     (fewer at the ends). An even width takes the mean of the middle two."""
@@ -84,9 +82,9 @@ def resettle_time(step_time, times, errors, tolerance, hold):
 
     The error must have left the band after the step, and the median must then stay within it for a
     whole logic cycle (four edges). The median of two logic cycles' edges passes over an excursion of
-    up to three edges and over a ripple with the logic clock's period. From that edge on, at least hold edges
-    must follow, and the median must stay within twice the tolerance, the dither of one step either
-    side of lock; otherwise the loop has not resettled and this fails.
+    up to three edges and over a ripple with the logic clock's period. From that edge on, at least
+    hold edges must follow, and the median must stay within twice the tolerance, the dither of one
+    step either side of lock; otherwise the loop has not resettled and this fails.
     """
     times = numpy.asarray(times, dtype=float)
     errors = numpy.asarray(errors, dtype=float)
