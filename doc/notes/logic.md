@@ -237,7 +237,7 @@ With the lines refitted after the balanced tap mux, the pd repair and the fine l
 
 The cause is the calibration's resolution. Around the edge model the master dithers between two adjacent fine codes with the same pattern of decisions wherever the lock point lies between them, so the mean of 16 decisions resolves F1 and F2 only to the dither's midpoint, and M + F1 - F2 comes out as a whole number of steps (within one step of the truth). K = (M + F1 - F2) / (n2 - n1) is then a whole number over n2 - n1. A probe of the sequencer's registers in the same cases showed n2 - n1 = 3 on the ss line at 236, 300, 320 and 400 MHz, with F1 at 7 or 8 and F2 between 20 and 24, so K can only be a whole number of steps over 3: 5.0, 5.33 or 5.67. At 300 MHz the two means gave M + F1 - F2 = 16 steps and the 6-bit quotient 5.328, 0.29 from the true 5.623; at 236 and 400 MHz they gave 17 steps and 5.656 (0.6%).
 
-A scratch scan outside the project (the logic bench's cold start at word 64, Icarus around the fitted tt, ss and ff lines of `tests/cases/`, 200 to 400 MHz in steps of 20 MHz, 33 cold starts) showed how far this reaches:
+A scratch scan outside the project (model: the logic bench's cold start at word 64, the RTL in Icarus around the edge model on the fitted tt, ss and ff lines of `tests/cases/`, 200 to 400 MHz in steps of 20 MHz, 33 cold starts) showed how far this reaches:
 
 | Line | K from the calibration, against the line | set path at lock, from a quarter period (ps) | fine step (ps) |
 |---|---|---|---|
