@@ -214,3 +214,88 @@ The design was read as it stood after the logic, model and corners work, with a 
      - major
      - Every block bench drives its block through the real previous stage at input duty 40 and 60% where the duty matters.
      - The detector bench through the tap mux and fine line, and the line bench, both in CI.
+
+Review of the repaired design
+-----------------------------
+
+The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 8, 10, 11 and 13 are mended by the leaner channel path. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A lock at 2T in band 1 on the ss fit at 385 to 400 MHz passes every harmonic check, and a loop locked at 200 MHz whose period halves stays at 2T for 600 cycles with set and reset 0.003 T apart. The second probe's first fresh decision still comes from an edge that crossed the 4.2 ns fine line on the old code.
+     - blocker
+     - Judge each probe on the second fresh decision after its code goes out. The shorter fine line widens the margin.
+     - Pending: logic bench cases with presets at 2T on the ss fit at 385, 390, 395 and 400 MHz, and a halved period from 200 MHz.
+   * - 2
+     - Cold lock depends on the word, since locked waits for the channel's walk: word 255 written before enable at ff and 210 MHz takes 3,168 reference cycles, and word 192 exceeds 1,200 at 11 of 15 points. The model bench draws word 0 only.
+     - major
+     - Before the first lock the output is not in use, so the mapped codes are applied at once. The walk serves word writes while locked.
+     - Pending: model bench cold starts with a word drawn for each start state, and a logic bench case with word 255 at 200 MHz on the ff fit.
+   * - 3
+     - The logic misses 10 ns at the slow corner by 10 ns on the stock flow (ss_100C_1v60 with a 5% derate, TNS -704 ns over 182 of 404 flip-flops). The mapper's 21-bit trial subtract, walk clamp and walk-end add form one ripple of about 24 full adders (20.97 ns).
+     - blocker
+     - Split the subtract and the clamp over mapper cycles, register the line enables from the held codes, split the calibration divider's step, and aim at 8 ns unsized.
+     - Pending: the flow bench's rows logic_routed, logic_setup_slow, logic_setup_fast, logic_hold_slow and logic_hold_fast.
+   * - 4
+     - The logic takes 3.48 mW at tt and 100 MHz with its data quiet (flip-flop clock pins 1.69 mW, clock tree 1.79 mW, OpenSTA on the routed netlist), which brings the whole IP to about 11.3 mW against 8. The flow's own 8.36 mW report is at its slow corner with a default activity.
+     - blocker
+     - Gate the clocks of the banks that idle in tracking and drop flip-flops the sequence does not need, to at most 0.5 mW with the activity of tracking.
+     - Pending: the flow bench's power figure (row logic_power) and the total-power goal.
+   * - 5
+     - Each fine line has 32 cells and spans 316, 455 and 223 ps at tt, ss and ff against a largest coarse step of 134, 180 and 96 ps. The four lines take 2.25 mW of the analog 7.79 mW, 69% of the added random jitter, most of every deck's transistors and 3.2 to 4.3 ns of base delay, and two mismatch samples at tt part set and reset by +15.9 and -20.5 ps.
+     - major
+     - The fewest cells whose span is at least 1.2 times the largest coarse step of the band in use at every corner and crossing, the 5-bit code kept. Calibration takes every cell heavy, so M is the cell count.
+     - Rows fine_step and fine_span (pending with the fine bench), the loop bench's power, and the span margin at every corner and crossing in the line notes.
+   * - 6
+     - A holding register's bits settle at different moments, so a tap change from 19 to 24 passes its decoded select through other taps. The reset mux pulsed for 246 ps with both taps low, and ck_out was high for 354 ps (12.4% of the period) in one cycle of the loop bench's transistor run at tt. edge_errors counted nothing, since no edge was missing.
+     - major
+     - A code change switches the mux only between taps at the same level and never through a third tap.
+     - The code_reg bench's count of mux pulses over its sweep of tap changes (project row tap_change_glitch), and the loop bench's least ck_out high or low time over the whole transistor run (project row least_pulse, at least 35% of the period) with a remap across a coarse tap.
+   * - 7
+     - CI cannot hold what remains. The channel, fine, noise and flow benches, the layout configuration, three faults and the growth of every deck that holds a fine line project to 345 to 390 CPU-minutes against 180.
+     - blocker
+     - Shorter fine lines, their decoder in the register, each deck's step limit from its own check, the channel bench from preset codes over a few periods, faults aimed at the shortest bench.
+     - The README's run table and CI's own time.
+   * - 8
+     - A thermometer decoder inside the fine line adds 300 to 450 transistors to each of the four lines and makes the drawn cell irregular logic.
+     - major
+     - Decode the thermometer in the holding register after its latches, next to the coarse decoder, so the line stays one cell arrayed.
+     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter), and the fine bench (pending).
+   * - 9
+     - The drawn fine line's step depends on wire balance: 0.3 fF more on the heavy branch than on the light one moves the step from 10.11 to 12.71 ps at tt, about 18.5 ps at ss.
+     - major
+     - Draw the light and heavy branches as mirror images, the load inverter being the only difference, and extract the first drawn cell before the benches switch to it.
+     - Pending: the drawn fine line's own bench and the fine bench on the extracted line.
+   * - 10
+     - The loop bench's transistor deck has no operating point at 350 MHz at tt (gmin and source stepping fail, singular-matrix warnings at device body nodes of the replica fine line and the reset mux).
+     - major
+     - Find the cause, or start the deck without an operating point.
+     - ``make loop-sweep`` at tt over its five frequencies.
+   * - 11
+     - The output buffer's balance moves with the corner: fall less rise is -19.4 ps at ss with 1.71 V and -40 C and +3.5 ps at ff, which alone takes 0.8 points of duty.
+     - minor
+     - Size the final stage for the middle of the corners and crossings.
+     - The output buffer bench (project row out_buffer_rise_fall, at most 10 ps) at every corner and crossing.
+   * - 12
+     - The added random jitter is about 1.25 ps rms on the worst path at ss (0.82 ps at tt), the fine line 69% of its variance, against a plan of 3.0 ps. A single bias point at mid-supply reads up to twice high and depends on the bandwidth chosen.
+     - minor
+     - Restate the budget from measured stages, and weight bias-point noise by the kick sensitivity of the dominant stage types.
+     - Pending: the noise bench (row random_jitter).
+   * - 13
+     - After reset both channel paths sit at tap 0 and fine 0, so the combiner's pull-up and pull-down fight (0.18 mW) and ck_out makes runt pulses while the first mapping moves the reset edge.
+     - minor
+     - The combiner holds ck_out low, with no fight, until the logic's ck_en rises with the channel's first load of mapped codes.
+     - The output buffer bench's case with ck_en low and set and reset coinciding, and the logic bench's ck_en case.
+   * - 14
+     - locked lags a large period change: a 20% shorter period leaves it high for 28 to 35 logic cycles with set and reset 0.37 T apart, a halved period for 132 to 194 cycles, and a restart or band handover maps the channel from band-search codes.
+     - minor
+     - Clear locked when the decisions leave the lock window, and freeze P outside tracking after the first lock.
+     - Pending: logic bench cases for the 20% and halved steps, a restart and a band handover.
