@@ -1,12 +1,12 @@
-.subckt fine_line vdd vss in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16
-+ d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
+.subckt fine_line vdd vss in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17
++ d18 d19
 
 * CELL 0
 xs0n light_select0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs0p light_select0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl0n1 light0 in light_stack0 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xl0n2 light_stack0 light_select0 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl0p1 light0 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34   $ with the combiner, centres rise less fall of mux and line between codes 0 and 31
+xl0p1 light0 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34   $ with the combiner, centres rise less fall of mux and line over the code range
 xl0p2 light0 light_select0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xh0n1 heavy0 in heavy_stack0 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xh0n2 heavy_stack0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
@@ -401,249 +401,9 @@ xc19n4 join_heavy19 light19 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.
 xc19p1 stage20 light19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 xc19p2 stage20 heavy19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 
-* CELL 20
-xs20n light_select20 d20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs20p light_select20 d20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl20n1 light20 stage20 light_stack20 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl20n2 light_stack20 light_select20 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl20p1 light20 stage20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl20p2 light20 light_select20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh20n1 heavy20 stage20 heavy_stack20 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh20n2 heavy_stack20 d20 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh20p1 heavy20 stage20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh20p2 heavy20 d20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk20n load20 heavy20 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk20p load20 heavy20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc20n1 stage21 light20 join_light20 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc20n2 join_light20 heavy20 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc20n3 stage21 heavy20 join_heavy20 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc20n4 join_heavy20 light20 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc20p1 stage21 light20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc20p2 stage21 heavy20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 21
-xs21n light_select21 d21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs21p light_select21 d21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl21n1 light21 stage21 light_stack21 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl21n2 light_stack21 light_select21 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl21p1 light21 stage21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl21p2 light21 light_select21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh21n1 heavy21 stage21 heavy_stack21 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh21n2 heavy_stack21 d21 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh21p1 heavy21 stage21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh21p2 heavy21 d21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk21n load21 heavy21 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk21p load21 heavy21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc21n1 stage22 light21 join_light21 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc21n2 join_light21 heavy21 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc21n3 stage22 heavy21 join_heavy21 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc21n4 join_heavy21 light21 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc21p1 stage22 light21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc21p2 stage22 heavy21 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 22
-xs22n light_select22 d22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs22p light_select22 d22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl22n1 light22 stage22 light_stack22 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl22n2 light_stack22 light_select22 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl22p1 light22 stage22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl22p2 light22 light_select22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh22n1 heavy22 stage22 heavy_stack22 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh22n2 heavy_stack22 d22 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh22p1 heavy22 stage22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh22p2 heavy22 d22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk22n load22 heavy22 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk22p load22 heavy22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc22n1 stage23 light22 join_light22 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc22n2 join_light22 heavy22 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc22n3 stage23 heavy22 join_heavy22 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc22n4 join_heavy22 light22 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc22p1 stage23 light22 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc22p2 stage23 heavy22 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 23
-xs23n light_select23 d23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs23p light_select23 d23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl23n1 light23 stage23 light_stack23 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl23n2 light_stack23 light_select23 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl23p1 light23 stage23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl23p2 light23 light_select23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh23n1 heavy23 stage23 heavy_stack23 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh23n2 heavy_stack23 d23 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh23p1 heavy23 stage23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh23p2 heavy23 d23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk23n load23 heavy23 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk23p load23 heavy23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc23n1 stage24 light23 join_light23 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc23n2 join_light23 heavy23 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc23n3 stage24 heavy23 join_heavy23 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc23n4 join_heavy23 light23 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc23p1 stage24 light23 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc23p2 stage24 heavy23 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 24
-xs24n light_select24 d24 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs24p light_select24 d24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl24n1 light24 stage24 light_stack24 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl24n2 light_stack24 light_select24 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl24p1 light24 stage24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl24p2 light24 light_select24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh24n1 heavy24 stage24 heavy_stack24 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh24n2 heavy_stack24 d24 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh24p1 heavy24 stage24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh24p2 heavy24 d24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk24n load24 heavy24 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk24p load24 heavy24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc24n1 stage25 light24 join_light24 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc24n2 join_light24 heavy24 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc24n3 stage25 heavy24 join_heavy24 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc24n4 join_heavy24 light24 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc24p1 stage25 light24 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc24p2 stage25 heavy24 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 25
-xs25n light_select25 d25 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs25p light_select25 d25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl25n1 light25 stage25 light_stack25 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl25n2 light_stack25 light_select25 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl25p1 light25 stage25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl25p2 light25 light_select25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh25n1 heavy25 stage25 heavy_stack25 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh25n2 heavy_stack25 d25 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh25p1 heavy25 stage25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh25p2 heavy25 d25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk25n load25 heavy25 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk25p load25 heavy25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc25n1 stage26 light25 join_light25 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc25n2 join_light25 heavy25 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc25n3 stage26 heavy25 join_heavy25 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc25n4 join_heavy25 light25 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc25p1 stage26 light25 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc25p2 stage26 heavy25 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 26
-xs26n light_select26 d26 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs26p light_select26 d26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl26n1 light26 stage26 light_stack26 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl26n2 light_stack26 light_select26 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl26p1 light26 stage26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl26p2 light26 light_select26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh26n1 heavy26 stage26 heavy_stack26 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh26n2 heavy_stack26 d26 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh26p1 heavy26 stage26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh26p2 heavy26 d26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk26n load26 heavy26 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk26p load26 heavy26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc26n1 stage27 light26 join_light26 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc26n2 join_light26 heavy26 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc26n3 stage27 heavy26 join_heavy26 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc26n4 join_heavy26 light26 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc26p1 stage27 light26 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc26p2 stage27 heavy26 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 27
-xs27n light_select27 d27 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs27p light_select27 d27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl27n1 light27 stage27 light_stack27 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl27n2 light_stack27 light_select27 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl27p1 light27 stage27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl27p2 light27 light_select27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh27n1 heavy27 stage27 heavy_stack27 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh27n2 heavy_stack27 d27 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh27p1 heavy27 stage27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh27p2 heavy27 d27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk27n load27 heavy27 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk27p load27 heavy27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc27n1 stage28 light27 join_light27 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc27n2 join_light27 heavy27 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc27n3 stage28 heavy27 join_heavy27 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc27n4 join_heavy27 light27 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc27p1 stage28 light27 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc27p2 stage28 heavy27 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 28
-xs28n light_select28 d28 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs28p light_select28 d28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl28n1 light28 stage28 light_stack28 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl28n2 light_stack28 light_select28 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl28p1 light28 stage28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl28p2 light28 light_select28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh28n1 heavy28 stage28 heavy_stack28 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh28n2 heavy_stack28 d28 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh28p1 heavy28 stage28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh28p2 heavy28 d28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk28n load28 heavy28 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk28p load28 heavy28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc28n1 stage29 light28 join_light28 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc28n2 join_light28 heavy28 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc28n3 stage29 heavy28 join_heavy28 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc28n4 join_heavy28 light28 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc28p1 stage29 light28 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc28p2 stage29 heavy28 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 29
-xs29n light_select29 d29 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs29p light_select29 d29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl29n1 light29 stage29 light_stack29 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl29n2 light_stack29 light_select29 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl29p1 light29 stage29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl29p2 light29 light_select29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh29n1 heavy29 stage29 heavy_stack29 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh29n2 heavy_stack29 d29 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh29p1 heavy29 stage29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh29p2 heavy29 d29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk29n load29 heavy29 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk29p load29 heavy29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc29n1 stage30 light29 join_light29 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc29n2 join_light29 heavy29 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc29n3 stage30 heavy29 join_heavy29 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc29n4 join_heavy29 light29 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc29p1 stage30 light29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc29p2 stage30 heavy29 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 30
-xs30n light_select30 d30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs30p light_select30 d30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl30n1 light30 stage30 light_stack30 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl30n2 light_stack30 light_select30 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl30p1 light30 stage30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl30p2 light30 light_select30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh30n1 heavy30 stage30 heavy_stack30 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh30n2 heavy_stack30 d30 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh30p1 heavy30 stage30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh30p2 heavy30 d30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk30n load30 heavy30 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk30p load30 heavy30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc30n1 stage31 light30 join_light30 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc30n2 join_light30 heavy30 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc30n3 stage31 heavy30 join_heavy30 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc30n4 join_heavy30 light30 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc30p1 stage31 light30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc30p2 stage31 heavy30 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
-* CELL 31
-xs31n light_select31 d31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs31p light_select31 d31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl31n1 light31 stage31 light_stack31 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl31n2 light_stack31 light_select31 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xl31p1 light31 stage31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xl31p2 light31 light_select31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh31n1 heavy31 stage31 heavy_stack31 vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh31n2 heavy_stack31 d31 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-xh31p1 heavy31 stage31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-xh31p2 heavy31 d31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk31n load31 heavy31 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xk31p load31 heavy31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xc31n1 stage32 light31 join_light31 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc31n2 join_light31 heavy31 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc31n3 stage32 heavy31 join_heavy31 vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc31n4 join_heavy31 light31 vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.15 ad=0.158 as=0.158 pd=1.67 ps=1.67
-xc31p1 stage32 light31 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-xc31p2 stage32 heavy31 vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
-
 * MATCH BUFFER
-xb1n buffer stage32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ loads the last cell like a cell input
-xb1p buffer stage32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xb1n buffer stage20 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ loads the last cell like a cell input
+xb1p buffer stage20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xb2n out buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2p out buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -668,18 +428,6 @@ cws17 stage17 vss 0.4f
 cws18 stage18 vss 0.4f
 cws19 stage19 vss 0.4f
 cws20 stage20 vss 0.4f
-cws21 stage21 vss 0.4f
-cws22 stage22 vss 0.4f
-cws23 stage23 vss 0.4f
-cws24 stage24 vss 0.4f
-cws25 stage25 vss 0.4f
-cws26 stage26 vss 0.4f
-cws27 stage27 vss 0.4f
-cws28 stage28 vss 0.4f
-cws29 stage29 vss 0.4f
-cws30 stage30 vss 0.4f
-cws31 stage31 vss 0.4f
-cws32 stage32 vss 0.4f
 cwo out vss 5f   $ 50 um to the detector or combiner and the code register
 
 .ends fine_line
