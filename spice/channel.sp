@@ -13,13 +13,13 @@ xmux_s
 + sq_hi2 sq_hi3 sq_hi4 sq_hi5 sq_hi6 sq_hi7 sq_lo0 sq_lo1 sq_lo2 sq_lo3 sq_lo4 sq_lo5
 + sq_lo6 sq_lo7 s_mux tap_mux
 xfine_s
-+ vdd vss s_mux s_edge sq_f0 sq_f1 sq_f1 sq_f2 sq_f2 sq_f2 sq_f2 sq_f3 sq_f3 sq_f3 sq_f3
-+ sq_f3 sq_f3 sq_f3 sq_f3 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4
-+ sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 vss fine_line
++ vdd vss s_mux s_edge sq_th0 sq_th1 sq_th2 sq_th3 sq_th4 sq_th5 sq_th6 sq_th7 sq_th8 sq_th9
++ sq_th10 sq_th11 sq_th12 sq_th13 sq_th14 sq_th15 sq_th16 sq_th17 sq_th18 sq_th19 fine_line
 xreg_s
 + vdd vss s_edge ch_load rst_n s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 sq_lo0
 + sq_lo1 sq_lo2 sq_lo3 sq_lo4 sq_lo5 sq_lo6 sq_lo7 sq_hi0 sq_hi1 sq_hi2 sq_hi3 sq_hi4 sq_hi5
-+ sq_hi6 sq_hi7 sq_f0 sq_f1 sq_f2 sq_f3 sq_f4 code_reg
++ sq_hi6 sq_hi7 sq_th0 sq_th1 sq_th2 sq_th3 sq_th4 sq_th5 sq_th6 sq_th7 sq_th8 sq_th9 sq_th10
++ sq_th11 sq_th12 sq_th13 sq_th14 sq_th15 sq_th16 sq_th17 sq_th18 sq_th19 code_reg
 
 * RESET PATH
 xmux_r
@@ -29,13 +29,13 @@ xmux_r
 + rq_hi2 rq_hi3 rq_hi4 rq_hi5 rq_hi6 rq_hi7 rq_lo0 rq_lo1 rq_lo2 rq_lo3 rq_lo4 rq_lo5
 + rq_lo6 rq_lo7 r_mux tap_mux
 xfine_r
-+ vdd vss r_mux r_edge rq_f0 rq_f1 rq_f1 rq_f2 rq_f2 rq_f2 rq_f2 rq_f3 rq_f3 rq_f3 rq_f3
-+ rq_f3 rq_f3 rq_f3 rq_f3 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4
-+ rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 vss fine_line
++ vdd vss r_mux r_edge rq_th0 rq_th1 rq_th2 rq_th3 rq_th4 rq_th5 rq_th6 rq_th7 rq_th8 rq_th9
++ rq_th10 rq_th11 rq_th12 rq_th13 rq_th14 rq_th15 rq_th16 rq_th17 rq_th18 rq_th19 fine_line
 xreg_r
 + vdd vss r_edge ch_load rst_n r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 rq_lo0
 + rq_lo1 rq_lo2 rq_lo3 rq_lo4 rq_lo5 rq_lo6 rq_lo7 rq_hi0 rq_hi1 rq_hi2 rq_hi3 rq_hi4 rq_hi5
-+ rq_hi6 rq_hi7 rq_f0 rq_f1 rq_f2 rq_f3 rq_f4 code_reg
++ rq_hi6 rq_hi7 rq_th0 rq_th1 rq_th2 rq_th3 rq_th4 rq_th5 rq_th6 rq_th7 rq_th8 rq_th9 rq_th10
++ rq_th11 rq_th12 rq_th13 rq_th14 rq_th15 rq_th16 rq_th17 rq_th18 rq_th19 code_reg
 
 * COMBINER AND SPINE DRIVER
 xrs vdd vss s_edge r_edge ck_mid rs_combiner

@@ -80,13 +80,13 @@ xmux_m
 + mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5 mq_hi6 mq_hi7 mq_lo0 mq_lo1 mq_lo2 mq_lo3 mq_lo4
 + mq_lo5 mq_lo6 mq_lo7 m_mux tap_mux
 xfine_m
-+ vdd vss m_mux m_out mq_f0 mq_f1 mq_f1 mq_f2 mq_f2 mq_f2 mq_f2 mq_f3 mq_f3 mq_f3 mq_f3
-+ mq_f3 mq_f3 mq_f3 mq_f3 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4
-+ mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 vss fine_line
++ vdd vss m_mux m_out mq_th0 mq_th1 mq_th2 mq_th3 mq_th4 mq_th5 mq_th6 mq_th7 mq_th8 mq_th9
++ mq_th10 mq_th11 mq_th12 mq_th13 mq_th14 mq_th15 mq_th16 mq_th17 mq_th18 mq_th19 fine_line
 xreg_m
 + vdd vss m_out m_load rst_n m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 mq_lo0
 + mq_lo1 mq_lo2 mq_lo3 mq_lo4 mq_lo5 mq_lo6 mq_lo7 mq_hi0 mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5
-+ mq_hi6 mq_hi7 mq_f0 mq_f1 mq_f2 mq_f3 mq_f4 code_reg
++ mq_hi6 mq_hi7 mq_th0 mq_th1 mq_th2 mq_th3 mq_th4 mq_th5 mq_th6 mq_th7 mq_th8 mq_th9 mq_th10
++ mq_th11 mq_th12 mq_th13 mq_th14 mq_th15 mq_th16 mq_th17 mq_th18 mq_th19 code_reg
 
 * REPLICA PATH
 * Held at tap 0 with the master's mux and fine line, so fixed delays cancel in the comparison.
@@ -96,8 +96,8 @@ xmux_r
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vdd vss
 + vss vss vss vss vss vss vdd vss vss vss vss vss vss vss r_mux tap_mux
 xfine_r
-+ vdd vss r_mux r_out cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
-+ cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal fine_line
++ vdd vss r_mux r_out cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
++ cal cal fine_line
 xdummy_n ck_dummy r_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ the master's holding register clock input
 xdummy_p ck_dummy r_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
