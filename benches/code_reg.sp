@@ -30,25 +30,41 @@ bc5 c5 0 v = v(toggle)
 vf0 f0 0 {vdd}
 vf1 f1 0 0
 vf2 f2 0 {vdd}
-vf3 f3 0 0
-vf4 f4 0 {vdd}
+vf3 f3 0 {vdd}
+vf4 f4 0 0
 
 * REGISTER AND ITS LOADS
 * Every tap is tied high, so each select line sees the mux's first level as in the line. The
-* fine outputs carry the fine line's select gates (1.94 um, about 2.9 fF a cell) as capacitors,
-* since the sweep holds the fine code.
+* fine selects carry a fine cell's select gates (1.94 um, about 2.9 fF) as capacitors, since the
+* sweep holds the fine code (13).
 xreg vdd 0 ck load rst_n c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 hi0
-+ hi1 hi2 hi3 hi4 hi5 hi6 hi7 q_f0 q_f1 q_f2 q_f3 q_f4 code_reg
++ hi1 hi2 hi3 hi4 hi5 hi6 hi7 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14
++ th15 th16 th17 th18 th19 code_reg
 xmux
 + vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd hi0 hi1 hi2 hi3 hi4 hi5 hi6
 + hi7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 mux_out tap_mux
-cf0 q_f0 0 2.9f
-cf1 q_f1 0 5.8f
-cf2 q_f2 0 11.6f
-cf3 q_f3 0 23.2f
-cf4 q_f4 0 46.4f
+cth0 th0 0 2.9f
+cth1 th1 0 2.9f
+cth2 th2 0 2.9f
+cth3 th3 0 2.9f
+cth4 th4 0 2.9f
+cth5 th5 0 2.9f
+cth6 th6 0 2.9f
+cth7 th7 0 2.9f
+cth8 th8 0 2.9f
+cth9 th9 0 2.9f
+cth10 th10 0 2.9f
+cth11 th11 0 2.9f
+cth12 th12 0 2.9f
+cth13 th13 0 2.9f
+cth14 th14 0 2.9f
+cth15 th15 0 2.9f
+cth16 th16 0 2.9f
+cth17 th17 0 2.9f
+cth18 th18 0 2.9f
+cth19 th19 0 2.9f
 
 * The post script reads the clock, the code and the selects, takes every write's result just
 * before the next clock edge and counts those with no tap or two taps. The reset must select tap 0

@@ -7,7 +7,7 @@ master path offset and fine step under one set of simulator options
 .param study_trtol={variant == 1 ? 15 : variant == 4 ? 3.5 : 7}
 .param study_step={variant == 1 ? 25p : variant == 2 ? 10p : variant == 3 ? 5p : 2.5p}
 .options trtol={study_trtol}
-.param period=2.5n m_coarse=28 m_fine=27
+.param period=2.5n m_coarse=28 m_fine=17
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -64,10 +64,10 @@ xload_r
 * FINE STEP
 * Fine lines at codes 0 and 16 into a detector, as in the master path.
 xfine_light
-+ vdd 0 ck_fine fine_light 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
++ vdd 0 ck_fine fine_light 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
 xfine_heavy
 + vdd 0 ck_fine fine_heavy vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
++ 0 0 fine_line
 xpd_fine vdd 0 fine_light fine_heavy fine_early pd
 
 .tran 1p 38n 0 {study_step}

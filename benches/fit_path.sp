@@ -98,9 +98,8 @@ xmux_m
 + 0 0 0 0 0 t3_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_m sel0 0 sel21 0 0 sel42 0 sel63
 + sel0 0 sel42 0 0 sel21 0 sel63 mux_m tap_mux
 xfine_m
-+ vdd 0 mux_m out_m code code code code code code code code code code code code code
-+ code code code code code code code code code code code code code code code code code code
-+ code fine_line
++ vdd 0 mux_m out_m code code code code code code code code code code code code code code code
++ code code code code code fine_line
 
 * REPLICA PATH
 xrx_r vdd 0 pad_r ck_r rx
@@ -119,9 +118,8 @@ xmux_r
 + 0 0 0 0 0 t3_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_r vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0
 + 0 mux_r tap_mux
 xfine_r
-+ vdd 0 mux_r out_r code code code code code code code code code code code code code
-+ code code code code code code code code code code code code code code code code code code
-+ code fine_line
++ vdd 0 mux_r out_r code code code code code code code code code code code code code code code
++ code code code code code fine_line
 
 * PATH ENDS
 * The master's holding register clock input, and the replica's dummy of it.
@@ -144,18 +142,18 @@ cw_early early 0 10f   $ 100 um to the logic
 .control
 set wr_singlescale
 set wr_vecnames
-save ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_m.stage21 xfine_m.stage22 xfine_m.stage23 xfine_m.stage24 xfine_m.stage25 xfine_m.stage26 xfine_m.stage27 xfine_m.stage28 xfine_m.stage29 xfine_m.stage30 xfine_m.stage31 xfine_m.stage32 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20 xfine_r.stage21 xfine_r.stage22 xfine_r.stage23 xfine_r.stage24 xfine_r.stage25 xfine_r.stage26 xfine_r.stage27 xfine_r.stage28 xfine_r.stage29 xfine_r.stage30 xfine_r.stage31 xfine_r.stage32
+save ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20
 tran 1p $&stop 0 $&max_step
 rusage all
-wrdata fit_path_b0.txt ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_m.stage21 xfine_m.stage22 xfine_m.stage23 xfine_m.stage24 xfine_m.stage25 xfine_m.stage26 xfine_m.stage27 xfine_m.stage28 xfine_m.stage29 xfine_m.stage30 xfine_m.stage31 xfine_m.stage32 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20 xfine_r.stage21 xfine_r.stage22 xfine_r.stage23 xfine_r.stage24 xfine_r.stage25 xfine_r.stage26 xfine_r.stage27 xfine_r.stage28 xfine_r.stage29 xfine_r.stage30 xfine_r.stage31 xfine_r.stage32
+wrdata fit_path_b0.txt ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20
 destroy all
 alterparam band = 1
 alterparam heavy = 1
 reset
-save ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_m.stage21 xfine_m.stage22 xfine_m.stage23 xfine_m.stage24 xfine_m.stage25 xfine_m.stage26 xfine_m.stage27 xfine_m.stage28 xfine_m.stage29 xfine_m.stage30 xfine_m.stage31 xfine_m.stage32 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20 xfine_r.stage21 xfine_r.stage22 xfine_r.stage23 xfine_r.stage24 xfine_r.stage25 xfine_r.stage26 xfine_r.stage27 xfine_r.stage28 xfine_r.stage29 xfine_r.stage30 xfine_r.stage31 xfine_r.stage32
+save ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20
 tran 1p $&stop 0 $&max_step
 rusage all
-wrdata fit_path_b1.txt ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_m.stage21 xfine_m.stage22 xfine_m.stage23 xfine_m.stage24 xfine_m.stage25 xfine_m.stage26 xfine_m.stage27 xfine_m.stage28 xfine_m.stage29 xfine_m.stage30 xfine_m.stage31 xfine_m.stage32 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20 xfine_r.stage21 xfine_r.stage22 xfine_r.stage23 xfine_r.stage24 xfine_r.stage25 xfine_r.stage26 xfine_r.stage27 xfine_r.stage28 xfine_r.stage29 xfine_r.stage30 xfine_r.stage31 xfine_r.stage32
+wrdata fit_path_b1.txt ck_m ck_r t3_m t3_r mux_m mux_r out_m out_r early xfine_m.stage1 xfine_m.stage2 xfine_m.stage3 xfine_m.stage4 xfine_m.stage5 xfine_m.stage6 xfine_m.stage7 xfine_m.stage8 xfine_m.stage9 xfine_m.stage10 xfine_m.stage11 xfine_m.stage12 xfine_m.stage13 xfine_m.stage14 xfine_m.stage15 xfine_m.stage16 xfine_m.stage17 xfine_m.stage18 xfine_m.stage19 xfine_m.stage20 xfine_r.stage1 xfine_r.stage2 xfine_r.stage3 xfine_r.stage4 xfine_r.stage5 xfine_r.stage6 xfine_r.stage7 xfine_r.stage8 xfine_r.stage9 xfine_r.stage10 xfine_r.stage11 xfine_r.stage12 xfine_r.stage13 xfine_r.stage14 xfine_r.stage15 xfine_r.stage16 xfine_r.stage17 xfine_r.stage18 xfine_r.stage19 xfine_r.stage20
 .endc
 
 .end

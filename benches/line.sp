@@ -153,7 +153,7 @@ xmux_m
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + 0 0 sel20 0 0 0 0 sel60 0 0 0 0 vdd 0 0 0 m_mux tap_mux
 xfine_m
-+ vdd 0 m_mux m_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
++ vdd 0 m_mux m_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
 xreg_m_n m_register m_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holding register clock input
 xreg_m_p m_register m_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -164,7 +164,7 @@ xmux_r
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 r_mux tap_mux
 xfine_r
-+ vdd 0 r_mux r_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
++ vdd 0 r_mux r_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
 xreg_r_n r_register r_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
 xreg_r_p r_register r_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

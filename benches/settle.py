@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measurement import measure, simulate, waveform  # noqa: E402
+from model.edge import FINE_CELLS  # noqa: E402
 
 PERIOD = 2.5e-9
 STEP = 0.05                 # the period gets 5% shorter
@@ -157,7 +158,7 @@ def preset(parameters, period_ps):
     for band in range(len(parameters.taps_ps)):
         coarse = numpy.arange(WINDOW[0], WINDOW[1] + 1)
         fine = numpy.rint((target - parameters.offset_ps - parameters.taps_ps[band, coarse]) / step)
-        inside = (fine >= 0) & (fine <= 31)
+        inside = (fine >= 0) & (fine <= FINE_CELLS)
         if inside.any():
             break
     else:

@@ -9,7 +9,7 @@ and, in steady state, the master path's edge at
 
     m_k = t_k + replica_ps + offset_ps + taps_ps[band, n] + fine_ps[f].
 
-Each path is a tap mux followed by a fine line of 32 cells with a thermometer select
+Each path is a tap mux followed by a fine line of 20 cells with a thermometer select
 (cells 0 to f - 1 heavy). The fine line's own delay at code 0 is fine_base_ps, so an
 edge leaves the replica path's mux at t_k + replica_ps - fine_base_ps. The master
 holding register takes the driven codes on every rising edge of the master path's
@@ -41,8 +41,8 @@ import numpy
 
 BANDS = 2
 TAPS = 64
-FINE_CODES = 32
-FINE_CELLS = 32
+FINE_CODES = 21
+FINE_CELLS = 20
 GROUP_CELLS = 8
 
 
@@ -60,7 +60,7 @@ def early(lead_ps, high_ps, detector_offset_ps=0.0):
 @dataclass
 class LineParameters:
     taps_ps: numpy.ndarray            # (2, 64), tap n above tap 0 per band
-    fine_ps: numpy.ndarray            # (32,), master fine code f above code 0
+    fine_ps: numpy.ndarray            # (21,), master fine code f above code 0
     cal_ps: float                     # replica fine line all heavy
     offset_ps: float                  # master less replica, tap 0, fine 0, cal low
     replica_ps: float                 # reference edge to the replica edge at the detector
@@ -110,7 +110,7 @@ class LineParameters:
 
     @classmethod
     def ideal(cls, coarse_ps=72.0, fine_ps=10.0, band_ratio=1.6, high_fraction=0.6, period_ps=2500.0, duty=0.5,
-              offset_ps=0.0, replica_ps=3600.0, fine_base_ps=3200.0, cal_steps=32, detector_offset_ps=0.0,
+              offset_ps=0.0, replica_ps=3600.0, fine_base_ps=3200.0, cal_steps=FINE_CELLS, detector_offset_ps=0.0,
               aperture_ps=0.0):
         """Even coarse and fine steps. H is high_fraction of period_ps at every code."""
         scale = band_ratio ** numpy.arange(BANDS)
@@ -211,7 +211,7 @@ class EdgeLoop:
         p = parameters
 
         self.mux_ps = p.replica_ps - p.fine_base_ps          # reference edge to the replica mux output
-        fine_heavy = numpy.append(numpy.diff(p.fine_ps), 0.0)
+        fine_heavy = numpy.diff(p.fine_ps)
         self.master_line = FineLine(p.fine_base_ps, fine_heavy, 0)
         self.replica_line = FineLine(p.fine_base_ps, numpy.full(FINE_CELLS, p.cal_ps / FINE_CELLS), 0)
 

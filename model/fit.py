@@ -267,7 +267,7 @@ def fit_path(runs, coarse):
               "band_ratio": coarse["mean_cell"][1] / coarse["mean_cell"][0], "coarse_growth_ps": coarse["growth"],
               "mux_excess_ps": excess_by_band, "excess_at_60_less_40_ps": faster,
               "offset_heavy_ps": offsets[1], "offset_at_60_ps": offset_high_duty,
-              "fine_step_16_ps": fine[16] / 16, "fine_31_ps": fine[31], "fine_32_stage_ps": steps[-1],
+              "fine_step_16_ps": fine[16] / 16, f"fine_{FINE_CELLS}_ps": fine[-1],
               "fine_nonlinearity_ps": numpy.abs(fine - straight).max(),
               "fine_sides_ps": numpy.abs(heavy_over["m"] - heavy_over["r"]).max(),
               "high_residual_ps": numpy.abs(residuals).max(),
@@ -357,7 +357,7 @@ def summary(parameters, checks=None):
         lines.append(f"  band {band}: tap 20 {p.taps_ps[band, 20]:.1f} ps, tap 60 {p.taps_ps[band, 60]:.1f} ps, "
                      f"cell {cell:.2f} ps (K {cell / p.fine_ps[1]:.2f}), high time {p.high_cell_ps[band]:+.2f} ps "
                      f"a tap")
-    lines.append(f"  fine step {p.fine_ps[1]:.2f} ps, code 31 {p.fine_ps[31]:.1f} ps, cal {p.cal_ps:.1f} ps, "
+    lines.append(f"  fine step {p.fine_ps[1]:.2f} ps, code {FINE_CELLS} {p.fine_ps[-1]:.1f} ps, cal {p.cal_ps:.1f} ps, "
                  f"offset {p.offset_ps:+.1f} ps, replica {p.replica_ps:.1f} ps, fine line at code 0 "
                  f"{p.fine_base_ps:.1f} ps")
     lines.append(f"  high time base {p.high_base_ps:+.1f} ps, {p.high_fine_ps:+.2f} ps a heavy fine cell, detector "

@@ -14,8 +14,9 @@ CHAIN3_PS = (213.0, 370.0)        # tap 3 less ck in the path deck
 MUX_PS = 230.0                    # receiver's edge at tap 0 to the mux output
 EXCESS_PS = {0: {21: -16.0, 42: -18.0, 63: -13.0}, 1: {21: 5.0, 42: 2.0, 63: 8.0}}
 FINE_BASE_PS = 3200.0
-STEPS_PS = 10.0 + 0.01 * np.arange(32) ** 2    # heavy less light, cell by cell
-LIGHT_PS = FINE_BASE_PS / 32
+CELLS = fit.FINE_CELLS
+STEPS_PS = 10.0 + 0.01 * np.arange(CELLS) ** 2    # heavy less light, cell by cell
+LIGHT_PS = FINE_BASE_PS / CELLS
 OFFSET_PS = 0.7                   # master less replica at tap 0
 HIGH_BASE_PS = 160.0
 HIGH_CELL_PS = (1.5, 1.3)
@@ -66,7 +67,7 @@ def path_file(folder, band, skews=None, flip=(-1.5, -1.5), glitch=False, stop_ps
     """One run of the path deck: pd reads early below flip[0] of pin skew, late above flip[1], unresolved
     between, and the master's fine line passes early_ps sooner in a slot at 60%."""
     skews = SKEWS_PS[band] if skews is None else skews
-    fine = fine_delay(band, 32)
+    fine = fine_delay(band, CELLS)
     vectors = {name: [] for name in fit.PATH_NODES[:-1] + fit.STAGES}
     level, points, levels = 0.0, [0.0], [0.0]
     for slot, (position, duty) in enumerate(zip(fit.POSITIONS, fit.DUTIES[band])):
@@ -87,15 +88,15 @@ def path_file(folder, band, skews=None, flip=(-1.5, -1.5), glitch=False, stop_ps
             out_high = high + HIGH_BASE_PS + position * HIGH_CELL_PS[band] - (position - 3) * GROWTH_PS[band]
         else:
             out_high = high + HIGH_BASE_PS + TAP0_HIGH_PS
-        out_high += band * 32 * HIGH_FINE_PS
+        out_high += band * CELLS * HIGH_FINE_PS
 
         for name, rise in (("ck_m", ck_m), ("ck_r", ck_r), ("t3_m", ck_m + CHAIN3_PS[band]),
                            ("t3_r", ck_r + CHAIN3_PS[band]), ("mux_m", mux_m), ("mux_r", mux_r), ("out_r", out_r)):
             vectors[name].append((rise, rise + high))
         vectors["out_m"].append((out_m, out_m + out_high))
         for side, mux, shift in (("m", mux_m, sooner), ("r", mux_r, 0.0)):
-            for cell in range(1, 33):
-                rise = mux + fine_delay(band, cell) - shift * cell / 32
+            for cell in range(1, CELLS + 1):
+                rise = mux + fine_delay(band, cell) - shift * cell / CELLS
                 vectors[f"xfine_{side}.stage{cell}"].append((rise, rise + high))
 
         target = VDD if skews[slot] < flip[0] else 0.0 if skews[slot] > flip[1] else VDD / 2
@@ -135,9 +136,9 @@ def test_fit_recovers_a_known_line(tmp_path):
     assert checks["offset_heavy_ps"] == pytest.approx(OFFSET_PS, abs=0.05)
     assert parameters.replica_ps == pytest.approx(MUX_PS + FINE_BASE_PS, abs=0.05)
     assert parameters.fine_base_ps == pytest.approx(FINE_BASE_PS, abs=0.05)
-    np.testing.assert_allclose(parameters.fine_ps, np.concatenate(([0.0], np.cumsum(STEPS_PS)[:31])), atol=0.05)
+    np.testing.assert_allclose(parameters.fine_ps, np.concatenate(([0.0], np.cumsum(STEPS_PS))), atol=0.05)
     assert parameters.cal_ps == pytest.approx(STEPS_PS.sum(), abs=0.05)
-    assert checks["fine_32_stage_ps"] == pytest.approx(STEPS_PS.sum(), abs=0.05)
+    assert checks[f"fine_{CELLS}_ps"] == pytest.approx(STEPS_PS.sum(), abs=0.05)
 
 
 def test_fit_recovers_the_high_time_terms(tmp_path):

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from model.edge import EdgeLoop, FineLine, LineParameters, early, wrap
+from model.edge import FINE_CELLS, FINE_CODES, EdgeLoop, FineLine, LineParameters, early, wrap
 
 PERIOD = 2500.0
 
@@ -11,7 +11,7 @@ PERIOD = 2500.0
 def irregular():
     """Ideal line with a fine line whose steps are all different."""
     parameters = LineParameters.ideal()
-    codes = np.arange(32)
+    codes = np.arange(FINE_CODES)
     parameters.fine_ps = 10.0 * codes + 0.3 * codes ** 2
     return parameters
 
@@ -44,7 +44,7 @@ def test_error_follows_band_and_cal():
     parameters = LineParameters.ideal(coarse_ps=50.0, band_ratio=1.5)
     loop = EdgeLoop(parameters, 4000.0)
     assert loop.error_ps(1, 40, 0) == pytest.approx(40 * 75.0 - 4000.0)
-    assert loop.error_ps(1, 40, 0, cal=1) == pytest.approx(40 * 75.0 - 320.0 - 4000.0)
+    assert loop.error_ps(1, 40, 0, cal=1) == pytest.approx(40 * 75.0 - FINE_CELLS * 10.0 - 4000.0)
 
 
 def test_wrap_keeps_half_a_period_either_side():
@@ -64,25 +64,23 @@ def test_detector_reads_early_only_inside_the_high_time():
     assert early(15.0, 1500.0, detector_offset_ps=10.0)
 
 
-@pytest.mark.parametrize("lead, expected", [(4.0, 1), (1400.0, 1), (1600.0, 0), (-6.0, 0)])
+@pytest.mark.parametrize("lead, expected", [(5.0, 1), (1400.0, 1), (1600.0, 0), (-5.0, 0)])
 def test_loop_detector_against_the_lead(lead, expected):
-    parameters = LineParameters.ideal(coarse_ps=50.0, fine_ps=1.0, high_fraction=0.6)
-    # tap 26 and the fine code give the delay exactly, 1 ps a code
+    parameters = LineParameters.ideal(coarse_ps=50.0, fine_ps=2.5, high_fraction=0.6)
+    # the tap and the fine code give the delay exactly, 2.5 ps a code
     delay = PERIOD - lead
-    coarse = int((delay - 0) // 50.0)
-    fine = delay - coarse * 50.0
-    if not 0 <= fine <= 31 or fine != int(fine):
-        coarse -= 1
-        fine = delay - coarse * 50.0
+    coarse = int(delay // 50.0)
+    fine = (delay - coarse * 50.0) / 2.5
+    assert fine == int(fine) and 0 <= fine <= FINE_CELLS
     assert steady(parameters, (0, coarse, int(fine), 0)) == [expected] * 10
 
 
 def test_detector_offset_moves_the_flip_point_the_right_way():
-    parameters = LineParameters.ideal(fine_ps=2.0, detector_offset_ps=10.0)
-    # codes (34, 2): delay 2452, lead 48; (34, 20): lead 12; (34, 22): lead 8
-    assert steady(parameters, (0, 34, 2, 0)) == [1] * 10
-    assert steady(parameters, (0, 34, 20, 0)) == [1] * 10
-    assert steady(parameters, (0, 34, 22, 0)) == [0] * 10
+    parameters = LineParameters.ideal(fine_ps=4.0, detector_offset_ps=10.0)
+    # codes (34, 1): delay 2452, lead 48; (34, 10): lead 12; (34, 11): lead 8
+    assert steady(parameters, (0, 34, 1, 0)) == [1] * 10
+    assert steady(parameters, (0, 34, 10, 0)) == [1] * 10
+    assert steady(parameters, (0, 34, 11, 0)) == [0] * 10
 
 
 def test_heavy_fine_cells_widen_the_master_pulse():
@@ -210,14 +208,15 @@ def test_stopped_line_group_passes_no_edge():
 
 
 def test_fine_code_change_reaches_only_the_cells_ahead():
-    line = FineLine(3200.0, np.full(32, 10.0), 0)
+    # halfway along the line when every cell turns heavy
+    line = FineLine(3200.0, np.full(FINE_CELLS, 10.0), 0)
     line.enter(0.0, "edge")
-    line.set_code(1600.0, 32)
-    assert line.next_exit()[0] == pytest.approx(1600.0 + 16 * 110.0)
+    line.set_code(1600.0, FINE_CELLS)
+    assert line.next_exit()[0] == pytest.approx(1600.0 + FINE_CELLS / 2 * (3200.0 / FINE_CELLS + 10.0))
 
-    line = FineLine(3200.0, np.full(32, 10.0), 0)
+    line = FineLine(3200.0, np.full(FINE_CELLS, 10.0), 0)
     line.enter(0.0, "edge")
-    line.set_code(1600.0, 8)
+    line.set_code(1600.0, FINE_CELLS // 2 - 2)
     assert line.next_exit()[0] == pytest.approx(3200.0)
 
 
@@ -248,7 +247,7 @@ def test_missing_parameter_file_fails(tmp_path):
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("cal_ps"),
     lambda data: data.update(spare=1.0),
-    lambda data: data.update(fine_ps=data["fine_ps"][:31]),
+    lambda data: data.update(fine_ps=data["fine_ps"][:-1]),
     lambda data: data.update(offset_ps="twelve"),
     lambda data: data.update(offset_ps=None),
     lambda data: data["taps_ps"][1].__setitem__(0, 3.0),
