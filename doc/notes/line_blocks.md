@@ -137,3 +137,39 @@ The line bench now holds the receiver, div4, the whole master line, the master a
 - The first trigger of the move was tap 20's fall. The selects then moved 22 to 36 ps after it, while the first-level branch was still rising, which sped the branch and cut the n = 20 high time by 9.2 ps at tt in band 0, 16 ps at ss and 4.2 ps at tt in band 1. The move now follows tap 22, and a trigger at tap 24 moved the high time by 1.1 ps more (tt, band 0), so about 1 ps of the effect remains.
 - The n = 60 end is timed on the first edge through the line from rest, and the second edge through 60 cells is faster by 6.8, 10.4 and 3.5 ps at tt, ss and ff in band 0, so that end reads about 0.2% long. The bench prints `first_edge_ps` for tap 20 and the replica, since tap 60's second edge is not always inside the run.
 - After the first stop of each run ngspice prints "doAnalyses: Too many iterations without convergence", and later stops print "pause requested". The waveforms are continuous across the stop, and we take it as a message left from dynamic gmin stepping at the operating point, not checked in the ngspice source.
+
+## Twenty-cell fine line with thermometer selects
+
+The 32-cell line spanned 316, 455 and 223 ps at tt, ss and ff, 2.4 times the largest coarse step it has to bridge (band 1's cell, in use at 200 MHz at every corner), and it was selected in binary groups of 1, 2, 4, 8 and 16 cells. A code change from 7 to 8 that met an edge inside the line could then give the edge up to twelve steps of error. The line now has 20 cells of the same unit cell, one select each, and the holding register decodes the 5-bit code into 20 thermometer selects (select i high while the code is above i), so a caught edge takes a delay between the old code's and the new one's. The cell's sizes, the match buffer and the wire loads are unchanged.
+
+### Cell count
+
+We took the fewest cells whose span (code 0 to code N, rising edges) is at least 1.2 times band 1's coarse cell at the three corners and at the four crossings. The step was measured on a scratch deck (not kept in the project): the receiver, two coarse cells with their tap loads, two tap muxes at tap 0, and two 20-cell lines, one all light into pd's clk and one all heavy into pd's d, each with a register clock input. It ran under `signoff sim` of a scratch configuration holding the seven corners, on commit 68d1710 (schematic, 5 ps step limit), and the span is the mean of two cycles at 400 MHz and 40% input. Halving the step limit at ss_n40C_1v71 moved the span by 0.02 ps.
+
+| Corner | Band 1 cell (ps) | 1.2 x cell (ps) | Rising step (ps) | Cells needed | Span of 20 cells (ps) | Margin (ps) | Span / cell | Falling step (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 134.2 | 161.0 | 10.31 | 16 | 206.2 | +45.2 | 1.54 | 11.71 |
+| ss_125C_1v71 | 179.6 | 215.5 | 14.82 | 15 | 296.5 | +81.0 | 1.65 | 13.70 |
+| ff_n40C_1v89 | 95.6 | 114.7 | 7.28 | 16 | 145.7 | +31.0 | 1.52 | 10.35 |
+| ss_n40C_1v71 | 191.4 | 229.7 | 11.91 | 20 | 238.2 | +8.5 | 1.24 | 16.16 |
+| ff_125C_1v71 | 119.5 | 143.4 | 10.47 | 14 | 209.3 | +65.9 | 1.75 | 10.67 |
+| tt_027C_1v80_rc_high | 145.3 | 174.4 | 10.31 | 17 | 206.2 | +31.9 | 1.42 | 11.71 |
+| tt_027C_1v80_rc_low | 123.9 | 148.7 | 10.31 | 15 | 206.2 | +57.6 | 1.66 | 11.71 |
+
+- ss at 1.71 V and -40 C sets the count. Its band 1 cell is the longest of all, while its rising fine step is 20% shorter than at ss_125C_1v71, so it needs 20 cells where the signed-off corners need 16.
+- The fine line holds no kit resistor or MIM capacitor, so the passive corners give the tt step. Their coarse cells differ through the band capacitor.
+- The falling step is longer than the rising one at every corner but ss_125C_1v71. The loop and the combiner act on rising edges, so the rising step sets the count.
+- The span at ss_n40C_1v71 leaves 8.5 ps over the 1.2 target, 4.4% of the coarse cell. A drawn line whose fine step shrinks more than its coarse cell would eat into it, so the extracted line must be checked against this.
+
+### Delay, balance and size
+
+- The line at code 0, tap mux output to line output, takes 1,971, 2,658 and 1,510 ps at tt, ss and ff on the rising edge (scratch deck above), against 3.2 to 4.3 ns for 32 cells.
+- The line's rise less fall moves by -28, +23 and -61 ps from code 0 to code 20 at tt, ss and ff, against -47, +29 and -95 ps over 31 codes on the 32-cell line, and by -85 ps at ss_n40C_1v71, where the falling step is 4.3 ps longer than the rising one. The tap mux is unchanged, so row tap_mux_rise_fall is as before.
+- The fine line has 364 transistors (580 before). The holding register has 397 (269 before), 128 of them in the fine decoder. The master level has 3,048 (3,352 before) and the channel level 2,748 (2,924 before).
+
+### Fine decoder
+
+The decoder sits after the five fine bit latches, beside the coarse decoders. With the code as 4h + l, the first level forms the complements of h >= j (j = 1 to 5) and of l >= m (m = 1 to 3), and each select is one OAI21, NAND2 or inverter of those, so every select passes two gates after its latch. Each output drives one fine cell's select gates (1.94 um, about 2.9 fF) and 4 fF of wire.
+
+- A scratch run of the register alone at ss_125C_1v71 (commit a18dc2b, schematic) wrote codes 0 to 20, 31, 7, 8, 21 and 0 in turn and found every select at its expected level before the next clock edge. The last select settled 1.1 ns after the clock edge, at the end of the write pulse.
+- The latches are not written at exactly the same moment, so a code change can show a mix of the old and new bits for the skew between bits. Decoded after the latches, such a mix gives a thermometer code that need not lie between the old and the new one. The selects change about 1 ns after the path's own rising edge, while the falling edge is in the line, and the next rising edge enters a period later.

@@ -10,7 +10,7 @@ H = duty T + high_base_ps + n high_cell_ps[band]
 
 and the detector reads early (the master needs more delay) when the master output is high at the replica edge, less detector_offset_ps. Inside half the aperture of a flip point the decision is drawn from a seeded generator.
 
-Each path is a tap mux and a 32-cell fine line. The model keeps the events that matter to the logic when codes move:
+Each path is a tap mux and a 20-cell fine line with thermometer selects. The model keeps the events that matter to the logic when codes move:
 
 - The master holding register takes the driven codes on every rising edge of the master path's output. A code driven at one reference edge first reaches the edges that leave the mux after the next master edge, so a change is seen by the detector one to two periods after it is driven.
 - A tap change switches the mux from one tap's waveform to the other's. An edge can be dropped, passed at the moment of the switch (new tap high, old tap low) or passed twice (a large step up).
@@ -43,7 +43,7 @@ What the model assumes from them:
 
 Both decks together cost 224 to 270 CPU-seconds a corner (the coarse deck 21 to 30 s at a 2.5 ps step limit, the path deck 203 to 240 s at 10 ps). The step limits come from the convergence check in `convergence.md`.
 
-The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one run of both decks, gathered in FOLDER, and writes the JSON with SOURCE, the run it came from, in its `source` field. The files of this release come from the model bench at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the balanced tap mux, the repaired pd and the binary holding register (schematic).
+The logic bench's fitted lines in `tests/cases/line_CORNER.json` are generated files: `python3 -m model.fit FOLDER VDD SOURCE OUTPUT` fits the data files of one run of both decks, gathered in FOLDER, and writes the JSON with SOURCE, the run it came from, in its `source` field. The files of this release come from the model bench at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the 20-cell fine line and the holding register with thermometer fine selects (schematic).
 
 ## Glue
 
