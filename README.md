@@ -185,7 +185,7 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 | early | out | detector decision, master edge before the replica edge |
 | b0 | in | band 1, the switched load of every coarse cell |
 | en0 to en7 | in | runs coarse cells 8g+1 to 8g+8 |
-| m_c0..5, m_f0..4 | in | master tap and fine code, binary (the holding register decodes the one-hot selects after its latches) |
+| m_c0..5, m_f0..4 | in | master tap and fine code, binary (the holding register decodes the one-hot tap selects and the thermometer fine selects after its latches) |
 | s_c0..5, s_f0..4 | in | set path tap and fine code, binary |
 | r_c0..5, r_f0..4 | in | reset path tap and fine code, binary |
 | m_load, ch_load | in | load enables of the master and channel holding registers, raised only after the codes have held for a logic cycle |
@@ -216,7 +216,7 @@ The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, whe
 
 The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A master code goes out only after m_load has been low for a whole cycle, m_load is then high for one cycle, and the first decision from that code reaches the counter four logic cycles after the code went out, because the register loads on the path's next edge, the line settles and the decision passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
 
-The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
+The calibration raises `cal`, which delays the replica by the 20 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (20 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
 
 Entering tracking clears the period average P. Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock, and only once the channel has been mapped from a P measured in tracking and the calibrated K and loaded. A run of 32 equal decisions while locked clears locked and slews the master four codes a fresh decision until the first reversal, after which it tracks and locks again; this catches a large change of the reference period. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
 
@@ -263,7 +263,7 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 - ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
 - The phase mapping runs over 35 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
-- The fine line's base delay is about 3.2 ns at tt (100 ps a cell) and 4.3 ns at ss (fit of the model bench), longer than a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
+- The fine line's base delay is about 2.0 ns at tt (99 ps a cell) and 2.7 ns at ss (scratch deck of the mux and fine line), about a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
 - The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
 
