@@ -302,9 +302,9 @@ xhi7_no hi7 hi7_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xhi7_po hi7 hi7_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * FINE DECODER
-* Select i is high while the held code is above i. With the code as 4 h + l (h from bits 4 to 2,
-* l from bits 1 and 0), code > 4 h' + l' - 1 when h > h' or when h = h' and l >= l'.
-* Every select passes two gates after the latches.
+* Select i is high while the held code is above i. With the code as 4h + l (h from bits 4 to 2,
+* l from bits 1 and 0), the code reaches 4j + m when h > j, or when h >= j and l >= m. Every
+* select passes two gates after the latches.
 xfl1_n1 low1_n q_f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfl1_n2 low1_n q_f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfl1_p1 fl1_s1 q_f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
