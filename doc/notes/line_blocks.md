@@ -173,3 +173,17 @@ The decoder sits after the five fine bit latches, beside the coarse decoders. Wi
 
 - A scratch run of the register alone at ss_125C_1v71 (commit a18dc2b, schematic) wrote codes 0 to 20, 31, 7, 8, 21 and 0 in turn and found every select at its expected level before the next clock edge. The last select settled 1.1 ns after the clock edge, at the end of the write pulse.
 - The latches are not written at exactly the same moment, so a code change can show a mix of the old and new bits for the skew between bits. Decoded after the latches, such a mix gives a thermometer code that need not lie between the old and the new one. The selects change about 1 ns after the path's own rising edge, while the falling edge is in the line, and the next rising edge enters a period later.
+
+### Fit and nominal K
+
+The model bench's fit on the 20-cell line (`signoff sim signoff/distal.toml model --corner CORNER` on the cells of commit a18dc2b, schematic) gives the figures below. The mean step is code 20 over 20. The first cell is driven by the tap mux and steps about 1.5 ps more than the others.
+
+| Figure (model bench's fit) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| mean fine step, first step (ps) | 10.23, 11.74 | 14.71, 16.07 | 7.21, 8.71 |
+| code 20, replica all heavy (ps) | 204.6, 204.8 | 294.3, 294.9 | 144.2, 144.5 |
+| fine line at code 0, mux output to pd (ps) | 1,975 | 2,661 | 1,516 |
+| K in band 0 and band 1 (coarse cell over mean step) | 6.27, 13.12 | 5.62, 12.18 | 6.79, 13.28 |
+| band ratio | 2.09 | 2.17 | 1.96 |
+
+K is within 0.6% of the 32-cell line's (6.30, 5.62 and 6.81 in band 0), so the logic's nominal K stays 7.0 in band 0 and 2.1 times that in band 1. The fitted lines of `tests/cases/` were generated from these runs.
