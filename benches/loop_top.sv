@@ -26,6 +26,7 @@ module loop_top #(
   output logic       locked,
   output logic       lost,
   output logic       cal_fail,
+  output logic       ck_en,
   output logic       done          // word window over, the run can stop
 );
 

@@ -32,7 +32,7 @@ module settle_top #(
   logic [7:0] reg_wdata, reg_rdata;
   logic [5:0] s_coarse, r_coarse;
   logic [4:0] s_fine, r_fine;
-  logic       ch_load, cal_fail;
+  logic       ch_load, cal_fail, ck_en;
 
   distal_logic logic_core (.*);
 

@@ -23,7 +23,8 @@ module distal_ctrl (
   output logic       cal,
   output logic       locked,
   output logic       lost,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       ck_en        // combiner enable, high once the channel is mapped
 );
 
   // STATES
@@ -77,7 +78,15 @@ module distal_ctrl (
   localparam int SearchStride   = 4;
   localparam int StaleDecisions = 3;     // decisions still from the old codes after a change
   localparam int LockWindow     = 2;     // fine steps either side of the tracking start
-  localparam int CalSteps       = 32;    // replica delay added by cal, in fine steps
+
+  // FINE LINE
+  // Fine codes run from 0 to FineMax, one heavy cell a code, and cal takes
+  // every replica cell heavy. The relock aims F2 below mid-range, because
+  // the nominal K sits at the top of each band's spread and leaves F2 high.
+  localparam int FineMax     = 19;
+  localparam int CalSteps    = FineMax;   // replica delay added by cal, in fine steps
+  localparam int ApproxFirst = 16;        // first trial of the successive approximation
+  localparam int RelockAim   = 7;         // F2 aimed at, in fine steps
 
   // Groups 0 to g of the coarse line for the highest g of six group codes.
   function automatic logic [7:0] groups_to(input logic [17:0] groups);
@@ -256,22 +265,25 @@ module distal_ctrl (
 
   // MASTER STEP WITH CARRY BY K
   // A carry moves the coarse code by one and the fine code by round(K), so the
-  // delay changes by the step alone. A carry by the span of 32 would reverse it.
+  // delay changes by the step alone. A carry by the span of the line would
+  // reverse it.
   logic              step_large;
-  logic        [6:0] step_amount, fine_sum, fine_carried;
+  logic signed [6:0] step_amount, fine_sum, fine_carried, carry_amount;
   logic        [5:0] k_round;
   logic              carry_request, carry_up, carry_down;
   logic        [4:0] fine_stepped;
 
-  assign k_round      = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
-  assign step_amount  = {{4{!decision}}, step_large || !decision, !decision && !step_large, !step_large};
-  assign fine_sum     = 7'(add(20'(fine), 20'(step_amount), 1'b0));
-  assign carry_request = !fine_sum[6] && fine_sum[5];
-  assign carry_up      = carry_request && !(&coarse);
-  assign carry_down   = fine_sum[6] && |coarse;
-  assign fine_carried = 7'(add(20'(fine_sum), 20'({7{carry_up}} ^ ({7{carry_up || carry_down}} & {1'b0, k_round})),
-                               carry_up));
-  assign fine_stepped = fine_carried[4:0] & {5{!fine_carried[6]}} | {5{fine_carried[5] && !fine_carried[6]}};
+  assign k_round       = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
+  assign step_amount   = decision ? (step_large ? 7'sd4 : 7'sd1) : (step_large ? -7'sd4 : -7'sd1);
+  assign fine_sum      = 7'(add(20'(fine), 20'(step_amount), 1'b0));
+  assign carry_request = fine_sum > FineMax;
+  assign carry_up      = carry_request && coarse != 6'd63;
+  assign carry_down    = fine_sum < 0 && coarse != 6'd0;
+
+  // minus round(K) as its complement with a carry in
+  assign carry_amount  = carry_up ? ~{1'b0, k_round} : carry_down ? {1'b0, k_round} : 7'd0;
+  assign fine_carried  = 7'(add(20'(carry_amount), 20'(fine_sum), carry_up));
+  assign fine_stepped  = fine_carried < 0 ? 5'd0 : fine_carried > FineMax ? 5'(FineMax) : fine_carried[4:0];
 
   // HARMONIC PROBES
   // The master is probed at P/2 - 2K and P/2 + 2K with P = n K + F of the codes
@@ -283,10 +295,11 @@ module distal_ctrl (
 
   assign probe_low   = |saved_coarse[5:2] ? {1'b0, 4'(decrement(10'(saved_coarse[5:2]))), saved_coarse[1]} : 6'd0;
   assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
-  assign probe_fine  = probe_twice[6] ? 5'd31 : probe_twice[5:1];
+  assign probe_fine  = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
 
   // RELOCK ADDER
-  // The relock count adds K/2 to F1 + 16, then takes K away a cycle at a time.
+  // The relock count adds K/2 to F1 + M - RelockAim, then takes K away a cycle
+  // at a time.
   // Bit 13 of the difference is its sign.
   logic [12:0] cal_work;       // relock count, then dividend and quotient
   logic [13:0] shared_b, shared_sum;
@@ -306,7 +319,7 @@ module distal_ctrl (
   logic [1:0] agree_count;
   logic [9:0] run_length;
   logic [7:0] check_timer;
-  logic       range_fault, slip_fault, search_top, past_window, k_small;
+  logic       range_fault, slip_fault, search_top, past_window;
   logic [3:0] count_up, count_down;
   logic       cal_next, cal_fail_set, k_divided;
 
@@ -322,23 +335,38 @@ module distal_ctrl (
   logic [5:0]  cal_remainder, cal_divisor;
   logic [6:0]  remainder_shifted;
   logic [7:0]  remainder_difference;
-  logic [4:0]  sar_mask, sar_below, sar_next;
+  logic [4:0]  sar_kept, sar_next;
+  logic [3:0]  sar_bit;
+  logic        sar_more;
 
   assign range_fault = coarse[5:4] == 2'b00;                   // n below 16
   assign slip_fault  = (locked || slewing) && run_length[9];   // 512 decisions without a reversal
   assign past_window = coarse >= 6'(SearchEnd);                 // n at the window's top or past it
   assign search_top  = coarse[5] && coarse[4] && (coarse[3] || &coarse[2:0]);   // SearchEnd - SearchStride or more
-  assign k_small     = !k_round[5] && !(k_round[4] && |k_round[3:0]);            // round(K) of 16 or less
   assign count_up    = 4'(increment(10'(count)));
   assign count_down  = 4'(decrement(10'(count)));
 
-  assign sar_mask             = 5'b1 << count[2:0];
-  assign sar_below            = sar_mask >> 1;
-  assign sar_next             = (decision ? fine : fine & ~sar_mask) | sar_below;
   assign cal_sum_next         = fine_sum_total;
   assign cal_difference       = shared_sum[12:0];
   assign remainder_shifted    = {cal_remainder, cal_work[11]};
   assign remainder_difference = 8'(subtract(20'(remainder_shifted), 20'(cal_divisor)));
+
+  // SUCCESSIVE APPROXIMATION
+  // Each fresh decision keeps or clears the trial bit, and the next trial is
+  // the highest lower bit that leaves the code inside the fine range. The
+  // search ends when no bit is left, so no code above FineMax goes out.
+  always_comb begin
+    sar_kept = decision ? fine : fine & ~(5'd1 << count);
+    sar_next = sar_kept;
+    sar_bit  = '0;
+    sar_more = 1'b0;
+    for (int trial = 3; trial >= 0; trial--)
+      if (!sar_more && trial < count && (sar_kept | 5'(1 << trial)) <= FineMax) begin
+        sar_next = sar_kept | 5'(1 << trial);
+        sar_bit  = 4'(trial);
+        sar_more = 1'b1;
+      end
+  end
 
   // Every event below belongs to one state, and the events of a state exclude
   // each other. A stop overrides them all, outside reset and wait.
@@ -409,16 +437,17 @@ module distal_ctrl (
   // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
   // cal high and the master moved to n2 = n1 + round((F1 + M/2) / K), the same
   // for F2, then the division with the master back at (n1, F1). Before the
-  // first approximation the master moves a cell to keep the lock inside the
-  // fine range of n1.
+  // first approximation the master moves down a cell where the fine code of
+  // the lock still fits in the range a cell lower, so that the relock
+  // spans as many cells as the range allows, and up a cell from the top code.
   assign cal_start        = in_calibrate && phase == CalStart;
-  assign start_up         = cal_start && k_small && fine[4] && fine[3];
-  assign start_down       = cal_start && k_small && !fine[4] && !fine[3] && coarse[5:4] != 2'b00;
+  assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
+  assign start_down       = cal_start && fine + k_round <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
-  assign search_end_phase = cal_search && count_zero;
+  assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
-  assign mean_fail        = cal_mean && fresh && (fine_sum[6] || fine_sum[5]);
-  assign mean_step        = cal_mean && fresh && !(fine_sum[6] || fine_sum[5]);
+  assign mean_fail        = cal_mean && fresh && (fine_sum < 0 || fine_sum > FineMax);
+  assign mean_step        = cal_mean && fresh && !(fine_sum < 0 || fine_sum > FineMax);
   assign mean_end         = cal_mean && count_zero;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
@@ -486,9 +515,11 @@ module distal_ctrl (
 
   assign count_four = cal_start || relock_done;
   assign count_next = in_wait ? count_up & {4{wait_count}}
-                    : count_four ? 4'd4
+                    : count_four ? 4'($clog2(ApproxFirst))
                     : mean_end && phase == CalMean2 ? 4'd11
-                    : cal_search || cal_mean || dividing ? count_down
+                    : search_end_phase ? 4'd15          // 16 decisions of the mean
+                    : cal_search ? sar_bit
+                    : cal_mean || dividing ? count_down
                     : count;
 
   assign cold_next        = wait_done || top_band || cold && !wait_preset && !cal_fail_set && !k_divided;
@@ -522,11 +553,11 @@ module distal_ctrl (
                                               coarse_back || !coarse_up4}), 1'b0));
 
     fine_next = fine;
-    if (write_fine)            fine_next = reg_wdata[4:0];
+    if (write_fine)            fine_next = reg_wdata > FineMax ? 5'(FineMax) : reg_wdata[4:0];
     else if (load_saved)       fine_next = saved_fine;
     else if (load_probe)       fine_next = probe_fine;
     else if (load_start)       fine_next = '0;
-    else if (fine_mid)         fine_next = 5'd16;
+    else if (fine_mid)         fine_next = 5'(ApproxFirst);
     else if (fine_approximate) fine_next = sar_next;
     else if (step_request)     fine_next = fine_stepped;
 
@@ -635,7 +666,7 @@ module distal_ctrl (
     if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};
     else if (in_calibrate)
       case (phase)
-        CalMean1:  cal_work <= {1'b0, fine[4], !fine[4], fine[3:0], 6'b0};   // F1 + 16
+        CalMean1:  cal_work <= 13'(add(20'({fine, 6'b0}), 20'((CalSteps - RelockAim) * 64), 1'b0));
         CalRound:  cal_work <= cal_difference;
         CalRelock: if (!shared_sum[13]) cal_work <= cal_difference;
         CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};
@@ -792,7 +823,7 @@ module distal_ctrl (
   // after valid and are unused here, so synthesis drops all but the set delay.
   // The first P of tracking restarts the mapper, which saves up to a mapping
   // before locked.
-  phase_map mapper (
+  phase_map #(.FineMax(FineMax)) mapper (
     .clk,
     .rst_n           (rst_core_n),
     .word            (phase_word),
@@ -859,6 +890,25 @@ module distal_ctrl (
 
       if (!in_track && !probing)                                       channel_ready <= 1'b0;
       else if (map_ready && map_tracked && map_word_fresh && !walk_clamped) channel_ready <= 1'b1;
+    end
+  end
+
+  // CLOCK ENABLE
+  // ck_en rises as ch_load falls after the first application mapped from a P
+  // of tracking, once every holding register has had its path edges under the
+  // load, or at once where that application changes no code. It holds until a
+  // disable or a reset.
+  logic load_tracked;   // the application under ch_load is from a P of tracking
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      load_tracked <= 1'b0;
+      ck_en        <= 1'b0;
+    end else begin
+      if (map_ready) load_tracked <= map_tracked;
+      if (!enable)                                                    ck_en <= 1'b0;
+      else if (ch_load && load_tracked
+               || map_ready && map_tracked && !channel_change)        ck_en <= 1'b1;
     end
   end
 

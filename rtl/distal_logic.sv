@@ -23,7 +23,8 @@ module distal_logic (
   output logic       cal,
   output logic       locked,
   output logic       lost,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       ck_en        // RS-latch combiner enable
 );
 
   distal_ctrl ctrl (
@@ -48,7 +49,8 @@ module distal_logic (
     .cal,
     .locked,
     .lost,
-    .cal_fail
+    .cal_fail,
+    .ck_en
   );
 
 endmodule

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // Phase word to channel codes, one multiply or divide step a logic cycle.
-module phase_map (
+module phase_map #(
+  parameter int FineMax = 19            // top fine code
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  word,
@@ -239,12 +241,13 @@ module phase_map (
 
   // SET CODES
   // The realised set delay 2 u - r + 128 f takes the place of the set
-  // remainder. A wrap keeps 19 bits.
+  // remainder. A wrap keeps 19 bits. A fine code above FineMax, which only a
+  // K above FineMax or a tap held at 63 can give, is held at FineMax.
   logic [5:0] rounded;
   logic [4:0] remainder_fine;
 
   assign rounded        = 6'(add(20'(remainder[11:7]), 20'd0, remainder[6]));
-  assign remainder_fine = rounded[4:0] | {5{rounded[5] || |remainder[19:12]}};
+  assign remainder_fine = remainder[19:12] != '0 || rounded > FineMax ? 5'(FineMax) : rounded[4:0];
 
   always_ff @(posedge clk) begin
     if (state == StateClamp) begin

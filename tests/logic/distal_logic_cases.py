@@ -22,22 +22,23 @@ ENABLE, RESTART, MANUAL, HOLD = 0x01, 0x02, 0x04, 0x08
 STATE_WAIT, STATE_SEARCH, STATE_CHECK, STATE_ACQUIRE, STATE_TRACK, STATE_CALIBRATE, STATE_ERROR = range(1, 8)
 
 OUTPUTS = ["reg_rdata", "band", "line_en", "m_coarse", "m_fine", "s_coarse", "s_fine", "r_coarse", "r_fine",
-           "m_load", "ch_load", "cal", "locked", "lost", "cal_fail"]
+           "m_load", "ch_load", "cal", "locked", "lost", "cal_fail", "ck_en"]
 
 
-def rtl_band_ratio():
-    """Band 1 load over band 0, as the RTL takes it for the nominal K."""
+def rtl_constant(kind, name):
+    """A localparam of distal_ctrl, as the RTL holds it."""
     path = ROOT / "rtl" / "distal_ctrl.sv"
-    found = re.search(r"localparam\s+real\s+BandRatio\s*=\s*([0-9.]+)\s*;", path.read_text())
+    found = re.search(rf"localparam\s+{kind}\s+{name}\s*=\s*([0-9.]+)\s*;", path.read_text())
     if not found:
-        raise ValueError(f"no BandRatio in {path}")
-    return float(found.group(1))
+        raise ValueError(f"no {name} in {path}")
+    return float(found.group(1)) if kind == "real" else int(found.group(1))
 
 
 # LOGIC FIGURES
-# The band ratio is read from the RTL, so that the sized load changes in one place.
+# The band ratio and the top fine code are read from the RTL, so that each changes in one place.
 SEARCH_WINDOW = (20, 59)
-BAND_RATIO = rtl_band_ratio()
+BAND_RATIO = rtl_constant("real", "BandRatio")
+FINE_MAX = rtl_constant("int", "FineMax")
 K_NOMINAL = [448, round(448 * BAND_RATIO)]   # 6.6 fixed point, band 0 at 7.0
 COLD_LOCK_LIMIT = 1200                  # reference cycles
 SLIP_LIMIT = 512
@@ -69,7 +70,7 @@ def line(corner, period_ps, fitted=True, **changes):
             raise FileNotFoundError(f"no fitted line for {corner}: {path}")
         return LineParameters.from_json(path)
     settings = {"coarse_ps": figures["coarse_ps"], "fine_ps": figures["fine_ps"], "band_ratio": BAND_RATIO,
-                "high_fraction": figures["high_fraction"], "period_ps": period_ps}
+                "high_fraction": figures["high_fraction"], "period_ps": period_ps, "cal_steps": FINE_MAX}
     settings.update(changes)
     return LineParameters.ideal(**settings)
 
@@ -95,9 +96,12 @@ def state_of(dut):
 
 
 async def sample(dut):
-    """Outputs just after the next rising edge of ck_ctl."""
+    """Outputs just after the next rising edge of ck_ctl, with every fine code inside the line."""
     await RisingEdge(dut.clk)
     await ReadOnly()
+    for prefix in ("m", "s", "r"):
+        fine = bits(getattr(dut, f"{prefix}_fine"))
+        assert fine <= FINE_MAX, f"{prefix}_fine is {fine}, above {FINE_MAX}"
     return {
         "band": bits(dut.band),
         "master": tap(dut, "m"),
@@ -109,6 +113,7 @@ async def sample(dut):
         "locked": bits(dut.locked),
         "lost": bits(dut.lost),
         "cal_fail": bits(dut.cal_fail),
+        "ck_en": bits(dut.ck_en),
         "line_en": bits(dut.line_en),
         "state": state_of(dut),
     }
@@ -170,7 +175,7 @@ async def read_k(dut):
 
 def lock_codes(parameters, period_ps, band, early_ps=0.0, fine_least=0):
     """Latest master codes at most early_ps before the given delay, with a fine code of at least fine_least."""
-    delay = parameters.offset_ps + parameters.taps_ps[band][:, None] + parameters.fine_ps[None, :]
+    delay = parameters.offset_ps + parameters.taps_ps[band][:, None] + parameters.fine_ps[None, :FINE_MAX + 1]
     delay[delay > period_ps - early_ps] = -numpy.inf
     delay[:, :fine_least] = -numpy.inf
     coarse, fine = numpy.unravel_index(numpy.argmax(delay), delay.shape)
@@ -188,7 +193,8 @@ def expected_band(parameters, period_ps):
 
 
 def fine_step(parameters):
-    return parameters.fine_ps[-1] / (len(parameters.fine_ps) - 1)
+    """Mean step over the codes in use, the step that the calibration measures K in."""
+    return parameters.fine_ps[FINE_MAX] / FINE_MAX
 
 
 def true_k(parameters, band):
@@ -381,10 +387,10 @@ for _high in (0.25, 0.85):
 
 
 # PRESET RELEASE
-async def release_tt(dut, word=None, early_ps=120, lock_count=4, fine_least=0, fitted=True):
+async def release_tt(dut, word=None, early_ps=120, lock_count=4, fine_least=0, fitted=True, **changes):
     """Locked at tt and 400 MHz from a preset, in the way the loop bench starts."""
     period_ps = 2500.0
-    parameters = line("tt", period_ps, fitted=fitted)
+    parameters = line("tt", period_ps, fitted=fitted, **changes)
     k = true_k(parameters, 0)
     coarse, fine = lock_codes(parameters, period_ps, 0, early_ps=early_ps, fine_least=fine_least)
     loop = await begin(dut, parameters, period_ps)
@@ -448,10 +454,11 @@ async def preset_release(dut):
 async def word_124_to_0(dut):
     """Enables cover every tap that a holding register may still hold, through a write of 124 then 0.
 
-    The ideal tt line puts the master at tap 30 and the reset path of word 124 at
-    tap 33, so group 4 serves the reset register alone.
+    The ideal tt line with a fine step of 14 ps puts the master at tap 31 with a
+    fine code of about 16 and the reset path of word 124 at tap 33, so group 4
+    serves the reset register alone.
     """
-    loop, parameters, start, k = await release_tt(dut, early_ps=100, fitted=False)
+    loop, parameters, start, k = await release_tt(dut, early_ps=100, fine_least=5, fitted=False, fine_ps=14.0)
     await write(dut, PHASE, 124)
 
     def group_covered(line_en, tap_code):
@@ -553,7 +560,7 @@ async def period_step(dut, factor, cold):
         cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
         assert cycles is not None, "no lock before the step"
     else:
-        loop, parameters, start, k = await release_tt(dut, early_ps=0, fine_least=24)
+        loop, parameters, start, k = await release_tt(dut, early_ps=0, fine_least=FINE_MAX - 7)
     await hold_lock(dut, loop, 16)
     k = await read_k(dut) / 64
 
@@ -656,11 +663,11 @@ async def lock_loss(dut):
     """A detector stuck at late while locked: unlocked after 32 decisions, lost after 512, then ERROR under hold.
 
     The slew that follows the first 32 moves the master a code a cycle, which on the fitted lines leaves
-    the coarse window before 512 decisions. A line of 25 fine steps a cell keeps it inside, so the slip
-    rule is what sets lost.
+    the coarse window before 512 decisions. A line of 15 fine steps a cell locked near the window's top
+    keeps it inside, so the slip rule is what sets lost.
     """
-    period_ps = 10000.0
-    parameters = line("tt", period_ps, fitted=False, coarse_ps=250.0, fine_ps=10.0)
+    period_ps = 8800.0
+    parameters = line("tt", period_ps, fitted=False, coarse_ps=150.0, fine_ps=10.0)
     coarse, fine = lock_codes(parameters, period_ps, 0, early_ps=60)
     loop = await begin(dut, parameters, period_ps)
     await preset(dut, coarse, fine, true_k(parameters, 0))
@@ -710,6 +717,76 @@ async def lock_loss(dut):
     clock.kill()
 
 
+# CLOCK ENABLE
+@cocotb.test()
+async def clock_enable(dut):
+    """ck_en is low through reset, the band search, calibration and acquisition, rises at the channel's first
+    load of codes mapped from a P of tracking, ahead of locked, never while the channel holds the reset codes,
+    and falls on a disable."""
+    period_ps = 2500.0
+    parameters = line("tt", period_ps)
+    await quiet_inputs(dut)
+    loop = ClosedLoop(dut, parameters, period_ps)
+    loop.start()
+    await Timer(round(6 * period_ps), unit="ps")
+    await ReadOnly()
+    assert bits(dut.ck_en) == 0, "ck_en high in reset"
+    await Timer(round(6 * period_ps), unit="ps")
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 4)
+    await write(dut, PHASE, 64)
+    await write(dut, CTRL, ENABLE)
+
+    # The mapper publishes in its load cycle, ch_load follows two cycles later,
+    # and ck_en rises as ch_load falls.
+    history, tracked_map, lock_cycle = [], None, None
+    for cycle in range(COLD_LOCK_LIMIT // 4 + 200):
+        now = await sample(dut)
+        if tracked_map is None and bits(dut.ctrl.map_ready) and bits(dut.ctrl.map_tracked):
+            tracked_map = cycle
+        history.append(now)
+        if now["locked"] and lock_cycle is None:
+            lock_cycle = cycle
+        if lock_cycle is not None and cycle >= lock_cycle + 64:
+            break
+    assert lock_cycle is not None and tracked_map is not None, "no lock, or no application from a tracked P"
+
+    rise = next(index for index, item in enumerate(history) if item["ck_en"])
+    track_entry = next(index for index, item in enumerate(history) if item["state"] == STATE_TRACK)
+    states_before = {item["state"] for item in history[:rise]}
+    changed = (history[tracked_map + 1]["set"], history[tracked_map + 1]["reset"]) != \
+              (history[tracked_map]["set"], history[tracked_map]["reset"])
+    dut._log.info("tracking from cycle %d, first tracked application at %d (codes changed %d), ck_en at %d, "
+                  "locked at %d, set %s reset %s", track_entry, tracked_map, changed, rise, lock_cycle,
+                  history[rise]["set"], history[rise]["reset"])
+    assert {STATE_SEARCH, STATE_CHECK, STATE_ACQUIRE, STATE_CALIBRATE} <= states_before, \
+        f"states before ck_en {sorted(states_before)}"
+    assert rise > track_entry, "ck_en high before tracking"
+    if changed:
+        assert rise == tracked_map + 3 and history[rise - 1]["ch_load"], f"ck_en at cycle {rise}, not as ch_load falls"
+    else:
+        assert rise == tracked_map + 1, f"ck_en at cycle {rise} after an application that changed no code"
+    assert rise <= lock_cycle, "locked before ck_en"
+    assert all(item["ck_en"] for item in history[rise:]), "ck_en fell while enabled"
+    reset_codes = [index for index, item in enumerate(history)
+                   if item["ck_en"] and item["set"] == (0, 0) and item["reset"] == (0, 0)]
+    assert not reset_codes, f"ck_en high on the reset codes at cycles {reset_codes[:5]}"
+
+    # a disable clears it, and so does a reset
+    await write(dut, CTRL, 0)
+    off = [(await sample(dut))["ck_en"] for _ in range(20)]
+    assert off[2:] == [0] * 18, f"ck_en after the disable {off}"
+    await write(dut, CTRL, ENABLE)
+    on = [(await sample(dut))["ck_en"] for _ in range(100)]
+    assert not any(on), "ck_en high again before a new lock"
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await ReadOnly()
+    assert bits(dut.ck_en) == 0, "ck_en high in reset"
+    loop.kill()
+
+
 # MASTER HANDSHAKE
 @cocotb.test()
 async def master_handshake(dut):
@@ -757,7 +834,10 @@ async def master_handshake(dut):
     assert not unloaded, f"codes out at cycles {unloaded[:5]} were never loaded"
     assert not stale, f"fresh decisions from an unloaded code at cycles {stale[:5]}"
     assert changes >= 20 and loads >= 20, "too few code changes to check"
-    assert history[-1]["held"] == history[-1]["master"]
+    # the last code out is loaded unless it went out too late for its load
+    last_change = max(index for index in range(1, len(history)) if history[index]["master"] != history[index - 1]["master"])
+    assert history[-1]["held"] == history[-1]["master"] or len(history) - last_change <= FRESH_CYCLES, \
+        f"the last code {history[-1]['master']} was not loaded"
     loop.kill()
 
 
@@ -929,7 +1009,7 @@ def split(delay, k_steps):
     """Coarse tap and rounded fine code of a delay in fine steps."""
     coarse = min(math.floor(delay / k_steps), 63) if k_steps > 0 else 63
     fine = math.floor(delay - coarse * k_steps + Fraction(1, 2))
-    return coarse, min(max(fine, 0), 31)
+    return coarse, min(max(fine, 0), FINE_MAX)
 
 
 def reference_codes(word, period, k_steps):
@@ -1026,8 +1106,8 @@ async def word_write_phases(dut):
 async def word_walk(dut):
     """A word write from 0 to 128 walks the channel in steps of at most 32 codes, four loads."""
     clock = await begin_open(dut)
-    await preset(dut, coarse=62, fine=31, k_steps=3.6)
-    period, k = held_period(62, 31, 3.6)
+    await preset(dut, coarse=62, fine=FINE_MAX, k_steps=3.6)
+    period, k = held_period(62, FINE_MAX, 3.6)
     await settle_channel(dut)
 
     history = []
@@ -1103,8 +1183,12 @@ async def registers(dut):
     assert await read(dut, CTRL) == HOLD, "restart does not clear itself"
     await write(dut, PHASE, 0)
 
-    # K of 24.0 needs the high nibble
-    await preset(dut, coarse=40, fine=0, k_steps=24.0, band=1)
+    # K of 24.0 needs the high nibble; a fine code above the line is held at its top
+    await preset(dut, coarse=40, fine=FINE_MAX + 1, k_steps=24.0, band=1)
+    assert await read(dut, FINE) == FINE_MAX, "FINE above the line not held at its top"
+    await write(dut, FINE, 0xFF)
+    assert await read(dut, FINE) == FINE_MAX, "FINE of 0xFF not held at the top of the line"
+    await write(dut, FINE, 0)
     assert await read(dut, KCAL_LOW) == 0x00
     assert await read(dut, KCAL_HIGH) == 0x06
     assert await read(dut, COARSE) == 40

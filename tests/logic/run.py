@@ -15,16 +15,12 @@ CASES = ["reset_outputs",
          *[f"harmonic_h{high}_{lock}" for high in (25, 85) for lock in ("t", "2t")],
          "preset_release", "word_124_to_0", "periodic_check", "calibration_fails", "period_step_longer",
          "period_step_shorter", "reference_stop", "restart", "lock_loss", "mapping", "word_write_phases", "word_walk",
-         "registers", "master_handshake", "lock_channel_ss_220", "lock_channel_ff_370", "top_handover",
+         "registers", "clock_enable", "master_handshake", "lock_channel_ss_220", "lock_channel_ff_370", "top_handover",
          *[f"slew_{change}_{corner}_290" for corner in ("ss", "ff") for change in ("longer", "shorter")],
          "manual_from_reset"]
 SEED = 20240601
 # Cases that fail for a known reason. They run and print like the others but are not counted as failures.
-MISSES = {
-    "cold_start_ss_300": "on the ss line the calibration gives K = 5.328 against the line's 5.623, 5.2% low against "
-                         "the case's 5%: F1 and F2 resolve to whole fine steps around the model's dither, and at "
-                         "300 MHz n2 - n1 = 3, so K moves in thirds of a step (doc/notes/logic.md)",
-}
+MISSES = {}
 
 
 def fail(message):
