@@ -1,13 +1,25 @@
 import random
+import re
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
 from cocotb.types import LogicArray
 
+def rtl_fine_max():
+    """Top fine code, the default of the mapper's FineMax."""
+    path = Path(__file__).resolve().parents[2] / "rtl" / "phase_map.sv"
+    found = re.search(r"parameter\s+int\s+FineMax\s*=\s*(\d+)", path.read_text())
+    if not found:
+        raise ValueError(f"no FineMax in {path}")
+    return int(found.group(1))
+
+
 SEED = 20240611
 CYCLES = 35          # load edge to load edge
 WALK_LIMIT = 2048    # 32 fine steps, 1/64 step
+FINE_MAX = rtl_fine_max()
 
 INPUTS = {"word": 8, "coarse_sum": 10, "fine_sum": 9, "k": 12}
 RESULTS = ["target_ideal", "set_ideal", "walk_clamped", "set_tap", "set_fine",
@@ -28,8 +40,8 @@ def divide_tap(dividend, divisor):
 
 
 def round_fine(remainder):
-    """Fine code of a remainder in 1/128 step, at most 31."""
-    return min((remainder + 64) >> 7, 31)
+    """Fine code of a remainder in 1/128 step, at most FINE_MAX."""
+    return min((remainder + 64) >> 7, FINE_MAX)
 
 
 def period_of(coarse_sum, fine_sum, k):
@@ -238,8 +250,10 @@ async def reset_values(dut):
 async def hand_worked(dut):
     """Cases worked by hand, in 1/64 step for delays and 1/128 step inside the division.
 
-    Each walk starts from the set delay of the case before, 0 for the first.
+    Each walk starts from the set delay of the case before, 0 for the first. The
+    worked fine codes are held at a FINE_MAX of 19.
     """
+    assert FINE_MAX == 19, "the worked cases hold fine codes at 19"
     k = 230                        # K = 3.6 as 6.6, 3.59375
     # n = 35, F = 2 over the block: P = (64 x 32 + 230 x 560) / 16 = 8178
     steady = {"coarse_sum": 560, "fine_sum": 32, "k": k}
@@ -265,17 +279,18 @@ async def hand_worked(dut):
          {"target_ideal": 0, "set_ideal": 2041, "walk_clamped": 1, "map_period": 8178,
           "set_tap": 8, "set_fine": 3, "reset_tap": 26, "reset_fine": 2}),
         # K = 40.0 and sums 57 and 20: P = (1280 + 145920) / 16 = 9200, u = 4600 walks up
-        # from 2041 to 4089; 8178 / 5120 = 1 r 3058, f = 3122 >> 7 = 24;
-        # reset 8178 - 3058 + 3072 + 9200 = 17392 / 5120 = 3 r 2032, f = 16
+        # from 2041 to 4089; 8178 / 5120 = 1 r 3058, f = 3122 >> 7 = 24, held at 19;
+        # reset 8178 - 3058 + 2432 + 9200 = 16752 / 5120 = 3 r 1392, f = 11
         ({"word": 128, "coarse_sum": 57, "fine_sum": 20, "k": 2560},
          {"target_ideal": 4600, "set_ideal": 4089, "walk_clamped": 1, "map_period": 9200,
-          "set_tap": 1, "set_fine": 24, "reset_tap": 3, "reset_fine": 16}),
-        # then u = 4600; 9200 / 5120 = 1 r 4080, f = 4144 >> 7 = 32, held at 31;
-        # reset 9200 - 4080 + 3968 + 9200 = 18288 / 5120 = 3 r 2928, f = 23
+          "set_tap": 1, "set_fine": 19, "reset_tap": 3, "reset_fine": 11}),
+        # then u = 4600; 9200 / 5120 = 1 r 4080, f = 4144 >> 7 = 32, held at 19;
+        # reset 9200 - 4080 + 2432 + 9200 = 16752, f = 11 again
         ({"word": 128, "coarse_sum": 57, "fine_sum": 20, "k": 2560},
          {"target_ideal": 4600, "set_ideal": 4600, "walk_clamped": 0, "map_period": 9200,
-          "set_tap": 1, "set_fine": 31, "reset_tap": 3, "reset_fine": 23}),
-        # K = 2.0 at n = 63, F = 31: P = (31744 + 129024) / 16 = 10048, u = 255 x 10048 / 256
+          "set_tap": 1, "set_fine": 19, "reset_tap": 3, "reset_fine": 11}),
+        # K = 2.0 at n = 63 and F = 31, a fine sum wider than the line gives:
+        # P = (31744 + 129024) / 16 = 10048, u = 255 x 10048 / 256
         # = 10008 walks up from 4600 to 6648; 13296 / 256 = 51 r 240, f = 2;
         # reset 13296 - 240 + 256 + 10048 = 23360 wraps at 20096 to 3264 / 256 = 12 r 192, f = 2
         ({"word": 255, "coarse_sum": 1008, "fine_sum": 496, "k": 128},
@@ -301,21 +316,22 @@ async def hand_worked(dut):
 async def edge_cases(dut):
     """Words 0 to 255 at K from 2.0 to 63.98, small and large P, and walks at and past their limit."""
     words = [0, 1, 64, 127, 128, 129, 192, 255]
-    # 2.0, 3.6, 4.0, 6.92, 24.0, 31.5, just above 31.5, 40.0, 63.98; then 0 and 1.0,
-    # which calibration never gives
-    k_codes = [128, 230, 256, 443, 1536, 2016, 2017, 2560, 4095, 0, 64]
-    # no decision, one F of 1, n of 1, 16, 35 with F 2, 63 with F 31, and the widest sums
-    sums = [(0, 0), (0, 1), (16, 0), (256, 0), (560, 32), (1008, 496), (1023, 511)]
+    # 2.0, 3.6, 4.0, 6.92, 24.0, FINE_MAX + 0.5, just above it, 40.0, 63.98; then 0 and
+    # 1.0, which calibration never gives
+    k_top = 64 * FINE_MAX + 32
+    k_codes = [128, 230, 256, 443, 1536, k_top, k_top + 1, 2560, 4095, 0, 64]
+    # no decision, one F of 1, n of 1, 16, 35 with F 2, 63 with the top fine code, and the widest sums
+    sums = [(0, 0), (0, 1), (16, 0), (256, 0), (560, 32), (1008, 16 * FINE_MAX), (1023, 511)]
     cases = []
     for k in k_codes:
         for coarse_sum, fine_sum in sums:
             for word in words:
                 cases.append({"word": word, "coarse_sum": coarse_sum, "fine_sum": fine_sum, "k": k})
 
-    # long walks both ways at n = 63, F = 31
+    # long walks both ways at n = 63 and the top fine code
     for k in [230, 1536, 4095]:
         for word in [0, 64, 128, 255, 0]:
-            cases.append({"word": word, "coarse_sum": 1008, "fine_sum": 496, "k": k})
+            cases.append({"word": word, "coarse_sum": 1008, "fine_sum": 16 * FINE_MAX, "k": k})
 
     applied, expected = 0, []
     for case in cases:
@@ -324,7 +340,7 @@ async def edge_cases(dut):
         applied = expected[-1]["set_ideal"]
     assert any(result["walk_clamped"] and result["offset"] > 0 for result in expected)
     assert any(result["walk_clamped"] and result["offset"] < 0 for result in expected)
-    assert any(result["set_fine"] == 31 and case["k"] > 2016 for case, result in zip(cases, expected))
+    assert any(result["set_fine"] == FINE_MAX and case["k"] > k_top for case, result in zip(cases, expected))
     assert any(result["reset_tap"] == 63 for result in expected)
     for result in expected:
         del result["offset"]
@@ -355,7 +371,7 @@ async def random_cases(dut):
     for index in range(600):
         k = rng.randint(128, 4095)
         if index % 2:
-            coarse, fine = rng.randint(16, 63), rng.randint(0, 31)
+            coarse, fine = rng.randint(16, 63), rng.randint(0, FINE_MAX)
             coarse_sum = 16 * coarse + rng.randint(-8, 8)
             fine_sum = max(16 * fine + rng.randint(-8, 8), 0)
         else:
@@ -376,7 +392,7 @@ async def inputs_latched(dut):
     rng = random.Random(SEED + 1)
 
     def draw():
-        return block(rng.randint(16, 63), rng.randint(0, 31), rng.randint(128, 4095), word=rng.randint(0, 255))
+        return block(rng.randint(16, 63), rng.randint(0, FINE_MAX), rng.randint(128, 4095), word=rng.randint(0, 255))
 
     first = draw()
     bench = Bench(dut, first)
