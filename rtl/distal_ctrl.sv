@@ -435,14 +435,15 @@ module distal_ctrl (
                     && decision == last_decision && &agree_count;
 
   // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
-  // cal high and the master moved to n2 = n1 + round((F1 + M/2) / K), the same
-  // for F2, then the division with the master back at (n1, F1). Before the
-  // first approximation the master moves down a cell where the fine code of
-  // the lock still fits in the range a cell lower, so that the relock
-  // spans as many cells as the range allows, and up a cell from the top code.
+  // cal high and the master moved to n2 = n1 + round((F1 + M - RelockAim) / K),
+  // the same for F2, then the division with the master back at (n1, F1).
+  // Before the first approximation the master moves down a cell where the
+  // fine code of the lock still fits in the range a cell lower, so that the
+  // relock spans as many cells as the range allows, and up a cell from the
+  // top code.
   assign cal_start        = in_calibrate && phase == CalStart;
   assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
-  assign start_down       = cal_start && fine + k_round <= FineMax && coarse >= 6'd16;
+  assign start_down       = cal_start && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
   assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
@@ -896,8 +897,8 @@ module distal_ctrl (
   // CLOCK ENABLE
   // ck_en rises as ch_load falls after the first application mapped from a P
   // of tracking, once every holding register has had its path edges under the
-  // load, or at once where that application changes no code. It holds until a
-  // disable or a reset.
+  // load. An application of that kind that changes no code raises it in the
+  // next cycle. It holds until a disable or a reset.
   logic load_tracked;   // the application under ch_load is from a P of tracking
 
   always_ff @(posedge clk or negedge rst_core_n) begin

@@ -190,6 +190,7 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 | r_c0..5, r_f0..4 | in | reset path tap and fine code, binary |
 | m_load, ch_load | in | load enables of the master and channel holding registers, raised only after the codes have held for a logic cycle |
 | cal | in | replica fine line all heavy, for the calibration |
+| ck_en | in | combiner enable from the logic; ck_out is held low while it is low |
 
 ## Registers
 
@@ -202,7 +203,7 @@ Register access is synchronous to ck_ctl through reg_en, reg_we, reg_addr[3:0], 
 | 2 | STATUS | state 0 | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [7:4] state |
 | 3 | BAND | 0 | band in use, 0 or 1 |
 | 4 | COARSE | 0 | master coarse code |
-| 5 | FINE | 0 | master fine code |
+| 5 | FINE | 0 | master fine code, 0 to 19 (a write above 19 is taken as 19) |
 | 6, 7 | KCAL | 7.0 | fine steps per coarse cell, 6.6 fixed point (low byte, then high nibble) |
 | 8 | LOCKCNT | 16 | decisions in the lock window before locked is set |
 
@@ -214,11 +215,13 @@ After reset and an enable write the logic waits 16 logic cycles and then searche
 
 The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, where P = n K + F is the lock delay in fine steps. A lock at 2T reads UP then DOWN, which a lock at T can never read, whatever the master path's high time H between two cells and T - 2 cells. The check runs before lock and every 256 logic cycles in tracking, and during a probe the P average, the remap, the lock window, the run length and the range check are frozen, so the channel and the loss rule never see it.
 
-The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A master code goes out only after m_load has been low for a whole cycle, m_load is then high for one cycle, and the first decision from that code reaches the counter four logic cycles after the code went out, because the register loads on the path's next edge, the line settles and the decision passes a two-flop synchroniser. A fine code that leaves 0 to 31 carries into the coarse code by round(K), never by the span.
+The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A master code goes out only after m_load has been low for a whole cycle, m_load is then high for one cycle, and the first decision from that code reaches the counter four logic cycles after the code went out, because the register loads on the path's next edge, the line settles and the decision passes a two-flop synchroniser. Each fine line has 19 cells, so a fine code runs from 0 to 19, and a fine code that leaves that range carries into the coarse code by round(K), never by the span.
 
-The calibration raises `cal`, which delays the replica by the 32 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (32 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
+The calibration raises `cal`, which delays the replica by the 19 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (19 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). Before the search for F1 the master moves down a coarse cell wherever its fine code plus round(K) still fits the range, and n2 = n1 + round((F1 + 12) / K), which aims F2 at 7. K is resolved to about one fine step over n2 - n1 cells, so the relock is made to span as many cells as the short range allows. The successive approximation skips any trial above 19. A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt).
 
 Entering tracking clears the period average P. Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock, and only once the channel has been mapped from a P measured in tracking and the calibrated K and loaded. A run of 32 equal decisions while locked clears locked and slews the master four codes a fresh decision until the first reversal, after which it tracks and locks again; this catches a large change of the reference period. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
+
+ck_en enables the RS-latch combiner. It is low from reset and while CTRL.enable is low. It rises as ch_load falls after the channel's first load of codes mapped from a P measured in tracking, which is the load before locked first rises, so every holding register has seen path edges under that load. If that mapping changes no code, ck_en rises in the next cycle. It then stays high until a reset or a disable, so ck_out stays low until the channel has been mapped.
 
 The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 35 logic cycles with one adder and one subtractor, one quotient bit a cycle, and the channel takes every result. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
