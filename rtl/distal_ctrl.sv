@@ -377,7 +377,8 @@ module distal_ctrl (
   logic check_probe, check_first, check_second, check_end;
   logic acquire_fresh, acquire_agree, acquire_step, acquire_done, acquire_top, top_band, top_fail;
   logic track_fault, track_ready, track_slew, track_check, track_step, track_entry, error_fault;
-  logic cal_start, start_up, start_down, cal_search, search_end_phase, cal_mean, mean_fail, mean_step, mean_end;
+  logic cal_start, start_up, start_down, start_moved, cal_search, search_end_phase, cal_mean, mean_fail, mean_step, mean_end;
+  logic mean_out, cal_retry;
   logic cal_round, cal_relock, relock_step, relock_fail, relock_done, cal_restored, dividing, divide_end, divide_fail;
   logic go_wait, go_search, go_check, go_acquire, go_track, go_calibrate, go_error, go_any;
   logic phase_zero, phase_load, count_four;
@@ -438,18 +439,22 @@ module distal_ctrl (
   // cal high and the master moved to n2 = n1 + round((F1 + M - RelockAim) / K),
   // the same for F2, then the division with the master back at (n1, F1).
   // Before the first approximation the master moves down a cell where the
-  // fine code of the lock still fits in the range a cell lower, so that the
+  // fine code of the lock plus round(K) still fits in the range, so that the
   // relock spans as many cells as the range allows, and up a cell from the
-  // top code.
+  // top code. A true K close to round(K) can leave F1 at the top after the
+  // move, so a mean of F1 that steps above the range moves the master back
+  // up and searches again.
   assign cal_start        = in_calibrate && phase == CalStart;
   assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
   assign start_down       = cal_start && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
   assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
-  assign mean_fail        = cal_mean && fresh && (fine_sum < 0 || fine_sum > FineMax);
-  assign mean_step        = cal_mean && fresh && !(fine_sum < 0 || fine_sum > FineMax);
-  assign mean_end         = cal_mean && count_zero;
+  assign mean_out         = cal_mean && fresh && (fine_sum < 0 || fine_sum > FineMax);
+  assign cal_retry        = mean_out && phase == CalMean1 && start_moved && fine_sum > FineMax;
+  assign mean_fail        = mean_out && !cal_retry;
+  assign mean_step        = cal_mean && fresh && !mean_out;
+  assign mean_end         = cal_mean && count_zero && !cal_retry;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
   assign relock_step      = cal_relock && !shared_sum[13] && !(&coarse);
@@ -482,8 +487,8 @@ module distal_ctrl (
   assign load_end         = search_end;
   assign coarse_up4       = search_up4 || check_first;
   assign coarse_down      = search_back || start_down;
-  assign coarse_move      = coarse_up4 || coarse_down || start_up || relock_step;
-  assign fine_mid         = cal_start || relock_done;
+  assign coarse_move      = coarse_up4 || coarse_down || start_up || relock_step || cal_retry;
+  assign fine_mid         = cal_start || relock_done || cal_retry;
   assign fine_approximate = cal_search;
   assign band_first       = wait_done;
   assign band_up          = search_band || top_band;
@@ -509,12 +514,12 @@ module distal_ctrl (
   assign phase_zero   = wait_preset || search_found || track_check || acquire_done && cold || divide_end;
   assign phase_target = {relock_done || search_end_phase && phase[2] || mean_end,
                          check_first || check_second || cal_round || mean_end || search_end_phase && !phase[2],
-                         check_probe || cal_start || check_second || cal_round || search_end_phase && phase[2]
+                         check_probe || cal_start || cal_retry || check_second || cal_round || search_end_phase && phase[2]
                          || mean_end && !phase[2]};
   assign phase_load   = phase_zero || |phase_target || search_end_phase;
   assign phase_next   = phase_load ? phase_target : phase;
 
-  assign count_four = cal_start || relock_done;
+  assign count_four = cal_start || relock_done || cal_retry;
   assign count_next = in_wait ? count_up & {4{wait_count}}
                     : count_four ? 4'($clog2(ApproxFirst))
                     : mean_end && phase == CalMean2 ? 4'd11
@@ -641,6 +646,7 @@ module distal_ctrl (
       backing     <= 1'b0;
       probe_early <= 1'b0;
       slewing     <= 1'b0;
+      start_moved <= 1'b0;
       cal_fail    <= 1'b0;
     end else begin
       state       <= state_next;
@@ -653,6 +659,8 @@ module distal_ctrl (
       backing     <= backing_next;
       probe_early <= probe_early_next;
       slewing     <= slewing_next;
+      if (cal_start)      start_moved <= start_down;
+      else if (cal_retry) start_moved <= 1'b0;
       if (band_first)        cal_fail <= 1'b0;
       else if (cal_fail_set) cal_fail <= 1'b1;
     end
@@ -661,7 +669,7 @@ module distal_ctrl (
   // CALIBRATION DATAPATH
   // Each register is set in calibration before it is read, so none has a reset.
   always_ff @(posedge clk) begin
-    if (!in_calibrate)                               cal_sum <= 10'(CalSteps * 16);
+    if (!in_calibrate || cal_retry)                  cal_sum <= 10'(CalSteps * 16);
     else if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
 
     if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};

@@ -550,6 +550,39 @@ async def calibration_fails(dut):
     loop.kill()
 
 
+# CALIBRATION RETRY
+@cocotb.test()
+async def calibration_retry(dut):
+    """A band-1 cell of 15.5 fine steps, above round(K) of the nominal 14.7: the master moves down a cell before
+    the search for F1, which leaves F1 at the top of the range, so it moves back up, searches again and
+    calibrates without cal_fail."""
+    period_ps = 5152.0
+    parameters = line("tt", period_ps, fitted=False, coarse_ps=73.8, fine_ps=10.0, high_fraction=0.6)
+    assert expected_band(parameters, period_ps) == 1, "the case's line does not take the period in band 1"
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+
+    retries, calibrated = 0, False
+    cycles, now = None, None
+    start = loop.reference_cycles
+    while loop.reference_cycles - start <= COLD_LOCK_LIMIT:
+        now = await sample(dut)
+        calibrated |= now["state"] == STATE_CALIBRATE
+        retries += bits(dut.ctrl.cal_retry)
+        if now["locked"]:
+            cycles = loop.reference_cycles - start
+            break
+    k = await read_k(dut) / 64
+    expected = true_k(parameters, 1)
+    dut._log.info("locked after %s reference cycles at %s band %d, %d retries, cal_fail %d, K %.3f against %.3f",
+                  cycles, now["master"], now["band"], retries, now["cal_fail"], k, expected)
+    assert calibrated and retries == 1, f"{retries} retries of the search for F1"
+    assert cycles is not None and now["band"] == 1, "no lock in band 1"
+    assert not now["cal_fail"], "calibration failed"
+    assert abs(k - expected) <= 0.05 * expected, f"K {k:.3f} against {expected:.3f}"
+    loop.kill()
+
+
 # PERIOD STEP
 async def period_step(dut, factor, cold):
     period_ps = 2500.0

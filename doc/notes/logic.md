@@ -252,10 +252,11 @@ The quarter shift stays within one fine step even where K is 5.2% low, because t
 Fine codes now run from 0 to FineMax (19), and cal takes the 19 replica cells heavy, so M = 19.
 The step, its carry by round(K), the probes, the mapper and a FINE write all hold codes inside 0 to 19, and the successive approximation skips any trial above 19.
 The relock aims F2 at 7 rather than mid-range, because the nominal K (7.0 and 14.7) sits at the top of each band's spread and F2 = F1 + 19 - (n2 - n1) K comes out high when the true K is lower.
-A sweep of lock positions (a script outside the project) keeps F2 within 1 to 18 for a true K of 5.5 to 7 in band 0 and 12 to about 14 in band 1. Above that in band 1 some locks relock out of range and set cal_fail, which keeps the nominal 14.7.
+A sweep of lock positions through these rules (a script outside the project) keeps F1 and F2 inside the range for a true K of 5.5 to 7.5 in band 0 and 12 to 14.5 in band 1. At 15 in band 1 about one lock in ten relocks out of range and sets cal_fail, which keeps the nominal 14.7.
 
 - The first version took the approximation's end from its own bit count, which then stood at 0, so each 16-decision mean lasted one cycle. K came out at 9.31 against 6.27 at tt in band 0. The end of the search now loads the count of the mean.
 - K resolves to about one fine step over n2 - n1 cells, because F1 and F2 each lie somewhere inside a step. With M = 19 a relock in band 1 spans one or two cells, against two or three on the 32-cell line. On the ff line at 200 MHz the calibration started at fine 4 of n = 52 and relocked over one cell, and K came out at 14.000 against the line's 13.272 (5.5%, cold_start_ff_200 failed). Before the search the master now moves down a cell whenever its fine code plus round(K) is at most 19, so F1 is as high as the range allows and the relock spans as many cells as it can. The same case then relocked from (51, 15) over two cells and gave 13.500 (1.7%).
+- That move trusts round(K), so a true K at or above it can leave F1 at the top code, where the mean of F1 steps out of the range and set cal_fail. On an ideal line with a band-1 cell of 15.5 fine steps at 5,152 ps the calibration failed that way and kept 14.7. A mean of F1 that steps above the range after the move now moves the master back up and searches again, once. The case calibration_retry runs that line and gets K = 15.000 against 15.498 without cal_fail.
 - A band-1 lock whose fine code has no second representation inside 0 to 19 (about 19 - K to 2K - 19) still relocks over one cell, and its K can be off by up to a step in 13, about 8%. tt at 236 MHz is such a lock and came out 0.8% low.
 
 Calibrations of the logic bench's cold starts (model: the RTL of commit 3edb703 in Icarus around copies of the fitted lines cut to 19 cells, with the replica's all-heavy delay taken as fine_ps[19] and the fine line's base delay scaled by 19/32; `python3 tests/logic/run.py`, not committed lines):
@@ -274,4 +275,4 @@ Calibrations of the logic bench's cold starts (model: the RTL of commit 3edb703 
 
 cold_start_ss_300 is no longer a listed miss. On the 32-cell line it gave K = 5.328 (5.2% low), and here 5.656 (0.8% high), with n2 - n1 = 3 in both. It passes because its two lock points now fall at nearly the same place inside their steps, not because the resolution improved: over three band-0 cells it is still up to a step in 17, about 6%.
 
-The logic is 2,618 generic cells (`make rtl`, `synth -noabc`), against 2,376 before. The comparisons with FineMax, the skipping approximation and the calibration's start rule take about 200 of the 242, and ck_en two flip-flops and a few gates.
+The logic is 2,618 generic cells (`make rtl`, `synth -noabc`), against 2,376 before. The comparisons with FineMax, the skipping approximation and the calibration's start rule and retry take most of the difference, and ck_en two flip-flops and a few gates.
