@@ -259,7 +259,7 @@ A sweep of lock positions through these rules (a script outside the project) kee
 - That move trusts round(K), so a true K at or above it can leave F1 at the top code, where the mean of F1 steps out of the range and set cal_fail. On an ideal line with a band-1 cell of 15.5 fine steps at 5,152 ps the calibration failed that way and kept 14.7. A mean of F1 that steps above the range after the move now moves the master back up and searches again, once. The case calibration_retry runs that line and gets K = 15.000 against 15.498 without cal_fail.
 - A band-1 lock whose fine code has no second representation inside 0 to 19 (about 19 - K to 2K - 19) still relocks over one cell, and its K can be off by up to a step in 13, about 8%. tt at 236 MHz is such a lock and came out 0.8% low.
 
-Calibrations of the logic bench's cold starts (model: the RTL of commit 3edb703 in Icarus around copies of the fitted lines cut to 19 cells, with the replica's all-heavy delay taken as fine_ps[19] and the fine line's base delay scaled by 19/32; `python3 tests/logic/run.py`, not committed lines):
+Calibrations of the logic bench's cold starts (model: the RTL of commit 67a0223 in Icarus around copies of the fitted lines cut to 19 cells, with the replica's all-heavy delay taken as fine_ps[19] and the fine line's base delay scaled by 19/32, copies that are not committed). K is from `python3 tests/logic/run.py`, and the codes of the two relocks from a copy of the cold-start case that reads them inside the logic.
 
 | Line, MHz | Band | (n1, F1) | (n2, F2) | K | Line's K | Error |
 |---|---|---|---|---|---|---|
@@ -275,4 +275,4 @@ Calibrations of the logic bench's cold starts (model: the RTL of commit 3edb703 
 
 cold_start_ss_300 is no longer a listed miss. On the 32-cell line it gave K = 5.328 (5.2% low), and here 5.656 (0.8% high), with n2 - n1 = 3 in both. It passes because its two lock points now fall at nearly the same place inside their steps, not because the resolution improved: over three band-0 cells it is still up to a step in 17, about 6%.
 
-The logic is 2,618 generic cells (`make rtl`, `synth -noabc`), against 2,376 before. The comparisons with FineMax, the skipping approximation and the calibration's start rule and retry take most of the difference, and ck_en two flip-flops and a few gates.
+The logic is 2,631 generic cells (`make rtl`, `synth -noabc`, commit 67a0223), against 2,376 before. The comparisons with FineMax, the skipping approximation and the calibration's start rule and retry take most of the difference, and ck_en two flip-flops and a few gates.
