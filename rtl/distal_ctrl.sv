@@ -377,8 +377,8 @@ module distal_ctrl (
   logic check_probe, check_first, check_second, check_end;
   logic acquire_fresh, acquire_agree, acquire_step, acquire_done, acquire_top, top_band, top_fail;
   logic track_fault, track_ready, track_slew, track_check, track_step, track_entry, error_fault;
-  logic cal_start, start_up, start_down, start_moved, cal_search, search_end_phase, cal_mean, mean_fail, mean_step, mean_end;
-  logic mean_out, cal_retry;
+  logic cal_start, start_up, start_down, start_moved, cal_search, search_end_phase, cal_retry;
+  logic cal_mean, mean_out, mean_fail, mean_step, mean_end;
   logic cal_round, cal_relock, relock_step, relock_fail, relock_done, cal_restored, dividing, divide_end, divide_fail;
   logic go_wait, go_search, go_check, go_acquire, go_track, go_calibrate, go_error, go_any;
   logic phase_zero, phase_load, count_four;
@@ -514,8 +514,8 @@ module distal_ctrl (
   assign phase_zero   = wait_preset || search_found || track_check || acquire_done && cold || divide_end;
   assign phase_target = {relock_done || search_end_phase && phase[2] || mean_end,
                          check_first || check_second || cal_round || mean_end || search_end_phase && !phase[2],
-                         check_probe || cal_start || cal_retry || check_second || cal_round || search_end_phase && phase[2]
-                         || mean_end && !phase[2]};
+                         check_probe || cal_start || cal_retry || check_second || cal_round
+                         || search_end_phase && phase[2] || mean_end && !phase[2]};
   assign phase_load   = phase_zero || |phase_target || search_end_phase;
   assign phase_next   = phase_load ? phase_target : phase;
 

@@ -868,7 +868,8 @@ async def master_handshake(dut):
     assert not stale, f"fresh decisions from an unloaded code at cycles {stale[:5]}"
     assert changes >= 20 and loads >= 20, "too few code changes to check"
     # the last code out is loaded unless it went out too late for its load
-    last_change = max(index for index in range(1, len(history)) if history[index]["master"] != history[index - 1]["master"])
+    last_change = max(index for index in range(1, len(history))
+                      if history[index]["master"] != history[index - 1]["master"])
     assert history[-1]["held"] == history[-1]["master"] or len(history) - last_change <= FRESH_CYCLES, \
         f"the last code {history[-1]['master']} was not loaded"
     loop.kill()
