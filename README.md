@@ -223,7 +223,7 @@ Entering tracking clears the period average P. Locked is set after LOCKCNT decis
 
 ck_en enables the RS-latch combiner. It is low from reset and while CTRL.enable is low. It rises as ch_load falls after the channel's first load of codes mapped from a P measured in tracking, which is the load before locked first rises, so every holding register has seen path edges under that load. If that mapping changes no code, ck_en rises in the next cycle. It then stays high until a reset or a disable, so ck_out stays low until the channel has been mapped.
 
-The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK). The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 35 logic cycles with one adder and one subtractor, one quotient bit a cycle, and the channel takes every result. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
+The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK), held at 19 for a K above that. The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 35 logic cycles with one adder and one subtractor, one quotient bit a cycle, and the channel takes every result. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
 Every timing deck runs with the default truncation tolerance, device bypass off and 1e12 ohm from every node to ground, so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The step limit is 5 ps unless a deck's own convergence check allows more, and each deck's check is one row of the table in `doc/notes/convergence.md`: halving the limit must move every figure by less than a tenth of its margin, and by less than 2 ps where the figure is an offset between two long paths.
