@@ -553,12 +553,19 @@ async def calibration_fails(dut):
 # CALIBRATION RETRY
 @cocotb.test()
 async def calibration_retry(dut):
-    """A band-1 cell of 15.5 fine steps, above round(K) of the nominal 14.7: the master moves down a cell before
-    the search for F1, which leaves F1 at the top of the range, so it moves back up, searches again and
-    calibrates without cal_fail."""
-    period_ps = 5152.0
-    parameters = line("tt", period_ps, fitted=False, coarse_ps=73.8, fine_ps=10.0, high_fraction=0.6)
+    """A band-1 cell of 17 fine steps, above round(K) + 1 of the nominal 14.7, and a lock 3.5 steps above tap 29:
+    acquisition ends at fine 4, the master moves down a cell before the search for F1, which leaves F1 above the
+    top of the range, so it moves back up, searches again and calibrates without cal_fail."""
+    period_ps = 4968.0
+    parameters = line("tt", period_ps, fitted=False, coarse_ps=81.0, fine_ps=10.0, high_fraction=0.6)
     assert expected_band(parameters, period_ps) == 1, "the case's line does not take the period in band 1"
+
+    # The retry needs the lock at most one acquisition step above the search's tap and more than FINE_MAX
+    # steps above the tap below it.
+    lock = (period_ps - parameters.delay_ps(1, 29, 0)) / fine_step(parameters)
+    below = (period_ps - parameters.delay_ps(1, 28, 0)) / fine_step(parameters)
+    assert 0 < lock < 4 and below > FINE_MAX + 0.5, f"lock {lock:.2f} and {below:.2f} steps above taps 29 and 28"
+
     loop = await begin(dut, parameters, period_ps)
     await write(dut, CTRL, ENABLE)
 
