@@ -298,8 +298,8 @@ module distal_ctrl (
   assign probe_fine  = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
 
   // RELOCK ADDER
-  // The relock count adds K/2 to F1 + M - RelockAim, then takes K away a cycle
-  // at a time.
+  // The relock count adds K/2 to F1 + M - RelockAim in band 1, or to 4 K in
+  // band 0, then takes K away a cycle at a time.
   // Bit 13 of the difference is its sign.
   logic [12:0] cal_work;       // relock count, then dividend and quotient
   logic [13:0] shared_b, shared_sum;
@@ -377,7 +377,7 @@ module distal_ctrl (
   logic check_probe, check_first, check_second, check_end;
   logic acquire_fresh, acquire_agree, acquire_step, acquire_done, acquire_top, top_band, top_fail;
   logic track_fault, track_ready, track_slew, track_check, track_step, track_entry, error_fault;
-  logic cal_start, start_up, start_down, start_moved, cal_search, search_end_phase, cal_retry;
+  logic cal_start, start_up, start_down, start_two, start_moved, cal_search, search_end_phase, cal_retry;
   logic cal_mean, mean_out, mean_fail, mean_step, mean_end;
   logic cal_round, cal_relock, relock_step, relock_fail, relock_done, cal_restored, dividing, divide_end, divide_fail;
   logic go_wait, go_search, go_check, go_acquire, go_track, go_calibrate, go_error, go_any;
@@ -436,17 +436,22 @@ module distal_ctrl (
                     && decision == last_decision && &agree_count;
 
   // Calibration: successive approximation of F1 at n1 and 16 decisions of it,
-  // cal high and the master moved to n2 = n1 + round((F1 + M - RelockAim) / K),
-  // the same for F2, then the division with the master back at (n1, F1).
-  // Before the first approximation the master moves down a cell where the
-  // fine code of the lock plus round(K) still fits in the range, so that the
-  // relock spans as many cells as the range allows, and up a cell from the
-  // top code. A true K close to round(K) can leave F1 at the top after the
-  // move, so a mean of F1 that steps above the range moves the master back
-  // up and searches again.
+  // cal high and the master moved to n2, the same for F2, then the division
+  // with the master back at (n1, F1). K is resolved to about a fine step over
+  // n2 - n1 cells, so F1 is taken high in the range and the relock spans as
+  // many cells as it can. In band 0 the master moves down two cells before
+  // the first approximation and relocks at n2 = n1 + 4, which keeps F1 and F2
+  // inside the range for a true K of 5.5 to 7.5. In band 1 it moves down a
+  // cell where the fine code plus round(K) still fits, and relocks at
+  // n2 = n1 + round((F1 + M - RelockAim) / K). Both bands move up a cell from
+  // the top code. A true K above the move's estimate can leave F1 above the
+  // top, so a mean of F1 that steps above the range moves the master back up
+  // a cell and searches again.
   assign cal_start        = in_calibrate && phase == CalStart;
   assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
-  assign start_down       = cal_start && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
+  assign start_two        = cal_start && !band && fine != FineMax && coarse >= 6'd18;
+  assign start_down       = start_two
+                         || cal_start && band && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
   assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
@@ -545,7 +550,7 @@ module distal_ctrl (
   logic        code_change, output_update, code_pending, handshake_idle, coarse_back;
   logic [1:0]  settle;
 
-  assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1
+  assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1, down by 2 with start_two
 
   always_comb begin
     coarse_next = coarse;
@@ -556,7 +561,7 @@ module distal_ctrl (
     else if (load_end)    coarse_next = 6'(SearchEnd);
     else if (coarse_move || (step_request && (carry_up || carry_down)))
       coarse_next = 6'(add(20'(coarse), 20'({{3{coarse_back}}, coarse_back || coarse_up4, coarse_back,
-                                              coarse_back || !coarse_up4}), 1'b0));
+                                              coarse_back && !start_two || !coarse_back && !coarse_up4}), 1'b0));
 
     fine_next = fine;
     if (write_fine)            fine_next = reg_wdata > FineMax ? 5'(FineMax) : reg_wdata[4:0];
@@ -675,7 +680,8 @@ module distal_ctrl (
     if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};
     else if (in_calibrate)
       case (phase)
-        CalMean1:  cal_work <= 13'(add(20'({fine, 6'b0}), 20'((CalSteps - RelockAim) * 64), 1'b0));
+        CalMean1:  cal_work <= band ? 13'(add(20'({fine, 6'b0}), 20'((CalSteps - RelockAim) * 64), 1'b0))
+                                    : 13'({k_cal, 2'b0});
         CalRound:  cal_work <= cal_difference;
         CalRelock: if (!shared_sum[13]) cal_work <= cal_difference;
         CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};

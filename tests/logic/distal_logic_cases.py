@@ -551,20 +551,16 @@ async def calibration_fails(dut):
 
 
 # CALIBRATION RETRY
-@cocotb.test()
-async def calibration_retry(dut):
-    """A band-1 cell of 17 fine steps, above round(K) + 1 of the nominal 14.7, and a lock 3.5 steps above tap 29:
-    acquisition ends at fine 4, the master moves down a cell before the search for F1, which leaves F1 above the
-    top of the range, so it moves back up, searches again and calibrates without cal_fail."""
-    period_ps = 4968.0
-    parameters = line("tt", period_ps, fitted=False, coarse_ps=81.0, fine_ps=10.0, high_fraction=0.6)
-    assert expected_band(parameters, period_ps) == 1, "the case's line does not take the period in band 1"
+async def calibration_retry_on(dut, band, coarse_ps, period_ps, tap, moves):
+    """Cold start on an ideal line whose lock sits more than FINE_MAX steps above the tap that the start move
+    reaches: one retry a cell higher, then K within 5% and no cal_fail."""
+    parameters = line("tt", period_ps, fitted=False, coarse_ps=coarse_ps, fine_ps=10.0, high_fraction=0.6)
+    assert expected_band(parameters, period_ps) == band, f"the case's line does not take the period in band {band}"
 
-    # The retry needs the lock at most one acquisition step above the search's tap and more than FINE_MAX
-    # steps above the tap below it.
-    lock = (period_ps - parameters.delay_ps(1, 29, 0)) / fine_step(parameters)
-    below = (period_ps - parameters.delay_ps(1, 28, 0)) / fine_step(parameters)
-    assert 0 < lock < 4 and below > FINE_MAX + 0.5, f"lock {lock:.2f} and {below:.2f} steps above taps 29 and 28"
+    # The lock is less than an acquisition step above the search's tap.
+    lock = (period_ps - parameters.delay_ps(band, tap, 0)) / fine_step(parameters)
+    moved = (period_ps - parameters.delay_ps(band, tap - moves, 0)) / fine_step(parameters)
+    assert 0 < lock < 8 and moved > FINE_MAX + 0.5, f"lock {lock:.2f} and {moved:.2f} steps above the two taps"
 
     loop = await begin(dut, parameters, period_ps)
     await write(dut, CTRL, ENABLE)
@@ -580,19 +576,38 @@ async def calibration_retry(dut):
             cycles = loop.reference_cycles - start
             break
     k = await read_k(dut) / 64
-    expected = true_k(parameters, 1)
+    expected = true_k(parameters, band)
     dut._log.info("locked after %s reference cycles at %s band %d, %d retries, cal_fail %d, K %.3f against %.3f",
                   cycles, now["master"], now["band"], retries, now["cal_fail"], k, expected)
     assert calibrated and retries == 1, f"{retries} retries of the search for F1"
-    assert cycles is not None and now["band"] == 1, "no lock in band 1"
+    assert cycles is not None and now["band"] == band, f"no lock in band {band}"
     assert not now["cal_fail"], "calibration failed"
     assert abs(k - expected) <= 0.05 * expected, f"K {k:.3f} against {expected:.3f}"
     loop.kill()
 
 
+@cocotb.test()
+async def calibration_retry(dut):
+    """A band-1 cell of 17 fine steps, above round(K) + 1 of the nominal 14.7, and a lock 3.5 steps above tap 29.
+
+    Acquisition ends at fine 4, the master moves down a cell before the search for F1, which leaves F1 above the
+    top of the range, so it moves back up a cell and searches again.
+    """
+    await calibration_retry_on(dut, band=1, coarse_ps=81.0, period_ps=4968.0, tap=29, moves=1)
+
+
+@cocotb.test()
+async def calibration_retry_band0(dut):
+    """A band-0 cell of 7.2 fine steps and a lock 6.5 steps above tap 40.
+
+    Acquisition ends at fine 8, the master moves down two cells before the search for F1, which leaves F1 above
+    the top of the range, so it moves back up a cell and searches again.
+    """
+    await calibration_retry_on(dut, band=0, coarse_ps=72.0, period_ps=2945.0, tap=40, moves=2)
+
+
 # PERIOD STEP
-async def period_step(dut, factor, cold):
-    period_ps = 2500.0
+async def period_step(dut, factor, cold, period_ps=2500.0):
     parameters = line("tt", period_ps)
     if cold:
         loop = await begin(dut, parameters, period_ps)
@@ -607,15 +622,20 @@ async def period_step(dut, factor, cold):
     loop.set_period(period_ps * factor)
     step_ps = fine_step(parameters)
     previous, coarse_moves, settled, last_out, tail, unlocked = None, 0, None, None, [], []
+    coarse = None
     for cycle in range(400):
         now = await sample(dut)
         assert not now["lost"], f"lost set {cycle} cycles after the step"
-        # a slew moves the master in acquisition, so moves are taken between tracking samples
+        # a slew moves the master in acquisition, so sizes are checked between tracking samples
         if now["state"] == STATE_TRACK and previous is not None and now["master"] != previous:
             change = parameters.delay_ps(now["band"], *now["master"]) - parameters.delay_ps(now["band"], *previous)
             assert abs(change) <= 1.5 * step_ps, f"{previous} to {now['master']} moves {change:.1f} ps"
-            coarse_moves += now["master"][0] != previous[0]
         previous = now["master"] if now["state"] == STATE_TRACK else None
+
+        # carries of tracking and of a slew
+        if now["state"] in (STATE_TRACK, STATE_ACQUIRE):
+            coarse_moves += coarse is not None and now["master"][0] != coarse
+            coarse = now["master"][0]
         if now["state"] == STATE_CHECK:
             continue   # a periodic probe moves the master away on purpose
         error = abs(delay_error(loop, now))
@@ -645,8 +665,12 @@ async def period_step_longer(dut):
 
 @cocotb.test()
 async def period_step_shorter(dut):
-    """A 5% shorter period while locked after a cold start, through a carry down."""
-    await period_step(dut, 1 / 1.05, cold=True)
+    """A 5% shorter period while locked after a cold start at 300 MHz, through a carry down.
+
+    The calibration leaves a band-0 lock at fine 12 or more, where 5% of 400 MHz takes fewer fine steps. From
+    there the slew after 32 equal decisions makes the carry.
+    """
+    await period_step(dut, 1 / 1.05, cold=True, period_ps=1e6 / 300)
 
 
 # REFERENCE STOP

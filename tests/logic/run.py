@@ -13,7 +13,8 @@ CASES = ["reset_outputs",
          *[f"cold_start_{corner}_{mhz}" for corner in ("tt", "ss", "ff") for mhz in (200, 236, 300, 400)],
          "search_fails",
          *[f"harmonic_h{high}_{lock}" for high in (25, 85) for lock in ("t", "2t")],
-         "preset_release", "word_124_to_0", "periodic_check", "calibration_fails", "calibration_retry",
+         "preset_release", "word_124_to_0", "periodic_check",
+         "calibration_fails", "calibration_retry", "calibration_retry_band0",
          "period_step_longer", "period_step_shorter", "reference_stop", "restart", "lock_loss", "mapping",
          "word_write_phases", "word_walk",
          "registers", "clock_enable", "master_handshake", "lock_channel_ss_220", "lock_channel_ff_370", "top_handover",
@@ -21,12 +22,7 @@ CASES = ["reset_outputs",
          "manual_from_reset"]
 SEED = 20240601
 # Cases that fail for a known reason. They run and print like the others but are not counted as failures.
-MISSES = {
-    "cold_start_ss_300": "on the ss line the calibration gives K = 5.328 against the line's 5.616, 5.1% low against "
-                         "the case's 5%: F1 and F2 resolve to whole fine steps around the model's dither, and the "
-                         "relock from (39, 7.5) to (42, 11.5) spans three cells, so K moves in thirds of a step "
-                         "(doc/notes/logic.md)",
-}
+MISSES = {}
 
 
 def fail(message):
