@@ -247,32 +247,65 @@ A scratch scan outside the project (model: the logic bench's cold start at word 
 
 The quarter shift stays within one fine step even where K is 5.2% low, because the mapping uses the same K for P = nK + F and for the tap: u = wP/256 and its tap floor(u/K) scale together, so a K error cancels except in the rounding. The 5% bound of the case is therefore a proxy that the calibration's whole-step resolution cannot always meet at n2 - n1 = 3, and the rows that K serves (quarter_shift, and the duty through the half-period path) do not depend on it at this size. The case stays in the bench as a listed miss with this cause; the calibration is left as designed.
 
-## Fine line of 19 cells
+## Fine line of 20 cells
 
-Fine codes now run from 0 to FineMax (19), and cal takes the 19 replica cells heavy, so M = 19.
-The step, its carry by round(K), the probes, the mapper and a FINE write all hold codes inside 0 to 19, and the successive approximation skips any trial above 19.
-The relock aims F2 at 7 rather than mid-range, because the nominal K (7.0 and 14.7) sits at the top of each band's spread and F2 = F1 + 19 - (n2 - n1) K comes out high when the true K is lower.
-A sweep of lock positions through these rules (a script outside the project) keeps F1 and F2 inside the range for a true K of 5.5 to 7.5 in band 0 and 12 to 14.5 in band 1. At 15 in band 1 about one lock in ten relocks out of range and sets cal_fail, which keeps the nominal 14.7.
+Fine codes now run from 0 to FineMax (20), and cal takes the 20 replica cells heavy, so M = 20.
+The step, its carry by round(K), the probes, the mapper and a FINE write all hold codes inside 0 to 20, and the successive approximation skips any trial above 20.
 
-- The first version took the approximation's end from its own bit count, which then stood at 0, so each 16-decision mean lasted one cycle. K came out at 9.31 against 6.27 at tt in band 0. The end of the search now loads the count of the mean.
-- K resolves to about one fine step over n2 - n1 cells, because F1 and F2 each lie somewhere inside a step. With M = 19 a relock in band 1 spans one or two cells, against two or three on the 32-cell line. On the ff line at 200 MHz the calibration started at fine 4 of n = 52 and relocked over one cell, and K came out at 14.000 against the line's 13.272 (5.5%, cold_start_ff_200 failed). Before the search the master now moves down a cell whenever its fine code plus round(K) is at most 19, so F1 is as high as the range allows and the relock spans as many cells as it can. The same case then relocked from (51, 15) over two cells and gave 13.500 (1.7%).
-- That move trusts round(K), so a true K at or above it can leave F1 at the top code, where the mean of F1 steps out of the range and set cal_fail. On an ideal line with a band-1 cell of 15.5 fine steps at 5,152 ps the calibration failed that way and kept 14.7. A mean of F1 that steps above the range after the move now moves the master back up and searches again, once. The case calibration_retry runs that line and gets K = 15.000 against 15.498 without cal_fail.
-- A band-1 lock whose fine code has no second representation inside 0 to 19 (about 19 - K to 2K - 19) still relocks over one cell, and its K can be off by up to a step in 13, about 8%. tt at 236 MHz is such a lock and came out 0.8% low.
+K is resolved to about one fine step over n2 - n1 cells.
+Around the edge model the master dithers between the two codes either side of a lock point with the same pattern wherever the point lies between them, so each mean of 16 decisions comes out at the midpoint of its two codes, and M + F1 - F2 is a whole number of steps within one step of the truth.
+The calibration therefore takes F1 high in the range and makes the relock span as many cells as it can:
 
-Calibrations of the logic bench's cold starts (model: the RTL of commit 67a0223 in Icarus around copies of the fitted lines cut to 19 cells, with the replica's all-heavy delay taken as fine_ps[19] and the fine line's base delay scaled by 19/32, copies that are not committed). K is from `python3 tests/logic/run.py`, and the codes of the two relocks from a copy of the cold-start case that reads them inside the logic.
+- Band 0. Before the search for F1 the master moves down two cells from the acquisition's lock, and the relock takes n2 = n1 + 4. Acquisition ends at fine 4 or 8 above the search's tap, so F1 lies between 2K and 3K, and F2 = F1 + 20 - 4K stays inside the range for a true K of 5.5 to 7.5. K then resolves to a step in four cells, 4.5% at K = 5.5.
+- Band 1. The master moves down a cell where its fine code plus round(K) is at most 20, and the relock takes n2 = n1 + round((F1 + 13) / K), which aims F2 at 7. The nominal K (14.7) sits at the top of the band's spread, and F2 = F1 + 20 - (n2 - n1) K comes out high when the true K is lower, hence the low aim. A relock spans one or two cells, and a lock whose fine code has no second representation inside 0 to 20 relocks over one, where K can be off by up to a step in 12, about 8%.
+- In both bands the master moves up a cell from the top code. A true K above the move's estimate can leave F1 above the top, where the first decision of the mean steps to 21. The master then moves back up a cell and searches again, once. Without that retry the calibration sets cal_fail and keeps the nominal K.
+
+### Where the retry is reached
+
+The band search ends at the last tap n whose delay at fine 0 reads early, and acquisition steps up from fine 0 by 4, so it stops at fine 4 for a lock x steps above (n, 0) with x up to 4, and at fine 8 for x from 4 to 8.
+In band 1 the start move needs a fine code of at most 20 - round(14.7) = 5, so only the stop at fine 4 moves, and the lock then lies x + K steps above tap n - 1.
+That passes code 20 only for a true K above 16, with x above 20 - K.
+In band 0 the two-cell move puts the lock x + 2K steps above tap n - 2, past code 20 for a true K above 6.67 with x above 20 - 2K, about 8% of lock points over a K of 5.5 to 7.5.
+
+The 19-cell line reached the retry in band 1 from K = 15, and its case used a cell of 15.5 fine steps at 5,152 ps. On 20 cells that line locks at (32, 20) with no retry, and by the rules above a cell of 16 steps never retries either.
+The retry is still needed. The band-1 cell at ss_n40C_1v71 is 16.1 fine steps (191.4 ps over 11.91 ps, Line notes, Cell count), which reaches it for x between 3.93 and 4, and the band-0 move reaches it at some lock points of every line with a true K above 6.67.
+On an ideal line of those ss_n40C_1v71 figures at 5,023.7 ps (a scratch copy of the retry case) the logic retried and gave K = 16.000 against 16.070, and a copy with cal_retry held low set cal_fail and kept 14.703.
+
+The two retry cases ran in the logic bench (`python3 tests/logic/run.py`, commit 996a12f, model), and the last column comes from a copy of the RTL with cal_retry held low.
+
+| Case (logic bench) | Line | Retry | K | Line's K | With cal_retry held low |
+|---|---|---|---|---|---|
+| calibration_retry | band-1 cell of 17 fine steps, 4,968 ps, lock 3.5 steps above tap 29 | (28, 20) back to 29 | 17.000 | 17.010 | cal_fail, K 14.703 |
+| calibration_retry_band0 | band-0 cell of 7.2 fine steps, 2,945 ps, lock 6.5 steps above tap 40 | (38, 20) back to 39 | 7.250 | 7.200 | cal_fail, K 7.000 |
+
+### Calibration on the 20-cell line
+
+With the one-cell start move of the 19-cell logic (commit 02eb786), cold_start_ss_300 relocked from (39, 7.5) to (42, 11.5) and gave K = 5.328 against the line's 5.616, 5.1% low against the case's 5%.
+The cause was the one found on the 32-cell line: M + F1 - F2 came out at 16 steps, and over three cells K can only move in thirds of a step.
+A sweep of the rules on an ideal line (a script outside the project, true K from 5.5 to 7.5 and lock points in steps of 0.01) gave a worst error of 5.9% in band 0 with that move, from relocks over three cells.
+A second move down, or an aim of 5 or 6 for F2, left the three-cell relocks in place, and an aim of 5 put 1.0 to 1.8% of the locks out of range.
+The two-cell move with a relock over exactly four cells gave a worst error of 4.4% with no lock out of range, and 5.3% against 9.8% for a true K of 4.5 to 5.5.
+
+Calibrations of the logic bench's cold starts (model: the RTL of commit 996a12f in Icarus around the fitted 20-cell lines of `tests/cases/`). K is from `python3 tests/logic/run.py`, and the codes from a copy of the cold-start case that reads them inside the logic, with each F the mean of its 16 decisions.
 
 | Line, MHz | Band | (n1, F1) | (n2, F2) | K | Line's K | Error |
 |---|---|---|---|---|---|---|
-| tt, 200 | 1 | (36, 17) | (38, 9) | 13.000 | 13.105 | -0.8% |
-| tt, 236 | 1 | (31, 7) | (32, 13) | 13.000 | 13.105 | -0.8% |
-| tt, 300 | 0 | (50, 13) | (54, 7) | 6.250 | 6.269 | -0.3% |
-| tt, 400 | 0 | (38, 7) | (41, 7) | 6.328 | 6.269 | 0.9% |
-| ss, 200 | 1 | (27, 11) | (29, 5) | 12.000 | 12.165 | -1.4% |
-| ss, 236, 300, 400 | 0 | (50, 7), (39, 7), (29, 7) | n1 + 3, F2 = 9 | 5.656 | 5.611 | 0.8% |
-| ff, 200, 236 | 1 | (51, 15), (43, 17) | n1 + 2, F2 = 7 and 9 | 13.500 | 13.272 | 1.7% |
-| ff, 300 | 1 | (34, 11) | (36, 3) | 13.500 | 13.272 | 1.7% |
-| ff, 400 | 0 | (50, 7) | (53, 7) | 6.656 | 6.782 | -1.9% |
+| tt, 200 | 1 | (36, 16.5) | (38, 10.5) | 13.000 | 13.117 | -0.9% |
+| tt, 236 | 1 | (31, 7.5) | (32, 14.5) | 13.000 | 13.117 | -0.9% |
+| tt, 300 | 0 | (50, 12.5) | (54, 7.5) | 6.250 | 6.274 | -0.4% |
+| tt, 400 | 0 | (37, 12.5) | (41, 7.5) | 6.250 | 6.274 | -0.4% |
+| ss, 200 | 1 | (27, 10.5) | (29, 6.5) | 12.000 | 12.176 | -1.4% |
+| ss, 236 | 0 | (49, 13.5) | (53, 10.5) | 5.750 | 5.616 | 2.4% |
+| ss, 300 | 0 | (38, 13.5) | (42, 11.5) | 5.500 | 5.616 | -2.1% |
+| ss, 400 | 0 | (28, 13.5) | (32, 10.5) | 5.750 | 5.616 | 2.4% |
+| ff, 200 | 1 | (51, 15.5) | (53, 9.5) | 13.000 | 13.284 | -2.1% |
+| ff, 236 | 1 | (43, 16.5) | (45, 9.5) | 13.500 | 13.284 | 1.6% |
+| ff, 300 | 1 | (34, 10.5) | (36, 3.5) | 13.500 | 13.284 | 1.6% |
+| ff, 400 | 0 | (49, 14.5) | (53, 7.5) | 6.750 | 6.789 | -0.6% |
 
-cold_start_ss_300 is no longer a listed miss. On the 32-cell line it gave K = 5.328 (5.2% low), and here 5.656 (0.8% high), with n2 - n1 = 3 in both. It passes because its two lock points now fall at nearly the same place inside their steps, not because the resolution improved: over three band-0 cells it is still up to a step in 17, about 6%.
+No cold start retried, and cold_start_ss_300 is no longer a listed miss.
+The band-0 cold starts lock within 12 reference cycles of their counts before the change (ss at 300 MHz 854 against 842), since the two-cell move goes out as one code.
 
-The logic is 2,631 generic cells (`make rtl`, `synth -noabc`, commit 67a0223), against 2,376 before. The comparisons with FineMax, the skipping approximation and the calibration's start rule and retry take most of the difference, and ck_en two flip-flops and a few gates.
+- Tracking in band 0 now starts between 2K and 3K, at fine 11 or more on every fitted line, where the calibration leaves it. A 5% shorter period at 400 MHz is 11.7 fine steps at tt, so period_step_shorter crossed no coarse boundary from a cold start there. It now runs at 300 MHz, where the slew after 32 equal decisions makes the carry down.
+
+The logic is 2,656 generic cells (`make rtl`, `synth -noabc`, commit 996a12f), against 2,620 at commit 02eb786.
