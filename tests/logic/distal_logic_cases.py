@@ -551,16 +551,17 @@ async def calibration_fails(dut):
 
 
 # CALIBRATION RETRY
-async def calibration_retry_on(dut, band, coarse_ps, period_ps, tap, moves):
+async def calibration_retry_on(dut, band, coarse_ps, period_ps, tap, stop, moves):
     """Cold start on an ideal line whose lock sits more than FINE_MAX steps above the tap that the start move
     reaches: one retry a cell higher, then K within 5% and no cal_fail."""
     parameters = line("tt", period_ps, fitted=False, coarse_ps=coarse_ps, fine_ps=10.0, high_fraction=0.6)
     assert expected_band(parameters, period_ps) == band, f"the case's line does not take the period in band {band}"
 
-    # The lock is less than an acquisition step above the search's tap.
+    # Acquisition from the search's tap at fine 0 stops at the first multiple of 4 past the lock.
     lock = (period_ps - parameters.delay_ps(band, tap, 0)) / fine_step(parameters)
     moved = (period_ps - parameters.delay_ps(band, tap - moves, 0)) / fine_step(parameters)
-    assert 0 < lock < 8 and moved > FINE_MAX + 0.5, f"lock {lock:.2f} and {moved:.2f} steps above the two taps"
+    assert stop - 4 < lock < stop and moved > FINE_MAX + 0.5, \
+        f"lock {lock:.2f} and {moved:.2f} steps above the two taps"
 
     loop = await begin(dut, parameters, period_ps)
     await write(dut, CTRL, ENABLE)
@@ -593,7 +594,7 @@ async def calibration_retry(dut):
     Acquisition ends at fine 4, the master moves down a cell before the search for F1, which leaves F1 above the
     top of the range, so it moves back up a cell and searches again.
     """
-    await calibration_retry_on(dut, band=1, coarse_ps=81.0, period_ps=4968.0, tap=29, moves=1)
+    await calibration_retry_on(dut, band=1, coarse_ps=81.0, period_ps=4968.0, tap=29, stop=4, moves=1)
 
 
 @cocotb.test()
@@ -603,7 +604,7 @@ async def calibration_retry_band0(dut):
     Acquisition ends at fine 8, the master moves down two cells before the search for F1, which leaves F1 above
     the top of the range, so it moves back up a cell and searches again.
     """
-    await calibration_retry_on(dut, band=0, coarse_ps=72.0, period_ps=2945.0, tap=40, moves=2)
+    await calibration_retry_on(dut, band=0, coarse_ps=72.0, period_ps=2945.0, tap=40, stop=8, moves=2)
 
 
 # PERIOD STEP
@@ -667,8 +668,8 @@ async def period_step_longer(dut):
 async def period_step_shorter(dut):
     """A 5% shorter period while locked after a cold start at 300 MHz, through a carry down.
 
-    The calibration leaves a band-0 lock at fine 12 or more, where 5% of 400 MHz takes fewer fine steps. From
-    there the slew after 32 equal decisions makes the carry.
+    The calibration leaves a band-0 lock on the tt line at fine 12 or more, more than the 11.7 steps of a 5% step
+    at 400 MHz. At 300 MHz the slew after 32 equal decisions makes the carry.
     """
     await period_step(dut, 1 / 1.05, cold=True, period_ps=1e6 / 300)
 
