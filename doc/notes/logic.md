@@ -268,7 +268,7 @@ That passes code 20 only for a true K above 16, with x above 20 - K.
 In band 0 the two-cell move puts the lock x + 2K steps above tap n - 2, past code 20 for a true K above 6.67 with x above 20 - 2K, about 8% of lock points over a K of 5.5 to 7.5.
 
 The 19-cell line reached the retry in band 1 from K = 15, and its case used a cell of 15.5 fine steps at 5,152 ps. On 20 cells that line locks at (32, 20) with no retry, and by the rules above a cell of 16 steps never retries either.
-The retry is still needed. The band-1 cell at ss_n40C_1v71 is 16.1 fine steps (191.4 ps over 11.91 ps, Line notes, Cell count), which reaches it for x between 3.93 and 4, and the band-0 move reaches it at some lock points of every line with a true K above 6.67.
+The retry is still needed. The band-1 cell at ss_n40C_1v71 is 16.1 fine steps (191.4 ps over 11.91 ps, Line blocks, Cell count), which reaches it for x between 3.93 and 4, and the band-0 move reaches it at some lock points of every line with a true K above 6.67.
 On an ideal line of those ss_n40C_1v71 figures at 5,023.7 ps (a scratch copy of the retry case) the logic retried and gave K = 16.000 against 16.070, and a copy with cal_retry held low set cal_fail and kept 14.703.
 
 The two retry cases ran in the logic bench (`python3 tests/logic/run.py`, commit 996a12f, model), and the last column comes from a copy of the RTL with cal_retry held low.
@@ -281,7 +281,7 @@ The two retry cases ran in the logic bench (`python3 tests/logic/run.py`, commit
 ### Calibration on the 20-cell line
 
 With the one-cell start move of the 19-cell logic (commit 02eb786), cold_start_ss_300 relocked from (39, 7.5) to (42, 11.5) and gave K = 5.328 against the line's 5.616, 5.1% low against the case's 5%.
-The cause was the one found on the 32-cell line: M + F1 - F2 came out at 16 steps, and over three cells K can only move in thirds of a step.
+The cause was the one found on the 32-cell line. M + F1 - F2 came out at 16 steps, and over three cells K can only move in thirds of a step.
 A sweep of the rules on an ideal line (a script outside the project, true K from 5.5 to 7.5 and lock points in steps of 0.01) gave a worst error of 5.9% in band 0 with that move, from relocks over three cells.
 A second move down, or an aim of 5 or 6 for F2, left the three-cell relocks in place, and an aim of 5 put 1.0 to 1.8% of the locks out of range.
 The two-cell move with a relock over exactly four cells gave a worst error of 4.4% with no lock out of range, and 5.3% against 9.8% for a true K of 4.5 to 5.5.
