@@ -187,3 +187,22 @@ The model bench's fit on the 20-cell line (`signoff sim signoff/distal.toml mode
 | band ratio | 2.09 | 2.17 | 1.96 |
 
 K is within 0.6% of the 32-cell line's (6.30, 5.62 and 6.81 in band 0), so the logic's nominal K stays 7.0 in band 0 and 2.1 times that in band 1. The fitted lines of `tests/cases/` were generated from these runs.
+
+### Benches on the 20-cell line
+
+The sign-off benches that hold the fine line or the register ran on the cells and benches of commit a18dc2b (`signoff sim signoff/distal.toml BENCH --corner CORNER`, schematic). The figures of the 32-cell release are in brackets.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| coarse: rise_fall_ps | 0.098 (0.10) | | |
+| tap_mux: rise_fall_ps | 5.24 (5.24) | | |
+| code_reg: race_count, partial writes | 0, 3 (0) | 0, 1 (0) | |
+| line: f_low_mhz, f_high_mhz | 124.1, 779.5 (124.1, 779.6) | 92.9, 605.8 (92.9, 605.8) | 173.9, 1021.3 (173.9, 1021.6) |
+| line: overlap_pct | 45.5 (45.6) | 41.6 (41.6) | 52.3 (52.3) |
+| line: H at n = 20, band 0, 40% and 60% input (%) | 40.8, 61.0 (40.7, 60.9) | 43.3, 63.6 (44.1, 64.4) | 38.0, 58.1 (37.3, 57.4) |
+| detector: offset_ps, aperture_ps | -1.25, 1.05 (-1.21, 0.96) | -1.21, 1.08 (-1.21, 1.02) | -0.09, 0.82 (-0.14, 0.99) |
+| model: cold_lock_cycles | 980 (980) | 944 (944) | 1,068 (1,068) |
+| CPU seconds, line / detector / model bench | 329 / 412 / 271 | 362 / 398 / 215 | 289 / 428 / 244 |
+
+- The line deck has 2,879 transistors (3,311 before) and peaks at 2.3 GB, the detector deck 1,987 (2,419) at 1.6 GB, the path deck of the fit 2,133 (2,565) and the register deck 992 (864). The loop bench's transistor deck has 5,828 (6,308).
+- The cold starts of the model bench ran the logic as it stands, which still calibrates with 32 cells, so they took K as 32/20 of the line's ratio (10.33 in band 0 at tt against the line's 6.27, 19.0 in band 1). Their lock counts say nothing about the channel mapping until the logic takes M = 20. The logic bench on the new fitted lines fails 17 of its 40 cases for the same reason (`signoff sim signoff/distal.toml logic`, same commit).
