@@ -205,4 +205,4 @@ The sign-off benches that hold the fine line or the register ran on the cells an
 | CPU seconds, line / detector / model bench | 329 / 412 / 271 | 362 / 398 / 215 | 289 / 428 / 244 |
 
 - The line deck has 2,879 transistors (3,311 before) and peaks at 2.3 GB, the detector deck 1,987 (2,419) at 1.6 GB, the path deck of the fit 2,133 (2,565) and the register deck 992 (864). The loop bench's transistor deck has 5,828 (6,308).
-- The cold starts of the model bench ran the logic as it stands, which still calibrates with 32 cells, so they took K as 32/20 of the line's ratio (10.33 in band 0 at tt against the line's 6.27, 19.0 in band 1). Their lock counts say nothing about the channel mapping until the logic takes M = 20. The logic bench on the new fitted lines fails 17 of its 40 cases for the same reason (`signoff sim signoff/distal.toml logic`, same commit).
+- The cold starts of the model bench ran the logic as it stands, which still calibrates with 32 cells, so they took K as 32/20 of the line's ratio (10.33 in band 0 at tt against the line's 6.27, 19.0 in band 1). Their lock counts say nothing about the channel mapping until the logic takes M = 20. The logic bench on the new fitted lines gives failures = 17 (`signoff sim signoff/distal.toml logic`, same commit). Its twelve cold starts fail on a calibrated K 1.6 times the line's (one of them is the listed miss cold_start_ss_300), and the other six failing cases (word_124_to_0, the two period steps, lock_channel_ss_220 and the two slews at ff) were not looked into.
