@@ -109,3 +109,20 @@ With two bands every deck of the sign-off configuration was checked on its own f
 The tap mux and code_reg rows were checked on the balanced mux and the binary register. The code_reg deck's check ran on a version with twice as many code changes (12.5 ps apart), the same circuit, sources and edges as the bench; its window_close_ps, which has no row, moved by one sweep step. The detector deck was checked again with the repaired pd at ss (offset -1.215 against -1.209 ps at 5 ps, aperture 1.115 against 1.071 ps). The line deck at 10 ps moved band 0's delay at n = 60 by 19.5 ps against the 10 ps that a range row with 60% margin tolerates, so it keeps 5 ps. The detector deck took the same decisions at 10 and 5 ps. The fit's rows come from its own check (both decks halved together move the master less replica at (0, 59, 31) by 1.54 ps). The loop rows are from one settling run's codes at tt on the provisional two-band cell, with the transistor run repeated at 2.5, 5, 10 and 20 ps (scratch copies of the bench's deck, schematic). At 10 ps the run took 13,890 time points against 15,916 at 5 ps and 31,390 at 2.5 ps, because the edges of the line, not the limit, set most steps, and the master's error moved by 5.1 ps, so the loop deck keeps 5 ps.
 
 The master's error at the lock codes moves by 2.9 ps from 5 to 2.5 ps, over the 2 ps aim. It is not a figure of the bench. It enters only the figure `locked`, which asks it to lie within one fine step and 5 ps of the replica edge (15 ps at tt), and it stays inside that window at both limits. Halving again would double the bench's 22 CPU-minutes a corner.
+
+## Step limits on the 20-cell line
+
+The shorter fine line and the register's decoder changed the line, detector, fit path, register and loop decks. Each deck below ran at its limit and at half of it on the cells of commit a18dc2b (schematic). The figures at the limit are from the sign-off runs of `doc/notes/line_blocks.md`, and the halved runs are scratch copies of the decks with only the step limit changed, run by `signoff sim` of a scratch configuration.
+
+| Deck | Corner | Chosen limit | Figure | At the limit | At half | Move | Allowed |
+|---|---|---|---|---|---|---|---|
+| fit, both decks (`fit_coarse.sp`, `fit_path.sp`) | tt_027C_1v80 | 2.5 ps, 10 ps | master less replica at (band 0, 59, 20) / (band 1, 36, 10) (ps) | 3985.46 / 4934.68 | 3984.90 / 4935.00 | 0.56 / 0.32 | 2 |
+| | | | mean fine step (ps) | 10.229 | 10.249 | 0.02 | 1.5 |
+| | | | detector offset / aperture (ps) | 1.04 / 0.58 | 0.94 / 0.58 | 0.10 / 0.00 | 0.40 / 0.45 |
+| | | | high time base (ps) | -10.57 | -10.74 | 0.17 | 12.8 |
+| detector (`detector.sp`) | tt_027C_1v80 | 10 ps | offset_ps / aperture_ps | -1.250 / 1.046 | -1.237 / 1.031 | 0.013 / 0.015 | 0.37 |
+| code_reg (`code_reg.sp`) | ss_125C_1v71 | 200 ps | race_count / sweep steps / window_close_ps | 0 / 66 / 1025 | 0 / 66 / 1025 | 0 | 0 |
+| fine step, scratch deck of the cell count | ss_n40C_1v71 | 5 ps | span of 20 cells, rising (ps) | 238.16 | 238.18 | 0.02 | 0.85 |
+
+- The register's partial writes, which have no row, went from 1 to 0 at half the limit.
+- The loop bench's transistor deck (`loop_locked.sp`) and the convergence bench's own deck were not rerun. Both hold the same line with 12 fewer cells in every path, so their paths are shorter by about 1.2 ns at tt and their integration error should shrink, but that has not been measured.
