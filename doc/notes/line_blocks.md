@@ -171,8 +171,7 @@ We took the fewest cells whose span (code 0 to code N, rising edges) is at least
 
 The decoder sits after the five fine bit latches, beside the coarse decoders. With the code as 4h + l, the first level forms the complements of h >= j (j = 1 to 5) and of l >= m (m = 1 to 3), and each select is one OAI21, NAND2 or inverter of those, so every select passes two gates after its latch. Each output drives one fine cell's select gates (1.94 um, about 2.9 fF) and 4 fF of wire.
 
-- A scratch run of the register alone at ss_125C_1v71 (commit a18dc2b, schematic) wrote codes 0 to 20, 31, 7, 8, 21 and 0 in turn and found every select at its expected level before the next clock edge. The last select settled 1.1 ns after the clock edge, at the end of the write pulse.
-- The latches are not written at exactly the same moment, so a code change can show a mix of the old and new bits for the skew between bits. Decoded after the latches, such a mix gives a thermometer code that need not lie between the old and the new one. The selects change about 1 ns after the path's own rising edge, while the falling edge is in the line, and the next rising edge enters a period later.
+- A scratch run of the register alone (commit a18dc2b, schematic, outputs read every 20 ps) wrote codes 0 to 20, 31, 7, 8, 21 and 0 in turn and found every select at its expected level before the next clock edge at tt, ss and ff. The last select settled 0.88, 1.10 and 0.74 ns after the clock edge, at the end of the write pulse.
 
 ### Fit and nominal K
 
@@ -206,3 +205,10 @@ The sign-off benches that hold the fine line or the register ran on the cells an
 
 - The line deck has 2,879 transistors (3,311 before) and peaks at 2.3 GB, the detector deck 1,987 (2,419) at 1.6 GB, the path deck of the fit 2,133 (2,565) and the register deck 992 (864). The loop bench's transistor deck has 5,828 (6,308).
 - The cold starts of the model bench ran the logic as it stands, which still calibrates with 32 cells, so they took K as 32/20 of the line's ratio (10.33 in band 0 at tt against the line's 6.27, 19.0 in band 1). Their lock counts say nothing about the channel mapping until the logic takes M = 20. The logic bench on the new fitted lines gives failures = 17 (`signoff sim signoff/distal.toml logic`, same commit). Its twelve cold starts fail on a calibrated K 1.6 times the line's (one of them is the listed miss cold_start_ss_300), and the other six failing cases (word_124_to_0, the two period steps, lock_channel_ss_220 and the two slews at ff) were not looked into.
+
+## Fine selects overshoot on a carry
+
+- In the register runs of the fine decoder above, code changes with a carry drove selects beyond the new code high for a moment (every carry of the sequence at tt and ff, 11 to 12 and 15 to 16 at ss): from 15 to 16 all 20 selects were high from 560 to 820 ps after the clock edge at tt (720 to 1,020 ps at ss, 440 to 680 ps at ff), and from 7 to 8 selects 8 to 10 at tt and 8 to 14 at ff. A thermometer decode is monotonic only if its input bits change together.
+- Cause: a fine latch writes a 1 through its nfets before it writes a 0 through its pfets, which lag by the write_n inverter, so the rising bits lead the falling ones and the decoder sees the OR of the old and the new code for 100 to 260 ps.
+- The overshooting selects belong to cells at and beyond the new code. At 400 MHz the next rising edge enters the line about 525 ps after its path's edge at tt (160 ps before it at ss, 984 ps after it at ff) and takes about 95 ps a cell at tt, so it reaches those cells after the overshoot has ended, with the least room at tt for a change from 1 to 2 (about 15 ps, an estimate from the register run and the line's cell delay, not a run of the path). The binary groups of the 32-cell line saw the same OR code.
+- Not fixed yet. The fix is to hold the selects through the write, with a second rank after the decoder opened once the write pulse has ended, or to write 0 and 1 at the same moment; either must be checked on a path deck at 400 MHz with the code changing under a caught edge.
