@@ -140,7 +140,7 @@ The line bench now holds the receiver, div4, the whole master line, the master a
 
 ## Twenty-cell fine line with thermometer selects
 
-The 32-cell line spanned 316, 455 and 223 ps at tt, ss and ff, 2.4 times the largest coarse step it has to bridge (band 1's cell, in use at 200 MHz at every corner), and it was selected in binary groups of 1, 2, 4, 8 and 16 cells. A code change from 7 to 8 that met an edge inside the line could then give the edge up to twelve steps of error. The line now has 20 cells of the same unit cell, one select each, and the holding register decodes the 5-bit code into 20 thermometer selects (select i high while the code is above i), so a caught edge takes a delay between the old code's and the new one's. The cell's sizes, the match buffer and the wire loads are unchanged.
+The 32-cell line spanned 316, 455 and 223 ps at tt, ss and ff, 2.4 times the largest coarse step it has to bridge (band 1's cell, in use at 200 MHz at every corner), and it was selected in binary groups of 1, 2, 4, 8 and 16 cells. A code change from 7 to 8 that met an edge inside the line could then give the edge up to twelve steps of error. The line now has 20 cells of the same unit cell, one select each, and the holding register decodes the 5-bit code into 20 thermometer selects (select i high while the code is above i), so a caught edge takes a delay between the old code's and the new one's once the selects have settled (a carry overshoots for a moment, see below). The cell's sizes, the match buffer and the wire loads are unchanged.
 
 ### Cell count
 
