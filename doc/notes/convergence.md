@@ -120,9 +120,13 @@ The shorter fine line and the register's decoder changed the line, detector, fit
 | | | | mean fine step (ps) | 10.229 | 10.249 | 0.02 | 1.5 |
 | | | | detector offset / aperture (ps) | 1.04 / 0.58 | 0.94 / 0.58 | 0.10 / 0.00 | 0.40 / 0.45 |
 | | | | high time base (ps) | -10.57 | -10.74 | 0.17 | 12.8 |
+| line (`line.sp`) | tt_027C_1v80 | 5 ps | f_low_mhz / f_high_mhz | 124.10 / 779.54 | 124.13 / 780.57 | 0.03 / 1.03 | 7.6 / 38 |
+| | | | overlap_pct | 45.53 | 45.41 | 0.11 | 3.6 |
+| | | | band 0 delay at n = 20 / n = 60 (ps) | 1282.8 / 3857.0 | 1281.1 / 3852.0 | 1.7 / 5.0 | 10 |
 | detector (`detector.sp`) | tt_027C_1v80 | 10 ps | offset_ps / aperture_ps | -1.250 / 1.046 | -1.237 / 1.031 | 0.013 / 0.015 | 0.37 |
 | code_reg (`code_reg.sp`) | ss_125C_1v71 | 200 ps | race_count / sweep steps / window_close_ps | 0 / 66 / 1025 | 0 / 66 / 1025 | 0 | 0 |
 | fine step, scratch deck of the cell count | ss_n40C_1v71 | 5 ps | span of 20 cells, rising (ps) | 238.16 | 238.18 | 0.02 | 0.85 |
 
 - The register's partial writes, which have no row, went from 1 to 0 at half the limit.
-- The loop bench's transistor deck (`loop_locked.sp`) and the convergence bench's own deck were not rerun. Both hold the same line with 12 fewer cells in every path, so their paths are shorter by about 1.2 ns at tt and their integration error should shrink, but that has not been measured.
+- The loop bench's transistor deck (`loop_locked.sp`) and the convergence bench's own deck were not rerun. Both hold the same line with 12 fewer cells in every path, so their paths are shorter by about 1.1 ns at tt and their integration error should shrink, but that has not been measured.
+- The line deck's moves are those of the 32-cell line within 0.3 ps, since its figures come from the coarse line at fine code 0.
