@@ -129,4 +129,4 @@ The shorter fine line and the register's decoder changed the line, detector, fit
 
 - The register's partial writes, which have no row, went from 1 to 0 at half the limit.
 - The loop bench's transistor deck (`loop_locked.sp`) and the convergence bench's own deck were not rerun. Both hold the same line with 12 fewer cells in every path, so their paths are shorter by about 1.1 ns at tt and their integration error should shrink, but that has not been measured.
-- The line deck's moves are those of the 32-cell line within 0.3 ps, since its figures come from the coarse line at fine code 0.
+- The line deck moves as it did with the 32-cell line, since its figures come from the coarse line at fine code 0.
