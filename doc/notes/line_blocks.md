@@ -195,7 +195,7 @@ The sign-off benches that hold the fine line or the register ran on the cells an
 |---|---|---|---|
 | coarse: rise_fall_ps | 0.098 (0.10) | | |
 | tap_mux: rise_fall_ps | 5.24 (5.24) | | |
-| code_reg: race_count, partial writes | 0, 3 (0) | 0, 1 (0) | |
+| code_reg: race_count, partial writes | 0, 3 (0) | 0, 1 (0) | 0, 5 (0) |
 | line: f_low_mhz, f_high_mhz | 124.1, 779.5 (124.1, 779.6) | 92.9, 605.8 (92.9, 605.8) | 173.9, 1021.3 (173.9, 1021.6) |
 | line: overlap_pct | 45.5 (45.6) | 41.6 (41.6) | 52.3 (52.3) |
 | line: H at n = 20, band 0, 40% and 60% input (%) | 40.8, 61.0 (40.7, 60.9) | 43.3, 63.6 (44.1, 64.4) | 38.0, 58.1 (37.3, 57.4) |
