@@ -49,7 +49,7 @@ long:
 # CROSSINGS
 # The coarse, tap mux, holding register, line and detector decks at the crossings of the specification's ranges, once, outside CI.
 crossings:
-	$(SIGNOFF) sim benches/crossings.toml coarse tap_mux code_reg line detector
+	$(SIGNOFF) sim benches/crossings.toml coarse tap_mux code_reg line detector out_buffer
 
 # WHOLE LOOP
 # The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.

@@ -2,6 +2,7 @@
 """Closed loop of DISTAL on transistors with the logic in d_cosim, at one corner."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -224,12 +225,32 @@ def locked_run(corner, folder, settings, settling):
     # fine line alone is 4.3 ns at ss. At ss the output took the last code 4.4 periods after the change,
     # so the second window starts six periods after it.
     word1_start = times[-1] + 6 * PERIOD
-    stop = word1_start + (window + 1) * PERIOD
-    in_use = max([master[0]] + [code[0] for step in applied for code in (step["set"], step["reset"])])
-    write_walk(folder / "channel_walk.txt", times, [step["set"] for step in applied],
-               [step["reset"] for step in applied], corner.vdd, PERIOD, stop + PERIOD)
+    word1 = (word1_start, word1_start + (window + 1) * PERIOD)
+    set_codes = [tuple(step["set"]) for step in applied]
+    reset_codes = [tuple(step["reset"]) for step in applied]
+
+    # CODE CHANGES
+    # After the second window the set path moves to fine 7 or 8 at its tap, and the reset path to the
+    # last fine code below a coarse step. Once both have settled, the set path steps 7 to 8 (or 8 to
+    # 7) and back inside a jitter window, and with the step back the reset path crosses to fine 0 at
+    # the next tap, nearly the same delay, as a remap does in lock.
+    remap_start = word1[1]
+    set_tap, set_fine = set_codes[-1]
+    reset_tap = reset_codes[-1][0]
+    near = 7 if set_fine <= 7 else 8
+    below_step = math.ceil(settings["kcal"] / 64) - 1
+    set_codes += [(set_tap, near), (set_tap, 15 - near), (set_tap, near)]
+    reset_codes += [(reset_tap, below_step), (reset_tap, below_step), (reset_tap + 1, 0)]
+    times += [remap_start + offset * PERIOD for offset in (0, 5, 8)]
+    remap_window = (remap_start + 5 * PERIOD, remap_start + 13 * PERIOD)
+    stop = remap_start + 13.5 * PERIOD
+
+    in_use = max([master[0]] + [code[0] for code in set_codes + reset_codes])
+    write_walk(folder / "channel_walk.txt", times, set_codes, reset_codes, corner.vdd, PERIOD, stop + PERIOD)
     parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
                   "groups": (in_use + 1) // 8 + 1, "stop": stop}
+    print(f"code changes: set path ({set_tap}, {set_codes[-4][1]}) to ({set_tap}, {near}), "
+          f"({set_tap}, {15 - near}) and back; reset path ({reset_tap}, {below_step}) to ({reset_tap + 1}, 0)")
     text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)
     # About 50 minutes at ff with device bypass off on an idle machine; the bound leaves room for a
     # loaded one, since a CI run at ff with another deck beside it passed 60 minutes.
@@ -244,7 +265,6 @@ def locked_run(corner, folder, settings, settling):
         return edges[(edges > span[0]) & (edges < span[1])]
 
     word0 = (settle_cycles * PERIOD, (settle_cycles + window) * PERIOD)
-    word1 = (word1_start, stop)
     replica, master_edges = rises("xdut.xmaster.r_out"), rises("xdut.xmaster.m_out")
     error = measure.skew(inside(replica, word0), master_edges, PERIOD)
     decisions = numpy.interp(inside(replica, word0) + PERIOD / 2, time, data["v(early)"]) > half
@@ -252,11 +272,23 @@ def locked_run(corner, folder, settings, settling):
     shifts = [measure.phase_shift(inside(reference, span), inside(output_edges, span), PERIOD)
               for span in (word0, word1)]
     first, last = inside(output_edges, word0)[[0, -1]]
+    jitter = [measure.period_jitter_pp(inside(output_edges, span)) for span in (word0, word1, remap_window)]
+    segments = {"setup": (remap_start, remap_window[0]), "one step": (remap_window[0], times[-1]),
+                "step back and crossing": (times[-1], time[-1])}
+    share = cost.seconds / len(time)
+    for name, span in segments.items():
+        points = int(numpy.count_nonzero((time > span[0]) & (time <= span[1])))
+        print(f"code change {name}: {points} time points, about {points * share:.0f} s")
     return {"cost": cost, "error": error, "decisions": decisions,
             "quarter_error": measure.shift_error(shifts[0], shifts[1], PERIOD, 0.25),
-            "jitter": max(measure.period_jitter_pp(inside(output_edges, span)) for span in (word0, word1)),
+            "jitter": max(jitter), "remap_jitter": jitter[2],
             "power": measure.average_power(time, data["vdd#branch"], corner.vdd, first, last),
-            "edge_errors": measure.edge_errors(output_edges, PERIOD, output_edges[0] - PERIOD / 2, stop)}
+            "edge_errors": measure.edge_errors(output_edges, PERIOD, output_edges[0] - PERIOD / 2, stop),
+            "least_pulse": measure.least_pulse(time, data["v(ck_out)"], half, PERIOD, output_edges[0], time[-1]),
+            "walk_least_pulse": measure.least_pulse(time, data["v(ck_out)"], half, PERIOD, output_edges[0],
+                                                    remap_start),
+            "remap_least_pulse": measure.least_pulse(time, data["v(ck_out)"], half, PERIOD, remap_start,
+                                                     time[-1])}
 
 
 def plot_settling(folder, corner, settling, transistor_error):
@@ -307,6 +339,10 @@ def two_runs(corner, folder, settings, parameters):
     results["period_jitter_pp_ps"] = locked["jitter"] * 1e12
     results["power_mw"] = locked["power"] * 1e3
     results["edge_errors"] = locked["edge_errors"]
+    results["least_pulse_pct"] = locked["least_pulse"] * 100
+    results["walk_least_pulse_pct"] = locked["walk_least_pulse"] * 100
+    results["remap_least_pulse_pct"] = locked["remap_least_pulse"] * 100
+    results["remap_jitter_pp_ps"] = locked["remap_jitter"] * 1e12
     return results
 
 

@@ -5,11 +5,14 @@ DISTAL channel on transistors, started in lock
 .include spice/distal.sp
 
 * SUPPLY, REFERENCE AND RESET
-vdd vdd 0 {vdd}
+* The run starts from every node at 0 V with the supply ramping up, since at some codes (350 MHz at
+* tt) ngspice finds no operating point for this deck. The reset then puts every register and div4
+* in a known state before the first reference edge arrives.
+vdd vdd 0 pwl(0 0 100p {vdd})
 vsrc ck_ref_src 0 pulse(0 {vdd} 200p 100p 100p {period/2 - 100p} {period})
 rsrc ck_ref_src ck_ref 50
 * The reset falls after the start so that the holding registers see an edge on it.
-vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 2n 0 2.1n {vdd})
+vrst rst_n 0 pwl(0 0 100p {vdd} 200p 0 2n 0 2.1n {vdd})
 
 * MASTER CODES
 vb0 b0 0 {vdd*band}
@@ -52,10 +55,12 @@ awalk
 xdut
 + vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3
 + m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2
-+ s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load distal
++ s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ck_en distal
 cspine ck_out 0 1p
+* The run starts in lock with mapped codes, so the output is enabled throughout.
+vck_en ck_en 0 {vdd}
 
-.tran 1p {stop} 0 {step_limit}
+.tran 1p {stop} 0 {step_limit} uic
 
 .control
 save v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(ck_out) v(early) vdd#branch

@@ -156,6 +156,33 @@ def duty(time, values, level):
     return float(np.mean((falls - rises[:-1]) / np.diff(rises)))
 
 
+def least_pulse(time, values, level, period, start, stop):
+    """Return the shortest high or low time lying wholly inside [start, stop], as a share of the period.
+
+    A glitch that never crosses level is no pulse here, since no edge reaches the load.
+    """
+    period = _scalar("period", period, positive=True)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not start < stop:
+        raise ValueError(f"least_pulse: window [{start:g}, {stop:g}] is empty")
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    inside = (edges >= start) & (edges <= stop)
+    edges, rising = edges[inside], rising[inside]
+    widths = np.diff(edges)
+    high = widths[rising[:-1]]
+    low = widths[~rising[:-1]]
+    if not high.size or not low.size:
+        raise ValueError(f"least_pulse: {high.size} high and {low.size} low pulses inside the window, one of each needed")
+    return float(min(high.min(), low.min()) / period)
+
+
 # SKEW AND PHASE
 
 def skew(times_a, times_b, period):

@@ -3,7 +3,7 @@
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42
 + t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 s_c0 s_c1
 + s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2
-+ r_f3 r_f4 ch_load rst_n ck_out
++ r_f3 r_f4 ch_load rst_n ck_out ck_en
 
 * SET PATH
 xmux_s
@@ -38,7 +38,7 @@ xreg_r
 + rq_hi6 rq_hi7 rq_f0 rq_f1 rq_f2 rq_f3 rq_f4 code_reg
 
 * COMBINER AND SPINE DRIVER
-xrs vdd vss s_edge r_edge ck_mid rs_combiner
+xrs vdd vss s_edge r_edge ck_en ck_mid rs_combiner
 xdrv vdd vss ck_mid ck_out out_buffer
 
 .ends channel

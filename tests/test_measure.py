@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, path_delay, period_jitter_pp,
-                                 periods, phase_shift, shift_error, skew, worst)
+from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, least_pulse, path_delay,
+                                 period_jitter_pp, periods, phase_shift, shift_error, skew, worst)
 from measurement.waveform import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -108,6 +108,72 @@ def test_duty_needs_two_whole_cycles():
     time, values, _, _ = clock(0.40, cycles=2)
     with pytest.raises(ValueError, match="two whole cycles"):
         duty(time, values, VDD / 2)
+
+
+# LEAST PULSE
+
+def pulses(edges, end):
+    """Return a trapezoidal waveform that starts low and toggles at each edge time."""
+    time, level, values = [0.0], 0.0, [0.0]
+    for edge in edges:
+        time += [edge - EDGE / 2, edge + EDGE / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    return np.array(time + [end]), np.array(values + [level])
+
+
+def test_least_pulse_of_a_40_percent_clock():
+    time, values, rises, falls = clock(0.40, cycles=6)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(0.40, abs=1e-6)
+
+
+def test_least_pulse_of_a_60_percent_clock_is_its_low_time():
+    time, values, rises, falls = clock(0.60, cycles=6)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(0.40, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, least", [
+    ("high", "low", 0.124), ("low", "high", 0.124)])
+def test_least_pulse_finds_a_short_pulse_in_any_order(first, second, least):
+    # A 12.4% high pulse and a 30% low pulse in one run, in either order.
+    widths = {"high": [0.124, 0.876], "low": [0.70, 0.30]}
+    edges, now = [], 1e-9
+    for kind in (first, second):
+        for width in widths[kind]:
+            edges.append(now)
+            now += width * PERIOD
+    edges += [now, now + PERIOD / 2]
+    time, values = pulses(edges, now + PERIOD)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(least, abs=1e-6)
+
+
+def test_least_pulse_keeps_to_its_window():
+    edges = [1e-9, 1.2e-9] + [2.5e-9 + k * PERIOD / 2 for k in range(8)]
+    time, values = pulses(edges, 13e-9)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(0.08, abs=1e-6)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 2e-9, time[-1]) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_least_pulse_ignores_a_glitch_below_the_level():
+    time, values, rises, falls = clock(0.5, cycles=4)
+    glitch = (time > 2.0e-9) & (time < 2.1e-9)
+    values = np.where(glitch, 0.8, values)
+    assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("time, values, period, start, stop", [
+    ([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0], PERIOD, 0.0, 2e-9),
+    ([0.0, 1e-9, 2e-9, 3e-9], [0.0, 1.8, 1.8, 0.0], PERIOD, 0.0, 3e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, math.nan, 0.0], PERIOD, 0.0, 2e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.8], PERIOD, 0.0, 2e-9),
+    ([0.0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.8, 0.0, 1.8, 0.0], 0.0, 0.0, 4e-9),
+    ([0.0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.8, 0.0, 1.8, 0.0], PERIOD, 4e-9, 0.0),
+    ([0.0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.8, 0.0, 1.8, 0.0], PERIOD, 3.6e-9, 4e-9),
+    ([0.0, 1e-9, 2e-9, 3e-9, 4e-9], ["0", "1.8", "0", "1.8", "0"], PERIOD, 0.0, 4e-9),
+])
+def test_least_pulse_rejects_missing_or_garbled_input(time, values, period, start, stop):
+    with pytest.raises(ValueError):
+        least_pulse(time, values, VDD / 2, period, start, stop)
 
 
 # SKEW AND PHASE
