@@ -110,6 +110,7 @@ The largest items are the loop bench's transistor runs (1,285 to 1,554 s a corne
 | coarse | `coarse.sp` | 1 (both bands) | 494 | 2,586 | 8 / 8 / 8 | 0.26 GB |
 | tap_mux | `tap_mux.sp` | 1 | 689 | 2,608 | 13 / 13 / 13 | 0.6 GB |
 | code_reg | `code_reg.sp` | 1 | 864 | 3,646 / 3,473 / 4,385 | 36 / 37 / 83 | 0.71 GB |
+| out_buffer | `out_buffer.sp` | 3 (cases) | 51 | 3,122 (first case) | 4 / 5 / 6 | 0.08 GB |
 | line | `line.sp` | 4 | 3,311 | 2,887 / 3,704 / 2,246 (last of the four) | 485 / 588 / 448 | 2.6 GB |
 | detector | `detector.sp` | 2 | 2,419 | 8,599 (last of the two) | 536 / 533 / 536 | 1.9 GB |
 | model, loop | `fit_coarse.sp` | 1 | 770 | 3,657 | 21 to 28 | 0.71 GB |
@@ -166,7 +167,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make loop-whole` | the whole closed loop on transistors as one deck, three to four hours | outside CI |
 | `make long BENCH=settle CORNER=...` | a bench of `benches/long.toml` (settle, convergence) at one corner | outside CI |
 | `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
-| `make crossings` | the coarse, tap mux, holding register, line and detector benches at the crossings of the specification's ranges | outside CI |
+| `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
 `.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds one loop deck (5 GB, its measured peak is 4.99 GB) a job.
@@ -190,6 +191,7 @@ The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is 
 | r_c0..5, r_f0..4 | in | reset path tap and fine code, binary |
 | m_load, ch_load | in | load enables of the master and channel holding registers, raised only after the codes have held for a logic cycle |
 | cal | in | replica fine line all heavy, for the calibration |
+| ck_en | in | output enable from the logic; while low, ck_out is held low and set pulses are blocked, so the combiner draws no fight current when set and reset coincide. Low from reset until the channel's first load of mapped codes, then high until the next reset or disable |
 
 ## Registers
 
@@ -237,6 +239,7 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 - `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read.
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
 - `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each).
+- `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
 - `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
 - `logic` (`tests/logic`): the RTL's loops closed around the edge model in 40 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (today cold_start_ss_300).
@@ -247,6 +250,8 @@ The loop bench runs the specification's two-run form at each corner, since the w
 2. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run.
 
 The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included.
+
+After the second window the transistor run changes the channel's codes as a remap does in lock. The set path moves to fine 7 or 8 at its tap and the reset path to the last fine code below a coarse step (ceil(K) - 1), and once both have settled the set path steps from 7 to 8 (or 8 to 7) and back, each change loaded as the logic loads it. With the step back the reset path crosses to fine 0 at the next tap, which is nearly the same delay. The period jitter takes a third window over the two one-step changes, and the bench prints it alone as `remap_jitter_pp_ps`. `least_pulse_pct` is the least ck_out high or low time over the whole transistor run from the first rising edge of ck_out, as a share of the period, and the bench prints it also over the walk and over the code changes (`walk_least_pulse_pct`, `remap_least_pulse_pct`). The transistor run starts from 0 V with the supply ramped up over 100 ps and no operating point, since at some codes (350 MHz at tt) ngspice finds none for this deck; rst_n then sets every register before the first reference edge.
 
 The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.toml`) steps the reference period by 5% under the master loop on transistors with the RTL in d_cosim, and under the RTL around the fitted model, and compares the resettle times. Its deck holds the master level with the channel's first-level mux inputs as tap loads. It runs outside CI (`doc/notes/settle.md`).
 

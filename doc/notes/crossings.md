@@ -24,8 +24,12 @@ On this release's cells (the balanced tap mux, the repaired pd and the binary ho
 
 - The tap mux misses its project row at ss and -40 C: the falling tap takes 31.8 ps longer than the rising one, where at the signed-off corners the difference is 0.8 to 6.0 ps. The falling path runs through two pfets and two nfet stacks whose balance moves with temperature differently from the rising path's, and at ss the cold end slows the falling path most. The difference stretches the high time of each path's pulses by 31.8 ps, 1.3% of a 400 MHz period. The line bench's H there, which carries it, is at most 63.0% (band 0, n = 20, 60% input), against 86.5% with the old mux, which leaves the harmonic check (2T told for H up to about 93%) 30 points. The channel's duty takes its edges from the rising edges of the set and reset paths, which share one mux design. The mux is not resized here: recentring it would take about 13 ps from the falling path at every corner, which leaves the two crossings at about +19 and -19 ps and moves every fitted line. The miss stands on the pending list (tap_mux_crossing).
 - The detector's offset is largest at ss and -40 C (-2.90 ps, a fifth of a fine step there), as on the two-band design (-2.25 ps); the passive corners give the tt figures, since its paths hold no kit resistor or MIM capacitor.
-- The blocks that only the loop bench holds (rs_combiner, out_buffer and div4) have not run at the crossings; the loop bench is not part of the crossings configuration.
+- rs_combiner and out_buffer run at the crossings in the output buffer bench (below). div4, which only the loop bench holds, has not; the loop bench is not part of the crossings configuration.
 - A partial write is one whose write pulse came so near the clock edge that the register took some bits of the new code and kept others, so the path selected one tap that is neither the old nor the new code. None left no tap or two.
+
+### Output stage
+
+The output buffer bench ran at the four crossings with the rebalanced buffer (`signoff sim benches/crossings.toml out_buffer --corner NAME` on commit 2e59531, schematic). The buffer's rise less fall delay is +7.85 ps at ss and -40 C, -5.11 ps at ff and 125 C and -2.82 ps at tt with either passive corner, against the project row's 10 ps; before the rebalance it was +19.99 and -7.41 ps at the first two (`doc/notes/edge_blocks.md`). From set and reset to ck_out the difference is +10.87 and -8.46 ps at the first two, which takes in the combiner's own. With set and reset together and ck_en low, ck_out stays below 0.21 mV at every crossing.
 
 ## Two-band design
 

@@ -74,3 +74,16 @@ The master's holding register wrote on every master edge while the logic changed
 - The first decoder (0.42 um NAND pfets) put a valid select 574 to 673 ps after the write pulse at ss. Wider devices bring it to 452 to 649 ps, 160 to 206 ps later than the one-hot register.
 - The write pulse NAND takes rst_n, so nothing is written during reset, and the register resets to tap 0 and fine 0 through one 0.42 um pfet a bit.
 - The bench's ff run needs about twice the Newton iterations a point of ss. Neither the step limit nor the tap levels changed that, so the bench sweeps one pair of codes (7 and 56, every coarse bit flips) with the two directions 25 ps apart to stay near 2 CPU-minutes.
+
+## out_buffer balance moved with the corner
+
+At the crossings the buffer's rise less fall delay was +20.0 ps at ss with 1.71 V and -40 C and -7.4 ps at ff with 1.71 V and 125 C, 27 ps apart, so no ratio on the last stage alone could hold it within 10 ps everywhere (out_buffer bench, `signoff sim benches/crossings.toml out_buffer`, schematic).
+Each stage's rise less fall drifts with the p to n strength of the corner, by an amount that grows with the stage's delay, and the drifts of odd and even stages cancel. In the taper of five, stages 2 and 4 took 39 ps more than stages 1 and 3 at tt, so their drift won.
+We cut stage 3 to 5.6/11.2 um, which slows it and speeds stage 2, and set the last stage's ratio to 2.17 (33.6/73 um) to centre the result. Rise less fall is now -2.8, +7.5 and -7.7 ps at tt, ss and ff, and +7.9 ps at ss with 1.71 V and -40 C, -5.1 ps at ff with 1.71 V and 125 C and -2.8 ps at tt with either passive corner (the bench holds no MIM or resistor), and the buffer and spine draw 1.661 mW at tt against 1.706 mW before.
+
+## Combiner fight from reset
+
+After reset both channel paths sit at tap 0 and fine 0, so set and reset reach the combiner together, its pull-up fights the pull-down on every cycle, and runt pulses leave while the first mapping moves the reset edge away.
+rs_combiner now has an enable, ck_en, which the logic holds low until the channel's first load of mapped codes. While it is low, the last stage of the set pulse delay is held low, so no set pulse forms, and an nfet holds the output low. The set edge still passes only the two nfets of its NAND, so its delay moved by 1.5 ps at tt.
+With set and reset together the combiner draws 187 uW at tt with ck_en high and 47 uW with ck_en low, the rest being its delay chains, and ck_out stays below 1 mV (0.21 mV at ff with 1.71 V and 125 C) in the out_buffer bench.
+
