@@ -75,6 +75,21 @@ The balanced mux passes a rising tap 145 ps later than the old one at tt (188 ps
 | flip point, 60% input: up, down (ps) | -1.16, -1.11 | -1.21, -1.18 | -0.15, -0.14 |
 | clk low time, 40% and 60% input (ps) | 1468, 966 | 1516, 1011 | 1431, 930 |
 
+### Output stage
+
+The output buffer was rebalanced and the combiner given its enable after the CI run above, so these figures come from the output buffer bench on commit 2e59531 (`signoff sim signoff/distal.toml out_buffer --corner CORNER`, and `signoff sim benches/crossings.toml out_buffer --corner CORNER` at the crossings, schematic).
+
+| Figure (out_buffer bench) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
+|---|---|---|---|---|---|
+| buffer rise less fall (ps, project row -10 to 10) | -2.82 | 7.51 | -7.69 | 7.85 | -5.11 |
+| buffer rise delay (ps) | 317.4 | 408.4 | 243.5 | 408.3 | 312.5 |
+| set and reset to ck_out, rise less fall (ps) | -4.00 | 2.43 | -6.78 | 10.87 | -8.46 |
+| buffer and 1 pF spine (uW) | 1,661 | 1,513 | 1,819 | 1,486 | 1,531 |
+| combiner, set and reset together, ck_en high and low (uW) | 187.3, 46.8 | 183.8, 43.9 | 186.5, 50.5 | 160.9, 40.6 | 175.5, 45.0 |
+| ck_out peak with ck_en low (mV) | 0.0003 | 0.004 | 0.0002 | 0.0001 | 0.21 |
+
+At tt with the kit's passives at their high or low corner every figure equals the tt one, since the bench holds no kit resistor or MIM capacitor. Before the rebalance the buffer's rise less fall was +0.76, +6.87 and -3.31 ps at tt, ss and ff, and +19.99 and -7.41 ps at the two crossings, and the buffer and spine drew 1,706 uW at tt.
+
 ### Fitted edge model and cold starts
 
 | Figure (model bench's fit) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
