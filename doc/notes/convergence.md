@@ -105,7 +105,8 @@ With two bands every deck of the sign-off configuration was checked on its own f
 | | | master less replica at the lock codes (ps) | 0.67 | -2.26 | 2.93 | see below |
 | tap mux (`benches/tap_mux.sp`), at ff_n40C_1v89 | 5 ps | rise_fall_ps / rising delay (ps) | 6.005 / 282.90 | 6.044 / 282.88 | 0.04 / 0.02 | 1.4 |
 | code_reg (`benches/code_reg.sp`), 132-change version at ss_125C_1v71 | 200 ps | race_count / sweep steps | 0 / 132 | 0 / 132 | 0 | 0 |
+| out_buffer (`benches/out_buffer.sp`), at ss_n40C_1v71 and ff_n40C_1v89 | 5 ps | rise_less_fall_ps | 7.855 / -7.693 | 7.934 / -7.617 | 0.079 / 0.076 | 0.21 |
 
-The tap mux and code_reg rows were checked on the balanced mux and the binary register. The code_reg deck's check ran on a version with twice as many code changes (12.5 ps apart), the same circuit, sources and edges as the bench; its window_close_ps, which has no row, moved by one sweep step. The detector deck was checked again with the repaired pd at ss (offset -1.215 against -1.209 ps at 5 ps, aperture 1.115 against 1.071 ps). The line deck at 10 ps moved band 0's delay at n = 60 by 19.5 ps against the 10 ps that a range row with 60% margin tolerates, so it keeps 5 ps. The detector deck took the same decisions at 10 and 5 ps. The fit's rows come from its own check (both decks halved together move the master less replica at (0, 59, 31) by 1.54 ps). The loop rows are from one settling run's codes at tt on the provisional two-band cell, with the transistor run repeated at 2.5, 5, 10 and 20 ps (scratch copies of the bench's deck, schematic). At 10 ps the run took 13,890 time points against 15,916 at 5 ps and 31,390 at 2.5 ps, because the edges of the line, not the limit, set most steps, and the master's error moved by 5.1 ps, so the loop deck keeps 5 ps.
+The tap mux and code_reg rows were checked on the balanced mux and the binary register. The out_buffer row was checked on the rebalanced buffer at the two corners nearest its limit (scratch copies of the bench's deck, commit 2e59531), where its margin is 2.15 ps. The code_reg deck's check ran on a version with twice as many code changes (12.5 ps apart), the same circuit, sources and edges as the bench; its window_close_ps, which has no row, moved by one sweep step. The detector deck was checked again with the repaired pd at ss (offset -1.215 against -1.209 ps at 5 ps, aperture 1.115 against 1.071 ps). The line deck at 10 ps moved band 0's delay at n = 60 by 19.5 ps against the 10 ps that a range row with 60% margin tolerates, so it keeps 5 ps. The detector deck took the same decisions at 10 and 5 ps. The fit's rows come from its own check (both decks halved together move the master less replica at (0, 59, 31) by 1.54 ps). The loop rows are from one settling run's codes at tt on the provisional two-band cell, with the transistor run repeated at 2.5, 5, 10 and 20 ps (scratch copies of the bench's deck, schematic). At 10 ps the run took 13,890 time points against 15,916 at 5 ps and 31,390 at 2.5 ps, because the edges of the line, not the limit, set most steps, and the master's error moved by 5.1 ps, so the loop deck keeps 5 ps.
 
 The master's error at the lock codes moves by 2.9 ps from 5 to 2.5 ps, over the 2 ps aim. It is not a figure of the bench. It enters only the figure `locked`, which asks it to lie within one fine step and 5 ps of the replica edge (15 ps at tt), and it stays inside that window at both limits. Halving again would double the bench's 22 CPU-minutes a corner.
