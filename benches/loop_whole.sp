@@ -18,8 +18,6 @@ xdut
 + m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2
 + s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ck_en distal
 cspine ck_out 0 1p
-* Enabled throughout, since the logic of loop_top has no ck_en output yet.
-vck_en ck_en 0 {vdd}
 
 * LOGIC
 * Bridge delays are 1 ps because the XSPICE default of 1 ns would add a logic-cycle offset. The
@@ -32,16 +30,16 @@ alogic
 + d_m_c4 d_m_c3 d_m_c2 d_m_c1 d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_c5 d_s_c4 d_s_c3
 + d_s_c2 d_s_c1 d_s_c0 d_s_f4 d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_c5 d_r_c4 d_r_c3 d_r_c2 d_r_c1
 + d_r_c0 d_r_f4 d_r_f3 d_r_f2 d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail
-+ d_done ] logic
++ d_ck_en d_done ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["loop_top"] delay=300p
 adac
 + [ d_b0 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_m_c5 d_m_c4 d_m_c3 d_m_c2 d_m_c1
 + d_m_c0 d_m_f4 d_m_f3 d_m_f2 d_m_f1 d_m_f0 d_s_c5 d_s_c4 d_s_c3 d_s_c2 d_s_c1 d_s_c0 d_s_f4
 + d_s_f3 d_s_f2 d_s_f1 d_s_f0 d_r_c5 d_r_c4 d_r_c3 d_r_c2 d_r_c1 d_r_c0 d_r_f4 d_r_f3 d_r_f2
-+ d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail d_done ] [ b0 en7 en6 en5
++ d_r_f1 d_r_f0 d_m_load d_ch_load d_cal d_locked d_lost d_cal_fail d_ck_en d_done ] [ b0 en7 en6 en5
 + en4 en3 en2 en1 en0 m_c5 m_c4 m_c3 m_c2 m_c1 m_c0 m_f4 m_f3 m_f2 m_f1 m_f0 s_c5 s_c4 s_c3
 + s_c2 s_c1 s_c0 s_f4 s_f3 s_f2 s_f1 s_f0 r_c5 r_c4 r_c3 r_c2 r_c1 r_c0 r_f4 r_f3 r_f2 r_f1
-+ r_f0 m_load ch_load cal locked lost cal_fail done ] to_analog
++ r_f0 m_load ch_load cal locked lost cal_fail ck_en done ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 .tran 1p {stop} 0 {step_limit}
