@@ -163,7 +163,7 @@ def preset(parameters, period_ps):
             break
     else:
         raise BenchError(f"no band puts {period_ps:.0f} ps inside the coarse window {WINDOW}")
-    # keep the fine code near mid-range, so that acquisition needs no carry
+    # fine code 16, one acquisition step of 4 below the top, so that acquisition needs no carry
     choice = numpy.flatnonzero(inside)[numpy.argmin(abs(fine[inside] - 16))]
     coarse_step = (parameters.taps_ps[band, WINDOW[1]] - parameters.taps_ps[band, WINDOW[0]]) / (WINDOW[1] - WINDOW[0])
     return {"band": int(band), "coarse": int(coarse[choice]), "fine": int(fine[choice]),
