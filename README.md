@@ -148,14 +148,14 @@ The loop bench ran at tt over the five frequencies of `make loop-sweep` (`signof
 |---|---|---|---|---|---|
 | band, preset codes | 1, (34, 28) | 1, (27, 22) | 0, (49, 4) | 0, (40, 14) | 0, (33, 23) |
 | settling run: lock after release (logic cycles), start error (ps) | 85, 150.8 | 85, 150.6 | 85, 151.4 | 85, 151.6 | 85, 152.5 |
-| locked | 1 | 1 | 1 | no figure | 1 |
-| quarter_error_ps | 0.82 | 1.41 | 6.56 | no figure | 1.00 |
-| period_jitter_pp_ps, noiseless | 1.98 | 1.96 | 2.05 | no figure | 2.02 |
-| power_mw | 5.82 | 6.43 | 6.73 | no figure | 7.79 |
-| edge_errors | 0 | 0 | 0 | no figure | 0 |
-| transistor run: time points, CPU seconds | 31,417, 3,121 | 25,215, 2,485 | 19,074, 1,832 | failed | 12,836, 1,203 |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| quarter_error_ps | 0.82 | 1.41 | 6.56 | 1.02 | 1.00 |
+| period_jitter_pp_ps, noiseless | 1.98 | 1.96 | 2.05 | 2.01 (180.8 with one-step changes) | 2.02 |
+| power_mw | 5.82 | 6.43 | 6.73 | 7.31 | 7.79 |
+| edge_errors | 0 | 0 | 0 | 0 | 0 |
+| transistor run: time points, CPU seconds | 31,417, 3,121 | 25,215, 2,485 | 19,074, 1,832 | 24,274, 2,148 | 12,836, 1,203 |
 
-At 350 MHz the settling run locked, but ngspice found no operating point for the transistor run at its codes (master (40, 29) in the deck, set path (11, 1), reset path (33, 3), "Transient op failed, timestep too small", with singular-matrix warnings at device body nodes), so the bench failed with no figure. The cause is not found; the failure stands on the pending list (loop_sweep). The whole loop as one deck has not run on this release (pending row whole_loop).
+At 350 MHz ngspice found no operating point for the transistor run at its codes in that run (master (40, 29) in the deck, set path (11, 1), reset path (33, 3), "Transient op failed, timestep too small", with singular-matrix warnings at device body nodes). The transistor run now starts from a supply ramp with no operating point (`doc/notes/loop.md`), and the 350 MHz column is from `signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350` on commit 7848a0e (schematic), which also runs the code-change cases (README, Runs). Its power includes the output buffer rebalanced after the CI run, 45 uW less at 400 MHz. The whole loop as one deck has not run on this release (pending row whole_loop).
 
 The coarse, tap mux, holding register, line and detector benches ran at the four crossings of the specification's ranges (ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and tt with the passives at their high and low corner; `make crossings`' benches on commits f21bd85 and fce05d3, schematic). Every row of those benches holds there but one: at ss and -40 C the tap mux's falling tap is 31.8 ps slower than its rising one, against the project row's 20 ps (pending row tap_mux_crossing). The line bench's H there, which carries that difference, is at most 63.0%, 30 points inside the harmonic check's limit; the least band overlap is 28.4% and the detector offset -2.90 ps, both at ss and -40 C (`doc/notes/crossings.md`).
 

@@ -94,13 +94,15 @@ The loop bench no longer runs its own line deck. It fits the edge model from the
 - Reproduced on the transistor deck alone with those codes as fixed levels and an operating point in place of the transient (runs in /work/runs/outbuf/op350, not committed): the same failures, about 7 minutes of one core before the transient search began.
 - The channel alone at the set and reset codes, with every tap held at 0 V, found its point by dynamic gmin stepping in 297 iterations. The master alone at (40, 29) needed true gmin stepping (1,790 iterations) after dynamic gmin stepping failed, while at the 400 MHz lock codes (33, 23) dynamic gmin stepping found the point in 223 iterations. In both, pd's output latch settled at 0.90 V, the balanced point of a latch whose inputs are equal, which leaves the matrix close to singular. A nodeset of early at 0 V did not move it. This points at the latches of pd, the holding registers and the combiner, all at rest with equal inputs, but the cause is not proven.
 - Fix: the transistor run needs no operating point. It starts with every node at 0 V (uic) and the supply ramped up over 100 ps, and rst_n, which now rises with the supply and falls at 200 ps as before, sets every holding register and div4 before the first reference edge. At the 350 MHz codes the first 6 ns ran in 1,264 time points and 118 s with no warning. At 400 MHz and tt the bench then met every row it met before, with the quarter error at 1.02 ps against 1.00, the word-0 and word-64 period jitter at 1.86 and 2.03 ps against 2.02, and the power at 7.75 mW against 7.79 (the output buffer draws 45 uW less).
-- ck_out rises to 0.89 V once, before its first edge, while both paths still sit at tap 0 and fine 0 after reset; the run holds ck_en high throughout, so that runt is not blocked.
+- The whole bench at 350 MHz and tt then ran (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350` on commit 7848a0e, schematic): locked 1, quarter error 1.02 ps, period jitter 1.84 and 2.01 ps in the word-0 and word-64 windows, 7.31 mW, no edge error, and a transistor run of 24,274 time points in 2,148 s.
+- ck_out rises to 0.89 V at 400 MHz (0.86 V at 350 MHz) once, before its first edge, while both paths still sit at tap 0 and fine 0 after reset; the run holds ck_en high throughout, so that runt is not blocked.
 
 ## Code changes on transistors
 
 - The transistor run now ends with the code changes of a remap in lock (README, loop bench). At 400 MHz and tt (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80` on commit 2e59531, schematic) the set path went from (9, 5) to (9, 7), (9, 8) and back, and the reset path from (29, 6) to (30, 0).
 - The reset path's crossing to the next tap kept every pulse: the least ck_out pulse over the code changes was 46.1% of the period. The step back of the set path moved that cycle's rising edge, so its high time was the shortest.
 - The set path's one-step changes did not keep the period jitter: the change from 7 to 8 sent one rising edge 52 ps late and the next 44 ps early (+8 ps net), and the change from 8 to 7 sent one edge 124 ps late, so the change window gave 239.9 ps peak to peak against the row's 50 ps. Both windows without changes gave about 2 ps. The fine code changes while an edge is inside the fine line (3.2 ns at tt, more than a period), and 124 ps is twelve steps, more than the eight cells whose select changes, so the holding register's bits also pass through a code with both groups of cells heavy. Only a register and fine line that change the code between edges and never through a third code can mend this.
+- At 350 MHz (commit 7848a0e) the set path went from (11, 1) to (11, 7), (11, 8) and back, and the reset path from (33, 6) to (34, 0). The change from 7 to 8 sent one edge 97 ps late and the change back one edge 43 ps late, 180.8 ps peak to peak, and the least pulse was 45.87% over the code changes and 49.64% over the walk. The changes took 7,885 time points there (2,920, 1,752 and 3,213).
 - The least pulse over the word walk was 14.38% at tt, a high time of 360 ps from 31.72 ns, where the reset path's register moves tap during the walk.
 - The changes add 13.5 periods to the run, 6,913 time points at tt and about 670 s at the run's mean cost a point: the setup moves 2,560 points (about 249 s), the step from 7 to 8 1,536 points (about 150 s), and the step back with the crossing 2,817 points (about 274 s). The whole transistor run took 19,751 points and 1,923 s, against 12,836 points and 1,342 s in the CI run of commit f21bd85.
 
