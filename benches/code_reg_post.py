@@ -14,7 +14,7 @@ FILE = "code_reg.txt"
 CODE = [f"c{bit}" for bit in range(6)]
 LOW = [f"lo{index}" for index in range(8)]
 HIGH = [f"hi{index}" for index in range(8)]
-COLUMNS = ["ck"] + CODE + LOW + HIGH
+COLUMNS = ["ck"] + CODE + LOW + HIGH + ["case", "mux_out"]
 
 TRANSITIONS = [(7, 56), (56, 7)]   # the deck's code changes, each swept on its own
 SPAN = (-400e-12, 1150e-12)   # offsets from the clock edge that every transition must reach
@@ -23,7 +23,12 @@ TOLERANCE = 1e-12             # on SPAN and STEP, for the crossings' interpolati
 MERGE = 20e-12                # bit crossings this close together are one code change
 GUARD = 60e-12                # the code is read this far either side of a change
 SAMPLE_LEAD = 100e-12         # a write's result is read this long before the next clock edge
+BEFORE = 800e-12              # a code change this long before a clock edge belongs to that edge
 DECIDED = 0.2                 # a select within this share of the supply from a rail is decided
+
+CASES = [(24, 19), (19, 24), (24, 31), (31, 32), (32, 31), (31, 24)]   # the deck's tap changes, in order
+ENTRY = 24                    # the cases start from this code
+PULSE_SHARE = 0.15            # a mux output high or low time under this share of the period is a glitch
 
 
 # CODE CHANGES
@@ -81,28 +86,37 @@ def reset_tap(data, vdd):
     return taps[0]
 
 
-def writes(data, vdd):
+def writes(data, vdd, end=None):
     """Every clock edge whose result is read before the next one, with the code change it met.
 
-    A change belongs to the clock edge nearest to it, and its offset is its time less that edge's,
-    positive when the code changes after the edge.
+    Only changes and edges before end count. A change belongs to the last clock edge before it or
+    up to BEFORE after it, and its offset is its time less that edge's, positive when the code
+    changes after the edge.
     """
+    end = data["time"][-1] if end is None else end
     edges = crossings(data["time"], data["ck"], vdd / 2, "rise")
+    edges = edges[: int(np.searchsorted(edges, end)) + 1]
     if edges.size < 3:
         raise ValueError(f"{edges.size} clock edges, at least 3 needed")
+    # The clock edge moves by a few ps with the code, so offsets are taken from a grid of the edges'
+    # median period and phase, which keeps the sweep's steps even.
     period = float(np.median(np.diff(edges)))
+    grid = edges[0] + float(np.median(edges - edges[0] - period * np.round((edges - edges[0]) / period)))
+    grid = grid + period * np.round((edges - edges[0]) / period)
     changes = {}
     for time, old, new in code_changes(data, vdd):
-        index = int(np.argmin(np.abs(edges - time)))
+        if time >= end - GUARD:
+            continue
+        index = int(np.searchsorted(edges, time + BEFORE, side="right")) - 1
+        if index < 0:
+            raise ValueError(f"code change at {time * 1e9:.4f} ns before the first clock edge")
         if index in changes:
             raise ValueError(f"two code changes at the clock edge at {edges[index] * 1e9:.4f} ns")
-        changes[index] = (float(time - edges[index]), old, new)
+        changes[index] = (float(time - grid[index]), old, new)
 
     result = []
-    for index, edge in enumerate(edges):
-        sample = edge + period - SAMPLE_LEAD
-        if sample > data["time"][-1]:
-            break
+    for index, edge in enumerate(edges[:-1]):
+        sample = edges[index + 1] - SAMPLE_LEAD
         taps, decided = selected(data, sample, vdd)
         present = code_at(data, edge, vdd)
         offset, old, new = changes.get(index, (None, present, present))
@@ -158,13 +172,53 @@ def figures(results):
             "window_close_ps": min(closes) * 1e12}
 
 
+# CASES
+
+def case_start(data, vdd):
+    """Time at which the deck moves the code from the sweep to the cases."""
+    rises = crossings(data["time"], data["case"], vdd / 2, "rise") if np.any(data["case"] > vdd / 2) else []
+    if len(rises) != 1:
+        raise ValueError(f"the case switch rises {len(rises)} times, once expected")
+    return float(rises[0])
+
+
+def glitches(data, vdd, start, period):
+    """glitch_count, case_changes and shortest_pulse_ps of the mux output over the cases.
+
+    The count takes every high or low time shorter than PULSE_SHARE of the period, and every rising
+    edge missing or extra against one a period (a gap between rising edges counts |round(gap / period) - 1|).
+    The cases are scored from half a period before their first change, after the entry to ENTRY.
+    """
+    changes = [change for change in code_changes(data, vdd) if change[0] >= start - GUARD]
+    if not changes or changes[0][2] != ENTRY:
+        raise ValueError(f"the cases do not start at code {ENTRY}")
+    found = [(old, new) for _, old, new in changes[1:]]
+    if found != CASES:
+        raise ValueError(f"tap changes {found}, not the cases {CASES}")
+
+    begin = changes[1][0] - period / 2
+    rises = crossings(data["time"], data["mux_out"], vdd / 2, "rise")
+    falls = crossings(data["time"], data["mux_out"], vdd / 2, "fall")
+    rises, falls = rises[rises > begin], falls[falls > begin]
+    if rises.size < 2 * len(CASES):
+        raise ValueError(f"{rises.size} mux output rising edges over the cases, at least {2 * len(CASES)} expected")
+    edges = np.sort(np.concatenate([rises, falls]))
+    pulses = np.diff(edges)
+    short = int(np.count_nonzero(pulses < PULSE_SHARE * period))
+    misplaced = int(np.sum(np.abs(np.round(np.diff(rises) / period) - 1)))
+    return {"glitch_count": short + misplaced, "case_changes": len(found), "shortest_pulse_ps": float(pulses.min()) * 1e12}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = folder / FILE
     try:
         data = read_wrdata(path, COLUMNS)
-        results = {"reset_tap": reset_tap(data, vdd), **figures(writes(data, vdd))}
+        start = case_start(data, vdd)
+        swept = writes(data, vdd, start)
+        period = float(np.median(np.diff([write["edge"] for write in swept])))
+        results = {"reset_tap": reset_tap(data, vdd), **figures(swept), **glitches(data, vdd, start, period)}
     except ValueError as error:
         raise ValueError(f"{path.name}: {error}") from None
     for name, value in results.items():

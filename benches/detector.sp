@@ -36,7 +36,7 @@ vcal cal 0 {vdd * cal_on}
 xmux_clk
 + vdd 0 clk_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0
-+ clk_mux tap_mux
++ vdd clk_mux clk_tick tap_mux
 xfine_clk
 + vdd 0 clk_mux clk cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
 + cal cal cal cal cal cal cal cal cal cal cal cal fine_line
@@ -47,7 +47,7 @@ xreg_clk_p clk_register clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xmux_d
 + vdd 0 d_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0
-+ d_mux tap_mux
++ vdd d_mux d_tick tap_mux
 xfine_d
 + vdd 0 d_mux d cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
 + cal cal cal cal cal cal cal cal cal cal cal cal fine_line

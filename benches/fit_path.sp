@@ -96,7 +96,7 @@ xload_m4 vdd 0 t4_m tap_load inputs=4
 xmux_m
 + vdd 0 ck_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 t3_m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_m sel0 0 sel21 0 0 sel42 0 sel63
-+ sel0 0 sel42 0 0 sel21 0 sel63 mux_m tap_mux
++ sel0 0 sel42 0 0 sel21 0 sel63 vdd mux_m tick_m tap_mux
 xfine_m
 + vdd 0 mux_m out_m code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code code code code
@@ -117,7 +117,7 @@ xload_r4 vdd 0 t4_r tap_load inputs=4
 xmux_r
 + vdd 0 ck_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 t3_r 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t3_r vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0
-+ 0 mux_r tap_mux
++ 0 vdd mux_r tick_r tap_mux
 xfine_r
 + vdd 0 mux_r out_r code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code code code code

@@ -151,7 +151,7 @@ xmux_m
 + vdd 0 ck_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ 0 0 sel20 0 0 0 0 sel60 0 0 0 0 vdd 0 0 0 m_mux tap_mux
++ 0 0 sel20 0 0 0 0 sel60 0 0 0 0 vdd 0 0 0 vdd m_mux m_tick tap_mux
 xfine_m
 + vdd 0 m_mux m_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
 xreg_m_n m_register m_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holding register clock input
@@ -162,7 +162,7 @@ xmux_r
 + vdd 0 ck_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 r_mux tap_mux
++ vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd r_mux r_tick tap_mux
 xfine_r
 + vdd 0 r_mux r_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
 xreg_r_n r_register r_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input

@@ -42,7 +42,7 @@ vlo7 lo7 0 pwl(0 0 {move3} 0 {move3 + ramp} {vdd})
 xmux
 + vmux 0 tap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 tap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap hi0 0 hi2 0 0 hi5 0 hi7 lo0 0 lo2
-+ 0 0 lo5 0 lo7 out tap_mux
++ 0 0 lo5 0 lo7 vdd out tick tap_mux
 
 * FINE LINE INPUT
 * Cell 0 of fine_line at code 0 and the branch inputs of cell 1, as the mux output sees them. The sizes follow

@@ -11,13 +11,13 @@ xmux_s
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
 + t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 sq_hi0 sq_hi1
 + sq_hi2 sq_hi3 sq_hi4 sq_hi5 sq_hi6 sq_hi7 sq_lo0 sq_lo1 sq_lo2 sq_lo3 sq_lo4 sq_lo5
-+ sq_lo6 sq_lo7 s_mux tap_mux
++ sq_lo6 sq_lo7 s_hold_n s_mux s_tick tap_mux
 xfine_s
 + vdd vss s_mux s_edge sq_f0 sq_f1 sq_f1 sq_f2 sq_f2 sq_f2 sq_f2 sq_f3 sq_f3 sq_f3 sq_f3
 + sq_f3 sq_f3 sq_f3 sq_f3 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 sq_f4
 + sq_f4 sq_f4 sq_f4 sq_f4 sq_f4 vss fine_line
 xreg_s
-+ vdd vss s_edge ch_load rst_n s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 sq_lo0
++ vdd vss s_tick s_hold_n ch_load rst_n s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 sq_lo0
 + sq_lo1 sq_lo2 sq_lo3 sq_lo4 sq_lo5 sq_lo6 sq_lo7 sq_hi0 sq_hi1 sq_hi2 sq_hi3 sq_hi4 sq_hi5
 + sq_hi6 sq_hi7 sq_f0 sq_f1 sq_f2 sq_f3 sq_f4 code_reg
 
@@ -27,13 +27,13 @@ xmux_r
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
 + t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 rq_hi0 rq_hi1
 + rq_hi2 rq_hi3 rq_hi4 rq_hi5 rq_hi6 rq_hi7 rq_lo0 rq_lo1 rq_lo2 rq_lo3 rq_lo4 rq_lo5
-+ rq_lo6 rq_lo7 r_mux tap_mux
++ rq_lo6 rq_lo7 r_hold_n r_mux r_tick tap_mux
 xfine_r
 + vdd vss r_mux r_edge rq_f0 rq_f1 rq_f1 rq_f2 rq_f2 rq_f2 rq_f2 rq_f3 rq_f3 rq_f3 rq_f3
 + rq_f3 rq_f3 rq_f3 rq_f3 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 rq_f4
 + rq_f4 rq_f4 rq_f4 rq_f4 rq_f4 vss fine_line
 xreg_r
-+ vdd vss r_edge ch_load rst_n r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 rq_lo0
++ vdd vss r_tick r_hold_n ch_load rst_n r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 rq_lo0
 + rq_lo1 rq_lo2 rq_lo3 rq_lo4 rq_lo5 rq_lo6 rq_lo7 rq_hi0 rq_hi1 rq_hi2 rq_hi3 rq_hi4 rq_hi5
 + rq_hi6 rq_hi7 rq_f0 rq_f1 rq_f2 rq_f3 rq_f4 code_reg
 

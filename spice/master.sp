@@ -78,13 +78,13 @@ xmux_m
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 mq_hi0
 + mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5 mq_hi6 mq_hi7 mq_lo0 mq_lo1 mq_lo2 mq_lo3 mq_lo4
-+ mq_lo5 mq_lo6 mq_lo7 m_mux tap_mux
++ mq_lo5 mq_lo6 mq_lo7 m_hold_n m_mux m_tick tap_mux
 xfine_m
 + vdd vss m_mux m_out mq_f0 mq_f1 mq_f1 mq_f2 mq_f2 mq_f2 mq_f2 mq_f3 mq_f3 mq_f3 mq_f3
 + mq_f3 mq_f3 mq_f3 mq_f3 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 mq_f4
 + mq_f4 mq_f4 mq_f4 mq_f4 mq_f4 vss fine_line
 xreg_m
-+ vdd vss m_out m_load rst_n m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 mq_lo0
++ vdd vss m_tick m_hold_n m_load rst_n m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 mq_lo0
 + mq_lo1 mq_lo2 mq_lo3 mq_lo4 mq_lo5 mq_lo6 mq_lo7 mq_hi0 mq_hi1 mq_hi2 mq_hi3 mq_hi4 mq_hi5
 + mq_hi6 mq_hi7 mq_f0 mq_f1 mq_f2 mq_f3 mq_f4 code_reg
 
@@ -94,12 +94,12 @@ xmux_r
 + vdd vss ck_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
 + t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
 + t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vdd vss
-+ vss vss vss vss vss vss vdd vss vss vss vss vss vss vss r_mux tap_mux
++ vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vdd r_mux r_tick tap_mux
 xfine_r
 + vdd vss r_mux r_out cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
 + cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal fine_line
-xdummy_n ck_dummy r_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ the master's holding register clock input
-xdummy_p ck_dummy r_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdummy_n ck_dummy r_tick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ the master's holding register clock input
+xdummy_p ck_dummy r_tick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTOR
 xpd vdd vss r_out m_out early pd
