@@ -117,6 +117,8 @@ def writes(data, vdd, end=None):
     result = []
     for index, edge in enumerate(edges[:-1]):
         sample = edges[index + 1] - SAMPLE_LEAD
+        if sample > end - GUARD:
+            break
         taps, decided = selected(data, sample, vdd)
         present = code_at(data, edge, vdd)
         offset, old, new = changes.get(index, (None, present, present))
