@@ -39,9 +39,9 @@ bother other 0 v = (v(spread) * v(pother) + ({vdd} - v(spread)) * v(t7)) / {vdd}
 * After the sweep the code steps through 24, 19, 24, 31, 32, 31 and 24, two periods a code: five
 * taps both ways (both taps low at the change that glitched the faulty register), seven taps both
 * ways (an eighth of the period and a cell) and one tap both ways as in a carry, 31 to 32 and back,
-* which flips every bit. Each change comes 100 ps before a clock edge of taps 7 and 56, when no
-* write of taps 19 to 32 is under way.
-.param entry={clock + (changes + 4) * period - 100p} late={(changes + 2) * period}
+* which flips every bit. Each change comes 500 ps after a clock edge of taps 7 and 56, when no
+* write of taps 19 to 32 is open (a write pulse lasts up to 1.2 ns at ss and -40 C).
+.param entry={clock + (changes + 4) * period + 500p} late={(changes + 2) * period}
 .param case1={entry + 2 * period} case2={entry + 4 * period} case3={entry + 6 * period}
 .param case4={entry + 8 * period} case5={entry + 10 * period} case6={entry + 12 * period}
 .param run_end={entry + 14 * period}

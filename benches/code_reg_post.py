@@ -29,6 +29,7 @@ DECIDED = 0.2                 # a select within this share of the supply from a 
 CASES = [(24, 19), (19, 24), (24, 31), (31, 32), (32, 31), (31, 24)]   # the deck's tap changes, in order
 ENTRY = 24                    # the cases start from this code
 PULSE_SHARE = 0.15            # a mux output high or low time under this share of the period is a glitch
+SLIP_SHARE = 0.25             # a gap between rising edges off the period by more than this share is a glitch
 
 
 # CODE CHANGES
@@ -115,9 +116,9 @@ def writes(data, vdd, end=None):
         changes[index] = (float(time - grid[index]), old, new)
 
     result = []
-    for index, edge in enumerate(edges[:-1]):
-        sample = edges[index + 1] - SAMPLE_LEAD
-        if sample > end - GUARD:
+    for index, edge in enumerate(edges):
+        sample = (edges[index + 1] if index + 1 < edges.size else edge + period) - SAMPLE_LEAD
+        if sample > min(end - GUARD, data["time"][-1]):
             break
         taps, decided = selected(data, sample, vdd)
         present = code_at(data, edge, vdd)
@@ -187,8 +188,9 @@ def case_start(data, vdd):
 def glitches(data, vdd, start, period):
     """glitch_count, case_changes and shortest_pulse_ps of the mux output over the cases.
 
-    The count takes every high or low time shorter than PULSE_SHARE of the period, and every rising
-    edge missing or extra against one a period (a gap between rising edges counts |round(gap / period) - 1|).
+    The count takes every high or low time shorter than PULSE_SHARE of the period, and every gap
+    between rising edges that differs from the period by more than SLIP_SHARE of it (an edge missing,
+    extra or moved; a designed tap change moves an edge by less).
     The cases are scored from half a period before their first change, after the entry to ENTRY.
     """
     changes = [change for change in code_changes(data, vdd) if change[0] >= start - GUARD]
@@ -202,12 +204,12 @@ def glitches(data, vdd, start, period):
     rises = crossings(data["time"], data["mux_out"], vdd / 2, "rise")
     falls = crossings(data["time"], data["mux_out"], vdd / 2, "fall")
     rises, falls = rises[rises > begin], falls[falls > begin]
-    if rises.size < 2 * len(CASES):
-        raise ValueError(f"{rises.size} mux output rising edges over the cases, at least {2 * len(CASES)} expected")
+    if rises.size < len(CASES) + 2:
+        raise ValueError(f"{rises.size} mux output rising edges over the cases, at least {len(CASES) + 2} expected")
     edges = np.sort(np.concatenate([rises, falls]))
     pulses = np.diff(edges)
     short = int(np.count_nonzero(pulses < PULSE_SHARE * period))
-    misplaced = int(np.sum(np.abs(np.round(np.diff(rises) / period) - 1)))
+    misplaced = int(np.count_nonzero(np.abs(np.diff(rises) - period) > SLIP_SHARE * period))
     return {"glitch_count": short + misplaced, "case_changes": len(found), "shortest_pulse_ps": float(pulses.min()) * 1e12}
 
 

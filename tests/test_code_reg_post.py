@@ -20,6 +20,10 @@ SLIDE = 25e-12
 START = -425e-12
 CHANGES = 66
 SETTLE = 500e-12      # the selects follow a write this long after its clock edge
+CASE_START = FIRST + (CHANGES + 4) * PERIOD + 500e-12
+CELL = PERIOD / 49
+HIGH = 0.4 * PERIOD
+TAP_EDGE = 20e-12
 
 
 # SWEEP AS THE DECK MAKES IT
@@ -39,6 +43,40 @@ def schedule(skip=(), changes=CHANGES):
     return result
 
 
+def case_schedule(code):
+    """(time, old, new) of the entry to 24 and the deck's tap changes, two periods apart."""
+    result = [(CASE_START, code, code_reg_post.ENTRY)]
+    for index, (old, new) in enumerate(code_reg_post.CASES):
+        result.append((CASE_START + 2 * (index + 1) * PERIOD, old, new))
+    return result
+
+
+def mux_output(edges, sweep, runts=(), merged=None, shifted=None):
+    """Mux output over the cases: each clock edge's tap, a cell a tap later, high for 40% of the period.
+
+    runts are (time, width) high pulses laid over a low phase. merged is the index of a high phase
+    that is held through the next one, which loses that rising edge. shifted is (index, delay) of a
+    high phase that comes late.
+    """
+    changes = [(time, new) for time, _, new in sweep if time >= CASE_START]
+    pulses = []
+    for edge in edges[edges > CASE_START - PERIOD]:
+        code = [new for time, new in changes if time < edge]
+        code = code[-1] if code else code_reg_post.ENTRY
+        pulses.append([edge + code * CELL, edge + code * CELL + HIGH])
+    if shifted is not None:
+        pulses[shifted[0]] = [time + shifted[1] for time in pulses[shifted[0]]]
+    if merged is not None:
+        pulses[merged][1] = pulses[merged + 1][1]
+        del pulses[merged + 1]
+    pulses += [[time, time + width] for time, width in runts]
+    times, values = [0.0], [0.0]
+    for rise, fall in sorted(pulses):
+        times += [rise - TAP_EDGE / 2, rise + TAP_EDGE / 2, fall - TAP_EDGE / 2, fall + TAP_EDGE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
 def lines_of(code, one_hot):
     """Register state lines for a code: six binary bits, or the sixteen one-hot selects."""
     if one_hot:
@@ -54,16 +92,20 @@ def selects_of(lines, one_hot, decode=None):
 
 
 def register(close_one=1050e-12, close_zero=1050e-12, one_hot=False, skip=(), changes=CHANGES, undecided=None,
-             reset_code=0, decode=None):
+             reset_code=0, decode=None, cases=False, runts=(), merged=None, shifted=None):
     """Waveforms of the deck's sweep around a model register.
 
     A state line that a change moves takes its new value when the change comes before the edge plus
     the close of that value, and keeps the old one otherwise. With one_hot the sixteen selects are
     the state, as in the old register; otherwise the six bits are, decoded after the latches.
-    undecided is the index of a write whose lo3 is left at half the supply.
+    undecided is the index of a write whose lo3 is left at half the supply. With cases the run goes on
+    through the tap changes after the sweep, the case switch and the mux output with them.
     """
     sweep = schedule(skip, changes)
     end = FIRST + (changes + 2) * PERIOD - 25e-12
+    if cases:
+        sweep = sweep + case_schedule(sweep[-1][2] if sweep else 7)
+        end = CASE_START + (2 * len(code_reg_post.CASES) + 2) * PERIOD
     edges = FIRST + PERIOD * np.arange(int((end - FIRST) / PERIOD) + 1)
 
     corners = {"ck": ([0.0], [0.0])}
@@ -82,6 +124,12 @@ def register(close_one=1050e-12, close_zero=1050e-12, one_hot=False, skip=(), ch
             times += [time - CODE_EDGE / 2, time + CODE_EDGE / 2]
             values += [VDD * ((old >> bit) & 1), VDD * ((new >> bit) & 1)]
         corners[name] = (times, values)
+    if cases:
+        corners["case"] = ([0.0, CASE_START - CODE_EDGE / 2, CASE_START + CODE_EDGE / 2], [0.0, 0.0, VDD])
+        corners["mux_out"] = mux_output(edges, sweep, runts, merged, shifted)
+    else:
+        corners["case"] = ([0.0], [0.0])
+        corners["mux_out"] = ([0.0], [0.0])
 
     by_edge = {int(np.argmin(np.abs(edges - time))): (time, old, new) for time, old, new in sweep}
     state = lines_of(reset_code, one_hot)
@@ -244,6 +292,82 @@ def test_change_without_a_read_fails():
         code_reg_post.writes(data, VDD)
 
 
+# CASES
+
+def case_figures(data):
+    return code_reg_post.glitches(data, VDD, code_reg_post.case_start(data, VDD), PERIOD)
+
+
+def low_phase(index):
+    """Middle of the low phase after the index-th case change's first new-tap pulse."""
+    time, _, new = case_schedule(7)[index + 1]
+    edge = FIRST + PERIOD * np.ceil((time - FIRST) / PERIOD)
+    return edge + new * CELL + HIGH + (PERIOD - HIGH) / 2
+
+
+def test_clean_tap_changes_have_no_glitch():
+    result = case_figures(register(cases=True))
+    assert result["glitch_count"] == 0
+    assert result["case_changes"] == len(code_reg_post.CASES)
+    assert result["shortest_pulse_ps"] == pytest.approx(HIGH * 1e12, abs=1)
+
+
+def test_runt_in_a_low_phase_counts_its_pulse_and_both_gaps():
+    data = register(cases=True, runts=[(low_phase(0) - 100e-12, 200e-12)])
+    result = case_figures(data)
+    assert result["glitch_count"] == 3
+    assert result["shortest_pulse_ps"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("widths", [(150e-12, 250e-12), (250e-12, 150e-12)])
+def test_shortest_of_two_runts(widths):
+    runts = [(low_phase(1) - widths[0] / 2, widths[0]), (low_phase(3) - widths[1] / 2, widths[1])]
+    result = case_figures(register(cases=True, runts=runts))
+    assert result["glitch_count"] == 6
+    assert result["shortest_pulse_ps"] == pytest.approx(150, abs=1)
+
+
+def test_lost_rising_edge_counts_once():
+    result = case_figures(register(cases=True, merged=6))
+    assert result["glitch_count"] == 1
+
+
+def test_late_rising_edge_counts_both_gaps():
+    assert case_figures(register(cases=True, shifted=(8, 700e-12)))["glitch_count"] == 2
+
+
+@pytest.mark.parametrize("delay", [500e-12, -500e-12])
+def test_edge_moved_less_than_a_quarter_period_is_not_counted(delay):
+    assert case_figures(register(cases=True, shifted=(8, delay)))["glitch_count"] == 0
+
+
+def test_runt_before_the_cases_is_not_counted():
+    data = register(cases=True, runts=[(CASE_START + PERIOD / 4, 200e-12)])
+    assert case_figures(data)["glitch_count"] == 0
+
+
+def test_cases_out_of_order_fail():
+    data = register(cases=True)
+    for name in code_reg_post.CODE:
+        data[name] = np.where(data["time"] > CASE_START + 7 * PERIOD, data[name][-1], data[name])
+    with pytest.raises(ValueError, match="not the cases"):
+        case_figures(data)
+
+
+def test_missing_case_switch_fails():
+    data = register(cases=True)
+    data["case"] = np.zeros_like(data["case"])
+    with pytest.raises(ValueError, match="case switch"):
+        code_reg_post.case_start(data, VDD)
+
+
+def test_flat_mux_output_fails():
+    data = register(cases=True)
+    data["mux_out"] = np.zeros_like(data["mux_out"])
+    with pytest.raises(ValueError, match="rise crossing"):
+        case_figures(data)
+
+
 # SCRIPT
 
 def run_post(folder):
@@ -253,12 +377,26 @@ def run_post(folder):
 
 
 def test_script_prints_figures(tmp_path):
-    write(tmp_path / code_reg_post.FILE, register())
+    write(tmp_path / code_reg_post.FILE, register(cases=True))
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert printed["race_count"] == "0" and printed["sweep_steps"] == str(CHANGES)
     assert printed["reset_tap"] == "0"
+    assert printed["glitch_count"] == "0" and printed["case_changes"] == str(len(code_reg_post.CASES))
+
+
+def test_script_counts_a_runt(tmp_path):
+    write(tmp_path / code_reg_post.FILE, register(cases=True, runts=[(low_phase(0) - 100e-12, 200e-12)]))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "glitch_count = 3" in done.stdout.splitlines()
+
+
+def test_script_fails_without_the_cases(tmp_path):
+    write(tmp_path / code_reg_post.FILE, register())
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
 
 
 def test_script_fails_on_missing_file(tmp_path):
@@ -266,9 +404,10 @@ def test_script_fails_on_missing_file(tmp_path):
     assert done.returncode != 0 and done.stdout == ""
 
 
-def test_script_fails_on_missing_column(tmp_path):
-    data = register()
-    names = ["time"] + [name for name in code_reg_post.COLUMNS if name != "hi7"]
+@pytest.mark.parametrize("missing", ["hi7", "mux_out"])
+def test_script_fails_on_missing_column(tmp_path, missing):
+    data = register(cases=True)
+    names = ["time"] + [name for name in code_reg_post.COLUMNS if name != missing]
     np.savetxt(tmp_path / code_reg_post.FILE, np.column_stack([data[name] for name in names]), fmt="%.12e",
                header=" ".join(names), comments="")
     done = run_post(tmp_path)
@@ -277,7 +416,7 @@ def test_script_fails_on_missing_column(tmp_path):
 
 def test_script_fails_on_cut_row(tmp_path):
     path = tmp_path / code_reg_post.FILE
-    write(path, register())
+    write(path, register(cases=True))
     text = path.read_text().splitlines()
     path.write_text("\n".join(text[:-1] + [text[-1][:30]]) + "\n")
     done = run_post(tmp_path)
