@@ -26,11 +26,11 @@ bother other 0 v = (v(spread) * v(pother) + ({vdd} - v(spread)) * v(t7)) / {vdd}
 * SWEEP
 * The clock edge of taps 7 and 56 comes about 330 ps after the tap at tt. The code changes once a
 * period, from 7 to 56 and back in turn, and each change comes 25 ps later against that edge than the
-* one before, from 525 ps before it to 1300 ps after it. The mux delay moves the edge by about 100 ps
+* one before, from 525 ps before it to 1350 ps after it. The mux delay moves the edge by up to 140 ps
 * between corners, and the sweep still reaches 400 ps before the edge and 1150 ps after it at each.
 * Every coarse bit flips, the low field falling while the high field rises, so a write cut short can
 * leave any mix of the two codes' bits.
-.param edge=50p slide=25p start=-525p changes=74 max_step=200p
+.param edge=50p slide=25p start=-525p changes=76 max_step=200p
 .param clock={first + 7 * cell + 330p}
 .param spacing={period + slide}
 .param sweep={clock + 2 * period + start - edge / 2}

@@ -42,12 +42,12 @@ xpw2 write_n write vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 * MUX HOLD
 * hold_n keeps the mux output high from just after the rising edge that clocks a write until the
 * new select has settled and a tap up to an eighth of the longest period and a band 1 coarse cell
-* later has risen, and must end before a tap that much earlier rises again (1.2 ns at tt).
-xnh5 hold_delay1 ck_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slow on the rising clock, fast back on the falling one, so the hold does not depend on the last low time
+* later has risen, and must end before a tap that much earlier rises again (1.1 ns at tt).
+xnh5 hold_delay1 ck_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slow on the rising clock, fast back on the falling one, so the hold does not depend on the last low time
 xph5 hold_delay1 ck_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnh6 hold_delay2 hold_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph6 hold_delay2 hold_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnh7 hold_delay3 hold_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph6 hold_delay2 hold_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnh7 hold_delay3 hold_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph7 hold_delay3 hold_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnh1 hold_n ck_buf h1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnh2 h1 enable h2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
