@@ -40,7 +40,7 @@ The tap mux bench (`signoff sim signoff/distal.toml tap_mux`, commit 13fbc13) gi
 
 ## Open
 
-The hold is set by a delay chain, and the chain moves with the corner more than the register does. It lasts 1.1 ns at tt and 1.7 ns at ss, but only 0.89 ns at ff and -40 C, where the select path of a change from 19 to 24 takes 0.95 ns (lo0 rises 726 ps after the edge, since a write of 0 is slow against the keeper nfet at ff and -40 C), and 1.8 ns at ss and -40 C, where the low time after the seven-tap step down falls to 332 ps. The hold must instead end on a replica of the register's slowest write and decode, or the write of 0 must become fast enough that a fixed hold fits every corner. Wider write pfets (2.52 um) cut the write of 0 but left one sweep step at tt with a latch still undecided at the read.
+The hold is set by a delay chain, and the chain moves with the corner more than the register does. It lasts 1.1 ns at tt and 1.7 ns at ss, but only 0.89 ns at ff and -40 C, where the select path of a change from 19 to 24 takes 0.95 ns (lo0 rises 726 ps after the edge, since a write of 0 is slow against the keeper nfet at ff and -40 C), and 1.8 ns at ss and -40 C, where the low time after the seven-tap step down falls to 332 ps. The hold must instead end on a copy of the register's slowest write and decode, and the register itself must get faster. At ss and -40 C a change from 24 to 19 moves hi2 1.29 ns after the mux output edge (a scratch run of the register and mux, as in the note's other scratch runs), because the write of 0 in the c3 latch is slow against its keeper, so with the mux's own select path the settle is about 1.75 ns and no hold fits before the 1.77 ns limit. A hold ended on such a copy (a bit latch writing 0, its complement, a decoder gate and a select driver) was tried on a scratch copy and ended 1.61 ns after the edge at ss and -40 C, still short of that settle, and was not kept. Wider write pfets (2.52 um) cut the write of 0 but left one sweep step at tt with a latch still undecided at the read. A write of 0 that no longer fights the keeper (a keeper cut during the write pulse) is the next step.
 
 The race at ss is one sweep step, a change 1092 ps after the edge just past the window's close, that leaves the c1 latch undecided for about 1.3 ns, so the read 100 ps before the next edge finds it still moving. It is a metastable latch met by the 25 ps grid, and it moved onto and off the grid as the hold chain was resized.
 
