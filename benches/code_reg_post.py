@@ -99,11 +99,12 @@ def writes(data, vdd, end=None):
     edges = edges[: int(np.searchsorted(edges, end)) + 1]
     if edges.size < 3:
         raise ValueError(f"{edges.size} clock edges, at least 3 needed")
-    # The clock edge moves by a few ps with the code, so offsets are taken from a grid of the edges'
-    # median period and phase, which keeps the sweep's steps even.
+    # The clock edge moves by a few ps with the code, so offsets are taken from a straight line
+    # fitted to the edges, which keeps the sweep's steps even.
     period = float(np.median(np.diff(edges)))
-    grid = edges[0] + float(np.median(edges - edges[0] - period * np.round((edges - edges[0]) / period)))
-    grid = grid + period * np.round((edges - edges[0]) / period)
+    count = np.round((edges - edges[0]) / period)
+    slope, intercept = np.polyfit(count, edges, 1)
+    grid = intercept + slope * count
     changes = {}
     for time, old, new in code_changes(data, vdd):
         if time >= end - GUARD:
