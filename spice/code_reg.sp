@@ -2,7 +2,7 @@
 + lo7 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 q_f0 q_f1 q_f2 q_f3 q_f4
 
 * CLOCK INPUT
-* The line, detector and fit decks load each path with a copy of this inverter.
+* ck is the tick output of the path's own mux, and the replica mux carries a copy of this inverter.
 xnc1 ck_n ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpc1 ck_n ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnc2 ck_buf ck_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
