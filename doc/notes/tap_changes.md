@@ -36,11 +36,13 @@ All figures below are from the schematic, `signoff sim signoff/distal.toml code_
 | partial writes, window close (ps) | 1, 785 | 3, 1062 | 0, 572 | 0, 1002 |
 | ngspice time, one thread (s) | 72 | 64 | 108 | 62 |
 
+The tap mux bench (`signoff sim signoff/distal.toml tap_mux`, commit 264014e) gives a rise less fall of 3.55, 0.11 and 6.49 ps at tt, ss and ff, and a rising tap in 380, 506 and 297 ps against 362, 483 and 283 ps before. At tt and the same commit the line bench gives H of 40.6 and 39.4% at n = 20 and 60 in band 0 with 40% input and 60.8 and 59.5% with 60%, as before, and the detector bench an offset of -1.18 ps and an aperture of 0.94 ps.
+
 On the design before this change (commit 77c4cd0, a scratch copy of the deck with the old cells and the register clocked 3.2 ns after the mux output by an ideal line in place of the fine line) the cases gave glitch_count 5, with a 222 ps pulse at the change from 24 to 19 while both taps were low. With the clock 2.9 ns after the mux output the count was 1, and with 3.55 ns it was 0, since the fault needs a third tap high at the moment of the change.
 
 ## Open
 
-- The bench runs at 400 MHz only. The 200 MHz side of the window (a step of 805 ps to a later tap at ss) rests on the copy outlasting it and was checked only on an earlier hold of this work.
+- The bench runs at 400 MHz. A scratch copy of its ss and ff runs at 200 MHz (cells of 102 ps, so the seven-tap steps are 714 ps, an eighth of the period and 89 ps) gave glitch_count 0 at both, with shortest pulses of 1535 and 1281 ps. A step of 805 ps to a later tap (band 1 at ss) was not run.
 - The margin of the hold over the real select path is not a figure of the bench. Scratch runs of the register and mux with this copy put it near 100 ps at ff and -40 C and at ss and -40 C, read from the select lines and merged.
 - The master path's harmonic probes move its tap by about half a period, beyond what the hold covers, so a probe's return can still give an extra rising edge on the master path. The loop bench has not been rerun.
 - The fine bits keep their uncut keepers and their 0.42 um reset pfets, which could not flip a latch held at 1 at ss and -40 C.
