@@ -26,7 +26,7 @@ The mux gains 6 transistors and the register 56 and a 15 fF capacitor, so each o
 
 The code_reg bench drives the register into a real tap mux at 400 MHz and 40% duty. The sweep of 76 code changes between taps 7 and 56 clocks the register on the mux output, with every tap in phase with tap 7, and takes its offsets from a line fitted to the clock edges, which move by up to 25 ps with the code at ss and -40 C. Then taps 19, 24, 31 and 32 get their own phases, every other tap shares a phase that is high while taps 19 to 24 are low, and the code steps through 24, 19, 24, 31, 32, 31 and 24. The post script counts every mux output high or low time under 15% of the period and every gap between rising edges off the period by more than a quarter of it (row tap_change_glitch).
 
-All figures below are from the schematic, `signoff sim signoff/distal.toml code_reg --corner CORNER` (and `benches/crossings.toml` for ss_n40C_1v71) at commit 911a45b.
+All figures below are from the schematic, `signoff sim signoff/distal.toml code_reg --corner CORNER` (and `benches/crossings.toml` for ss_n40C_1v71) at commit 911a45b, whose netlists differ from 264014e by a comment.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ All figures below are from the schematic, `signoff sim signoff/distal.toml code_
 | partial writes, window close (ps) | 1, 785 | 3, 1062 | 0, 572 | 0, 1002 |
 | ngspice time, one thread (s) | 72 | 64 | 108 | 62 |
 
-The tap mux bench (`signoff sim signoff/distal.toml tap_mux`, commit 264014e) gives a rise less fall of 3.55, 0.11 and 6.49 ps at tt, ss and ff, and a rising tap in 380, 506 and 297 ps against 362, 483 and 283 ps before. At tt and the same commit the line bench gives H of 40.6 and 39.4% at n = 20 and 60 in band 0 with 40% input and 60.8 and 59.5% with 60%, as before, and the detector bench an offset of -1.18 ps and an aperture of 0.94 ps.
+The tap mux bench (`signoff sim signoff/distal.toml tap_mux`, commit 264014e) gives a rise less fall of 3.55, 0.11 and 6.49 ps at tt, ss and ff, and a rising tap in 380, 506 and 297 ps against 362, 483 and 283 ps before. At tt the line bench (commit ee5c2c9, whose cells differ from 264014e by a comment) gives H of 40.6 and 39.4% at n = 20 and 60 in band 0 with 40% input and 60.8 and 59.5% with 60%, as before, and the detector bench an offset of -1.18 ps and an aperture of 0.94 ps.
 
 On the design before this change (commit 77c4cd0, a scratch copy of the deck with the old cells and the register clocked 3.2 ns after the mux output by an ideal line in place of the fine line) the cases gave glitch_count 5, with a 222 ps pulse at the change from 24 to 19 while both taps were low. With the clock 2.9 ns after the mux output the count was 1, and with 3.55 ns it was 0, since the fault needs a third tap high at the moment of the change.
 
