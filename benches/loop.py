@@ -25,6 +25,9 @@ WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
 WORD = 64
+# Supplies of the transistor deck, one a block type: receiver, div4, coarse line, tap muxes, fine lines,
+# holding registers, detector, combiner, and output buffer with the spine.
+SUPPLIES = ("rx", "div", "line", "mux", "fine", "reg", "pd", "comb", "buf")
 
 
 def preset(parameters):
@@ -282,7 +285,8 @@ def locked_run(corner, folder, settings, settling):
     return {"cost": cost, "error": error, "decisions": decisions,
             "quarter_error": measure.shift_error(shifts[0], shifts[1], PERIOD, 0.25),
             "jitter": max(jitter), "remap_jitter": jitter[2],
-            "power": measure.average_power(time, data["vdd#branch"], corner.vdd, first, last),
+            "power": {name: measure.average_power(time, data[f"vdd_{name}#branch"], corner.vdd, first, last)
+                      for name in SUPPLIES},
             "edge_errors": measure.edge_errors(output_edges, PERIOD, output_edges[0] - PERIOD / 2, stop),
             "least_pulse": measure.least_pulse(time, data["v(ck_out)"], half, PERIOD, output_edges[0], time[-1]),
             "walk_least_pulse": measure.least_pulse(time, data["v(ck_out)"], half, PERIOD, output_edges[0],
@@ -337,7 +341,9 @@ def two_runs(corner, folder, settings, parameters):
     plot_settling(folder, corner, settling, error)
     results["quarter_error_ps"] = locked["quarter_error"] * 1e12
     results["period_jitter_pp_ps"] = locked["jitter"] * 1e12
-    results["power_mw"] = locked["power"] * 1e3
+    results["power_mw"] = sum(locked["power"].values()) * 1e3
+    for name, power in locked["power"].items():
+        results[f"power_{name}_mw"] = power * 1e3
     results["edge_errors"] = locked["edge_errors"]
     results["least_pulse_pct"] = locked["least_pulse"] * 100
     results["walk_least_pulse_pct"] = locked["walk_least_pulse"] * 100

@@ -8,7 +8,16 @@ DISTAL channel on transistors, started in lock
 * The run starts from every node at 0 V with the supply ramping up, since at some codes (350 MHz at
 * tt) ngspice finds no operating point for this deck. The reset then puts every register and div4
 * in a known state before the first reference edge arrives.
-vdd vdd 0 pwl(0 0 100p {vdd})
+* One source a block type, so that the power of each is read on its own.
+vdd_rx vdd_rx 0 pwl(0 0 100p {vdd})
+vdd_div vdd_div 0 pwl(0 0 100p {vdd})
+vdd_line vdd_line 0 pwl(0 0 100p {vdd})
+vdd_mux vdd_mux 0 pwl(0 0 100p {vdd})
+vdd_fine vdd_fine 0 pwl(0 0 100p {vdd})
+vdd_reg vdd_reg 0 pwl(0 0 100p {vdd})
+vdd_pd vdd_pd 0 pwl(0 0 100p {vdd})
+vdd_comb vdd_comb 0 pwl(0 0 100p {vdd})
+vdd_buf vdd_buf 0 pwl(0 0 100p {vdd})
 vsrc ck_ref_src 0 pulse(0 {vdd} 200p 100p 100p {period/2 - 100p} {period})
 rsrc ck_ref_src ck_ref 50
 * The reset falls after the start so that the holding registers see an edge on it.
@@ -53,9 +62,10 @@ awalk
 
 * CHANNEL
 xdut
-+ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3
-+ m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2
-+ s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ck_en distal
++ vdd_rx vdd_div vdd_line vdd_mux vdd_fine vdd_reg vdd_pd vdd_comb vdd_buf 0 ck_ref rst_n ck_out
++ ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2
++ m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 r_c0 r_c1 r_c2 r_c3
++ r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ck_en distal_core
 cspine ck_out 0 1p
 * The run starts in lock with mapped codes, so the output is enabled throughout.
 vck_en ck_en 0 {vdd}
@@ -63,11 +73,11 @@ vck_en ck_en 0 {vdd}
 .tran 1p {stop} 0 {step_limit} uic
 
 .control
-save v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(ck_out) v(early) vdd#branch
+save v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(ck_out) v(early) vdd_rx#branch vdd_div#branch vdd_line#branch vdd_mux#branch vdd_fine#branch vdd_reg#branch vdd_pd#branch vdd_comb#branch vdd_buf#branch
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata locked.txt v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(ck_out) v(early) vdd#branch
+wrdata locked.txt v(xdut.ck_in) v(xdut.xmaster.m_out) v(xdut.xmaster.r_out) v(ck_out) v(early) vdd_rx#branch vdd_div#branch vdd_line#branch vdd_mux#branch vdd_fine#branch vdd_reg#branch vdd_pd#branch vdd_comb#branch vdd_buf#branch
 .endc
 .end

@@ -14,9 +14,10 @@ vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 200p 0 {200p + 3.5 * period} 0 {300p + 3.5 *
 
 * CHANNEL
 xdut
-+ vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4 en5 en6 en7 m_c0 m_c1 m_c2 m_c3
-+ m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2 s_c3 s_c4 s_c5 s_f0 s_f1 s_f2
-+ s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4 ch_load ck_en distal
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 ck_ref rst_n ck_out ck_ctl early b0 en0 en1 en2 en3 en4
++ en5 en6 en7 m_c0 m_c1 m_c2 m_c3 m_c4 m_c5 m_f0 m_f1 m_f2 m_f3 m_f4 m_load cal s_c0 s_c1 s_c2
++ s_c3 s_c4 s_c5 s_f0 s_f1 s_f2 s_f3 s_f4 r_c0 r_c1 r_c2 r_c3 r_c4 r_c5 r_f0 r_f1 r_f2 r_f3 r_f4
++ ch_load ck_en distal_core
 cspine ck_out 0 1p
 
 * LOGIC
