@@ -355,7 +355,9 @@ def two_runs(corner, folder, settings, parameters):
 def whole_loop(corner, folder, settings):
     """The whole loop on transistors with the logic in d_cosim, as one run."""
     compile_logic(folder, settings)
-    text = simulate.deck_file("benches/loop_whole.sp", corner, {"period": PERIOD, "stop": 160 * PERIOD})
+    # Lock comes about 340 reference cycles after the release, once the channel is mapped from a tracked
+    # period, and the word window follows it; the logic ends the run earlier through done.
+    text = simulate.deck_file("benches/loop_whole.sp", corner, {"period": PERIOD, "stop": 480 * PERIOD})
     output, cost = simulate.run(text, folder, "loop", minutes=600)
     print(f"whole loop: {cost.timepoints} time points in {cost.seconds:.0f} s, "
           f"{cost.seconds_per_point * 1e3:.1f} ms a point")

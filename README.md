@@ -288,6 +288,11 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 - The fine line's base delay is about 2.0 ns at tt (99 ps a cell) and 2.7 ns at ss (scratch deck of the mux and fine line), about a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
 - The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
+- Each fine line has 20 unit cells, one select a cell, in place of 32 cells in binary groups. Twenty is the fewest whose span is at least 1.2 times band 1's coarse cell at every corner and crossing (ss at 1.71 V and -40 C sets it, with 8.5 ps to spare), and the four lines took 2.25 mW of 7.79 mW at 32 cells. The holding register decodes the 5-bit code into the 20 thermometer selects after its latches, so the line stays one cell arrayed, and an edge caught by a code change lands between the old and the new delay (`doc/notes/line_blocks.md`).
+- Each holding register is clocked by its own tap mux (the mux's `tick` output) rather than by the fine line's output, and it holds the mux output high from just after the selected tap has risen until the new select has settled, timed from a copy of its slowest select path. Only rising edges are used downstream, so a tap change can no longer pulse the path. The walk's tap changes once pulsed the reset mux for 246 ps and left ck_out high for 12.4% of the period in one cycle (`doc/notes/tap_changes.md`).
+- The RS-latch combiner has an enable, `ck_en`, which the logic raises with the channel's first load of mapped codes. Until then ck_out is held low and set pulses are blocked, so the combiner no longer fights itself while set and reset both sit at tap 0 after reset.
+- The output buffer's third stage is smaller (5.6 and 11.2 um) and its last pfet 73 um, so that its rise less fall stays within 10 ps over the corners and crossings, where the previous taper reached +20 ps at ss and -40 C.
+- The loop bench's transistor run starts from 0 V with the supplies ramped over 100 ps and the reset after them, because at some codes (350 MHz at tt) ngspice found no operating point for the deck. The top level `distal` ties one supply to `distal_core`, which carries a supply for each block type, so the run reads the power of each.
 
 ## Design notes
 
