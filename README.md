@@ -191,6 +191,8 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 
 The top level is the subcircuit `distal` in `spice/distal.sp`, and its logic is `distal_logic` in `rtl/distal_logic.sv`.
 
+`distal` ties its one supply to `distal_core`, which has the same ports but a supply for each block type (`vdd_rx`, `vdd_div`, `vdd_line`, `vdd_mux`, `vdd_fine`, `vdd_reg`, `vdd_pd`, `vdd_comb`, `vdd_buf`) in place of `vdd`, so that the loop bench reads the power of each.
+
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
