@@ -253,12 +253,12 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - Each fine line has 32 cells and spans 316, 455 and 223 ps at tt, ss and ff against a largest coarse step of 134, 180 and 96 ps. The four lines take 2.25 mW of the analog 7.79 mW, 69% of the added random jitter, most of every deck's transistors and 3.2 to 4.3 ns of base delay, and two mismatch samples at tt part set and reset by +15.9 and -20.5 ps.
      - major
      - The fewest cells whose span is at least 1.2 times the largest coarse step of the band in use at every corner and crossing, the 5-bit code kept. Calibration takes every cell heavy, so M is the cell count.
-     - Rows fine_step and fine_span (pending with the fine bench), the loop bench's power, and the span margin at every corner and crossing in the line notes.
+     - The span margin of 20 cells at every corner and crossing in the line notes (least +8.5 ps over 1.2 coarse cells, at ss and -40 C, scratch deck of commit 68d1710, schematic), the loop bench's power (7.43 mW at tt with the glitch-free tap changes, commit 183facd), and rows fine_step and fine_span, pending with the fine bench.
    * - 6
      - A holding register's bits settle at different moments, so a tap change from 19 to 24 passes its decoded select through other taps. The reset mux pulsed for 246 ps with both taps low, and ck_out was high for 354 ps (12.4% of the period) in one cycle of the loop bench's transistor run at tt. edge_errors counted nothing, since no edge was missing.
      - major
      - A code change switches the mux only between taps at the same level and never through a third tap.
-     - The code_reg bench's count of mux pulses over its sweep of tap changes (project row tap_change_glitch), and the loop bench's least ck_out high or low time over the whole transistor run (project row least_pulse, at least 35% of the period) with a remap across a coarse tap.
+     - The code_reg bench's count of mux pulses over its tap changes (project row tap_change_glitch): 0 at tt, ss, ff and ss at -40 C, against 5 on the previous register (schematic, commit 911a45b). The loop bench's least ck_out high or low time over the whole transistor run (project row least_pulse, at least 35%): 47.69% at tt with a remap across a coarse tap, 49.61% over the walk (commit 183facd).
    * - 7
      - CI cannot hold what remains. The channel, fine, noise and flow benches, the layout configuration, three faults and the growth of every deck that holds a fine line project to 345 to 390 CPU-minutes against 180.
      - blocker
@@ -268,7 +268,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - A thermometer decoder inside the fine line adds 300 to 450 transistors to each of the four lines and makes the drawn cell irregular logic.
      - major
      - Decode the thermometer in the holding register after its latches, next to the coarse decoder, so the line stays one cell arrayed.
-     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter), and the fine bench (pending).
+     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter). It gives 168 ps at tt (commit 183facd): the decoded thermometer passes through a third code while the fine bits settle, so the row is pending until a second rank on the selects is built.
    * - 9
      - The drawn fine line's step depends on wire balance: 0.3 fF more on the heavy branch than on the light one moves the step from 10.11 to 12.71 ps at tt, about 18.5 ps at ss.
      - major
@@ -278,12 +278,12 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - The loop bench's transistor deck has no operating point at 350 MHz at tt (gmin and source stepping fail, singular-matrix warnings at device body nodes of the replica fine line and the reset mux).
      - major
      - Find the cause, or start the deck without an operating point.
-     - ``make loop-sweep`` at tt over its five frequencies.
+     - The loop bench's transistor run now starts from a supply ramp with no operating point. At 350 MHz at tt it locked and met every loop row but the new one-step jitter case (commit 7848a0e, 32-cell line). ``make loop-sweep`` has not run on the 20-cell line (pending row loop_sweep).
    * - 11
      - The output buffer's balance moves with the corner: fall less rise is -19.4 ps at ss with 1.71 V and -40 C and +3.5 ps at ff, which alone takes 0.8 points of duty.
      - minor
      - Size the final stage for the middle of the corners and crossings.
-     - The output buffer bench (project row out_buffer_rise_fall, at most 10 ps) at every corner and crossing.
+     - The output buffer bench (project row out_buffer_rise_fall, at most 10 ps): -2.82, +7.51 and -7.69 ps at tt, ss and ff, +7.85 ps at ss and -40 C and -5.11 ps at ff and 125 C (commit 2e59531).
    * - 12
      - The added random jitter is about 1.25 ps rms on the worst path at ss (0.82 ps at tt), the fine line 69% of its variance, against a plan of 3.0 ps. A single bias point at mid-supply reads up to twice high and depends on the bandwidth chosen.
      - minor
@@ -293,7 +293,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - After reset both channel paths sit at tap 0 and fine 0, so the combiner's pull-up and pull-down fight (0.18 mW) and ck_out makes runt pulses while the first mapping moves the reset edge.
      - minor
      - The combiner holds ck_out low, with no fight, until the logic's ck_en rises with the channel's first load of mapped codes.
-     - The output buffer bench's case with ck_en low and set and reset coinciding, and the logic bench's ck_en case.
+     - The output buffer bench with ck_en low and set and reset coinciding (ck_out at most 0.21 mV, the combiner's 187 uW with ck_en high down to 47 uW of delay chains at tt, commit 2e59531), and the logic bench's case clock_enable.
    * - 14
      - locked lags a large period change: a 20% shorter period leaves it high for 28 to 35 logic cycles with set and reset 0.37 T apart, a halved period for 132 to 194 cycles, and a restart or band handover maps the channel from band-search codes.
      - minor
