@@ -218,7 +218,7 @@ The design was read as it stood after the logic, model and corners work, with a 
 Review of the repaired design
 -----------------------------
 
-The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 8, 10, 11 and 13 are mended by the leaner channel path. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
+The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 7, 10, 11 and 13 are mended by the leaner channel path. Finding 8's decoder is in the holding register, but its case still misses period_jitter, because the decoded code passes through a third code while the fine bits settle. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
 
 .. list-table::
    :header-rows: 1
