@@ -14,150 +14,88 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f21bd85 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit 3dba0e6 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
 | range_low (MHz) | at most 200 | 124.1 | 92.9 | 173.9 | line |
-| range_high (MHz) | at least 400 | 779.6 | 605.8 | 1021.6 | line |
-| band_overlap (%) | at least 10 | 45.6 | 41.6 | 52.3 | line |
-| cold_lock (reference cycles) | at most 1,200 | 980 | 944 | 1,068 | model |
+| range_high (MHz) | at least 400 | 779.5 | 605.8 | 1021.2 | line |
+| band_overlap (%) | at least 10 | 45.5 | 41.6 | 52.3 | line |
+| cold_lock (reference cycles) | at most 1,200 | 964 | 944 | 1,068 | model |
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
-| start_error_ps (lock_start_error) | at least 100 | 152.5 | 150.2 | 150.2 | loop, settling run |
-| quarter_error_ps (quarter_shift) | at most 50 | 1.00 | 7.11 | 2.98 | loop, transistor run |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 2.02 | 2.52 | 1.66 | loop, transistor run |
-| power_mw (power) | at most 8 at tt | 7.79 | | | loop, transistor run |
+| start_error_ps (lock_start_error) | at least 100 | 152.9 | 151.6 | 150.4 | loop, settling run |
+| quarter_error_ps (quarter_shift) | at most 50 | 1.08 | 6.37 | 2.98 | loop, transistor run |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 168.0 | 208.2 | 157.4 | loop, transistor run, with the one-step fine change |
+| power_mw (power) | at most 8 at tt | 7.43 | | | loop, transistor run |
 | edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 1.03 | 0.50 | coarse |
-| rise_fall_ps (tap_mux_rise_fall, project row) | at most 20 | 5.24 | 0.82 | 6.01 | tap_mux |
+| least_pulse_pct (least_pulse, project row) | at least 35 | 47.69 | 43.90 | 47.89 | loop, transistor run |
+| rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 0.70 | 0.48 | coarse |
+| rise_fall_ps (tap_mux_rise_fall, project row) | at most 20 | 3.55 | 0.11 | 6.49 | tap_mux |
 | race_count (code_reg_race, project row) | 0 | 0 | 0 | 0 | code_reg |
-| offset_ps (detector_offset, project row) | -5 to 5 | -1.21 | -1.21 | -0.14 | detector |
-| aperture_ps (detector_aperture, project row) | at most 5 | 0.96 | 1.02 | 0.99 | detector |
+| glitch_count (tap_change_glitch, project row) | 0 | 0 | 0 | 0 | code_reg |
+| rise_less_fall_ps (out_buffer_rise_fall, project row) | -10 to 10 | -2.82 | 7.51 | -7.69 | out_buffer |
+| offset_ps (detector_offset, project row) | -5 to 5 | -1.23 | -1.16 | -0.18 | detector |
+| aperture_ps (detector_aperture, project row) | at most 5 | 1.13 | 0.97 | 1.26 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 (40 cases, one of them a listed miss, below) and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The power at tt leaves 0.21 mW for the logic, whose power comes from the flow (not built yet). It rose from 7.37 mW, mostly because the fine line resized for the balanced tap mux takes about 22% more energy a cycle (`doc/notes/line_blocks.md`).
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 of 43 cases with no listed miss and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The unit tests gave 286 passed.
 
-Cold starts take longer than before the repairs (980 against 764 at tt), because every master code now waits for its load handshake, decisions come a cycle later, and locked waits for the channel to be mapped from a tracked period.
+period_jitter is missed at every corner (168.0, 208.2 and 157.4 ps), because of the transistor run's one-step fine code change from 7 to 8 and back inside its jitter window. The five fine bits of a holding register settle at different moments, so the decoded thermometer passes through a third code (7 to 8 shows 15 for 100 to 260 ps) while the path's own edge is inside the fine line. The word-0 and word-64 windows alone stay near 2 ps (`remap_jitter_pp_ps` below is the change window's own figure). The row stands on the pending list until a second rank on the selects is built (`doc/notes/loop.md`).
 
-### Line and coarse cell
+### Power by block at tt and 400 MHz
+
+Each block type has its own supply source in the loop bench's transistor run, over the five word-0 cycles.
+
+| Block | Power (mW) |
+|---|---|
+| coarse line | 2.972 |
+| four fine lines | 1.497 |
+| output buffer and 1 pF spine | 1.661 |
+| three holding registers | 0.778 |
+| four tap muxes | 0.330 |
+| combiner | 0.084 |
+| receiver | 0.067 |
+| detector | 0.031 |
+| div4 | 0.012 |
+| total | 7.431 |
+
+The four fine lines took 2.25 mW at 32 cells. The holding registers gained the thermometer decoder and the mux hold, and the output buffer and spine take less after the rebalance. The power row leaves 0.57 mW for the logic, whose power comes from the flow (not built yet).
+
+### Line, coarse cell, tap mux and holding register
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band 0, n = 60 to n = 20 at fine 0 (MHz) | 259.2 to 779.6 | 201.4 to 605.8 | 339.6 to 1021.6 |
-| band 1 (MHz) | 124.1 to 372.2 | 92.9 to 278.6 | 173.9 to 521.4 |
+| band 0, n = 60 to n = 20 at fine 0 (MHz) | 259.3, 779.5 | 201.4, 605.8 | 339.8, 1021.2 |
+| band 1 (MHz) | 124.1, 372.2 | 92.9, 278.6 | 173.9, 521.4 |
 | coarse cell, band 0 and band 1 (ps), line bench | 64.33, 134.19 | 83.30, 179.57 | 48.84, 95.59 |
 | coarse cell, band 0 and band 1 (ps), coarse bench | 64.27, 134.16 | 83.23, 179.52 | 48.82, 95.58 |
-| band ratio, coarse bench | 2.087 | 2.157 | 1.958 |
-| switched capacitance a cell, band 0 and band 1 (fF), coarse bench | 57.4, 131.3 | 59.0, 146.0 | 56.3, 118.9 |
-| H at n = 20 and n = 60 in band 0, 40% input (% of the period) | 40.7, 39.4 | 44.1, 41.4 | 37.3, 37.8 |
-| H at n = 20 and n = 60 in band 0, 60% input | 60.9, 59.5 | 64.4, 61.4 | 57.4, 57.8 |
-| H at n = 20 and n = 60 in band 1, 40% input | 39.3, 39.7 | 40.8, 40.5 | 37.8, 38.9 |
-| H at n = 20 and n = 60 in band 1, 60% input | 59.4, 59.7 | 60.9, 60.5 | 57.9, 58.9 |
+| H, least and greatest over both bands, both ends and input duty 40 and 60% (%) | 39.4, 60.9 | 40.4, 63.6 | 38.0, 59.1 |
+| tap mux, rising tap, tap 0 (ps) | 380.0 | 505.5 | 297.0 |
+| code_reg: shortest mux output pulse over the tap changes (ps), partial writes | 958, 1 | 591, 2 | 855, 0 |
+| detector clk low time, 40% and 60% input (ps) | 1484, 982 | 1516, 1013 | 1462, 960 |
+| output buffer and spine (uW), buffer rise (ps) | 1,661, 317.4 | 1,513, 408.4 | 1,819, 243.5 |
+| loop: transistor run's remap window jitter (ps), least pulse over the walk (%) | 168.0, 49.61 | 208.2, 49.85 | 157.4, 49.53 |
 
-The master path's high time H now stays within 5 points of the input duty in both bands at every corner, against 98.8% at the n = 20 end of band 0 at ss and 60% input with the old tap mux. The harmonic check tells a lock at 2T for H up to about 93% of the period, so the margin at the worst case (ss, 60% input) is about 29 points.
-
-### Tap mux and holding register
-
-| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| tap mux, rising tap at taps 0, 21, 42, 63 (ps), tap_mux bench | 362.4, 362.3, 362.3, 362.3 | 483.0 at all four | 282.9 at all four |
-| tap mux, rise less fall, worst of the four taps (ps) | 5.24 | 0.82 | 6.01 |
-| code_reg: writes with no tap or two, of 66 code changes | 0 | 0 | 0 |
-
-The balanced mux passes a rising tap 145 ps later than the old one at tt (188 ps at ss, 116 ps at ff), and the fit carries it. The code_reg bench's sweep gave 7 writes with no tap at ss on the old register, outside CI (`doc/notes/edge_blocks.md`).
-
-### Detector
-
-| Figure (detector bench) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| flip point, 40% input: up, down (ps) | -1.23, -1.20 | -1.20, -1.17 | -0.11, -0.12 |
-| flip point, 60% input: up, down (ps) | -1.16, -1.11 | -1.21, -1.18 | -0.15, -0.14 |
-| clk low time, 40% and 60% input (ps) | 1468, 966 | 1516, 1011 | 1431, 930 |
-
-### Output stage
-
-The output buffer was rebalanced and the combiner given its enable after the CI run above, so these figures come from the output buffer bench on commit 2e59531 (`signoff sim signoff/distal.toml out_buffer --corner CORNER`, and `signoff sim benches/crossings.toml out_buffer --corner CORNER` at the crossings, schematic).
-
-| Figure (out_buffer bench) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
-|---|---|---|---|---|---|
-| buffer rise less fall (ps, project row -10 to 10) | -2.82 | 7.51 | -7.69 | 7.85 | -5.11 |
-| buffer rise delay (ps) | 317.4 | 408.4 | 243.5 | 408.3 | 312.5 |
-| set and reset to ck_out, rise less fall (ps) | -4.00 | 2.43 | -6.78 | 10.87 | -8.46 |
-| buffer and 1 pF spine (uW) | 1,661 | 1,513 | 1,819 | 1,486 | 1,531 |
-| combiner, set and reset together, ck_en high and low (uW) | 187.3, 46.8 | 183.8, 43.9 | 186.5, 50.5 | 160.9, 40.6 | 175.5, 45.0 |
-| ck_out peak with ck_en low (mV) | 0.0003 | 0.004 | 0.0002 | 0.0001 | 0.21 |
-
-At tt with the kit's passives at their high or low corner every figure equals the tt one, since the bench holds no kit resistor or MIM capacitor. Before the rebalance the buffer's rise less fall was +0.76, +6.87 and -3.31 ps at tt, ss and ff, and +19.99 and -7.41 ps at the two crossings, and the buffer and spine drew 1,706 uW at tt.
-
-### Fitted edge model and cold starts
-
-| Figure (model bench's fit) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| mean fine step (ps), K in band 0 (mean coarse cell over mean fine step) | 10.20, 6.30 | 14.70, 5.62 | 7.18, 6.81 |
-| cold start at 200, 236, 300, 400 MHz (reference cycles, band) | 980 (1), 932 to 940 (1), 848 to 896 (0), 784 (0) | 944 (1), 828 (0), 844 (0), 756 to 764 (0) | 1,068 (1), 1,028 (1), 992 (1), 828 (0) |
-
-Every cold start locked at one period with cal_fail low. The logic bench's cold starts run on the lines of `tests/cases/line_CORNER.json`, which the fit generated from the model bench's block decks on this release's cells (runs outside CI before this CI run, same cells). On the ss line the calibration of cold_start_ss_300 gives K = 5.328 against the line's 5.623, 5.2% low against the case's 5%, and the case is a listed miss of the logic bench whose cause is not found yet (`doc/notes/logic.md`).
-
-### Loop bench steps
-
-| Step | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| fit: band, coarse step (ps), fine step (ps), K | 0, 64.2, 10.20, 6.30 | 0, 82.6, 14.70, 5.62 | 0, 48.9, 7.18, 6.81 |
-| preset codes, predicted error (ps) | (33, 23), -152 | (23, 31), -150 | (47, 7), -150 |
-| settling run: lock after release (logic cycles), channel applications | 85, 3 | 81, 3 | 93, 4 |
-| transistor run: master from the replica edge (ps) | 8.8 | 1.7 | 2.0 |
-| transistor run: time points, seconds | 12,836, 1,342 | 12,819, 1,285 | 14,503, 1,554 |
-
-The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run of this CI run at tt, the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). The two excursions of about 1 ns after the release are the harmonic check's probes, acquisition steps every four logic cycles, and locked rises at about 850 ns, once the channel has been mapped from a period measured in tracking. A transistor lock transient waits for a finished whole-loop run.
+The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80` on commit 8892198, the same benches and cells as the CI run), the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). A transistor lock transient waits for a finished whole-loop run.
 
 ### Cost of CI
 
-The whole `.ci/run` of commit f21bd85 took 155.4 CPU-minutes (9,249 s user and 78 s system, `/usr/bin/time`) and 78.7 minutes on 8 cores, against the budget of 180 CPU-minutes. It shared the machine with three settle runs outside CI, which left memory for two signoff jobs. The previous release took 181.4 CPU-minutes on an idle machine with four jobs (commit 9a49d39), over the budget. Two cuts brought it under, with no row's limit or bench condition changed:
-
-- The detector bench sweeps d from 8 ps early to 6 ps late and back to 6 ps early, in place of 10 ps early to 8 ps late and back to 8 ps early: 29 decisions a run in place of 37. The sweep still spans a picosecond beyond the rows' 5 ps either way, and its post script fails on a flip, or half an aperture, outside it. Every flip point moved by at most 0.14 ps and every aperture by at most 0.16 ps.
-- The loop bench's transistor run makes its first code change as the word-0 window ends, three periods earlier than before: ch_load falls a period before that change, which moves no code, and the holding registers take the new codes half a period after it at the earliest, so no code changes inside the window. The run is 11% shorter, and quarter_shift moved by 0.48, 0.63 and 0.15 ps at tt, ss and ff, period_jitter by at most 0.01 ps and the power by 0.01 mW.
-
-The largest items are the loop bench's transistor runs (1,285 to 1,554 s a corner), the line bench (448 to 588 s) and the detector bench (533 to 536 s). On a machine with 2 cores the same work would take about 78 minutes.
-
-| Bench | Deck | Runs a corner | Transistors | Time points a run | CPU seconds a corner, tt / ss / ff | Peak memory |
-|---|---|---|---|---|---|---|
-| coarse | `coarse.sp` | 1 (both bands) | 494 | 2,586 | 8 / 8 / 8 | 0.26 GB |
-| tap_mux | `tap_mux.sp` | 1 | 689 | 2,608 | 13 / 13 / 13 | 0.6 GB |
-| code_reg | `code_reg.sp` | 1 | 864 | 3,646 / 3,473 / 4,385 | 36 / 37 / 83 | 0.71 GB |
-| out_buffer | `out_buffer.sp` | 3 (cases) | 51 | 3,122 (first case) | 4 / 5 / 6 | 0.08 GB |
-| line | `line.sp` | 4 | 3,311 | 2,887 / 3,704 / 2,246 (last of the four) | 485 / 588 / 448 | 2.6 GB |
-| detector | `detector.sp` | 2 | 2,419 | 8,599 (last of the two) | 536 / 533 / 536 | 1.9 GB |
-| model, loop | `fit_coarse.sp` | 1 | 770 | 3,657 | 21 to 28 | 0.71 GB |
-| model, loop | `fit_path.sp` | 2 | 2,564 | 3,327 to 3,357 | 217 to 327 for both | 2.0 GB |
-| loop | `loop_locked.sp` | 1 | 6,307 | 12,836 / 12,819 / 14,503 | 1,342 / 1,285 / 1,554 | 5.0 GB |
-| model | the fit and 12 cold starts in Icarus | | | | 290 / 264 / 291 in all | |
-| logic | 40 cases in Icarus, and the fault | no corner | | | | |
+The whole `.ci/run` of commit 3dba0e6 took 163.0 CPU-minutes (9,706 s user and 74 s system, `/usr/bin/time`) and 44.4 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. On a machine with 2 cores the same work would take about 82 minutes. The loop bench's transistor runs are the largest item: 1,837, 1,791 and 2,044 s at tt, ss and ff (19,751, 19,751 and 21,368 time points), about 40% more points than before, because the run now ends with the remap cases (13.5 periods). The 20-cell line made every deck that holds a fine line smaller: the loop deck holds 5,828 transistors on the 20-cell line, about 6,020 with the mux hold (6,308 before), the line deck 2,879 (3,311) and the detector deck 1,987 (2,419), and the detector bench took 345 s at tt against 536 s. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), except the loop deck and the convergence deck.
 
 ### Logic
 
-The logic is 2,376 generic cells (`make rtl`, `synth -noabc`), and 2,314 cells (22,046 um2) mapped by abc on sky130_fd_sc_hd at tt (a run outside CI), against about 1,500 in the plan's budget (pending row logic_size). The repairs took it from 2,643: every mapper result is applied, so the stored applied copies and the remap rule are gone, P is kept as its sums, and datapath flip-flops have no reset where the sequence allows. The flow, not built yet, will time it at 10 ns.
+The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size), up from 2,376 on the 32-cell line. Most of the growth is the comparisons with the top fine code 20, the successive approximation that skips trials above it, and the calibration's start moves and retry. The flow, not built yet, will time it at 10 ns.
 
 ### Runs outside CI
 
-The settle bench ran at every corner on this release's design (`signoff sim benches/long.toml settle --corner CORNER` on commit 2cdc6f5, schematic), with the period step 16 reference edges after the sequencer enters tracking. Measured with the bench's definition of commit d677a6e from each run's saved edges, the model came within 0.47% of the transistors at tt (497.48 against 499.85 ns after the step) and 7.55% at ss (349.06 against 377.56 ns), and 1.03% at ff (684.29 against 691.41 ns), against row model_agreement's 20%. The bench as run printed 0.48% at tt and failed at ss and ff under its former definition, which the transistors' one-step dither and single-edge excursions on fine code changes could not meet (`doc/notes/settle.md`). Each transistor run took 2.7 to 3.9 CPU-hours (180,000 to 258,000 time points), so the bench stays outside CI and its row on the pending list.
+These runs are all on the schematic.
 
-The loop bench ran at tt over the five frequencies of `make loop-sweep` (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400` on commit f21bd85, schematic):
-
-| Figure | 200 MHz | 250 MHz | 300 MHz | 350 MHz | 400 MHz |
-|---|---|---|---|---|---|
-| band, preset codes | 1, (34, 28) | 1, (27, 22) | 0, (49, 4) | 0, (40, 14) | 0, (33, 23) |
-| settling run: lock after release (logic cycles), start error (ps) | 85, 150.8 | 85, 150.6 | 85, 151.4 | 85, 151.6 | 85, 152.5 |
-| locked | 1 | 1 | 1 | 1 | 1 |
-| quarter_error_ps | 0.82 | 1.41 | 6.56 | 1.02 | 1.00 |
-| period_jitter_pp_ps, noiseless | 1.98 | 1.96 | 2.05 | 2.01 (180.8 with one-step changes) | 2.02 |
-| power_mw | 5.82 | 6.43 | 6.73 | 7.31 | 7.79 |
-| edge_errors | 0 | 0 | 0 | 0 | 0 |
-| transistor run: time points, CPU seconds | 31,417, 3,121 | 25,215, 2,485 | 19,074, 1,832 | 24,274, 2,148 | 12,836, 1,203 |
-
-At 350 MHz ngspice found no operating point for the transistor run at its codes in that run (master (40, 29) in the deck, set path (11, 1), reset path (33, 3), "Transient op failed, timestep too small", with singular-matrix warnings at device body nodes). The transistor run now starts from a supply ramp with no operating point (`doc/notes/loop.md`), and the 350 MHz column is from `signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350` on commit 7848a0e (schematic), which also runs the code-change cases (README, Runs). Its power includes the output buffer rebalanced after the CI run, 45 uW less at 400 MHz. The whole loop as one deck has not run on this release (pending row whole_loop).
-
-The coarse, tap mux, holding register, line and detector benches ran at the four crossings of the specification's ranges (ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and tt with the passives at their high and low corner; `make crossings`' benches on commits f21bd85 and fce05d3, schematic). Every row of those benches holds there but one: at ss and -40 C the tap mux's falling tap is 31.8 ps slower than its rising one, against the project row's 20 ps (pending row tap_mux_crossing). The line bench's H there, which carries that difference, is at most 63.0%, 30 points inside the harmonic check's limit; the least band overlap is 28.4% and the detector offset -2.90 ps, both at ss and -40 C (`doc/notes/crossings.md`).
+- The fine line's cell count came from a scratch deck of two tap muxes and two 20-cell lines (all light, all heavy) into pd, run at the three corners and the four crossings (`doc/notes/line_blocks.md`, commit 68d1710). The rising step is 10.31, 14.82 and 7.28 ps at tt, ss and ff, and 11.91 ps at ss with 1.71 V and -40 C, where the 20-cell span of 238.2 ps leaves 8.5 ps over 1.2 times band 1's 191.4 ps cell. That crossing sets the count, and the signed-off corners alone would need 16 cells.
+- The holding register's bench ran at ss with 1.71 V and -40 C (`signoff sim benches/crossings.toml code_reg`, commit 911a45b): no glitch, no race, shortest mux pulse 583 ps. The output buffer bench ran at every crossing (commit 2e59531, table in `doc/notes/edge_blocks.md`); its largest rise less fall there is +7.85 ps at ss and -40 C. The tap mux, line and detector benches have not run at the crossings on the cells with the mux hold.
+- The loop bench's transistor run at 350 MHz and tt, which had no operating point, now starts from a supply ramp. On the 32-cell line it locked and met every loop row but the one-step jitter case (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350`, commit 7848a0e: quarter error 1.02 ps, jitter 2.01 ps without the one-step change and 180.8 ps with it, 7.31 mW, 24,274 time points in 2,148 s). `make loop-sweep` has not run on the 20-cell line (pending row loop_sweep).
+- The settle bench has not run on the 20-cell line. On the previous release's cells it met row model_agreement at tt (0.47%), ss (7.55%) and ff (1.03%) in 2.7 to 3.9 CPU-hours a corner (`doc/notes/settle.md`), and the locked limits mark that row out of reach of CI with those records.
+- `make loop-whole` now runs up to 480 reference periods, long enough to show lock, but at about 2 ns of simulated time a minute that is 7 to 10 CPU-hours at tt, longer than a working session here, and no run has been made (pending row whole_loop).
 
 ## Sign-off
 
@@ -255,13 +193,13 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 
 - `coarse` (`benches/coarse.sp`): a chain of 22 coarse cells, each tap loaded by four unselected mux inputs and the next cell, band 0 at 400 MHz and band 1 at 200 MHz. It prints the delay a cell, the band ratio, the switched capacitance a cell and the magnitude of the rise less fall delay a cell, which is the project's row coarse_rise_fall (at most 3 ps), since a larger one narrows or widens the high pulse down the line.
 - `tap_mux` (`benches/tap_mux.sp`): a band-0 coarse cell with the real tap load drives taps 0, 21, 42 and 63 of a tap mux in turn at 400 MHz, into the fine line's first cells. It prints the rising delay at each tap and the magnitude of rise less fall, the project's row tap_mux_rise_fall (at most 20 ps), since the falling tap sets the high time that the detector and the harmonic check see.
-- `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read.
+- `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read. The register is clocked by its mux's own output, as in the paths, and after the sweep it drives tap changes of 24 to 19 and back (both taps low), 24 to 31 and back (an eighth of the period and a cell) and 31 to 32 and back (a carry that flips every bit). The post counts the mux output's high or low times shorter than 15% of the period and its rising edges moved by more than a quarter period, the project's row tap_change_glitch (0).
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
 - `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each).
 - `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
 - `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
-- `logic` (`tests/logic`): the RTL's loops closed around the edge model in 40 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (today cold_start_ss_300).
+- `logic` (`tests/logic`): the RTL's loops closed around the edge model in 43 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (none at present).
 
 The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes three to four hours a corner:
 
