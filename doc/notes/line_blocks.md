@@ -201,8 +201,11 @@ The sign-off benches that hold the fine line or the register ran on the cells an
 | line: H at n = 20, band 0, 40% and 60% input (%) | 40.8, 61.0 (40.7, 60.9) | 43.3, 63.6 (44.1, 64.4) | 38.0, 58.1 (37.3, 57.4) |
 | detector: offset_ps, aperture_ps | -1.25, 1.05 (-1.21, 0.96) | -1.21, 1.08 (-1.21, 1.02) | -0.09, 0.82 (-0.14, 0.99) |
 | model: cold_lock_cycles | 980 (980) | 944 (944) | 1,068 (1,068) |
+| loop: locked, start_error_ps, quarter_error_ps | 1, 152.9, 0.81 (1, 152.5, 1.00) | | |
+| loop: period_jitter_pp_ps (noiseless), power_mw, edge_errors | 2.02, 6.97, 0 (2.02, 7.79, 0) | | |
 | CPU seconds, line / detector / model bench | 329 / 412 / 271 | 362 / 398 / 215 | 289 / 428 / 244 |
 
+- The power at tt and 400 MHz fell by 0.82 mW, to 6.97 mW, which leaves 1.03 mW for the logic under the 8 mW row. The loop bench's transistor run took 1,059 s and 12,836 time points (1,342 s before) and peaked at 4.7 GB.
 - The line deck has 2,879 transistors (3,311 before) and peaks at 2.3 GB, the detector deck 1,987 (2,419) at 1.6 GB, the path deck of the fit 2,133 (2,565) and the register deck 992 (864). The loop bench's transistor deck has 5,828 (6,308).
 - The cold starts of the model bench ran the logic as it stands, which still calibrates with 32 cells, so they took K as 32/20 of the line's ratio (10.33 in band 0 at tt against the line's 6.27, 19.0 in band 1). Their lock counts say nothing about the channel mapping until the logic takes M = 20. The logic bench on the new fitted lines gives failures = 17 (`signoff sim signoff/distal.toml logic`, same commit). Its twelve cold starts fail on a calibrated K 1.6 times the line's (one of them is the listed miss cold_start_ss_300), and the other six failing cases (word_124_to_0, the two period steps, lock_channel_ss_220 and the two slews at ff) were not looked into.
 
