@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measurement.measure import crossings  # noqa: E402
+from measurement.measure import crossings, pulse_widths  # noqa: E402
 from measurement.waveform import read_wrdata  # noqa: E402
 
 FILE = "code_reg.txt"
@@ -203,12 +203,10 @@ def glitches(data, vdd, start, period):
 
     begin = changes[1][0] - period / 2
     rises = crossings(data["time"], data["mux_out"], vdd / 2, "rise")
-    falls = crossings(data["time"], data["mux_out"], vdd / 2, "fall")
-    rises, falls = rises[rises > begin], falls[falls > begin]
+    rises = rises[rises > begin]
     if rises.size < len(CASES) + 2:
         raise ValueError(f"{rises.size} mux output rising edges over the cases, at least {len(CASES) + 2} expected")
-    edges = np.sort(np.concatenate([rises, falls]))
-    pulses = np.diff(edges)
+    pulses = np.concatenate(pulse_widths(data["time"], data["mux_out"], vdd / 2, begin, data["time"][-1]))
     short = int(np.count_nonzero(pulses < PULSE_SHARE * period))
     misplaced = int(np.count_nonzero(np.abs(np.diff(rises) - period) > SLIP_SHARE * period))
     return {"glitch_count": short + misplaced, "case_changes": len(found), "shortest_pulse_ps": float(pulses.min()) * 1e12}

@@ -156,16 +156,15 @@ def duty(time, values, level):
     return float(np.mean((falls - rises[:-1]) / np.diff(rises)))
 
 
-def least_pulse(time, values, level, period, start, stop):
-    """Return the shortest high or low time lying wholly inside [start, stop], as a share of the period.
+def pulse_widths(time, values, level, start, stop):
+    """Return the high times and the low times lying wholly inside [start, stop], as two arrays.
 
     A glitch that never crosses level is no pulse here, since no edge reaches the load.
     """
-    period = _scalar("period", period, positive=True)
     start = _scalar("start", start)
     stop = _scalar("stop", stop)
     if not start < stop:
-        raise ValueError(f"least_pulse: window [{start:g}, {stop:g}] is empty")
+        raise ValueError(f"pulse_widths: window [{start:g}, {stop:g}] is empty")
     rises = crossings(time, values, level, "rise")
     falls = crossings(time, values, level, "fall")
 
@@ -176,8 +175,13 @@ def least_pulse(time, values, level, period, start, stop):
     inside = (edges >= start) & (edges <= stop)
     edges, rising = edges[inside], rising[inside]
     widths = np.diff(edges)
-    high = widths[rising[:-1]]
-    low = widths[~rising[:-1]]
+    return widths[rising[:-1]], widths[~rising[:-1]]
+
+
+def least_pulse(time, values, level, period, start, stop):
+    """Return the shortest high or low time lying wholly inside [start, stop], as a share of the period."""
+    period = _scalar("period", period, positive=True)
+    high, low = pulse_widths(time, values, level, start, stop)
     if not high.size or not low.size:
         raise ValueError(f"least_pulse: {high.size} high and {low.size} low pulses inside the window, one of each needed")
     return float(min(high.min(), low.min()) / period)

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from measurement.measure import (average_power, chain_delays, crossings, duty, edge_errors, least_pulse, path_delay,
+                                 pulse_widths,
                                  period_jitter_pp, periods, phase_shift, shift_error, skew, worst)
 from measurement.waveform import read_wrdata
 
@@ -145,6 +146,21 @@ def test_least_pulse_finds_a_short_pulse_in_any_order(first, second, least):
     edges += [now, now + PERIOD / 2]
     time, values = pulses(edges, now + PERIOD)
     assert least_pulse(time, values, VDD / 2, PERIOD, 0.0, time[-1]) == pytest.approx(least, abs=1e-6)
+
+
+def test_pulse_widths_split_high_from_low():
+    # A 40% clock: every high time is 0.4 of the period and every low time 0.6, not the other way.
+    time, values, rises, falls = clock(0.40, cycles=6)
+    high, low = pulse_widths(time, values, VDD / 2, 0.0, time[-1])
+    assert high.size >= 4 and low.size >= 4
+    assert high == pytest.approx(0.40 * PERIOD, abs=1e-15)
+    assert low == pytest.approx(0.60 * PERIOD, abs=1e-15)
+
+
+def test_pulse_widths_reject_an_empty_window():
+    time, values, rises, falls = clock(0.5, cycles=4)
+    with pytest.raises(ValueError):
+        pulse_widths(time, values, VDD / 2, 3e-9, 3e-9)
 
 
 def test_least_pulse_keeps_to_its_window():
