@@ -92,7 +92,7 @@ The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,5
 These runs are all on the schematic.
 
 - The fine line's cell count came from a scratch deck of two tap muxes and two 20-cell lines (all light, all heavy) into pd, run at the three corners and the four crossings (`doc/notes/line_blocks.md`, commit 68d1710). The rising step is 10.31, 14.82 and 7.28 ps at tt, ss and ff, and 11.91 ps at ss with 1.71 V and -40 C, where the 20-cell span of 238.2 ps leaves 8.5 ps over 1.2 times band 1's 191.4 ps cell. That crossing sets the count, and the signed-off corners alone would need 16 cells.
-- The holding register's bench ran at ss with 1.71 V and -40 C (`signoff sim benches/crossings.toml code_reg`, commit 911a45b): no glitch, no race, shortest mux pulse 583 ps. The output buffer bench ran at every crossing (commit 2e59531, table in `doc/notes/edge_blocks.md`); its largest rise less fall there is +7.85 ps at ss and -40 C. The tap mux, line and detector benches have not run at the crossings on the cells with the mux hold.
+- The holding register's bench ran at ss with 1.71 V and -40 C (`signoff sim benches/crossings.toml code_reg`, commit 911a45b): no glitch, no race, shortest mux pulse 583 ps. The output buffer bench ran at every crossing (commit 2e59531, table in `doc/notes/crossings.md`); its largest rise less fall there is +7.85 ps at ss and -40 C. The tap mux, line and detector benches have not run at the crossings on the cells with the mux hold.
 - The loop bench's transistor run at 350 MHz and tt, which had no operating point, now starts from a supply ramp. On the 32-cell line it locked and met every loop row but the one-step jitter case (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350`, commit 7848a0e: quarter error 1.02 ps, jitter 2.01 ps without the one-step change and 180.8 ps with it, 7.31 mW, 24,274 time points in 2,148 s). `make loop-sweep` has not run on the 20-cell line (pending row loop_sweep).
 - The settle bench has not run on the 20-cell line. On the previous release's cells it met row model_agreement at tt (0.47%), ss (7.55%) and ff (1.03%) in 2.7 to 3.9 CPU-hours a corner (`doc/notes/settle.md`), and the locked limits mark that row out of reach of CI with those records.
 - `make loop-whole` now runs up to 480 reference periods, long enough to show lock, but at about 2 ns of simulated time a minute that is 7 to 10 CPU-hours at tt, longer than a working session here, and no run has been made (pending row whole_loop).
