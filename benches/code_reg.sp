@@ -73,15 +73,23 @@ bc2 c2 0 v = (v(case) * v(case_c2) + ({vdd} - v(case)) * ({vdd} - v(toggle))) / 
 bc3 c3 0 v = (v(case) * v(case_c3) + ({vdd} - v(case)) * v(toggle)) / {vdd}
 bc4 c4 0 v = (v(case) * v(case_c4) + ({vdd} - v(case)) * v(toggle)) / {vdd}
 bc5 c5 0 v = (v(case) * v(case_c5) + ({vdd} - v(case)) * v(toggle)) / {vdd}
-vf0 f0 0 {vdd}
-vf1 f1 0 0
-vf2 f2 0 {vdd}
-vf3 f3 0 {vdd}
-vf4 f4 0 0
+
+* FINE CODE
+* The fine code stays at 13 through the sweep and steps with the cases through 7, 8, 7, 15, 16, 15
+* and 7: a carry of four bits both ways, one bit, and a carry of all five bits both ways.
+vf0 f0 0 pwl(0 {vdd} {case1} {vdd} {case1 + edge} 0 {case2} 0 {case2 + edge} {vdd} {case4} {vdd} {case4 + edge} 0
++ {case5} 0 {case5 + edge} {vdd})
+vf1 f1 0 pwl(0 0 {entry} 0 {entry + edge} {vdd} {case1} {vdd} {case1 + edge} 0 {case2} 0 {case2 + edge} {vdd}
++ {case4} {vdd} {case4 + edge} 0 {case5} 0 {case5 + edge} {vdd})
+vf2 f2 0 pwl(0 {vdd} {case1} {vdd} {case1 + edge} 0 {case2} 0 {case2 + edge} {vdd} {case4} {vdd} {case4 + edge} 0
++ {case5} 0 {case5 + edge} {vdd})
+vf3 f3 0 pwl(0 {vdd} {entry} {vdd} {entry + edge} 0 {case1} 0 {case1 + edge} {vdd} {case2} {vdd} {case2 + edge} 0
++ {case3} 0 {case3 + edge} {vdd} {case4} {vdd} {case4 + edge} 0 {case5} 0 {case5 + edge} {vdd} {case6} {vdd}
++ {case6 + edge} 0)
+vf4 f4 0 pwl(0 0 {case4} 0 {case4 + edge} {vdd} {case5} {vdd} {case5 + edge} 0)
 
 * REGISTER AND ITS MUX
-* The fine selects carry a fine cell's select gates (1.94 um, about 2.9 fF) as capacitors, since
-* the fine code is held (13).
+* The fine selects carry a fine cell's select gates (1.94 um, about 2.9 fF) as capacitors.
 xreg vdd 0 ck hold_n load rst_n c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 hi0
 + hi1 hi2 hi3 hi4 hi5 hi6 hi7 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14
 + th15 th16 th17 th18 th19 code_reg
@@ -114,9 +122,11 @@ cth19 th19 0 2.9f
 
 * The post script reads the clock, the code and the selects, takes every write of the sweep just
 * before the next clock edge and counts those with no tap or two taps. Over the cases it counts the
-* mux output's pulses and misplaced rising edges. The reset must select tap 0 before the first edge.
+* mux output's pulses and misplaced rising edges, and every fine select crossing that a monotone
+* change of the fine code would not make. The reset must select tap 0 before the first edge.
 .control
 save ck c0 c1 c2 c3 c4 c5 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 case mux_out
+save f0 f1 f2 f3 f4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19
 tran 1p $&run_end 0 $&max_step
 let points = length(time)
 echo "time points: $&points"
@@ -124,5 +134,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata code_reg.txt ck c0 c1 c2 c3 c4 c5 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 case mux_out
++ f0 f1 f2 f3 f4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19
 .endc
 .end

@@ -14,7 +14,9 @@ FILE = "code_reg.txt"
 CODE = [f"c{bit}" for bit in range(6)]
 LOW = [f"lo{index}" for index in range(8)]
 HIGH = [f"hi{index}" for index in range(8)]
-COLUMNS = ["ck"] + CODE + LOW + HIGH + ["case", "mux_out"]
+FINE = [f"f{bit}" for bit in range(5)]
+SELECTS = [f"th{index}" for index in range(20)]
+COLUMNS = ["ck"] + CODE + LOW + HIGH + ["case", "mux_out"] + FINE + SELECTS
 
 TRANSITIONS = [(7, 56), (56, 7)]   # the deck's code changes, each swept on its own
 SPAN = (-400e-12, 1150e-12)   # offsets from the clock edge that every transition must reach
@@ -31,12 +33,15 @@ ENTRY = 24                    # the cases start from this code
 PULSE_SHARE = 0.15            # a mux output high or low time under this share of the period is a glitch
 SLIP_SHARE = 0.25             # a gap between rising edges off the period by more than this share is a glitch
 
+FINE_ENTRY = 7                # the fine code at the entry to the cases
+FINE_CASES = [(7, 8), (8, 7), (7, 15), (15, 16), (16, 15), (15, 7)]   # the deck's fine code changes, in order
+
 
 # CODE CHANGES
 
-def code_at(data, time, vdd):
-    """The coarse code that the bit levels give at a time."""
-    return sum(int(np.interp(time, data["time"], data[name]) > vdd / 2) << bit for bit, name in enumerate(CODE))
+def code_at(data, time, vdd, bits=CODE):
+    """The code that the levels of its bits give at a time, coarse unless bits names others."""
+    return sum(int(np.interp(time, data["time"], data[name]) > vdd / 2) << bit for bit, name in enumerate(bits))
 
 
 def bit_crossings(data, name, vdd):
@@ -50,17 +55,17 @@ def bit_crossings(data, name, vdd):
     return found
 
 
-def code_changes(data, vdd):
-    """(time, old code, new code) of every change of the coarse code, in time order."""
-    found = [times for name in CODE for times in bit_crossings(data, name, vdd)]
+def code_changes(data, vdd, bits=CODE):
+    """(time, old code, new code) of every change of a code, coarse unless bits names others, in time order."""
+    found = [times for name in bits for times in bit_crossings(data, name, vdd)]
     times = np.sort(np.concatenate(found)) if found else np.array([])
     if times.size == 0:
-        raise ValueError("the code never changes")
+        raise ValueError(f"the code on {bits[0]} to {bits[-1]} never changes")
     groups = np.split(times, np.flatnonzero(np.diff(times) > MERGE) + 1)
     changes = []
     for group in groups:
         time = float(np.mean(group))
-        old, new = code_at(data, time - GUARD, vdd), code_at(data, time + GUARD, vdd)
+        old, new = code_at(data, time - GUARD, vdd, bits), code_at(data, time + GUARD, vdd, bits)
         if old == new:
             raise ValueError(f"code crossings at {time * 1e9:.4f} ns leave the code at {old}")
         changes.append((time, old, new))
@@ -212,6 +217,82 @@ def glitches(data, vdd, start, period):
     return {"glitch_count": short + misplaced, "case_changes": len(found), "shortest_pulse_ps": float(pulses.min()) * 1e12}
 
 
+# FINE SELECTS
+
+def thermometer(code):
+    """Fine select levels for a code: select i is high while the code is above i."""
+    return [int(code > index) for index in range(len(SELECTS))]
+
+
+def fine_changes(data, vdd, start, period):
+    """(time, old, new) of the fine code changes of the cases, checked against the deck's list."""
+    changes = code_changes(data, vdd, FINE)
+    early = [change for change in changes if change[0] < start - GUARD]
+    if early:
+        raise ValueError(f"the fine code changes at {early[0][0] * 1e9:.4f} ns, before the cases")
+    if changes[0][2] != FINE_ENTRY:
+        raise ValueError(f"the cases do not start at fine code {FINE_ENTRY}")
+    found = [(old, new) for _, old, new in changes[1:]]
+    if found != FINE_CASES:
+        raise ValueError(f"fine code changes {found}, not the cases {FINE_CASES}")
+    if data["time"][-1] < changes[-1][0] + period:
+        raise ValueError("the run ends less than a period after the last fine code change")
+    return changes
+
+
+def select_faults(data, vdd, start, period):
+    """Every fine select that moves other than monotonically over the fine code changes of the cases.
+
+    Between a change and the next one (or the end of the run) a select whose old and new levels
+    differ must cross mid-supply exactly once, and any other select never. Each further crossing is
+    extra. The selects are read SAMPLE_LEAD before every change and at the end of the run, and one
+    that is not within DECIDED of the rail of the code it should hold is wrong.
+    """
+    time = data["time"]
+    changes = fine_changes(data, vdd, start, period)
+    ends = [change[0] for change in changes[1:]] + [time[-1]]
+    reads = [changes[0][0] - SAMPLE_LEAD] + [end - SAMPLE_LEAD for end in ends[:-1]] + [time[-1]]
+    holds = [changes[0][1]] + [new for _, _, new in changes]
+
+    faults = []
+    for number, (read, code) in enumerate(zip(reads, holds)):
+        for index, (name, expected) in enumerate(zip(SELECTS, thermometer(code))):
+            level = float(np.interp(read, time, data[name])) / vdd
+            if (level > 1 - DECIDED) if expected else (level < DECIDED):
+                continue
+            change = changes[number - 1] if number else None
+            faults.append({"old": change[1] if change else None, "new": code, "select": index, "extra": 0,
+                           "wrong": 1, "span": 0.0})
+
+    for (begin, old, new), end in zip(changes, ends):
+        first = int(np.searchsorted(time, begin, side="right")) - 1
+        last = int(np.searchsorted(time, end, side="right")) - 1
+        for index, (name, before, after) in enumerate(zip(SELECTS, thermometer(old), thermometer(new))):
+            values = data[name][first:last + 1]
+            high = values >= vdd / 2
+            steps = np.flatnonzero(high[:-1] != high[1:])
+            extra = steps.size - int(before != after)
+            if extra <= 0:
+                continue
+            fraction = (vdd / 2 - values[steps]) / (values[steps + 1] - values[steps])
+            times = time[first + steps] + fraction * (time[first + steps + 1] - time[first + steps])
+            faults.append({"old": old, "new": new, "select": index, "extra": extra, "wrong": 0,
+                           "span": float(times[-1] - times[0])})
+    return faults
+
+
+def fine_glitches(data, vdd, start, period):
+    """fine_select_glitch, fine_glitch_ps and fine_changes over the cases.
+
+    The count adds every extra crossing and every wrong read of select_faults, and fine_glitch_ps is
+    the longest time from a select's first crossing to its last one between two changes.
+    """
+    faults = select_faults(data, vdd, start, period)
+    return {"fine_select_glitch": sum(fault["extra"] + fault["wrong"] for fault in faults),
+            "fine_glitch_ps": max([fault["span"] for fault in faults], default=0.0) * 1e12,
+            "fine_changes": len(fine_changes(data, vdd, start, period)) - 1}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -221,7 +302,8 @@ def main():
         start = case_start(data, vdd)
         swept = writes(data, vdd, start)
         period = float(np.median(np.diff([write["edge"] for write in swept])))
-        results = {"reset_tap": reset_tap(data, vdd), **figures(swept), **glitches(data, vdd, start, period)}
+        results = {"reset_tap": reset_tap(data, vdd), **figures(swept), **glitches(data, vdd, start, period),
+                   **fine_glitches(data, vdd, start, period)}
     except ValueError as error:
         raise ValueError(f"{path.name}: {error}") from None
     for name, value in results.items():
