@@ -91,15 +91,65 @@ def selects_of(lines, one_hot, decode=None):
     return lines_of((decode or {}).get(code, code), True)
 
 
+def fine_model(edges, cases, overshoot=None, stuck=None, offset=0, codes=None, pulses=()):
+    """Fine code bits and selects: 13 through the sweep, then the deck's fine codes with the cases.
+
+    A write's selects move SETTLE after the first clock edge that follows its change. overshoot is
+    ("or" or "and", duration): for that long they first show the OR or the AND of the old and the new
+    code. stuck is (change index, select) of a select that keeps its level at that write. offset is
+    added to the code before the decode. pulses are (select, start, width, level) that hold a select
+    at level (a share of the supply) for width, laid over the rest afterwards.
+    """
+    if codes is None:
+        codes = [code_reg_post.FINE_ENTRY] + [new for _, new in code_reg_post.FINE_CASES]
+    sweep = [(time, new) for (time, _, _), new in zip(case_schedule(7), codes)] if cases else []
+
+    corners = {}
+    for bit, name in enumerate(code_reg_post.FINE):
+        times, values, old = [0.0], [VDD * ((13 >> bit) & 1)], 13
+        for time, new in sweep:
+            times += [time - CODE_EDGE / 2, time + CODE_EDGE / 2]
+            values += [VDD * ((old >> bit) & 1), VDD * ((new >> bit) & 1)]
+            old = new
+        corners[name] = (times, values)
+
+    def decoded(code):
+        return code_reg_post.thermometer(code + offset)
+
+    levels = decoded(13)
+    times, tracks = [0.0], [levels]
+    old = 13
+    for number, (time, new) in enumerate(sweep):
+        settle = edges[edges > time][0] + SETTLE
+        target = decoded(new)
+        if stuck is not None and stuck[0] == number:
+            target[stuck[1]] = levels[stuck[1]]
+        if overshoot is not None:
+            kind, duration = overshoot
+            middle = decoded((old | new) if kind == "or" else (old & new))
+            times += [settle - CODE_EDGE / 2, settle + CODE_EDGE / 2]
+            tracks += [levels, middle]
+            times += [settle + duration - CODE_EDGE / 2, settle + duration + CODE_EDGE / 2]
+            tracks += [middle, target]
+        else:
+            times += [settle - CODE_EDGE / 2, settle + CODE_EDGE / 2]
+            tracks += [levels, target]
+        levels, old = target, new
+    for index, name in enumerate(code_reg_post.SELECTS):
+        corners[name] = (times, [VDD * track[index] for track in tracks])
+    return corners, list(pulses)
+
+
 def register(close_one=1050e-12, close_zero=1050e-12, one_hot=False, skip=(), changes=CHANGES, undecided=None,
-             reset_code=0, decode=None, cases=False, runts=(), merged=None, shifted=None):
+             reset_code=0, decode=None, cases=False, runts=(), merged=None, shifted=None, fine=None):
     """Waveforms of the deck's sweep around a model register.
 
     A state line that a change moves takes its new value when the change comes before the edge plus
     the close of that value, and keeps the old one otherwise. With one_hot the sixteen selects are
     the state, as in the old register; otherwise the six bits are, decoded after the latches.
     undecided is the index of a write whose lo3 is left at half the supply. With cases the run goes on
-    through the tap changes after the sweep, the case switch and the mux output with them.
+    through the tap changes after the sweep, the case switch and the mux output with them, and the
+    fine code changes with the tap changes; fine holds the options of fine_model.
     """
     sweep = schedule(skip, changes)
     end = FIRST + (changes + 2) * PERIOD - 25e-12
@@ -151,11 +201,23 @@ def register(close_one=1050e-12, close_zero=1050e-12, one_hot=False, skip=(), ch
     for line, name in enumerate(code_reg_post.LOW + code_reg_post.HIGH):
         corners[name] = (select_times, [VDD * levels[line] for levels in select_levels])
 
-    time = np.unique(np.concatenate([np.array(times) for times, _ in corners.values()] + [np.linspace(0, end, 4000)]))
+    fine_corners, pulses = fine_model(edges, cases, **(fine or {}))
+    corners.update(fine_corners)
+    pulse_corners = []
+    for _, start, width, _ in pulses:
+        pulse_corners.append([start - CODE_EDGE / 2, start + CODE_EDGE / 2, start + width - CODE_EDGE / 2,
+                              start + width + CODE_EDGE / 2])
+
+    time = np.unique(np.concatenate([np.array(times) for times, _ in corners.values()] + [np.linspace(0, end, 4000)]
+                                    + [np.array(points) for points in pulse_corners]))
     time = time[(time >= 0) & (time <= end)]
     data = {"time": time}
     for name, (times, values) in corners.items():
         data[name] = np.interp(time, times, values)
+    for (select, _, _, level), points in zip(pulses, pulse_corners):
+        shape = np.interp(time, points, [0.0, 1.0, 1.0, 0.0])
+        name = code_reg_post.SELECTS[select]
+        data[name] = data[name] * (1 - shape) + VDD * level * shape
     return data
 
 
@@ -368,6 +430,122 @@ def test_flat_mux_output_fails():
         case_figures(data)
 
 
+# FINE SELECTS
+
+def fine_figures(data):
+    return code_reg_post.fine_glitches(data, VDD, code_reg_post.case_start(data, VDD), PERIOD)
+
+
+def settled(index):
+    """A time after the index-th fine code change of the cases (0 the entry) has settled."""
+    return case_schedule(7)[index][0] + 3.5e-9
+
+
+def test_thermometer_counts_selects_below_the_code():
+    assert code_reg_post.thermometer(7) == [1] * 7 + [0] * 13
+    assert code_reg_post.thermometer(0) == [0] * 20
+    assert code_reg_post.thermometer(20) == [1] * 20
+
+
+def test_monotone_fine_changes_have_no_glitch():
+    result = fine_figures(register(cases=True))
+    assert result == {"fine_select_glitch": 0, "fine_glitch_ps": 0.0, "fine_changes": len(code_reg_post.FINE_CASES)}
+
+
+def test_or_of_both_codes_counts_selects_beyond_them():
+    # 13 to 7 raises th13 and th14, 7 to 8 and 8 to 7 raise th8 to th14, 15 to 16 and 16 to 15
+    # raise th16 to th19, each rising and falling once.
+    result = fine_figures(register(cases=True, fine={"overshoot": ("or", 200e-12)}))
+    assert result["fine_select_glitch"] == 2 * (2 + 7 + 7 + 4 + 4)
+    assert result["fine_glitch_ps"] == pytest.approx(200, abs=0.5)
+
+
+def test_and_of_both_codes_counts_selects_below_them():
+    # 13 to 7 drops th5 and th6, 7 to 8 and 8 to 7 drop th0 to th6, 15 to 16 and 16 to 15 drop
+    # th0 to th14.
+    result = fine_figures(register(cases=True, fine={"overshoot": ("and", 120e-12)}))
+    assert result["fine_select_glitch"] == 2 * (2 + 7 + 7 + 15 + 15)
+    assert result["fine_glitch_ps"] == pytest.approx(120, abs=0.5)
+
+
+@pytest.mark.parametrize("offset", [1, -1])
+def test_decode_off_by_one_misses_every_read(offset):
+    # One wrong select at the read before the entry and after each of the seven changes, and at each
+    # change one select crossing that should have stayed.
+    assert fine_figures(register(cases=True, fine={"offset": offset}))["fine_select_glitch"] == 8 + 7
+
+
+def test_select_that_should_stay_crosses_twice():
+    pulses = [(3, settled(3), 300e-12, 0.0)]
+    result = fine_figures(register(cases=True, fine={"pulses": pulses}))
+    assert result["fine_select_glitch"] == 2
+    assert result["fine_glitch_ps"] == pytest.approx(300, abs=0.5)
+
+
+def test_select_that_should_change_crosses_three_times():
+    # 7 to 15 raises th7 1 ns before settled(3), where it falls back to rise again 300 ps later.
+    pulses = [(7, settled(3), 300e-12, 0.0)]
+    result = fine_figures(register(cases=True, fine={"pulses": pulses}))
+    assert result["fine_select_glitch"] == 2
+    assert result["fine_glitch_ps"] == pytest.approx(1300, abs=0.5)
+
+
+@pytest.mark.parametrize("widths", [(150e-12, 300e-12), (300e-12, 150e-12)])
+def test_longest_of_two_glitches(widths):
+    pulses = [(3, settled(3), widths[0], 0.0), (19, settled(6), widths[1], 1.0)]
+    result = fine_figures(register(cases=True, fine={"pulses": pulses}))
+    assert result["fine_select_glitch"] == 4
+    assert result["fine_glitch_ps"] == pytest.approx(300, abs=0.5)
+
+
+def test_select_that_misses_its_write_counts_once():
+    # th15 stays low from 15 to 16, and 16 to 15 then asks for the low it already has.
+    result = fine_figures(register(cases=True, fine={"stuck": (4, 15)}))
+    assert result["fine_select_glitch"] == 1
+    assert result["fine_glitch_ps"] == 0.0
+
+
+def test_undecided_select_at_a_read_counts_once():
+    read = case_schedule(7)[4][0] - code_reg_post.SAMPLE_LEAD
+    pulses = [(3, read - 200e-12, 400e-12, 0.55)]
+    assert fine_figures(register(cases=True, fine={"pulses": pulses}))["fine_select_glitch"] == 1
+
+
+def test_fine_cases_out_of_order_fail():
+    codes = [7, 8, 7, 15, 16, 15, 8]
+    with pytest.raises(ValueError, match="not the cases"):
+        fine_figures(register(cases=True, fine={"codes": codes}))
+
+
+def test_fine_cases_from_another_entry_fail():
+    codes = [6, 8, 7, 15, 16, 15, 7]
+    with pytest.raises(ValueError, match="fine code 7"):
+        fine_figures(register(cases=True, fine={"codes": codes}))
+
+
+def test_fine_change_before_the_cases_fails():
+    data = register(cases=True)
+    window = (data["time"] > CASE_START - 6e-9) & (data["time"] < CASE_START - 4e-9)
+    data["f0"] = np.where(window, 0.0, data["f0"])
+    with pytest.raises(ValueError, match="before the cases"):
+        fine_figures(data)
+
+
+def test_flat_fine_code_fails():
+    data = register(cases=True)
+    for name in code_reg_post.FINE:
+        data[name] = np.full_like(data[name], data[name][0])
+    with pytest.raises(ValueError, match="never changes"):
+        fine_figures(data)
+
+
+def test_run_cut_after_the_last_fine_change_fails():
+    data = register(cases=True)
+    keep = data["time"] <= case_schedule(7)[-1][0] + PERIOD / 2
+    with pytest.raises(ValueError, match="ends less than a period"):
+        fine_figures({name: values[keep] for name, values in data.items()})
+
+
 # SCRIPT
 
 def run_post(folder):
@@ -384,6 +562,14 @@ def test_script_prints_figures(tmp_path):
     assert printed["race_count"] == "0" and printed["sweep_steps"] == str(CHANGES)
     assert printed["reset_tap"] == "0"
     assert printed["glitch_count"] == "0" and printed["case_changes"] == str(len(code_reg_post.CASES))
+    assert printed["fine_select_glitch"] == "0" and printed["fine_changes"] == str(len(code_reg_post.FINE_CASES))
+
+
+def test_script_counts_a_fine_overshoot(tmp_path):
+    write(tmp_path / code_reg_post.FILE, register(cases=True, fine={"overshoot": ("or", 200e-12)}))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "fine_select_glitch = 48" in done.stdout.splitlines()
 
 
 def test_script_counts_a_runt(tmp_path):
@@ -404,7 +590,7 @@ def test_script_fails_on_missing_file(tmp_path):
     assert done.returncode != 0 and done.stdout == ""
 
 
-@pytest.mark.parametrize("missing", ["hi7", "mux_out"])
+@pytest.mark.parametrize("missing", ["hi7", "mux_out", "f2", "th19"])
 def test_script_fails_on_missing_column(tmp_path, missing):
     data = register(cases=True)
     names = ["time"] + [name for name in code_reg_post.COLUMNS if name != missing]
