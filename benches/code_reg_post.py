@@ -240,8 +240,8 @@ def fine_changes(data, vdd, start, period):
     return changes
 
 
-def select_faults(data, vdd, start, period):
-    """Every fine select that moves other than monotonically over the fine code changes of the cases.
+def select_faults(data, vdd, changes):
+    """Every fine select that moves other than monotonically over the fine code changes given.
 
     Between a change and the next one (or the end of the run) a select whose old and new levels
     differ must cross mid-supply exactly once, and any other select never. Each further crossing is
@@ -249,7 +249,6 @@ def select_faults(data, vdd, start, period):
     that is not within DECIDED of the rail of the code it should hold is wrong.
     """
     time = data["time"]
-    changes = fine_changes(data, vdd, start, period)
     ends = [change[0] for change in changes[1:]] + [time[-1]]
     reads = [changes[0][0] - SAMPLE_LEAD] + [end - SAMPLE_LEAD for end in ends[:-1]] + [time[-1]]
     holds = [changes[0][1]] + [new for _, _, new in changes]
@@ -287,10 +286,11 @@ def fine_glitches(data, vdd, start, period):
     The count adds every extra crossing and every wrong read of select_faults, and fine_glitch_ps is
     the longest time from a select's first crossing to its last one between two changes.
     """
-    faults = select_faults(data, vdd, start, period)
+    changes = fine_changes(data, vdd, start, period)
+    faults = select_faults(data, vdd, changes)
     return {"fine_select_glitch": sum(fault["extra"] + fault["wrong"] for fault in faults),
             "fine_glitch_ps": max([fault["span"] for fault in faults], default=0.0) * 1e12,
-            "fine_changes": len(fine_changes(data, vdd, start, period)) - 1}
+            "fine_changes": len(changes) - 1}
 
 
 def main():
