@@ -40,8 +40,8 @@ xmux_clk
 xfine_clk
 + vdd 0 clk_mux clk cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
 + cal fine_line
-xreg_clk_n clk_register clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
-xreg_clk_p clk_register clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreg_clk_n clk_register clk_tick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
+xreg_clk_p clk_register clk_tick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * MASTER PATH TO D
 xmux_d
@@ -51,8 +51,8 @@ xmux_d
 xfine_d
 + vdd 0 d_mux d cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
 + fine_line
-xreg_d_n d_register d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master's holding register clock input
-xreg_d_p d_register d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreg_d_n d_register d_tick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master's holding register clock input
+xreg_d_p d_register d_tick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTOR AND ITS NEXT STAGE
 xpd vdd 0 clk d early pd

@@ -122,11 +122,11 @@ xfine_r
 + code code code code code fine_line
 
 * PATH ENDS
-* The master's holding register clock input, and the replica's dummy of it.
-xreg_m_n reg_m out_m 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreg_m_p reg_m out_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreg_r_n reg_r out_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreg_r_p reg_r out_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The master's holding register clock input on its tick, and the replica's dummy of it.
+xreg_m_n reg_m tick_m 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreg_m_p reg_m tick_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreg_r_n reg_r tick_r 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreg_r_p reg_r tick_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTOR AND ITS NEXT STAGE
 xpd vdd 0 out_r out_m early pd

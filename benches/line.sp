@@ -154,8 +154,8 @@ xmux_m
 + 0 0 sel20 0 0 0 0 sel60 0 0 0 0 vdd 0 0 0 vdd m_mux m_tick tap_mux
 xfine_m
 + vdd 0 m_mux m_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
-xreg_m_n m_register m_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holding register clock input
-xreg_m_p m_register m_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreg_m_n m_register m_tick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holding register clock input
+xreg_m_p m_register m_tick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * REPLICA PATH
 xmux_r
@@ -165,8 +165,8 @@ xmux_r
 + vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd r_mux r_tick tap_mux
 xfine_r
 + vdd 0 r_mux r_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fine_line
-xreg_r_n r_register r_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
-xreg_r_p r_register r_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreg_r_n r_register r_tick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dummy of the master's register clock input
+xreg_r_p r_register r_tick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DETECTOR
 xpd vdd 0 r_out m_out early pd
