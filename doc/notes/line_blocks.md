@@ -214,4 +214,25 @@ The sign-off benches that hold the fine line or the register ran on the cells an
 - In the register runs of the fine decoder above, code changes with a carry drove selects beyond the new code high for a moment (every carry of the sequence at tt and ff, 11 to 12 and 15 to 16 at ss): from 15 to 16 all 20 selects were high from 560 to 820 ps after the clock edge at tt (720 to 1,020 ps at ss, 440 to 680 ps at ff), and from 7 to 8 selects 8 to 10 at tt and 8 to 14 at ff. A thermometer decode is monotonic only if its input bits change together.
 - Cause: a fine latch writes a 1 through its nfets before it writes a 0 through its pfets, which lag by the write_n inverter, so the rising bits lead the falling ones and the decoder sees the OR of the old and the new code for 100 to 260 ps.
 - The overshooting selects belong to cells at and beyond the new code. At 400 MHz the next rising edge enters the line about 525 ps after its path's edge at tt (160 ps before it at ss, 984 ps after it at ff) and takes about 95 ps a cell at tt, so it reaches those cells after the overshoot has ended, with the least room at tt for a change from 1 to 2 (about 15 ps, an estimate from the register run and the line's cell delay, not a run of the path). The binary groups of the 32-cell line saw the same OR code.
-- Not fixed yet. The fix is to hold the selects through the write, with a second rank after the decoder opened once the write pulse has ended, or to write 0 and 1 at the same moment; either must be checked on a path deck at 400 MHz with the code changing under a caught edge.
+- The third bullet's estimate was wrong for the path's own edge. The write follows that edge out of the mux, so the edge is in the line's first cells while the selects move, and the loop bench's one-step change from 7 to 8 and back gave 168 ps of period jitter at tt.
+
+## Fine select rank
+
+Each of the 20 selects is now latched a second time after the decoder. The rank is a pass gate into a storage inverter with a weak keeper and a select driver, closed from the start of the write pulse and opened when the pulse ends, so the decoder's passing codes never reach the line and each select changes once, from its old level to its new one. A caught edge then takes a delay between the old code's and the new one's. The rank's clocks come from `write` through two inverters, and the nfet of each keeper is cut while the rank is open. The register has 647 transistors (463 before), so the master, set and reset paths carry 184 more each.
+
+The code_reg bench now steps the fine code through 7, 8, 7, 15, 16, 15 and 7 in its cases, and counts every select crossing that a monotone change would not make and every select that is not the new code's thermometer before the next change (project row fine_select_glitch, at most 0). On the register without the rank it counted 24, 22 and 26 at tt, ss and ff, with selects high for up to 233, 284 and 206 ps beyond the new code (commit 13b7437). With the rank (`signoff sim signoff/distal.toml code_reg`, and `benches/crossings.toml` for the crossings, commit c6e9a7d, schematic):
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 |
+|---|---|---|---|---|---|
+| fine_select_glitch | 0 | 0 | 0 | 0 | 0 |
+| glitch_count | 0 | 0 | 0 | 0 | 0 |
+| race_count | 0 | 0 | 0 | 0 | 0 |
+| shortest mux output pulse over the cases (ps) | 963 | 563 | 871 | 541 | 1023 |
+| partial writes, window close (ps) | 0, 809 | 0, 1105 | 0, 572 | 0, 1006 | 2, 758 |
+
+At tt_027C_1v80_rc_high and tt_027C_1v80_rc_low every count is 0 as well, with shortest pulses of 955 and 968 ps. The selects now move when the write pulse ends, near the window close of the table, instead of during the write. The shortest mux pulse at ss fell from 602 to 563 ps, because the rank's first inverter loads `write`.
+
+### Failures met
+
+- Keeper at ss and -40 C. With an uncut keeper of 0.42/1 um the pass gate could not lift a storage node held at 0: the node stopped at 0.53 V and the decoder's output sagged to 1.45 V, so every select stayed low. The keeper's nfet is now cut while the rank is open.
+- Rank clock from write_b. A first buffer on write_b slowed the NAND that drives it, so after a short clock low the write started late, the hold started after the tap had fallen, and the mux output rose again at ss (glitch_count 2, a 245 ps pulse). Wider pull-ups on write_b added drain load to the same NAND and gave a second clock edge in most cycles of the sweep. The rank now takes its clocks from write, and write_b is as before.
