@@ -25,6 +25,7 @@ WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4
 WORD = 64
+LOAD_PERIODS = 3          # m_load and ch_load high from the start, then low while the codes hold
 # Supplies of the transistor deck, one a block type: receiver, div4, coarse line, tap muxes, fine lines,
 # holding registers, detector, combiner, and output buffer with the spine.
 SUPPLIES = ("rx", "div", "line", "mux", "fine", "reg", "pd", "comb", "buf")
@@ -188,8 +189,9 @@ def write_walk(path, times, set_codes, reset_codes, vdd, period, until, edge=50e
 
     As in the logic, ch_load is low while the codes change and high for two periods from half a period
     later, so each holding register sees a whole low phase and a rising edge of its path with ch_load
-    high. It stays high from the start until a period before the first change, so the registers take
-    the first codes after reset. A last row at until, the run's end, holds the last levels:
+    high. It is high from the start for LOAD_PERIODS periods, so the registers take the first codes
+    after reset, and low while the codes hold, as in a steady lock. A last row at until, the run's
+    end, holds the last levels:
     past its last row ngspice's filesource drives every output to 0, which once wrote a code with no
     tap into a one-hot holding register at ss and at ff and stopped ck_out, and would now move both
     paths to tap 0.
@@ -200,9 +202,9 @@ def write_walk(path, times, set_codes, reset_codes, vdd, period, until, edge=50e
         raise ValueError("the walk's changes must lie at least three periods apart")
     codes = [[vdd * bit for bit in code_bits(*set_code) + code_bits(*reset_code)]
              for set_code, reset_code in zip(set_codes, reset_codes)]
-    events = []
-    if len(times) > 1:
-        events.append((times[1] - period, codes[0], 0.0))
+    if len(times) > 1 and times[1] - period < LOAD_PERIODS * period:
+        raise ValueError("the walk's first change must come after the first codes are taken")
+    events = [(LOAD_PERIODS * period, codes[0], 0.0)]
     for time, levels in zip(times[1:], codes[1:]):
         events += [(time, levels, 0.0), (time + period / 2, levels, vdd), (time + 2.5 * period, levels, 0.0)]
     rows, levels, load = [[0.0] + codes[0] + [vdd]], codes[0], vdd
@@ -251,7 +253,7 @@ def locked_run(corner, folder, settings, settling):
     in_use = max([master[0]] + [code[0] for code in set_codes + reset_codes])
     write_walk(folder / "channel_walk.txt", times, set_codes, reset_codes, corner.vdd, PERIOD, stop + PERIOD)
     parameters = {"period": PERIOD, "band": settings["band"], "m_coarse": master[0], "m_fine": master[1],
-                  "groups": (in_use + 1) // 8 + 1, "stop": stop}
+                  "groups": (in_use + 1) // 8 + 1, "load_end": LOAD_PERIODS * PERIOD, "stop": stop}
     print(f"code changes: set path ({set_tap}, {set_codes[-4][1]}) to ({set_tap}, {near}), "
           f"({set_tap}, {15 - near}) and back; reset path ({reset_tap}, {below_step}) to ({reset_tap + 1}, 0)")
     text = simulate.deck_file("benches/loop_locked.sp", corner, parameters)

@@ -44,7 +44,10 @@ vm_f1 m_f1 0 {vdd*(floor(m_fine/2) - 2*floor(m_fine/4))}
 vm_f2 m_f2 0 {vdd*(floor(m_fine/4) - 2*floor(m_fine/8))}
 vm_f3 m_f3 0 {vdd*(floor(m_fine/8) - 2*floor(m_fine/16))}
 vm_f4 m_f4 0 {vdd*(floor(m_fine/16) - 2*floor(m_fine/32))}
-vmload m_load 0 {vdd}
+* The logic raises m_load only after the master's codes change, and here they hold, so it falls
+* once the register has taken them after reset. Held high, the three registers would write every
+* cycle and add their write power to the locked figure.
+vmload m_load 0 pwl(0 {vdd} {load_end} {vdd} {load_end + 50p} 0)
 vcal cal 0 0
 
 * CHANNEL CODES

@@ -56,7 +56,7 @@ def test_write_walk_rows(tmp_path):
     path = tmp_path / "walk.txt"
     loop.write_walk(path, [0.0, 30e-9], [(0, 0), (14, 3)], [(29, 27), (43, 30)], 1.8, 2.5e-9, 60e-9)
     rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
-    assert [row[0] for row in rows] == pytest.approx([0.0, 27.5e-9, 27.55e-9, 30e-9, 30.05e-9, 31.25e-9, 31.3e-9,
+    assert [row[0] for row in rows] == pytest.approx([0.0, 7.5e-9, 7.55e-9, 30e-9, 30.05e-9, 31.25e-9, 31.3e-9,
                                                       36.25e-9, 36.3e-9, 60e-9])
     assert all(len(row) == 1 + 23 for row in rows)
     assert [row[-1] for row in rows] == pytest.approx([1.8, 1.8, 0, 0, 0, 0, 1.8, 1.8, 0, 0])
@@ -67,12 +67,13 @@ def test_write_walk_rows(tmp_path):
     assert rows[4][12:18] == pytest.approx([1.8, 1.8, 0, 1.8, 0, 1.8])
 
 
-def test_write_walk_single_application_keeps_load_high(tmp_path):
+def test_write_walk_single_application_drops_load_once_taken(tmp_path):
     path = tmp_path / "walk.txt"
     loop.write_walk(path, [0.0], [(0, 0)], [(16, 7)], 1.8, 2.5e-9, 20e-9)
     rows = [list(map(float, line.split())) for line in path.read_text().splitlines()]
-    assert len(rows) == 2 and rows[1][0] == pytest.approx(20e-9)
-    assert rows[0][1:] == rows[1][1:] and rows[1][-1] == pytest.approx(1.8)
+    assert [row[0] for row in rows] == pytest.approx([0.0, 7.5e-9, 7.55e-9, 20e-9])
+    assert [row[-1] for row in rows] == pytest.approx([1.8, 1.8, 0, 0])
+    assert all(row[1:-1] == rows[0][1:-1] for row in rows)
 
 
 def test_write_walk_takes_spacing_of_three_periods(tmp_path):
@@ -86,5 +87,7 @@ def test_write_walk_rejects_bad_schedule(tmp_path):
         loop.write_walk(tmp_path / "walk.txt", [0.0, 7e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9, 60e-9)
     with pytest.raises(ValueError):
         loop.write_walk(tmp_path / "walk.txt", [0.0], [(0, 0)], [], 1.8, 2.5e-9, 60e-9)
+    with pytest.raises(ValueError):      # changes before the first codes are taken
+        loop.write_walk(tmp_path / "walk.txt", [0.0, 9e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9, 60e-9)
     with pytest.raises(ValueError):      # ends before its last change
         loop.write_walk(tmp_path / "walk.txt", [0.0, 30e-9], [(0, 0), (1, 0)], [(0, 0), (1, 0)], 1.8, 2.5e-9, 35e-9)
