@@ -32,28 +32,28 @@ loop: setup
 
 # FREQUENCY SWEEP
 # The loop run at tt over five reference frequencies, outside CI.
-loop-sweep:
+loop-sweep: setup
 	$(SIGNOFF) sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=200,250,300,350,400 -j $(JOBS)
 
 # SIMULATOR OPTIONS
 # The master path's offset and fine step under the first loop's options, the chosen ones and the chosen ones halved.
-convergence:
+convergence: setup
 	$(SIGNOFF) sim benches/long.toml convergence --corner tt_027C_1v80 --at variant=1,2,3,4 -j $(JOBS)
 
 # LONG BENCHES
 # Benches too long for CI at the converged options, one bench at one corner (BENCH = settle).
 BENCH ?= settle
-long:
+long: setup
 	$(SIGNOFF) sim benches/long.toml $(BENCH) --corner $(CORNER)
 
 # CROSSINGS
 # The coarse, tap mux, holding register, line and detector decks at the crossings of the specification's ranges, once, outside CI.
-crossings:
+crossings: setup
 	$(SIGNOFF) sim benches/crossings.toml coarse tap_mux code_reg line detector out_buffer
 
 # WHOLE LOOP
 # The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.
-loop-whole:
+loop-whole: setup
 	DISTAL_LOOP=whole $(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 
 # TESTS
