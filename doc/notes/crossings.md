@@ -31,6 +31,26 @@ On this release's cells (the balanced tap mux, the repaired pd and the binary ho
 
 The output buffer bench ran at the four crossings with the rebalanced buffer (`signoff sim benches/crossings.toml out_buffer --corner NAME` on commit 2e59531, schematic). The buffer's rise less fall delay is +7.85 ps at ss and -40 C, -5.11 ps at ff and 125 C and -2.82 ps at tt with either passive corner, against the project row's 10 ps; before the rebalance it was +19.99 and -7.41 ps at the first two (`doc/notes/edge_blocks.md`). From set and reset to ck_out the difference is +10.87 and -8.46 ps at the first two, which takes in the combiner's own. With set and reset together and ck_en low, ck_out stays below 0.21 mV at every crossing.
 
+## Cells with the mux hold and the fine select rank
+
+The tap mux, line and detector benches ran again at the four crossings on the cells with the mux hold, the 20-cell line and the holding register's fine select rank (`signoff sim benches/crossings.toml tap_mux line detector -j 1 --out build/scratch/xings` on commit 8dc5efe, schematic). The holding register's own crossings run is in `doc/notes/line_blocks.md` (fine select rank). Every row of these benches holds at every crossing but the tap mux's rise-fall difference at ss and -40 C, as before.
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 | tt_027C_1v80_rc_high | tt_027C_1v80_rc_low |
+|---|---|---|---|---|
+| tap mux, rising and falling tap, tap 0 (ps) | 507.9, 537.9 | 348.8, 346.2 | 380.0, 383.5 | 380.0, 383.5 |
+| tap mux rise less fall (ps, project row at most 20) | 30.1 | 2.6 | 3.6 | 3.6 |
+| f_low_mhz (at most 200), f_high_mhz (at least 400) | 86.7, 634.2 | 139.5, 767.9 | 114.6, 779.0 | 134.4, 780.2 |
+| overlap_pct (at least 10) | 28.4 | 58.4 | 37.0 | 53.4 |
+| band 0 and band 1 cell, line bench (ps) | 78.53, 191.42 | 65.32, 119.53 | 64.37, 145.30 | 64.27, 123.97 |
+| rise-fall a cell, line bench, worst band (ps) | 1.49 | 0.11 | 0.19 | 0.11 |
+| H, least and greatest over both bands, n = 20 and 60, 40% and 60% input (%) | 39.3, 61.1 | 39.0, 59.8 | 39.4, 61.0 | 39.5, 61.0 |
+| detector offset, aperture, worst of 40 and 60% input (ps; project rows at most 5) | -2.90, 1.11 | -0.17, 1.09 | -1.26, 1.28 | -1.26, 1.28 |
+| detector clk low time at 40% and 60% input (ps) | 1362, 860 | 1523, 1021 | 1483, 982 | 1483, 982 |
+
+- The tap mux's falling tap is 30.1 ps slower than its rising one at ss and -40 C, against 31.8 ps on the cells before the hold; the mux itself did not change, and its load did. The miss stays on the pending list (tap_mux_crossing).
+- The line's range and overlap moved by at most 0.1 MHz and 0.1 point from the run of commit fce05d3, and H by at most 2 points, since the mux hold keeps each path's output high over a tap change and shapes no pulse in steady running.
+- The detector's offset at ss and -40 C is -2.90 ps again. Its clk low time there is 82 ps longer at both input duties than in the run of commit fce05d3, before the mux hold (1362 against 1280 ps at 40% input, 860 against 778 ps at 60%), and 15 ps longer at the passive corners (1483 against 1468 ps). At tt the CI run of commit 3dba0e6, which had the mux hold but not the rank, gave 1484 and 982 ps, so the change came with the mux hold and not with the rank.
+
 ## Two-band design
 
 The coarse, line and detector benches ran at the four crossings on the two-band design (`signoff sim benches/crossings.toml coarse` by corner, and `signoff sim benches/crossings.toml line detector -j 4`, schematic). Every row of these benches holds at every crossing.
