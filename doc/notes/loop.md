@@ -112,3 +112,23 @@ The loop bench no longer runs its own line deck. It fits the edge model from the
 - On the 20-cell line with thermometer selects and glitch-free tap changes (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80` on commit 183facd, schematic) the word walk and the remap across a coarse tap kept every pulse: the least ck_out pulse was 49.61% over the walk and 47.69% over the code changes, against 14.38% before. The transistor run took 19,751 time points and 1,640 s.
 - The set path's one-step changes from 7 to 8 and back still missed period_jitter, at 168 ps peak to peak against 50. The thermometer decode does not by itself keep a caught edge between the old and the new delay: the five fine bits settle at different moments (a 1 is written faster than a 0), so for 100 to 260 ps the decoder sees a mix of the old and the new bits, and 7 to 8 passes through 15 (`doc/notes/line_blocks.md`). The write comes just after the path's own edge has left the mux, so that edge is inside the line's first cells while cells 8 to 14 are heavy for a moment.
 - The mend planned is a second rank on the 20 selects that opens only once the decode has settled, so each select changes once, from its old to its new level. It is not built yet, and the row stands on the pending list with this cause.
+
+## The fine select rank in the loop
+
+- With the holding register's second rank on the fine selects (commit c6e9a7d) the set path's one-step changes from 7 to 8 and back gave 20.46 ps of period jitter peak to peak at 400 MHz and tt (the 400 MHz run of `make loop-sweep` on commit c6e9a7d, whose other runs were stopped by the bench change below, schematic), against 168 ps without the rank. That is two fine steps, a period lengthened by one step and a later one shortened by one, which a one-step change in lock always gives; the edges caught by the change now land between the old and the new delay.
+- The same run drew 7.63 mW, of which the holding registers took 0.975 mW against 0.778 mW without the rank. The bench held m_load and ch_load high from the start to the end, so every register wrote on every edge of its path and the rank's clock and its 20 latches switched every cycle inside the power window. The logic raises a load only while a code changes (README, Ports), so in lock the loads are low. The bench now drops both loads three periods after the start, once the registers hold their first codes (commit 4fd74d9, `LOAD_PERIODS` in `benches/loop.py`), and raises ch_load with each code change of the walk and the remap as before. At 400 MHz and tt the registers then take 0.117 mW and the whole channel 6.77 mW (frequency sweep below).
+- The frequency sweep ran whole on the bench with the loads low in lock (`make loop-sweep JOBS=3` on commit 8dc5efe, schematic). Every loop row held at every frequency:
+
+| Frequency (MHz) | 200 | 250 | 300 | 350 | 400 |
+|---|---|---|---|---|---|
+| band, preset codes | 1, (36, 1) | 1, (28, 8) | 0, (49, 4) | 0, (40, 14) | 0, (36, 4) |
+| start_error_ps | 156.4 | 158.6 | 151.7 | 151.6 | 152.8 |
+| master from the replica edge in the transistor run (ps) | 7.4 | 7.1 | 4.7 | 10.9 | 3.2 |
+| quarter_error_ps | 1.41 | 3.11 | 4.76 | 0.49 | 1.07 |
+| period_jitter_pp_ps, with the one-step change | 20.22 | 20.20 | 18.36 | 18.39 | 20.46 |
+| power_mw | 5.31 | 5.78 | 5.98 | 6.44 | 6.77 |
+| edge_errors | 0 | 0 | 0 | 0 | 0 |
+| least_pulse_pct, whole run / walk | 48.63 / 49.90 | 45.83 / 47.14 | 49.63 / 49.73 | 48.90 / 49.64 | 48.73 / 49.61 |
+| transistor run: time points, CPU s | 45,081, 4,134 | 36,181, 3,362 | 28,187, 2,674 | 24,280, 2,186 | 19,757, 1,760 |
+
+- The runs went three at a time beside the ss and ff runs of the same bench and the crossings, so their CPU seconds carry some of that load. At 200 MHz the coarse line takes 3.40 mW in band 1, more than at 400 MHz in band 0 (2.97 mW), since band 1 switches each running cell's 79 fF load in, which more than makes up for half the frequency.
