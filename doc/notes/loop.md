@@ -115,7 +115,7 @@ The loop bench no longer runs its own line deck. It fits the edge model from the
 
 ## The fine select rank in the loop
 
-- With the holding register's second rank on the fine selects (commit c6e9a7d) the set path's one-step changes from 7 to 8 and back gave 20.46 ps of period jitter peak to peak at 400 MHz and tt (the 400 MHz run of `make loop-sweep` on commit c6e9a7d, whose other runs were stopped by the bench change below, schematic), against 168 ps without the rank. That is two fine steps, a period lengthened by one step and a later one shortened by one, which a one-step change in lock always gives; the edges caught by the change now land between the old and the new delay.
+- With the holding register's second rank on the fine selects (commit c6e9a7d) the set path's one-step changes from 7 to 8 and back gave 20.46 ps of period jitter peak to peak at 400 MHz and tt (the 400 MHz run of a `make loop-sweep` on commit c6e9a7d, schematic; that sweep's other runs did not finish), against 168 ps without the rank. That is two fine steps, a period lengthened by one step and a later one shortened by one, which a one-step change in lock always gives; the edges caught by the change now land between the old and the new delay.
 - The same run drew 7.63 mW, of which the holding registers took 0.975 mW against 0.778 mW without the rank. The bench held m_load and ch_load high from the start to the end, so every register wrote on every edge of its path and the rank's clock and its 20 latches switched every cycle inside the power window. The logic raises a load only while a code changes (README, Ports), so in lock the loads are low. The bench now drops both loads three periods after the start, once the registers hold their first codes (commit 4fd74d9, `LOAD_PERIODS` in `benches/loop.py`), and raises ch_load with each code change of the walk and the remap as before. At 400 MHz and tt the registers then take 0.117 mW and the whole channel 6.77 mW (frequency sweep below).
 - The frequency sweep ran whole on the bench with the loads low in lock (`make loop-sweep JOBS=3` on commit 8dc5efe, schematic). Every loop row held at every frequency:
 
