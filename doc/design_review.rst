@@ -218,7 +218,7 @@ The design was read as it stood after the logic, model and corners work, with a 
 Review of the repaired design
 -----------------------------
 
-The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 7, 10, 11 and 13 are mended by the leaner channel path. Finding 8's decoder is in the holding register, but its case still misses period_jitter, because the decoded code passes through a third code while the fine bits settle. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
+The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 7, 10, 11 and 13 are mended by the leaner channel path. Finding 8's decoder is in the holding register, and a second rank on its fine selects keeps its case within period_jitter. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - The loop bench's transistor deck has no operating point at 350 MHz at tt (gmin and source stepping fail, singular-matrix warnings at device body nodes of the replica fine line and the reset mux).
      - major
      - Find the cause, or start the deck without an operating point.
-     - The loop bench's transistor run now starts from a supply ramp with no operating point. At 350 MHz at tt it locked and met every loop row but the new one-step jitter case (commit 7848a0e, 32-cell line). ``make loop-sweep`` has not run on the 20-cell line (pending row loop_sweep).
+     - The loop bench's transistor run now starts from a supply ramp with no operating point. ``make loop-sweep`` ran whole on the 20-cell line with the fine select rank and met every loop row at 200, 250, 300, 350 and 400 MHz at tt (commit 8dc5efe, schematic; table in the loop notes).
    * - 11
      - The output buffer's balance moves with the corner: fall less rise is -19.4 ps at ss with 1.71 V and -40 C and +3.5 ps at ff, which alone takes 0.8 points of duty.
      - minor
