@@ -193,7 +193,7 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 
 - `coarse` (`benches/coarse.sp`): a chain of 22 coarse cells, each tap loaded by four unselected mux inputs and the next cell, band 0 at 400 MHz and band 1 at 200 MHz. It prints the delay a cell, the band ratio, the switched capacitance a cell and the magnitude of the rise less fall delay a cell, which is the project's row coarse_rise_fall (at most 3 ps), since a larger one narrows or widens the high pulse down the line.
 - `tap_mux` (`benches/tap_mux.sp`): a band-0 coarse cell with the real tap load drives taps 0, 21, 42 and 63 of a tap mux in turn at 400 MHz, into the fine line's first cells. It prints the rising delay at each tap and the magnitude of rise less fall, the project's row tap_mux_rise_fall (at most 20 ps), since the falling tap sets the high time that the detector and the harmonic check see.
-- `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read. The register is clocked by its mux's own output, as in the paths, and after the sweep it drives tap changes of 24 to 19 and back (both taps low), 24 to 31 and back (an eighth of the period and a cell) and 31 to 32 and back (a carry that flips every bit). The post counts the mux output's high or low times shorter than 15% of the period and its rising edges moved by more than a quarter period, the project's row tap_change_glitch (0).
+- `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read. The register is clocked by its mux's own output, as in the paths, and after the sweep it drives tap changes of 24 to 19 and back (both taps low), 24 to 31 and back (an eighth of the period and a cell) and 31 to 32 and back (a carry that flips every bit). The post counts the mux output's high or low times shorter than 15% of the period and its rising edges moved by more than a quarter period, the project's row tap_change_glitch (0). The fine code steps with those cases through 7, 8, 7, 15, 16, 15 and 7, carries of four and five bits both ways and one bit, and the post counts every extra crossing of a thermometer select and every select that reads neither its old nor its new level between two changes, the project's row fine_select_glitch (0).
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
 - `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each).
 - `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
@@ -204,7 +204,7 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes three to four hours a corner:
 
 1. The settling run. The logic in Icarus (cocotb) closes the loop around the fitted edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode about 150 ps early of lock, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
-2. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run.
+2. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run. m_load and ch_load are high for the first three periods, while the registers take their first codes, and then low, as the logic holds them while the codes do not change; ch_load rises again with each code change.
 
 The figure `locked` is 1 when the settling run locks and holds lock, and the transistor run shows the right count and a correction of the right sign: the master path is one period behind the replica within one fine step and 5 ps, and the detector's decisions push toward lock. `start_error_ps` is from the settling run. The quarter error, the period jitter and the power are from the transistor run, over five whole cycles at word 0 and five at word 64 from six periods after the last step of the walk, and the power over the word-0 cycles. `edge_errors` counts the output edges missing or extra against the reference over the whole transistor run, word walk included.
 
@@ -230,6 +230,7 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).
 - Each fine line has 20 unit cells, one select a cell, in place of 32 cells in binary groups. Twenty is the fewest whose span is at least 1.2 times band 1's coarse cell at every corner and crossing (ss at 1.71 V and -40 C sets it, with 8.5 ps to spare), and the four lines took 2.25 mW of 7.79 mW at 32 cells. The holding register decodes the 5-bit code into the 20 thermometer selects after its latches, so the line stays one cell arrayed, and an edge caught by a code change lands between the old and the new delay (`doc/notes/line_blocks.md`).
 - Each holding register is clocked by its own tap mux (the mux's `tick` output) rather than by the fine line's output, and it holds the mux output high from just after the selected tap has risen until the new select has settled, timed from a copy of its slowest select path. Only rising edges are used downstream, so a tap change can no longer pulse the path. The walk's tap changes once pulsed the reset mux for 246 ps and left ck_out high for 12.4% of the period in one cycle (`doc/notes/tap_changes.md`).
+- Each holding register latches its 20 fine selects again in a second rank, closed while the register writes and opened when the write ends, so each select moves once, from its old level to its new one. Without it the five fine bits settled at different moments (a 1 is written faster than a 0), the decoded code passed through a third code (7 to 8 through 15 for 100 to 260 ps), and a one-step fine change in lock gave 168 ps of period jitter at tt against 50 (`doc/notes/line_blocks.md`). The rank adds 184 transistors a register.
 - The RS-latch combiner has an enable, `ck_en`, which the logic raises with the channel's first load of mapped codes. Until then ck_out is held low and set pulses are blocked, so the combiner no longer fights itself while set and reset both sit at tap 0 after reset.
 - The output buffer's third stage is smaller (5.6 and 11.2 um) and its last pfet 73 um, so that its rise less fall stays within 10 ps over the corners and crossings, where the previous taper reached +20 ps at ss and -40 C.
 - The loop bench's transistor run starts from 0 V with the supplies ramped over 100 ps and the reset after them, because at some codes (350 MHz at tt) ngspice found no operating point for the deck. The top level `distal` ties one supply to `distal_core`, which carries a supply for each block type, so the run reads the power of each.

@@ -4,7 +4,7 @@ The first loop ran its timing decks with trtol=15 and a 25 ps step limit. A whol
 
 ## Study
 
-We ran the master line at a fixed code (band 0, master at tap 28 and fine 27, the channel's two tap muxes on every tap, two fine lines at codes 0 and 16 into a detector) at tt_027C_1v80 and 400 MHz for 14 reference cycles, once for each setting below, all with `method=trap klu bypass=1`. The circuit is the first loop's line deck at that code, with the first loop's coarse cell. The offset is the master path's edge less the replica path's edge in the last cycle, and the fine step is a sixteenth of the skew between the two fine lines.
+The master line ran at a fixed code (band 0, master at tap 28 and fine 27, the channel's two tap muxes on every tap, two fine lines at codes 0 and 16 into a detector) at tt_027C_1v80 and 400 MHz for 14 reference cycles, once for each setting below, all with `method=trap klu bypass=1`. The circuit is the first loop's line deck at that code, with the first loop's coarse cell. The offset is the master path's edge less the replica path's edge in the last cycle, and the fine step is a sixteenth of the skew between the two fine lines.
 
 | trtol | Step limit | Other | Offset (ps) | Fine step (ps) | Time points |
 |---|---|---|---|---|---|
@@ -20,7 +20,7 @@ We ran the master line at a fixed code (band 0, master at tap 28 and fine 27, th
 
 - The step limit sets the error, and the truncation tolerance hardly matters. At 5 ps the steps are all at the limit, so trtol=7 and trtol=1 give the same points.
 - The error falls roughly with the square of the step limit, about 54 ps at 25 ps over this path of about 5.6 ns.
-- Halving the limit from 5 ps to 2.5 ps moved the offset by 2.8 ps, a little over the 2 ps we aimed for, and the fine step by 0.02 ps. Halving it again doubles the cost of every timing deck once more.
+- Halving the limit from 5 ps to 2.5 ps moved the offset by 2.8 ps, a little over the 2 ps aimed for, and the fine step by 0.02 ps. Halving it again doubles the cost of every timing deck once more.
 
 ## Choice
 

@@ -6,49 +6,49 @@ These are the failures met while sizing rx, pd, code_reg, rs_combiner, out_buffe
 
 The first deck left every q high at tt, and the load latch output never followed load.
 The tristate pull-up of two 0.42 um pfets in series was no stronger than the 1 um long keeper nfet, and the write pulse lasted only about 0.25 ns.
-We widened the tristate pfets to 1.26 um and gave the pulse chain 0.6 um gates, so the pulse is 0.46 to 0.89 ns and every bit writes at all three corners.
+Fix: the tristate pfets widened to 1.26 um and the pulse chain given 0.6 um gates, so the pulse is 0.46 to 0.89 ns and every bit writes at all three corners.
 
 ## pd decision remembered the last cycle
 
 After an early decision the flip came at +1.7 to +3.6 ps of skew, and after a late one at -2.3 to -7.2 ps.
 The NAND SR latch loaded the StrongARM outputs by an amount that depended on its own state, because the gate charge of a stacked input depends on the node below it.
-We put equal inverters between the StrongARM outputs and a NOR SR latch, so both outputs start every evaluation from the same state.
+Fix: equal inverters between the StrongARM outputs and a NOR SR latch, so both outputs start every evaluation from the same state.
 
 ## pd tail carried the previous d
 
 With the inverters in, the flip still came at +0.4 to +1.9 ps after an early decision and at +1.9 to +7.0 ps after a late one.
 When d stays high into the precharge phase the d input device charges the tail from the precharged x1, so the tail started each evaluation at a voltage set by the previous cycle.
-We precharge the tail with a 0.42 um pfet on clk, and both histories now flip at the same skew to within 0.1 ps.
+Fix: the tail precharged by a 0.42 um pfet on clk, and both histories now flip at the same skew to within 0.1 ps.
 
 ## pd offset from the d dummies
 
 The flip then sat between +3.0 and +8.1 ps (d late) at tt, although the two inputs crossed 50% together.
 The plain dummies on d (devices with source and drain tied) matched the clk load at 50%, but clk also carries the Miller charge of the tail and precharge drains that fall during evaluation, so above 0.9 V d led clk by up to 7 ps.
-We made the d dummy an inverter of the tail and precharge widths, which gives 5.37 fF on d against 5.33 fF on clk and an offset of -0.85 to -2.25 ps over the corners. The recovery repair below widened both to 9.4 to 9.7 fF.
+Fix: the d dummy made an inverter of the tail and precharge widths, which gives 5.37 fF on d against 5.33 fF on clk and an offset of -0.85 to -2.25 ps over the corners. The recovery repair below widened both to 9.4 to 9.7 fF.
 
 ## div4 output high during reset
 
 At start-up ck_ctl rose to 1.87 V while rst_n was still low.
 The clear acted through the flip-flops, so out kept its arbitrary start-up state until two ck edges had passed.
-We gate the output with rst_n in a NOR, and ck_ctl now stays below 30 mV during reset at every corner.
+Fix: the output gated with rst_n in a NOR, and ck_ctl now stays below 30 mV during reset at every corner.
 
 ## rs_combiner set and reset mismatch
 
 The first sizing gave 84 ps from set to out and 95 ps from reset to out at tt.
 Both inputs use the same NAND pulse generator so that they load the match buffers equally, and the reset pulse then needs one more inverter to drive the nfet pull-down.
-We narrowed the nfet on the delayed input of the set NAND to 0.6 um, which leaves the input loads equal, and the difference is now 1.6, 5.6 and -0.8 ps at tt, ss and ff.
+Fix: the nfet on the delayed input of the set NAND narrowed to 0.6 um, which leaves the input loads equal, and the difference is now 1.6, 5.6 and -0.8 ps at tt, ss and ff.
 
 ## out_buffer rise slower than fall
 
 With a p to n ratio of 2 in every stage the rising output came 12 ps after the falling one at tt.
 The inner stages alternate and cancel, so the last stage into 1 pF sets the mismatch.
-We set a ratio of 2.45 on the last stage alone, and the difference is now +0.7, +6.8 and -3.3 ps at tt, ss and ff.
+Fix: a ratio of 2.45 on the last stage alone, and the difference is now +0.7, +6.8 and -3.3 ps at tt, ss and ff.
 
 ## Output power over its budget
 
 rs_combiner and out_buffer together draw 1.79 mW at tt and 400 MHz into 1 pF, against 1.65 mW in the power budget.
 The 1 pF alone takes 1.30 mW, and the buffer's own gate, junction and crowbar charge adds 0.41 mW where the budget allows 0.25 pF (0.33 mW).
-We cut the last stage from 42/99 um to 33.6/82.3 um (a taper of about 5 from 1 pF), which saved 66 uW, and the remaining 0.14 mW is not yet recovered.
+Fix: the last stage cut from 42/99 um to 33.6/82.3 um (a taper of about 5 from 1 pF), which saved 66 uW, and the remaining 0.14 mW is not yet recovered.
 
 ## pd aperture with a short clk low time
 
@@ -58,7 +58,7 @@ With pd's clk taken through the replica's tap mux and fine line, every fine cell
 
 The precharge devices of 0.42 um left the side that decided last 0.40 V low after a 200 ps clk low time at ss (1.43 V), so the next decision repeated the last one. On a scratch deck of pd behind the fine line's end buffer (schematic, 1 ps sweeps of d up and down at 400 MHz) the dead band was 26 ps at tt and 200 ps, 22 ps at ff and 150 ps, and at ss no flip came within 30 ps either way at 150 and 200 ps.
 - Wider precharge alone (1.26 um) left 3.1 ps of dead band at ss and 200 ps, and an equalising pfet alone left 3.2 ps.
-- We use both: set_b and reset_b precharge at 1.26 um, x1, x2 and the tail at 0.84 um, and a 0.84 um pfet across set_b and reset_b on clk low. At ss and 200 ps both sides now start 2 mV apart at 1.773 V, and the dead band is at most 0.1 ps at every corner from 200 ps up.
+- Both are used: set_b and reset_b precharge at 1.26 um, x1, x2 and the tail at 0.84 um, and a 0.84 um pfet across set_b and reset_b on clk low. At ss and 200 ps both sides now start 2 mV apart at 1.773 V, and the dead band is at most 0.1 ps at every corner from 200 ps up.
 - 1.26 um on every precharge device made clk's load 10.7 to 12.1 fF, so clk stopped short of ground at a 150 ps low time and the dead band at ss grew to 3.8 to 5.1 ps. An equaliser across x1 and x2 changed nothing measurable and was left out.
 - The d-side dummy pfet is the sum of every pfet on clk (5.88 um). A dummy 0.84 um narrower moved the flip point by 1.4 to 2.9 ps.
 - Open: at ss and a 150 ps low time (138 ps at the pin) a 2.6 ps dead band is left. The balanced tap mux keeps clk's low time far above that.
@@ -79,7 +79,7 @@ The master's holding register wrote on every master edge while the logic changed
 
 At the crossings the buffer's rise less fall delay was +20.0 ps at ss with 1.71 V and -40 C and -7.4 ps at ff with 1.71 V and 125 C, 27 ps apart, so no ratio on the last stage alone could hold it within 10 ps everywhere (out_buffer bench, `signoff sim benches/crossings.toml out_buffer`, schematic).
 Each stage's rise less fall drifts with the p to n strength of the corner, by an amount that grows with the stage's delay, and the drifts of odd and even stages cancel. In the taper of five, stages 2 and 4 took 39 ps more than stages 1 and 3 at tt, so their drift won.
-We cut stage 3 to 5.6/11.2 um, which slows it and speeds stage 2, and set the last stage's ratio to 2.17 (33.6/73 um) to centre the result. Rise less fall is now -2.8, +7.5 and -7.7 ps at tt, ss and ff, and +7.9 ps at ss with 1.71 V and -40 C, -5.1 ps at ff with 1.71 V and 125 C and -2.8 ps at tt with either passive corner (the bench holds no MIM or resistor), and the buffer and spine draw 1.661 mW at tt against 1.706 mW before.
+Fix: stage 3 cut to 5.6/11.2 um, which slows it and speeds stage 2, and the last stage's ratio set to 2.17 (33.6/73 um) to centre the result. Rise less fall is now -2.8, +7.5 and -7.7 ps at tt, ss and ff, and +7.9 ps at ss with 1.71 V and -40 C, -5.1 ps at ff with 1.71 V and 125 C and -2.8 ps at tt with either passive corner (the bench holds no MIM or resistor), and the buffer and spine draw 1.661 mW at tt against 1.706 mW before.
 
 ## Combiner fight from reset
 

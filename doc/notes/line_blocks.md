@@ -6,54 +6,54 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - The first coarse cell (enable NAND2 of 1 um devices, driver of 1 and 2 um) took 101 ps rising and 119 ps falling per cell in band 0 at tt, against 31 to 40 ps.
 - Two gate delays into the tap load (next cell, four mux inputs and 3 fF of wire) are slow in SKY130. A cell four times wider still took 57 ps rising and 79 ps falling, and an inverter pair with no enable took 59 ps.
-- We widened the enable gate to 2.5 and 3.5 um nfets with a 4.5 um pfet and the driver to 3 and 7 um, which gives 72 ps at tt, 94 ps at ss and 55 ps at ff. This still misses the target, and at ss a 400 MHz reference needs n of about 27, below the search window.
+- Fix tried: the enable gate widened to 2.5 and 3.5 um nfets with a 4.5 um pfet and the driver to 3 and 7 um, which gives 72 ps at tt, 94 ps at ss and 55 ps at ff. This still misses the target, and at ss a 400 MHz reference needs n of about 27, below the search window.
 
 ## Coarse cell edges apart under band load
 
 - With a 4 um pfet against 3 and 4 um nfets in the enable gate, a 160 fF band load gave 231 ps rising and 294 ps falling per cell at tt.
 - Under a large load the mid node sets both edges, and its pull-up was weaker than its pull-down.
-- We set the pfet to 4.5 um over 2.5 and 3.5 um nfets and the driver to 3 and 7 um, which holds rise and fall within 7 ps in every band at tt. At ss they are still 29 to 44 ps apart in bands 1 to 3, so the high pulse narrows by about 1 ns over 35 cells at 200 MHz.
+- Fix tried: the pfet set to 4.5 um over 2.5 and 3.5 um nfets and the driver to 3 and 7 um, which holds rise and fall within 7 ps in every band at tt. At ss they are still 29 to 44 ps apart in bands 1 to 3, so the high pulse narrows by about 1 ns over 35 cells at 200 MHz.
 
 ## Band spacing
 
 - The first band capacitors (26, 49 and 95 fF) gave band ratios of 1.42, 1.64 and 1.73.
-- We had sized them from a sweep of one capacitor on an earlier cell, whose delay per femtofarad differed from the final cell.
-- We moved to 38, 49 and 83 fF (MIM sides of 4.21, 4.8 and 6.29 um), which gives 1.56, 1.62 and 1.60 at tt.
+- They had been sized from a sweep of one capacitor on an earlier cell, whose delay per femtofarad differed from the final cell.
+- Fix: 38, 49 and 83 fF (MIM sides of 4.21, 4.8 and 6.29 um), which gives 1.56, 1.62 and 1.60 at tt.
 
 ## Fine step too large
 
 - The first fine line stepped by 26 ps on rising edges at tt, and with the heavy branch moved to the top of the combiner stack the heavy path became 3 ps faster than the light one.
 - The combiner input at the bottom of the NAND2 stack is about 15 ps slower than the one at the top, which is larger than the load of the extra inverter itself.
-- We split the combiner pulldown into two stacks with the inputs in opposite order (two more devices a cell) and set the branch nfets to 0.68 um, which gives 10.0 ps at tt.
+- Fix: the combiner pulldown split into two stacks with the inputs in opposite order (two more devices a cell) and set the branch nfets to 0.68 um, which gives 10.0 ps at tt.
 
 ## Low pulse at the fine-line output
 
 - At ss the fine line as first sized fell 0.37 ns later than it rose at code 0, and with the mux falling about 0.5 ns later than it rises the low pulse at 400 MHz could close for the slowest tap with every cell heavy.
 - Both blocks pass the falling edge through weaker paths, the mux through its 4-high stacks and the fine cell through its branch pfet and split combiner.
-- We skewed the fine cell toward the falling edge (branch pfet 0.75 um, combiner pfet 0.9 um), so the line falls 0.22 ns early at tt. The low pulse at the fine-line output at 400 MHz (tap 35, code 0) is now 1.09 ns at tt and 0.64 ns at ss.
+- Fix: the fine cell skewed toward the falling edge (branch pfet 0.75 um, combiner pfet 0.9 um), so the line falls 0.22 ns early at tt. The low pulse at the fine-line output at 400 MHz (tap 35, code 0) is now 1.09 ns at tt and 0.64 ns at ss.
 
 ## Mux tap spread
 
 - The first tap mux spread its rising-edge delay over 48 ps across the taps at tt, against 3 ps.
 - A rising tap turns off one device in each stack, and the internal nodes on its output side must follow, which costs up to 22 ps in each NAND4 and 9 ps in the NOR4.
-- We widened each input's parallel device with its depth in the stack (27, 38 and 14 ps per um at the three levels), which brings the spread to 2.2 ps at tt, 3.3 ps at ss and 2.8 ps at ff.
+- Fix: each input's parallel device widened with its depth in the stack (27, 38 and 14 ps per um at the three levels), which brings the spread to 2.2 ps at tt, 3.3 ps at ss and 2.8 ps at ff.
 
 ## Mux falling edge
 
 - The first mux took 0.75 to 0.86 ns for a falling tap at tt, which narrowed the low pulse to about 0.6 ns before the fine line.
 - The falling edge passes three 4-high stacks, and the NOR4 pullup of 0.64 um pfets was the slowest.
-- We widened the NOR4 pfets to 2 um, the output gate nfets to 1 um, the second-level nfets to 0.55 um and the first-level select nfets to 1.26 um, which gives 0.51 to 0.67 ns at tt and 0.73 to 0.93 ns at ss.
+- Fix: the NOR4 pfets widened to 2 um, the output gate nfets to 1 um, the second-level nfets to 0.55 um and the first-level select nfets to 1.26 um, which gives 0.51 to 0.67 ns at tt and 0.73 to 0.93 ns at ss.
 
 ## Unused band plates pumped below vss
 
 - In the first coarse cell the plate of an unused band capacitor hung on an off nfet. Each falling edge of mid pushed the plate below vss until the switch's drain junction clamped it, so the capacitor loaded falling edges only and charged up over about eight cycles. The first edges through an idle line took 140 to 230 ps a cell in band 0 at tt against 72 ps later, and a chain of 40 cells lost pulses.
-- We kept the nfet to vss for a band that is on and tied the plate of a band that is off to mid through a minimum pfet whose gate is the same band bit. The capacitor then holds no charge and its plate follows mid. A lone nfet between mid and the capacitor would pass a high only to about VDD - Vtn and load one edge more than the other, and a transmission gate would need the complement of every band bit in every cell.
+- Fix: the nfet to vss kept for a band that is on, and the plate of a band that is off to mid through a minimum pfet whose gate is the same band bit. The capacitor then holds no charge and its plate follows mid. A lone nfet between mid and the capacitor would pass a high only to about VDD - Vtn and load one edge more than the other, and a transmission gate would need the complement of every band bit in every cell.
 - A chain of cells now takes the same time on its first edge as on every later one, within 0.2 ps a cell at tt, ss and ff in every band.
 
 ## Bottom plates slowed band 0
 
 - The kit's MIM model has no capacitance from the bottom plate to substrate. The met3 plate of an unused band rides with mid, so its 1.4 to 2.3 fF (area and edge terms of the kit's extraction table, and 5 um of wire) loads every cell in band 0. With these loads the cell above ran at 82 ps a cell in band 0 at tt.
-- We widened the enable gate by 1.35 (nfets of 3.38 and 4.73 um, pfet of 6.08 um), folded each band switch into two fingers on one drain, and resized the capacitors (sides of 5.08, 5.99 and 7.8 um) with switches of 33 fF a micron, to keep steps of 1.6 between bands.
+- Fix: the enable gate widened by 1.35 (nfets of 3.38 and 4.73 um, pfet of 6.08 um), folded each band switch into two fingers on one drain, and resized the capacitors (sides of 5.08, 5.99 and 7.8 um) with switches of 33 fF a micron, to keep steps of 1.6 between bands.
 - A chain of 24 cells on the schematic gives the figures below (ps a cell, mean of rise and fall). Band 0 stays 4 ps above the first cut's 72 ps, which carried no bottom-plate load.
 
 | Corner | Band 0 | Band 1 / 0 | Band 2 / 1 | Band 3 / 2 |
@@ -74,7 +74,7 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - Both stages of the cell are now the same NAND2 with the same devices, and each band capacitor is split in equal halves on mid and on out, each half with its own nfet switch and pfet tie. A rising edge then passes one stack pull-down and one pfet pull-up on equal loads, and so does a falling edge, so the n/p ratio cancels at every corner instead of being tuned at one.
 - The second stage's lower nfet has its gate on vdd. With en low, mid sits high and that stack alone holds out low, so a stopped cell still gives a static low output.
-- Equal stages alone left the rising edge 1 to 2 ps slower at every corner, because out carries about 6 fF of tap load that mid does not. We narrowed the nfets until the stack matches the pfet at tt rather than adding a dummy load on mid. Scaling the second stage up by 1.13 made things worse (up to 9 ps a cell at ff), so both stages keep identical sizes.
+- Equal stages alone left the rising edge 1 to 2 ps slower at every corner, because out carries about 6 fF of tap load that mid does not. The nfets were narrowed until the stack matches the pfet at tt rather than adding a dummy load on mid. Scaling the second stage up by 1.13 made things worse (up to 9 ps a cell at ff), so both stages keep identical sizes.
 - With 33 fF of capacitor a micron of switch, band 1's switches hid part of its capacitor from its fast edges, and the band 2 to band 1 ratio spread by 0.15 between ff and ss. Band 1's switches are now sized at 24 fF a micron.
 - Chains of 24 cells loaded as in the line (scratch decks, not kept in the project, converged options, schematic) give the figures below, against the previous cell in the same deck. Rise less fall is in ps a cell for bands 0 to 3.
 
@@ -91,7 +91,7 @@ The figures in these notes are from short testbenches of each block on the schem
 
 ## Line bench operating point and size
 
-- The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. We did not find which node made the matrix singular.
+- The first line deck instantiated the channel level for its set and reset paths, and its operating point failed (singular matrix, then gmin and source stepping failed), so ngspice fell back to a transient operating point and the project's runner rejects such a log. The node that made the matrix singular was not found.
 - The deck now takes the channel's two tap muxes and fine lines as leaf cells with their codes tied, leaves the channel's code registers out (their clock inputs stay as inverter loads), and holds the master's register at n = 20 by `.ic` for the operating point. The operating point then converges by gmin stepping, and the first master edge already takes tap 20.
 - The deck still holds about 7,000 devices (7,450 with the mirrored coarse cell) and ngspice needs 5.4 GB for it (5.7 GB now), because every kit device carries its own copy of the kit's model bins. Three of these ran side by side on this release, each taking 110 to 125 minutes.
 - At ff_n40C_1v89 the deck's operating point went wrong on this release (`signoff sim benches/long.toml line --corner ff_n40C_1v89`, schematic): dynamic gmin stepping failed in every run, true gmin stepping finished, and the solution left ck_in at 0.82 V with its source at 0 V and the path ends near 0.91 V. Every path end then rose together at 2.44 ns as that state resolved, the post script took it for the first edge, found the master path ahead of the replica and stopped, so the bench gave no figure at ff. A `.nodeset` of ck_in and every tap at 0 V gave the same false solution. The cause is ngspice's device bypass: a chain of coarse cells at the same corner settled on a false operating point with `bypass=1` and on the true one with `bypass=0`, and every configuration now runs with `bypass=0` (`doc/notes/convergence.md`).
@@ -101,7 +101,7 @@ The figures in these notes are from short testbenches of each block on the schem
 
 - The line runs of this release give the master path a high time at n = 20 of 92.3% of the period at ss_125C_1v71 from a 60% input at 400 MHz, so about 190 ps stay low. The harmonic check tells a lock at 2T for H up to T less two coarse cells, 92.1% there.
 - The coarse cells widen the pulse by 0.84 ps a cell, about 17 ps over 20 cells. The receiver, the tap mux and the fine line add the rest, and the run does not separate them.
-- A scratch deck at ss_125C_1v71 (in /work/runs/lead/hsplit, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
+- A scratch deck at ss_125C_1v71 (outside the project, not committed: 400 MHz, 60% input through 50 ohm, the receiver, 24 coarse cells in band 0, one tap mux at tap 20 with its other inputs tied low, the fine line at code 0 and a register clock input) split the stretch by block. High time at each node: 60.0% at the source, 60.4% after the receiver, 60.9% at tap 20, 81.9% after the tap mux and 85.5% after the fine line. The tap mux adds 525 ps, 21% of the period, the fine line 88 ps, the receiver 11 ps and the 20 coarse cells 13 ps. The deck leaves out the line's other loads, so its 85.5% sits below the line run's 92.3%. The same deck at tt_027C_1v80 and ff_n40C_1v89: the mux adds 375 and 263 ps, and the fine line takes 217 and 362 ps off, so the path ends at 66.9% and 56.6%. The mux widens the pulse at every corner; the fine line narrows it at tt and ff and widens it a little at ss, and only at ss do the two add up.
 - Cause: the mux was sized for rising taps alone (see Mux tap spread and Mux falling edge above). A rising tap goes through a 3-high nfet stack, a pfet, a 4-high stack and so on, and a falling tap through the other device of each level, and at ss the stacks slow the falling tap far more than the pfets slow the rising one.
 - Mended by the balanced tap mux below. The scratch decks of the balanced mux give the master path a high time of 61.8% at n = 20 and 62.2% at n = 30 at ss from a 60% input, against 93% for the harmonic check, and the line bench at ss gives 64.4% at n = 20 and 61.4% at n = 60 in band 0.
 
@@ -122,7 +122,7 @@ The fine cell had been skewed toward the falling edge to offset the old mux (bra
 
 ## Two bands
 
-We dropped bands 2 and 3, which served no specified frequency, and kept one switched load a cell. With the plates of the other bands gone, band 0 became 16% faster (64.3 against 76.3 ps at tt), and the first sizing of band 1 (the old band 1's 60 fF with 1.15 um switches) gave 81.3 ps a cell at ff_n40C_1v89. 200 MHz would then need n = 61.5, outside the search window.
+Bands 2 and 3, which served no specified frequency, were dropped, and one switched load a cell kept. With the plates of the other bands gone, band 0 became 16% faster (64.3 against 76.3 ps at tt), and the first sizing of band 1 (the old band 1's 60 fF with 1.15 um switches) gave 81.3 ps a cell at ff_n40C_1v89. 200 MHz would then need n = 61.5, outside the search window.
 
 - Fix: 79 fF in two 4.3 um halves with 1.65 um switches. Band 1 at ff is 95.6 ps, so 200 MHz locks at n = 52.3, and band 0 at ss is 83.2 ps, so 400 MHz locks at n = 30.0.
 - Sweep at ff, band 1 a cell (scratch decks, schematic): 3.72 um sides 81.3 ps, 4.1 um 90.4 ps, 4.4 um 98.3 ps, 4.7 um 106.7 ps.
@@ -136,7 +136,7 @@ The line bench now holds the receiver, div4, the whole master line, the master a
 
 - The first trigger of the move was tap 20's fall. The selects then moved 22 to 36 ps after it, while the first-level branch was still rising, which sped the branch and cut the n = 20 high time by 9.2 ps at tt in band 0, 16 ps at ss and 4.2 ps at tt in band 1. The move now follows tap 22, and a trigger at tap 24 moved the high time by 1.1 ps more (tt, band 0), so about 1 ps of the effect remains.
 - The n = 60 end is timed on the first edge through the line from rest, and the second edge through 60 cells is faster by 6.8, 10.4 and 3.5 ps at tt, ss and ff in band 0, so that end reads about 0.2% long. The bench prints `first_edge_ps` for tap 20 and the replica, since tap 60's second edge is not always inside the run.
-- After the first stop of each run ngspice prints "doAnalyses: Too many iterations without convergence", and later stops print "pause requested". The waveforms are continuous across the stop, and we take it as a message left from dynamic gmin stepping at the operating point, not checked in the ngspice source.
+- After the first stop of each run ngspice prints "doAnalyses: Too many iterations without convergence", and later stops print "pause requested". The waveforms are continuous across the stop, and it is taken as a message left from dynamic gmin stepping at the operating point, not checked in the ngspice source.
 
 ## Twenty-cell fine line with thermometer selects
 
@@ -144,7 +144,7 @@ The 32-cell line spanned 316, 455 and 223 ps at tt, ss and ff, 2.4 times the lar
 
 ### Cell count
 
-We took the fewest cells whose span (code 0 to code N, rising edges) is at least 1.2 times band 1's coarse cell at the three corners and at the four crossings. The step was measured on a scratch deck (not kept in the project): the receiver, two coarse cells with their tap loads, two tap muxes at tap 0, and two 20-cell lines, one all light into pd's clk and one all heavy into pd's d, each with a register clock input. It ran under `signoff sim` of a scratch configuration holding the seven corners, on commit 68d1710 (schematic, 5 ps step limit), and the span is the mean of two cycles at 400 MHz and 40% input. Halving the step limit at ss_n40C_1v71 moved the span by 0.02 ps.
+The count is the fewest cells whose span (code 0 to code N, rising edges) is at least 1.2 times band 1's coarse cell at the three corners and at the four crossings. The step was measured on a scratch deck (not kept in the project): the receiver, two coarse cells with their tap loads, two tap muxes at tap 0, and two 20-cell lines, one all light into pd's clk and one all heavy into pd's d, each with a register clock input. It ran under `signoff sim` of a scratch configuration holding the seven corners, on commit 68d1710 (schematic, 5 ps step limit), and the span is the mean of two cycles at 400 MHz and 40% input. Halving the step limit at ss_n40C_1v71 moved the span by 0.02 ps.
 
 | Corner | Band 1 cell (ps) | 1.2 x cell (ps) | Rising step (ps) | Cells needed | Span of 20 cells (ps) | Margin (ps) | Span / cell | Falling step (ps) |
 |---|---|---|---|---|---|---|---|---|

@@ -56,7 +56,7 @@ The nominal K of each band is band 0 at 7.0 with a band ratio of 1.6 (7.0, 11.2,
 
 ## Calibration
 
-We relock at n2 = n1 + round((F1 + 16) / K) with the K in use, so that F2 lands near mid-range for a K within about 25% of nominal.
+The calibration relocks at n2 = n1 + round((F1 + 16) / K) with the K in use, so that F2 lands near mid-range for a K within about 25% of nominal.
 F1 and F2 are found by successive approximation (five fresh decisions each) and summed over the 16 decisions after it, and a restoring division by n2 - n1 gives K to 6 fractional bits.
 Before the first approximation the master moves one coarse cell when its fine code is below 8 or above 23, which keeps the lock inside the fine range of n1 for K up to 16.
 
@@ -74,7 +74,7 @@ If the fitted fine line runs that long at 400 MHz, the loop needs one more stale
 
 The first version of the new controller came to 5,501 generic cells for the whole logic (`synth -noabc`), about 4,200 of them in distal_ctrl.
 One large combinational block with many assignments per register gave long mux chains, comparisons with constants were built as adders, and every adder costs about 7 generic cells a bit without ABC.
-We decoded the states once, moved every coarse step through one adder, wrote the constant comparisons as bit tests, built the enables from a thermometer per group code, and let the calibration's relock count share the period multiplier's adder.
+The rework decodes the states once, moves every coarse step through one adder, writes the constant comparisons as bit tests, builds the enables from a thermometer per group code, and lets the calibration's relock count share the period multiplier's adder.
 
 The logic is now 3,903 cells (distal_ctrl about 2,840 and phase_map about 990 when each is synthesised alone) with a longest path of 47 generic gates, against 6,544 cells and 309 gates for the first loop's logic by the same command (`ltp -noff` after `synth -noabc`).
 This is well above the 1,500 cells of the plan.
@@ -100,7 +100,7 @@ The lock loss case allows for the probe cycles of the periodic check, which free
 
 ## Cell count, second pass
 
-We brought the logic from 3,903 to 2,674 generic cells with no change at any output, cycle for cycle.
+The logic went from 3,903 to 2,674 generic cells with no change at any output, cycle for cycle.
 The longest path stays at 47 gates, the fine step with its carry by K through the fine code priority into the settle counter.
 
 | Block (`synth -noabc`, `ltp -noff`) | Cells before | Cells after | Path before | Path after |
@@ -228,7 +228,7 @@ Counts are logic cycles after the period step.
 The same RTL mapped by abc on sky130_fd_sc_hd (tt_025C_1v80) gives 2,314 cells and 22,046 um2, against 2,688 cells and 25,218 um2 before.
 Registers without reset map to flops with a built-in enable, where a reset flop with an enable needs a mux beside it.
 
-We left K's division in distal_ctrl.
+K's division stays in distal_ctrl.
 The mapper's divider produces six quotient bits into its own register, and K needs twelve, so moving it would bring an input mux on the remainder and divisor, a wider quotient and a mode in the mapper's sequencer, for about the 36 cells that the division's own subtractor and remainder cost.
 
 ## Calibration on the refitted ss line

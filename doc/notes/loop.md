@@ -6,7 +6,7 @@ These are the failures met while putting the blocks together into the master, ch
 
 The holding register of each path is clocked by that path's own output, so that codes change between the path's edges.
 At power-up the latches hold an arbitrary code, and a code with no tap selected gives no edge to clock in a better one.
-We added rst_n to code_reg, which forces tap 0 and fine 0 while it is low, so the path runs from the first reference edge.
+Fix: rst_n added to code_reg, which forces tap 0 and fine 0 while it is low, so the path runs from the first reference edge.
 
 ## Logic outputs stayed unknown
 
@@ -70,7 +70,7 @@ The transition of a deliberate word step is not locked jitter, so the bench now 
 - With device bypass off a run takes about 18% longer than before, the previous release's ff run had taken 42 minutes with bypass on, and a convergence run shared the machine.
 - The bound on the transistor run is now 120 minutes.
 - The next CI run of the project (commit 8ae8c2c, with the 120-minute bound) did not finish inside CI's two hours.
-- Cause, found on a copy of the ff deck (runs in /work/runs/lead/ffdiag, not committed): the operating point, not the step. ngspice printed that Newton, dynamic and true gmin stepping and source stepping all failed, and started its transient search for the operating point (by default 10 us of simulated time), which was still running after 12 minutes of one core. tt and ss, and the same deck with device bypass on, had found the point by gmin stepping. At -40 C the leakage is lowest, and nodes that only off transistors reach are left with next to no conductance.
+- Cause, found on a copy of the ff deck (runs outside the project, not committed): the operating point, not the step. ngspice printed that Newton, dynamic and true gmin stepping and source stepping all failed, and started its transient search for the operating point (by default 10 us of simulated time), which was still running after 12 minutes of one core. tt and ss, and the same deck with device bypass on, had found the point by gmin stepping. At -40 C the leakage is lowest, and nodes that only off transistors reach are left with next to no conductance.
 - Fix: every node has 1e12 ohm to ground (ngspice's rshunt, in every configuration's simulator options). On the same deck gmin stepping then found the point in 2,511 iterations and 132 s. 1e12 ohm draws 2 pA at 1.89 V, against leakage of nanoamperes a gate and edge currents of milliamperes, so it moves no timing figure. The same deck started from zero node voltages (uic) also ran, at 201 s for its first 5 ns beside three other decks, but that form was not kept, since it starts the floating nodes at 0 V rather than at a solved point.
 - The clean-clone CI run of commit f65ab51, which has the fix, ended SIGNOFF OPEN in 74 minutes. The transistor runs took 3,007 s at tt, 2,826 s at ss and 3,274 s at ff (17,601 time points), and every loop row was met at the three corners; the tt and ss figures moved by at most 0.1 ps from the run of commit d19e68f.
 

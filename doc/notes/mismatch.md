@@ -1,6 +1,6 @@
 # Channel duty with device mismatch
 
-Two mismatch samples of the channel path at tt set the duty that the channel bench will have to hold with calibration and remaps on top. We ran them on the 20-cell line before that bench exists, to compare with the two samples of the 32-cell line (+15.9 and -20.5 ps of set-to-reset parting, 50.93 and 49.10% duty).
+Two mismatch samples of the channel path at tt set the duty that the channel bench will have to hold with calibration and remaps on top. They were run on the 20-cell line before that bench exists, to compare with the two samples of the 32-cell line (+15.9 and -20.5 ps of set-to-reset parting, 50.93 and 49.10% duty).
 
 ## Deck
 
