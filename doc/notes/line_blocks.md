@@ -47,7 +47,7 @@ The figures in these notes are from short testbenches of each block on the schem
 ## Unused band plates pumped below vss
 
 - In the first coarse cell the plate of an unused band capacitor hung on an off nfet. Each falling edge of mid pushed the plate below vss until the switch's drain junction clamped it, so the capacitor loaded falling edges only and charged up over about eight cycles. The first edges through an idle line took 140 to 230 ps a cell in band 0 at tt against 72 ps later, and a chain of 40 cells lost pulses.
-- Fix: the nfet to vss kept for a band that is on, and the plate of a band that is off to mid through a minimum pfet whose gate is the same band bit. The capacitor then holds no charge and its plate follows mid. A lone nfet between mid and the capacitor would pass a high only to about VDD - Vtn and load one edge more than the other, and a transmission gate would need the complement of every band bit in every cell.
+- Fix: the nfet to vss kept for a band that is on, and the plate of a band that is off tied to mid through a minimum pfet whose gate is the same band bit. The capacitor then holds no charge and its plate follows mid. A lone nfet between mid and the capacitor would pass a high only to about VDD - Vtn and load one edge more than the other, and a transmission gate would need the complement of every band bit in every cell.
 - A chain of cells now takes the same time on its first edge as on every later one, within 0.2 ps a cell at tt, ss and ff in every band.
 
 ## Bottom plates slowed band 0
