@@ -52,7 +52,7 @@ crossings: setup
 	$(SIGNOFF) sim benches/crossings.toml coarse tap_mux code_reg line detector out_buffer
 
 # WHOLE LOOP
-# The closed loop on transistors as one run, three to four hours at one corner on converged options, outside CI.
+# The closed loop on transistors as one run, about 7 to 10 CPU-hours at one corner on converged options (480 reference periods), outside CI.
 loop-whole: setup
 	DISTAL_LOOP=whole $(SIGNOFF) sim signoff/distal.toml loop --corner $(CORNER)
 

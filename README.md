@@ -92,8 +92,21 @@ The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,5
 These runs are all on the schematic.
 
 - The fine line's cell count came from a scratch deck of two tap muxes and two 20-cell lines (all light, all heavy) into pd, run at the three corners and the four crossings (`doc/notes/line_blocks.md`, commit 68d1710). The rising step is 10.31, 14.82 and 7.28 ps at tt, ss and ff, and 11.91 ps at ss with 1.71 V and -40 C, where the 20-cell span of 238.2 ps leaves 8.5 ps over 1.2 times band 1's 191.4 ps cell. That crossing sets the count, and the signed-off corners alone would need 16 cells.
-- The holding register's bench ran at ss with 1.71 V and -40 C (`signoff sim benches/crossings.toml code_reg`, commit 911a45b): no glitch, no race, shortest mux pulse 583 ps. The output buffer bench ran at every crossing (commit 2e59531, table in `doc/notes/crossings.md`); its largest rise less fall there is +7.85 ps at ss and -40 C. The tap mux, line and detector benches have not run at the crossings on the cells with the mux hold.
-- The loop bench's transistor run at 350 MHz and tt, which had no operating point, now starts from a supply ramp. On the 32-cell line it locked and met every loop row but the one-step jitter case (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80 --at frequency_mhz=350`, commit 7848a0e: quarter error 1.02 ps, jitter 2.01 ps without the one-step change and 180.8 ps with it, 7.31 mW, 24,274 time points in 2,148 s). `make loop-sweep` has not run on the 20-cell line (pending row loop_sweep).
+- The holding register's bench with the fine select rank ran at tt, ss and ff and at the four crossings (`signoff sim signoff/distal.toml code_reg` and `signoff sim benches/crossings.toml code_reg`, commit c6e9a7d): no select glitch, no tap glitch and no race at any of them, shortest mux pulse 541 ps (ss at 1.71 V and -40 C), table in `doc/notes/line_blocks.md`. The tap mux, line and detector benches ran at the four crossings (`signoff sim benches/crossings.toml tap_mux line detector`, commit 8dc5efe): every row holds but the tap mux's rise less fall at ss and -40 C, 30.1 ps against 20 (pending row tap_mux_crossing), table in `doc/notes/crossings.md`. The output buffer bench ran at every crossing (commit 2e59531); its largest rise less fall there is +7.85 ps at ss and -40 C.
+- `make loop-sweep JOBS=3` ran whole on commit 8dc5efe, and every loop row held at every frequency (more figures in `doc/notes/loop.md`):
+
+| Frequency (MHz) | 200 | 250 | 300 | 350 | 400 |
+|---|---|---|---|---|---|
+| band, preset codes | 1, (36, 1) | 1, (28, 8) | 0, (49, 4) | 0, (40, 14) | 0, (36, 4) |
+| quarter_error_ps | 1.41 | 3.11 | 4.76 | 0.49 | 1.07 |
+| period_jitter_pp_ps, with the one-step change | 20.22 | 20.20 | 18.36 | 18.39 | 20.46 |
+| power_mw | 5.31 | 5.78 | 5.98 | 6.44 | 6.77 |
+| edge_errors | 0 | 0 | 0 | 0 | 0 |
+| least_pulse_pct | 48.63 | 45.83 | 49.63 | 48.90 | 48.73 |
+| transistor run: time points, CPU s | 45,081, 4,134 | 36,181, 3,362 | 28,187, 2,674 | 24,280, 2,186 | 19,757, 1,760 |
+
+- The loop bench's transistor deck was rerun at 10 ps from the sweep's 300 MHz fit and settling record (scratch script, `doc/notes/convergence.md`): the master moved by 8.1 ps and the quarter error by 2.1 ps against the 2 ps rule, and the run saved only 8% of its time points, so the deck keeps 5 ps. Its halving to 2.5 ps was not rerun on these cells.
+- Two mismatch samples of the channel path at tt (kit mismatch switch, seeds 1 and 2, scratch deck of 2,476 transistors on the cells of commit 1bdb913 without the holding registers, `doc/notes/mismatch.md`) gave 48.62 and 49.86% duty against 50.16% nominal, with the set and reset paths parted by -25.9 and -16.4 ps, against 50.93 and 49.10% (+15.9 and -20.5 ps) on the 32-cell line.
 - The settle bench has not run on the 20-cell line. On the previous release's cells it met row model_agreement at tt (0.47%), ss (7.55%) and ff (1.03%) in 2.7 to 3.9 CPU-hours a corner (`doc/notes/settle.md`), and the locked limits mark that row out of reach of CI with those records.
 - `make loop-whole` now runs up to 480 reference periods, long enough to show lock, but at about 2 ns of simulated time a minute that is 7 to 10 CPU-hours at tt, longer than a working session here, and no run has been made (pending row whole_loop).
 
@@ -117,7 +130,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make setup` | the Python packages of `requirements.txt`, and pip itself where the machine lacks it | first step of `make loop`, `make check` and `make test` |
 | `make loop CORNER=...` | the loop bench at one corner, with its settling plot | outside CI, also part of `make test` |
 | `make loop-sweep` | the loop bench at tt over 200, 250, 300, 350 and 400 MHz | outside CI |
-| `make loop-whole` | the whole closed loop on transistors as one deck, three to four hours | outside CI |
+| `make loop-whole` | the whole closed loop on transistors as one deck, about 7 to 10 CPU-hours at tt | outside CI |
 | `make long BENCH=settle CORNER=...` | a bench of `benches/long.toml` (settle, convergence) at one corner | outside CI |
 | `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
 | `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
@@ -195,13 +208,13 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 - `tap_mux` (`benches/tap_mux.sp`): a band-0 coarse cell with the real tap load drives taps 0, 21, 42 and 63 of a tap mux in turn at 400 MHz, into the fine line's first cells. It prints the rising delay at each tap and the magnitude of rise less fall, the project's row tap_mux_rise_fall (at most 20 ps), since the falling tap sets the high time that the detector and the harmonic check see.
 - `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read. The register is clocked by its mux's own output, as in the paths, and after the sweep it drives tap changes of 24 to 19 and back (both taps low), 24 to 31 and back (an eighth of the period and a cell) and 31 to 32 and back (a carry that flips every bit). The post counts the mux output's high or low times shorter than 15% of the period and its rising edges moved by more than a quarter period, the project's row tap_change_glitch (0). The fine code steps with those cases through 7, 8, 7, 15, 16, 15 and 7, carries of four and five bits both ways and one bit, and the post counts every extra crossing of a thermometer select and every select that reads neither its old nor its new level between two changes, the project's row fine_select_glitch (0).
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
-- `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each).
+- `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each). These rows keep their own deck. The fit's path deck brackets the flip point only between the skews its cycles happen to give pd: in the fit of the sweep's 400 MHz run at tt (commit 8dc5efe) it lay between -1.44 and -0.71 ps over both input duties, but between -1.44 and +1.33 ps at 60% input alone, so that deck does not measure the flip point to 1 ps at each duty, and its aperture is the bracket's width rather than a walk of d both ways.
 - `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
 - `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
 - `logic` (`tests/logic`): the RTL's loops closed around the edge model in 43 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (none at present).
 
-The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes three to four hours a corner:
+The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes about 7 to 10 CPU-hours a corner:
 
 1. The settling run. The logic in Icarus (cocotb) closes the loop around the fitted edge model (`benches/loop_settling.py`, `benches/closed_loop.py`). It is preset in manual mode about 150 ps early of lock, released, and must lock and hold lock for 16 logic cycles. It then writes word 64 and records every channel code that the logic applies.
 2. The transistor run (`benches/loop_locked.sp`). Every analog block on transistors, with no logic. The master is held at the settling run's lock codes, and the channel follows the recorded codes from word 0 to word 64 with ch_load pulses as the logic gives them, from a data file whose last row holds the last codes to the end of the run. m_load and ch_load are high for the first three periods, while the registers take their first codes, and then low, as the logic holds them while the codes do not change; ch_load rises again with each code change.
