@@ -14,34 +14,35 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit 3dba0e6 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f418bf2 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (22 of 34 specification items met, the rest on the pending list). Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
 | range_low (MHz) | at most 200 | 124.1 | 92.9 | 173.9 | line |
-| range_high (MHz) | at least 400 | 779.5 | 605.8 | 1021.2 | line |
+| range_high (MHz) | at least 400 | 779.6 | 605.8 | 1021.2 | line |
 | band_overlap (%) | at least 10 | 45.5 | 41.6 | 52.3 | line |
 | cold_lock (reference cycles) | at most 1,200 | 964 | 944 | 1,068 | model |
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
-| start_error_ps (lock_start_error) | at least 100 | 152.9 | 151.6 | 150.4 | loop, settling run |
-| quarter_error_ps (quarter_shift) | at most 50 | 1.08 | 6.37 | 2.98 | loop, transistor run |
-| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 168.0 | 208.2 | 157.4 | loop, transistor run, with the one-step fine change |
-| power_mw (power) | at most 8 at tt | 7.43 | | | loop, transistor run |
+| start_error_ps (lock_start_error) | at least 100 | 152.8 | 151.6 | 150.2 | loop, settling run |
+| quarter_error_ps (quarter_shift) | at most 50 | 1.07 | 6.40 | 2.99 | loop, transistor run |
+| period_jitter_pp_ps (period_jitter), noiseless | at most 50 | 20.46 | 26.95 | 12.65 | loop, transistor run, with the one-step fine change |
+| power_mw (power) | at most 8 at tt | 6.77 | | | loop, transistor run |
 | edge_errors (output_edges, project row) | 0 | 0 | 0 | 0 | loop, transistor run |
-| least_pulse_pct (least_pulse, project row) | at least 35 | 47.69 | 43.90 | 47.89 | loop, transistor run |
-| rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 0.70 | 0.48 | coarse |
+| least_pulse_pct (least_pulse, project row) | at least 35 | 48.73 | 47.75 | 48.79 | loop, transistor run |
+| rise_fall_ps (coarse_rise_fall, project row) | at most 3 | 0.10 | 1.03 | 0.50 | coarse |
 | rise_fall_ps (tap_mux_rise_fall, project row) | at most 20 | 3.55 | 0.11 | 6.49 | tap_mux |
 | race_count (code_reg_race, project row) | 0 | 0 | 0 | 0 | code_reg |
 | glitch_count (tap_change_glitch, project row) | 0 | 0 | 0 | 0 | code_reg |
+| fine_select_glitch (fine_select_glitch, project row) | 0 | 0 | 0 | 0 | code_reg |
 | rise_less_fall_ps (out_buffer_rise_fall, project row) | -10 to 10 | -2.82 | 7.51 | -7.69 | out_buffer |
-| offset_ps (detector_offset, project row) | -5 to 5 | -1.23 | -1.16 | -0.18 | detector |
-| aperture_ps (detector_aperture, project row) | at most 5 | 1.13 | 0.97 | 1.26 | detector |
+| offset_ps (detector_offset, project row) | -5 to 5 | -1.26 | -1.19 | -0.19 | detector |
+| aperture_ps (detector_aperture, project row) | at most 5 | 1.28 | 1.06 | 1.08 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 of 43 cases with no listed miss and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The unit tests gave 286 passed.
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 of 43 cases with no listed miss and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The unit tests gave 308 passed.
 
-period_jitter is missed at every corner (168.0, 208.2 and 157.4 ps), because of the transistor run's one-step fine code change from 7 to 8 and back inside its jitter window. The five fine bits of a holding register settle at different moments, so the decoded thermometer passes through a third code (7 to 8 shows 15 for 100 to 260 ps) while the path's own edge is inside the fine line. The word-0 and word-64 windows alone stay near 2 ps (`remap_jitter_pp_ps` below is the change window's own figure). The row stands on the pending list until a second rank on the selects is built (`doc/notes/loop.md`).
+period_jitter holds at every corner with the transistor run's one-step fine code change from 7 to 8 and back inside its window (20.46, 26.95 and 12.65 ps), where it gave 168.0, 208.2 and 157.4 ps before the holding register's second rank on the fine selects. The figure is now about two fine steps: one period lengthened by a step and a later one shortened by a step, which any one-step change in lock gives. The bench prints the change window's figure alone as remap_jitter_pp_ps, and it is the row's figure at every corner; the word-0 and word-64 windows gave about 2 ps in the earlier runs of `doc/notes/loop.md`.
 
 ### Power by block at tt and 400 MHz
 
@@ -50,38 +51,39 @@ Each block type has its own supply source in the loop bench's transistor run, ov
 | Block | Power (mW) |
 |---|---|
 | coarse line | 2.972 |
-| four fine lines | 1.497 |
 | output buffer and 1 pF spine | 1.661 |
-| three holding registers | 0.778 |
+| four fine lines | 1.497 |
 | four tap muxes | 0.330 |
+| three holding registers | 0.117 |
 | combiner | 0.084 |
 | receiver | 0.067 |
 | detector | 0.031 |
 | div4 | 0.012 |
-| total | 7.431 |
+| total | 6.770 |
 
-The four fine lines took 2.25 mW at 32 cells. The holding registers gained the thermometer decoder and the mux hold, and the output buffer and spine take less after the rebalance. The power row leaves 0.57 mW for the logic, whose power comes from the flow (not built yet).
+The four fine lines took 2.25 mW at 32 cells. In lock the logic holds m_load and ch_load low, so the holding registers draw only their clocking and leakage. With both loads held high through the run, as the bench did before, every register wrote on every edge and they took 0.975 mW, 7.63 mW in all (the 400 MHz run of a sweep on commit c6e9a7d, `doc/notes/loop.md`). The power row leaves 1.23 mW for the logic, whose power comes from the flow (not built yet). At ff the same run draws 8.60 mW, of which the coarse line 4.50 mW; the specification holds power at tt only.
 
 ### Line, coarse cell, tap mux and holding register
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band 0, n = 60 to n = 20 at fine 0 (MHz) | 259.3, 779.5 | 201.4, 605.8 | 339.8, 1021.2 |
+| band 0, n = 60 to n = 20 at fine 0 (MHz) | 259.3, 779.6 | 201.4, 605.8 | 339.8, 1021.2 |
 | band 1 (MHz) | 124.1, 372.2 | 92.9, 278.6 | 173.9, 521.4 |
 | coarse cell, band 0 and band 1 (ps), line bench | 64.33, 134.19 | 83.30, 179.57 | 48.84, 95.59 |
 | coarse cell, band 0 and band 1 (ps), coarse bench | 64.27, 134.16 | 83.23, 179.52 | 48.82, 95.58 |
 | H, least and greatest over both bands, both ends and input duty 40 and 60% (%) | 39.4, 60.9 | 40.4, 63.6 | 38.0, 59.1 |
 | tap mux, rising tap, tap 0 (ps) | 380.0 | 505.5 | 297.0 |
-| code_reg: shortest mux output pulse over the tap changes (ps), partial writes | 958, 1 | 591, 2 | 855, 0 |
-| detector clk low time, 40% and 60% input (ps) | 1484, 982 | 1516, 1013 | 1462, 960 |
+| code_reg: shortest mux output pulse over the tap changes (ps), partial writes | 963, 0 | 563, 0 | 871, 0 |
+| detector clk low time, 40% and 60% input (ps) | 1483, 982 | 1516, 1013 | 1460, 959 |
 | output buffer and spine (uW), buffer rise (ps) | 1,661, 317.4 | 1,513, 408.4 | 1,819, 243.5 |
-| loop: transistor run's remap window jitter (ps), least pulse over the walk (%) | 168.0, 49.61 | 208.2, 49.85 | 157.4, 49.53 |
+| loop: transistor run's remap window jitter (ps), least pulse over the walk (%) | 20.46, 49.61 | 26.95, 49.85 | 12.65, 49.53 |
+| loop: master from the replica edge at the lock codes (ps), transistor run's time points | 3.2, 19,757 | 6.4, 19,757 | 1.6, 21,375 |
 
-The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80` on commit 8892198, the same benches and cells as the CI run), the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). A transistor lock transient waits for a finished whole-loop run.
+The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (the CI run's loop bench at tt, copied from its run folder), the RTL in Icarus around the edge model fitted at that corner (model), with the transistor run's master error at the lock codes as a line (schematic). A transistor lock transient waits for a finished whole-loop run.
 
 ### Cost of CI
 
-The whole `.ci/run` of commit 3dba0e6 took 163.0 CPU-minutes (9,706 s user and 74 s system, `/usr/bin/time`) and 44.4 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. On a machine with 2 cores the same work would take about 82 minutes. The loop bench's transistor runs are the largest item: 1,837, 1,791 and 2,044 s at tt, ss and ff (19,751, 19,751 and 21,368 time points), about 40% more points than before, because the run now ends with the remap cases (13.5 periods). The 20-cell line made every deck that holds a fine line smaller: the loop deck holds 5,828 transistors on the 20-cell line, about 6,020 with the mux hold (6,308 before), the line deck 2,879 (3,311) and the detector deck 1,987 (2,419), and the detector bench took 345 s at tt against 536 s. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), except the loop deck and the convergence deck.
+The whole `.ci/run` of commit f418bf2 took 147.0 CPU-minutes (8,757 s user and 64 s system, `/usr/bin/time`) and 40.8 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes; its largest process, a loop deck, peaked at 5.10 GiB (5,347,436 kB). On a machine with 2 cores the same work would take about 74 minutes. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
 
 ### Logic
 
@@ -136,7 +138,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
-`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds one loop deck (5 GB, its measured peak is 4.99 GB) a job.
+`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds 5 GiB a job. The loop deck with the fine select rank peaks at 5.10 GiB (CI run of commit f418bf2), a little over that; every other deck of CI stays under 1.8 GiB and at most three loop decks run at once, so four jobs on this machine's 23 GiB left room, but on a machine whose free memory is a close multiple of 5 GiB the jobs could run short. `.ci/run` has not been changed to 6 GiB a job, since its CI run was made with 5.
 
 ## Ports
 
