@@ -138,7 +138,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
-`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds 5 GiB a job. The loop deck with the fine select rank peaks at 5.10 GiB (CI run of commit f418bf2), a little over that; every other deck of CI stays under 1.8 GiB and at most three loop decks run at once, so four jobs on this machine's 23 GiB left room, but on a machine whose free memory is a close multiple of 5 GiB the jobs could run short. `.ci/run` has not been changed to 6 GiB a job, since its CI run was made with 5.
+`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds 5 GiB a job. The loop deck with the fine select rank peaks at 5.10 GiB (CI run of commit f418bf2), a little over that; every other deck of CI stays under 2.3 GiB (the line deck, 2.2 GiB in the crossings run) and CI holds three loop decks, so four jobs on this machine's 23 GiB left room, but on a machine whose free memory is a close multiple of 5 GiB the jobs could run short. `.ci/run` has not been changed to 6 GiB a job, since its CI run was made with 5.
 
 ## Ports
 
