@@ -253,12 +253,12 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - Each fine line has 32 cells and spans 316, 455 and 223 ps at tt, ss and ff against a largest coarse step of 134, 180 and 96 ps. The four lines take 2.25 mW of the analog 7.79 mW, 69% of the added random jitter, most of every deck's transistors and 3.2 to 4.3 ns of base delay, and two mismatch samples at tt part set and reset by +15.9 and -20.5 ps.
      - major
      - The fewest cells whose span is at least 1.2 times the largest coarse step of the band in use at every corner and crossing, the 5-bit code kept. Calibration takes every cell heavy, so M is the cell count.
-     - The span margin of 20 cells at every corner and crossing in the line notes (least +8.5 ps over 1.2 coarse cells, at ss and -40 C, scratch deck of commit 68d1710, schematic), the loop bench's power (7.43 mW at tt with the glitch-free tap changes, commit 183facd), and rows fine_step and fine_span, pending with the fine bench.
+     - The span margin of 20 cells at every corner and crossing in the line notes (least +8.5 ps over 1.2 coarse cells, at ss and -40 C, scratch deck of commit 68d1710, schematic), the loop bench's power (6.77 mW at tt with the glitch-free tap changes and the fine select rank, CI run of commit f418bf2), and rows fine_step and fine_span, pending with the fine bench.
    * - 6
      - A holding register's bits settle at different moments, so a tap change from 19 to 24 passes its decoded select through other taps. The reset mux pulsed for 246 ps with both taps low, and ck_out was high for 354 ps (12.4% of the period) in one cycle of the loop bench's transistor run at tt. edge_errors counted nothing, since no edge was missing.
      - major
      - A code change switches the mux only between taps at the same level and never through a third tap.
-     - The code_reg bench's count of mux pulses over its tap changes (project row tap_change_glitch): 0 at tt, ss, ff and ss at -40 C, against 5 on the previous register (schematic, commit 911a45b). The loop bench's least ck_out high or low time over the whole transistor run (project row least_pulse, at least 35%): 47.69% at tt with a remap across a coarse tap, 49.61% over the walk (commit 183facd).
+     - The code_reg bench's count of mux pulses over its tap changes (project row tap_change_glitch): 0 at tt, ss, ff and ss at -40 C, against 5 on the previous register (schematic, commit 911a45b). The loop bench's least ck_out high or low time over the whole transistor run (project row least_pulse, at least 35%): 47.69% at tt with a remap across a coarse tap, 49.61% over the walk (commit 183facd); 48.73, 47.75 and 48.79% at tt, ss and ff with the fine select rank (CI run of commit f418bf2).
    * - 7
      - CI cannot hold what remains. The channel, fine, noise and flow benches, the layout configuration, three faults and the growth of every deck that holds a fine line project to 345 to 390 CPU-minutes against 180.
      - blocker
@@ -268,7 +268,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - A thermometer decoder inside the fine line adds 300 to 450 transistors to each of the four lines and makes the drawn cell irregular logic.
      - major
      - Decode the thermometer in the holding register after its latches, next to the coarse decoder, so the line stays one cell arrayed.
-     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter). It gives 168 ps at tt (commit 183facd): the decoded thermometer passes through a third code while the fine bits settle, so the row is pending until a second rank on the selects is built.
+     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter): 168 ps at tt on the decoder alone (commit 183facd), since the decoded thermometer passed through a third code while the fine bits settled. With a second rank on the 20 selects, opened when the write ends, it gives 20.46, 26.95 and 12.65 ps at tt, ss and ff (CI run of commit f418bf2, schematic). The code_reg bench counts select crossings over fine carries (project row fine_select_glitch): 24, 22 and 26 without the rank, 0 at every corner and crossing with it (commit c6e9a7d).
    * - 9
      - The drawn fine line's step depends on wire balance: 0.3 fF more on the heavy branch than on the light one moves the step from 10.11 to 12.71 ps at tt, about 18.5 ps at ss.
      - major
