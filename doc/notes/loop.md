@@ -111,7 +111,7 @@ The loop bench no longer runs its own line deck. It fits the edge model from the
 
 - On the 20-cell line with thermometer selects and glitch-free tap changes (`signoff sim signoff/distal.toml loop --corner tt_027C_1v80` on commit 183facd, schematic) the word walk and the remap across a coarse tap kept every pulse: the least ck_out pulse was 49.61% over the walk and 47.69% over the code changes, against 14.38% before. The transistor run took 19,751 time points and 1,640 s.
 - The set path's one-step changes from 7 to 8 and back still missed period_jitter, at 168 ps peak to peak against 50. The thermometer decode does not by itself keep a caught edge between the old and the new delay: the five fine bits settle at different moments (a 1 is written faster than a 0), so for 100 to 260 ps the decoder sees a mix of the old and the new bits, and 7 to 8 passes through 15 (`doc/notes/line_blocks.md`). The write comes just after the path's own edge has left the mux, so that edge is inside the line's first cells while cells 8 to 14 are heavy for a moment.
-- The mend planned is a second rank on the 20 selects that opens only once the decode has settled, so each select changes once, from its old to its new level. It is not built yet, and the row stands on the pending list with this cause.
+- The mend planned is a second rank on the 20 selects that opens only once the decode has settled, so each select changes once, from its old to its new level. It was built next, and the row is met with it (the fine select rank in the loop, below).
 
 ## The fine select rank in the loop
 
