@@ -14,7 +14,7 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f418bf2 with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (22 of 34 specification items met, the rest on the pending list). Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f418bf2 (later commits change only documents, a Makefile comment and the lock plot, which is copied from this run) with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (22 of 34 specification items met, the rest on the pending list). Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
