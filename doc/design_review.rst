@@ -268,7 +268,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - A thermometer decoder inside the fine line adds 300 to 450 transistors to each of the four lines and makes the drawn cell irregular logic.
      - major
      - Decode the thermometer in the holding register after its latches, next to the coarse decoder, so the line stays one cell arrayed.
-     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter): 168 ps at tt on the decoder alone (commit 183facd), since the decoded thermometer passed through a third code while the fine bits settled. With a second rank on the 20 selects, opened when the write ends, it gives 20.46, 26.95 and 12.65 ps at tt, ss and ff (CI run of commit f418bf2, schematic). The code_reg bench counts select crossings over fine carries (project row fine_select_glitch): 24, 22 and 26 without the rank, 0 at every corner and crossing with it (commit c6e9a7d).
+     - The loop bench's transistor run with a one-step fine change from 7 to 8 and back inside its jitter window (row period_jitter): 168 ps at tt on the decoder alone (commit 183facd), since the decoded thermometer passed through a third code while the fine bits settled. With a second rank on the 20 selects, opened when the write ends, it gives 20.46, 26.95 and 12.65 ps at tt, ss and ff (CI run of commit f418bf2, schematic). The code_reg bench counts select crossings over fine carries (project row fine_select_glitch): 24, 22 and 26 without the rank, 0 at every corner and crossing with it (commit c6e9a7d, schematic).
    * - 9
      - The drawn fine line's step depends on wire balance: 0.3 fF more on the heavy branch than on the light one moves the step from 10.11 to 12.71 ps at tt, about 18.5 ps at ss.
      - major
@@ -283,7 +283,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - The output buffer's balance moves with the corner: fall less rise is -19.4 ps at ss with 1.71 V and -40 C and +3.5 ps at ff, which alone takes 0.8 points of duty.
      - minor
      - Size the final stage for the middle of the corners and crossings.
-     - The output buffer bench (project row out_buffer_rise_fall, at most 10 ps): -2.82, +7.51 and -7.69 ps at tt, ss and ff, +7.85 ps at ss and -40 C and -5.11 ps at ff and 125 C (commit 2e59531).
+     - The output buffer bench (project row out_buffer_rise_fall, at most 10 ps): -2.82, +7.51 and -7.69 ps at tt, ss and ff, +7.85 ps at ss and -40 C and -5.11 ps at ff and 125 C (commit 2e59531, schematic).
    * - 12
      - The added random jitter is about 1.25 ps rms on the worst path at ss (0.82 ps at tt), the fine line 69% of its variance, against a plan of 3.0 ps. A single bias point at mid-supply reads up to twice high and depends on the bandwidth chosen.
      - minor
@@ -293,7 +293,7 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - After reset both channel paths sit at tap 0 and fine 0, so the combiner's pull-up and pull-down fight (0.18 mW) and ck_out makes runt pulses while the first mapping moves the reset edge.
      - minor
      - The combiner holds ck_out low, with no fight, until the logic's ck_en rises with the channel's first load of mapped codes.
-     - The output buffer bench with ck_en low and set and reset coinciding (ck_out at most 0.21 mV, the combiner's 187 uW with ck_en high down to 47 uW of delay chains at tt, commit 2e59531), and the logic bench's case clock_enable.
+     - The output buffer bench with ck_en low and set and reset coinciding (ck_out at most 0.21 mV, the combiner's 187 uW with ck_en high down to 47 uW of delay chains at tt, commit 2e59531, schematic), and the logic bench's case clock_enable.
    * - 14
      - locked lags a large period change: a 20% shorter period leaves it high for 28 to 35 logic cycles with set and reset 0.37 T apart, a halved period for 132 to 194 cycles, and a restart or band handover maps the channel from band-search codes.
      - minor

@@ -210,7 +210,7 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 - `tap_mux` (`benches/tap_mux.sp`): a band-0 coarse cell with the real tap load drives taps 0, 21, 42 and 63 of a tap mux in turn at 400 MHz, into the fine line's first cells. It prints the rising delay at each tap and the magnitude of rise less fall, the project's row tap_mux_rise_fall (at most 20 ps), since the falling tap sets the high time that the detector and the harmonic check see.
 - `code_reg` (`benches/code_reg.sp`, `benches/code_reg_post.py`): a holding register driving a real tap mux at 400 MHz with load high, its code toggling between taps 7 and 56 (every coarse bit flips) once a period, each change 25 ps later against the clock edge than the last, from 425 ps before it to 1200 ps after it. The post counts writes that leave no tap or two taps selected, the project's row code_reg_race (0), and fails on a gap in the sweep or a missing read. The register is clocked by its mux's own output, as in the paths, and after the sweep it drives tap changes of 24 to 19 and back (both taps low), 24 to 31 and back (an eighth of the period and a cell) and 31 to 32 and back (a carry that flips every bit). The post counts the mux output's high or low times shorter than 15% of the period and its rising edges moved by more than a quarter period, the project's row tap_change_glitch (0). The fine code steps with those cases through 7, 8, 7, 15, 16, 15 and 7, carries of four and five bits both ways and one bit, and the post counts every extra crossing of a thermometer select and every select that reads neither its old nor its new level between two changes, the project's row fine_select_glitch (0).
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
-- `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each). These rows keep their own deck. The fit's path deck brackets the flip point only between the skews its cycles happen to give pd: in the fit of the sweep's 400 MHz run at tt (commit 8dc5efe) it lay between -1.44 and -0.71 ps over both input duties, but between -1.44 and +1.33 ps at 60% input alone, so that deck does not measure the flip point to 1 ps at each duty, and its aperture is the bracket's width rather than a walk of d both ways.
+- `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each). These rows keep their own deck. The fit's path deck brackets the flip point only between the skews its cycles happen to give pd: in the fit of the sweep's 400 MHz run at tt (commit 8dc5efe, schematic) it lay between -1.44 and -0.71 ps over both input duties, but between -1.44 and +1.33 ps at 60% input alone, so that deck does not measure the flip point to 1 ps at each duty, and its aperture is the bracket's width rather than a walk of d both ways.
 - `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
 - `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.

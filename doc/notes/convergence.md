@@ -130,5 +130,5 @@ The shorter fine line and the register's decoder changed the line, detector, fit
 
 - The register's partial writes, which have no row, went from 1 to 0 at half the limit.
 - The convergence bench's own deck was not rerun. It holds the same line with 12 fewer cells in every path, so its paths are shorter by about 1.1 ns at tt and its integration error should shrink, but that has not been measured.
-- The loop bench's transistor deck was rerun at twice its limit on the cells with the fine select rank: the transistor run of the frequency sweep at 300 MHz and tt (commit 8dc5efe), repeated from the same fit and settling record with only the step limit changed to 10 ps (a scratch script around the bench's own `locked_run`, not committed). At 10 ps the master moved from 4.7 to 12.8 ps from the replica edge (8.1 ps against the 2 ps rule) and quarter_error_ps from 4.76 to 2.67 ps (2.1 ps against 2 ps, since it is an offset between the set and reset paths); period_jitter_pp_ps went from 18.36 to 18.30 ps, power_mw from 5.977 to 5.980, least_pulse_pct from 49.63 to 49.61, and edge_errors stayed 0. The run took 25,885 time points and 2,188 s against 28,187 and 2,674 s, since the edges set most steps. So the loop deck keeps 5 ps, as on the two-band cell. The halving from 5 to 2.5 ps was not rerun on these cells (about 56,000 time points, about 1.5 CPU-hours); on the two-band cell it moved the master's error by 2.9 ps and the quarter error by 0.79 ps (table above).
+- The loop bench's transistor deck was rerun at twice its limit on the cells with the fine select rank: the transistor run of the frequency sweep at 300 MHz and tt (commit 8dc5efe, schematic), repeated from the same fit and settling record with only the step limit changed to 10 ps (a scratch script around the bench's own `locked_run`, not committed). At 10 ps the master moved from 4.7 to 12.8 ps from the replica edge (8.1 ps against the 2 ps rule) and quarter_error_ps from 4.76 to 2.67 ps (2.1 ps against 2 ps, since it is an offset between the set and reset paths); period_jitter_pp_ps went from 18.36 to 18.30 ps, power_mw from 5.977 to 5.980, least_pulse_pct from 49.63 to 49.61, and edge_errors stayed 0. The run took 25,885 time points and 2,188 s against 28,187 and 2,674 s, since the edges set most steps. So the loop deck keeps 5 ps, as on the two-band cell. The halving from 5 to 2.5 ps was not rerun on these cells (about 56,000 time points, about 1.5 CPU-hours); on the two-band cell it moved the master's error by 2.9 ps and the quarter error by 0.79 ps (table above).
 - The line deck moves as it did with the 32-cell line, since its figures come from the coarse line at fine code 0.

@@ -131,4 +131,5 @@ The loop bench no longer runs its own line deck. It fits the edge model from the
 | least_pulse_pct, whole run / walk | 48.63 / 49.90 | 45.83 / 47.14 | 49.63 / 49.73 | 48.90 / 49.64 | 48.73 / 49.61 |
 | transistor run: time points, CPU s | 45,081, 4,134 | 36,181, 3,362 | 28,187, 2,674 | 24,280, 2,186 | 19,757, 1,760 |
 
+- The first start of this sweep stopped after the fits at every frequency: the settling run could not import cocotb, since `make loop-sweep`, unlike `make loop`, did not install the Python packages first and this machine had none. Every signoff target of the Makefile now depends on `make setup` (commit 8dc5efe).
 - The runs went three at a time beside the ss and ff runs of the same bench and the crossings, so their CPU seconds carry some of that load. At 200 MHz the coarse line takes 3.40 mW in band 1, more than at 400 MHz in band 0 (2.97 mW), since band 1 switches each running cell's 79 fF load in, which more than makes up for half the frequency.
