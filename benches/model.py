@@ -60,13 +60,13 @@ def report(records, limit):
     misses = 0
     for record in records:
         if record["locked"]:
-            print(f"cold start {record['frequency_mhz']:g} MHz seed {record['seed']}: locked after "
+            print(f"cold start {record['frequency_mhz']:g} MHz seed {record['seed']} word {record['word']}: locked after "
                   f"{record['cycles']} reference cycles at band {record['band']}, coarse {record['coarse']}, "
                   f"fine {record['fine']}, K {record['kcal']:.3f}, error {record['error_ps']:+.1f} ps")
         else:
             misses += 1
             reached = record["states"][-1] if record["states"] else None
-            print(f"cold start {record['frequency_mhz']:g} MHz seed {record['seed']}: NOT LOCKED "
+            print(f"cold start {record['frequency_mhz']:g} MHz seed {record['seed']} word {record['word']}: NOT LOCKED "
                   f"(locked at {record['cycles']}, held {record.get('held')}, delay {record.get('delay_periods')} "
                   f"periods, last state and codes {reached})")
     counts = [record["cycles"] if record["locked"] else limit + 1 for record in records]

@@ -9,7 +9,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from closed_loop import CTRL, ENABLE, KCAL_HIGH, KCAL_LOW, ClosedLoop, bits, read, write  # noqa: E402
+from closed_loop import CTRL, ENABLE, KCAL_HIGH, KCAL_LOW, PHASE, ClosedLoop, bits, read, write  # noqa: E402
 from model.edge import LineParameters  # noqa: E402
 
 SETTINGS = json.loads(Path(os.environ["DISTAL_MODEL"]).read_text())
@@ -18,10 +18,11 @@ HOLD_CLOCKS = 300             # logic cycles that lock must hold, past one perio
 
 
 def start_state(frequency_mhz, seed):
-    """Release phase, enable delay, first detector output and detector seed of one cold start."""
+    """Release phase, enable delay, first detector output, detector seed and phase word of one cold start."""
     random = numpy.random.default_rng([seed, round(frequency_mhz * 1000)])
     return {"release_ps": float(random.uniform(0, 4e6 / frequency_mhz)), "enable_clocks": int(random.integers(2, 10)),
-            "early": int(random.integers(2)), "detector_seed": int(random.integers(1 << 31))}
+            "early": int(random.integers(2)), "detector_seed": int(random.integers(1 << 31)),
+            "word": int(random.integers(256))}
 
 
 def logic_state(dut):
@@ -47,8 +48,9 @@ async def cold_start(dut, parameters, frequency_mhz, seed):
     await Timer(round(RESET_CYCLES * period_ps + state["release_ps"]), unit="ps")
     dut.rst_n.value = 1
 
-    # ENABLE, NO PRESET
+    # WORD, THEN ENABLE WITHOUT A PRESET
     await ClockCycles(dut.clk, state["enable_clocks"])
+    await write(dut, PHASE, state["word"])
     await write(dut, CTRL, ENABLE)
     # the write was taken at the rising edge half a logic cycle before write() returns
     start = loop.reference_cycles - 2

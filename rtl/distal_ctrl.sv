@@ -312,7 +312,7 @@ module distal_ctrl (
   // SEQUENCER
   logic [2:0] state_next, phase_next;
   logic [3:0] count, count_next;
-  logic       fresh, fault, step_request;
+  logic       fresh, fresh_last, fault, step_request;
   logic       cold, cold_next, periodic_next, from_preset, from_preset_next, slewing, slewing_next;
   logic       seen_early, seen_early_next, backing, backing_next, probe_early, probe_early_next;
   logic       acquire_first, acquire_up, last_decision;
@@ -320,6 +320,7 @@ module distal_ctrl (
   logic [9:0] run_length;
   logic [7:0] check_timer;
   logic       range_fault, slip_fault, search_top, past_window;
+  logic       lock_seen, channel_used, walk_off;
   logic [3:0] count_up, count_down;
   logic       cal_next, cal_fail_set, k_divided;
 
@@ -340,7 +341,7 @@ module distal_ctrl (
   logic        sar_more;
 
   assign range_fault = coarse[5:4] == 2'b00;                   // n below 16
-  assign slip_fault  = (locked || slewing) && run_length[9];   // 512 decisions without a reversal
+  assign slip_fault  = (lock_seen || slewing) && run_length[9];   // 512 decisions without a reversal
   assign past_window = coarse >= 6'(SearchEnd);                 // n at the window's top or past it
   assign search_top  = coarse[5] && coarse[4] && (coarse[3] || &coarse[2:0]);   // SearchEnd - SearchStride or more
   assign count_up    = 4'(increment(10'(count)));
@@ -408,9 +409,11 @@ module distal_ctrl (
   assign search_band  = search_last && !band;
 
   // early then late at the probes: 2T
+  // Each probe is judged on its second fresh decision. At the slow corner the
+  // first can still come from an edge that crossed the fine line on the old code.
   assign check_probe  = in_check && phase == 3'd0;
-  assign check_first  = in_check && fresh && phase == 3'd1;
-  assign check_second = in_check && fresh && phase == 3'd2;
+  assign check_first  = in_check && fresh && fresh_last && phase == 3'd1;
+  assign check_second = in_check && fresh && fresh_last && phase == 3'd2;
   assign check_end    = in_check && fresh && (phase[2] || &phase[1:0]);
 
   // A carry request at the window's top is a range fault, which hands over
@@ -424,13 +427,14 @@ module distal_ctrl (
   assign top_band      = acquire_top && !band;
   assign top_fail      = acquire_top && band;
 
-  // A run of 32 equal decisions while locked is a large period change. The
+  // A run of 32 equal decisions in tracking after the first lock is a large
+  // period change, which has already cleared locked by leaving the window. The
   // master then slews in acquisition, four codes a fresh decision, until the
   // first reversal. The run goes on counting there, so a slip of 512 still
   // sets lost.
   assign track_fault = in_track && (range_fault || slip_fault);
   assign track_ready = in_track && !(range_fault || slip_fault);
-  assign track_slew  = track_ready && locked && run_length[5];
+  assign track_slew  = track_ready && lock_seen && run_length[5];
   assign track_check = track_ready && !track_slew && &check_timer;
   assign track_step  = track_ready && !track_slew && !(&check_timer)
                     && decision == last_decision && &agree_count;
@@ -620,6 +624,7 @@ module distal_ctrl (
       load_changed <= 1'b0;
       m_load       <= 1'b0;
       code_pending <= 1'b0;
+      fresh_last   <= 1'b0;
     end else begin
       band   <= band_next;
       coarse <= coarse_next;
@@ -635,6 +640,7 @@ module distal_ctrl (
       load_changed <= output_update;
       m_load       <= load_changed;
       code_pending <= !handshake_idle && (code_pending || code_change);
+      fresh_last   <= fresh && !code_change;
     end
   end
 
@@ -734,17 +740,21 @@ module distal_ctrl (
   end
 
   // LOCK DETECTOR
-  // The window follows the tracking steps since tracking began, and locked is
-  // set after LOCKCNT decisions inside it, counted from the first reversal in
-  // tracking. Acquisition ends up to four steps past lock, so without that
-  // reversal a short LOCKCNT could declare lock while the master still slews.
-  // Locked also waits for the channel to be mapped from a period measured in
+  // The window counts the tracking steps taken in one direction since the last
+  // step the other way, so a slow drift stays inside it while a step in the
+  // period leaves it. Leaving it clears locked. Locked is set after LOCKCNT
+  // decisions inside it, counted from the first reversal in tracking.
+  // Acquisition ends up to four steps past lock, so without that reversal a
+  // short LOCKCNT could declare lock while the master still slews. Locked
+  // also waits for the channel to be mapped from a period measured in
   // tracking and loaded, so that the channel is right when locked rises.
   logic signed [2:0] window_offset, window_offset_next;
   logic [7:0]        window_left;
-  logic              window_exit, lost_set, dithering, channel_ready, channel_quiet;
+  logic              window_turn, window_exit, lost_set, dithering, channel_ready, channel_quiet;
 
-  assign window_offset_next = 3'(add(20'(window_offset), 20'({!decision, !decision, 1'b1}), 1'b0));
+  assign window_turn        = decision ? window_offset[2] : !window_offset[2] && window_offset != 3'd0;
+  assign window_offset_next = window_turn ? {!decision, !decision, 1'b1}
+                            : 3'(add(20'(window_offset), 20'({!decision, !decision, 1'b1}), 1'b0));
   assign window_exit        = step_request && (window_offset_next == 3'(LockWindow + 1)
                                                || window_offset_next[2:1] == 2'b10);   // 3, -3 or -4
   assign lost_set           = fault && !in_wait;
@@ -767,8 +777,8 @@ module distal_ctrl (
         if (dithering && window_left != 8'd0) window_left   <= 8'(decrement(10'(window_left)));
       end
 
-      if (lost_set || stop || track_slew || (!in_track && !probing)) locked <= 1'b0;
-      else if (in_track && !window_exit && window_left[7:1] == 7'd0 && channel_ready && channel_quiet)
+      if (lost_set || stop || track_slew || (!in_track && !probing) || (in_track && window_exit)) locked <= 1'b0;
+      else if (in_track && window_left[7:1] == 7'd0 && channel_ready && channel_quiet)
         locked <= 1'b1;
 
       if (lost_set)                          lost <= 1'b1;
@@ -776,12 +786,33 @@ module distal_ctrl (
     end
   end
 
+  // FIRST LOCK
+  // Until the first lock after an enable or a restart the output is not in
+  // use, so the mapper applies its codes at once, without the walk. Manual
+  // mode keeps the walk. Once the channel has been in use, P is averaged in
+  // tracking only, so that a restart, a slew or a band handover does not
+  // remap the channel from search codes.
+  assign walk_off = enable && !manual && !lock_seen;
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      lock_seen    <= 1'b0;
+      channel_used <= 1'b0;
+    end else begin
+      if (!enable || restart) lock_seen <= 1'b0;
+      else if (locked)        lock_seen <= 1'b1;
+      if (!enable)     channel_used <= 1'b0;
+      else if (locked) channel_used <= 1'b1;
+    end
+  end
+
   // PERIOD MEAN
   // P = n K + F is averaged over blocks of 16 decisions and kept as the sums
   // of n and F over the last block, which the mapper multiplies out. Probes
-  // and calibration are left out, so P holds through both. Entering tracking
-  // starts a new block, so the first P of tracking holds no decision of the
-  // search, the acquisition or the calibration.
+  // and calibration are left out, so P holds through both, and after the
+  // first lock so is every state but tracking. Entering tracking starts a new
+  // block, so the first P of tracking holds no decision of the search, the
+  // acquisition or the calibration.
   logic [3:0] mean_count;
   logic [9:0] coarse_total, coarse_total_next, coarse_held;
   logic [8:0] fine_total, fine_total_next, fine_held;
@@ -789,7 +820,7 @@ module distal_ctrl (
 
   assign coarse_total_next = 10'(add(20'(coarse_total), 20'(coarse), 1'b0));
   assign fine_total_next   = fine_sum_total[8:0];
-  assign mean_run          = !in_check && !in_calibrate && !track_entry;
+  assign mean_run          = !in_check && !in_calibrate && !track_entry && (in_track || !channel_used);
   assign period_done       = mean_run && &mean_count;
   assign map_restart       = period_done && in_track && !period_tracked;
 
@@ -846,6 +877,7 @@ module distal_ctrl (
     .fine_sum        (fine_held),
     .k               (k_cal),
     .restart         (map_restart),
+    .walk_off,
     .target_ideal    (),
     .set_ideal       (),
     .walk_clamped    (),

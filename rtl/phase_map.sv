@@ -11,6 +11,7 @@ module phase_map #(
   input  logic [8:0]  fine_sum,        // F over the same block
   input  logic [11:0] k,               // K, 6.6 fixed point
   input  logic        restart,         // drop the result in progress and take new inputs
+  input  logic        walk_off,        // codes at once, no walk
   output logic [17:0] target_ideal,
   output logic [17:0] set_ideal,
   output logic        walk_clamped,
@@ -203,7 +204,7 @@ module phase_map #(
   assign walk_up      = !ideal_offset[18] && (|ideal_offset[17:WalkBits+1]
                         || ideal_offset[WalkBits] && |ideal_offset[WalkBits-1:0]);
   assign walk_down    = ideal_offset[18] && !(&ideal_offset[17:WalkBits]);
-  assign clamp_active = walk_up || walk_down;
+  assign clamp_active = !walk_off && (walk_up || walk_down);
   assign walk_end     = 7'(add(20'(divisor[17:WalkBits]), {13'b0, {6{walk_down}}, 1'b1}, 1'b0));
   assign clamp_ideal  = clamp_active ? {walk_end, divisor[WalkBits-1:0]} : remainder[17:0];
 

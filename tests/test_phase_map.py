@@ -7,7 +7,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
 SOURCE = ROOT / "rtl" / "phase_map.sv"
-CASES = ["reset_values", "hand_worked", "edge_cases", "random_cases", "inputs_latched"]
+CASES = ["reset_values", "hand_worked", "edge_cases", "walk_off", "random_cases", "inputs_latched"]
 SEED = 20240611
 
 

@@ -42,7 +42,9 @@ FINE_MAX = rtl_constant("int", "FineMax")
 K_NOMINAL = [448, round(448 * BAND_RATIO)]   # 6.6 fixed point, band 0 at 7.0
 COLD_LOCK_LIMIT = 1200                  # reference cycles
 SLIP_LIMIT = 512
-SLEW_RUN = 32                           # equal decisions while locked before a slew
+SLEW_RUN = 32                           # equal decisions in tracking after the first lock before a slew
+WINDOW_STEPS = 3                        # tracking steps one way that leave the lock window
+TRACK_DECISIONS = 4                     # equal decisions a tracking step
 CHECK_INTERVAL = 256
 FRESH_CYCLES = 4                        # code out to the first decision from it
 HANDOVER_LIMIT = 1200                   # reference cycles from a release at the top of band 0 to lock in band 1
@@ -386,6 +388,86 @@ for _high in (0.25, 0.85):
         globals()[f"harmonic_h{round(100 * _high)}_{_harmonic}"] = harmonic_case(_high, _harmonic)
 
 
+# HARMONIC CHECK AT SS
+async def harmonic_ss(dut, mhz):
+    """Preset at 2T in band 1 on the ss fit, 60 ps early, then release."""
+    period_ps = 1e6 / mhz
+    parameters = line("ss", period_ps)
+    coarse, fine = lock_codes(parameters, 2 * period_ps, 1, early_ps=60)
+    loop = await begin(dut, parameters, period_ps)
+    await preset(dut, coarse, fine, true_k(parameters, 1), band=1)
+    await write(dut, LOCKCNT, 4)
+    await write(dut, CTRL, ENABLE)
+
+    lost_seen, searched, at_2t = False, False, 0
+    start = loop.reference_cycles
+    while loop.reference_cycles - start <= COLD_LOCK_LIMIT + 200:
+        now = await sample(dut)
+        lost_seen |= bool(now["lost"])
+        searched |= now["state"] == STATE_SEARCH
+        if now["locked"] and abs(delay_error(loop, now)) > period_ps / 2:
+            at_2t += 1
+        if now["locked"] and searched:
+            break
+    dut._log.info("ss at %d MHz, preset at 2T (%d, %d) band 1: locked %d at %s band %d after %d reference cycles, "
+                  "lost %d, searched %d, %d locked cycles at 2T", mhz, coarse, fine, now["locked"], now["master"],
+                  now["band"], loop.reference_cycles - start, lost_seen, searched, at_2t)
+    assert not at_2t, f"locked at 2T for {at_2t} cycles"
+    assert lost_seen and searched and now["locked"], "a lock at 2T passed the check, or no lock after it"
+    await write(dut, STATUS, 0x02)
+    history = await hold_lock(dut, loop, 40)
+    errors = [delay_error(loop, item) for item in history]
+    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+    loop.kill()
+
+
+def harmonic_ss_case(mhz):
+    async def case(dut):
+        await harmonic_ss(dut, mhz)
+    case.__doc__ = f"Lock preset at 2T in band 1 on the ss fit at {mhz} MHz: the check sets lost and the loop locks at T."
+    return cocotb.test(name=f"harmonic_ss_{mhz}_2t")(case)
+
+
+for _mhz in (385, 390, 395, 400):
+    globals()[f"harmonic_ss_{_mhz}_2t"] = harmonic_ss_case(_mhz)
+
+
+@cocotb.test()
+async def harmonic_halved_ss(dut):
+    """Locked at 200 MHz on the ss fit, then the period halves: the loop sits at 2T, the periodic check sets lost,
+    and the loop locks again at T."""
+    period_ps = 5000.0
+    parameters = line("ss", period_ps)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, CTRL, ENABLE)
+    cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+    assert cycles is not None, "no lock before the change"
+    await hold_lock(dut, loop, 16)
+
+    loop.set_period(period_ps / 2)
+    lost_cycle, relock_cycle, at_2t = None, None, 0
+    for cycle in range(2 * CHECK_INTERVAL + COLD_LOCK_LIMIT):
+        now = await sample(dut)
+        if now["lost"] and lost_cycle is None:
+            lost_cycle = cycle
+            await write(dut, STATUS, 0x02)
+        if now["locked"] and abs(delay_error(loop, now)) > loop.period_ps / 2:
+            at_2t += 1
+        if lost_cycle is not None and now["locked"] and now["state"] == STATE_TRACK:
+            relock_cycle = cycle
+            break
+    dut._log.info("period halved to 400 MHz: lost after %s logic cycles, %d locked cycles at 2T, locked again after "
+                  "%s, master %s band %d", lost_cycle, at_2t, relock_cycle, now["master"], now["band"])
+    assert lost_cycle is not None and lost_cycle <= CHECK_INTERVAL + 40, f"lost after {lost_cycle} logic cycles"
+    assert relock_cycle is not None, "no lock at T after the check"
+    history = await hold_lock(dut, loop, 40)
+    errors = [delay_error(loop, item) for item in history]
+    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+    loop.kill()
+
+
 # PRESET RELEASE
 async def release_tt(dut, word=None, early_ps=120, lock_count=4, fine_least=0, fitted=True, **changes):
     """Locked at tt and 400 MHz from a preset, in the way the loop bench starts."""
@@ -725,7 +807,8 @@ async def restart(dut):
 # LOCK LOSS
 @cocotb.test()
 async def lock_loss(dut):
-    """A detector stuck at late while locked: unlocked after 32 decisions, lost after 512, then ERROR under hold.
+    """A detector stuck at late while locked: unlocked within three tracking steps, a slew after 32 decisions,
+    lost after 512, then ERROR under hold.
 
     The slew that follows the first 32 moves the master a code a cycle, which on the fitted lines leaves
     the coarse window before 512 decisions. A line of 15 fine steps a cell locked near the window's top
@@ -758,20 +841,25 @@ async def lock_loss(dut):
     else:
         prior = (bits(ctrl.run_length) & 0x1FF) + 2
     dut.early.value = 0
-    unlock_cycle, lost_cycle, probe_cycles = None, None, 0
+    unlock_cycle, slew_cycle, lost_cycle, probe_cycles = None, None, None, 0
     for cycle in range(700):
         now = await sample(dut)
-        if unlock_cycle is None:
+        if slew_cycle is None:
             probe_cycles += now["state"] == STATE_CHECK
-            if not now["locked"]:
+            if not now["locked"] and unlock_cycle is None:
                 unlock_cycle = cycle
+            if now["state"] == STATE_ACQUIRE:
+                slew_cycle = cycle
         if now["lost"]:
             lost_cycle = cycle
             break
-    dut._log.info("stuck detector: unlocked after %s cycles, lost after %s, %d probe cycles, %d late decisions "
-                  "before it, master %s", unlock_cycle, lost_cycle, probe_cycles, prior, now["master"])
-    assert unlock_cycle is not None and 0 <= unlock_cycle - probe_cycles - (SLEW_RUN - prior) <= 8, \
+    dut._log.info("stuck detector: unlocked after %s cycles, slew after %s, lost after %s, %d probe cycles, "
+                  "%d late decisions before it, master %s", unlock_cycle, slew_cycle, lost_cycle, probe_cycles, prior,
+                  now["master"])
+    assert unlock_cycle is not None and unlock_cycle - probe_cycles <= WINDOW_STEPS * TRACK_DECISIONS + 2, \
         f"unlocked after {unlock_cycle} cycles"
+    assert slew_cycle is not None and 0 <= slew_cycle - probe_cycles - (SLEW_RUN - prior) <= 8, \
+        f"slew after {slew_cycle} cycles"
     assert lost_cycle is not None and 0 <= lost_cycle - probe_cycles - (SLIP_LIMIT - prior) <= 8, \
         f"lost after {lost_cycle} cycles"
     assert now["master"][0] >= 16, "the slew left the coarse window, so the slip rule was not what set lost"

@@ -49,7 +49,7 @@ def period_of(coarse_sum, fine_sum, k):
     return ((64 * fine_sum + k * coarse_sum) >> 4) % 2**18
 
 
-def phase_map(word, coarse_sum, fine_sum, k, applied_ideal):
+def phase_map(word, coarse_sum, fine_sum, k, applied_ideal, walk_off=0):
     """Every result of the mapping, in the fixed-point units of the ports.
 
     applied_ideal is the set delay of the last published result, where the walk starts.
@@ -57,7 +57,9 @@ def phase_map(word, coarse_sum, fine_sum, k, applied_ideal):
     period = period_of(coarse_sum, fine_sum, k)
     target = word * period >> 8
     offset = target - applied_ideal
-    if offset > WALK_LIMIT:
+    if walk_off:
+        set_ideal, clamped = target, 0
+    elif offset > WALK_LIMIT:
         set_ideal, clamped = (applied_ideal + WALK_LIMIT) % 2**18, 1
     elif offset < -WALK_LIMIT:
         set_ideal, clamped = (applied_ideal - WALK_LIMIT) % 2**18, 1
@@ -121,6 +123,7 @@ async def start(dut, inputs):
     """Clock, reset and first inputs; returns at the falling edge of the release."""
     drive(dut, inputs)
     dut.restart.value = 0
+    dut.walk_off.value = inputs.get("walk_off", 0)
     dut.rst_n.value = 0
     Clock(dut.clk, 10, unit="ns").start(start_high=False)
     await ClockCycles(dut.clk, 3)
@@ -210,6 +213,7 @@ async def reset_values(dut):
     """Outputs are known and at their reset values in reset, whatever the inputs."""
     drive_unknown(dut)
     dut.restart.value = 0
+    dut.walk_off.value = 0
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     Clock(dut.clk, 10, unit="ns").start(start_high=False)
@@ -360,6 +364,26 @@ async def walk_limits(dut):
         steps.append((result["target_ideal"] - applied, result["walk_clamped"]))
         applied = result["set_ideal"]
     assert steps == [(0, 0), (2048, 0), (-2048, 0), (2049, 1), (1, 0), (-2049, 1), (-1, 0)], steps
+    await run_cases(dut, cases)
+
+
+@cocotb.test()
+async def walk_off(dut):
+    """With walk_off high a step of any length is taken whole, both ways, and the walk returns with it low.
+
+    walk_off is not latched with the inputs but read at the clamp, while the bench already drives the next
+    case, so it changes only between two cases whose results need no clamp.
+    """
+    steady = {"coarse_sum": 1008, "fine_sum": 16 * FINE_MAX, "k": 230}
+    cases = [steady | {"word": word, "walk_off": off}
+             for word, off in [(0, 1), (255, 1), (0, 1), (128, 1), (128, 1), (128, 0), (0, 0)]]
+    applied, steps = 0, []
+    for case in cases:
+        result = phase_map(**case, applied_ideal=applied)
+        steps.append((result["target_ideal"] - applied, result["walk_clamped"]))
+        applied = result["set_ideal"]
+    assert [clamped for _, clamped in steps] == [0, 0, 0, 0, 0, 0, 1], steps
+    assert steps[1][0] > 4 * WALK_LIMIT and steps[2][0] < -4 * WALK_LIMIT and steps[3][0] > 2 * WALK_LIMIT, steps
     await run_cases(dut, cases)
 
 
