@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -51,6 +52,9 @@ HANDOVER_LIMIT = 1200                   # reference cycles from a release at the
 SLEW_RELOCK_LIMIT = 200                 # logic cycles from a 20% period step to locked
 RELEASE_LOCK_LIMIT = 100                # logic cycles from a release 120 ps early to locked
 CHANNEL_SETTLE = 80                     # logic cycles, past a block of P, its product and two mappings
+# A change of period shows in the decisions after the synchroniser, and leaves the
+# lock window after three tracking steps of four decisions each.
+UNLOCK_ALLOWANCE = WINDOW_STEPS * TRACK_DECISIONS + 4   # logic cycles
 
 # LINE FIGURES
 # Each corner's line is fitted to its line and detector decks (tests/cases). The
@@ -389,10 +393,16 @@ for _high in (0.25, 0.85):
 
 
 # HARMONIC CHECK AT SS
-async def harmonic_ss(dut, mhz):
-    """Preset at 2T in band 1 on the ss fit, 60 ps early, then release."""
+async def harmonic_ss(dut, mhz, fine_base_ps=None):
+    """Preset at 2T in band 1 on the ss fit, 60 ps early, then release.
+
+    fine_base_ps stretches the fine line's delay at code 0 (and the replica path with it).
+    """
     period_ps = 1e6 / mhz
     parameters = line("ss", period_ps)
+    if fine_base_ps is not None:
+        parameters = dataclasses.replace(parameters, fine_base_ps=fine_base_ps,
+                                         replica_ps=parameters.replica_ps + fine_base_ps - parameters.fine_base_ps)
     coarse, fine = lock_codes(parameters, 2 * period_ps, 1, early_ps=60)
     loop = await begin(dut, parameters, period_ps)
     await preset(dut, coarse, fine, true_k(parameters, 1), band=1)
@@ -431,6 +441,15 @@ def harmonic_ss_case(mhz):
 
 for _mhz in (385, 390, 395, 400):
     globals()[f"harmonic_ss_{_mhz}_2t"] = harmonic_ss_case(_mhz)
+
+
+@cocotb.test()
+async def harmonic_ss_400_2t_long_line(dut):
+    """The 2T preset at 400 MHz on the ss fit with the fine line at 4.2 ns at code 0, as the 32-cell line was.
+
+    A probe judged on its first fresh decision passed this lock at 2T from a base of 4.1 ns.
+    """
+    await harmonic_ss(dut, 400, fine_base_ps=4200.0)
 
 
 @cocotb.test()
@@ -996,6 +1015,16 @@ async def master_handshake(dut):
 
 
 # CHANNEL AT LOCK
+def channel_errors(parameters, now, word, period_ps):
+    """Set path less word/256 of the period, and reset path less set path less half a period, both wrapped, in ps."""
+    def path_ps(codes):
+        return parameters.taps_ps[now["band"], codes[0]] + parameters.fine_ps[codes[1]]
+
+    shift_error = wrap(path_ps(now["set"]) - word / 256 * period_ps, period_ps)
+    half_error = wrap(path_ps(now["reset"]) - path_ps(now["set"]) - period_ps / 2, period_ps)
+    return shift_error, half_error
+
+
 async def channel_at_lock(dut, corner, mhz, word):
     period_ps = 1e6 / mhz
     parameters = line(corner, period_ps)
@@ -1005,12 +1034,8 @@ async def channel_at_lock(dut, corner, mhz, word):
     cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
     assert cycles is not None, f"no lock within {COLD_LOCK_LIMIT} reference cycles"
 
-    def path_ps(codes):
-        return parameters.taps_ps[now["band"], codes[0]] + parameters.fine_ps[codes[1]]
-
     step = fine_step(parameters)
-    shift_error = path_ps(now["set"]) - word / 256 * period_ps
-    half_error = wrap(path_ps(now["reset"]) - path_ps(now["set"]) - period_ps / 2, period_ps)
+    shift_error, half_error = channel_errors(parameters, now, word, period_ps)
     dut._log.info("%s at %d MHz, word %d: locked after %d reference cycles, set %s reset %s, set %.1f ps and "
                   "reset %.1f ps from their delays (fine step %.1f ps)", corner, mhz, word, cycles, now["set"],
                   now["reset"], shift_error, half_error, step)
@@ -1030,6 +1055,107 @@ async def lock_channel_ss_220(dut):
 async def lock_channel_ff_370(dut):
     """Cold start at 370 MHz on the ff line with word 0: the channel is right when locked rises."""
     await channel_at_lock(dut, "ff", 370, 0)
+
+
+@cocotb.test()
+async def cold_start_word_255_ff_200(dut):
+    """Word 255 written before enable, cold start at 200 MHz on the ff line: lock within the cold-lock limit with
+    the channel right, since before the first lock the codes go out at once without the walk."""
+    await channel_at_lock(dut, "ff", 200, 255)
+
+
+# LOCKED THROUGH A DISTURBANCE
+async def locked_through(dut, corner, mhz, word, event):
+    """Locked with a word, then a disturbance: whenever locked is high the channel is the mapping of the period.
+
+    Locked may stay high for UNLOCK_ALLOWANCE logic cycles after a change of period, the time the decisions need
+    to show it. P holds from each exit from tracking until tracking resumes.
+    """
+    period_ps = 1e6 / mhz
+    parameters = line(corner, period_ps)
+    step = fine_step(parameters)
+    loop = await begin(dut, parameters, period_ps)
+    await write(dut, PHASE, word)
+    await write(dut, CTRL, ENABLE)
+    cycles, now = await wait_lock(dut, loop, COLD_LOCK_LIMIT)
+    assert cycles is not None, "no lock before the disturbance"
+    start_band = now["band"]
+    for item in await hold_lock(dut, loop, 16):
+        errors = channel_errors(parameters, item, word, period_ps)
+        assert max(abs(error) for error in errors) <= step, f"channel {errors} ps off while locked"
+
+    if event == "restart":
+        await write(dut, CTRL, ENABLE | RESTART)
+    else:
+        loop.set_period(period_ps * {"step": 1.2, "halved": 0.5, "handover": 1.2}[event])
+
+    limit = {"step": SLEW_RELOCK_LIMIT + 200, "halved": 2 * CHECK_INTERVAL + COLD_LOCK_LIMIT // 2,
+             "restart": COLD_LOCK_LIMIT // 2 + 100, "handover": HANDOVER_LIMIT // 2 + 100}[event]
+    fell, rose, wrong, worst, frozen, moved, states, lost_seen = None, None, [], 0.0, None, [], [], False
+    for cycle in range(limit):
+        now = await sample(dut)
+        lost_seen |= bool(now["lost"])
+        if not states or states[-1] != now["state"]:
+            states.append(now["state"])
+        if fell is None and not now["locked"]:
+            fell = cycle
+        if fell is not None and rose is None and now["locked"]:
+            rose = cycle
+        if now["locked"]:
+            errors = channel_errors(parameters, now, word, loop.period_ps)
+            if max(abs(error) for error in errors) > step:
+                wrong.append(cycle)
+                worst = max(worst, *(abs(error) for error in errors))
+        if now["state"] == STATE_TRACK:
+            frozen = None
+        elif frozen is None:
+            frozen = period_sums(dut)
+        elif period_sums(dut) != frozen:
+            moved.append(cycle)
+        if rose is not None and cycle >= rose + 32:
+            break
+    late = [cycle for cycle in wrong if not (event != "restart" and cycle < UNLOCK_ALLOWANCE)]
+    dut._log.info("%s on the %s line at %d MHz, word %d: locked fell %s and rose %s logic cycles after it, in band %d "
+                  "(from %d), states %s, %d locked cycles with the channel wrong (last %s, worst %.0f ps, fine step "
+                  "%.1f ps), P moved outside tracking at %s", event, corner, mhz, word, fell, rose, now["band"],
+                  start_band, states, len(wrong), wrong[-1] if wrong else None, worst, step, moved[:5])
+    assert fell is not None, "locked stayed high"
+    assert not moved, f"P moved outside tracking at cycles {moved[:5]}"
+    assert not late, f"locked high with the channel wrong at {len(late)} cycles, first {late[0]}, worst {worst:.0f} ps"
+    assert rose is not None and now["locked"], f"no lock within {limit} logic cycles"
+    if event != "halved":
+        assert not lost_seen, "lost set"
+    if event == "handover":
+        assert start_band == 0 and now["band"] == 1, f"band {start_band} to {now['band']}"
+    elif event in ("step", "restart"):
+        assert now["band"] == start_band, f"band {start_band} to {now['band']}"
+    assert abs(delay_error(loop, now)) <= 2 * step, f"master {delay_error(loop, now):.1f} ps from one period"
+    loop.kill()
+
+
+@cocotb.test()
+async def locked_step_20(dut):
+    """A 20% longer period while locked at 400 MHz on the tt line with word 64, inside band 0."""
+    await locked_through(dut, "tt", 400, 64, "step")
+
+
+@cocotb.test()
+async def locked_halved(dut):
+    """The period halves while locked at 200 MHz on the tt line with word 64."""
+    await locked_through(dut, "tt", 200, 64, "halved")
+
+
+@cocotb.test()
+async def locked_restart(dut):
+    """A restart while locked at 300 MHz on the tt line with word 64."""
+    await locked_through(dut, "tt", 300, 64, "restart")
+
+
+@cocotb.test()
+async def locked_handover(dut):
+    """A 20% longer period while locked in band 0 at 290 MHz on the tt line with word 64, past the window's top:
+    the slew hands over to band 1."""
+    await locked_through(dut, "tt", 290, 64, "handover")
 
 
 # TOP OF THE LINE

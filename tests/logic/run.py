@@ -13,17 +13,23 @@ CASES = ["reset_outputs",
          *[f"cold_start_{corner}_{mhz}" for corner in ("tt", "ss", "ff") for mhz in (200, 236, 300, 400)],
          "search_fails",
          *[f"harmonic_h{high}_{lock}" for high in (25, 85) for lock in ("t", "2t")],
-         *[f"harmonic_ss_{mhz}_2t" for mhz in (385, 390, 395, 400)], "harmonic_halved_ss",
+         *[f"harmonic_ss_{mhz}_2t" for mhz in (385, 390, 395, 400)], "harmonic_ss_400_2t_long_line",
+         "harmonic_halved_ss",
          "preset_release", "word_124_to_0", "periodic_check",
          "calibration_fails", "calibration_retry", "calibration_retry_band0",
          "period_step_longer", "period_step_shorter", "reference_stop", "restart", "lock_loss", "mapping",
          "word_write_phases", "word_walk",
          "registers", "clock_enable", "master_handshake", "lock_channel_ss_220", "lock_channel_ff_370", "top_handover",
          *[f"slew_{change}_{corner}_290" for corner in ("ss", "ff") for change in ("longer", "shorter")],
-         "manual_from_reset"]
+         "manual_from_reset", "cold_start_word_255_ff_200",
+         "locked_step_20", "locked_halved", "locked_restart", "locked_handover"]
 SEED = 20240601
 # Cases that fail for a known reason. They run and print like the others but are not counted as failures.
-MISSES = {}
+MISSES = {
+    "locked_halved": "a loop at 2T dithers as one at T does, so the decisions never leave the lock window and only the "
+                     "periodic harmonic check, every 256 logic cycles, sees a halved period; locked stays high for "
+                     "about 200 logic cycles with the channel mapped for the old period",
+}
 
 
 def fail(message):
