@@ -309,3 +309,47 @@ The band-0 cold starts lock within 12 reference cycles of their counts before th
 - Tracking in band 0 now starts between 2K and 3K, at fine 11 or more on every fitted line, where the calibration leaves it. A 5% shorter period at 400 MHz is 11.7 fine steps at tt, so period_step_shorter crossed no coarse boundary from a cold start there. It now runs at 300 MHz, where the slew after 32 equal decisions makes the carry down.
 
 The logic is 2,656 generic cells (`make rtl`, `synth -noabc`, commit 996a12f), against 2,620 at commit 02eb786.
+
+## Probes, cold lock and the lock window
+
+Each harmonic probe is now judged on its second fresh decision after its code goes out, which costs one logic cycle a probe.
+On the 20-cell line the first fresh decision already comes from the new code at ss: the 2T presets in band 1 on the ss fit at 385, 390, 395 and 400 MHz set lost and relock at T under either rule, and so does a loop locked at 200 MHz whose period halves.
+The margin shows on copies of the ss fit with the fine line's delay at code 0 stretched and the replica path with it (scratch copies of the 400 MHz and 385 MHz presets, model).
+With the first fresh decision the check passes the 2T lock at 400 MHz from a base of 4.1 ns, and with the second it sets lost at every base tried from 3.2 to 7.0 ns.
+The bench keeps the 4.2 ns copy at 400 MHz (harmonic_ss_400_2t_long_line), which fails on the previous rule.
+
+Until the first lock after an enable or a restart the output is not in use, so phase_map's walk_off input disables the walk clamp and the mapped codes go out at once.
+Manual mode keeps the walk, because the channel is in use there.
+The model bench now writes a word drawn from each cold start's seeded state before the enable (words 37 to 252 over the twelve starts).
+
+| Corner (model bench, `signoff sim signoff/distal.toml model`) | cold_lock, worst of 12 starts | Worst start |
+|---|---|---|
+| tt_027C_1v80 | 972 | 200 MHz, every seed (words 196, 61 and 252) |
+| ss_125C_1v71 | 952 | 200 MHz, every seed |
+| ff_n40C_1v89 | 1,076 | 200 MHz, every seed |
+
+Counts are reference cycles from the enable, with the limit at 1,200.
+The three seeds of each frequency lock at the same count, so the word no longer moves it.
+The logic bench's word 255 written before enable at 200 MHz on the ff fit locks after 1,074 reference cycles with the channel within a fine step of its mapping, where the walk took it to 3,168.
+
+The lock window now counts the tracking steps taken in one direction since the last step the other way, and leaving it clears locked.
+A slow drift turns the dither before it takes three steps one way, so it never leaves the window, while a step in the period does after three tracking steps of four decisions.
+Since locked now falls before a run of 32 equal decisions, the slew and the slip rule of 512 act in tracking after the first lock (lock_seen) instead of while locked.
+After the first lock since enable, P is averaged in tracking only, so a slew, a restart or a band handover keeps the channel at its last mapping instead of remapping it from search codes.
+The mapper still takes K as it stands, so the channel moves when a restart or a handover sets the nominal K and again after the calibration, while locked is low.
+
+| Case (logic bench, tt fit, word 64) | Locked falls | Locked again | Locked cycles with the channel wrong |
+|---|---|---|---|
+| locked_step_20, 20% longer period at 400 MHz | 9 | 132 | 9, all before the fall |
+| locked_handover, 20% longer period at 290 MHz, band 0 to 1 | 9 | 333 | 9, all before the fall |
+| locked_restart, at 300 MHz | 0 | 211 | 0 |
+| locked_halved, from 200 MHz | 200 | 383 | 200 (listed miss) |
+
+Counts are logic cycles after the change, and the channel is wrong when a path is more than a fine step from its mapping for the present period.
+The cases allow locked to stay high for 16 logic cycles after a change of period, the synchroniser and three tracking steps.
+The slews of 20% at 290 MHz now drop locked after 6 to 13 cycles (34 before), and the 5% steps after 9 and 10 (35 and 30).
+
+- A loop at 2T dithers exactly as one at T does, so a halved period never leaves the lock window, and only the periodic harmonic check (every 256 logic cycles) sees it. Locked stays high until that check sets lost, with set and reset half a new period off. locked_halved stays in the bench as a listed miss for this reason. A shorter check interval would shorten it, at the cost of more probe time in tracking.
+- lock_loss checked that locked falls 32 decisions after the detector sticks. It now checks that locked falls within three tracking steps (9 cycles) and that the slew starts after 32 decisions (34 cycles), with lost after 512 as before.
+
+The logic is 2,682 generic cells (`make rtl`, `synth -noabc`), against 2,656 before these changes.
