@@ -233,12 +233,12 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - A lock at 2T in band 1 on the ss fit at 385 to 400 MHz passes every harmonic check, and a loop locked at 200 MHz whose period halves stays at 2T for 600 cycles with set and reset 0.003 T apart. The second probe's first fresh decision still comes from an edge that crossed the 4.2 ns fine line on the old code.
      - blocker
      - Judge each probe on the second fresh decision after its code goes out. The shorter fine line widens the margin.
-     - Pending: logic bench cases with presets at 2T on the ss fit at 385, 390, 395 and 400 MHz, and a halved period from 200 MHz.
+     - Logic bench cases harmonic_ss_385_2t to harmonic_ss_400_2t and harmonic_halved_ss, which pass (model). On the 20-cell line the first fresh decision already catches them, so harmonic_ss_400_2t_long_line runs the 400 MHz preset with the fine line at 4.2 ns at code 0, which the first-decision rule passes at 2T from 4.1 ns and the second catches up to 7.0 ns (Logic notes, Probes, cold lock and the lock window).
    * - 2
      - Cold lock depends on the word, since locked waits for the channel's walk: word 255 written before enable at ff and 210 MHz takes 3,168 reference cycles, and word 192 exceeds 1,200 at 11 of 15 points. The model bench draws word 0 only.
      - major
      - Before the first lock the output is not in use, so the mapped codes are applied at once. The walk serves word writes while locked.
-     - Pending: model bench cold starts with a word drawn for each start state, and a logic bench case with word 255 at 200 MHz on the ff fit.
+     - Model bench cold starts with a word drawn for each start state (row cold_lock met at 972, 952 and 1,076 reference cycles at tt, ss and ff, model, `signoff sim` outside CI), and logic bench case cold_start_word_255_ff_200 (1,074, model).
    * - 3
      - The logic misses 10 ns at the slow corner by 10 ns on the stock flow (ss_100C_1v60 with a 5% derate, TNS -704 ns over 182 of 404 flip-flops). The mapper's 21-bit trial subtract, walk clamp and walk-end add form one ripple of about 24 full adders (20.97 ns).
      - blocker
@@ -298,4 +298,4 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - locked lags a large period change: a 20% shorter period leaves it high for 28 to 35 logic cycles with set and reset 0.37 T apart, a halved period for 132 to 194 cycles, and a restart or band handover maps the channel from band-search codes.
      - minor
      - Clear locked when the decisions leave the lock window, and freeze P outside tracking after the first lock.
-     - Pending: logic bench cases for the 20% and halved steps, a restart and a band handover.
+     - Logic bench cases locked_step_20, locked_restart and locked_handover, which pass (locked falls 9 logic cycles after a 20% step). locked_halved is a listed miss: a loop at 2T dithers as one at T does, so locked stays high with the channel wrong until the periodic harmonic check, 200 logic cycles.

@@ -212,9 +212,9 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 - `line` (`benches/line.sp`, `benches/line_post.py`): the receiver, div4, the whole master line, the master and replica paths into pd and two first-level mux inputs on every tap for the channel. Each band runs from input duty 40 and 60%, the master passes one pulse at n = 20 and the same pulse again at n = 60 (fine 0), and the bench prints the range of each band, the overlap of the two, the master path's high time at both ends of each band and the rise-fall difference a cell.
 - `detector` (`benches/detector.sp`, `benches/detector_post.py`): d and clk each through a receiver, a tap mux at tap 0 and a fine line into pd, every fine cell heavy as during calibration, where clk's low time is shortest. d walks from -8 to +6 ps in 1 ps steps and back to -6 ps at 400 MHz, from input duty 40 and 60%, and the bench prints the flip point and the aperture, the project's rows detector_offset and detector_aperture (at most 5 ps each). These rows keep their own deck. The fit's path deck brackets the flip point only between the skews its cycles happen to give pd: in the fit of the sweep's 400 MHz run at tt (commit 8dc5efe, schematic) it lay between -1.44 and -0.71 ps over both input duties, but between -1.44 and +1.33 ps at 60% input alone, so that deck does not measure the flip point to 1 ps at each duty, and its aperture is the bracket's width rather than a walk of d both ways.
 - `out_buffer` (`benches/out_buffer.sp`): the combiner, driven by set and reset at 400 MHz through inverters of the fine line's output size, into the output buffer and 1 pF. It prints the buffer's rise less fall delay, the project's row out_buffer_rise_fall (-10 to 10 ps), and, with set and reset together, the combiner's power with ck_en high and low and the peak of ck_out with ck_en low.
-- `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
+- `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each, each state with a phase word written before the enable. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
-- `logic` (`tests/logic`): the RTL's loops closed around the edge model in 43 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (none at present).
+- `logic` (`tests/logic`): the RTL's loops closed around the edge model in 53 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (locked_halved at present, since only the periodic harmonic check sees a halved period).
 
 The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes about 7 to 10 CPU-hours a corner:
 

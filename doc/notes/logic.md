@@ -330,7 +330,7 @@ The model bench now writes a word drawn from each cold start's seeded state befo
 
 Counts are reference cycles from the enable, with the limit at 1,200.
 The three seeds of each frequency lock at the same count, so the word no longer moves it.
-The logic bench's word 255 written before enable at 200 MHz on the ff fit locks after 1,074 reference cycles with the channel within a fine step of its mapping, where the walk took it to 3,168.
+The logic bench's word 255 written before enable at 200 MHz on the ff fit locks after 1,074 reference cycles with the channel within a fine step of its mapping, and on the previous logic it did not lock within 1,200.
 
 The lock window now counts the tracking steps taken in one direction since the last step the other way, and leaving it clears locked.
 A slow drift turns the dither before it takes three steps one way, so it never leaves the window, while a step in the period does after three tracking steps of four decisions.
