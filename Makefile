@@ -17,11 +17,11 @@ rtl: $(BUILD)/rtl/distal_logic.vvp $(BUILD)/rtl/synth.log
 
 $(BUILD)/rtl/distal_logic.vvp: rtl/*.sv benches/loop_top.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ -s loop_top benches/loop_top.sv rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/phase_map.sv
+	iverilog -g2012 -o $@ -s loop_top benches/loop_top.sv rtl/distal_arith.sv rtl/clock_gate.sv rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/phase_map.sv
 
 $(BUILD)/rtl/synth.log: rtl/*.sv
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $@ -p "read_slang rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/phase_map.sv; hierarchy -top distal_logic; synth -top distal_logic -noabc; stat"
+	yosys -q -l $@ -p "read_slang -U SYNTHESIS rtl/distal_arith.sv rtl/clock_gate.sv rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/phase_map.sv; hierarchy -top distal_logic; synth -top distal_logic -noabc; stat"
 
 # MAIN JOB
 # The loop run at one corner, with its lock-transient plot.

@@ -20,7 +20,8 @@ ROOT = simulate.ROOT
 # The reference frequency is a parameter of the bench, 400 MHz unless the run sets frequency_mhz.
 FREQUENCY_MHZ = float(os.environ.get("SIGNOFF_FREQUENCY_MHZ") or 400)
 PERIOD = 1e-6 / FREQUENCY_MHZ
-LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv", "rtl/phase_map.sv"]
+LOGIC_FILES = ["benches/loop_top.sv", "rtl/distal_arith.sv", "rtl/clock_gate.sv", "rtl/distal_logic.sv", "rtl/distal_ctrl.sv",
+               "rtl/phase_map.sv"]
 WINDOW = (20, 59)           # lock codes that the band search accepts
 START_ERROR = 150e-12       # preset distance from lock, early
 LOCK_COUNT = 4

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // Sequencer, master loop, calibration, channel control and register block of one DISTAL channel.
-module distal_ctrl (
+module distal_ctrl
+  import distal_arith::*;
+(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       early,
@@ -103,54 +105,6 @@ module distal_ctrl (
       all        = all | &group;
     end
     return {all, high_pair, high_pair | outer_pair, any[2], any[2] | low_pair, any[2] | any[1], |any, 1'b1};
-  endfunction
-
-  // RIPPLE ARITHMETIC
-  // Sums, differences and counts are written as ripple chains, two XOR gates
-  // and one multiplexer a bit, where the generic adder would build a carry tree.
-  function automatic logic [20:0] add(input logic [19:0] a, b, input logic carry);
-    logic [20:0] sum;
-    for (int i = 0; i < 20; i++) begin
-      sum[i] = a[i] ^ b[i] ^ carry;
-      carry  = a[i] ^ b[i] ? carry : a[i];
-    end
-    sum[20] = carry;
-    return sum;
-  endfunction
-
-  // {borrow, a - b}
-  function automatic logic [20:0] subtract(input logic [19:0] a, b);
-    logic [20:0] difference;
-    logic        borrow;
-    borrow = 1'b0;
-    for (int i = 0; i < 20; i++) begin
-      difference[i] = a[i] ^ b[i] ^ borrow;
-      borrow        = a[i] ^ b[i] ? b[i] : borrow;
-    end
-    difference[20] = borrow;
-    return difference;
-  endfunction
-
-  function automatic logic [9:0] increment(input logic [9:0] a);
-    logic [9:0] sum;
-    logic       carry;
-    carry = 1'b1;
-    for (int i = 0; i < 10; i++) begin
-      sum[i] = a[i] ^ carry;
-      carry  = a[i] & carry;
-    end
-    return sum;
-  endfunction
-
-  function automatic logic [9:0] decrement(input logic [9:0] a);
-    logic [9:0] difference;
-    logic       borrow;
-    borrow = 1'b1;
-    for (int i = 0; i < 10; i++) begin
-      difference[i] = a[i] ^ borrow;
-      borrow        = !a[i] & borrow;
-    end
-    return difference;
   endfunction
 
   // RESET SYNCHRONISER
@@ -845,6 +799,7 @@ module distal_ctrl (
     .coarse_sum      (coarse_held),
     .fine_sum        (fine_held),
     .k               (k_cal),
+    .start           (1'b1),
     .restart         (map_restart),
     .target_ideal    (),
     .set_ideal       (),

@@ -6,7 +6,7 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
-SOURCE = ROOT / "rtl" / "phase_map.sv"
+SOURCES = [ROOT / "rtl" / name for name in ("distal_arith.sv", "clock_gate.sv", "phase_map.sv")]
 CASES = ["reset_values", "hand_worked", "edge_cases", "random_cases", "inputs_latched"]
 SEED = 20240611
 
@@ -22,14 +22,15 @@ def outcomes(results_file):
 
 
 def test_phase_map_matches_reference(tmp_path, monkeypatch):
-    assert SOURCE.is_file(), f"missing {SOURCE}"
+    for source in SOURCES:
+        assert source.is_file(), f"missing {source}"
 
     # The runner hands its own search path to the simulator's Python.
     monkeypatch.syspath_prepend(str(LOGIC))
     results_file = tmp_path / "results.xml"
     runner = get_runner("icarus")
     runner.build(
-        sources=[SOURCE],
+        sources=SOURCES,
         hdl_toplevel="phase_map",
         build_dir=tmp_path,
         timescale=("1ns", "1ps"),

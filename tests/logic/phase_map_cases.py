@@ -17,7 +17,7 @@ def rtl_fine_max():
 
 
 SEED = 20240611
-CYCLES = 35          # load edge to load edge
+CYCLES = 40          # load edge to load edge
 WALK_LIMIT = 2048    # 32 fine steps, 1/64 step
 FINE_MAX = rtl_fine_max()
 
@@ -120,6 +120,7 @@ def drive_unknown(dut):
 async def start(dut, inputs):
     """Clock, reset and first inputs; returns at the falling edge of the release."""
     drive(dut, inputs)
+    dut.start.value = 1
     dut.restart.value = 0
     dut.rst_n.value = 0
     Clock(dut.clk, 10, unit="ns").start(start_high=False)
@@ -209,6 +210,7 @@ async def run_cases(dut, cases):
 async def reset_values(dut):
     """Outputs are known and at their reset values in reset, whatever the inputs."""
     drive_unknown(dut)
+    dut.start.value = 1
     dut.restart.value = 0
     dut.rst_n.value = 0
     await Timer(1, unit="ns")

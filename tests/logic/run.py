@@ -8,7 +8,7 @@ from xml.etree import ElementTree
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("phase_map.sv", "distal_ctrl.sv", "distal_logic.sv")]
+SOURCES = [ROOT / "rtl" / name for name in ("distal_arith.sv", "clock_gate.sv", "phase_map.sv", "distal_ctrl.sv", "distal_logic.sv")]
 CASES = ["reset_outputs",
          *[f"cold_start_{corner}_{mhz}" for corner in ("tt", "ss", "ff") for mhz in (200, 236, 300, 400)],
          "search_fails",
