@@ -251,17 +251,21 @@ module distal_ctrl
   assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
   assign probe_fine  = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
 
-  // RELOCK ADDER
+  // RELOCK COUNT
   // The relock count adds K/2 to F1 + M - RelockAim in band 1, or to 4 K in
-  // band 0, then takes K away a cycle at a time.
-  // Bit 13 of the difference is its sign.
-  logic [12:0] cal_work;       // relock count, then dividend and quotient
-  logic [13:0] shared_b, shared_sum;
-  logic        shared_carry;
+  // band 0, then takes K away a cycle at a time. The count is kept as a sum
+  // word and a carry word, which hold 2^14 over its value while relock_over
+  // is set, so a step is one carry-save row and a carry tree for the sign.
+  logic [12:0] cal_work;       // F1 + M - RelockAim or 4 K, then dividend and quotient
+  logic [13:0] relock_sum, relock_carry;
+  logic        relock_over, relock_fits, relock_tree;
+  logic [19:0] relock_trial_sum;
+  logic [20:0] relock_trial_carries;
 
-  assign shared_carry = phase != CalRound;
-  assign shared_b     = shared_carry ? ~{2'b0, k_cal} : {3'b0, k_cal[11:1]};
-  assign shared_sum   = 14'(add(20'({1'b0, cal_work}), 20'(shared_b), shared_carry));
+  assign {relock_trial_carries, relock_trial_sum} = save(20'(relock_sum), 20'(relock_carry), 20'(~{2'b0, k_cal}), 1'b1);
+  assign relock_tree = carry_out({relock_trial_sum[13:0], 6'b0}, {relock_trial_carries[13:0], 6'b0});
+  assign relock_fits = relock_over ? relock_trial_carries[14] && relock_tree
+                                   : relock_trial_carries[14] || relock_tree;
 
   // SEQUENCER
   logic [2:0] state_next, phase_next;
@@ -285,7 +289,6 @@ module distal_ctrl
   logic [9:0]  cal_sum, cal_sum_next;   // 16 (M + F1 - F2)
   logic [9:0]  fine_sum_total;
   logic        fine_subtract;
-  logic [12:0] cal_difference;
   logic [5:0]  cal_remainder, cal_divisor;
   logic [6:0]  remainder_shifted;
   logic [7:0]  remainder_difference;
@@ -301,7 +304,6 @@ module distal_ctrl
   assign count_down  = 4'(decrement(10'(count)));
 
   assign cal_sum_next         = fine_sum_total;
-  assign cal_difference       = shared_sum[12:0];
   assign remainder_shifted    = {cal_remainder, cal_work[11]};
   assign remainder_difference = 8'(subtract(20'(remainder_shifted), 20'(cal_divisor)));
 
@@ -416,9 +418,9 @@ module distal_ctrl
   assign mean_end         = cal_mean && count_zero && !cal_retry;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
-  assign relock_step      = cal_relock && !shared_sum[13] && !(&coarse);
-  assign relock_fail      = cal_relock && !shared_sum[13] && &coarse;
-  assign relock_done      = cal_relock && shared_sum[13];
+  assign relock_step      = cal_relock && relock_fits && !(&coarse);
+  assign relock_fail      = cal_relock && relock_fits && &coarse;
+  assign relock_done      = cal_relock && !relock_fits;
   // Tracking starts with the master back at (n1, F1) while the division runs
   // on, which it does in 12 cycles, before the first P of tracking is due.
   assign cal_restored     = mean_end && phase == CalMean2 && !mean_fail;
@@ -636,11 +638,19 @@ module distal_ctrl
       case (phase)
         CalMean1:  cal_work <= band ? 13'(add(20'({fine, 6'b0}), 20'((CalSteps - RelockAim) * 64), 1'b0))
                                     : 13'({k_cal, 2'b0});
-        CalRound:  cal_work <= cal_difference;
-        CalRelock: if (!shared_sum[13]) cal_work <= cal_difference;
         CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};
         default: ;
       endcase
+
+    if (in_calibrate && phase == CalRound) begin
+      relock_sum   <= {1'b0, cal_work};
+      relock_carry <= {3'b0, k_cal[11:1]};
+      relock_over  <= 1'b0;
+    end else if (in_calibrate && phase == CalRelock && relock_fits) begin
+      relock_sum   <= relock_trial_sum[13:0];
+      relock_carry <= relock_trial_carries[13:0];
+      relock_over  <= relock_tree;
+    end
 
     // restoring division by n2 - n1, one quotient bit a cycle
     if (dividing)          cal_remainder <= remainder_difference[7] ? remainder_shifted[5:0]
@@ -648,7 +658,7 @@ module distal_ctrl
     else if (in_calibrate) cal_remainder <= '0;
 
     if (in_calibrate && phase == CalRound)                           cal_divisor <= '0;
-    else if (in_calibrate && phase == CalRelock && !shared_sum[13]) cal_divisor <= 6'(increment(10'(cal_divisor)));
+    else if (in_calibrate && phase == CalRelock && relock_fits) cal_divisor <= 6'(increment(10'(cal_divisor)));
   end
 
   // ACQUISITION, HYSTERESIS AND REVERSALS

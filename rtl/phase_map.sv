@@ -146,7 +146,7 @@ module phase_map
   logic [17:0] period_held, product, set_ideal_work;
   logic [11:0] k_held;
   logic [7:0]  multiplier;
-  logic [17:0] divisor;
+  logic [18:0] divisor;                  // 2P for the wrap
   logic [5:0]  quotient;
   logic        converting, dividing, multiplying;
 
@@ -215,12 +215,11 @@ module phase_map
   // and the remainder is the dividend less 63 divisors. In 1/128 step the
   // period reads 2P, so the reset delay is the realised set delay plus P,
   // less 2P where that fits, which takes the wrap at one period.
-  logic [19:0] trial_divisor, trial_sum;
+  logic [19:0] trial_sum;
   logic [20:0] trial_carries;
   logic        trial_carry, fits;
 
-  assign trial_divisor = state == StateWrap ? {1'b0, period_held, 1'b0} : {2'b0, divisor};
-  assign {trial_carries, trial_sum} = save(sum_word, carry_word, ~trial_divisor, 1'b1);
+  assign {trial_carries, trial_sum} = save(sum_word, carry_word, ~{1'b0, divisor}, 1'b1);
   assign trial_carry = carry_out(trial_sum, trial_carries[19:0]);
   assign fits        = overflow ? trial_carries[20] && trial_carry : trial_carries[20] || trial_carry;
 
@@ -283,12 +282,13 @@ module phase_map
     end
 
     // The sum of n shifts out two bits a period step. The walk limits take
-    // its place until the clamp.
-    if (taking)                     divisor <= {8'b0, coarse_sum};
+    // its place until the clamp, and 2P waits there for the wrap.
+    if (taking)                     divisor <= {9'b0, coarse_sum};
     else if (state == StatePeriod)  divisor <= divisor >> 2;
     else if (state == StateMultiply && step == 3'd3)
-      divisor <= {2'b0, walk_down_exists, walk_top_down, walk_top_up};
-    else if (state == StateClamp || state == StateWrap) divisor <= {k_held, 6'b0};
+      divisor <= {3'b0, walk_down_exists, walk_top_down, walk_top_up};
+    else if (state == StateClamp || state == StateWrap) divisor <= {1'b0, k_held, 6'b0};
+    else if (state == StateRealise) divisor <= {period_held, 1'b0};
     else if (dividing)              divisor <= divisor >> 1;
 
     if (state == StatePeriod)
