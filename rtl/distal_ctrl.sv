@@ -220,24 +220,41 @@ module distal_ctrl
   // MASTER STEP WITH CARRY BY K
   // A carry moves the coarse code by one and the fine code by round(K), so the
   // delay changes by the step alone. A carry by the span of the line would
-  // reverse it.
+  // reverse it. The fine code less and plus round(K) are registered, so the
+  // four possible steps need only a constant added to a register. A step needs
+  // a fresh decision, which never comes in the cycle after a code change, so
+  // the registers always hold the codes in use. K reaches the carry a cycle
+  // after calibration writes it.
   logic              step_large;
-  logic signed [6:0] step_amount, fine_sum, fine_carried, carry_amount;
-  logic        [5:0] k_round;
+  logic signed [7:0] fine_less_k, fine_more_k;   // fine - round(K), fine + round(K)
+  logic signed [7:0] up_one, up_four, down_one, down_four;
   logic              carry_request, carry_up, carry_down;
+  logic              request_one, request_four, below_one, below_four;
   logic        [4:0] fine_stepped;
 
-  assign k_round       = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
-  assign step_amount   = decision ? (step_large ? 7'sd4 : 7'sd1) : (step_large ? -7'sd4 : -7'sd1);
-  assign fine_sum      = 7'(add(20'(fine), 20'(step_amount), 1'b0));
-  assign carry_request = fine_sum > FineMax;
-  assign carry_up      = carry_request && coarse != 6'd63;
-  assign carry_down    = fine_sum < 0 && coarse != 6'd0;
+  function automatic logic [4:0] fine_limit(input logic signed [7:0] code);
+    return code < 0 ? 5'd0 : code > FineMax ? 5'(FineMax) : code[4:0];
+  endfunction
 
-  // minus round(K) as its complement with a carry in
-  assign carry_amount  = carry_up ? ~{1'b0, k_round} : carry_down ? {1'b0, k_round} : 7'd0;
-  assign fine_carried  = 7'(add(20'(carry_amount), 20'(fine_sum), carry_up));
-  assign fine_stepped  = fine_carried < 0 ? 5'd0 : fine_carried > FineMax ? 5'(FineMax) : fine_carried[4:0];
+  always_ff @(posedge clk) begin
+    fine_less_k <= 8'(add(20'(fine), 20'({2'b11, ~k_cal[11:6]}), !k_cal[5]));
+    fine_more_k <= 8'(add(20'(fine), 20'(k_cal[11:6]), k_cal[5]));
+  end
+
+  assign request_one  = fine >= 5'(FineMax);          // fine + 1 above FineMax
+  assign request_four = fine >= 5'(FineMax - 3);
+  assign below_one    = fine == 5'd0;                 // fine - 1 below 0
+  assign below_four   = fine < 5'd4;
+
+  assign up_one    = request_one && coarse != 6'd63 ? fine_less_k + 8'sd1 : 8'(fine) + 8'sd1;
+  assign up_four   = request_four && coarse != 6'd63 ? fine_less_k + 8'sd4 : 8'(fine) + 8'sd4;
+  assign down_one  = below_one && coarse != 6'd0 ? fine_more_k - 8'sd1 : 8'(fine) - 8'sd1;
+  assign down_four = below_four && coarse != 6'd0 ? fine_more_k - 8'sd4 : 8'(fine) - 8'sd4;
+
+  assign carry_request = decision && (step_large ? request_four : request_one);
+  assign carry_up      = carry_request && coarse != 6'd63;
+  assign carry_down    = !decision && (step_large ? below_four : below_one) && coarse != 6'd0;
+  assign fine_stepped  = fine_limit(decision ? (step_large ? up_four : up_one) : (step_large ? down_four : down_one));
 
   // HARMONIC PROBES
   // The master is probed at P/2 - 2K and P/2 + 2K with P = n K + F of the codes
@@ -407,12 +424,12 @@ module distal_ctrl
   assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
   assign start_two        = cal_start && !band && fine != FineMax && coarse >= 6'd18;
   assign start_down       = start_two
-                         || cal_start && band && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
+                         || cal_start && band && fine_more_k <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
   assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
-  assign mean_out         = cal_mean && fresh && (fine_sum < 0 || fine_sum > FineMax);
-  assign cal_retry        = mean_out && phase == CalMean1 && start_moved && fine_sum > FineMax;
+  assign mean_out         = cal_mean && fresh && (decision ? request_one : below_one);
+  assign cal_retry        = mean_out && phase == CalMean1 && start_moved && decision;
   assign mean_fail        = mean_out && !cal_retry;
   assign mean_step        = cal_mean && fresh && !mean_out;
   assign mean_end         = cal_mean && count_zero && !cal_retry;
