@@ -525,6 +525,15 @@ module distal_ctrl
 
   assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1, down by 2 with start_two
 
+  // Each move of the coarse code is formed beside the others from the register,
+  // which keeps the selection logic off the carry chain.
+  logic [5:0] coarse_up_one, coarse_up_four, coarse_down_one, coarse_down_two;
+
+  assign coarse_up_one   = 6'(increment(10'(coarse)));
+  assign coarse_up_four  = {4'(increment(10'(coarse[5:2]))), coarse[1:0]};
+  assign coarse_down_one = 6'(decrement(10'(coarse)));
+  assign coarse_down_two = {5'(decrement(10'(coarse[5:1]))), coarse[0]};
+
   always_comb begin
     coarse_next = coarse;
     if (write_coarse)     coarse_next = reg_wdata[5:0];
@@ -533,8 +542,8 @@ module distal_ctrl
     else if (load_start)  coarse_next = 6'(SearchStart);
     else if (load_end)    coarse_next = 6'(SearchEnd);
     else if (coarse_move || (step_request && (carry_up || carry_down)))
-      coarse_next = 6'(add(20'(coarse), 20'({{3{coarse_back}}, coarse_back || coarse_up4, coarse_back,
-                                              coarse_back && !start_two || !coarse_back && !coarse_up4}), 1'b0));
+      coarse_next = coarse_back ? (start_two ? coarse_down_two : coarse_down_one)
+                                : (coarse_up4 ? coarse_up_four : coarse_up_one);
 
     fine_next = fine;
     if (write_fine)            fine_next = reg_wdata > FineMax ? 5'(FineMax) : reg_wdata[4:0];
