@@ -259,14 +259,15 @@ module distal_ctrl
   // HARMONIC PROBES
   // The master is probed at P/2 - 2K and P/2 + 2K with P = n K + F of the codes
   // saved before the check. A lock at 2T reads early then late there, which a
-  // lock at T never reads for any high time of the master path.
-  logic [5:0] saved_coarse, probe_low;
-  logic [4:0] saved_fine, probe_fine;
+  // lock at T never reads for any high time of the master path. The first
+  // probe's codes are formed from the codes as they are saved.
+  logic [5:0] saved_coarse, probe_low, probe_low_next;
+  logic [4:0] saved_fine, probe_fine, probe_fine_next;
   logic [6:0] probe_twice;        // 2 (P/2 - n/2 K) + 1, in fine steps
 
-  assign probe_low   = |saved_coarse[5:2] ? {1'b0, 4'(decrement(10'(saved_coarse[5:2]))), saved_coarse[1]} : 6'd0;
-  assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
-  assign probe_fine  = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
+  assign probe_low_next  = |coarse[5:2] ? {1'b0, 4'(decrement(10'(coarse[5:2]))), coarse[1]} : 6'd0;
+  assign probe_twice     = 7'(add(20'(fine), 20'(k_cal[11:6] & {6{coarse[0]}}), 1'b1));
+  assign probe_fine_next = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
 
   // RELOCK COUNT
   // The relock count adds K/2 to F1 + M - RelockAim in band 1, or to 4 K in
@@ -572,6 +573,8 @@ module distal_ctrl
     if (save_codes) begin
       saved_coarse <= coarse;
       saved_fine   <= fine;
+      probe_low    <= probe_low_next;
+      probe_fine   <= probe_fine_next;
     end
   end
 
