@@ -163,7 +163,13 @@ module distal_ctrl
   assign write_kcal_high = manual && write_low[AddrKcalHigh];
 
   // CONTROL REGISTERS
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  // The register block clocks only while the bus is in use or a restart
+  // pulse has to clear.
+  logic register_clk;
+
+  distal_clock_gate register_gate (.clk, .enable(reg_en || restart), .gclk(register_clk));
+
+  always_ff @(posedge register_clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       enable     <= 1'b0;
       manual     <= 1'b0;
@@ -196,7 +202,7 @@ module distal_ctrl
   assign read_high        = reg_addr[1] ? read_kcal : read_coarse_fine;
   assign read_value       = reg_addr[2] ? read_high : read_low;
 
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  always_ff @(posedge register_clk or negedge rst_core_n) begin
     if (!rst_core_n)      reg_rdata <= '0;
     else if (read_strobe) reg_rdata <= !reg_addr[3] ? read_value
                                      : reg_addr[2:0] == 3'd0 ? lock_limit : 8'h00;
@@ -221,11 +227,12 @@ module distal_ctrl
   // A carry moves the coarse code by one and the fine code by round(K), so the
   // delay changes by the step alone. A carry by the span of the line would
   // reverse it. The fine code less and plus round(K) are registered, so the
-  // four possible steps need only a constant added to a register. A step needs
-  // a fresh decision, which never comes in the cycle after a code change, so
-  // the registers always hold the codes in use. K reaches the carry a cycle
-  // after calibration writes it.
-  logic              step_large;
+  // four possible steps need only a constant added to a register, which is
+  // written in the cycle after the fine code or K moves. A step needs a fresh
+  // decision, which never comes in the cycle after a code change, so the
+  // registers always hold the codes in use. K reaches the carry a cycle after
+  // calibration writes it.
+  logic              step_large, k_moved, code_moved;
   logic signed [7:0] fine_less_k, fine_more_k;   // fine - round(K), fine + round(K)
   logic signed [7:0] up_one, up_four, down_one, down_four;
   logic              carry_request, carry_up, carry_down;
@@ -236,7 +243,11 @@ module distal_ctrl
     return code < 0 ? 5'd0 : code > FineMax ? 5'(FineMax) : code[4:0];
   endfunction
 
-  always_ff @(posedge clk) begin
+  logic step_clk;
+
+  distal_clock_gate step_gate (.clk, .enable(code_moved || k_moved), .gclk(step_clk));
+
+  always_ff @(posedge step_clk) begin
     fine_less_k <= 8'(add(20'(fine), 20'({2'b11, ~k_cal[11:6]}), !k_cal[5]));
     fine_more_k <= 8'(add(20'(fine), 20'(k_cal[11:6]), k_cal[5]));
   end
@@ -568,13 +579,43 @@ module distal_ctrl
   end
 
   // The codes saved before a probe or a calibration are written in every
-  // other state, so they need no reset.
-  always_ff @(posedge clk) begin
-    if (save_codes) begin
-      saved_coarse <= coarse;
-      saved_fine   <= fine;
-      probe_low    <= probe_low_next;
-      probe_fine   <= probe_fine_next;
+  // other state, so they need no reset. Their clock runs only where the saved
+  // codes or the probe codes would change.
+  logic saved_clk;
+
+  distal_clock_gate saved_gate (
+    .clk,
+    .enable (save_codes && (coarse != saved_coarse || fine != saved_fine || k_moved)),
+    .gclk   (saved_clk)
+  );
+
+  always_ff @(posedge saved_clk) begin
+    saved_coarse <= coarse;
+    saved_fine   <= fine;
+    probe_low    <= probe_low_next;
+    probe_fine   <= probe_fine_next;
+  end
+
+  // K BANK
+  logic k_write, k_clk;
+
+  assign k_write = write_kcal_low || write_kcal_high || band_first || band_up || k_divided;
+
+  distal_clock_gate k_gate (.clk, .enable(k_write), .gclk(k_clk));
+
+  always_ff @(posedge k_clk or negedge rst_core_n) begin
+    if (!rst_core_n) k_cal <= 12'(KReset);
+    else             k_cal <= k_next;
+  end
+
+  // A code or K written at the last edge
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      k_moved    <= 1'b0;
+      code_moved <= 1'b0;
+    end else begin
+      k_moved    <= k_write;
+      code_moved <= code_change;
     end
   end
 
@@ -597,7 +638,6 @@ module distal_ctrl
       band         <= 1'b0;
       coarse       <= '0;
       fine         <= '0;
-      k_cal        <= 12'(KReset);
       cal          <= 1'b0;
       settle       <= '0;
       m_coarse     <= '0;
@@ -609,7 +649,6 @@ module distal_ctrl
       band   <= band_next;
       coarse <= coarse_next;
       fine   <= fine_next;
-      k_cal  <= k_next;
       cal    <= cal_next;
       if (output_update || band_next != band || cal_next != cal) settle <= 2'(StaleDecisions);
       else if (settle != 2'd0) settle <= {settle[1] && settle[0], !settle[0]};
@@ -657,9 +696,14 @@ module distal_ctrl
   end
 
   // CALIBRATION DATAPATH
-  // Each register is set in calibration before it is read, so none has a reset.
-  always_ff @(posedge clk) begin
-    if (!in_calibrate || cal_retry)                  cal_sum <= 10'(CalSteps * 16);
+  // Each register is set in calibration before it is read, so none has a
+  // reset. The bank clocks only in calibration and through the division.
+  logic calibration_clk;
+
+  distal_clock_gate calibration_gate (.clk, .enable(in_calibrate || dividing), .gclk(calibration_clk));
+
+  always_ff @(posedge calibration_clk) begin
+    if (phase == CalStart || cal_retry)              cal_sum <= 10'(CalSteps * 16);
     else if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
 
     if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};
@@ -797,8 +841,6 @@ module distal_ctrl
       mean_count     <= '0;
       coarse_total   <= '0;
       fine_total     <= '0;
-      coarse_held    <= '0;
-      fine_held      <= '0;
       period_tracked <= 1'b0;
     end else begin
       if (track_entry || period_done) begin
@@ -810,13 +852,23 @@ module distal_ctrl
         coarse_total <= coarse_total_next;
         fine_total   <= fine_total_next;
       end
-      if (period_done) begin
-        coarse_held <= coarse_total_next;
-        fine_held   <= fine_total_next;
-      end
 
       if (!in_track && !probing) period_tracked <= 1'b0;
       else if (period_done)      period_tracked <= 1'b1;
+    end
+  end
+
+  logic held_clk;
+
+  distal_clock_gate held_gate (.clk, .enable(period_done), .gclk(held_clk));
+
+  always_ff @(posedge held_clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      coarse_held <= '0;
+      fine_held   <= '0;
+    end else begin
+      coarse_held <= coarse_total_next;
+      fine_held   <= fine_total_next;
     end
   end
 
@@ -831,6 +883,32 @@ module distal_ctrl
   // after valid and are unused here, so synthesis drops all but the set delay.
   // The first P of tracking restarts the mapper, which saves up to a mapping
   // before locked.
+  // The mapper runs only after its inputs have moved: a new word, a new K, a
+  // P from a block that may differ from the last one, or a result that the
+  // walk clamped. Two blocks with the same codes throughout give the same P,
+  // so a P is new only if a code moved in its block or the block before.
+  logic map_due, moved_block, moved_last;
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      map_due     <= 1'b0;
+      moved_block <= 1'b0;
+      moved_last  <= 1'b0;
+    end else begin
+      if (write_phase || k_moved || period_done && (moved_block || moved_last || code_moved)
+          || map_ready && walk_clamped)
+        map_due <= 1'b1;
+      else if (map_load)
+        map_due <= 1'b0;
+      if (period_done) begin
+        moved_block <= code_moved;
+        moved_last  <= moved_block || code_moved;
+      end else if (code_moved) begin
+        moved_block <= 1'b1;
+      end
+    end
+  end
+
   phase_map #(.FineMax(FineMax)) mapper (
     .clk,
     .rst_n           (rst_core_n),
@@ -838,7 +916,7 @@ module distal_ctrl
     .coarse_sum      (coarse_held),
     .fine_sum        (fine_held),
     .k               (k_cal),
-    .start           (1'b1),
+    .start           (map_due),
     .restart         (map_restart),
     .target_ideal    (),
     .set_ideal       (),

@@ -49,6 +49,7 @@ HANDOVER_LIMIT = 1200                   # reference cycles from a release at the
 SLEW_RELOCK_LIMIT = 200                 # logic cycles from a 20% period step to locked
 RELEASE_LOCK_LIMIT = 100                # logic cycles from a release 120 ps early to locked
 CHANNEL_SETTLE = 80                     # logic cycles, past a block of P, its product and two mappings
+MAPPING_CYCLES = 40                     # mapper load to load
 
 # LINE FIGURES
 # Each corner's line is fitted to its line and detector decks (tests/cases). The
@@ -1140,7 +1141,11 @@ async def mapping(dut):
 
 @cocotb.test()
 async def word_write_phases(dut):
-    """A one-word change written at every cycle of the mapper's period reaches the channel."""
+    """A one-word change written at every cycle of a mapping, and just after it, reaches the channel.
+
+    The mapper idles once its result is out, so a second write of the same word
+    starts the mapping that the change then meets.
+    """
     clock = await begin_open(dut)
     await preset(dut, coarse=35, fine=2, k_steps=3.6)
     period, k = held_period(35, 2, 3.6)
@@ -1148,15 +1153,14 @@ async def word_write_phases(dut):
     assert first != second
 
     missed = []
-    for offset in range(27):
+    for offset in range(MAPPING_CYCLES + 2):
         await write(dut, PHASE, 10)
         now = await settle_channel(dut)
         assert (now["set"], now["reset"]) == first
-        while True:
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            if bits(dut.ctrl.map_valid):
-                break
+        await write(dut, PHASE, 10)
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        assert not bits(dut.ctrl.map_due), "the mapper did not take the rewritten word at the next edge"
         for _ in range(offset):
             await FallingEdge(dut.clk)
         await write(dut, PHASE, 11)
