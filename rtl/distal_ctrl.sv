@@ -316,7 +316,6 @@ module distal_ctrl
 
   // calibration datapath
   logic [9:0]  cal_sum, cal_sum_next;   // 16 (M + F1 - F2)
-  logic [9:0]  fine_sum_total;
   logic        fine_subtract;
   logic [5:0]  cal_remainder, cal_divisor;
   logic [6:0]  remainder_shifted;
@@ -332,7 +331,6 @@ module distal_ctrl
   assign count_up    = 4'(increment(10'(count)));
   assign count_down  = 4'(decrement(10'(count)));
 
-  assign cal_sum_next         = fine_sum_total;
   assign remainder_shifted    = {cal_remainder, cal_work[11]};
   assign remainder_difference = 8'(subtract(20'(remainder_shifted), 20'(cal_divisor)));
 
@@ -824,17 +822,27 @@ module distal_ctrl
   logic [8:0] fine_total, fine_total_next, fine_held;
   logic       mean_run, period_done, period_tracked, map_restart;
 
-  assign coarse_total_next = 10'(add(20'(coarse_total), 20'(coarse), 1'b0));
-  assign fine_total_next   = fine_sum_total[8:0];
+  // Each sum ripples through its low bits only. The carry out of them picks
+  // the high bits as they stand or one up (or one down for the calibration's
+  // difference), which are formed beside the ripple.
+  logic [6:0] coarse_low;
+  logic [5:0] fine_low, cal_low;
+
+  assign coarse_low        = 7'(add(20'(coarse_total[5:0]), 20'(coarse), 1'b0));
+  assign coarse_total_next = {coarse_low[6] ? 4'(increment(10'(coarse_total[9:6]))) : coarse_total[9:6],
+                              coarse_low[5:0]};
+  assign fine_low          = 6'(add(20'(fine_total[4:0]), 20'(fine), 1'b0));
+  assign fine_total_next   = {fine_low[5] ? 4'(increment(10'(fine_total[8:5]))) : fine_total[8:5], fine_low[4:0]};
   assign mean_run          = !in_check && !in_calibrate && !track_entry;
   assign period_done       = mean_run && &mean_count;
   assign map_restart       = period_done && in_track && !period_tracked;
 
-  // The fine sum is held during calibration, so it lends its adder to the
-  // calibration's sum.
-  assign fine_subtract  = in_calibrate && phase == CalMean2;
-  assign fine_sum_total = 10'(add(20'(in_calibrate ? cal_sum : {1'b0, fine_total}),
-                                  20'({10{fine_subtract}} ^ 10'(fine)), fine_subtract));
+  // The calibration's sum adds F1 and takes away F2.
+  assign fine_subtract = phase == CalMean2;
+  assign cal_low       = 6'(add(20'(cal_sum[4:0]), 20'({5{fine_subtract}} ^ fine), fine_subtract));
+  assign cal_sum_next  = {cal_low[5] == fine_subtract ? cal_sum[9:5]
+                          : cal_low[5] ? 5'(increment(10'(cal_sum[9:5]))) : 5'(decrement(10'(cal_sum[9:5]))),
+                          cal_low[4:0]};
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
