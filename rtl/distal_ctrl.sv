@@ -957,12 +957,26 @@ module distal_ctrl
                        || reset_tap != r_coarse || reset_fine_code != r_fine;
   assign channel_quiet  = !map_ready && !load_request && !ch_load;
 
+  logic channel_clk;
+
+  distal_clock_gate channel_gate (.clk, .enable(map_ready), .gclk(channel_clk));
+
+  always_ff @(posedge channel_clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      s_coarse <= '0;
+      s_fine   <= '0;
+      r_coarse <= '0;
+      r_fine   <= '0;
+    end else begin
+      s_coarse <= set_tap;
+      s_fine   <= set_fine_code;
+      r_coarse <= reset_tap;
+      r_fine   <= reset_fine_code;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      s_coarse       <= '0;
-      s_fine         <= '0;
-      r_coarse       <= '0;
-      r_fine         <= '0;
       load_request   <= 1'b0;
       ch_load        <= 1'b0;
       map_tracked    <= 1'b0;
@@ -971,12 +985,6 @@ module distal_ctrl
     end else begin
       load_request <= map_ready && channel_change;
       ch_load      <= load_request;
-      if (map_ready) begin
-        s_coarse <= set_tap;
-        s_fine   <= set_fine_code;
-        r_coarse <= reset_tap;
-        r_fine   <= reset_fine_code;
-      end
 
       if (!in_track && !probing) map_tracked <= 1'b0;
       else if (map_load)         map_tracked <= period_tracked;
@@ -1024,7 +1032,16 @@ module distal_ctrl
   assign set_held_next    = ch_load_last ? s_coarse[5:3] : set_held;
   assign reset_held_next  = ch_load_last ? r_coarse[5:3] : reset_held;
 
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  // The bank clocks only while a code goes out, loads or has just loaded.
+  logic line_clk;
+
+  distal_clock_gate line_gate (
+    .clk,
+    .enable (output_update || m_load || m_load_last || map_ready || ch_load || ch_load_last),
+    .gclk   (line_clk)
+  );
+
+  always_ff @(posedge line_clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       master_held  <= '0;
       set_held     <= '0;
