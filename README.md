@@ -194,7 +194,7 @@ Entering tracking clears the period average P. Locked is set after LOCKCNT decis
 
 ck_en enables the RS-latch combiner. It is low from reset and while CTRL.enable is low. It rises as ch_load falls after the channel's first load of codes mapped from a P measured in tracking, which is the load before locked first rises, so every holding register has seen path edges under that load. If that mapping changes no code, ck_en rises in the next cycle. It then stays high until a reset or a disable, so ck_out stays low until the channel has been mapped.
 
-The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK), held at 20 for a K above that. The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 35 logic cycles with one adder and one subtractor, one quotient bit a cycle, and the channel takes every result. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
+The set path takes u = w P / 256 with the coarse tap floor(u/K) and the fine code round(u - kK), held at 20 for a K above that. The reset path starts from the set path's realised delay kK + f, adds the unrounded P/2 and rounds only its own fine code, so the two paths share one rounding. P is kept as the sums of n and F over the last block of 16 decisions. The mapper (`rtl/phase_map.sv`) multiplies them out by K and computes the codes over 40 logic cycles on a sum word and a carry word, two multiplier bits or one quotient bit a cycle, and the channel takes every result. It runs only after the word, K or P may have moved, or while a walk is under way, and its clock stops in between. A word write walks the channel in steps of at most 32 fine codes. Each change is loaded by ch_load a cycle after the codes settle. The line enables cover every tap that a holding register may still select until one cycle after ch_load, so a path never loses its edges while its register waits to load.
 ## Runs
 
 Every timing deck runs with the default truncation tolerance, device bypass off and 1e12 ohm from every node to ground, so that the operating point is found at ff_n40C_1v89, where nodes that only off transistors reach have next to no conductance. The step limit is 5 ps unless a deck's own convergence check allows more, and each deck's check is one row of the table in `doc/notes/convergence.md`: halving the limit must move every figure by less than a tenth of its margin, and by less than 2 ps where the figure is an offset between two long paths.
@@ -239,7 +239,7 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 - The coarse cell is two identical NAND2 stages, and the band capacitor is split in halves on the two stage outputs. Every edge then passes one stack pull-down and one pfet pull-up on equal loads, so the n/p ratio cancels at every corner. The previous cell, an enable NAND2 driving an inverter with the whole band load on the NAND2's output, narrowed a high pulse by 25 to 36 ps a cell in the heavier bands of the four-band design at ss and lost the edge in band 1 (`doc/notes/line_blocks.md`).
 - ck_ref must run over at least two edges while rst_n is low, because div4 clears its flip-flops on its clock. A shorter reset left a runt ck_ctl pulse as rst_n rose.
 - The harmonic check probes twice, at P/2 - 2K and P/2 + 2K, because the master path's high time runs from about 0.4 to 0.7 T over the bands and input duties, which a single probe at n/3 cannot tell from 2T.
-- The phase mapping runs over 35 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path.
+- The phase mapping runs over 40 logic cycles in its own block, because the first loop's single-cycle mapping was a 442-gate path. Its sums and remainders stay in carry-save form and turn binary five bits a cycle, because the flow maps every ripple bit to a full adder cell of about 1 ns at the slow corner.
 - The fine line's base delay is about 2.0 ns at tt (99 ps a cell) and 2.7 ns at ss (scratch deck of the mux and fine line), about a period at 400 MHz. The replica path cancels it, but every path holds two edges in flight at once, so a new channel code reaches ck_out up to about 4.5 periods after the logic changes it (ss, loop bench of the four-band design): half a period to ch_load, up to a period to the register's capture on its path's edge, and the edges already inside the path.
 - The lock count starts at the first reversal in tracking, not at the start of tracking, so that a short LOCKCNT does not declare lock while the master still slews from the end of acquisition (logic bench case preset_release on the fitted tt line).
 - The period mean's serial product waits while a harmonic check runs, so P holds through the probes (logic bench case periodic_check on the fitted tt line).

@@ -172,18 +172,18 @@ The edge model already held the old code while load was low, so it is unchanged,
 ## Reset values and the mapper
 
 Every path code resets to tap 0 and fine 0, as the holding registers do, and so does the master's working code (COARSE and FINE read 0 after reset).
-P resets to zero, so the channel stays at (0, 0) until the first block of decisions after a preset has been mapped, which takes up to 16 + 35 + 35 cycles.
+P resets to zero, so the channel stays at (0, 0) until the first block of decisions after a preset has been mapped, which takes up to 16 + 40 + 40 cycles.
 The bench's settle_channel now waits 80 stable cycles, because with the old 60 it returned before the first mapping in mapping, word_write_phases, word_walk and manual_from_reset.
 
 The channel takes every mapper result, so the applied P, K and ideal delay and the remap rule have gone.
-P is held as the sums of n and F over the last block of 16 decisions, and the mapper multiplies them out by K in ten cycles of its own adder before w P / 256, so a mapping takes 35 cycles.
+P is held as the sums of n and F over the last block of 16 decisions, and the mapper multiplies them out by K before w P / 256, so a mapping takes 40 cycles (35 before the timing work below).
 The walk starts from the last published set delay, which lets the logic restart the mapper at any cycle.
 With P frozen through a probe and the word unchanged, every result there repeats the codes in place, so nothing needs suppressing during a check.
 
 ## Lock and tracking entry
 
 Entering tracking clears the block of P, and locked waits until a mapping whose inputs held a P of tracking, the word as it stands and no walk step left has been applied and ch_load has fallen.
-The first P of tracking restarts the mapper, so locked comes about 56 cycles after tracking starts.
+The first P of tracking restarts the mapper, so locked comes about 61 cycles after tracking starts (56 with the 35-cycle mapper).
 Tracking now starts when calibration restores (n1, F1), and the 12 cycles of the division run in tracking, before the first P is due.
 
 - The flag that marks the mapper's inputs as taken in tracking was not cleared when tracking ended. After a slew, locked rose 18 cycles after falling, from a mapping of the period before the step. The flag now clears with the others.
@@ -309,3 +309,47 @@ The band-0 cold starts lock within 12 reference cycles of their counts before th
 - Tracking in band 0 now starts between 2K and 3K, at fine 11 or more on every fitted line, where the calibration leaves it. A 5% shorter period at 400 MHz is 11.7 fine steps at tt, so period_step_shorter crossed no coarse boundary from a cold start there. It now runs at 300 MHz, where the slew after 32 equal decisions makes the carry down.
 
 The logic is 2,656 generic cells (`make rtl`, `synth -noabc`, commit 996a12f), against 2,620 at commit 02eb786.
+
+## Timing and clock gating
+
+The stock flow missed setup at the slow corner (ss_100C_1v60, 5% derate, 10 ns) by 10.18 ns on 182 of 404 flip-flops. The flow extracts every sum or difference into full adder cells, whatever structure the RTL gives it, and sky130_fd_sc_hd__fa_1 takes about 1 ns a bit at that corner, so a 20-bit ripple alone takes 20 ns. A carry tree that forms no sum bit survives as a tree. The arithmetic was rebuilt on that basis.
+
+- The mapper keeps its sums as a sum word and a carry word. P and w P / 256 take two multiplier bits a cycle through two carry-save rows, and the two bits that fall out are exact apart from one carry, which enters the next step. A pair turns binary five bits a cycle in the same registers.
+- The divisions keep the remainder as a pair with a flag for a sum word and carry word that hold 2^20 over it. A trial is one carry-save row with the divisor, and its sign comes from a carry tree of five levels. The quotient and remainders are those of the restoring division before.
+- The walk clamp compares the binary product with both limits by carry trees, the limits formed during the product and held in the divisor register.
+- The realised set delay 2u - r + 128f and the reset path's P come from two carry-save rows, and the wrap is a division step with 2P.
+- The relock count is a pair of the same kind, and each step is a row and a tree.
+- The master step takes the fine code less and plus round(K) from registers written the cycle after the fine code or K moves. A step needs a fresh decision, which never comes in the cycle after a code change. K reaches the carry one cycle after calibration writes it.
+- The coarse moves, the probe codes and the high bits of the mean and calibration sums are formed beside the carry chains rather than after them.
+
+Unsized timing of the flow's synthesis netlist (`make synth` of OpenROAD-flow-scripts with the review's settings, then OpenSTA on 1_2_yosys.v with ideal clocks, 0.2 ns uncertainty, 2 ns input and output delays and the derate):
+
+| Run | Worst setup, slow, 10 ns | Worst at 8 ns | Worst hold, fast |
+|---|---|---|---|
+| Before (commit fd86ed6) | -12.77 ns (mapper remainder) | | -0.01 ns |
+| After, register to register | +0.18 ns (fine code to m_coarse and m_fine) | -1.82 ns (same path) | -0.01 ns |
+| After, reset recovery | -2.77 ns | | |
+
+The recovery figure is the reset synchroniser's flip-flop driving about 280 reset pins unbuffered, which the flow's buffering removes. The 8 ns aim is missed by the master code path (fine code, next code, output update, then m_coarse, m_fine, line_en, settle and the line enable gate's enable) and by less than 0.3 ns on slewing, window_left, coarse_total and the mapper's sum word. It is met elsewhere. The mapping's latency grew from 35 to 40 cycles, which took the cold starts of the logic bench 20 reference cycles later (1,086 at most, on the ff line at 200 MHz).
+
+Idle banks have their own clock gate (`rtl/clock_gate.sv`, the kit's sky130_fd_sc_hd__dlclkp_1 in the flow):
+
+| Bank | Flip-flops | Enable | Duty in tracking |
+|---|---|---|---|
+| Mapper | 171 | running, or start, restart or valid | 1.0 |
+| Calibration and relock | 64 | calibration or the division | 0 |
+| Register block | 28 | reg_en or the restart pulse | 0 |
+| Channel codes | 22 | a mapper result | 0.025 |
+| Saved and probe codes | 21 | saving, with a code or K that moved | 0.13 |
+| Held sums | 19 | end of a block | 0.06 |
+| Line enables | 18 | a code out, loading or just loaded | 0.47 |
+| Fine less and plus round(K) | 13 | a fine code or K that moved | 0.15 |
+| K | 12 | a K write | 0 |
+| Ungated | 123 | | 1.0 |
+
+The duties are from the cold start at 300 MHz on the fitted tt line, over 4,000 logic cycles after locked. The model's detector noise moves the master 583 times in that span, so P changes in nearly every block and the mapper never idles. The flip-flops clocked on an average cycle come to about 309 there, against 404 before, and to 123 and nine gates when the codes hold still. The power was not measured, and at about 8 uW a flip-flop (pins and tree) the target of 0.5 mW is not reached.
+
+The flow maps OPENROAD_CLKGATE to the latch cell only with `-D OPENROAD_CLKGATE` among its Verilog defines. Without it the platform's file passes the clock through and every gate disappears.
+
+The logic is 3,891 generic cells (`make rtl`) against 2,656, with 491 flip-flops against 404. The carry-save rows and carry trees are larger than the ripples they replace, and the relock pair, the walk limits and the step registers are new.
+
