@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // Sequencer, master loop, calibration, channel control and register block of one DISTAL channel.
-module distal_ctrl (
+module distal_ctrl
+  import distal_arith::*;
+(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       early,
@@ -105,54 +107,6 @@ module distal_ctrl (
     return {all, high_pair, high_pair | outer_pair, any[2], any[2] | low_pair, any[2] | any[1], |any, 1'b1};
   endfunction
 
-  // RIPPLE ARITHMETIC
-  // Sums, differences and counts are written as ripple chains, two XOR gates
-  // and one multiplexer a bit, where the generic adder would build a carry tree.
-  function automatic logic [20:0] add(input logic [19:0] a, b, input logic carry);
-    logic [20:0] sum;
-    for (int i = 0; i < 20; i++) begin
-      sum[i] = a[i] ^ b[i] ^ carry;
-      carry  = a[i] ^ b[i] ? carry : a[i];
-    end
-    sum[20] = carry;
-    return sum;
-  endfunction
-
-  // {borrow, a - b}
-  function automatic logic [20:0] subtract(input logic [19:0] a, b);
-    logic [20:0] difference;
-    logic        borrow;
-    borrow = 1'b0;
-    for (int i = 0; i < 20; i++) begin
-      difference[i] = a[i] ^ b[i] ^ borrow;
-      borrow        = a[i] ^ b[i] ? b[i] : borrow;
-    end
-    difference[20] = borrow;
-    return difference;
-  endfunction
-
-  function automatic logic [9:0] increment(input logic [9:0] a);
-    logic [9:0] sum;
-    logic       carry;
-    carry = 1'b1;
-    for (int i = 0; i < 10; i++) begin
-      sum[i] = a[i] ^ carry;
-      carry  = a[i] & carry;
-    end
-    return sum;
-  endfunction
-
-  function automatic logic [9:0] decrement(input logic [9:0] a);
-    logic [9:0] difference;
-    logic       borrow;
-    borrow = 1'b1;
-    for (int i = 0; i < 10; i++) begin
-      difference[i] = a[i] ^ borrow;
-      borrow        = !a[i] & borrow;
-    end
-    return difference;
-  endfunction
-
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
   logic       rst_core_n;
@@ -209,7 +163,13 @@ module distal_ctrl (
   assign write_kcal_high = manual && write_low[AddrKcalHigh];
 
   // CONTROL REGISTERS
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  // The register block clocks only while the bus is in use or a restart
+  // pulse has to clear.
+  logic register_clk;
+
+  distal_clock_gate register_gate (.clk, .enable(reg_en || restart), .gclk(register_clk));
+
+  always_ff @(posedge register_clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       enable     <= 1'b0;
       manual     <= 1'b0;
@@ -242,7 +202,7 @@ module distal_ctrl (
   assign read_high        = reg_addr[1] ? read_kcal : read_coarse_fine;
   assign read_value       = reg_addr[2] ? read_high : read_low;
 
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  always_ff @(posedge register_clk or negedge rst_core_n) begin
     if (!rst_core_n)      reg_rdata <= '0;
     else if (read_strobe) reg_rdata <= !reg_addr[3] ? read_value
                                      : reg_addr[2:0] == 3'd0 ? lock_limit : 8'h00;
@@ -266,48 +226,75 @@ module distal_ctrl (
   // MASTER STEP WITH CARRY BY K
   // A carry moves the coarse code by one and the fine code by round(K), so the
   // delay changes by the step alone. A carry by the span of the line would
-  // reverse it.
-  logic              step_large;
-  logic signed [6:0] step_amount, fine_sum, fine_carried, carry_amount;
-  logic        [5:0] k_round;
+  // reverse it. The fine code less and plus round(K) are registered, so the
+  // four possible steps need only a constant added to a register, which is
+  // written in the cycle after the fine code or K moves. A step needs a fresh
+  // decision, which never comes in the cycle after a code change, so the
+  // registers always hold the codes in use. K reaches the carry a cycle after
+  // calibration writes it.
+  logic              step_large, k_moved, code_moved;
+  logic signed [7:0] fine_less_k, fine_more_k;   // fine - round(K), fine + round(K)
+  logic signed [7:0] up_one, up_four, down_one, down_four;
   logic              carry_request, carry_up, carry_down;
+  logic              request_one, request_four, below_one, below_four;
   logic        [4:0] fine_stepped;
 
-  assign k_round       = 6'(add(20'(k_cal[11:6]), 20'd0, k_cal[5]));
-  assign step_amount   = decision ? (step_large ? 7'sd4 : 7'sd1) : (step_large ? -7'sd4 : -7'sd1);
-  assign fine_sum      = 7'(add(20'(fine), 20'(step_amount), 1'b0));
-  assign carry_request = fine_sum > FineMax;
-  assign carry_up      = carry_request && coarse != 6'd63;
-  assign carry_down    = fine_sum < 0 && coarse != 6'd0;
+  function automatic logic [4:0] fine_limit(input logic signed [7:0] code);
+    return code < 0 ? 5'd0 : code > FineMax ? 5'(FineMax) : code[4:0];
+  endfunction
 
-  // minus round(K) as its complement with a carry in
-  assign carry_amount  = carry_up ? ~{1'b0, k_round} : carry_down ? {1'b0, k_round} : 7'd0;
-  assign fine_carried  = 7'(add(20'(carry_amount), 20'(fine_sum), carry_up));
-  assign fine_stepped  = fine_carried < 0 ? 5'd0 : fine_carried > FineMax ? 5'(FineMax) : fine_carried[4:0];
+  logic step_clk;
+
+  distal_clock_gate step_gate (.clk, .enable(code_moved || k_moved), .gclk(step_clk));
+
+  always_ff @(posedge step_clk) begin
+    fine_less_k <= 8'(add(20'(fine), 20'({2'b11, ~k_cal[11:6]}), !k_cal[5]));
+    fine_more_k <= 8'(add(20'(fine), 20'(k_cal[11:6]), k_cal[5]));
+  end
+
+  assign request_one  = fine >= 5'(FineMax);          // fine + 1 above FineMax
+  assign request_four = fine >= 5'(FineMax - 3);
+  assign below_one    = fine == 5'd0;                 // fine - 1 below 0
+  assign below_four   = fine < 5'd4;
+
+  assign up_one    = request_one && coarse != 6'd63 ? fine_less_k + 8'sd1 : 8'(fine) + 8'sd1;
+  assign up_four   = request_four && coarse != 6'd63 ? fine_less_k + 8'sd4 : 8'(fine) + 8'sd4;
+  assign down_one  = below_one && coarse != 6'd0 ? fine_more_k - 8'sd1 : 8'(fine) - 8'sd1;
+  assign down_four = below_four && coarse != 6'd0 ? fine_more_k - 8'sd4 : 8'(fine) - 8'sd4;
+
+  assign carry_request = decision && (step_large ? request_four : request_one);
+  assign carry_up      = carry_request && coarse != 6'd63;
+  assign carry_down    = !decision && (step_large ? below_four : below_one) && coarse != 6'd0;
+  assign fine_stepped  = fine_limit(decision ? (step_large ? up_four : up_one) : (step_large ? down_four : down_one));
 
   // HARMONIC PROBES
   // The master is probed at P/2 - 2K and P/2 + 2K with P = n K + F of the codes
   // saved before the check. A lock at 2T reads early then late there, which a
-  // lock at T never reads for any high time of the master path.
-  logic [5:0] saved_coarse, probe_low;
-  logic [4:0] saved_fine, probe_fine;
+  // lock at T never reads for any high time of the master path. The first
+  // probe's codes are formed from the codes as they are saved.
+  logic [5:0] saved_coarse, probe_low, probe_low_next;
+  logic [4:0] saved_fine, probe_fine, probe_fine_next;
   logic [6:0] probe_twice;        // 2 (P/2 - n/2 K) + 1, in fine steps
 
-  assign probe_low   = |saved_coarse[5:2] ? {1'b0, 4'(decrement(10'(saved_coarse[5:2]))), saved_coarse[1]} : 6'd0;
-  assign probe_twice = 7'(add(20'(saved_fine), 20'(k_cal[11:6] & {6{saved_coarse[0]}}), 1'b1));
-  assign probe_fine  = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
+  assign probe_low_next  = |coarse[5:2] ? {1'b0, 4'(decrement(10'(coarse[5:2]))), coarse[1]} : 6'd0;
+  assign probe_twice     = 7'(add(20'(fine), 20'(k_cal[11:6] & {6{coarse[0]}}), 1'b1));
+  assign probe_fine_next = probe_twice[6:1] > FineMax ? 5'(FineMax) : probe_twice[5:1];
 
-  // RELOCK ADDER
+  // RELOCK COUNT
   // The relock count adds K/2 to F1 + M - RelockAim in band 1, or to 4 K in
-  // band 0, then takes K away a cycle at a time.
-  // Bit 13 of the difference is its sign.
-  logic [12:0] cal_work;       // relock count, then dividend and quotient
-  logic [13:0] shared_b, shared_sum;
-  logic        shared_carry;
+  // band 0, then takes K away a cycle at a time. The count is kept as a sum
+  // word and a carry word, which hold 2^14 over its value while relock_over
+  // is set, so a step is one carry-save row and a carry tree for the sign.
+  logic [12:0] cal_work;       // F1 + M - RelockAim or 4 K, then dividend and quotient
+  logic [13:0] relock_sum, relock_carry;
+  logic        relock_over, relock_fits, relock_tree;
+  logic [19:0] relock_trial_sum;
+  logic [20:0] relock_trial_carries;
 
-  assign shared_carry = phase != CalRound;
-  assign shared_b     = shared_carry ? ~{2'b0, k_cal} : {3'b0, k_cal[11:1]};
-  assign shared_sum   = 14'(add(20'({1'b0, cal_work}), 20'(shared_b), shared_carry));
+  assign {relock_trial_carries, relock_trial_sum} = save(20'(relock_sum), 20'(relock_carry), 20'(~{2'b0, k_cal}), 1'b1);
+  assign relock_tree = carry_out({relock_trial_sum[13:0], 6'b0}, {relock_trial_carries[13:0], 6'b0});
+  assign relock_fits = relock_over ? relock_trial_carries[14] && relock_tree
+                                   : relock_trial_carries[14] || relock_tree;
 
   // SEQUENCER
   logic [2:0] state_next, phase_next;
@@ -330,9 +317,7 @@ module distal_ctrl (
 
   // calibration datapath
   logic [9:0]  cal_sum, cal_sum_next;   // 16 (M + F1 - F2)
-  logic [9:0]  fine_sum_total;
   logic        fine_subtract;
-  logic [12:0] cal_difference;
   logic [5:0]  cal_remainder, cal_divisor;
   logic [6:0]  remainder_shifted;
   logic [7:0]  remainder_difference;
@@ -347,8 +332,6 @@ module distal_ctrl (
   assign count_up    = 4'(increment(10'(count)));
   assign count_down  = 4'(decrement(10'(count)));
 
-  assign cal_sum_next         = fine_sum_total;
-  assign cal_difference       = shared_sum[12:0];
   assign remainder_shifted    = {cal_remainder, cal_work[11]};
   assign remainder_difference = 8'(subtract(20'(remainder_shifted), 20'(cal_divisor)));
 
@@ -455,20 +438,20 @@ module distal_ctrl (
   assign start_up         = cal_start && fine == FineMax && coarse != 6'd63;
   assign start_two        = cal_start && !band && fine != FineMax && coarse >= 6'd18;
   assign start_down       = start_two
-                         || cal_start && band && 7'(add(20'(fine), 20'(k_round), 1'b0)) <= FineMax && coarse >= 6'd16;
+                         || cal_start && band && fine_more_k <= FineMax && coarse >= 6'd16;
   assign cal_search       = in_calibrate && fresh && (phase == CalSearch1 || phase == CalSearch2);
   assign search_end_phase = cal_search && !sar_more;
   assign cal_mean         = in_calibrate && (phase == CalMean1 || phase == CalMean2);
-  assign mean_out         = cal_mean && fresh && (fine_sum < 0 || fine_sum > FineMax);
-  assign cal_retry        = mean_out && phase == CalMean1 && start_moved && fine_sum > FineMax;
+  assign mean_out         = cal_mean && fresh && (decision ? request_one : below_one);
+  assign cal_retry        = mean_out && phase == CalMean1 && start_moved && decision;
   assign mean_fail        = mean_out && !cal_retry;
   assign mean_step        = cal_mean && fresh && !mean_out;
   assign mean_end         = cal_mean && count_zero && !cal_retry;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
-  assign relock_step      = cal_relock && !shared_sum[13] && !(&coarse);
-  assign relock_fail      = cal_relock && !shared_sum[13] && &coarse;
-  assign relock_done      = cal_relock && shared_sum[13];
+  assign relock_step      = cal_relock && relock_fits && !(&coarse);
+  assign relock_fail      = cal_relock && relock_fits && &coarse;
+  assign relock_done      = cal_relock && !relock_fits;
   // Tracking starts with the master back at (n1, F1) while the division runs
   // on, which it does in 12 cycles, before the first P of tracking is due.
   assign cal_restored     = mean_end && phase == CalMean2 && !mean_fail;
@@ -556,6 +539,15 @@ module distal_ctrl (
 
   assign coarse_back = coarse_down || (step_request && carry_down);   // else up by 4 or 1, down by 2 with start_two
 
+  // Each move of the coarse code is formed beside the others from the register,
+  // which keeps the selection logic off the carry chain.
+  logic [5:0] coarse_up_one, coarse_up_four, coarse_down_one, coarse_down_two;
+
+  assign coarse_up_one   = 6'(increment(10'(coarse)));
+  assign coarse_up_four  = {4'(increment(10'(coarse[5:2]))), coarse[1:0]};
+  assign coarse_down_one = 6'(decrement(10'(coarse)));
+  assign coarse_down_two = {5'(decrement(10'(coarse[5:1]))), coarse[0]};
+
   always_comb begin
     coarse_next = coarse;
     if (write_coarse)     coarse_next = reg_wdata[5:0];
@@ -564,8 +556,8 @@ module distal_ctrl (
     else if (load_start)  coarse_next = 6'(SearchStart);
     else if (load_end)    coarse_next = 6'(SearchEnd);
     else if (coarse_move || (step_request && (carry_up || carry_down)))
-      coarse_next = 6'(add(20'(coarse), 20'({{3{coarse_back}}, coarse_back || coarse_up4, coarse_back,
-                                              coarse_back && !start_two || !coarse_back && !coarse_up4}), 1'b0));
+      coarse_next = coarse_back ? (start_two ? coarse_down_two : coarse_down_one)
+                                : (coarse_up4 ? coarse_up_four : coarse_up_one);
 
     fine_next = fine;
     if (write_fine)            fine_next = reg_wdata > FineMax ? 5'(FineMax) : reg_wdata[4:0];
@@ -589,11 +581,43 @@ module distal_ctrl (
   end
 
   // The codes saved before a probe or a calibration are written in every
-  // other state, so they need no reset.
-  always_ff @(posedge clk) begin
-    if (save_codes) begin
-      saved_coarse <= coarse;
-      saved_fine   <= fine;
+  // other state, so they need no reset. Their clock runs only where the saved
+  // codes or the probe codes would change.
+  logic saved_clk;
+
+  distal_clock_gate saved_gate (
+    .clk,
+    .enable (save_codes && (coarse != saved_coarse || fine != saved_fine || k_moved)),
+    .gclk   (saved_clk)
+  );
+
+  always_ff @(posedge saved_clk) begin
+    saved_coarse <= coarse;
+    saved_fine   <= fine;
+    probe_low    <= probe_low_next;
+    probe_fine   <= probe_fine_next;
+  end
+
+  // K BANK
+  logic k_write, k_clk;
+
+  assign k_write = write_kcal_low || write_kcal_high || band_first || band_up || k_divided;
+
+  distal_clock_gate k_gate (.clk, .enable(k_write), .gclk(k_clk));
+
+  always_ff @(posedge k_clk or negedge rst_core_n) begin
+    if (!rst_core_n) k_cal <= 12'(KReset);
+    else             k_cal <= k_next;
+  end
+
+  // A code or K written at the last edge
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      k_moved    <= 1'b0;
+      code_moved <= 1'b0;
+    end else begin
+      k_moved    <= k_write;
+      code_moved <= code_change;
     end
   end
 
@@ -616,7 +640,6 @@ module distal_ctrl (
       band         <= 1'b0;
       coarse       <= '0;
       fine         <= '0;
-      k_cal        <= 12'(KReset);
       cal          <= 1'b0;
       settle       <= '0;
       m_coarse     <= '0;
@@ -629,7 +652,6 @@ module distal_ctrl (
       band   <= band_next;
       coarse <= coarse_next;
       fine   <= fine_next;
-      k_cal  <= k_next;
       cal    <= cal_next;
       if (output_update || band_next != band || cal_next != cal) settle <= 2'(StaleDecisions);
       else if (settle != 2'd0) settle <= {settle[1] && settle[0], !settle[0]};
@@ -678,9 +700,14 @@ module distal_ctrl (
   end
 
   // CALIBRATION DATAPATH
-  // Each register is set in calibration before it is read, so none has a reset.
-  always_ff @(posedge clk) begin
-    if (!in_calibrate || cal_retry)                  cal_sum <= 10'(CalSteps * 16);
+  // Each register is set in calibration before it is read, so none has a
+  // reset. The bank clocks only in calibration and through the division.
+  logic calibration_clk;
+
+  distal_clock_gate calibration_gate (.clk, .enable(in_calibrate || dividing), .gclk(calibration_clk));
+
+  always_ff @(posedge calibration_clk) begin
+    if (phase == CalStart || cal_retry)              cal_sum <= 10'(CalSteps * 16);
     else if (phase == CalMean1 || phase == CalMean2) cal_sum <= cal_sum_next;
 
     if (dividing) cal_work <= {cal_work[11:0], !remainder_difference[7]};
@@ -688,11 +715,19 @@ module distal_ctrl (
       case (phase)
         CalMean1:  cal_work <= band ? 13'(add(20'({fine, 6'b0}), 20'((CalSteps - RelockAim) * 64), 1'b0))
                                     : 13'({k_cal, 2'b0});
-        CalRound:  cal_work <= cal_difference;
-        CalRelock: if (!shared_sum[13]) cal_work <= cal_difference;
         CalMean2:  cal_work <= {1'b0, cal_sum_next, 2'b0};
         default: ;
       endcase
+
+    if (in_calibrate && phase == CalRound) begin
+      relock_sum   <= {1'b0, cal_work};
+      relock_carry <= {3'b0, k_cal[11:1]};
+      relock_over  <= 1'b0;
+    end else if (in_calibrate && phase == CalRelock && relock_fits) begin
+      relock_sum   <= relock_trial_sum[13:0];
+      relock_carry <= relock_trial_carries[13:0];
+      relock_over  <= relock_tree;
+    end
 
     // restoring division by n2 - n1, one quotient bit a cycle
     if (dividing)          cal_remainder <= remainder_difference[7] ? remainder_shifted[5:0]
@@ -700,7 +735,7 @@ module distal_ctrl (
     else if (in_calibrate) cal_remainder <= '0;
 
     if (in_calibrate && phase == CalRound)                           cal_divisor <= '0;
-    else if (in_calibrate && phase == CalRelock && !shared_sum[13]) cal_divisor <= 6'(increment(10'(cal_divisor)));
+    else if (in_calibrate && phase == CalRelock && relock_fits) cal_divisor <= 6'(increment(10'(cal_divisor)));
   end
 
   // ACQUISITION, HYSTERESIS AND REVERSALS
@@ -818,25 +853,33 @@ module distal_ctrl (
   logic [8:0] fine_total, fine_total_next, fine_held;
   logic       mean_run, period_done, period_tracked, map_restart;
 
-  assign coarse_total_next = 10'(add(20'(coarse_total), 20'(coarse), 1'b0));
-  assign fine_total_next   = fine_sum_total[8:0];
+  // Each sum ripples through its low bits only. The carry out of them picks
+  // the high bits as they stand or one up (or one down for the calibration's
+  // difference), which are formed beside the ripple.
+  logic [6:0] coarse_low;
+  logic [5:0] fine_low, cal_low;
+
+  assign coarse_low        = 7'(add(20'(coarse_total[5:0]), 20'(coarse), 1'b0));
+  assign coarse_total_next = {coarse_low[6] ? 4'(increment(10'(coarse_total[9:6]))) : coarse_total[9:6],
+                              coarse_low[5:0]};
+  assign fine_low          = 6'(add(20'(fine_total[4:0]), 20'(fine), 1'b0));
+  assign fine_total_next   = {fine_low[5] ? 4'(increment(10'(fine_total[8:5]))) : fine_total[8:5], fine_low[4:0]};
   assign mean_run          = !in_check && !in_calibrate && !track_entry && (in_track || !channel_used);
   assign period_done       = mean_run && &mean_count;
   assign map_restart       = period_done && in_track && !period_tracked;
 
-  // The fine sum is held during calibration, so it lends its adder to the
-  // calibration's sum.
-  assign fine_subtract  = in_calibrate && phase == CalMean2;
-  assign fine_sum_total = 10'(add(20'(in_calibrate ? cal_sum : {1'b0, fine_total}),
-                                  20'({10{fine_subtract}} ^ 10'(fine)), fine_subtract));
+  // The calibration's sum adds F1 and takes away F2.
+  assign fine_subtract = phase == CalMean2;
+  assign cal_low       = 6'(add(20'(cal_sum[4:0]), 20'({5{fine_subtract}} ^ fine), fine_subtract));
+  assign cal_sum_next  = {cal_low[5] == fine_subtract ? cal_sum[9:5]
+                          : cal_low[5] ? 5'(increment(10'(cal_sum[9:5]))) : 5'(decrement(10'(cal_sum[9:5]))),
+                          cal_low[4:0]};
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       mean_count     <= '0;
       coarse_total   <= '0;
       fine_total     <= '0;
-      coarse_held    <= '0;
-      fine_held      <= '0;
       period_tracked <= 1'b0;
     end else begin
       if (track_entry || period_done) begin
@@ -848,13 +891,23 @@ module distal_ctrl (
         coarse_total <= coarse_total_next;
         fine_total   <= fine_total_next;
       end
-      if (period_done) begin
-        coarse_held <= coarse_total_next;
-        fine_held   <= fine_total_next;
-      end
 
       if (!in_track && !probing) period_tracked <= 1'b0;
       else if (period_done)      period_tracked <= 1'b1;
+    end
+  end
+
+  logic held_clk;
+
+  distal_clock_gate held_gate (.clk, .enable(period_done), .gclk(held_clk));
+
+  always_ff @(posedge held_clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      coarse_held <= '0;
+      fine_held   <= '0;
+    end else begin
+      coarse_held <= coarse_total_next;
+      fine_held   <= fine_total_next;
     end
   end
 
@@ -869,6 +922,32 @@ module distal_ctrl (
   // after valid and are unused here, so synthesis drops all but the set delay.
   // The first P of tracking restarts the mapper, which saves up to a mapping
   // before locked.
+  // The mapper runs only after its inputs have moved: a new word, a new K, a
+  // P from a block that may differ from the last one, or a result that the
+  // walk clamped. Two blocks with the same codes throughout give the same P,
+  // so a P is new only if a code moved in its block or the block before.
+  logic map_due, moved_block, moved_last;
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      map_due     <= 1'b0;
+      moved_block <= 1'b0;
+      moved_last  <= 1'b0;
+    end else begin
+      if (write_phase || k_moved || period_done && (moved_block || moved_last || code_moved)
+          || map_ready && walk_clamped)
+        map_due <= 1'b1;
+      else if (map_load)
+        map_due <= 1'b0;
+      if (period_done) begin
+        moved_block <= code_moved;
+        moved_last  <= moved_block || code_moved;
+      end else if (code_moved) begin
+        moved_block <= 1'b1;
+      end
+    end
+  end
+
   phase_map #(.FineMax(FineMax)) mapper (
     .clk,
     .rst_n           (rst_core_n),
@@ -876,6 +955,7 @@ module distal_ctrl (
     .coarse_sum      (coarse_held),
     .fine_sum        (fine_held),
     .k               (k_cal),
+    .start           (map_due),
     .restart         (map_restart),
     .walk_off,
     .target_ideal    (),
@@ -909,12 +989,26 @@ module distal_ctrl (
                        || reset_tap != r_coarse || reset_fine_code != r_fine;
   assign channel_quiet  = !map_ready && !load_request && !ch_load;
 
+  logic channel_clk;
+
+  distal_clock_gate channel_gate (.clk, .enable(map_ready), .gclk(channel_clk));
+
+  always_ff @(posedge channel_clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      s_coarse <= '0;
+      s_fine   <= '0;
+      r_coarse <= '0;
+      r_fine   <= '0;
+    end else begin
+      s_coarse <= set_tap;
+      s_fine   <= set_fine_code;
+      r_coarse <= reset_tap;
+      r_fine   <= reset_fine_code;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      s_coarse       <= '0;
-      s_fine         <= '0;
-      r_coarse       <= '0;
-      r_fine         <= '0;
       load_request   <= 1'b0;
       ch_load        <= 1'b0;
       map_tracked    <= 1'b0;
@@ -923,12 +1017,6 @@ module distal_ctrl (
     end else begin
       load_request <= map_ready && channel_change;
       ch_load      <= load_request;
-      if (map_ready) begin
-        s_coarse <= set_tap;
-        s_fine   <= set_fine_code;
-        r_coarse <= reset_tap;
-        r_fine   <= reset_fine_code;
-      end
 
       if (!in_track && !probing) map_tracked <= 1'b0;
       else if (map_load)         map_tracked <= period_tracked;
@@ -976,7 +1064,16 @@ module distal_ctrl (
   assign set_held_next    = ch_load_last ? s_coarse[5:3] : set_held;
   assign reset_held_next  = ch_load_last ? r_coarse[5:3] : reset_held;
 
-  always_ff @(posedge clk or negedge rst_core_n) begin
+  // The bank clocks only while a code goes out, loads or has just loaded.
+  logic line_clk;
+
+  distal_clock_gate line_gate (
+    .clk,
+    .enable (output_update || m_load || m_load_last || map_ready || ch_load || ch_load_last),
+    .gclk   (line_clk)
+  );
+
+  always_ff @(posedge line_clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       master_held  <= '0;
       set_held     <= '0;
