@@ -923,28 +923,38 @@ module distal_ctrl
   // The first P of tracking restarts the mapper, which saves up to a mapping
   // before locked.
   // The mapper runs only after its inputs have moved: a new word, a new K, a
-  // P from a block that may differ from the last one, or a result that the
-  // walk clamped. Two blocks with the same codes throughout give the same P,
-  // so a P is new only if a code moved in its block or the block before.
-  logic map_due, moved_block, moved_last;
+  // result that the walk clamped, or a P whose sum of n differs from the one
+  // last taken or whose sum of F lies a quarter fine step (4 in the sum of 16)
+  // or more from it. The master's dither then leaves the mapper idle, and P
+  // is mapped to within a quarter step. The test reads the held sums a cycle
+  // after the block ends, from limits formed when the mapper takes its inputs.
+  logic       map_due, period_new, period_moved;
+  logic [9:0] coarse_mapped, fine_upper, fine_lower;
+  logic       lower_exists, mapped_clk;
+
+  assign period_moved = coarse_held != coarse_mapped
+                     || !carry_out(20'(fine_upper), ~20'(fine_held))
+                     || lower_exists && !carry_out(20'(fine_held), ~20'(fine_lower));
+
+  distal_clock_gate mapped_gate (.clk, .enable(map_load), .gclk(mapped_clk));
+
+  always_ff @(posedge mapped_clk) begin
+    coarse_mapped <= coarse_held;
+    fine_upper    <= {8'(increment(10'(fine_held[8:2]))), fine_held[1:0]};
+    fine_lower    <= {8'(decrement(10'(fine_held[8:2]))), fine_held[1:0]};
+    lower_exists  <= |fine_held[8:2];
+  end
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
-      map_due     <= 1'b0;
-      moved_block <= 1'b0;
-      moved_last  <= 1'b0;
+      map_due    <= 1'b0;
+      period_new <= 1'b0;
     end else begin
-      if (write_phase || k_moved || period_done && (moved_block || moved_last || code_moved)
-          || map_ready && walk_clamped)
+      period_new <= period_done;
+      if (write_phase || k_moved || period_new && period_moved || map_ready && walk_clamped)
         map_due <= 1'b1;
       else if (map_load)
         map_due <= 1'b0;
-      if (period_done) begin
-        moved_block <= code_moved;
-        moved_last  <= moved_block || code_moved;
-      end else if (code_moved) begin
-        moved_block <= 1'b1;
-      end
     end
   end
 
