@@ -6,7 +6,7 @@ CORNER ?= tt_027C_1v80
 JOBS ?= 2
 BUILD := build
 
-.PHONY: setup rtl loop loop-sweep loop-whole convergence long crossings check test clean
+.PHONY: setup rtl flow loop loop-sweep loop-whole convergence long crossings check test clean
 
 setup:
 	$(PYTHON) -m pip --version >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq python3-pip; }
@@ -22,6 +22,11 @@ $(BUILD)/rtl/distal_logic.vvp: rtl/*.sv benches/loop_top.sv
 $(BUILD)/rtl/synth.log: rtl/*.sv
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@ -p "read_slang rtl/distal_logic.sv rtl/distal_ctrl.sv rtl/phase_map.sv; hierarchy -top distal_logic; synth -top distal_logic -noabc; stat"
+
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic, its timing at the slow and fast corners and its power at tt.
+flow: setup
+	$(SIGNOFF) sim signoff/distal.toml flow
 
 # MAIN JOB
 # The loop run at one corner, with its lock-transient plot.

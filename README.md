@@ -61,7 +61,7 @@ Each block type has its own supply source in the loop bench's transistor run, ov
 | div4 | 0.012 |
 | total | 6.770 |
 
-The four fine lines took 2.25 mW at 32 cells. In lock the logic holds m_load and ch_load low, so the holding registers draw only their clocking and leakage. With both loads held high through the run, as the bench did before, every register wrote on every edge and they took 0.975 mW, 7.63 mW in all (the 400 MHz run of a sweep on commit c6e9a7d, `doc/notes/loop.md`). The power row leaves 1.23 mW for the logic, whose power comes from the flow (not built yet). At ff the same run draws 8.60 mW, of which the coarse line 4.50 mW; the specification holds power at tt only.
+The four fine lines took 2.25 mW at 32 cells. In lock the logic holds m_load and ch_load low, so the holding registers draw only their clocking and leakage. With both loads held high through the run, as the bench did before, every register wrote on every edge and they took 0.975 mW, 7.63 mW in all (the 400 MHz run of a sweep on commit c6e9a7d, `doc/notes/loop.md`). The power row leaves 1.23 mW for the logic, which the flow bench puts at 4.68 mW (Logic, below). At ff the same run draws 8.60 mW, of which the coarse line 4.50 mW; the specification holds power at tt only.
 
 ### Line, coarse cell, tap mux and holding register
 
@@ -83,11 +83,27 @@ The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (
 
 ### Cost of CI
 
-The whole `.ci/run` of commit f418bf2 took 147.0 CPU-minutes (8,757 s user and 64 s system, `/usr/bin/time`) and 40.8 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes; its largest process, a loop deck, peaked at 5.10 GiB (5,347,436 kB). On a machine with 2 cores the same work would take about 74 minutes. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
+The whole `.ci/run` of commit f418bf2 took 147.0 CPU-minutes (8,757 s user and 64 s system, `/usr/bin/time`) and 40.8 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes; its largest process, a loop deck, peaked at 5.10 GiB (5,347,436 kB). On a machine with 2 cores the same work would take about 74 minutes. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The flow bench, added since, takes about 12 CPU-minutes more (Logic, below). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
 
 ### Logic
 
-The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size), up from 2,376 on the 32-cell line. Most of the growth is the comparisons with the top fine code 20, the successive approximation that skips trials above it, and the calibration's start moves and retry. The flow, not built yet, will time it at 10 ns.
+The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size), up from 2,376 on the 32-cell line. Most of the growth is the comparisons with the top fine code 20, the successive approximation that skips trials above it, and the calibration's start moves and retry.
+
+The flow bench ran as `signoff sim signoff/distal.toml flow` on the commit that added it, outside a CI run. It took 11.8 CPU-minutes (675 s user and 32 s system, `/usr/bin/time`), 6.7 minutes on two threads, and its largest process used 807 MiB. The routed logic holds 4,243 cells (fill, tap and antenna cells aside), of which 407 are flip-flops.
+
+| Figure | Value | Row |
+|---|---|---|
+| route_violations | 0 | logic_routed, 0 |
+| setup_slack_slow_ns | -1.4265 | logic_setup_slow, at least 0 (pending) |
+| setup_slack_fast_ns | 4.4333 | logic_setup_fast, at least 0 |
+| hold_slack_slow_ns | 0.2744 | logic_hold_slow, at least 0 |
+| hold_slack_fast_ns | 0.0950 | logic_hold_fast, at least 0 |
+| derate_pct | 5.0 | logic_derate, at least 5 |
+| clock_period_ns | 10.0 | logic_period, at most 10 |
+| power_mw at tt | 4.681 | logic_power, stretch |
+| clock network, sequential, combinational power (mW) | 1.923, 1.842, 0.916 | |
+
+The worst setup path at the slow corner runs from the state register (`ctrl.state[1]`) to the master fine code (`ctrl.m_fine[3]`). The flow's own final report gave the same worst setup slack. The logic's 4.68 mW and the transistor blocks' 6.77 mW make 11.45 mW at tt, against the goal power_total_mw of 8 mW (pending), which leaves the logic 1.23 mW. The clock network (1.92 mW) and the flip-flops (1.84 mW, of which 1.78 mW is internal power) take most of the logic's power, so gating the clocks of banks that idle in tracking is the remedy. `doc/notes/flow.md` gives the settings and the runs that chose them.
 
 ### Runs outside CI
 
@@ -135,6 +151,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make loop-whole` | the whole closed loop on transistors as one deck, about 7 to 10 CPU-hours at tt | outside CI |
 | `make long BENCH=settle CORNER=...` | a bench of `benches/long.toml` (settle, convergence) at one corner | outside CI |
 | `make convergence` | the master path's offset and fine step under four simulator settings | outside CI |
+| `make flow` | the flow bench: the logic through the stock OpenROAD flow, its timing at the slow and fast corners and its power at tt | outside CI, also part of `make test` |
 | `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
@@ -215,6 +232,7 @@ No bench reruns the line deck or another bench's deck. The benches of `signoff/d
 - `model` (`benches/model.py`): the two block decks, the fit, and twelve cold starts of the RTL in Icarus around the fitted model, at 200, 236, 300 and 400 MHz from three seeded start states each. It prints the worst count, row cold_lock.
 - `loop` (`benches/loop.py`): the block decks and the fit, then the two-run form below.
 - `logic` (`tests/logic`): the RTL's loops closed around the edge model in 43 cases, and the Icarus reset test. A case that fails for a known reason stays in the bench as a listed miss, printed with its reason and not counted (none at present).
+- `flow` (`benches/flow.py`): the logic through the machine's stock OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/distal.sdc`), in the bench's own folder. The flow repairs setup at ss_100C_1v60 and hold at ff_n40C_1v95. OpenROAD then reads the final database and the flow's extracted parasitics at each of the two corners, one corner a session, with the 5% derate, and prints the worst setup and hold slack of each and the clock period and derate as the SDC was loaded. Routing violations are the count of the flow's last detailed routing. The power is OpenSTA's at tt_025C_1v80 with the activity of the routed netlist over 1,000 logic cycles from the rise of locked, in a cold start under Icarus around a behavioural master path (`flow/tracking_tb.sv`), and that run must repeat the RTL's lock cycle, codes and output signature exactly (`doc/notes/flow.md`). A missing report or an unparsed line fails the bench.
 
 The loop bench runs the specification's two-run form at each corner, since the whole loop as one deck takes about 7 to 10 CPU-hours a corner:
 
@@ -261,8 +279,9 @@ The settle bench (`benches/settle.py`, `benches/settle.sp`, in `benches/long.tom
 |---|---|
 | `spice/` | one leaf block a file, and the levels `master.sp`, `channel.sp` and `distal.sp`, which include no leaf file |
 | `rtl/` | `distal_logic` (top), `distal_ctrl` and `phase_map` |
+| `flow/` | the flow's configuration and SDC, the OpenROAD scripts of the flow bench and its tracking testbench |
 | `benches/` | deck files, the loop, model and settle benches, the cocotb glue around the edge model (`closed_loop.py`), the d_cosim register sequences, `simulator.inc` (the step limit) and the configurations outside CI (`long.toml`, `crossings.toml`) |
 | `model/` | the edge-by-edge model (`edge.py`) and its fit to the line and detector decks (`fit.py`) |
-| `measurement/` | crossings, periods, skews and power from ngspice output, the wrdata reader and the ngspice runner |
+| `measurement/` | crossings, periods, skews and power from ngspice output, the wrdata reader, the ngspice runner and the flow's report readers |
 | `tests/` | unit tests (pytest), the logic testbench (`tests/logic`, cocotb under Icarus), test inputs (`tests/cases`) and the logic fault (`tests/faults`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
