@@ -288,6 +288,7 @@ module distal_ctrl
   logic [12:0] cal_work;       // F1 + M - RelockAim or 4 K, then dividend and quotient
   logic [13:0] relock_sum, relock_carry;
   logic        relock_over, relock_fits, relock_tree;
+  logic        relock_wait, relock_fits_held, relock_act;   // a step every other cycle, on the held sign
   logic [19:0] relock_trial_sum;
   logic [20:0] relock_trial_carries;
 
@@ -449,9 +450,12 @@ module distal_ctrl
   assign mean_end         = cal_mean && count_zero && !cal_retry;
   assign cal_round        = in_calibrate && phase == CalRound;
   assign cal_relock       = in_calibrate && phase == CalRelock;
-  assign relock_step      = cal_relock && relock_fits && !(&coarse);
-  assign relock_fail      = cal_relock && relock_fits && &coarse;
-  assign relock_done      = cal_relock && !relock_fits;
+  // The relock acts on the sign found in the cycle before, since the carry
+  // tree and the coarse step would not fit one logic cycle at the slow corner.
+  assign relock_act       = cal_relock && !relock_wait;
+  assign relock_step      = relock_act && relock_fits_held && !(&coarse);
+  assign relock_fail      = relock_act && relock_fits_held && &coarse;
+  assign relock_done      = relock_act && !relock_fits_held;
   // Tracking starts with the master back at (n1, F1) while the division runs
   // on, which it does in 12 cycles, before the first P of tracking is due.
   assign cal_restored     = mean_end && phase == CalMean2 && !mean_fail;
@@ -723,11 +727,14 @@ module distal_ctrl
       relock_sum   <= {1'b0, cal_work};
       relock_carry <= {3'b0, k_cal[11:1]};
       relock_over  <= 1'b0;
-    end else if (in_calibrate && phase == CalRelock && relock_fits) begin
+    end else if (relock_act && relock_fits_held) begin
       relock_sum   <= relock_trial_sum[13:0];
       relock_carry <= relock_trial_carries[13:0];
       relock_over  <= relock_tree;
     end
+
+    relock_wait      <= !cal_relock || !relock_wait;
+    relock_fits_held <= relock_fits;
 
     // restoring division by n2 - n1, one quotient bit a cycle
     if (dividing)          cal_remainder <= remainder_difference[7] ? remainder_shifted[5:0]
@@ -735,7 +742,7 @@ module distal_ctrl
     else if (in_calibrate) cal_remainder <= '0;
 
     if (in_calibrate && phase == CalRound)                           cal_divisor <= '0;
-    else if (in_calibrate && phase == CalRelock && relock_fits) cal_divisor <= 6'(increment(10'(cal_divisor)));
+    else if (relock_act && relock_fits_held) cal_divisor <= 6'(increment(10'(cal_divisor)));
   end
 
   // ACQUISITION, HYSTERESIS AND REVERSALS
