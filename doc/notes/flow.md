@@ -25,3 +25,24 @@ The bench's CPU time is mostly detailed routing and the timing repair after glob
 At 35% the router spent about nine CPU-minutes on two spacing faults between an output pin's wire and a VSS stripe on met3. The bench takes 20% and 0.40 with two threads, which costs 0.3 ns of setup slack against 25% through longer wires. A single thread saved little CPU time and doubled the elapsed time.
 
 The configuration defines `OPENROAD_CLKGATE`, so a gate written as the platform's `OPENROAD_CLKGATE` module becomes `sky130_fd_sc_hd__dlclkp_1`. This was tried outside the repository on a scratch copy of the RTL with one gate on the calibration datapath: the whole bench ran, the routed netlist tracked exactly as the RTL did, report_cell_usage listed the gate as a clock gate cell apart from the 407 sequential cells, and the power fell from 4.68 to 4.26 mW.
+
+## Results and power attempts
+
+Every figure below is from the flow bench (`signoff sim signoff/distal.toml flow`), routed netlist with extracted parasitics, tt_025C_1v80 for the power.
+
+| Logic | Setup slow (ns) | Setup fast (ns) | Hold slow (ns) | Hold fast (ns) | Power (mW) | Clock network (mW) | Flip-flops (mW) | Combinational (mW) | Flip-flops | Cells |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Before the rework (commit fd86ed6) | -1.43 | 4.43 | 0.27 | 0.095 | 4.68 | 1.92 | 1.84 | 0.92 | 407 | 4,243 |
+| Carry-save mapper, nine clock gates, mapping hysteresis (commit 1545686) | -0.67 | 4.74 | 0.23 | 0.100 | 2.04 | 1.13 | 0.67 | 0.24 | 522 | 3,975 |
+| Relock on the held sign (commit dbf5d03) | +0.18 | 4.56 | 0.19 | 0.084 | 1.99 | 1.10 | 0.67 | 0.21 | 524 | 3,899 |
+| The same at 40% utilisation and 0.6 density, scratch copy | +0.24 | 4.76 | 0.27 | 0.114 | 1.98 | 1.09 | 0.67 | 0.22 | 524 | 3,793 |
+
+The worst setup path at -0.67 ns ran from K through the relock's carry-save row and carry tree into the coarse code and on into line_en. The relock now acts on the sign found in the cycle before, one step every other cycle, and the path is gone.
+
+The power stays above the 0.5 mW aimed at, and with the transistor blocks' 6.77 mW the IP takes 8.76 mW against the specification's 8 mW. Three attempts are recorded above (the gates with the mapper's hysteresis, the relock change, the denser floorplan), and a fourth with sink clusters of 50 and 100 um (CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER) gave the same figures as the third. An instance report of the second run shows where the power goes:
+
+- The ungated clock tree (its root, 16 leaf buffers, 6 delay buffers that balance the gated subtrees and the load cells) takes about 0.9 mW. It serves about 120 flip-flops that track on every logic cycle (the period mean, the check timer, the run length, the lock window, the handshake and the sequencer) and the nine gates.
+- The flip-flops take 0.67 mW, mostly the clock pins of the same 120.
+- The mapper idles in tracking. Its gated subtree takes under 20 uW.
+
+Reaching 0.5 mW needs the tracking bookkeeping itself clocked less often, for example the period mean and the lock window advanced only on fresh decisions. That changes the loop's cycle counts, and it is not done. The denser floorplan is not taken, because it saves 7 uW and brings back the router's spacing faults of a 35% core.
