@@ -45,4 +45,4 @@ The power stays above the 0.5 mW aimed at, and with the transistor blocks' 6.77 
 - The flip-flops take 0.67 mW, mostly the clock pins of the same 120.
 - The mapper idles in tracking. Its gated subtree takes under 20 uW.
 
-Reaching 0.5 mW needs the tracking bookkeeping itself clocked less often, for example the period mean and the lock window advanced only on fresh decisions. That changes the loop's cycle counts, and it is not done. The denser floorplan is not taken, because it saves 7 uW and brings back the router's spacing faults of a 35% core.
+Reaching 0.5 mW needs the tracking bookkeeping itself clocked less often, for example the period mean and the lock window advanced only on fresh decisions. That changes the loop's cycle counts, and it is not done. The denser floorplan is not taken. It saves 7 uW, its run time was not measured, and at 35% the router once spent about nine CPU-minutes on two spacing faults.
