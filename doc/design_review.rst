@@ -218,7 +218,7 @@ The design was read as it stood after the logic, model and corners work, with a 
 Review of the repaired design
 -----------------------------
 
-The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 7, 10, 11 and 13 are mended by the leaner channel path. Finding 8's decoder is in the holding register, and a second rank on its fine selects keeps its case within period_jitter. Findings 1 to 4 and 14 go with the logic's rework for the stock flow, and 9 and 12 with the drawn fine line and the noise bench, so their tests stay pending until then.
+The design was read as it stood after the circuit and logic repairs, with a clean-clone CI run of 48.5 minutes and 168 CPU-minutes on 8 cores, and the loop bench's transistor waveforms. Four reviewers with no part in the design worked cases on the channel path with mismatch, on the logic around the edge model with fresh seeds, on the added random jitter from device noise, and on the logic's stock flow and its power. Findings 5 to 7, 10, 11 and 13 are mended by the leaner channel path. Finding 8's decoder is in the holding register, and a second rank on its fine selects keeps its case within period_jitter. Findings 1 to 4 and 14 are mended by the logic's rework for the stock flow, except the halved period of finding 14 (a listed miss of the logic bench) and the power of finding 4 (the total-power goal stays pending). Findings 9 and 12 go with the drawn fine line and the noise bench, so their tests stay pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +243,12 @@ The design was read as it stood after the circuit and logic repairs, with a clea
      - The logic misses 10 ns at the slow corner by 10 ns on the stock flow (ss_100C_1v60 with a 5% derate, TNS -704 ns over 182 of 404 flip-flops). The mapper's 21-bit trial subtract, walk clamp and walk-end add form one ripple of about 24 full adders (20.97 ns).
      - blocker
      - Split the subtract and the clamp over mapper cycles, register the line enables from the held codes, split the calibration divider's step, and aim at 8 ns unsized.
-     - Pending: the flow bench's rows logic_routed, logic_setup_slow, logic_setup_fast, logic_hold_slow and logic_hold_fast.
+     - The flow bench (stock OpenROAD flow, routed with extracted parasitics, commit dbf5d03): no routing violation, setup slack +0.18 ns at the slow corner and +4.56 ns at the fast one, hold slack +0.19 and +0.08 ns, with the 5% derate at 10 ns. The mapper keeps its sums as carry-save pairs made binary five bits a cycle, the divisions and the walk clamp take their signs from carry trees, and the relock acts on the sign found a cycle before. The line enables stay registered from the next codes, because enables a cycle later would come up together with m_load and leave a newly selected group no logic cycle to start. The 8 ns aimed at on the unsized netlist is missed by 1.82 ns on the path from a decision to the master codes (logic notes).
    * - 4
      - The logic takes 3.48 mW at tt and 100 MHz with its data quiet (flip-flop clock pins 1.69 mW, clock tree 1.79 mW, OpenSTA on the routed netlist), which brings the whole IP to about 11.3 mW against 8. The flow's own 8.36 mW report is at its slow corner with a default activity.
      - blocker
      - Gate the clocks of the banks that idle in tracking and drop flip-flops the sequence does not need, to at most 0.5 mW with the activity of tracking.
-     - Pending: the flow bench's power figure (row logic_power) and the total-power goal.
+     - The flow bench's power with the activity of a tracking run of the routed netlist (row logic_power): 1.99 mW at tt (commit dbf5d03) against 4.68 mW before, with nine clock gates of the kit's cell and the mapper idle while the master dithers. It misses 0.5 mW, and the IP's 8.76 mW misses the total-power goal after three recorded attempts (flow notes), so the goal stays pending with that figure.
    * - 5
      - Each fine line has 32 cells and spans 316, 455 and 223 ps at tt, ss and ff against a largest coarse step of 134, 180 and 96 ps. The four lines take 2.25 mW of the analog 7.79 mW, 69% of the added random jitter, most of every deck's transistors and 3.2 to 4.3 ns of base delay, and two mismatch samples at tt part set and reset by +15.9 and -20.5 ps.
      - major
