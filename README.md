@@ -87,23 +87,25 @@ The whole `.ci/run` of commit f418bf2 took 147.0 CPU-minutes (8,757 s user and 6
 
 ### Logic
 
-The logic is 2,656 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size), up from 2,376 on the 32-cell line. Most of the growth is the comparisons with the top fine code 20, the successive approximation that skips trials above it, and the calibration's start moves and retry.
+The logic is 4,086 generic cells (`make rtl`, `synth -noabc`), against about 1,500 in the plan's budget (pending row logic_size). It was 2,656 before its rework for the stock flow, which replaced every long ripple with carry-save pairs made binary five bits a cycle and carry trees, since the flow maps each ripple bit to a full adder cell of about 1 ns at the slow corner (`doc/notes/logic.md`).
 
-The flow bench ran as `signoff sim signoff/distal.toml flow` on the commit that added it, outside a CI run. It took 11.8 CPU-minutes (675 s user and 32 s system, `/usr/bin/time`), 6.7 minutes on two threads, and its largest process used 807 MiB. The routed logic holds 4,243 cells (fill, tap and antenna cells aside), of which 407 are flip-flops.
+The flow bench ran as `signoff sim signoff/distal.toml flow` on commit dbf5d03, outside a CI run, routed with extracted parasitics. The routed logic holds 3,899 cells (fill, tap and antenna cells aside), of which 524 are flip-flops and 10 clock gates. The bench took 15.6 CPU-minutes (914 s user and 20 s system, `/usr/bin/time`, on the commit before) and 8.6 minutes on two threads, and its largest process used 822 MiB.
 
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | logic_routed, 0 |
-| setup_slack_slow_ns | -1.4265 | logic_setup_slow, at least 0 (pending) |
-| setup_slack_fast_ns | 4.4333 | logic_setup_fast, at least 0 |
-| hold_slack_slow_ns | 0.2744 | logic_hold_slow, at least 0 |
-| hold_slack_fast_ns | 0.0950 | logic_hold_fast, at least 0 |
+| setup_slack_slow_ns | 0.1751 | logic_setup_slow, at least 0 |
+| setup_slack_fast_ns | 4.5637 | logic_setup_fast, at least 0 |
+| hold_slack_slow_ns | 0.1932 | logic_hold_slow, at least 0 |
+| hold_slack_fast_ns | 0.0836 | logic_hold_fast, at least 0 |
 | derate_pct | 5.0 | logic_derate, at least 5 |
 | clock_period_ns | 10.0 | logic_period, at most 10 |
-| power_mw at tt | 4.681 | logic_power, stretch |
-| clock network, sequential, combinational power (mW) | 1.923, 1.842, 0.916 | |
+| power_mw at tt | 1.986 | logic_power, stretch |
+| clock network, flip-flops, combinational power (mW) | 1.103, 0.669, 0.214 | |
 
-The worst setup path at the slow corner runs from the state register (`ctrl.state[1]`) to the master fine code (`ctrl.m_fine[3]`). The flow's own final report gave the same worst setup slack. The logic's 4.68 mW and the transistor blocks' 6.77 mW make 11.45 mW at tt, against the goal power_total_mw of 8 mW (pending), which leaves the logic 1.23 mW. The clock network (1.92 mW) and the flip-flops (1.84 mW, of which 1.78 mW is internal power) take most of the logic's power, so gating the clocks of banks that idle in tracking is the remedy. `doc/notes/flow.md` gives the settings and the runs that chose them.
+The logic's 1.99 mW and the transistor blocks' 6.77 mW make 8.76 mW at tt, against the goal power_total_mw of 8 mW, which stays pending after three recorded attempts (4.68 mW before the rework). Clock gates of the kit's cell stop the mapper, the calibration, the register block, K, the saved codes, the held period, the channel codes and the line enables while they idle, and the mapper runs only when P moves by a quarter fine step or more, the word or K changes, or a walk goes on. The clock tree of the roughly 120 flip-flops that track on every logic cycle still takes about 0.9 mW (`doc/notes/flow.md`, Results and power attempts).
+
+The logic bench runs 53 cases. The halved period (locked_halved) is a listed miss: a loop at 2T dithers as one at T does, so only the periodic harmonic check sees it, and locked stays high with the channel wrong for about 200 logic cycles until that check sets lost.
 
 ### Runs outside CI
 

@@ -397,3 +397,9 @@ The flow maps OPENROAD_CLKGATE to the latch cell only with `-D OPENROAD_CLKGATE`
 
 The logic is 3,891 generic cells (`make rtl`) against 2,656, with 491 flip-flops against 404. The carry-save rows and carry trees are larger than the ripples they replace, and the relock pair, the walk limits and the step registers are new.
 
+
+## After the merge of both reworks
+
+The relock now steps every other cycle on the sign found in the cycle before, because the carry tree and the coarse step into the line enables missed 10 ns at the slow corner by 0.67 ns on the routed logic (flow bench). The mapper's result follows walk_off in its clamp as well as in its flag, since a clamp that ignored it left the set path 963 ps off in cold_start_word_255_ff_200. The mapper now takes a new P only when its sum of n moves or its sum of F moves by a quarter fine step or more, so it idles while the master dithers.
+
+On commit dbf5d03 the model bench gives cold_lock = 1,112 reference cycles at ff_n40C_1v89 (`signoff sim signoff/distal.toml model --corner ff_n40C_1v89`, model), against 1,076 before the relock change, and the logic bench passes 53 cases with locked_halved as its one listed miss.
