@@ -242,6 +242,15 @@ def delay_error(loop, codes):
     return loop.model.parameters.delay_ps(band, coarse, fine) - loop.model.period_ps
 
 
+async def holds_one_period(dut, loop, parameters):
+    """Lock held for 40 cycles with the master within two fine steps of one period, then the loop stopped."""
+    history = await hold_lock(dut, loop, 40)
+    errors = [delay_error(loop, item) for item in history]
+    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
+        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
+    loop.kill()
+
+
 # RESET
 @cocotb.test()
 async def reset_outputs(dut):
@@ -373,11 +382,7 @@ async def harmonic(dut, high_fraction, harmonic_number):
     else:
         assert lost_seen and searched, "a lock at 2T passed the check"
         await write(dut, STATUS, 0x02)
-    history = await hold_lock(dut, loop, 40)
-    errors = [delay_error(loop, item) for item in history]
-    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
-        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
-    loop.kill()
+    await holds_one_period(dut, loop, parameters)
 
 
 def harmonic_case(high_fraction, harmonic_number):
@@ -426,11 +431,7 @@ async def harmonic_ss(dut, mhz, fine_base_ps=None):
     assert not at_2t, f"locked at 2T for {at_2t} cycles"
     assert lost_seen and searched and now["locked"], "a lock at 2T passed the check, or no lock after it"
     await write(dut, STATUS, 0x02)
-    history = await hold_lock(dut, loop, 40)
-    errors = [delay_error(loop, item) for item in history]
-    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
-        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
-    loop.kill()
+    await holds_one_period(dut, loop, parameters)
 
 
 def harmonic_ss_case(mhz):
@@ -481,11 +482,7 @@ async def harmonic_halved_ss(dut):
                   "%s, master %s band %d", lost_cycle, at_2t, relock_cycle, now["master"], now["band"])
     assert lost_cycle is not None and lost_cycle <= CHECK_INTERVAL + 40, f"lost after {lost_cycle} logic cycles"
     assert relock_cycle is not None, "no lock at T after the check"
-    history = await hold_lock(dut, loop, 40)
-    errors = [delay_error(loop, item) for item in history]
-    assert max(abs(error) for error in errors) <= 2 * fine_step(parameters), \
-        f"master {min(errors):.0f} to {max(errors):.0f} ps from one period"
-    loop.kill()
+    await holds_one_period(dut, loop, parameters)
 
 
 # PRESET RELEASE
