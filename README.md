@@ -14,7 +14,7 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit f418bf2 (later commits change only documents, a Makefile comment and the lock plot, which is copied from this run) with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (22 of 34 specification items met, the rest on the pending list). Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit 0410bc5 (later commits change only documents) with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (29 of 34 specification items met, the rest and the total-power goal on the pending list). The transistor rows gave the same figures as the run of commit f418bf2, whose lock plot is committed. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
@@ -23,7 +23,7 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | range_low (MHz) | at most 200 | 124.1 | 92.9 | 173.9 | line |
 | range_high (MHz) | at least 400 | 779.6 | 605.8 | 1021.2 | line |
 | band_overlap (%) | at least 10 | 45.5 | 41.6 | 52.3 | line |
-| cold_lock (reference cycles) | at most 1,200 | 964 | 944 | 1,068 | model |
+| cold_lock (reference cycles) | at most 1,200 | 1,004 | 984 | 1,112 | model, a word drawn for each cold start |
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
 | start_error_ps (lock_start_error) | at least 100 | 152.8 | 151.6 | 150.2 | loop, settling run |
 | quarter_error_ps (quarter_shift) | at most 50 | 1.07 | 6.40 | 2.99 | loop, transistor run |
@@ -40,7 +40,7 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | offset_ps (detector_offset, project row) | -5 to 5 | -1.26 | -1.19 | -0.19 | detector |
 | aperture_ps (detector_aperture, project row) | at most 5 | 1.28 | 1.06 | 1.08 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The logic bench gave failures = 0 of 43 cases with no listed miss and reset_unknown_outputs = 0, and the logic fault was caught, in the same run. The unit tests gave 308 passed.
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The flow rows come from the routed logic with extracted parasitics. The CI run of commit 0410bc5 gave every figure of the table, and also logic failures = 0 of 53 cases with locked_halved as a listed miss, reset_unknown_outputs = 0, the logic fault caught, 345 unit tests passed, and SIGNOFF OPEN with 29 of 34 specification items met and the total-power goal (8.76 mW) open.
 
 period_jitter holds at every corner with the transistor run's one-step fine code change from 7 to 8 and back inside its window (20.46, 26.95 and 12.65 ps), where it gave 168.0, 208.2 and 157.4 ps before the holding register's second rank on the fine selects. The figure is now about two fine steps: one period lengthened by a step and a later one shortened by a step, which any one-step change in lock gives. The bench prints the change window's figure alone as remap_jitter_pp_ps, and it is the row's figure at every corner; the word-0 and word-64 windows gave about 2 ps in the earlier runs of `doc/notes/loop.md`.
 
@@ -83,7 +83,7 @@ The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (
 
 ### Cost of CI
 
-The whole `.ci/run` of commit f418bf2 took 147.0 CPU-minutes (8,757 s user and 64 s system, `/usr/bin/time`) and 40.8 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes; its largest process, a loop deck, peaked at 5.10 GiB (5,347,436 kB). On a machine with 2 cores the same work would take about 74 minutes. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The flow bench, added since, takes about 12 CPU-minutes more (Logic, below). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
+The whole `.ci/run` of commit 0410bc5, on a clean clone with an empty HOME, took 151.9 CPU-minutes (9,033 s user and 83 s system, `/usr/bin/time`) and 37.5 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. Its largest process, a loop deck, peaked at 5.10 GiB (5,347,408 kB), which is above the 5 GB a deck that `.ci/run` assumes when it sets the job count. On a machine with 2 cores the same work would take about 76 minutes. The breakdown below is from the run of commit f418bf2 (147.0 CPU-minutes), before the flow bench. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The flow bench, added since, takes about 15.6 CPU-minutes more (Logic, below). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
 
 ### Logic
 
@@ -157,7 +157,7 @@ make test      # installs them, builds the logic, runs the unit tests, then sign
 | `make crossings` | the coarse, tap mux, holding register, line, detector and output buffer benches at the crossings of the specification's ranges | outside CI |
 | `make test` | logic build and synthesis, unit tests, `signoff run` | CI |
 
-`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds 5 GiB a job. The loop deck with the fine select rank peaks at 5.10 GiB (CI run of commit f418bf2), a little over that; every other deck of CI stays under 2.3 GiB (the line deck, 2.2 GiB in the crossings run) and CI holds three loop decks, so four jobs on this machine's 23 GiB left room, but on a machine whose free memory is a close multiple of 5 GiB the jobs could run short. `.ci/run` has not been changed to 6 GiB a job, since its CI run was made with 5.
+`.ci/run` sets the number of signoff jobs from the machine: one a core, as far as the available memory holds 5 GiB a job. The loop deck with the fine select rank peaks at 5.10 GiB (CI runs of commits f418bf2 and 0410bc5), a little over that; every other deck of CI stays under 2.3 GiB (the line deck, 2.2 GiB in the crossings run) and CI holds three loop decks, so four jobs on this machine's 23 GiB left room, but on a machine whose free memory is a close multiple of 5 GiB the jobs could run short. `.ci/run` has not been changed to 6 GiB a job, since its CI run was made with 5.
 
 ## Ports
 
