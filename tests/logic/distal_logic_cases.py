@@ -242,6 +242,25 @@ def delay_error(loop, codes):
     return loop.model.parameters.delay_ps(band, coarse, fine) - loop.model.period_ps
 
 
+class LockTrace:
+    """The states passed, the first fall of locked and the rise after it, sample by sample."""
+
+    def __init__(self):
+        self.states, self.fell, self.rose = [], None, None
+
+    def add(self, cycle, now):
+        if not self.states or self.states[-1] != now["state"]:
+            self.states.append(now["state"])
+        if self.fell is None and not now["locked"]:
+            self.fell = cycle
+        if self.fell is not None and self.rose is None and now["locked"]:
+            self.rose = cycle
+
+    def settled(self, cycle):
+        """32 cycles or more since locked rose again."""
+        return self.rose is not None and cycle >= self.rose + 32
+
+
 async def holds_one_period(dut, loop, parameters):
     """Lock held for 40 cycles with the master within two fine steps of one period, then the loop stopped."""
     history = await hold_lock(dut, loop, 40)
@@ -1089,16 +1108,11 @@ async def locked_through(dut, corner, mhz, word, event):
 
     limit = {"step": SLEW_RELOCK_LIMIT + 200, "halved": 2 * CHECK_INTERVAL + COLD_LOCK_LIMIT // 2,
              "restart": COLD_LOCK_LIMIT // 2 + 100, "handover": HANDOVER_LIMIT // 2 + 100}[event]
-    fell, rose, wrong, worst, frozen, moved, states, lost_seen = None, None, [], 0.0, None, [], [], False
+    trace, wrong, worst, frozen, moved, lost_seen = LockTrace(), [], 0.0, None, [], False
     for cycle in range(limit):
         now = await sample(dut)
         lost_seen |= bool(now["lost"])
-        if not states or states[-1] != now["state"]:
-            states.append(now["state"])
-        if fell is None and not now["locked"]:
-            fell = cycle
-        if fell is not None and rose is None and now["locked"]:
-            rose = cycle
+        trace.add(cycle, now)
         if now["locked"]:
             errors = channel_errors(parameters, now, word, loop.period_ps)
             if max(abs(error) for error in errors) > step:
@@ -1110,8 +1124,9 @@ async def locked_through(dut, corner, mhz, word, event):
             frozen = period_sums(dut)
         elif period_sums(dut) != frozen:
             moved.append(cycle)
-        if rose is not None and cycle >= rose + 32:
+        if trace.settled(cycle):
             break
+    fell, rose, states = trace.fell, trace.rose, trace.states
     late = [cycle for cycle in wrong if not (event != "restart" and cycle < UNLOCK_ALLOWANCE)]
     dut._log.info("%s on the %s line at %d MHz, word %d: locked fell %s and rose %s logic cycles after it, in band %d "
                   "(from %d), states %s, %d locked cycles with the channel wrong (last %s, worst %.0f ps, fine step "
@@ -1203,22 +1218,18 @@ async def slew(dut, corner, factor):
     await hold_lock(dut, loop, 16)
 
     loop.set_period(period_ps * factor)
-    fell, rose, states, slew_moves = None, None, [], 0
+    trace, slew_moves = LockTrace(), 0
     previous = now["master"]
     for cycle in range(SLEW_RELOCK_LIMIT + 100):
         now = await sample(dut)
         assert not now["lost"], f"lost set {cycle} cycles after the step"
-        if not states or states[-1] != now["state"]:
-            states.append(now["state"])
-        if fell is None and not now["locked"]:
-            fell = cycle
-        if fell is not None and rose is None and now["locked"]:
-            rose = cycle
+        trace.add(cycle, now)
         if now["state"] == STATE_ACQUIRE and now["master"] != previous:
             slew_moves += 1
         previous = now["master"]
-        if rose is not None and cycle >= rose + 32:
+        if trace.settled(cycle):
             break
+    fell, rose, states = trace.fell, trace.rose, trace.states
     error = delay_error(loop, now)
     dut._log.info("period x %.2f: locked fell %s and rose %s logic cycles after the step, %d slew moves, "
                   "states %s, master %s %.1f ps from one period", factor, fell, rose, slew_moves, states,
