@@ -14,7 +14,7 @@ ck_ref -> rx -> ck_in -+-> coarse line: 64 coarse_cell with band loads, taps t0.
 ```
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit 0410bc5 (later commits change only documents) with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (29 of 34 specification items met, the rest and the total-power goal on the pending list). The transistor rows gave the same figures as the run of commit f418bf2, whose lock plot is committed. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic (no block is drawn yet) on the converged simulator options. Unless a figure names another run, it comes from the CI run of this release: `.ci/run` in a clean clone of commit dff98ee (the commit after it changes only this README) with an empty HOME and CI=true, which ended SIGNOFF OPEN with exit 0 (29 of 34 specification items met, the rest and the total-power goal on the pending list). It gave the same figures as the CI run of commit 0410bc5. The transistor rows gave the same figures as the run of commit f418bf2, whose lock plot is committed. Rows that are not met, or whose bench is not built or does not run in CI, stand on the pending list (`signoff/pending`) with their reasons.
 
 ### Rows
 
@@ -40,7 +40,7 @@ Every figure below is from the schematic (no block is drawn yet) on the converge
 | offset_ps (detector_offset, project row) | -5 to 5 | -1.26 | -1.19 | -0.19 | detector |
 | aperture_ps (detector_aperture, project row) | at most 5 | 1.28 | 1.06 | 1.08 | detector |
 
-cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The flow rows come from the routed logic with extracted parasitics. The CI run of commit 0410bc5 gave every figure of the table, and also logic failures = 0 of 53 cases with locked_halved as a listed miss, reset_unknown_outputs = 0, the logic fault caught, 345 unit tests passed, and SIGNOFF OPEN with 29 of 34 specification items met and the total-power goal (8.76 mW) open.
+cold_lock and start_error_ps come from the model (the RTL in Icarus around the edge model fitted at that corner), and every other row from transistors on the schematic. The flow rows come from the routed logic with extracted parasitics. The CI run of commit dff98ee gave every figure of the table, and also logic failures = 0 of 53 cases with locked_halved as a listed miss, reset_unknown_outputs = 0, the logic fault caught, 345 unit tests passed, and SIGNOFF OPEN with 29 of 34 specification items met and the total-power goal (8.76 mW) open.
 
 period_jitter holds at every corner with the transistor run's one-step fine code change from 7 to 8 and back inside its window (20.46, 26.95 and 12.65 ps), where it gave 168.0, 208.2 and 157.4 ps before the holding register's second rank on the fine selects. The figure is now about two fine steps: one period lengthened by a step and a later one shortened by a step, which any one-step change in lock gives. The bench prints the change window's figure alone as remap_jitter_pp_ps, and it is the row's figure at every corner; the word-0 and word-64 windows gave about 2 ps in the earlier runs of `doc/notes/loop.md`.
 
@@ -83,7 +83,7 @@ The plot `doc/plots/lock_transient_tt_027C_1v80.png` is the settling run at tt (
 
 ### Cost of CI
 
-The whole `.ci/run` of commit 0410bc5, on a clean clone with an empty HOME, took 151.9 CPU-minutes (9,033 s user and 83 s system, `/usr/bin/time`) and 37.5 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. Its largest process, a loop deck, peaked at 5.10 GiB (5,347,408 kB), which is above the 5 GB a deck that `.ci/run` assumes when it sets the job count. On a machine with 2 cores the same work would take about 76 minutes. The breakdown below is from the run of commit f418bf2 (147.0 CPU-minutes), before the flow bench. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The flow bench, added since, takes about 15.6 CPU-minutes more (Logic, below). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
+The whole `.ci/run` of commit 0410bc5, on a clean clone with an empty HOME, took 151.9 CPU-minutes (9,033 s user and 83 s system, `/usr/bin/time`) and 37.5 minutes on 8 cores with four signoff jobs, against the budget of 180 CPU-minutes. The same run of commit dff98ee took 207.5 CPU-minutes (12,333 s user and 102 s system) and 50.7 minutes, over that budget, although its loop decks took the same time points as before: ngspice's own elapsed times were longer on every deck compared, by 17 to 20% on the loop bench's transistor runs (2,098, 2,089 and 2,318 s at tt, ss and ff) and by 21 to 38% on the detector bench (390 to 438 s a corner), so the machine ran slower than in the earlier runs; the cause has not been traced further. Its largest process, a loop deck, peaked at 5.10 GiB (5,347,408 kB in the run of commit 0410bc5, 5,347,768 kB in that of dff98ee), which is above the 5 GB a deck that `.ci/run` assumes when it sets the job count. On a machine with 2 cores the same work would take about 76 minutes, or about 104 at the speed of the later run. The breakdown below is from the run of commit f418bf2 (147.0 CPU-minutes), before the flow bench. The loop bench's transistor runs are the largest item: 1,798, 1,741 and 1,945 s at tt, ss and ff (19,757, 19,757 and 21,375 time points), 91.4 minutes of the 147. The loop deck holds 6,606 transistors (each holding register 647, of which 184 are the fine select rank), the line deck 2,879 and the detector deck 1,987. The fit's two decks, which the model and loop benches each run at every corner, took 148 to 174 s a run, the detector bench 317 to 323 s a corner, the line bench 223 to 301 s and the holding register's bench 81 to 179 s (ngspice's own elapsed times). The flow bench, added since, takes about 15.6 CPU-minutes more (Logic, below). The previous release's CI run (commit 3dba0e6, before the rank) took 163.0 CPU-minutes on the same machine, with transistor runs of 1,837, 1,791 and 2,044 s for nearly the same time points; the rest of the difference has not been traced. The step limit of every changed deck was rechecked against its own figures (`doc/notes/convergence.md`), the loop deck at twice its limit only, and the convergence deck not at all.
 
 ### Logic
 
