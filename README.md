@@ -207,7 +207,7 @@ The harmonic check probes the master at P/2 - 2K and at P/2 + 2K fine steps, whe
 
 The counter acquires in steps of 4 fine codes until the first reversal and then tracks one code at a time after four equal decisions, so the master dithers by one step. A master code goes out only after m_load has been low for a whole cycle, m_load is then high for one cycle, and the first decision from that code reaches the counter four logic cycles after the code went out, because the register loads on the path's next edge, the line settles and the decision passes a two-flop synchroniser. Each fine line has 20 cells, so a fine code runs from 0 to 20, and a fine code that leaves that range carries into the coarse code by round(K), never by the span.
 
-The calibration raises `cal`, which delays the replica by the 20 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (20 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). K is resolved to about one fine step over n2 - n1 cells, so F1 is taken high in the range and the relock spans as many cells as the short range allows. In band 0 the master moves down two coarse cells before the search for F1, and the relock takes n2 = n1 + 4. In band 1 it moves down a cell wherever its fine code plus round(K) still fits the range, and the relock takes n2 = n1 + round((F1 + 13) / K), which aims F2 at 7. In either band a fine code at the top of the range moves the master up a cell instead, and if F1 sits above the top after a move down, the master moves back up a cell and searches again, once. The successive approximation skips any trial above 20. A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt). K is measured only by this calibration, which follows each band search, and is held while the loop tracks the period; a restart measures it again. The quarter_error figures assume that the calibration was made at the operating temperature: with K calibrated at -40 °C and the chip then at 125 °C (ss, 1.71 V, 200 MHz), the quarter shift reaches the specification's 50 ps limit.
+The calibration raises `cal`, which delays the replica by the 20 heavy cells of its fine line, relocks the master by successive approximation at (n2, F2) and takes K = (20 + F1 - F2) / (n2 - n1) to 6 fractional bits, averaged over 16 decisions. The master then returns to (n1, F1). K is resolved to about one fine step over n2 - n1 cells, so F1 is taken high in the range and the relock spans as many cells as the short range allows. In band 0 the master moves down two coarse cells before the search for F1, and the relock takes n2 = n1 + 4. In band 1 it moves down a cell wherever its fine code plus round(K) still fits the range, and the relock takes n2 = n1 + round((F1 + 13) / K), which aims F2 at 7. In either band a fine code at the top of the range moves the master up a cell instead, and if F1 sits above the top after a move down, the master moves back up a cell and searches again, once. The successive approximation skips any trial above 20. A relock that leaves the fine range, or a K below 2, sets cal_fail, and the band's nominal K is kept (7.0 in band 0 and 14.7 in band 1, 2.1 times more, the coarse bench's band ratio at tt). K is measured only by this calibration, which follows each band search, and is held while the loop tracks the period; a restart measures it again. The quarter_error figures assume that the calibration was made at the operating temperature: in a transistor run of the whole top level on the schematic, made outside the project's benches, with K calibrated at -40 °C and the chip then at 125 °C (ss, 1.71 V, 200 MHz), the quarter shift reaches the specification's 50 ps limit.
 
 Entering tracking clears the period average P. Locked is set after LOCKCNT decisions within two fine steps of the position where tracking began, counted from the first reversal of the decisions in tracking, since acquisition can end up to four steps past lock, and only once the channel has been mapped from a P measured in tracking and the calibrated K and loaded. A run of 32 equal decisions while locked clears locked and slews the master four codes a fresh decision until the first reversal, after which it tracks and locks again; this catches a large change of the reference period. Lost is set when the decisions show no reversal for 512 decisions while locked, when the coarse code leaves 16 to 63, or when the harmonic check finds 2T, and the loop restarts from the band search unless hold or manual is set. A release from manual mode runs the harmonic check and acquires from the preset codes with the preset K, without a band search or calibration.
 
